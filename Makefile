@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile                     Build, test and sign off the lane
+# ============================================================================
+SHELL   := /bin/bash
+BUILD   := build
+JOBS    ?= 4
+PYTHON  ?= python3
+CORNER  ?= tt
+
+.PHONY: all model test check lane bench plots clean
+
+all: model
+
+# ----------------------------------------------------------------------------
+# Measurement library and tool
+# ----------------------------------------------------------------------------
+model:
+	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/model -j $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: model
+	ctest --test-dir $(BUILD)/model --output-on-failure
+	$(PYTHON) channel/check_channel.py $(BUILD)/channel
+
+# ----------------------------------------------------------------------------
+# Sign-off, every configuration in signoff/
+# ----------------------------------------------------------------------------
+check: test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Working targets
+# ----------------------------------------------------------------------------
+lane: model
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+bench:
+	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=name [CORNER=tt]"; exit 2; }
+	signoff sim signoff/lane.toml $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) scripts/plot_channel.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,120 @@
+* ctle: pad to slicer-input response of rx_term and two CTLE stages
+
+* ============================================================================
+* ctle.sp                     CTLE gain, peaking and bias
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+* The two stages have their own supply so that their current reads alone.
+v_vdd      vdd      0   {vdd}
+v_vdd_ctle vdd_ctle 0   {vdd}
+i_bias    vdd      ibias 100u
+x_bias    ibias vbn vdd 0 bias
+
+v_en      en_drive 0   {vdd}
+r_en      en_drive en  1k
+
+* ----------------------------------------------------------------------------
+* 100 ohm differential source
+* ----------------------------------------------------------------------------
+v_src     src_p src_n dc 0 ac 1
+r_src_p   src_p pad_p  50
+r_src_n   src_n pad_n  50
+
+* ----------------------------------------------------------------------------
+* Termination and CTLE
+* ----------------------------------------------------------------------------
+x_term    pad_p pad_n term_p term_n vdd 0 rx_term
+x_stage1  term_p term_n mid_p mid_n vbn en vdd_ctle 0 ctle_stage
+x_stage2  mid_p mid_n out_p out_n vbn en vdd_ctle 0 ctle_stage
+
+* ----------------------------------------------------------------------------
+* Slicer loads
+* ----------------------------------------------------------------------------
+* Five StrongARMs with the clock low, trims at 0 and thresholds at 1.2 V
+v_ck      ck_drive 0   0
+r_ck      ck_drive ck  1k
+v_trim    trim_drive 0 0
+r_trim    trim_drive trim 1k
+v_th      th_drive 0   1.2
+r_th_p    th_drive th_p 1k
+r_th_n    th_drive th_n 1k
+
+x_slicer_d0 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_d0 qb_d0 vdd 0 strongarm
+x_slicer_d1 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_d1 qb_d1 vdd 0 strongarm
+x_slicer_e0 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_e0 qb_e0 vdd 0 strongarm
+x_slicer_e1 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_e1 qb_e1 vdd 0 strongarm
+x_slicer_s  out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_s  qb_s  vdd 0 strongarm
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Bias point
+* ----------------------------------------------------------------------------
+op
+let out_cm    = v(out_p)/2 + v(out_n)/2
+let mid_cm    = v(mid_p)/2 + v(mid_n)/2
+let supply    = -1000*i(v_vdd_ctle)
+let tail_1    = v(x_stage1.src_p)
+let tail_2    = v(x_stage2.src_p)
+let tail_min  = tail_1
+if tail_2 < tail_1
+  let tail_min = tail_2
+end
+echo "out_cm_v = $&out_cm"
+echo "mid_cm_v = $&mid_cm"
+echo "supply_ma = $&supply"
+echo "tail_vds_min_v = $&tail_min"
+
+* ----------------------------------------------------------------------------
+* Response
+* ----------------------------------------------------------------------------
+ac dec 100 1meg 20g
+let v_pad   = v(pad_p) - v(pad_n)
+let v_term  = v(term_p) - v(term_n)
+let v_mid   = v(mid_p) - v(mid_n)
+let v_out   = v(out_p) - v(out_n)
+let g_1     = db(v_mid/v_term)
+let g_2     = db(v_out/v_mid)
+let g_all   = db(v_out/v_pad)
+
+meas ac dc_gain_stage1_db  find g_1   at=1meg
+meas ac dc_gain_stage2_db  find g_2   at=1meg
+meas ac dc_gain_db         find g_all at=1meg
+meas ac gain_800m_stage1   find g_1   at=800meg
+meas ac gain_800m_stage2   find g_2   at=800meg
+meas ac gain_800m_db       find g_all at=800meg
+meas ac peak_stage1        max  g_1
+meas ac peak_stage2        max  g_2
+meas ac peak_all           max  g_all
+
+let peaking_1 = gain_800m_stage1 - dc_gain_stage1_db
+let peaking_2 = gain_800m_stage2 - dc_gain_stage2_db
+let peaking   = gain_800m_db - dc_gain_db
+echo "peaking_stage1_db = $&peaking_1"
+echo "peaking_stage2_db = $&peaking_2"
+echo "peaking_db = $&peaking"
+
+* ----------------------------------------------------------------------------
+* Bandwidth
+* ----------------------------------------------------------------------------
+* Each figure is where the gain falls 3 dB below its own peak on the high
+* side, so a stage that peaks reads well past its zero.
+let level_1 = peak_stage1 - 3
+let level_2 = peak_stage2 - 3
+let level   = peak_all - 3
+meas ac f_3db_stage1 when g_1=level_1   fall=last
+meas ac f_3db_stage2 when g_2=level_2   fall=last
+meas ac f_3db_all    when g_all=level   fall=last
+let bw_1 = f_3db_stage1/1e9
+let bw_2 = f_3db_stage2/1e9
+let bw   = f_3db_all/1e9
+echo "bw_stage1_ghz = $&bw_1"
+echo "bw_stage2_ghz = $&bw_2"
+echo "bw_ghz = $&bw"
+.endc
+
+.end

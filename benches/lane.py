@@ -1,0 +1,540 @@
+#!/usr/bin/env python3
+# ============================================================================
+# lane.py                      PRBS7 through the transistor lane
+# ============================================================================
+"""Measures the blocks at the corner, builds the first-cut model, picks the
+codes at the model's eye centre, then runs the whole transistor lane.
+
+Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
+and SIGNOFF_CORNER set), or by hand with the same variables."""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOL = ROOT / "build" / "model" / "sescan_measure"
+
+UI_PS = 625.0
+CLOCK_PS = 2 * UI_PS
+CODES = 64
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+SOURCE_SWING = 0.6       # V pp differential into a matched load
+SOURCE_RAMP_PS = 100.0   # 0-100 % of a linear edge, 60 ps 20-80 %
+DATA_START_PS = 3000.0   # first bit edge, after the clocks start
+LANE_RUNS = 3            # lane transients, run side by side
+RUN_BITS = 124           # each run loses the deser's latency and its edges
+EYE_SKIP_BITS = 12       # channel and CTLE settling at the start of a run
+CLOCK_SWING = 0.4        # V pp per side, 0.8 V pp differential
+CLOCK_RAMP_PS = 100.0
+CLOCK_START_PS = 500.0   # ck_i differential rising crossing
+BIAS_CURRENT = 100e-6
+CONTROL_OHMS = 1000.0
+MAX_STEP_PS = 20         # the lane's edges set finer steps themselves
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def fail(message):
+    raise LaneError(message)
+
+
+# ----------------------------------------------------------------------------
+# Environment and ngspice
+# ----------------------------------------------------------------------------
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("not set: " + ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            fail(f"{name} names no file: {env[name]}")
+    try:
+        env["vdd"] = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']}")
+    return env
+
+
+def spice_init(folder):
+    # sky130's models need HSPICE compatibility, and every run takes one thread.
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    return folder
+
+
+NGSPICE_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+    r"Timestep too small|no such command|Unable to open input file|"
+    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+
+
+def ngspice(env, name, body, includes=()):
+    """Runs one deck in its own folder and returns its output."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    init = spice_init(Path(env["SIGNOFF_DIR"]) / "spiceinit")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    lines = [f"* {name} at {env['SIGNOFF_CORNER']}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    deck.write_text("\n".join(lines) + "\n" + body + "\n.end\n")
+    run_env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    bad = NGSPICE_ERROR.search(done.stdout)
+    if done.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        fail(f"ngspice failed in {name}: {reason}; see {folder / 'run.log'}")
+    return folder, done.stdout
+
+
+def deck_body(path):
+    """A bench deck without its title line and .end, so it can run under our header."""
+    lines = (ROOT / path).read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def figure(found, name, source):
+    if name not in found or not math.isfinite(found[name]):
+        fail(f"{source} printed no {name}")
+    return found[name]
+
+
+def measure_tool(*arguments):
+    if not TOOL.is_file():
+        fail(f"{TOOL} is missing; run make first")
+    done = subprocess.run([str(TOOL), *map(str, arguments)], stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+    if done.returncode != 0:
+        fail(f"sescan_measure {arguments[0]} failed: {done.stderr.strip()}")
+    return figures(done.stdout)
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+def pi_controls(code):
+    """Thermometer word and quadrant signs of an interpolator code."""
+    if not 0 <= code < CODES:
+        fail(f"interpolator code out of range: {code}")
+    quadrant, step = divmod(code, 16)
+    on_q = step if quadrant in (0, 2) else 16 - step
+    sign_i = 1 if quadrant in (1, 2) else 0
+    sign_q = 1 if quadrant in (2, 3) else 0
+    return [1 if bit < on_q else 0 for bit in range(16)], sign_i, sign_q
+
+
+def trim_bits(code):
+    """Sign-magnitude trim: bits 5..0 magnitude, bit 6 set for a negative code."""
+    if not -63 <= code <= 63:
+        fail(f"trim code out of range: {code}")
+    magnitude = abs(code)
+    return [(magnitude >> bit) & 1 for bit in range(6)] + [1 if code < 0 else 0]
+
+
+def dac_bits(code):
+    if not 0 <= code < 128:
+        fail(f"DAC code out of range: {code}")
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+def scan_select(offset):
+    """Load cycle and launch edge of the scan hold register for a scan offset."""
+    # Set from the deserialiser's timing note; offset 0 is the only one used here.
+    rule = {0: 0}
+    if offset not in rule:
+        fail(f"no scan_sel rule for offset {offset}")
+    value = rule[offset]
+    return [(value >> bit) & 1 for bit in range(3)]
+
+
+def prbs7(count):
+    state = 0x7F
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+# ----------------------------------------------------------------------------
+# Bench pieces
+# ----------------------------------------------------------------------------
+def data_source(bits, balanced, name="vsrc"):
+    """Differential NRZ source of 100 ohm, 600 mV pp into a matched load.
+
+    A balanced source rests at zero before its first bit, so the coupling
+    capacitors hold no offset for a DC-balanced pattern. Otherwise it rests at
+    its first bit's level, which the capacitors then take as zero."""
+    open_circuit = SOURCE_SWING  # twice the swing across a matched load
+    previous = 0.0 if balanced else (open_circuit / 2 if bits[0] else -open_circuit / 2)
+    points_p, points_n = [f"0 {previous:.4f}"], [f"0 {-previous:.4f}"]
+    for index, bit in enumerate(bits):
+        level = open_circuit / 2 if bit else -open_circuit / 2
+        edge = DATA_START_PS + index * UI_PS
+        if level != previous:
+            for points, sign in ((points_p, 1), (points_n, -1)):
+                points.append(f"{(edge - SOURCE_RAMP_PS / 2) * 1e-12:.6e} {sign * previous:.4f}")
+                points.append(f"{(edge + SOURCE_RAMP_PS / 2) * 1e-12:.6e} {sign * level:.4f}")
+        previous = level
+    wrap = lambda points: "\n+ ".join(" ".join(points[i:i + 6]) for i in range(0, len(points), 6))
+    return "\n".join([
+        "* far-end source, AC-coupled at the pads",
+        f"{name}p src_p 0 pwl(\n+ {wrap(points_p)})",
+        f"{name}n src_n 0 pwl(\n+ {wrap(points_n)})",
+        "rsrc_p src_p tx_p 50",
+        "rsrc_n src_n tx_n 50",
+        "xchan tx_p tx_n rx_p rx_n host_channel",
+        "cac_p rx_p pad_p 100n",
+        "cac_n rx_n pad_n 100n",
+    ])
+
+
+def clock_sources(vdd):
+    """800 MHz quadrature clocks, 50 ohm a side, rising ck_i crossing at CLOCK_START_PS."""
+    low, high = vdd - 0.3 - CLOCK_SWING / 2, vdd - 0.3 + CLOCK_SWING / 2
+    ramp = CLOCK_RAMP_PS * 1e-12
+    width = CLOCK_PS / 2 * 1e-12 - ramp
+    lines = ["* quadrature clocks"]
+    for name, delay_ps in (("ck_i", CLOCK_START_PS), ("ck_q", CLOCK_START_PS + CLOCK_PS / 4)):
+        start = delay_ps * 1e-12 - ramp / 2
+        lines.append(f"v{name}_p s{name}_p 0 pulse({low:.3f} {high:.3f} {start:.6e} {ramp:.3e} {ramp:.3e} "
+                     f"{width:.6e} {CLOCK_PS * 1e-12:.6e})")
+        lines.append(f"v{name}_n s{name}_n 0 pulse({high:.3f} {low:.3f} {start:.6e} {ramp:.3e} {ramp:.3e} "
+                     f"{width:.6e} {CLOCK_PS * 1e-12:.6e})")
+        lines.append(f"r{name}_p s{name}_p {name}_p 50")
+        lines.append(f"r{name}_n s{name}_n {name}_n 50")
+    return "\n".join(lines)
+
+
+def control(name, level, vdd):
+    return f"vc_{name} c_{name} 0 {vdd if level else 0}\nrc_{name} c_{name} {name} {CONTROL_OHMS:g}"
+
+
+def lane_drive(codes, vdd):
+    """Drives the flat lane netlist's control words as DC levels through 1 kohm."""
+    lines = ["* control words"]
+    for prefix, code in (("pi_cdr", codes["cdr"]), ("pi_scan", (codes["cdr"] + codes["scan_offset"]) % CODES)):
+        word, sign_i, sign_q = pi_controls(code)
+        for bit, level in enumerate(word):
+            lines.append(control(f"{prefix}_w{bit}", level, vdd))
+        lines.append(control(f"{prefix}_sgn_i", sign_i, vdd))
+        lines.append(control(f"{prefix}_sgn_q", sign_q, vdd))
+    for slicer in ("d0", "d1", "e0", "e1", "s"):
+        for bit, level in enumerate(trim_bits(codes["trim"][slicer])):
+            lines.append(control(f"trim_{slicer}_{bit}", level, vdd))
+    for bit, level in enumerate(dac_bits(codes["dac"])):
+        lines.append(control(f"dac_code{bit}", level, vdd))
+    lines.append(control("ctle_en", 1, vdd))
+    for bit, level in enumerate(scan_select(codes["scan_offset"])):
+        lines.append(control(f"scan_sel{bit}", level, vdd))
+    lines += ["* word loads, one logic flop input each"]
+    lines += [f"cload_w{bit} word{bit} 0 5f" for bit in range(20)]
+    lines += ["cload_clk clk200 0 20f", "* supply, ground and bias",
+              "vdd vdd 0 {vdd}", "vss vss 0 0", f"ibias vdd ibias {BIAS_CURRENT:g}"]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Block measurements
+# ----------------------------------------------------------------------------
+def read_table(path, columns, rows, what):
+    if not path.is_file():
+        fail(f"{what}: {path} was not written")
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split()
+        try:
+            values = [float(part) for part in parts]
+        except ValueError:
+            fail(f"{what}: {path}:{number} is not numeric: {line.strip()[:60]}")
+        if len(values) != columns:
+            fail(f"{what}: {path}:{number} has {len(values)} columns, not {columns}")
+        table[int(values[0])] = values[1:]
+    missing = [row for row in rows if row not in table]
+    if missing:
+        fail(f"{what}: {path} misses rows {missing[:8]}")
+    return table
+
+
+def measure_pi(env):
+    folder, text = ngspice(env, "pi", deck_body("benches/pi.sp"))
+    table = read_table(folder / "pi_table.txt", 9, range(CODES), "pi bench")
+    return {code: {"d_ck": row[0], "d_ckb": row[1]} for code, row in table.items()}
+
+
+def measure_aperture(env):
+    _, text = ngspice(env, "resolve", deck_body("benches/resolve.sp"))
+    return figure(figures(text), "aperture_ps", "resolve bench")
+
+
+def measure_trims(env):
+    folder, _ = ngspice(env, "slicer", deck_body("benches/slicer.sp"))
+    table = read_table(folder / "trim_codes.txt", 4, range(5), "slicer bench")
+    names = ("d0", "d1", "e0", "e1", "s")
+    return {names[index]: int(round(table[index][1])) for index in range(5)}
+
+
+def measure_pulse(env, vdd):
+    """Single-bit response from the far-end source to the slicer inputs."""
+    bits = [0] * 8 + [1] + [0] * 32
+    stop_ps = DATA_START_PS + len(bits) * UI_PS
+    codes = {"cdr": 0, "scan_offset": 0, "trim": dict.fromkeys(("d0", "d1", "e0", "e1", "s"), 0), "dac": 64}
+    body = "\n".join([
+        data_source(bits, False), clock_sources(vdd), lane_drive(codes, vdd),
+        ".option klu bypass=1",
+        f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
+        ".control", "run",
+        "let vdiff = v(sl_p) - v(sl_n)",
+        "linearize vdiff",
+        "wrdata pulse.txt vdiff",
+        ".endc"])
+    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp", "cells/rx_lane.sp"])
+    return folder / "pulse.txt", bits
+
+
+# ----------------------------------------------------------------------------
+# Transistor lane
+# ----------------------------------------------------------------------------
+def run_lane(env, vdd, codes, bits, name):
+    stop_ps = DATA_START_PS + (len(bits) + 4) * UI_PS
+    words = " ".join(f"v(word{bit})" for bit in range(20))
+    body = "\n".join([
+        data_source(bits, True), clock_sources(vdd), lane_drive(codes, vdd),
+        ".option klu bypass=1",
+        f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
+        ".control", "run",
+        "let vdiff = v(sl_p) - v(sl_n)",
+        f"meas tran supply_current avg i(vdd) from={DATA_START_PS * 1e-12:.6e} to={stop_ps * 1e-12:.6e}",
+        "echo \"lane_supply_current = $&supply_current\"",
+        "wrdata eye.txt vdiff",
+        f"wrdata words.txt v(clk200) {words}",
+        ".endc"])
+    folder, text = ngspice(env, name, body, ["channel/host_channel.sp", "cells/rx_lane.sp"])
+    current = -figure(figures(text), "lane_supply_current", name)
+    return folder, current
+
+
+def read_words(path, vdd):
+    """Samples the 20 word bits at every rising clk200 crossing."""
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        try:
+            values = [float(part) for part in parts]
+        except ValueError:
+            fail(f"{path}:{number} is not numeric")
+        if len(values) != 42:
+            fail(f"{path}:{number} has {len(values)} columns, not 42")
+        rows.append(values)
+    if len(rows) < 100:
+        fail(f"{path} holds only {len(rows)} rows")
+    threshold = vdd / 2
+    samples = []
+    for previous, row in zip(rows, rows[1:]):
+        if previous[1] < threshold <= row[1]:
+            samples.append([1 if row[3 + 2 * bit] > threshold else 0 for bit in range(20)])
+    return samples
+
+
+def stream(samples, index):
+    return [word[4 * index + age] for word in samples for age in range(4)]
+
+
+def write_bits(path, bits):
+    path.write_text("".join(str(bit) for bit in bits) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def circular_ps(value, period=UI_PS):
+    return (value + period / 2) % period - period / 2
+
+
+def pick_cdr_code(table, aperture_ps, centre_ps):
+    """Code whose d0 and d1 sampling instants sit closest to the model's eye centre."""
+    best = None
+    for code, row in table.items():
+        errors = [abs(circular_ps(CLOCK_START_PS + row[edge] + aperture_ps - centre_ps))
+                  for edge in ("d_ck", "d_ckb")]
+        score = max(errors)
+        if best is None or score < best[0]:
+            best = (score, code)
+    return best[1], best[0]
+
+
+def eye(wave, bits_file, first_ps, count):
+    window = ("--from", f"{first_ps + EYE_SKIP_BITS * UI_PS}e-12", "--to", f"{first_ps + (count - 4) * UI_PS}e-12")
+    found = measure_tool("eye", wave, "--ui", f"{UI_PS}e-12", "--t0", f"{first_ps}e-12", *window,
+                         "--bits", bits_file)
+    return [figure(found, name, f"eye of {wave}") for name in ("eye_height_mv", "eye_width_ui", "eye_centre_ps")]
+
+
+def pulse_levels(pulse_file, pulse_start_ps):
+    """Rest level of the single-bit response, and the zeros level of a balanced pattern.
+
+    The pads are AC-coupled, so a balanced pattern's zeros sit half the pulse's
+    DC response below the rest level."""
+    rows = []
+    for number, line in enumerate(pulse_file.read_text().splitlines(), 1):
+        try:
+            time, value = (float(part) for part in line.split()[:2])
+        except ValueError:
+            fail(f"{pulse_file}:{number} is not two numbers")
+        rows.append((time * 1e12, value))
+    if len(rows) < 100:
+        fail(f"{pulse_file} holds only {len(rows)} rows")
+    before = [value for time, value in rows if time <= pulse_start_ps]
+    if not before:
+        fail(f"{pulse_file} starts after the pulse")
+    rest = before[-1]
+    area = sum((next_time - time) * ((value + next_value) / 2 - rest)
+               for (time, value), (next_time, next_value) in zip(rows, rows[1:]) if time >= pulse_start_ps)
+    return rest, rest - 0.5 * area / UI_PS
+
+
+def model_eye(folder, pulse_file, pulse_start_ps, bits, name):
+    bits_file = write_bits(folder / f"{name}_sent.txt", bits)
+    wave = folder / f"{name}_model.txt"
+    rest, zeros = pulse_levels(pulse_file, pulse_start_ps)
+    measure_tool("superpose", "--pulse", pulse_file, "--bits", bits_file, "--ui", f"{UI_PS}e-12",
+                 "--t-start", f"{pulse_start_ps}e-12", "--t-first", f"{DATA_START_PS}e-12",
+                 "--baseline", rest, "--v0", zeros, "--out", wave)
+    return eye(wave, bits_file, DATA_START_PS, len(bits))
+
+
+def lane_run(env, vdd, codes, bits, name):
+    """One transistor transient: its bits compared stream by stream, and its eye."""
+    folder = Path(env["SIGNOFF_DIR"])
+    lane_folder, current = run_lane(env, vdd, codes, bits, name)
+    sent = write_bits(folder / f"{name}_sent.txt", bits)
+    samples = read_words(lane_folder / "words.txt", vdd)
+    compared = {}
+    for slicer, index in (("d0", 0), ("d1", 1), ("s", 4)):
+        got = write_bits(folder / f"{name}_got_{slicer}.txt", stream(samples, index))
+        found = measure_tool("compare", "--sent", sent, "--got", got, "--stride", 2, "--max-latency", 100)
+        compared[slicer] = {key: figure(found, key, f"{name} {slicer} comparison")
+                            for key in ("errors", "bits", "latency")}
+    return {"compared": compared, "current": current,
+            "eye": eye(lane_folder / "eye.txt", sent, DATA_START_PS, len(bits))}
+
+
+def main():
+    env = environment()
+    vdd = env["vdd"]
+    folder = Path(env["SIGNOFF_DIR"])
+    pattern = prbs7(127)
+
+    # block measurements
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {"pi": pool.submit(measure_pi, env),
+                "aperture": pool.submit(measure_aperture, env),
+                "trims": pool.submit(measure_trims, env),
+                "pulse": pool.submit(measure_pulse, env, vdd)}
+        results = {name: job.result() for name, job in jobs.items()}
+    table, aperture, trims = results["pi"], results["aperture"], results["trims"]
+    pulse_file, pulse_bits = results["pulse"]
+    pulse_start = DATA_START_PS + pulse_bits.index(1) * UI_PS
+    print(f"aperture_ps = {aperture:.2f}")
+    for name, code in trims.items():
+        print(f"trim_{name} = {code}")
+
+    # codes at the model's eye centre, over two periods of the pattern
+    _, _, centre = model_eye(folder, pulse_file, pulse_start, pattern * 2, "pattern")
+    cdr_code, miss_ps = pick_cdr_code(table, aperture, centre + DATA_START_PS)
+    codes = {"cdr": cdr_code, "scan_offset": 0, "trim": trims, "dac": 64}
+    print(f"cdr_code = {cdr_code}")
+    print(f"cdr_code_miss_ps = {miss_ps:.1f}")
+
+    # transistor lane, each run starting at its own place in the pattern
+    starts = [run * len(pattern) // LANE_RUNS for run in range(LANE_RUNS)]
+    run_bits = [[pattern[(start + index) % len(pattern)] for index in range(RUN_BITS)] for start in starts]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=LANE_RUNS) as pool:
+        jobs = [pool.submit(lane_run, env, vdd, codes, bits, f"lane{run}") for run, bits in enumerate(run_bits)]
+        runs = [job.result() for job in jobs]
+
+    errors = counted = scan_errors = scan_counted = 0
+    for run, result in enumerate(runs):
+        compared = result["compared"]
+        run_errors = compared["d0"]["errors"] + compared["d1"]["errors"]
+        if int(compared["d0"]["latency"] - compared["d1"]["latency"]) % 2 == 0:
+            # Both data slicers on the same bit parity means half the bits were never seen.
+            run_errors += compared["d1"]["bits"]
+            print(f"lane{run}_parity_fault = 1")
+        errors += run_errors
+        counted += compared["d0"]["bits"] + compared["d1"]["bits"]
+        scan_errors += compared["s"]["errors"]
+        scan_counted += compared["s"]["bits"]
+        print(f"lane{run}_errors = {int(run_errors)}")
+        print(f"lane{run}_latency_d0 = {int(compared['d0']['latency'])}")
+        print(f"lane{run}_latency_d1 = {int(compared['d1']['latency'])}")
+
+    # eyes, worst over the runs
+    height_errors, width_errors, centre_errors, heights, widths = [], [], [], [], []
+    for run, (result, bits) in enumerate(zip(runs, run_bits)):
+        height, width, centre_ps = result["eye"]
+        model_height, model_width, model_centre = model_eye(folder, pulse_file, pulse_start, bits, f"lane{run}")
+        print(f"lane{run}_eye_height_mv = {height:.2f}")
+        print(f"lane{run}_model_eye_height_mv = {model_height:.2f}")
+        print(f"lane{run}_eye_width_ui = {width:.4f}")
+        print(f"lane{run}_model_eye_width_ui = {model_width:.4f}")
+        print(f"lane{run}_eye_centre_ps = {centre_ps:.1f}")
+        print(f"lane{run}_model_eye_centre_ps = {model_centre:.1f}")
+        heights.append(height)
+        widths.append(width)
+        height_errors.append(100 * abs(model_height - height) / max(abs(height), 1e-9))
+        width_errors.append(100 * abs(model_width - width) / max(abs(width), 1e-9))
+        centre_errors.append(abs(circular_ps(model_centre - centre_ps)))
+
+    current = sum(result["current"] for result in runs) / len(runs)
+    print(f"errors = {int(errors)}")
+    print(f"bits = {int(counted)}")
+    print(f"scan_errors = {int(scan_errors)}")
+    print(f"scan_bits = {int(scan_counted)}")
+    print(f"eye_height_mv = {min(heights):.2f}")
+    print(f"eye_width_ui = {min(widths):.4f}")
+    print(f"model_eye_height_error_pct = {max(height_errors):.2f}")
+    print(f"model_eye_width_error_pct = {max(width_errors):.2f}")
+    print(f"model_eye_centre_error_ps = {max(centre_errors):.1f}")
+    print(f"supply_current_ma = {current * 1e3:.3f}")
+    print(f"energy_pj_per_bit = {current * vdd / 1.6e9 * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LaneError as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

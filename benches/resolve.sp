@@ -1,0 +1,129 @@
+* resolve: decision time and aperture delay of one data slicer
+* ============================================================================
+* resolve.sp                  Slicer decision time and aperture
+* ============================================================================
+
+vdd       vdd     0    {vdd}
+vss       vss     0    0
+
+* clock
+* Second rising edge near 1.975 ns. The first cycle presets the latch with
+* the opposite decision, so the measured edge always moves q and qb.
+vck       cks     0    pulse({vdd} 0 0.1n 50p 50p 0.575n 1.25n)
+xcb       cks vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
+
+* differential input
+* Each side is a pulse about 1.2 V with 20 ps edges behind 600 ohm.
+vp        sp      0    pulse(1.19 1.21 1.0n 20p 20p 5n 10n)
+vn        sn      0    pulse(1.21 1.19 1.0n 20p 20p 5n 10n)
+rp        sp      ip   600
+rn        sn      in   600
+
+* threshold DAC midpoint
+vmid      mid     0    1.2
+rtp       mid     tp   600
+rtn       mid     tn   600
+
+* trim code 0
+vtrim     ts      0    0
+rtrim     ts      tz   1k
+
+xs        ip in tp tn ck tz tz tz tz tz tz tz q qb vdd vss strongarm
+
+* next stage
+xff       ck q vss vss vdd vdd qo sky130_fd_sc_hd__dfxtp_1
+cw        q       0    15f
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+setplot const
+let worst = vector(2)
+
+* decision time
+* The time runs from the clock at vdd/2 to the first of q or qb crossing
+* vdd/2, for both polarities at 20 mV and at 300 mV.
+let amplitude = vector(2)
+let amplitude[0] = 0.010
+let amplitude[1] = 0.150
+let level = 0
+while level < 2
+  let half = amplitude[level]
+  let polarity = 0
+  while polarity < 2
+    let sign = 1 - 2*polarity
+    let before = 1.2 - sign*half
+    let after = 1.2 + sign*half
+    alter @vp[pulse] = [ $&before $&after 1.0n 20p 20p 5n 10n ]
+    let before = 1.2 + sign*half
+    let after = 1.2 - sign*half
+    alter @vn[pulse] = [ $&before $&after 1.0n 20p 20p 5n 10n ]
+    tran 5p 3.2n
+    let vmid_level = v(vdd)[0]/2
+    meas tran clock_edge when v(ck)=vmid_level rise=2
+    meas tran q_edge when v(q)=vmid_level td=1.9n cross=1
+    meas tran qb_edge when v(qb)=vmid_level td=1.9n cross=1
+    let first = q_edge
+    if qb_edge lt q_edge
+      let first = qb_edge
+    end
+    let delay = (first - clock_edge)*1e12
+    set delay_text = "$&delay"
+    set run_plot = $curplot
+    setplot const
+    destroy $run_plot
+    let delay_ps = $delay_text
+    if delay_ps gt worst[level]
+      let worst[level] = delay_ps
+    end
+    let polarity = polarity + 1
+  end
+  let level = level + 1
+end
+let resolve_ps = worst[0]
+let resolve_300mv_ps = worst[1]
+echo "resolve_ps = $&resolve_ps"
+echo "resolve_300mv_ps = $&resolve_300mv_ps"
+
+* aperture delay
+* A +-20 mV step crosses zero at the step time plus 10 ps. A step well
+* before the sampling instant is decided positive, one after it negative.
+alter @vp[pulse] = [ 1.19 1.21 1.0n 20p 20p 5n 10n ]
+alter @vn[pulse] = [ 1.21 1.19 1.0n 20p 20p 5n 10n ]
+tran 5p 1.4n
+let vmid_level = v(vdd)[0]/2
+meas tran clock_edge when v(ck)=vmid_level rise=1
+set clock_text = "$&clock_edge"
+set run_plot = $curplot
+setplot const
+destroy $run_plot
+let clock_50 = $clock_text
+let early = clock_50 - 300e-12
+let late = clock_50 + 300e-12
+let step = 0
+while step < 9
+  let middle = (early + late)/2
+  let delay_start = middle - 10e-12
+  alter @vp[pulse] = [ 1.19 1.21 $&delay_start 20p 20p 5n 10n ]
+  alter @vn[pulse] = [ 1.21 1.19 $&delay_start 20p 20p 5n 10n ]
+  tran 5p 1.4n
+  let decided = v(q)[length(v(q))-1] - v(qb)[length(v(q))-1]
+  set decided_text = "$&decided"
+  set run_plot = $curplot
+  setplot const
+  destroy $run_plot
+  let positive = $decided_text
+  if positive gt 0
+    let early = middle
+  else
+    let late = middle
+  end
+  let step = step + 1
+end
+let aperture_ps = ((early + late)/2 - clock_50)*1e12
+echo "aperture_ps = $&aperture_ps"
+.endc
+
+.end

@@ -1,0 +1,53 @@
+* ============================================================================
+* iq_buf.sp                   Quadrature clock buffer, CML
+* ============================================================================
+
+.subckt iq_buf in_p in_n out_p out_n vbn vdd vss
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* two 800 ohm strips per side, 400 ohm at 0.5 mA each for VDD - 0.2 V
+xr_load_p  vdd drn_p vss sky130_fd_pr__res_high_po w=1.41 l=2.45 m=2
+xr_load_n  vdd drn_n vss sky130_fd_pr__res_high_po w=1.41 l=2.45 m=2
+
+* ----------------------------------------------------------------------------
+* Edge shaping
+* ----------------------------------------------------------------------------
+* Two poles of about 100 ps each turn the 100 ps input edges into S curves
+* near 0.4 ns long, close to symmetric about the crossing, so that I and Q
+* overlap at every interpolator weight.
+xc_drn_p   drn_p vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc_drn_n   drn_n vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xr_ser_p   drn_p out_p vss sky130_fd_pr__res_high_po w=1.41 l=0.83
+xr_ser_n   drn_n out_n vss sky130_fd_pr__res_high_po w=1.41 l=0.83
+xc_edge_p  out_p vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_edge_n  out_n vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* local drain nodes
+c_drn_p    drn_p vss 5f
+c_drn_n    drn_n vss 5f
+
+* route to four slices
+c_out_p    out_p vss 60f
+c_out_n    out_n vss 60f
+
+* ----------------------------------------------------------------------------
+* Input pair
+* ----------------------------------------------------------------------------
+* switches fully on the 0.8 Vppd bench clock
+xm_in_p    drn_n in_p src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4
++          ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_in_n    drn_p in_n src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4
++          ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+c_src      src vss 5f
+
+* ----------------------------------------------------------------------------
+* Tail
+* ----------------------------------------------------------------------------
+* 1 mA, ten bias units
+xm_tail    src vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10
++          ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.ends iq_buf

@@ -1,0 +1,92 @@
+* ============================================================================
+* rx_lane.sp                  Receiver lane, pad to word
+* ============================================================================
+
+* The lane's top level is flat, and every bench that includes it drives these
+* nets by name. ngspice maps only the first 100 ports of a subcircuit call
+* and leaves the rest floating without a message, and the lane has 112.
+*
+* Ports
+*   pad_p pad_n                      line input
+*   ck_i_p ck_i_n ck_q_p ck_q_n      800 MHz quadrature clocks
+*   ibias                            100 uA reference, sunk by the lane
+*   pi_cdr_w0..15 pi_cdr_sgn_i/q     CDR interpolator control
+*   pi_scan_w0..15 pi_scan_sgn_i/q   scan interpolator control
+*   trim_d0_0..6 .. trim_s_0..6      slicer trims, bit 6 the sign
+*   dac_code0..6                     scan threshold, 64 is zero
+*   ctle_en scan_sel0..2             calibration and scan load select
+*   word0..19 clk200                 deserialised words and their clock
+*   vdd vss                          supply
+
+* front end
+xterm  pad_p pad_n term_p term_n vdd vss rx_term
+xctle1 term_p term_n mid_p mid_n vbn ctle_en vdd vss ctle_stage
+xctle2 mid_p mid_n sl_p sl_n vbn vdd vdd vss ctle_stage
+xbias  ibias vbn vdd vss bias
+
+* quadrature buffers
+xbufi  ck_i_p ck_i_n ci_p ci_n vbn vdd vss iq_buf
+xbufq  ck_q_p ck_q_n cq_p cq_n vbn vdd vss iq_buf
+
+* CDR interpolator, second slice on (Q, -I)
+xpi_d  ci_p ci_n cq_p cq_n pi_cdr_w0 pi_cdr_w1 pi_cdr_w2 pi_cdr_w3 pi_cdr_w4 pi_cdr_w5 pi_cdr_w6
++ pi_cdr_w7 pi_cdr_w8 pi_cdr_w9 pi_cdr_w10 pi_cdr_w11 pi_cdr_w12
++ pi_cdr_w13 pi_cdr_w14 pi_cdr_w15 pi_cdr_sgn_i pi_cdr_sgn_q vbn ck_d
++ ckb_d vdd vss pi_slice
+xpi_e  cq_p cq_n ci_n ci_p pi_cdr_w0 pi_cdr_w1 pi_cdr_w2 pi_cdr_w3 pi_cdr_w4 pi_cdr_w5 pi_cdr_w6
++ pi_cdr_w7 pi_cdr_w8 pi_cdr_w9 pi_cdr_w10 pi_cdr_w11 pi_cdr_w12
++ pi_cdr_w13 pi_cdr_w14 pi_cdr_w15 pi_cdr_sgn_i pi_cdr_sgn_q vbn ck_e
++ ckb_e vdd vss pi_slice
+
+* scan interpolator
+xpi_s  ci_p ci_n cq_p cq_n pi_scan_w0 pi_scan_w1 pi_scan_w2 pi_scan_w3 pi_scan_w4 pi_scan_w5
++ pi_scan_w6 pi_scan_w7 pi_scan_w8 pi_scan_w9 pi_scan_w10 pi_scan_w11
++ pi_scan_w12 pi_scan_w13 pi_scan_w14 pi_scan_w15 pi_scan_sgn_i
++ pi_scan_sgn_q vbn ck_s ckb_s vdd vss pi_slice
+xpi_sq cq_p cq_n ci_n ci_p pi_scan_w0 pi_scan_w1 pi_scan_w2 pi_scan_w3 pi_scan_w4 pi_scan_w5
++ pi_scan_w6 pi_scan_w7 pi_scan_w8 pi_scan_w9 pi_scan_w10 pi_scan_w11
++ pi_scan_w12 pi_scan_w13 pi_scan_w14 pi_scan_w15 pi_scan_sgn_i
++ pi_scan_sgn_q vbn ck_sq ckb_sq vdd vss pi_slice
+
+* slicers
+xsa_d0 sl_p sl_n vmid vmid ck_d trim_d0_0 trim_d0_1 trim_d0_2 trim_d0_3 trim_d0_4 trim_d0_5 trim_d0_6
++ q_d0 qb_d0 vdd vss strongarm
+xsa_d1 sl_p sl_n vmid vmid ckb_d trim_d1_0 trim_d1_1 trim_d1_2 trim_d1_3 trim_d1_4 trim_d1_5 trim_d1_6
++ q_d1 qb_d1 vdd vss strongarm
+xsa_e0 sl_p sl_n vmid vmid ck_e trim_e0_0 trim_e0_1 trim_e0_2 trim_e0_3 trim_e0_4 trim_e0_5 trim_e0_6
++ q_e0 qb_e0 vdd vss strongarm
+xsa_e1 sl_p sl_n vmid vmid ckb_e trim_e1_0 trim_e1_1 trim_e1_2 trim_e1_3 trim_e1_4 trim_e1_5 trim_e1_6
++ q_e1 qb_e1 vdd vss strongarm
+xsa_s  sl_p sl_n vth_p vth_n ck_s trim_s_0 trim_s_1 trim_s_2 trim_s_3 trim_s_4 trim_s_5 trim_s_6 q_s qb_s
++ vdd vss strongarm
+
+* scan threshold
+xdac   dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6
++ vth_p vth_n vmid vdd vss th_dac
+
+* deserialiser
+xdes   q_d0 q_d1 q_e0 q_e1 q_s ck_d ckb_d ck_e ckb_e ck_sq ckb_sq scan_sel0 scan_sel1 scan_sel2 word0 word1 word2 word3 word4 word5 word6
++ word7 word8 word9 word10 word11 word12 word13 word14 word15 word16
++ word17 word18 word19 clk200 vdd vss deser
+
+* top-level routing, estimated
+c_sl_p   sl_p   vss 25f
+c_sl_n   sl_n   vss 25f
+c_mid_p  mid_p  vss 10f
+c_mid_n  mid_n  vss 10f
+c_ck_d   ck_d   vss 20f
+c_ckb_d  ckb_d  vss 20f
+c_ck_e   ck_e   vss 20f
+c_ckb_e  ckb_e  vss 20f
+c_ck_s   ck_s   vss 10f
+c_ck_sq  ck_sq  vss 15f
+c_ckb_sq ckb_sq vss 15f
+c_q_d0   q_d0   vss 10f
+c_q_d1   q_d1   vss 10f
+c_q_e0   q_e0   vss 10f
+c_q_e1   q_e1   vss 10f
+c_q_s    q_s    vss 10f
+c_vmid   vmid   vss 30f
+c_vth_p  vth_p  vss 10f
+c_vth_n  vth_n  vss 10f
+c_vbn    vbn    vss 40f
