@@ -49,6 +49,7 @@ bench:
 
 plots:
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
 
 clean:
 	rm -rf $(BUILD)

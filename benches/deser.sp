@@ -47,22 +47,19 @@ xbuf_ckb_sq in_ckb_sq 0 0 vdd_clk vdd_clk ckb_sq sky130_fd_sc_hd__clkbuf_4
 * ----------------------------------------------------------------------------
 * Scan sweep
 * ----------------------------------------------------------------------------
-* The scan code ramps one code a cycle and holds while sel changes. mask
-* is low from each sel change until the loads have settled, and before the
-* start, and gates the margin search and the scan check.
-v_code    scan_code 0 pwl( 0 0 12.5n 0 35.625n 18.5 55.625n 18.5 95.625n 50.5
-+         115.625n 50.5 131.875n 63.5 144.875n 63.5)
-v_sel0    src_sel0 0 pwl( 0 0 48.625n 0 48.725n {vdd})
-v_sel1    src_sel1 0 pwl( 0 0 48.625n 0 48.725n {vdd} 108.625n {vdd} 108.725n
-+         0)
-v_sel2    src_sel2 0 pwl( 0 0 48.625n 0 48.725n {vdd} 108.625n {vdd} 108.725n
-+         0)
-v_mask    mask 0 pwl( 0 0 12.5n 0 12.51n 1 48.625n 1 48.635n 0 54.625n 0
-+         54.635n 1 108.625n 1 108.635n 0 114.625n 0 114.635n 1)
+* The scan code ramps one code a cycle. sel follows the rule and is launched
+* from flops on clk200, as the logic launches it.
+v_code    scan_code 0 pwl( 0 -6 1n -6 87.75n 63.4 98.75n 63.4)
+v_sel0    src_sel0 0 pwl( 0 0 60.375n 0 60.475n {vdd})
+v_sel1    src_sel1 0 0
+v_sel2    src_sel2 0 pwl( 0 0 20.375n 0 20.475n {vdd} 60.375n {vdd} 60.475n 0)
 
-r_sel0    src_sel0 sel0 1k
-r_sel1    src_sel1 sel1 1k
-r_sel2    src_sel2 sel2 1k
+xreg_sel0  clk200 src_sel0 0 0 vdd_log vdd_log reg_sel0 sky130_fd_sc_hd__dfxtp_1
+xreg_sel1  clk200 src_sel1 0 0 vdd_log vdd_log reg_sel1 sky130_fd_sc_hd__dfxtp_1
+xreg_sel2  clk200 src_sel2 0 0 vdd_log vdd_log reg_sel2 sky130_fd_sc_hd__dfxtp_1
+r_sel0    reg_sel0 sel0 1k
+r_sel1    reg_sel1 sel1 1k
+r_sel2    reg_sel2 sel2 1k
 
 * ----------------------------------------------------------------------------
 * Slicer inputs
@@ -227,51 +224,36 @@ v_e1      pat_e1 0 pwl( 0 -0.01 40p -0.01 1.21n -0.01 1.29n 0.01 3.71n 0.01
 +         152.46n 0.01 152.54n -0.01 153.71n -0.01 153.79n 0.01 156.21n 0.01
 +         156.29n -0.15 157.46n -0.15 157.54n -0.01 158.71n -0.01 158.75n
 +         -0.01) r=0 td=1.3125n
-v_s       pat_s 0 pwl( 0 -0.15 1.585n -0.15 1.665n 0.15 4.085n 0.15 4.165n
-+         -0.01 6.585n -0.01 6.665n 0.15 7.835n 0.15 7.915n -0.01 9.085n -0.01
-+         9.165n 0.01 10.335n 0.01 10.415n -0.01 11.585n -0.01 11.665n 0.15
-+         12.840859n 0.15 12.920859n -0.01 14.110391n -0.01 14.190391n 0.15
-+         16.649453n 0.15 16.729453n 0.01 19.188516n 0.01 19.268516n 0.15
-+         22.997109n 0.15 23.077109n -0.01 24.266641n -0.01 24.346641n -0.15
-+         25.536172n -0.15 25.616172n -0.01 26.805703n -0.01 26.885703n -0.15
-+         28.075234n -0.15 28.155234n -0.01 30.614297n -0.01 30.694297n 0.15
-+         31.883828n 0.15 31.963828n -0.15 36.946328n -0.15 37.026328n -0.01
-+         38.196328n -0.01 38.276328n 0.15 39.446328n 0.15 39.526328n 0.01
-+         40.696328n 0.01 40.776328n -0.01 44.446328n -0.01 44.526328n -0.15
-+         45.696328n -0.15 45.776328n 0.15 46.946328n 0.15 47.026328n -0.15
-+         48.196328n -0.15 48.276328n 0.01 49.446328n 0.01 49.526328n -0.01
-+         51.946328n -0.01 52.026328n -0.15 53.196328n -0.15 53.276328n 0.01
-+         55.696328n 0.01 55.776328n 0.15 56.961953n 0.15 57.041953n 0.01
-+         58.231484n 0.01 58.311484n -0.01 59.501016n -0.01 59.581016n -0.15
-+         60.770547n -0.15 60.850547n 0.15 62.040078n 0.15 62.120078n -0.01
-+         63.309609n -0.01 63.389609n -0.15 65.848672n -0.15 65.928672n 0.01
-+         67.118203n 0.01 67.198203n -0.15 68.387734n -0.15 68.467734n 0.01
-+         69.657266n 0.01 69.737266n 0.15 70.926797n 0.15 71.006797n -0.15
-+         72.196328n -0.15 72.276328n -0.01 73.465859n -0.01 73.545859n 0.15
-+         77.274453n 0.15 77.354453n -0.15 78.543984n -0.15 78.623984n 0.01
-+         79.813516n 0.01 79.893516n -0.15 81.083047n -0.15 81.163047n 0.15
-+         82.352578n 0.15 82.432578n -0.01 84.891641n -0.01 84.971641n 0.01
-+         86.161172n 0.01 86.241172n 0.15 88.700234n 0.15 88.780234n 0.01
-+         89.969766n 0.01 90.049766n 0.15 91.239297n 0.15 91.319297n -0.01
-+         92.508828n -0.01 92.588828n 0.01 93.778359n 0.01 93.858359n -0.15
-+         95.047891n -0.15 95.127891n -0.01 96.317422n -0.01 96.397422n -0.15
-+         98.821328n -0.15 98.901328n 0.15 100.071328n 0.15 100.151328n 0.01
-+         101.321328n 0.01 101.401328n 0.15 102.571328n 0.15 102.651328n -0.15
-+         105.071328n -0.15 105.151328n -0.01 106.321328n -0.01 106.401328n
-+         0.01 107.571328n 0.01 107.651328n -0.15 110.071328n -0.15
-+         110.151328n 0.01 111.321328n 0.01 111.401328n -0.01 112.571328n
-+         -0.01 112.651328n -0.15 113.821328n -0.15 113.901328n 0.01
-+         115.071328n 0.01 115.151328n 0.15 116.321328n 0.15 116.401328n -0.01
-+         117.586953n -0.01 117.666953n 0.15 118.856484n 0.15 118.936484n 0.01
-+         120.126016n 0.01 120.206016n -0.15 121.395547n -0.15 121.475547n
-+         0.15 122.665078n 0.15 122.745078n -0.15 123.934609n -0.15
-+         124.014609n 0.15 126.473672n 0.15 126.553672n -0.15 127.743203n
-+         -0.15 127.823203n 0.15 129.012734n 0.15 129.092734n 0.01 132.821328n
-+         0.01 132.901328n -0.01 134.075234n -0.01 134.155234n 0.01
-+         136.575234n 0.01 136.655234n -0.15 137.825234n -0.15 137.905234n
-+         -0.01 140.325234n -0.01 140.405234n 0.01 142.825234n 0.01
-+         142.905234n -0.01 144.075234n -0.01 144.155234n 0.15 145.325234n
-+         0.15 145.405234n -0.15 146.575234n -0.15 146.655234n -0.01)
+v_s       pat_s 0 pwl( 0 -0.15 1.477578n -0.15 1.557578n 0.15 4.016641n 0.15
++         4.096641n -0.01 6.555703n -0.01 6.635703n 0.15 7.825234n 0.15
++         7.905234n -0.01 9.094766n -0.01 9.174766n 0.01 10.364297n 0.01
++         10.444297n -0.01 11.633828n -0.01 11.713828n 0.15 12.903359n 0.15
++         12.983359n -0.01 14.172891n -0.01 14.252891n 0.15 16.711953n 0.15
++         16.791953n 0.01 19.251016n 0.01 19.331016n 0.15 23.059609n 0.15
++         23.139609n -0.01 24.329141n -0.01 24.409141n -0.15 25.598672n -0.15
++         25.678672n -0.01 26.868203n -0.01 26.948203n -0.15 28.137734n -0.15
++         28.217734n -0.01 30.676797n -0.01 30.756797n 0.15 31.946328n 0.15
++         32.026328n -0.15 37.024453n -0.15 37.104453n -0.01 38.293984n -0.01
++         38.373984n 0.15 39.563516n 0.15 39.643516n 0.01 40.833047n 0.01
++         40.913047n -0.01 44.641641n -0.01 44.721641n -0.15 45.911172n -0.15
++         45.991172n 0.15 47.180703n 0.15 47.260703n -0.15 48.450234n -0.15
++         48.530234n 0.01 49.719766n 0.01 49.799766n -0.01 52.258828n -0.01
++         52.338828n -0.15 53.528359n -0.15 53.608359n 0.01 56.067422n 0.01
++         56.147422n 0.15 57.336953n 0.15 57.416953n 0.01 58.606484n 0.01
++         58.686484n -0.01 59.876016n -0.01 59.956016n -0.15 61.145547n -0.15
++         61.225547n 0.15 62.415078n 0.15 62.495078n -0.01 63.684609n -0.01
++         63.764609n -0.15 66.223672n -0.15 66.303672n 0.01 67.493203n 0.01
++         67.573203n -0.15 68.762734n -0.15 68.842734n 0.01 70.032266n 0.01
++         70.112266n 0.15 71.301797n 0.15 71.381797n -0.15 72.571328n -0.15
++         72.651328n -0.01 73.840859n -0.01 73.920859n 0.15 77.649453n 0.15
++         77.729453n -0.15 78.918984n -0.15 78.998984n 0.01 80.188516n 0.01
++         80.268516n -0.15 81.458047n -0.15 81.538047n 0.15 82.727578n 0.15
++         82.807578n -0.01 85.266641n -0.01 85.346641n 0.01 86.536172n 0.01
++         86.616172n 0.15 89.073281n 0.15 89.153281n 0.01 90.323281n 0.01
++         90.403281n 0.15 91.573281n 0.15 91.653281n -0.01 92.823281n -0.01
++         92.903281n 0.01 94.073281n 0.01 94.153281n -0.15 95.323281n -0.15
++         95.403281n -0.01 96.573281n -0.01 96.653281n -0.15 99.073281n -0.15
++         99.153281n 0.15 100.323281n 0.15 100.403281n 0.01)
 
 e_d0_p    drv_d0_p vcm pat_d0 0 1
 e_d0_n    vcm drv_d0_n pat_d0 0 1
@@ -396,31 +378,33 @@ c_word17  word17 0 10f
 c_word18  word18 0 10f
 c_word19  word19 0 10f
 c_clk200  clk200 0 40f
+* clk200 also clocks the three sel flops above
 
 .option klu
-.tran 10p 144.875n 0 50p
+.tran 10p 98.75n 0 20p
 
-.save v(ck_d) v(ck_e) v(ckb_d) v(ckb_e) v(ckb_sq) v(clk200) v(d0) v(d1) v(e0)
-+     v(e1) v(mask) v(pat_d0) v(pat_d1) v(pat_e0) v(pat_e1) v(pat_s) v(s)
-+     v(scan_code) v(vdd_des) v(word0) v(word1) v(word10) v(word11) v(word12)
-+     v(word13) v(word14) v(word15) v(word16) v(word17) v(word18) v(word19)
-+     v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9)
-+     v(xdut.cap_clk) v(xdut.ctl_ck_d) v(xdut.ctl_ck_e) v(xdut.ctl_ckb_d)
-+     v(xdut.ctl_ckb_e) v(xdut.d0_r) v(xdut.d0_s1) v(xdut.d0_s2) v(xdut.d0_s3)
-+     v(xdut.d1_r) v(xdut.d1_s1) v(xdut.d1_s2) v(xdut.d1_s3) v(xdut.div_a)
-+     v(xdut.div_bn) v(xdut.div_p) v(xdut.e0_r) v(xdut.e0_s1) v(xdut.e0_s2)
-+     v(xdut.e0_s3) v(xdut.e1_r) v(xdut.e1_s1) v(xdut.e1_s2) v(xdut.e1_s3)
-+     v(xdut.en_d0) v(xdut.en_d1) v(xdut.en_e0) v(xdut.en_e1) v(xdut.en_s)
+.save v(ck_d) v(ck_e) v(ckb_d) v(ckb_e) v(clk200) v(d0) v(d1) v(e0) v(e1)
++     v(mask) v(pat_d0) v(pat_d1) v(pat_e0) v(pat_e1) v(pat_s) v(s)
++     v(scan_code) v(sel2) v(vdd_des) v(word0) v(word1) v(word10) v(word11)
++     v(word12) v(word13) v(word14) v(word15) v(word16) v(word17) v(word18)
++     v(word19) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8)
++     v(word9) v(xdut.cap_clk) v(xdut.ckb_sq_t) v(xdut.cmp_a) v(xdut.cmp_b)
++     v(xdut.ctl_ck_d) v(xdut.ctl_ck_e) v(xdut.ctl_ckb_d) v(xdut.ctl_ckb_e)
++     v(xdut.d0_r) v(xdut.d0_s1) v(xdut.d0_s2) v(xdut.d0_s3) v(xdut.d1_r)
++     v(xdut.d1_s1) v(xdut.d1_s2) v(xdut.d1_s3) v(xdut.div_a) v(xdut.div_bn)
++     v(xdut.div_p) v(xdut.e0_r) v(xdut.e0_s1) v(xdut.e0_s2) v(xdut.e0_s3)
++     v(xdut.e1_r) v(xdut.e1_s1) v(xdut.e1_s2) v(xdut.e1_s3) v(xdut.en_d0)
++     v(xdut.en_d1) v(xdut.en_e0) v(xdut.en_e1) v(xdut.en_sa) v(xdut.en_sb)
 +     v(xdut.h0_d0) v(xdut.h0_d1) v(xdut.h0_e0) v(xdut.h0_e1) v(xdut.h0_s)
 +     v(xdut.h1_d0) v(xdut.h1_d1) v(xdut.h1_e0) v(xdut.h1_e1) v(xdut.h1_s)
 +     v(xdut.h2_d0) v(xdut.h2_d1) v(xdut.h2_e0) v(xdut.h2_e1) v(xdut.h2_s)
 +     v(xdut.h3_d0) v(xdut.h3_d1) v(xdut.h3_e0) v(xdut.h3_e1) v(xdut.h3_s)
 +     v(xdut.load_d0) v(xdut.load_d1) v(xdut.load_e0) v(xdut.load_e1)
-+     v(xdut.load_s) v(xdut.pre_d1a) v(xdut.pre_d1b) v(xdut.pulse0)
-+     v(xdut.pulse1) v(xdut.pulse2) v(xdut.run_d0) v(xdut.run_d1)
-+     v(xdut.run_e0) v(xdut.run_e1) v(xdut.run_s) v(xdut.s_r) v(xdut.s_s1)
-+     v(xdut.s_s2) v(xdut.s_s3) v(xdut.scan_a) v(xdut.scan_h)
-+     v(xdut.scan_pick) i(v_des)
++     v(xdut.load_sa) v(xdut.load_sb) v(xdut.match) v(xdut.pre_d1a)
++     v(xdut.pre_d1b) v(xdut.pulse0) v(xdut.pulse1) v(xdut.run_d0)
++     v(xdut.run_d1) v(xdut.run_e0) v(xdut.run_e1) v(xdut.run_s) v(xdut.s_r)
++     v(xdut.s_s1) v(xdut.s_s2) v(xdut.s_s3) v(xdut.scan_h) v(xdut.scan_p)
++     i(v_des)
 
 .control
 set num_threads=1
@@ -431,9 +415,9 @@ run
 * ----------------------------------------------------------------------------
 set tran = $curplot
 let per     = 1.25n
-let settle  = 12.5n
-let step    = 19.5312p
 let t0      = 1n
+let start   = 6n
+let step    = 19.5312p
 let vsup    = v(vdd_des)[0]
 let vth     = vsup/2
 
@@ -459,13 +443,22 @@ end
 * ----------------------------------------------------------------------------
 * Setup and hold at every flop
 * ----------------------------------------------------------------------------
-* For each data pin, every crossing outside the mask is placed against the
-* clock's own edge train, which is periodic apart from the scan phase.
+* Every data-pin crossing is placed against its clock's own edge train,
+* which is periodic apart from the scan phase. Crossings are skipped during
+* start-up. The scan hold registers and gates count only while their branch
+* is selected, and they and the capture flops skip 10 ns after a sel change.
 let nt   = length(time)
 let ta   = time[0,nt-2]
 let dt   = time[1,nt-1] - ta
-let msk  = v(mask)[0,nt-2] gt 0.5
+meas tran sw1 when v(sel2)=$&vth rise=1
+meas tran sw2 when v(sel2)=$&vth fall=1
+let ok   = ta gt start
+let live = ok * (((ta lt sw1) + (ta gt sw1 + 10n)) gt 0)
+let live = live * (((ta lt sw2) + (ta gt sw2 + 10n)) gt 0)
+let on_a = live * (v(sel2)[0,nt-2] lt vth)
+let on_b = live * (v(sel2)[0,nt-2] gt vth)
 let xsc  = v(scan_code)[0,nt-2]*step
+let big  = 1
 
 set dpin  = ( d0 xdut.d0_r xdut.d0_s1 xdut.d0_s2 xdut.d0_s3 xdut.d0_s2
 +             xdut.d0_s1 xdut.d0_r d1 xdut.d1_r xdut.d1_s1 xdut.d1_s2
@@ -473,14 +466,16 @@ set dpin  = ( d0 xdut.d0_r xdut.d0_s1 xdut.d0_s2 xdut.d0_s3 xdut.d0_s2
 +             xdut.e0_s1 xdut.e0_s2 xdut.e0_s3 xdut.e0_s2 xdut.e0_s1 xdut.e0_r
 +             e1 xdut.e1_r xdut.e1_s1 xdut.e1_s2 xdut.e1_s3 xdut.e1_s2
 +             xdut.e1_s1 xdut.e1_r s xdut.s_r xdut.s_s1 xdut.s_s2 xdut.s_s3
-+             xdut.s_s2 xdut.s_s1 xdut.s_r xdut.h0_d0 xdut.h1_d0 xdut.h2_d0
-+             xdut.h3_d0 xdut.h0_d1 xdut.h1_d1 xdut.h2_d1 xdut.h3_d1
-+             xdut.h0_e0 xdut.h1_e0 xdut.h2_e0 xdut.h3_e0 xdut.h0_e1
-+             xdut.h1_e1 xdut.h2_e1 xdut.h3_e1 xdut.h0_s xdut.h1_s xdut.h2_s
-+             xdut.h3_s xdut.div_bn xdut.div_a xdut.div_p xdut.pulse0
-+             xdut.pulse1 xdut.pulse2 xdut.pulse1 xdut.en_d0 xdut.pulse0
-+             xdut.pre_d1a xdut.pre_d1b xdut.scan_pick xdut.scan_a xdut.scan_h
-+             xdut.en_d0 xdut.en_d1 xdut.en_e0 xdut.en_e1 xdut.en_s )
++             xdut.s_s2 xdut.s_s1 xdut.s_r xdut.s_s3 xdut.s_s2 xdut.s_s1
++             xdut.s_r xdut.h0_d0 xdut.h1_d0 xdut.h2_d0 xdut.h3_d0 xdut.h0_d1
++             xdut.h1_d1 xdut.h2_d1 xdut.h3_d1 xdut.h0_e0 xdut.h1_e0
++             xdut.h2_e0 xdut.h3_e0 xdut.h0_e1 xdut.h1_e1 xdut.h2_e1
++             xdut.h3_e1 xdut.h0_s xdut.h1_s xdut.h2_s xdut.h3_s xdut.div_bn
++             xdut.div_a xdut.div_p xdut.pulse0 xdut.pulse1 xdut.pulse1
++             xdut.en_d0 xdut.pulse0 xdut.pre_d1a xdut.pre_d1b xdut.cmp_a
++             xdut.cmp_b xdut.match xdut.scan_p xdut.scan_p xdut.scan_h
++             xdut.en_d0 xdut.en_d1 xdut.en_e0 xdut.en_e1 xdut.en_sa
++             xdut.en_sb )
 set cpin  = ( xdut.run_d0 xdut.run_d0 xdut.run_d0 xdut.run_d0 xdut.load_d0
 +             xdut.load_d0 xdut.load_d0 xdut.load_d0 xdut.run_d1 xdut.run_d1
 +             xdut.run_d1 xdut.run_d1 xdut.load_d1 xdut.load_d1 xdut.load_d1
@@ -488,46 +483,62 @@ set cpin  = ( xdut.run_d0 xdut.run_d0 xdut.run_d0 xdut.run_d0 xdut.load_d0
 +             xdut.load_e0 xdut.load_e0 xdut.load_e0 xdut.load_e0 xdut.run_e1
 +             xdut.run_e1 xdut.run_e1 xdut.run_e1 xdut.load_e1 xdut.load_e1
 +             xdut.load_e1 xdut.load_e1 xdut.run_s xdut.run_s xdut.run_s
-+             xdut.run_s xdut.load_s xdut.load_s xdut.load_s xdut.load_s
++             xdut.run_s xdut.load_sa xdut.load_sa xdut.load_sa xdut.load_sa
++             xdut.load_sb xdut.load_sb xdut.load_sb xdut.load_sb xdut.cap_clk
 +             xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk
 +             xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk
 +             xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk
-+             xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk
++             xdut.cap_clk xdut.cap_clk xdut.cap_clk xdut.cap_clk
 +             xdut.ctl_ck_d xdut.ctl_ck_d xdut.ctl_ck_d xdut.ctl_ck_d
-+             xdut.ctl_ck_d xdut.ctl_ck_d xdut.ctl_ckb_e xdut.ctl_ckb_d
-+             xdut.ctl_ckb_e xdut.ctl_ckb_d xdut.ctl_ck_e xdut.ctl_ck_d
-+             xdut.ctl_ckb_e xdut.ctl_ckb_d ckb_e ck_e ck_d ckb_d ckb_sq )
++             xdut.ctl_ck_d xdut.ctl_ckb_e xdut.ctl_ckb_d xdut.ctl_ckb_e
++             xdut.ctl_ckb_d xdut.ctl_ck_e xdut.ctl_ck_d xdut.ctl_ck_d ck_d
++             ck_d ckb_e ckb_d ckb_e ck_e ck_d ckb_d xdut.ckb_sq_t
++             xdut.ckb_sq_t )
 set nper  = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
-+             1 1 1 1 1 1 1 1 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 1 1 1 1
-+             1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
++             1 1 1 1 1 1 1 1 1 1 1 1 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4
++             1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
 set moving = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+              1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+              0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 )
++              1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++              0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 )
+set branch = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++              0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
++              0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 )
 set group = ( 1 2 2 2 2 2 2 2 1 2 2 2 2 2 2 2 1 2 2 2 2 2 2 2 1 2 2 2 2 2 2 2
-+             1 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 4 4 4 4
-+             4 4 4 4 4 4 4 4 4 4 5 5 5 5 5 )
++             1 2 2 2 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
++             4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 5 5 5 5 5 5 )
 
-let setup_worst = vector(6)*0 + 1
-let hold_worst  = vector(6)*0 + 1
+let setup_worst = vector(6)*0 + big
+let hold_worst  = vector(6)*0 + big
 let i = 1
-while i le 79
+while i le 86
   set dn = $dpin[$&i]
   set cn = $cpin[$&i]
   let np = $nper[$&i]
   let mv = $moving[$&i]
+  let br = $branch[$&i]
   let gr = $group[$&i]
-  meas tran tref when v($cn)=$&vth rise=4
+  meas tran tref when v($cn)=$&vth rise=2 from=$&start
   meas tran cref find v(scan_code) at=$&tref
   let tref = tref - mv*cref*step
-  let s  = v($dn) - vth
-  let s0 = s[0,nt-2]
-  let s1 = s[1,nt-1]
-  let cr = ((s0*s1) lt 0)*msk
+  let sig = v($dn) - vth
+  let s0  = sig[0,nt-2]
+  let s1  = sig[1,nt-1]
+  let use = ok
+  if br eq 3
+    let use = live
+  end
+  if br eq 1
+    let use = on_a
+  end
+  if br eq 2
+    let use = on_b
+  end
+  let cr = ((s0*s1) lt 0)*use
   let tx = ta + dt*s0/(s0 - s1 + 1e3*(cr eq 0))
   let ph = tx - tref - mv*xsc
   let ph = ph - np*per*floor(ph/(np*per))
-  let su = vecmin(cr*(np*per - ph) + (1 - cr))
-  let ho = vecmin(cr*ph + (1 - cr))
+  let su = cr*(np*per - ph) + (1 - cr)*big
+  let ho = cr*ph + (1 - cr)*big
   if gr eq 5
     let su = su - tsu_cg
     let ho = ho - th_cg
@@ -535,6 +546,14 @@ while i le 79
     let su = su - tsu_ff
     let ho = ho - th_ff
   end
+  if br gt 0
+    if (gr eq 5) and (br lt 3)
+      let gsu_$&br = su
+      let gho_$&br = ho
+    end
+  end
+  let su = vecmin(su)
+  let ho = vecmin(ho)
   if su lt setup_worst[$&gr]
     let setup_worst[$&gr] = su
     set setup_pin_$&gr = $dn
@@ -548,6 +567,8 @@ end
 
 let retime_setup  = setup_worst[1]*1e12
 let retime_hold   = hold_worst[1]*1e12
+let shift_setup   = setup_worst[2]*1e12
+let shift_hold    = hold_worst[2]*1e12
 let capture_setup = setup_worst[3]*1e12
 let capture_hold  = hold_worst[3]*1e12
 let data_setup    = vecmin(setup_worst[1,3])*1e12
@@ -560,22 +581,22 @@ let gate_hold     = hold_worst[5]*1e12
 * ----------------------------------------------------------------------------
 * Word delay from the clk200 falling edge
 * ----------------------------------------------------------------------------
-meas tran tfall when v(clk200)=$&vth fall=4
-meas tran trise when v(clk200)=$&vth rise=4
-let late  = ta gt settle
-let dmin  = 1
-let dmax  = -1
+meas tran tfall when v(clk200)=$&vth fall=2 from=$&start
+meas tran trise when v(clk200)=$&vth rise=2 from=$&start
+let late  = ta gt start
+let dmin  = big
+let dmax  = -big
 let b = 0
 while b lt 20
-  let s  = v(word$&b) - vth
-  let s0 = s[0,nt-2]
-  let s1 = s[1,nt-1]
-  let cr = ((s0*s1) lt 0)*late
-  let tx = ta + dt*s0/(s0 - s1 + 1e3*(cr eq 0))
-  let ph = tx - tfall
-  let ph = ph - 4*per*floor(ph/(4*per))
-  let lo = vecmin(cr*ph + (1 - cr))
-  let hi = vecmax(cr*ph - (1 - cr))
+  let sig = v(word$&b) - vth
+  let s0  = sig[0,nt-2]
+  let s1  = sig[1,nt-1]
+  let cr  = ((s0*s1) lt 0)*late
+  let tx  = ta + dt*s0/(s0 - s1 + 1e3*(cr eq 0))
+  let ph  = tx - tfall
+  let ph  = ph - 4*per*floor(ph/(4*per))
+  let lo  = vecmin(cr*ph + (1 - cr)*big)
+  let hi  = vecmax(cr*ph - (1 - cr)*big)
   if lo lt dmin
     let dmin = lo
   end
@@ -663,7 +684,6 @@ let b_s = interpolate({$tran}.v(pat_s)) gt 0
 * latency search, d0 d1 e0 e1
 setplot $wplot
 let c0     = {$tran}.c0
-let ncycle = {$tran}.ncycle
 let nbit   = length(jbit)
 let first  = 8
 let last   = nbit - 8
@@ -686,7 +706,8 @@ while lag le 16
 end
 let word_errors = word_errors + best
 let lag = lat[0]
-echo stream d0 latency $&lag cycles, $&best bits wrong
+let nchk = last - first + 1
+echo stream d0 latency $&lag cycles, $&best of $&nchk bits wrong
 let ref  = {$iplot_d1}.b_d1
 let best = nbit
 let lag  = 4
@@ -704,7 +725,8 @@ while lag le 16
 end
 let word_errors = word_errors + best
 let lag = lat[1]
-echo stream d1 latency $&lag cycles, $&best bits wrong
+let nchk = last - first + 1
+echo stream d1 latency $&lag cycles, $&best of $&nchk bits wrong
 let ref  = {$iplot_e0}.b_e0
 let best = nbit
 let lag  = 4
@@ -722,7 +744,8 @@ while lag le 16
 end
 let word_errors = word_errors + best
 let lag = lat[2]
-echo stream e0 latency $&lag cycles, $&best bits wrong
+let nchk = last - first + 1
+echo stream e0 latency $&lag cycles, $&best of $&nchk bits wrong
 let ref  = {$iplot_e1}.b_e1
 let best = nbit
 let lag  = 4
@@ -740,25 +763,25 @@ while lag le 16
 end
 let word_errors = word_errors + best
 let lag = lat[3]
-echo stream e1 latency $&lag cycles, $&best bits wrong
+let nchk = last - first + 1
+echo stream e1 latency $&lag cycles, $&best of $&nchk bits wrong
 
-* scan stream at the d0 alignment, each sample counted at its nearest code
+* Scan samples at the d0 alignment, each counted at its nearest code.
+* Samples at negative codes fall in start-up and are not counted.
 let lag    = lat[0]
 let ref    = {$iplot_s}.b_s
 let code   = {$iplot_s}.code
 let seen   = vector(64)*0
 let wrong  = vector(64)*0
-let i = 8
+let pr     = {$tran}.per
+let i = first
 while i lt nbit - 4
-  let m  = floor(i/4)
   let n  = c0 - lag + i
-  let tw = {$tran}.trise + m*4*{$tran}.per
-  let ts = {$tran}.t0 + n*{$tran}.per
-  let use = (n ge 0) and (n lt length(ref)) and (ts ge {$tran}.settle)
-  let use = use and not ((ts lt 48.625n) and (tw gt 48.625n))
-  let use = use and not ((ts ge 48.625n) and (ts le 54.625n))
-  let use = use and not ((ts lt 108.625n) and (tw gt 108.625n))
-  let use = use and not ((ts ge 108.625n) and (ts le 114.625n))
+  let ts = {$tran}.t0 + n*pr
+  let use = (n ge 0) and (n lt length(ref))
+  if use
+    let use = code[$&n] gt -0.5
+  end
   if use
     let o = floor(code[$&n] + 0.5)
     let seen[$&o]  = seen[$&o] + 1
@@ -767,23 +790,47 @@ while i lt nbit - 4
   let i = i + 1
 end
 let bad = ((wrong gt 0) + (seen eq 0)) gt 0
-let scan_offset_errors = mean(bad)*length(bad)
-let scan_words_min = vecmin(seen)
+let scan_offset_errors = sum(bad)
+let scan_samples_min = vecmin(seen)
+setplot $tran
+
+* ----------------------------------------------------------------------------
+* Scan gate margin at each offset
+* ----------------------------------------------------------------------------
+* Each enable crossing is binned at its nearest code. The table goes to
+* deser_scan.txt in the run folder.
+let xc  = v(scan_code)[0,nt-2]
+let bin = floor(xc + 0.5)
+let gsu = gsu_1 + gsu_2 - big
+let gho = gho_1 + gho_2 - big
+echo offset sel2 sel1 sel0 samples wrong gate_setup_ps gate_hold_ps > deser_scan.txt
 let o = 0
 while o lt 64
-  if bad[$&o] gt 0
-    let ns = seen[$&o]
-    let nw = wrong[$&o]
-    echo scan offset $&o, $&ns words, $&nw bits wrong
+  let away = big*(bin ne o)
+  let fsu = vecmin(gsu + away)*1e12
+  let fho = vecmin(gho + away)*1e12
+  let ns  = {$wplot}.seen[$&o]
+  let nw  = {$wplot}.wrong[$&o]
+  let r2 = 0
+  let r0 = 0
+  if o ge 10
+    let r2 = 1
+  end
+  if o ge 42
+    let r2 = 0
+    let r0 = 1
+  end
+  echo $&o $&r2 0 $&r0 $&ns $&nw $&fsu $&fho >> deser_scan.txt
+  if {$wplot}.bad[$&o] gt 0
+    echo scan offset $&o, $&ns samples, $&nw wrong
   end
   let o = o + 1
 end
-setplot $tran
 
 * ----------------------------------------------------------------------------
 * Supply current
 * ----------------------------------------------------------------------------
-meas tran ides avg i(v_des) from=$&settle to=$&tstop
+meas tran ides avg i(v_des) from=$&start to=$&tstop
 let current = -ides*1e3
 
 * ----------------------------------------------------------------------------
@@ -797,6 +844,10 @@ let f = retime_setup
 echo retime_setup_margin_ps = $&f
 let f = retime_hold
 echo retime_hold_margin_ps = $&f
+let f = shift_setup
+echo shift_setup_margin_ps = $&f
+let f = shift_hold
+echo shift_hold_margin_ps = $&f
 let f = capture_setup
 echo capture_setup_margin_ps = $&f
 let f = capture_hold
@@ -813,17 +864,18 @@ let f = {$wplot}.word_errors
 echo word_errors = $&f
 let f = {$wplot}.scan_offset_errors
 echo scan_offset_errors = $&f
-let f = {$wplot}.scan_words_min
-echo scan_words_min = $&f
+let f = {$wplot}.scan_samples_min
+echo scan_samples_min = $&f
 let f = word_delay_min
 echo word_delay_min_ps = $&f
 let f = word_delay_max
 echo word_delay_max_ps = $&f
 let f = current
 echo current_ma = $&f
-echo worst setup, retime $setup_pin_1 shift $setup_pin_2 capture $setup_pin_3
-echo worst hold, retime $hold_pin_1 shift $hold_pin_2 capture $hold_pin_3
-echo worst control $setup_pin_4 $hold_pin_4, gate $setup_pin_5 $hold_pin_5
+echo worst setup: retime $setup_pin_1, shift $setup_pin_2, capture $setup_pin_3
+echo worst hold: retime $hold_pin_1, shift $hold_pin_2, capture $hold_pin_3
+echo worst control: setup $setup_pin_4, hold $hold_pin_4
+echo worst gate: setup $setup_pin_5, hold $hold_pin_5
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* pi bench: phase interpolator code sweep with slicer and deserialiser loads
+* pi bench: phase interpolator code sweep with slicer and deserialiser clock loads
 * ============================================================================
 * pi.sp                       Interpolator phase table, every code
 * ============================================================================
@@ -120,23 +120,46 @@ xpi_sq    bq_p bq_n bi_n bi_p
 * ----------------------------------------------------------------------------
 * Slicer and deserialiser loads
 * ----------------------------------------------------------------------------
-* Slicer inputs and thresholds sit at the common mode of the CTLE output.
-v_cm      cm_src  0 {vdd-0.6}
-r_cm      cm_src  cm 50
+* Slicers see 100 mV at the CTLE output common mode. Balanced inputs would
+* leave them metastable and the transient crawling.
+v_in_p    in_p_src 0 {vdd-0.55}
+v_in_n    in_n_src 0 {vdd-0.65}
+v_th      th_src   0 {vdd-0.6}
+r_in_p    in_p_src in_p 50
+r_in_n    in_n_src in_n 50
+r_th      th_src   th   50
 v_trim    trim_src 0 0
 r_trim    trim_src trim 1k
-r_sel     trim_src sel 1k
 
-xsa_d0    cm cm cm cm ck_d  trim trim trim trim trim trim trim d0 d0b vdd 0 strongarm
-xsa_d1    cm cm cm cm ckb_d trim trim trim trim trim trim trim d1 d1b vdd 0 strongarm
-xsa_e0    cm cm cm cm ck_e  trim trim trim trim trim trim trim e0 e0b vdd 0 strongarm
-xsa_e1    cm cm cm cm ckb_e trim trim trim trim trim trim trim e1 e1b vdd 0 strongarm
-xsa_s     cm cm cm cm ck_s  trim trim trim trim trim trim trim s  sb  vdd 0 strongarm
+xsa_d0    in_p in_n th th ck_d  trim trim trim trim trim trim trim d0 d0b vdd 0 strongarm
+xsa_d1    in_n in_p th th ckb_d trim trim trim trim trim trim trim d1 d1b vdd 0 strongarm
+xsa_e0    in_p in_n th th ck_e  trim trim trim trim trim trim trim e0 e0b vdd 0 strongarm
+xsa_e1    in_n in_p th th ckb_e trim trim trim trim trim trim trim e1 e1b vdd 0 strongarm
+xsa_s     in_p in_n th th ck_s  trim trim trim trim trim trim trim s  sb  vdd 0 strongarm
 
-xdes      d0 d1 e0 e1 s ck_d ckb_d ck_e ckb_e ck_sq ckb_sq sel sel sel
-+         word0 word1 word2 word3 word4 word5 word6 word7 word8 word9
-+         word10 word11 word12 word13 word14 word15 word16 word17 word18 word19
-+         clk200 vdd 0 deser
+* The deserialiser's clock inputs, cell for cell as in deser.sp. The whole
+* deserialiser would multiply the run time by about six for the same load.
+xrun_d0   ckb_e  vdd 0 0 vdd vdd run_d0  sky130_fd_sc_hd__dlclkp_1
+xload_d0  ckb_e  0   0 0 vdd vdd load_d0 sky130_fd_sc_hd__dlclkp_1
+xrun_d1   ck_e   vdd 0 0 vdd vdd run_d1  sky130_fd_sc_hd__dlclkp_1
+xload_d1  ck_e   0   0 0 vdd vdd load_d1 sky130_fd_sc_hd__dlclkp_1
+xrun_e0   ck_d   vdd 0 0 vdd vdd run_e0  sky130_fd_sc_hd__dlclkp_1
+xload_e0  ck_d   0   0 0 vdd vdd load_e0 sky130_fd_sc_hd__dlclkp_1
+xrun_e1   ckb_d  vdd 0 0 vdd vdd run_e1  sky130_fd_sc_hd__dlclkp_1
+xload_e1  ckb_d  0   0 0 vdd vdd load_e1 sky130_fd_sc_hd__dlclkp_1
+xrun_s    ckb_sq vdd 0 0 vdd vdd run_s   sky130_fd_sc_hd__dlclkp_1
+xload_s   ckb_sq 0   0 0 vdd vdd load_s  sky130_fd_sc_hd__dlclkp_1
+xctl_ck_d  ck_d  0 0 vdd vdd ctl_ck_d  sky130_fd_sc_hd__clkbuf_2
+xctl_ckb_d ckb_d 0 0 vdd vdd ctl_ckb_d sky130_fd_sc_hd__clkbuf_2
+xctl_ck_e  ck_e  0 0 vdd vdd ctl_ck_e  sky130_fd_sc_hd__clkbuf_2
+xctl_ckb_e ckb_e 0 0 vdd vdd ctl_ckb_e sky130_fd_sc_hd__clkbuf_2
+
+* deserialiser pin wiring
+c_des_ck_d   ck_d   0 4f
+c_des_ckb_d  ckb_d  0 4f
+c_des_ck_e   ck_e   0 4f
+c_des_ckb_e  ckb_e  0 4f
+c_des_ckb_sq ckb_sq 0 4f
 
 * ----------------------------------------------------------------------------
 * Code sweep

@@ -13,14 +13,15 @@ vck       cks     0    pulse({vdd} 0 0.1n 50p 50p 0.575n 1.25n)
 xcb       cks vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
 * differential input
-* Each side is a pulse about 1.2 V with 20 ps edges behind 600 ohm.
-vp        sp      0    pulse(1.19 1.21 1.0n 20p 20p 5n 10n)
-vn        sn      0    pulse(1.21 1.19 1.0n 20p 20p 5n 10n)
+* Each side is a pulse about the VDD - 0.6 V common mode with 20 ps edges
+* behind 600 ohm.
+vp        sp      0    pulse({vdd-0.61} {vdd-0.59} 1.0n 20p 20p 5n 10n)
+vn        sn      0    pulse({vdd-0.59} {vdd-0.61} 1.0n 20p 20p 5n 10n)
 rp        sp      ip   600
 rn        sn      in   600
 
 * threshold DAC midpoint
-vmid      mid     0    1.2
+vmid      mid     0    {vdd-0.6}
 rtp       mid     tp   600
 rtn       mid     tn   600
 
@@ -28,7 +29,10 @@ rtn       mid     tn   600
 vtrim     ts      0    0
 rtrim     ts      tz   1k
 
-xs        ip in tp tn ck tz tz tz tz tz tz tz q qb vdd vss strongarm
+* own supply, so that the slicer current can be read alone
+vsa       vdd_sa  0    {vdd}
+
+xs        ip in tp tn ck tz tz tz tz tz tz tz q qb vdd_sa vss strongarm
 
 * next stage
 xff       ck q vss vss vdd vdd qo sky130_fd_sc_hd__dfxtp_1
@@ -41,6 +45,13 @@ cw        q       0    15f
 set num_threads=1
 setplot const
 let worst = vector(2)
+op
+let supply = v(vdd)
+set supply_text = "$&supply"
+set run_plot = $curplot
+setplot const
+destroy $run_plot
+let common = $supply_text - 0.6
 
 * decision time
 * The time runs from the clock at vdd/2 to the first of q or qb crossing
@@ -54,11 +65,11 @@ while level < 2
   let polarity = 0
   while polarity < 2
     let sign = 1 - 2*polarity
-    let before = 1.2 - sign*half
-    let after = 1.2 + sign*half
+    let before = common - sign*half
+    let after = common + sign*half
     alter @vp[pulse] = [ $&before $&after 1.0n 20p 20p 5n 10n ]
-    let before = 1.2 + sign*half
-    let after = 1.2 - sign*half
+    let before = common + sign*half
+    let after = common - sign*half
     alter @vn[pulse] = [ $&before $&after 1.0n 20p 20p 5n 10n ]
     tran 5p 3.2n
     let vmid_level = v(vdd)[0]/2
@@ -90,8 +101,10 @@ echo "resolve_300mv_ps = $&resolve_300mv_ps"
 * aperture delay
 * A +-20 mV step crosses zero at the step time plus 10 ps. A step well
 * before the sampling instant is decided positive, one after it negative.
-alter @vp[pulse] = [ 1.19 1.21 1.0n 20p 20p 5n 10n ]
-alter @vn[pulse] = [ 1.21 1.19 1.0n 20p 20p 5n 10n ]
+let low_level = common - 0.01
+let high_level = common + 0.01
+alter @vp[pulse] = [ $&low_level $&high_level 1.0n 20p 20p 5n 10n ]
+alter @vn[pulse] = [ $&high_level $&low_level 1.0n 20p 20p 5n 10n ]
 tran 5p 1.4n
 let vmid_level = v(vdd)[0]/2
 meas tran clock_edge when v(ck)=vmid_level rise=1
@@ -106,8 +119,8 @@ let step = 0
 while step < 9
   let middle = (early + late)/2
   let delay_start = middle - 10e-12
-  alter @vp[pulse] = [ 1.19 1.21 $&delay_start 20p 20p 5n 10n ]
-  alter @vn[pulse] = [ 1.21 1.19 $&delay_start 20p 20p 5n 10n ]
+  alter @vp[pulse] = [ $&low_level $&high_level $&delay_start 20p 20p 5n 10n ]
+  alter @vn[pulse] = [ $&high_level $&low_level $&delay_start 20p 20p 5n 10n ]
   tran 5p 1.4n
   let decided = v(q)[length(v(q))-1] - v(qb)[length(v(q))-1]
   set decided_text = "$&decided"
@@ -124,6 +137,18 @@ while step < 9
 end
 let aperture_ps = ((early + late)/2 - clock_50)*1e12
 echo "aperture_ps = $&aperture_ps"
+
+* slicer supply current
+* Data of +-100 mV toggles every clock cycle so that every evaluation flips
+* the latch. The average runs over two whole clock periods.
+let low_level = common - 0.05
+let high_level = common + 0.05
+alter @vp[pulse] = [ $&low_level $&high_level 0.9n 20p 20p 1.23n 2.5n ]
+alter @vn[pulse] = [ $&high_level $&low_level 0.9n 20p 20p 1.23n 2.5n ]
+tran 5p 4.6n
+meas tran supply_average avg i(vsa) from=2.1n to=4.6n
+let slicer_current_ua = -supply_average*1e6
+echo "slicer_current_ua = $&slicer_current_ua"
 .endc
 
 .end

@@ -98,10 +98,42 @@ taken from the kit Liberty at the nearest corner (tt_025C_1v80,
 ss_100C_1v60, ff_n40C_1v95) at 0.1 ns clock and 0.15 ns data transition.
 Margins count every data-pin crossing, except for 6 ns after each sel change.
 
-The table below lists the results per corner.
+The table below lists the results at tt from a 60 ns run of the same deck,
+which covers scan offsets 2 to 17 only. The full sweep of 145 ns takes about
+20 CPU minutes at tt. The ss and ff corners have not been run.
 
-=========================  =====  =====  =====
-Figure                     tt     ss     ff
-=========================  =====  =====  =====
-FIGURES
-=========================  =====  =====  =====
+================================  ========  =================================
+Figure                            tt        Note
+================================  ========  =================================
+setup_margin_ps                   -127.8    scan retime flop, see section 6
+hold_margin_ps                    46.8      scan retime flop, see section 6
+capture_setup_margin_ps           1989.5
+capture_hold_margin_ps            1946.3
+control_setup_margin_ps           507.1
+control_hold_margin_ps            251.9
+gate_setup_margin_ps              -19.0     en_s, scan load select
+gate_hold_margin_ps               384.2
+word_errors                       0         d0, d1, e0, e1 at 10 cycles
+word_delay_min_ps                 225.5
+word_delay_max_ps                 293.5
+current_ma                        1.07
+================================  ========  =================================
+
+6. Open items
+-------------
+
+The worst retime margins are reported at the scan retime flop, with its data
+crossing within 16 ps of a run_s edge. A direct listing of the first 12 ns
+shows the scan decisions 260 ps to 340 ps after ck_s and 770 ps ahead of the
+retime edge, so the figure is not yet understood and must be traced before
+the rule thresholds are trimmed. The scan gate setup margin of -19 ps shows
+that the offsets at which sel changes (19 and 51) need checking at ss and ff.
+
+The scan enable reaches the ckb_sq gate about 0.81 ns after its ck_d or ckb_d
+launch edge at tt (clkbuf_2, dfxtp_1 and mux2_1). With launch phases half a
+period apart, the load edge must fall inside a window of at least T/2 after
+that delay at every corner. The delay spread between ss and ff leaves less
+than that once the kit setup time at ss is included, so one rule cannot give
+positive gate margins at both corners. Launching the scan enable from flops
+clocked directly on the pins, without the mux2_1, or adding the ck_e and ckb_e
+launch phases, would close this.

@@ -1,0 +1,84 @@
+..  ==========================================================================
+..  failures.rst                 Design failures and their fixes
+..  ==========================================================================
+
+==============================
+sescan-rx design failure notes
+==============================
+
+Each note gives what failed, its cause and the fix. They are grouped by
+block, in the order in which the blocks were built.
+
+1. Channel
+==========
+
+1.1 Loss needing an impossible dielectric
+   With 0.6 ns of the delay in the T line and 0.6 ns in the ladder, the
+   dielectric half of 14 dB needed a loss tangent near 0.5, and the shunt
+   branches held three times the line capacitance. The ladder now carries
+   0.9 ns and the T line 0.1 ns.
+
+1.2 Rippled skin fit
+   A relative least-squares fit of the square-root law down to 3 MHz gave
+   93 % ripple and absurd branch values. The fit is now absolute, over
+   10 MHz to 6 GHz, with corners from 60 MHz to 12 GHz.
+
+1.3 Loss check too loose
+   A 5 % tolerance on the pulse against the inverse FFT of SDD21 let a 10 ps
+   timing slip pass. The tolerance is 1 %, which catches a 5 ps slip.
+
+2. Front end
+============
+
+2.1 Tails off
+   The enable switch of the CTLE tail was written with its pins out of order,
+   and the stage gave -92 dB. Fixed in the netlist.
+
+2.2 Common mode pulled low by an ESD diode
+   The kit's pd2nw diode has a series resistance of about 1e-12 ohm. The
+   rounding error of that conductance put tens of microamperes into the pad
+   node and moved vcm by up to 80 mV, shifting with unrelated netlist
+   changes. Every ESD diode now sets rs_int=0, as the kit's own ESD wrappers
+   do.
+
+2.3 First stage starved
+   With standard-threshold devices the first stage's tail had 0.15 to 0.2 V
+   at tt. The input pair is now a 40 um low-threshold pair.
+
+3. Slicer
+=========
+
+3.1 Latch loading the regenerative nodes
+   A NAND latch hung on the StrongARM's regenerative nodes fed its state back
+   through gate capacitance and gave -6 to -19 mV of offset that followed the
+   last decision. An isolation inverter and a second inverter now sit
+   between them.
+
+3.2 Slow output latch
+   A kit nand2 latch took over 100 ps to drive the retiming flop and 15 fF.
+   The latch is now built from its own 2 um devices.
+
+3.3 Precharge hidden by the testbench
+   0.5 um precharge devices did not restore a 60 fF drain node in half a
+   period, which benches starting from an operating point hid. The precharge
+   is 3 um and every bench now starts with a full clock cycle.
+
+4. Lane
+=======
+
+4.1 Supplies floating beyond the hundredth port
+   The first lane was a subcircuit of 112 ports. ngspice connected only the
+   first 100 of them and left vdd and vss of every block floating, without a
+   message, so every node sat at zero. The lane's top level is now a flat
+   netlist that the benches drive by net name.
+
+4.2 Coupling capacitors charged to the first bit
+   The source rested at its first bit's level during the operating point, so
+   the pads' coupling capacitors held half the swing and every zero sat at the
+   threshold. A lane source now rests at zero before its first bit.
+
+4.3 Simulation time
+   A first pulse run of the whole lane took 15 CPU minutes for 30 ns, with
+   steps held to 2 ps by the transient's print step. The lane now runs with
+   KLU, device bypass and a 20 ps step ceiling, at about 9 CPU seconds per
+   nanosecond at tt, and the PRBS runs three transients side by side.
