@@ -48,11 +48,13 @@ xbuf_ckb_sq in_ckb_sq 0 0 vdd_clk vdd_clk ckb_sq sky130_fd_sc_hd__clkbuf_4
 * Scan sweep
 * ----------------------------------------------------------------------------
 * The scan code ramps one code a cycle. sel follows the rule and is launched
-* from flops on clk200, as the logic launches it.
-v_code    scan_code 0 pwl( 0 -6 1n -6 87.75n 63.4 98.75n 63.4)
-v_sel0    src_sel0 0 pwl( 0 0 60.375n 0 60.475n {vdd})
+* from flops on clk200, as the logic launches it. The code waits half a code
+* short of each rule boundary until the new sel has taken effect.
+v_code    scan_code 0 pwl( 0 -6 1n -6 34.125n 20.5 40.375n 20.5 80.375n 52.5
++         86.625n 52.5 100.25n 63.4 116.25n 63.4)
+v_sel0    src_sel0 0 pwl( 0 0 80.375n 0 80.475n {vdd})
 v_sel1    src_sel1 0 0
-v_sel2    src_sel2 0 pwl( 0 0 20.375n 0 20.475n {vdd} 60.375n {vdd} 60.475n 0)
+v_sel2    src_sel2 0 pwl( 0 0 34.125n 0 34.225n {vdd} 80.375n {vdd} 80.475n 0)
 
 xreg_sel0  clk200 src_sel0 0 0 vdd_log vdd_log reg_sel0 sky130_fd_sc_hd__dfxtp_1
 xreg_sel1  clk200 src_sel1 0 0 vdd_log vdd_log reg_sel1 sky130_fd_sc_hd__dfxtp_1
@@ -233,27 +235,34 @@ v_s       pat_s 0 pwl( 0 -0.15 1.477578n -0.15 1.557578n 0.15 4.016641n 0.15
 +         23.139609n -0.01 24.329141n -0.01 24.409141n -0.15 25.598672n -0.15
 +         25.678672n -0.01 26.868203n -0.01 26.948203n -0.15 28.137734n -0.15
 +         28.217734n -0.01 30.676797n -0.01 30.756797n 0.15 31.946328n 0.15
-+         32.026328n -0.15 37.024453n -0.15 37.104453n -0.01 38.293984n -0.01
-+         38.373984n 0.15 39.563516n 0.15 39.643516n 0.01 40.833047n 0.01
-+         40.913047n -0.01 44.641641n -0.01 44.721641n -0.15 45.911172n -0.15
-+         45.991172n 0.15 47.180703n 0.15 47.260703n -0.15 48.450234n -0.15
-+         48.530234n 0.01 49.719766n 0.01 49.799766n -0.01 52.258828n -0.01
-+         52.338828n -0.15 53.528359n -0.15 53.608359n 0.01 56.067422n 0.01
-+         56.147422n 0.15 57.336953n 0.15 57.416953n 0.01 58.606484n 0.01
-+         58.686484n -0.01 59.876016n -0.01 59.956016n -0.15 61.145547n -0.15
-+         61.225547n 0.15 62.415078n 0.15 62.495078n -0.01 63.684609n -0.01
-+         63.764609n -0.15 66.223672n -0.15 66.303672n 0.01 67.493203n 0.01
-+         67.573203n -0.15 68.762734n -0.15 68.842734n 0.01 70.032266n 0.01
-+         70.112266n 0.15 71.301797n 0.15 71.381797n -0.15 72.571328n -0.15
-+         72.651328n -0.01 73.840859n -0.01 73.920859n 0.15 77.649453n 0.15
-+         77.729453n -0.15 78.918984n -0.15 78.998984n 0.01 80.188516n 0.01
-+         80.268516n -0.15 81.458047n -0.15 81.538047n 0.15 82.727578n 0.15
-+         82.807578n -0.01 85.266641n -0.01 85.346641n 0.01 86.536172n 0.01
-+         86.616172n 0.15 89.073281n 0.15 89.153281n 0.01 90.323281n 0.01
-+         90.403281n 0.15 91.573281n 0.15 91.653281n -0.01 92.823281n -0.01
-+         92.903281n 0.01 94.073281n 0.01 94.153281n -0.15 95.323281n -0.15
-+         95.403281n -0.01 96.573281n -0.01 96.653281n -0.15 99.073281n -0.15
-+         99.153281n 0.15 100.323281n 0.15 100.403281n 0.01)
++         32.026328n -0.15 36.985391n -0.15 37.065391n -0.01 38.235391n -0.01
++         38.315391n 0.15 39.485391n 0.15 39.565391n 0.01 40.735391n 0.01
++         40.815391n -0.01 44.543984n -0.01 44.623984n -0.15 45.813516n -0.15
++         45.893516n 0.15 47.083047n 0.15 47.163047n -0.15 48.352578n -0.15
++         48.432578n 0.01 49.622109n 0.01 49.702109n -0.01 52.161172n -0.01
++         52.241172n -0.15 53.430703n -0.15 53.510703n 0.01 55.969766n 0.01
++         56.049766n 0.15 57.239297n 0.15 57.319297n 0.01 58.508828n 0.01
++         58.588828n -0.01 59.778359n -0.01 59.858359n -0.15 61.047891n -0.15
++         61.127891n 0.15 62.317422n 0.15 62.397422n -0.01 63.586953n -0.01
++         63.666953n -0.15 66.126016n -0.15 66.206016n 0.01 67.395547n 0.01
++         67.475547n -0.15 68.665078n -0.15 68.745078n 0.01 69.934609n 0.01
++         70.014609n 0.15 71.204141n 0.15 71.284141n -0.15 72.473672n -0.15
++         72.553672n -0.01 73.743203n -0.01 73.823203n 0.15 77.551797n 0.15
++         77.631797n -0.15 78.821328n -0.15 78.901328n 0.01 80.090859n 0.01
++         80.170859n -0.15 81.360391n -0.15 81.440391n 0.15 82.610391n 0.15
++         82.690391n -0.01 85.110391n -0.01 85.190391n 0.01 86.360391n 0.01
++         86.440391n 0.15 88.879922n 0.15 88.959922n 0.01 90.149453n 0.01
++         90.229453n 0.15 91.418984n 0.15 91.498984n -0.01 92.688516n -0.01
++         92.768516n 0.01 93.958047n 0.01 94.038047n -0.15 95.227578n -0.15
++         95.307578n -0.01 96.497109n -0.01 96.577109n -0.15 99.036172n -0.15
++         99.116172n 0.15 100.305703n 0.15 100.385703n 0.01 101.573281n 0.01
++         101.653281n 0.15 102.823281n 0.15 102.903281n -0.15 105.323281n
++         -0.15 105.403281n -0.01 106.573281n -0.01 106.653281n 0.01
++         107.823281n 0.01 107.903281n -0.15 110.323281n -0.15 110.403281n
++         0.01 111.573281n 0.01 111.653281n -0.01 112.823281n -0.01
++         112.903281n -0.15 114.073281n -0.15 114.153281n 0.01 115.323281n
++         0.01 115.403281n 0.15 116.573281n 0.15 116.653281n -0.01 117.823281n
++         -0.01 117.903281n 0.15)
 
 e_d0_p    drv_d0_p vcm pat_d0 0 1
 e_d0_n    vcm drv_d0_n pat_d0 0 1
@@ -381,7 +390,7 @@ c_clk200  clk200 0 40f
 * clk200 also clocks the three sel flops above
 
 .option klu
-.tran 10p 98.75n 0 20p
+.tran 10p 116.25n 0 20p
 
 .save v(ck_d) v(ck_e) v(ckb_d) v(ckb_e) v(clk200) v(d0) v(d1) v(e0) v(e1)
 +     v(mask) v(pat_d0) v(pat_d1) v(pat_e0) v(pat_e1) v(pat_s) v(s)
@@ -446,15 +455,15 @@ end
 * Every data-pin crossing is placed against its clock's own edge train,
 * which is periodic apart from the scan phase. Crossings are skipped during
 * start-up. The scan hold registers and gates count only while their branch
-* is selected, and they and the capture flops skip 10 ns after a sel change.
+* is selected and skip 5 ns after a sel change, as does the sel compare.
 let nt   = length(time)
 let ta   = time[0,nt-2]
 let dt   = time[1,nt-1] - ta
-meas tran sw1 when v(sel2)=$&vth rise=1
-meas tran sw2 when v(sel2)=$&vth fall=1
+meas tran sw1 when v(sel2)=$&vth rise=1 from=$&start
+meas tran sw2 when v(sel2)=$&vth fall=1 from=$&start
 let ok   = ta gt start
-let live = ok * (((ta lt sw1) + (ta gt sw1 + 10n)) gt 0)
-let live = live * (((ta lt sw2) + (ta gt sw2 + 10n)) gt 0)
+let live = ok * (((ta lt sw1) + (ta gt sw1 + 5n)) gt 0)
+let live = live * (((ta lt sw2) + (ta gt sw2 + 5n)) gt 0)
 let on_a = live * (v(sel2)[0,nt-2] lt vth)
 let on_b = live * (v(sel2)[0,nt-2] gt vth)
 let xsc  = v(scan_code)[0,nt-2]*step
@@ -501,8 +510,8 @@ set moving = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +              1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +              0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 )
 set branch = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+              0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
-+              0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 )
++              0 0 0 0 1 1 1 1 2 2 2 2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++              0 0 0 0 0 0 0 0 0 0 3 3 0 0 0 0 0 0 0 0 1 2 )
 set group = ( 1 2 2 2 2 2 2 2 1 2 2 2 2 2 2 2 1 2 2 2 2 2 2 2 1 2 2 2 2 2 2 2
 +             1 2 2 2 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
 +             4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 5 5 5 5 5 5 )
@@ -614,7 +623,7 @@ let word_delay_max = dmax*1e12
 * Words are read at the clk200 rising edge, as the logic reads them, and
 * every slicer input is read at its own sampling edge.
 let tstop  = time[nt-1]
-let nword  = floor((tstop - trise)/(4*per)) - 1
+let nword  = floor((tstop - trise)/(4*per))
 let ncycle = floor((tstop - t0)/per) - 1
 let c0     = floor((trise - t0)/per + 0.5)
 let ibit   = vector(4*nword)
@@ -773,11 +782,9 @@ let ref    = {$iplot_s}.b_s
 let code   = {$iplot_s}.code
 let seen   = vector(64)*0
 let wrong  = vector(64)*0
-let pr     = {$tran}.per
-let i = first
-while i lt nbit - 4
+let i = 0
+while i lt nbit
   let n  = c0 - lag + i
-  let ts = {$tran}.t0 + n*pr
   let use = (n ge 0) and (n lt length(ref))
   if use
     let use = code[$&n] gt -0.5
@@ -790,7 +797,7 @@ while i lt nbit - 4
   let i = i + 1
 end
 let bad = ((wrong gt 0) + (seen eq 0)) gt 0
-let scan_offset_errors = sum(bad)
+let scan_offset_errors = mean(bad)*length(bad)
 let scan_samples_min = vecmin(seen)
 setplot $tran
 
@@ -798,7 +805,7 @@ setplot $tran
 * Scan gate margin at each offset
 * ----------------------------------------------------------------------------
 * Each enable crossing is binned at its nearest code. The table goes to
-* deser_scan.txt in the run folder.
+* deser_scan.txt in the run folder, with a dash where no crossing fell.
 let xc  = v(scan_code)[0,nt-2]
 let bin = floor(xc + 0.5)
 let gsu = gsu_1 + gsu_2 - big
@@ -813,15 +820,20 @@ while o lt 64
   let nw  = {$wplot}.wrong[$&o]
   let r2 = 0
   let r0 = 0
-  if o ge 10
+  if o ge 21
     let r2 = 1
   end
-  if o ge 42
+  if o ge 53
     let r2 = 0
     let r0 = 1
   end
-  echo $&o $&r2 0 $&r0 $&ns $&nw $&fsu $&fho >> deser_scan.txt
-  if {$wplot}.bad[$&o] gt 0
+  if fsu lt 1e6
+    echo $&o $&r2 0 $&r0 $&ns $&nw $&fsu $&fho >> deser_scan.txt
+  else
+    echo $&o $&r2 0 $&r0 $&ns $&nw - - >> deser_scan.txt
+  end
+  let bo  = {$wplot}.bad[$&o]
+  if bo gt 0
     echo scan offset $&o, $&ns samples, $&nw wrong
   end
   let o = o + 1

@@ -314,7 +314,9 @@ def measure_pulse(env, vdd):
         data_source(bits, False), clock_sources(vdd), lane_drive(codes, vdd),
         ".option klu bypass=1",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
-        ".control", "run",
+        # Only the probed nets are kept, because every node of the lane over a
+        # long run fills several GB.
+        ".control", "save v(sl_p) v(sl_n)", "run",
         "let vdiff = v(sl_p) - v(sl_n)",
         "linearize vdiff",
         "wrdata pulse.txt vdiff",
@@ -333,7 +335,9 @@ def run_lane(env, vdd, codes, bits, name):
         data_source(bits, True), clock_sources(vdd), lane_drive(codes, vdd),
         ".option klu bypass=1",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
-        ".control", "run",
+        # Only the probed nets are kept, because every node of the lane over
+        # 80 ns fills 3.6 GB a run.
+        ".control", f"save v(sl_p) v(sl_n) i(vdd) v(clk200) {words}", "run",
         "let vdiff = v(sl_p) - v(sl_n)",
         f"meas tran supply_current avg i(vdd) from={DATA_START_PS * 1e-12:.6e} to={stop_ps * 1e-12:.6e}",
         "echo \"lane_supply_current = $&supply_current\"",

@@ -63,21 +63,89 @@ block, in the order in which the blocks were built.
    period, which benches starting from an operating point hid. The precharge
    is 3 um and every bench now starts with a full clock cycle.
 
-4. Lane
+3.4 Trim range collapsing at ss
+   The first trim switched pfet units whose floating sources depended on
+   leakage and on their starting state, and its range fell to 18.75 mV at ss.
+   Each bit is now a pair of driven nfet varactors, and the range is 49 to
+   64 mV across the corners.
+
+3.5 Coarse trim steps
+   A minimum pfet unit of about 0.5 fF gave steps of 3.8 mV and more. Each bit
+   now puts a large varactor on one drain node and a 0.42 um one on the other,
+   so only the width difference counts, and the smallest step is about
+   0.9 mV.
+
+3.6 Offset that followed the trim sign
+   nand2 drivers pulled the enable lines up through one or two pfets
+   depending on the sign, so the drain nodes kicked them unequally and the
+   offset at code zero was +-3.7 mV. or2b drivers hold both lines alike, and
+   the nominal offset is now below 0.1 mV.
+
+3.7 Bit weights that are not binary
+   Each enabled bit adds common-mode load, so the offset grows less than
+   linearly and the 31 to 32 step reached 2.6 mV. Refitting bits 3 to 5 gave
+   1.85 mV at tt and 1.40 mV at ss, but 2.17 mV remains at ff, which is
+   listed as unmet.
+
+4. Interpolators
+================
+
+4.1 Slow settling of the AC-coupled converter
+   The CML-to-CMOS converter's input coupling (7.5 kohm and 100 fF) settled
+   so slowly from the operating point that the first edges were 95 ps off.
+   The bias resistor is 2.5 kohm and the phase bench sweeps every code in one
+   transient.
+
+4.2 Glitches after a sign flip
+   Codes where a sign bit flips gave 5 to 7 degrees of DNL and backward steps
+   in the first period after the flip. The converter needs about four periods
+   to settle there, so the bench holds codes 16, 32 and 48 for four extra
+   periods. In the lane this is a short phase transient whenever the CDR
+   crosses a quadrant.
+
+4.3 Weak clock drivers
+   30 fF of extra load moved an edge by 27 ps. The last driver stage is now
+   12 um and 6 um.
+
+5. Threshold DAC
+================
+
+5.1 Codes stuck at zero in transients
+   An alter of a pulse source inside a foreach loop was read as a list index
+   and set the DC field, so operating points looked right while transients
+   ran at code 0. Every code source is now a DC source altered by name.
+
+5.2 Ladder units below the poly head resistance
+   One res_high_po head is about 59 ohm on a 5.73 um strip, so a 40 ohm unit
+   cannot be one strip. Each unit is three strips in parallel.
+
+6. Deserialiser
+===============
+
+6.1 Scan load enable short of setup
+   The scan hold register's enable went through a clock buffer, a flop and a
+   mux2, about 0.81 ns at tt, and left the clock gate 19 ps short of setup.
+   The deserialiser timing note describes the enable path as it now stands.
+
+6.2 Testbench cost
+   About 3000 BSIM4 devices cost about 90 ms a time step, so the scan clock
+   moves one code a cycle with holds only at the changes of scan_sel.
+
+7. Lane
 =======
 
-4.1 Supplies floating beyond the hundredth port
+7.1 Supplies floating beyond the hundredth port
    The first lane was a subcircuit of 112 ports. ngspice connected only the
    first 100 of them and left vdd and vss of every block floating, without a
    message, so every node sat at zero. The lane's top level is now a flat
    netlist that the benches drive by net name.
 
-4.2 Coupling capacitors charged to the first bit
+7.2 Coupling capacitors charged to the first bit
    The source rested at its first bit's level during the operating point, so
    the pads' coupling capacitors held half the swing and every zero sat at the
    threshold. A lane source now rests at zero before its first bit.
 
-4.3 Simulation time
+7.3 Simulation time
    A first pulse run of the whole lane took 15 CPU minutes for 30 ns, with
    steps held to 2 ps by the transient's print step. The lane now runs with
    KLU, device bypass and a 20 ps step ceiling, at about 9 CPU seconds per

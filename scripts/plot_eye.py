@@ -71,11 +71,11 @@ def main():
     times, values = read_wave(transistor)
     stop = times[-1] - 4 * UI_PS
 
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), dpi=80, sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), dpi=72, sharey=True)
     for axis, path, label in ((axes[0], transistor, "transistor lane"), (axes[1], model, "pulse-response model")):
         times, values = read_wave(path)
         for phase, trace in traces(times, values, stop):
-            axis.plot(phase, trace, color="tab:blue", linewidth=0.5, alpha=0.6)
+            axis.plot(phase, trace, color="tab:blue", linewidth=0.4)
         axis.set_title(label)
         axis.set_xlabel("time within 2 UI (ps)")
         axis.set_xlim(0, 2 * UI_PS)

@@ -19,7 +19,24 @@ ibias ─ bias ─ vbn to every tail          th_dac ─ vth_p/n to strongarm s,
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/lane.toml BENCH --corner tt` runs of the committed benches on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
+
+| Figure | Value at tt | Source | Run |
+|---|---|---|---|
+| PRBS7 bit errors through channel and pads | 0 in 336 bits | schematic | lane |
+| Scan slicer errors at offset 0 | 0 in 168 bits | schematic | lane |
+| Eye at the slicer inputs, height and width | 316 mV, 0.902 UI | schematic | lane |
+| Model eye against the transistor eye (height, width, centre) | 2.96 %, 0.88 %, 1.0 ps | model and schematic | lane |
+| CDR code chosen at the model's eye centre | 47 (4.2 ps from the centre) | model | lane |
+| Lane supply current, energy per bit | 11.7 mA, 13.2 pJ/bit | schematic | lane |
+| Channel loss at 800 MHz, pulse against FFT of S21 | 13.99 dB, 0.001 % | channel model | `channel/check_channel.py` |
+| Differential return loss, 10 MHz to 800 MHz | 28.0 dB | schematic | frontend |
+| CTLE peaking, both stages, five slicers as load | 16.1 dB | schematic | ctle |
+| Interpolator INL, backward steps | 4.71 deg, 0 | schematic | pi |
+| Slicer aperture delay | 35.7 ps | schematic | resolve (in the lane bench) |
+| Slicer trim range and largest step | 57.6 mV, 1.85 mV | schematic | slicer |
+| Worst residual and untrimmed offset, 16 mismatch samples | 0.75 mV, 29.75 mV | schematic | slicer |
+
 
 ## 3. Use
 
@@ -45,3 +62,28 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 
 | `signoff/` | the locked limits, the lane's configuration and the pending list |
 | `doc/` | design review findings, design failures, timing notes and plots |
 | `tests/cases/` | inputs that the tests use |
+
+## 5. Figures at every corner
+
+The block figures below come from `signoff run signoff/lane.toml` in the work tree, on the schematic. The lane figures come from the lane bench (`benches/lane.py`) run at each corner with the corner's header and netlist from that run. Rows marked unmet are listed in `signoff/pending` with their attempts.
+
+| Row or figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 errors, bits compared (lane) | 0, at least 254 | LANE_TT | LANE_SS | LANE_FF |
+| Scan slicer errors at offset 0 (lane) | 0 | SCAN_TT | SCAN_SS | SCAN_FF |
+| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | EYE_TT | EYE_SS | EYE_FF |
+| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | MOD_TT | MOD_SS | MOD_FF |
+| Energy per bit (lane, stretch) | 10 pJ/bit | EN_TT | EN_SS | EN_FF |
+| Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.75 mV | 0.65 mV | 0.85 mV |
+| Untrimmed offset, worst of 16 samples (slicer) | reported | 29.75 mV | 28.75 mV | 30.25 mV |
+| Trim range, smaller side (slicer) | at least 40 mV | 57.6 mV | 48.6 mV | 67.4 mV |
+| Largest trim step (slicer) | 2 mV | 1.85 mV | 1.40 mV | 2.17 mV, unmet |
+| Decision time for 20 mV (resolve) | 450 ps at ss | | 345 ps | |
+| Interpolator INL, backward steps (pi) | 15 deg, 0 | 4.71, 0 | 5.88, 0 | 4.88, 0 |
+| Interpolator duty cycle, quadrature error (pi) | 45 to 55 %, 10 deg | 47.6 %, 4.8 | 53.1 %, 6.7 | 48.8 %, 3.4 |
+| CTLE peaking, output common mode (ctle) | 12 dB, 1.05 to 1.35 V | 16.1 dB, 1.208 V | 15.1 dB, 1.059 V | 13.5 dB, 1.378 V, unmet |
+| Return loss, 10 MHz to 800 MHz (frontend) | reported | 28.0 dB | 20.8 dB | 21.0 dB |
+| DAC mid level, backward steps (dac) | 1.05 to 1.35 V, 0 | 1.200 V, 0 | 1.142 V, 0 | 1.258 V, 0 |
+| DAC threshold range at the slicer input (dac) | reported | 291 mV | 224 mV | 377 mV |
+
+Rows with no bench yet (the model's jitter tolerance and scan sigma, the logic's bench and reset test, the flow's routing and slack) are listed in `signoff/pending`.
