@@ -50,11 +50,11 @@ xbuf_ckb_sq in_ckb_sq 0 0 vdd_clk vdd_clk ckb_sq sky130_fd_sc_hd__clkbuf_4
 * The scan code ramps one code a cycle. sel follows the rule and is launched
 * from flops on clk200, as the logic launches it. The code waits half a code
 * short of each rule boundary until the new sel has taken effect.
-v_code    scan_code 0 pwl( 0 -6 1n -6 34.125n 20.5 40.375n 20.5 80.375n 52.5
-+         86.625n 52.5 100.25n 63.4 116.25n 63.4)
-v_sel0    src_sel0 0 pwl( 0 0 80.375n 0 80.475n {vdd})
+v_code    scan_code 0 pwl( 0 -6 1n -6 24.125n 12.5 30.375n 12.5 69.125n 43.5
++         75.375n 43.5 100.25n 63.4 120.25n 63.4)
+v_sel0    src_sel0 0 pwl( 0 0 69.125n 0 69.225n {vdd})
 v_sel1    src_sel1 0 0
-v_sel2    src_sel2 0 pwl( 0 0 34.125n 0 34.225n {vdd} 80.375n {vdd} 80.475n 0)
+v_sel2    src_sel2 0 pwl( 0 0 24.125n 0 24.225n {vdd} 69.125n {vdd} 69.225n 0)
 
 xreg_sel0  clk200 src_sel0 0 0 vdd_log vdd_log reg_sel0 sky130_fd_sc_hd__dfxtp_1
 xreg_sel1  clk200 src_sel1 0 0 vdd_log vdd_log reg_sel1 sky130_fd_sc_hd__dfxtp_1
@@ -232,11 +232,11 @@ v_s       pat_s 0 pwl( 0 -0.15 1.477578n -0.15 1.557578n 0.15 4.016641n 0.15
 +         10.444297n -0.01 11.633828n -0.01 11.713828n 0.15 12.903359n 0.15
 +         12.983359n -0.01 14.172891n -0.01 14.252891n 0.15 16.711953n 0.15
 +         16.791953n 0.01 19.251016n 0.01 19.331016n 0.15 23.059609n 0.15
-+         23.139609n -0.01 24.329141n -0.01 24.409141n -0.15 25.598672n -0.15
-+         25.678672n -0.01 26.868203n -0.01 26.948203n -0.15 28.137734n -0.15
-+         28.217734n -0.01 30.676797n -0.01 30.756797n 0.15 31.946328n 0.15
-+         32.026328n -0.15 36.985391n -0.15 37.065391n -0.01 38.235391n -0.01
-+         38.315391n 0.15 39.485391n 0.15 39.565391n 0.01 40.735391n 0.01
++         23.139609n -0.01 24.329141n -0.01 24.409141n -0.15 25.579141n -0.15
++         25.659141n -0.01 26.829141n -0.01 26.909141n -0.15 28.079141n -0.15
++         28.159141n -0.01 30.579141n -0.01 30.659141n 0.15 31.848672n 0.15
++         31.928672n -0.15 36.926797n -0.15 37.006797n -0.01 38.196328n -0.01
++         38.276328n 0.15 39.465859n 0.15 39.545859n 0.01 40.735391n 0.01
 +         40.815391n -0.01 44.543984n -0.01 44.623984n -0.15 45.813516n -0.15
 +         45.893516n 0.15 47.083047n 0.15 47.163047n -0.15 48.352578n -0.15
 +         48.432578n 0.01 49.622109n 0.01 49.702109n -0.01 52.161172n -0.01
@@ -246,12 +246,12 @@ v_s       pat_s 0 pwl( 0 -0.15 1.477578n -0.15 1.557578n 0.15 4.016641n 0.15
 +         61.127891n 0.15 62.317422n 0.15 62.397422n -0.01 63.586953n -0.01
 +         63.666953n -0.15 66.126016n -0.15 66.206016n 0.01 67.395547n 0.01
 +         67.475547n -0.15 68.665078n -0.15 68.745078n 0.01 69.934609n 0.01
-+         70.014609n 0.15 71.204141n 0.15 71.284141n -0.15 72.473672n -0.15
-+         72.553672n -0.01 73.743203n -0.01 73.823203n 0.15 77.551797n 0.15
-+         77.631797n -0.15 78.821328n -0.15 78.901328n 0.01 80.090859n 0.01
-+         80.170859n -0.15 81.360391n -0.15 81.440391n 0.15 82.610391n 0.15
-+         82.690391n -0.01 85.110391n -0.01 85.190391n 0.01 86.360391n 0.01
-+         86.440391n 0.15 88.879922n 0.15 88.959922n 0.01 90.149453n 0.01
++         70.014609n 0.15 71.184609n 0.15 71.264609n -0.15 72.434609n -0.15
++         72.514609n -0.01 73.684609n -0.01 73.764609n 0.15 77.454141n 0.15
++         77.534141n -0.15 78.723672n -0.15 78.803672n 0.01 79.993203n 0.01
++         80.073203n -0.15 81.262734n -0.15 81.342734n 0.15 82.532266n 0.15
++         82.612266n -0.01 85.071328n -0.01 85.151328n 0.01 86.340859n 0.01
++         86.420859n 0.15 88.879922n 0.15 88.959922n 0.01 90.149453n 0.01
 +         90.229453n 0.15 91.418984n 0.15 91.498984n -0.01 92.688516n -0.01
 +         92.768516n 0.01 93.958047n 0.01 94.038047n -0.15 95.227578n -0.15
 +         95.307578n -0.01 96.497109n -0.01 96.577109n -0.15 99.036172n -0.15
@@ -262,7 +262,8 @@ v_s       pat_s 0 pwl( 0 -0.15 1.477578n -0.15 1.557578n 0.15 4.016641n 0.15
 +         0.01 111.573281n 0.01 111.653281n -0.01 112.823281n -0.01
 +         112.903281n -0.15 114.073281n -0.15 114.153281n 0.01 115.323281n
 +         0.01 115.403281n 0.15 116.573281n 0.15 116.653281n -0.01 117.823281n
-+         -0.01 117.903281n 0.15)
++         -0.01 117.903281n 0.15 119.073281n 0.15 119.153281n 0.01 120.323281n
++         0.01 120.403281n -0.15 121.573281n -0.15 121.653281n 0.15)
 
 e_d0_p    drv_d0_p vcm pat_d0 0 1
 e_d0_n    vcm drv_d0_n pat_d0 0 1
@@ -390,7 +391,7 @@ c_clk200  clk200 0 40f
 * clk200 also clocks the three sel flops above
 
 .option klu
-.tran 10p 116.25n 0 20p
+.tran 10p 120.25n 0 20p
 
 .save v(ck_d) v(ck_e) v(ckb_d) v(ckb_e) v(clk200) v(d0) v(d1) v(e0) v(e1)
 +     v(mask) v(pat_d0) v(pat_d1) v(pat_e0) v(pat_e1) v(pat_s) v(s)
@@ -453,9 +454,12 @@ end
 * Setup and hold at every flop
 * ----------------------------------------------------------------------------
 * Every data-pin crossing is placed against its clock's own edge train,
-* which is periodic apart from the scan phase. Crossings are skipped during
-* start-up. The scan hold registers and gates count only while their branch
-* is selected and skip 5 ns after a sel change, as does the sel compare.
+* which is periodic apart from the scan phase. The phase is counted from
+* the end of each hold time, so a crossing that falls inside a negative hold
+* time before an edge counts as hold of that edge, not setup of it.
+* Crossings are skipped during start-up. The scan hold registers and gates
+* count only while their branch is selected and skip 5 ns after a sel
+* change, as does the sel compare.
 let nt   = length(time)
 let ta   = time[0,nt-2]
 let dt   = time[1,nt-1] - ta
@@ -542,19 +546,18 @@ while i le 86
   if br eq 2
     let use = on_b
   end
+  let tsu_x = tsu_ff
+  let th_x  = th_ff
+  if gr eq 5
+    let tsu_x = tsu_cg
+    let th_x  = th_cg
+  end
   let cr = ((s0*s1) lt 0)*use
   let tx = ta + dt*s0/(s0 - s1 + 1e3*(cr eq 0))
-  let ph = tx - tref - mv*xsc
+  let ph = tx - tref - mv*xsc - th_x
   let ph = ph - np*per*floor(ph/(np*per))
-  let su = cr*(np*per - ph) + (1 - cr)*big
+  let su = cr*(np*per - ph - tsu_x - th_x) + (1 - cr)*big
   let ho = cr*ph + (1 - cr)*big
-  if gr eq 5
-    let su = su - tsu_cg
-    let ho = ho - th_cg
-  else
-    let su = su - tsu_ff
-    let ho = ho - th_ff
-  end
   if br gt 0
     if (gr eq 5) and (br lt 3)
       let gsu_$&br = su
@@ -820,10 +823,10 @@ while o lt 64
   let nw  = {$wplot}.wrong[$&o]
   let r2 = 0
   let r0 = 0
-  if o ge 21
+  if o ge 13
     let r2 = 1
   end
-  if o ge 53
+  if o ge 44
     let r2 = 0
     let r0 = 1
   end

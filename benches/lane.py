@@ -31,7 +31,7 @@ SOURCE_RAMP_PS = 100.0   # 0-100 % of a linear edge, 60 ps 20-80 %
 DATA_START_PS = 3000.0   # first bit edge, after the clocks start
 LANE_RUNS = 3            # lane transients, run side by side
 RUN_BITS = 124           # each run loses the deser's latency and its edges
-EYE_SKIP_BITS = 12       # channel and CTLE settling at the start of a run
+SETTLE_BITS = 12         # channel and CTLE settling after the source leaves rest
 CLOCK_SWING = 0.4        # V pp per side, 0.8 V pp differential
 CLOCK_RAMP_PS = 100.0
 CLOCK_START_PS = 500.0   # ck_i differential rising crossing
@@ -400,7 +400,7 @@ def pick_cdr_code(table, aperture_ps, centre_ps):
 
 
 def eye(wave, bits_file, first_ps, count):
-    window = ("--from", f"{first_ps + EYE_SKIP_BITS * UI_PS}e-12", "--to", f"{first_ps + (count - 4) * UI_PS}e-12")
+    window = ("--from", f"{first_ps + SETTLE_BITS * UI_PS}e-12", "--to", f"{first_ps + (count - 4) * UI_PS}e-12")
     found = measure_tool("eye", wave, "--ui", f"{UI_PS}e-12", "--t0", f"{first_ps}e-12", *window,
                          "--bits", bits_file)
     return [figure(found, name, f"eye of {wave}") for name in ("eye_height_mv", "eye_width_ui", "eye_centre_ps")]
@@ -445,10 +445,14 @@ def lane_run(env, vdd, codes, bits, name):
     lane_folder, current = run_lane(env, vdd, codes, bits, name)
     sent = write_bits(folder / f"{name}_sent.txt", bits)
     samples = read_words(lane_folder / "words.txt", vdd)
+
+    # The first bits follow the source's step from rest, a half swing that no
+    # pattern has, so the comparison starts where the eye window starts.
+    settled = write_bits(folder / f"{name}_settled.txt", bits[SETTLE_BITS:])
     compared = {}
     for slicer, index in (("d0", 0), ("d1", 1), ("s", 4)):
         got = write_bits(folder / f"{name}_got_{slicer}.txt", stream(samples, index))
-        found = measure_tool("compare", "--sent", sent, "--got", got, "--stride", 2, "--max-latency", 100)
+        found = measure_tool("compare", "--sent", settled, "--got", got, "--stride", 2, "--max-latency", 100)
         compared[slicer] = {key: figure(found, key, f"{name} {slicer} comparison")
                             for key in ("errors", "bits", "latency")}
     return {"compared": compared, "current": current,
@@ -529,9 +533,13 @@ def main():
     print(f"scan_bits = {int(scan_counted)}")
     print(f"eye_height_mv = {min(heights):.2f}")
     print(f"eye_width_ui = {min(widths):.4f}")
-    print(f"model_eye_height_error_pct = {max(height_errors):.2f}")
-    print(f"model_eye_width_error_pct = {max(width_errors):.2f}")
-    print(f"model_eye_centre_error_ps = {max(centre_errors):.1f}")
+    if min(heights) > 0 and min(widths) > 0:
+        print(f"model_eye_height_error_pct = {max(height_errors):.2f}")
+        print(f"model_eye_width_error_pct = {max(width_errors):.2f}")
+        print(f"model_eye_centre_error_ps = {max(centre_errors):.1f}")
+    else:
+        # A closed transistor eye has no height, width or centre to agree with.
+        print("model_eye_compared = 0")
     print(f"supply_current_ma = {current * 1e3:.3f}")
     print(f"energy_pj_per_bit = {current * vdd / 1.6e9 * 1e12:.3f}")
 

@@ -59,21 +59,24 @@ no covering run yet, and the part that will cover it is named.
      - Each slicer is retimed by the phase three quarters of a period after
        its own, so the scan interpolator is a quadrature pair too.
      - ``deser`` bench (setup and hold margin of every retiming flop with
-       +-20 mV and +-300 mV at the slicer inputs), run at every corner. The
-       transistor lane at ff.
+       +-20 mV and +-300 mV at the slicer inputs), so far run by hand at tt.
+       Its rows are not yet in the configuration (pending as deser_rows). The
+       transistor lane at ff carries PRBS7 through the same retiming.
    * - 5
      - A mux-based hold register cannot load at 800 MHz in kit cells at ss.
      - blocking
      - Hold registers are clocked through a kit clock gate whose enable is
        launched one cycle early, so every 800 MHz path is flop to flop.
-     - ``deser`` bench at every corner (worst setup and hold margin).
+     - ``deser`` bench (worst setup and hold margin of every flop), so far
+       run by hand at tt. Rows pending as deser_rows.
    * - 6
      - One retiming phase for the scan slicer cannot serve every scan offset.
      - major
      - The scan stream is retimed, shifted and held on its own quadrature
        clock, and scan_sel picks the load cycle.
-     - ``deser`` bench with the scan clock stepped through all 64 offsets
-       (figure scan_offset_errors) at every corner.
+     - Open. The ``deser`` bench steps the scan clock through all 64 offsets
+       (figure scan_offset_errors), but the scan load timing does not close
+       at every corner yet. Pending as deser_rows.
    * - 7
      - The model's timing stopped at the clock pin and the slicer input, so
        the aperture delay and the duty cycle of ckb were missing.
@@ -104,16 +107,18 @@ no covering run yet, and the part that will cover it is named.
      - major
      - The scan load enable is launched from the ck_d divider on ck_d or
        ckb_d, chosen by a third scan_sel bit, and sel[1:0] picks the cycle.
-     - ``deser`` bench at all 64 offsets at every corner (figure
-       scan_offset_errors).
+     - Open. The ``deser`` bench at all 64 offsets shows the enable path's
+       spread from ss to ff too wide for one scan_sel rule. Pending as
+       deser_rows.
    * - 11
      - The word changes just after the rising clk200 edge that the logic
        samples on, so a late logic clock tree takes a mix of two words.
      - major
      - The word is launched on the falling edge of clk200. Its minimum and
        maximum delay from that edge are measured with a flop load.
-     - ``deser`` bench (word_delay_min_ps and word_delay_max_ps). Using them
-       as the flow's input delays comes with the OpenROAD flow.
+     - ``deser`` bench (word_delay_min_ps and word_delay_max_ps, 226 and
+       294 ps at tt). Using them as the flow's input delays comes with the
+       OpenROAD flow.
    * - 12
      - Counts kept per scan offset mix every scan code while the CDR code
        rotates at 200 ppm, and at 0 ppm the right table entries depend on

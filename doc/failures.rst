@@ -150,3 +150,18 @@ block, in the order in which the blocks were built.
    steps held to 2 ps by the transient's print step. The lane now runs with
    KLU, device bypass and a 20 ps step ceiling, at about 9 CPU seconds per
    nanosecond at tt, and the PRBS runs three transients side by side.
+
+7.4 Errors on the second bit at ss
+   At ss the lane missed the second bit of two of its three runs and the scan
+   slicer one, with an eye of 556 mV and 0.88 UI. The source leaves its rest
+   level with a half-swing step that no pattern contains, and the channel
+   and CTLE have not settled by the second bit. The comparison now starts at
+   the same twelfth bit as the eye window.
+
+7.5 Closed eye at ff
+   At ff the eye at the slicer inputs is closed in the transistor lane and in
+   the pulse-response model alike, and the lane makes 71 errors in 219 bits.
+   The model is linear, so the fault lies in the channel, termination or CTLE
+   path, where ff has the highest output common mode (1.378 V) and the lowest
+   peaking (13.5 dB). The cause is not found yet and the rows are listed as
+   unmet.

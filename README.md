@@ -2,6 +2,8 @@
 
 sescan-rx is a 1.6 Gb/s NRZ receiver lane for SKY130 at 1.8 V ±5 % from −40 to 95 °C. It takes the host-side electrical signal of an optical module from the pads to a 16-bit word at 100 MHz, recovers its clock with a half-rate bang-bang CDR and carries a fifth StrongARM slicer, with its own phase interpolator and threshold DAC, for a probabilistic eye scan that projects the lane's bit-error ratio.
 
+The analog lane and the deserialiser exist as transistors. The logic (CDR loop filter, sequencer, PRBS checker, scan counters) and the bit-by-bit model do not exist yet, so the lane bench sets the CDR code at the eye centre of its first-cut pulse-response model and takes the trims from the slicer bench's search. Every part not built yet is listed in `signoff/pending`.
+
 ## 1. Block diagram
 
 The lane is clocked at half rate from 800 MHz quadrature clocks. Every block below is a hand-written SPICE subcircuit on kit devices in `cells/`, and `cells/rx_lane.sp` joins them.
@@ -23,8 +25,8 @@ The figures below come from `signoff sim signoff/lane.toml BENCH --corner tt` ru
 
 | Figure | Value at tt | Source | Run |
 |---|---|---|---|
-| PRBS7 bit errors through channel and pads | 0 in 336 bits | schematic | lane |
-| Scan slicer errors at offset 0 | 0 in 168 bits | schematic | lane |
+| PRBS7 bit errors through channel and pads | 0 in 300 bits | schematic | lane |
+| Scan slicer errors at offset 0 | 0 in 150 bits | schematic | lane |
 | Eye at the slicer inputs, height and width | 316 mV, 0.902 UI | schematic | lane |
 | Model eye against the transistor eye (height, width, centre) | 2.96 %, 0.88 %, 1.0 ps | model and schematic | lane |
 | CDR code chosen at the model's eye centre | 47 (4.2 ps from the centre) | model | lane |
@@ -47,7 +49,7 @@ make lane      # the transistor lane at the typical corner, with its figures
 make check     # builds from source, runs the tests and signoff run on every configuration
 ```
 
-`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/`.
+`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 80 to 100 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches.
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Python 3 with NumPy, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints.
 
@@ -65,15 +67,15 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 
 
 ## 5. Figures at every corner
 
-The block figures below come from `signoff run signoff/lane.toml` in the work tree, on the schematic. The lane figures come from the lane bench (`benches/lane.py`) run at each corner with the corner's header and netlist from that run. Rows marked unmet are listed in `signoff/pending` with their attempts.
+The block figures below come from `signoff run signoff/lane.toml` in the work tree, on the schematic. The lane figures at tt come from `signoff sim signoff/lane.toml lane --corner tt`, and those at ss and ff from `benches/lane.py` run by hand with the header and netlist that the signoff run wrote for the corner. The error and bit counts were recomputed from those runs' saved words with the settled comparison that the lane bench now makes (its first 12 bits are not compared). Rows marked unmet are listed in `signoff/pending` with their attempts.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0, at least 254 | LANE_TT | LANE_SS | LANE_FF |
-| Scan slicer errors at offset 0 (lane) | 0 | SCAN_TT | SCAN_SS | SCAN_FF |
-| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | EYE_TT | EYE_SS | EYE_FF |
-| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | MOD_TT | MOD_SS | MOD_FF |
-| Energy per bit (lane, stretch) | 10 pJ/bit | EN_TT | EN_SS | EN_FF |
+| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 300 | 0 in 303 | 71 in 219, unmet |
+| Scan slicer errors at offset 0 (lane) | 0 | 0 in 150 | 0 in 150 | 20 in 144, unmet |
+| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 316 mV, 0.902 UI | 556 mV, 0.880 UI | closed, 0 mV |
+| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 2.96 %, 0.88 %, 1.0 ps | 8.37 %, 0.18 %, 4.0 ps | no figure (eye closed), unmet |
+| Energy per bit (lane, stretch) | 10 pJ/bit | 13.2 pJ/bit | 11.8 pJ/bit | 10.8 pJ/bit |
 | Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.75 mV | 0.65 mV | 0.85 mV |
 | Untrimmed offset, worst of 16 samples (slicer) | reported | 29.75 mV | 28.75 mV | 30.25 mV |
 | Trim range, smaller side (slicer) | at least 40 mV | 57.6 mV | 48.6 mV | 67.4 mV |
