@@ -12,31 +12,32 @@ Every slicer output is retimed by the clock phase three quarters of a period
 after its own, then shifted 1:4 on that retiming clock. The retiming and shift
 flops run from a clock gate (dlclkp_1) with its GATE tied high, and the four
 hold flops of the stream run from a second, identical gate whose enable is
-launched one cycle before the load edge. Both gates see the same input pin and
+launched one cycle before the load edge. Both gates see the same clock and
 similar loads, so the shift-to-hold path keeps its hold margin. The control
 flops of each domain run from a clkbuf_2 on the same pin.
 
 The table below gives the clocks of each stream. T is the 1.25 ns period of
-the 800 MHz clocks and x is the scan offset (offset x 19.53 ps).
+the 800 MHz clocks, x is the scan offset in codes of 19.53 ps, and times are
+counted in the word frame, from the ck_d edge at which the divider enters
+state 00.
 
-=======  =============  ==========  ===============================
-Stream   Slicer clock   Retiming    Hold load edge (word frame)
-=======  =============  ==========  ===============================
-d0       ck_d           ckb_e       4.75 T
-e0       ck_e           ck_d        5.00 T
-d1       ckb_d          ck_e        5.25 T
-e1       ckb_e          ckb_d       5.50 T
-s        ck_s           ckb_sq      4.75 T + x
-=======  =============  ==========  ===============================
+=======  =============  ===============  ==========================
+Stream   Slicer clock   Retiming         Hold load edge
+=======  =============  ===============  ==========================
+d0       ck_d           ckb_e            4.75 T
+e0       ck_e           ck_d             5.00 T
+d1       ckb_d          ck_e             5.25 T
+e1       ckb_e          ckb_d            5.50 T
+s        ck_s           ckb_sq, delayed  4.75 T + x
+=======  =============  ===============  ==========================
 
 clk200 is ck_d divided by 4 in a two-bit Johnson counter (00, 10, 11, 01).
 Every state lies on the cycle, so the divider needs no reset and starts in any
-state. A decode of state 10 is registered into a train of four pulses
-(pulse0 to pulse3), one ck_d cycle apart, and every load enable is derived
-from that train.
+state. A decode of state 10 is registered into two pulses (pulse0, pulse1),
+one ck_d cycle apart, and the data and edge enables are derived from them.
 
-2. Load timing
---------------
+2. Data and edge load timing
+----------------------------
 
 Every crossing between clock domains in the enable path spans three quarters
 of a period or a full period, never a quarter or a half. The enables are
@@ -47,34 +48,56 @@ built as follows:
 * en_d1 is pulse0 passed through ckb_e, ckb_d and ck_e.
 
 The capture registers clock on the rising edge of the inverted clk200, which
-is the ck_d edge 7 T into the word frame. The data and edge hold registers
-therefore change between 2.25 T and 1.5 T before the capture, and 2.5 T or
-more after it.
+is the ck_d edge 7 T into the frame. The data and edge hold registers
+therefore change between 2.25 T and 1.5 T before the capture.
 
-3. Scan load select
--------------------
+3. Scan load
+------------
 
 The scan hold register loads on ckb_sq, whose phase moves with the scan
-offset. Its enable is launched from the ck_d pulse train, either on ck_d
-(sel2 low) or on ckb_d through one ckb_e flop (sel2 high), and sel1 and sel0
-pick which pulse is used. The ckb_d branch adds 1.5 T to the ck_d branch. The
-selected launch places the ckb_sq load edge between 0.55 T and 1.05 T after
-the launch edge at every offset, and the load stays between 2.25 T and 1.27 T
-ahead of the capture.
+offset, so its enable crosses from the ck_d domain at an interval that
+depends on x. The enable is launched on ck_d or on ckb_d, half a period
+apart, and must reach the clock gate inside a window of one period less the
+spread of its own delay and the gate's setup and hold. Three measures keep
+that window wider than the half period between launches at every corner:
+
+* The launch flops (scan_a on ck_d, scan_b on ckb_d) are clocked on the pins
+  themselves and drive the gate directly, with no logic in between.
+* The scan gates see ckb_sq through a clkdlybuf4s25_1, whose delay follows
+  the flop's clock-to-Q over the corners (212 ps against 209 ps at tt, 280 ps
+  against 296 ps at ss, 168 ps against 158 ps at ff, the flop taken as the
+  mean of rise and fall in a single-cell run). The scan retiming edge moves
+  by the same delay.
+* Each launch has its own hold register (a and b). sel2 picks one through a
+  mux2 ahead of the capture flops, where the path has more than a period of
+  slack.
+
+sel1 and sel0 select the divider state that starts the enable. The state is
+compared with the divider one gate ahead of a pair of flops (match_a,
+match_b), so no decode sits in a timed path. sel2 is registered on the
+capture clock before it reaches the mux. When sel changes on a rising edge of
+clk200, as the logic drives it, the word in flight is captured from its own
+branch and the next word already comes from the new one, so no word is lost.
 
 The logic must set sel from the scan offset (scan code minus CDR code) as
 shown in the following table.
 
-==============  ====  ====  ====  ==========================
-Scan offset     sel2  sel1  sel0  Enable launch (word frame)
-==============  ====  ====  ====  ==========================
-0 to 18         0     0     0     ck_d at 4.0 T
-19 to 50        1     1     1     ckb_d at 4.5 T
-51 to 63        0     0     1     ck_d at 5.0 T
-==============  ====  ====  ====  ==========================
+==============  ====  ====  ====  =================  ===========
+Scan offset     sel2  sel1  sel0  Enable launch      Branch
+==============  ====  ====  ====  =================  ===========
+0 to 12         0     0     0     ck_d at 4.0 T      a
+13 to 43        1     0     0     ckb_d at 4.5 T     b
+44 to 63        0     0     1     ck_d at 5.0 T      a
+==============  ====  ====  ====  =================  ===========
 
 The lane uses offset 0 (sel = 000). With this rule the scan bit j of a word
 comes from the same ck_d cycle as the d0 bit j, sampled x later.
+
+Each setting works over a range wider than its own rows, so the boundaries
+were placed near the middle of the overlap of neighbouring settings, from the
+gate margins that the bench measures at each offset. The tightest gate
+margins fall on the boundaries: hold of the ck_d launch at offset 12 to 13 at
+ff, and setup of the later launch just past each boundary at ss.
 
 4. Word format and timing
 -------------------------
@@ -92,48 +115,79 @@ side of that edge. clk200 leaves through a clkbuf_8.
 The figures below come from benches/deser.sp, run as
 ``signoff sim signoff/lane.toml deser --corner CORNER``. Five StrongARM
 slicers are driven with PRBS7 at +-20 mV and +-300 mV differential through
-600 ohm, and the scan code ramps one code per cycle through all 64 offsets
-with sel following the rule. Setup and hold of dfxtp_1 D and dlclkp_1 GATE are
-taken from the kit Liberty at the nearest corner (tt_025C_1v80,
-ss_100C_1v60, ff_n40C_1v95) at 0.1 ns clock and 0.15 ns data transition.
-Margins count every data-pin crossing, except for 6 ns after each sel change.
+600 ohm, the clocks come through 50 ohm and a clkbuf_4 each, and every word
+bit drives a dfxtp_1 D pin and 10 fF. The scan code ramps one code a cycle
+through all 64 offsets, and sel follows the rule from three flops clocked on
+clk200. The code waits half a code short of each boundary until the new
+setting has taken effect, so every offset runs on its own row of the rule.
 
-The table below lists the results at tt from a 60 ns run of the same deck,
-which covers scan offsets 2 to 17 only. The full sweep of 145 ns takes about
-20 CPU minutes at tt. The ss and ff corners have not been run.
+Setup and hold times of dfxtp_1 D and dlclkp_1 GATE are taken from the kit
+Liberty at the nearest corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) at
+0.1 ns clock and 0.15 ns data transition, the larger of the rise and fall
+values. Each margin is the interval from a data-pin crossing to the clock
+edge, less that setup or hold time. A crossing that falls inside a negative
+hold time before an edge is counted as hold of that edge. The scan hold
+registers and their gates count only while their branch is selected, and skip
+5 ns after a sel change. Note that the ss Liberty is characterised at 1.60 V,
+below the 1.71 V of the ss corner, so the ss margins are pessimistic.
 
-================================  ========  =================================
-Figure                            tt        Note
-================================  ========  =================================
-setup_margin_ps                   -127.8    scan retime flop, see section 6
-hold_margin_ps                    46.8      scan retime flop, see section 6
-capture_setup_margin_ps           1989.5
-capture_hold_margin_ps            1946.3
-control_setup_margin_ps           507.1
-control_hold_margin_ps            251.9
-gate_setup_margin_ps              -19.0     en_s, scan load select
-gate_hold_margin_ps               384.2
-word_errors                       0         d0, d1, e0, e1 at 10 cycles
-word_delay_min_ps                 225.5
-word_delay_max_ps                 293.5
-current_ma                        1.07
-================================  ========  =================================
+The results are listed in the following table.
+
+==============================  =========  =========  =========
+Figure                          tt         ss         ff
+==============================  =========  =========  =========
+setup_margin_ps                 692.8      508.8      766.3
+hold_margin_ps                  162.2      141.7      169.6
+retime_setup_margin_ps          692.8      508.8      766.3
+retime_hold_margin_ps           162.2      141.7      169.6
+shift_setup_margin_ps           833.9      579.7      938.1
+shift_hold_margin_ps            253.6      384.3      177.0
+capture_setup_margin_ps         1323.3     1121.8     1407.8
+capture_hold_margin_ps          440.2      645.7      322.8
+control_setup_margin_ps         527.6      277.9      625.3
+control_hold_margin_ps          249.8      377.1      175.6
+gate_setup_margin_ps            390.0      211.1      447.3
+gate_hold_margin_ps             180.8      276.3      137.4
+word_errors                     0          0          0
+scan_offset_errors              0          0          0
+scan_samples_min                1          1          1
+word_delay_min_ps               201.8      298.1      149.7
+word_delay_max_ps               261.2      367.6      204.2
+current_ma                      1.18       1.10       1.26
+CPU time (min)                  19.0       19.1       24.0
+==============================  =========  =========  =========
+
+setup_margin_ps and hold_margin_ps are the worst of the retiming, shift and
+capture flops. The worst hold is at the scan retiming flop, whose clock comes
+through the tracking delay, and the worst setup at a data retiming flop. The
+worst gate margins are at the rule boundaries (offsets 13 and 45).
+
+word_errors counts the d0, d1, e0 and e1 bits that differ from the slicer
+inputs after a latency search (69 bits a stream). In every stream sample j is
+taken in the ck_d cycle that starts 10 - j cycles before the cycle in which
+the logic reads the word on the rising edge of clk200. scan_offset_errors
+counts the offsets whose scan samples miss the pattern or that got no sample.
+
+The bench also writes deser_scan.txt in the run folder, with one row for each
+offset: offset, sel2, sel1, sel0 (from the rule), samples, wrong samples,
+and the worst gate setup and hold margin in ps of the crossings at that code
+(a dash where none fell).
 
 6. Open items
 -------------
 
-The worst retime margins are reported at the scan retime flop, with its data
-crossing within 16 ps of a run_s edge. A direct listing of the first 12 ns
-shows the scan decisions 260 ps to 340 ps after ck_s and 770 ps ahead of the
-retime edge, so the figure is not yet understood and must be traced before
-the rule thresholds are trimmed. The scan gate setup margin of -19 ps shows
-that the offsets at which sel changes (19 and 51) need checking at ss and ff.
+The gate margins of the ckb_d launch at offsets 13 to 16 and of the later
+ck_d launch at offset 44 are not measured, because their crossings fall in
+the 5 ns skipped after each sel change. A straight-line extension of the
+measured offsets puts them at about 170 ps and 190 ps of setup at ss, below
+the measured worst of 211 ps.
 
-The scan enable reaches the ckb_sq gate about 0.81 ns after its ck_d or ckb_d
-launch edge at tt (clkbuf_2, dfxtp_1 and mux2_1). With launch phases half a
-period apart, the load edge must fall inside a window of at least T/2 after
-that delay at every corner. The delay spread between ss and ff leaves less
-than that once the kit setup time at ss is included, so one rule cannot give
-positive gate margins at both corners. Launching the scan enable from flops
-clocked directly on the pins, without the mux2_1, or adding the ck_e and ckb_e
-launch phases, would close this.
+The gate margins use the ss Liberty at 1.60 V. A characterisation of
+dlclkp_1 at the ss corner itself would give the true ss gate margins, which
+are expected to be larger.
+
+A run takes 19 to 24 CPU minutes. About five minutes of it is ngspice's
+subcircuit and parameter expansion, which grows with the square of the
+device count (27 s for 1200 kit transistors, 114 s for 2400, 284 s for this
+deck of about 3200). The rest is the transient of 120 ns, of which 80 ns is
+the sweep itself at one code a cycle.
