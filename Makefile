@@ -28,13 +28,15 @@ test: model
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration in signoff/
 # ----------------------------------------------------------------------------
+# The pending list is printed first and each verdict last, so that the tail
+# of a CI log shows what failed.
 check: test
-	@status=0; for config in signoff/*.toml; do \
+	@echo "== signoff/pending"; cat signoff/pending; \
+	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
