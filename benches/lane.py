@@ -9,11 +9,14 @@ Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
 and SIGNOFF_CORNER set), or by hand with the same variables."""
 
 import concurrent.futures
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,8 +32,8 @@ CODES = 64
 SOURCE_SWING = 0.6       # V pp differential into a matched load
 SOURCE_RAMP_PS = 100.0   # 0-100 % of a linear edge, 60 ps 20-80 %
 DATA_START_PS = 3000.0   # first bit edge, after the clocks start
-LANE_RUNS = 3            # lane transients, run side by side
-RUN_BITS = 124           # each run loses the deser's latency and its edges
+LANE_RUNS = 2            # lane transients, run side by side
+RUN_BITS = 160           # each run loses the deser's latency and its edges
 SETTLE_BITS = 12         # channel and CTLE settling after the source leaves rest
 CLOCK_SWING = 0.4        # V pp per side, 0.8 V pp differential
 CLOCK_RAMP_PS = 100.0
@@ -38,6 +41,10 @@ CLOCK_START_PS = 500.0   # ck_i differential rising crossing
 BIAS_CURRENT = 100e-6
 CONTROL_OHMS = 1000.0
 MAX_STEP_PS = 20         # the lane's edges set finer steps themselves
+LANE_SLOTS = 4           # whole-lane decks at once over all corners
+LANE_DECK_MB = 3300      # what ngspice holds for one whole-lane deck
+FIRST_CORNERS = ("ff",)  # corners whose lane decks take free slots first
+MEMORY_RESERVE_MB = 2500 # left free for the other benches
 
 
 class LaneError(RuntimeError):
@@ -81,7 +88,7 @@ NGSPICE_ERROR = re.compile(
     r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
 
-def ngspice(env, name, body, includes=()):
+def ngspice(env, name, body, includes=(), whole_lane=False):
     """Runs one deck in its own folder and returns its output."""
     folder = Path(env["SIGNOFF_DIR"]) / name
     init = spice_init(Path(env["SIGNOFF_DIR"]) / "spiceinit")
@@ -93,14 +100,110 @@ def ngspice(env, name, body, includes=()):
     lines += [f".include {ROOT / path}" for path in includes]
     deck.write_text("\n".join(lines) + "\n" + body + "\n.end\n")
     run_env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    bad = NGSPICE_ERROR.search(done.stdout)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        fail(f"ngspice failed in {name}: {reason}; see {folder / 'run.log'}")
-    return folder, done.stdout
+    log = folder / "run.log"
+    with contextlib.ExitStack() as held:
+        admission = None
+        if whole_lane:
+            held.enter_context(lane_slot(env["SIGNOFF_CORNER"]))
+            admission = held.enter_context(file_lock(SLOT_FOLDER / "admission.lock"))
+            wait_for_memory()
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
+                                       stdout=output, stderr=subprocess.STDOUT)
+            if admission is not None:
+                # The next deck is admitted once this one holds its memory.
+                while process.poll() is None and resident_mb(process.pid) < 0.8 * LANE_DECK_MB:
+                    time.sleep(2)
+                fcntl.flock(admission, fcntl.LOCK_UN)
+            returncode = process.wait()
+    text = log.read_text(errors="replace")
+    bad = NGSPICE_ERROR.search(text)
+    if returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit code {returncode}"
+        fail(f"ngspice failed in {name}: {reason}; see {log}")
+    return folder, text
+
+
+# ----------------------------------------------------------------------------
+# Memory
+# ----------------------------------------------------------------------------
+# ngspice holds about 0.7 MB for every kit transistor, so a deck of the whole
+# lane takes about 3.2 GB. The three corners run at once, and without these
+# limits their decks outgrow the machine's memory.
+SLOT_FOLDER = ROOT / "build" / "lane-slots"
+
+
+def meminfo_mb(key):
+    for line in Path("/proc/meminfo").read_text().splitlines():
+        if line.startswith(key + ":"):
+            return int(line.split()[1]) // 1024
+    fail(f"/proc/meminfo has no {key} line")
+
+
+def resident_mb(pid):
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return 0
+    match = re.search(r"^VmRSS:\s+(\d+)", status, re.M)
+    return int(match.group(1)) // 1024 if match else 0
+
+
+def wait_for_memory():
+    need = LANE_DECK_MB + MEMORY_RESERVE_MB
+    if meminfo_mb("MemTotal") < need:
+        fail(f"a whole-lane deck needs {need} MB free and the machine has "
+             f"{meminfo_mb('MemTotal')} MB in all")
+    while meminfo_mb("MemAvailable") < need:
+        time.sleep(2)
+
+
+@contextlib.contextmanager
+def file_lock(path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield handle
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+@contextlib.contextmanager
+def lane_slot(corner):
+    """Holds one of LANE_SLOTS lock files while a whole-lane deck runs.
+
+    The ff transients run longest, so while an ff deck waits, decks of the
+    other corners leave the free slots to it."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    first = corner in FIRST_CORNERS
+    with open(SLOT_FOLDER / "first.lock", "w") as waiting:
+        if first:
+            fcntl.flock(waiting, fcntl.LOCK_SH)
+        while True:
+            if not first:
+                try:
+                    fcntl.flock(waiting, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    time.sleep(2)
+                    continue
+            for slot in range(LANE_SLOTS):
+                handle = open(SLOT_FOLDER / f"slot{slot}.lock", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                fcntl.flock(waiting, fcntl.LOCK_UN)
+                try:
+                    yield slot
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            if not first:
+                fcntl.flock(waiting, fcntl.LOCK_UN)
+            time.sleep(2)
 
 
 def deck_body(path):
@@ -299,7 +402,13 @@ def measure_aperture(env):
 
 
 def measure_trims(env):
-    folder, _ = ngspice(env, "slicer", deck_body("benches/slicer.sp"))
+    # The nominal lane needs only the trim codes, so the bench's flag line is
+    # set to take the search branch instead of the full step sweep.
+    flag = "vsample   sample  0    {MC_MM_SWITCH}"
+    body = deck_body("benches/slicer.sp")
+    if body.count(flag) != 1:
+        fail("slicer bench: its sample flag line was not found once")
+    folder, _ = ngspice(env, "slicer", body.replace(flag, "vsample   sample  0    1"))
     table = read_table(folder / "trim_codes.txt", 4, range(5), "slicer bench")
     names = ("d0", "d1", "e0", "e1", "s")
     return {names[index]: int(round(table[index][1])) for index in range(5)}
@@ -312,7 +421,7 @@ def measure_pulse(env, vdd):
     codes = {"cdr": 0, "scan_offset": 0, "trim": dict.fromkeys(("d0", "d1", "e0", "e1", "s"), 0), "dac": 64}
     body = "\n".join([
         data_source(bits, False), clock_sources(vdd), lane_drive(codes, vdd),
-        ".option klu bypass=1",
+        ".option klu",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
         # Only the probed nets are kept, because every node of the lane over a
         # long run fills several GB.
@@ -321,7 +430,8 @@ def measure_pulse(env, vdd):
         "linearize vdiff",
         "wrdata pulse.txt vdiff",
         ".endc"])
-    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp", "cells/rx_lane.sp"])
+    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp", "cells/rx_lane.sp"],
+                        whole_lane=True)
     return folder / "pulse.txt", bits
 
 
@@ -333,7 +443,7 @@ def run_lane(env, vdd, codes, bits, name):
     words = " ".join(f"v(word{bit})" for bit in range(20))
     body = "\n".join([
         data_source(bits, True), clock_sources(vdd), lane_drive(codes, vdd),
-        ".option klu bypass=1",
+        ".option klu",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
         # Only the probed nets are kept, because every node of the lane over
         # 80 ns fills 3.6 GB a run.
@@ -344,7 +454,8 @@ def run_lane(env, vdd, codes, bits, name):
         "wrdata eye.txt vdiff",
         f"wrdata words.txt v(clk200) {words}",
         ".endc"])
-    folder, text = ngspice(env, name, body, ["channel/host_channel.sp", "cells/rx_lane.sp"])
+    folder, text = ngspice(env, name, body, ["channel/host_channel.sp", "cells/rx_lane.sp"],
+                           whole_lane=True)
     current = -figure(figures(text), "lane_supply_current", name)
     return folder, current
 

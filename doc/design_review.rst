@@ -59,24 +59,26 @@ no covering run yet, and the part that will cover it is named.
      - Each slicer is retimed by the phase three quarters of a period after
        its own, so the scan interpolator is a quadrature pair too.
      - ``deser`` bench (setup and hold margin of every retiming flop with
-       +-20 mV and +-300 mV at the slicer inputs), so far run by hand at tt.
-       Its rows are not yet in the configuration (pending as deser_rows). The
-       transistor lane at ff carries PRBS7 through the same retiming.
+       +-20 mV and +-300 mV at the slicer inputs), run by hand at tt, ss and
+       ff with 142 ps of hold at worst (ss). Its rows are not yet in the
+       configuration (pending as deser_rows). The transistor lane carries
+       PRBS7 through the same retiming.
    * - 5
      - A mux-based hold register cannot load at 800 MHz in kit cells at ss.
      - blocking
      - Hold registers are clocked through a kit clock gate whose enable is
        launched one cycle early, so every 800 MHz path is flop to flop.
-     - ``deser`` bench (worst setup and hold margin of every flop), so far
-       run by hand at tt. Rows pending as deser_rows.
+     - ``deser`` bench (worst setup and hold margin of every flop), run by
+       hand at tt, ss and ff, 509 ps of setup at worst (ss). Rows pending as
+       deser_rows.
    * - 6
      - One retiming phase for the scan slicer cannot serve every scan offset.
      - major
      - The scan stream is retimed, shifted and held on its own quadrature
        clock, and scan_sel picks the load cycle.
-     - Open. The ``deser`` bench steps the scan clock through all 64 offsets
-       (figure scan_offset_errors), but the scan load timing does not close
-       at every corner yet. Pending as deser_rows.
+     - ``deser`` bench, which steps the scan clock through all 64 offsets
+       (figure scan_offset_errors, 0 at tt, ss and ff in runs by hand).
+       Pending as deser_rows until the bench runs in the configuration.
    * - 7
      - The model's timing stopped at the clock pin and the slicer input, so
        the aperture delay and the duty cycle of ckb were missing.
@@ -107,17 +109,18 @@ no covering run yet, and the part that will cover it is named.
      - major
      - The scan load enable is launched from the ck_d divider on ck_d or
        ckb_d, chosen by a third scan_sel bit, and sel[1:0] picks the cycle.
-     - Open. The ``deser`` bench at all 64 offsets shows the enable path's
-       spread from ss to ff too wide for one scan_sel rule. Pending as
-       deser_rows.
+     - ``deser`` bench at all 64 offsets with the three-row scan_sel rule,
+       0 scan-offset errors at tt, ss and ff in runs by hand. The gate
+       margins next to the rule's boundaries are not all measured (see the
+       deserialiser timing note). Pending as deser_rows.
    * - 11
      - The word changes just after the rising clk200 edge that the logic
        samples on, so a late logic clock tree takes a mix of two words.
      - major
      - The word is launched on the falling edge of clk200. Its minimum and
        maximum delay from that edge are measured with a flop load.
-     - ``deser`` bench (word_delay_min_ps and word_delay_max_ps, 226 and
-       294 ps at tt). Using them as the flow's input delays comes with the
+     - ``deser`` bench (word_delay_min_ps and word_delay_max_ps, 150 ps at
+       ff to 368 ps at ss, in runs by hand). Using them as the flow's input delays comes with the
        OpenROAD flow.
    * - 12
      - Counts kept per scan offset mix every scan code while the CDR code

@@ -148,8 +148,8 @@ block, in the order in which the blocks were built.
 7.3 Simulation time
    A first pulse run of the whole lane took 15 CPU minutes for 30 ns, with
    steps held to 2 ps by the transient's print step. The lane now runs with
-   KLU, device bypass and a 20 ps step ceiling, at about 9 CPU seconds per
-   nanosecond at tt, and the PRBS runs three transients side by side.
+   KLU and a 20 ps step ceiling, and the PRBS runs two transients side by
+   side. Device bypass was used at first and has been removed (7.5).
 
 7.4 Errors on the second bit at ss
    At ss the lane missed the second bit of two of its three runs and the scan
@@ -159,9 +159,22 @@ block, in the order in which the blocks were built.
    the same twelfth bit as the eye window.
 
 7.5 Closed eye at ff
-   At ff the eye at the slicer inputs is closed in the transistor lane and in
-   the pulse-response model alike, and the lane makes 71 errors in 219 bits.
-   The model is linear, so the fault lies in the channel, termination or CTLE
-   path, where ff has the highest output common mode (1.378 V) and the lowest
-   peaking (13.5 dB). The cause is not found yet and the rows are listed as
-   unmet.
+   At ff the eye at the slicer inputs was closed in the transistor lane and
+   in the pulse-response model alike, and the lane made 71 errors in 219
+   bits. The pulse run showed no response at all. Its operating point was
+   false, with vbn at 11 mV, the CTLE tails off and 1.7 A drawn from vdd.
+   ngspice's device bypass had let gmin stepping settle on it. The same deck
+   without bypass finds vbn at 0.886 V and 11.6 mA. Bypass is no longer set
+   in any lane deck, and the lane at ff now carries PRBS7 with no error.
+
+7.6 Lane decks killed for memory
+   A whole sign-off run in the work tree lost its lane runs to the kernel's
+   out-of-memory killer (ngspice exit code -9), and the first CI run failed
+   after 67 minutes, most likely for the same reason, although the tail of
+   its log does not show the cause. A deck of the whole lane holds about 3.2 GB,
+   about 0.7 MB for each of its 4640 kit transistors, and the three corners
+   started nine such decks at once on a 24 GB machine. Saving only the probed
+   nets did not help, because the waveforms were not what filled it. The lane
+   now runs two longer transients a corner instead of three, and every
+   whole-lane deck holds one of four lock files while it runs, so at most
+   four run at once over all corners.
