@@ -21,14 +21,14 @@ ibias ─ bias ─ vbn to every tail          th_dac ─ vth_p/n to strongarm s,
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/lane.toml BENCH --corner tt` runs of the committed benches on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 90f3085 (85 minutes on 8 cores; later commits change only the order in which the lane bench runs its decks, and the documents), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
 
 | Figure | Value at tt | Source | Run |
 |---|---|---|---|
-| PRBS7 bit errors through channel and pads | 0 in 300 bits | schematic | lane |
-| Scan slicer errors at offset 0 | 0 in 150 bits | schematic | lane |
-| Eye at the slicer inputs, height and width | 316 mV, 0.902 UI | schematic | lane |
-| Model eye against the transistor eye (height, width, centre) | 2.96 %, 0.88 %, 1.0 ps | model and schematic | lane |
+| PRBS7 bit errors through channel and pads | 0 in 264 bits | schematic | lane |
+| Scan slicer errors at offset 0 | 0 in 132 bits | schematic | lane |
+| Eye at the slicer inputs, height and width | 313 mV, 0.901 UI | schematic | lane |
+| Model eye against the transistor eye (height, width, centre) | 2.34 %, 0.71 %, 2.0 ps | model and schematic | lane |
 | CDR code chosen at the model's eye centre | 47 (4.2 ps from the centre) | model | lane |
 | Lane supply current, energy per bit | 11.7 mA, 13.2 pJ/bit | schematic | lane |
 | Channel loss at 800 MHz, pulse against FFT of S21 | 13.99 dB, 0.001 % | channel model | `channel/check_channel.py` |
@@ -39,6 +39,7 @@ The figures below come from `signoff sim signoff/lane.toml BENCH --corner tt` ru
 | Slicer trim range and largest step | 57.6 mV, 1.85 mV | schematic | slicer |
 | Worst residual and untrimmed offset, 16 mismatch samples | 0.75 mV, 29.75 mV | schematic | slicer |
 
+The transistor and model eyes at tt from that run are drawn in `doc/plots/eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
 
 ## 3. Use
 
@@ -49,7 +50,7 @@ make lane      # the transistor lane at the typical corner, with its figures
 make check     # builds from source, runs the tests and signoff run on every configuration
 ```
 
-`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 80 to 100 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches.
+`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 85 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches. ngspice holds about 3.2 GB for a deck of the whole lane, so the lane bench runs at most four such decks at once over all corners, and starts one only while 5.8 GB of memory is free.
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Python 3 with NumPy, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints.
 
@@ -67,15 +68,15 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 
 
 ## 5. Figures at every corner
 
-The block figures below come from `signoff run signoff/lane.toml` in the work tree, on the schematic. The lane figures at tt come from `signoff sim signoff/lane.toml lane --corner tt`, and those at ss and ff from `benches/lane.py` run by hand with the header and netlist that the signoff run wrote for the corner. The error and bit counts were recomputed from those runs' saved words with the settled comparison that the lane bench now makes (its first 12 bits are not compared). Rows marked unmet are listed in `signoff/pending` with their attempts.
+The figures below come from the same sign-off run as those of section 2 (commit 90f3085), on the schematic. Rows marked unmet are listed in `signoff/pending` with their attempts.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 300 | 0 in 303 | 71 in 219, unmet |
-| Scan slicer errors at offset 0 (lane) | 0 | 0 in 150 | 0 in 150 | 20 in 144, unmet |
-| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 316 mV, 0.902 UI | 556 mV, 0.880 UI | closed, 0 mV |
-| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 2.96 %, 0.88 %, 1.0 ps | 8.37 %, 0.18 %, 4.0 ps | no figure (eye closed), unmet |
-| Energy per bit (lane, stretch) | 10 pJ/bit | 13.2 pJ/bit | 11.8 pJ/bit | 10.8 pJ/bit |
+| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 264 | 0 in 266 | 0 in 266 |
+| Scan slicer errors at offset 0 (lane) | 0 | 0 in 132 | 0 in 132 | 0 in 132 |
+| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 313 mV, 0.901 UI | 543 mV, 0.878 UI | 208 mV, 0.914 UI |
+| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 2.34 %, 0.71 %, 2.0 ps | 6.27 %, 0.55 %, 5.5 ps | 3.05 %, 1.05 %, 1.0 ps |
+| Energy per bit (lane, stretch) | 10 pJ/bit | 13.2 pJ/bit | 11.8 pJ/bit | 14.5 pJ/bit |
 | Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.75 mV | 0.65 mV | 0.85 mV |
 | Untrimmed offset, worst of 16 samples (slicer) | reported | 29.75 mV | 28.75 mV | 30.25 mV |
 | Trim range, smaller side (slicer) | at least 40 mV | 57.6 mV | 48.6 mV | 67.4 mV |
