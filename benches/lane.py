@@ -42,9 +42,8 @@ BIAS_CURRENT = 100e-6
 CONTROL_OHMS = 1000.0
 MAX_STEP_PS = 20         # the lane's edges set finer steps themselves
 LANE_SLOTS = 4           # whole-lane decks at once over all corners
-SHARED_SLOTS = 2         # of those, the ones open to every corner
-SLOW_CORNERS = ("ff",)   # corners whose transients run longest, open to all
 LANE_DECK_MB = 3300      # what ngspice holds for one whole-lane deck
+FIRST_CORNERS = ("ff",)  # corners whose lane decks take free slots first
 MEMORY_RESERVE_MB = 2500 # left free for the other benches
 
 
@@ -174,25 +173,37 @@ def file_lock(path):
 def lane_slot(corner):
     """Holds one of LANE_SLOTS lock files while a whole-lane deck runs.
 
-    The ff transients run longest, so the other corners share the first
-    SHARED_SLOTS slots and leave the rest to them."""
+    The ff transients run longest, so while an ff deck waits, decks of the
+    other corners leave the free slots to it."""
     SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    usable = LANE_SLOTS if corner in SLOW_CORNERS else SHARED_SLOTS
-    while True:
-        for slot in range(usable):
-            handle = open(SLOT_FOLDER / f"slot{slot}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield slot
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(2)
+    first = corner in FIRST_CORNERS
+    with open(SLOT_FOLDER / "first.lock", "w") as waiting:
+        if first:
+            fcntl.flock(waiting, fcntl.LOCK_SH)
+        while True:
+            if not first:
+                try:
+                    fcntl.flock(waiting, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    time.sleep(2)
+                    continue
+            for slot in range(LANE_SLOTS):
+                handle = open(SLOT_FOLDER / f"slot{slot}.lock", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                fcntl.flock(waiting, fcntl.LOCK_UN)
+                try:
+                    yield slot
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            if not first:
+                fcntl.flock(waiting, fcntl.LOCK_UN)
+            time.sleep(2)
 
 
 def deck_body(path):

@@ -177,7 +177,8 @@ block, in the order in which the blocks were built.
    nets did not help, because the waveforms were not what filled it. The lane
    now runs two longer transients a corner instead of three, and every
    whole-lane deck holds one of four lock files while it runs, so at most
-   four run at once over all corners. Two of the four are kept for ff, whose
-   transients run longest. A deck also starts only while 5.8 GB is free,
+   four run at once over all corners. While an ff deck waits, the other
+   corners leave free slots to it, because its transients run longest. A
+   deck also starts only while 5.8 GB is free,
    and the next one waits until it has taken its memory. The clean-clone
    run of .ci/run then peaked at 20.0 GB and took 85 minutes.

@@ -21,7 +21,7 @@ ibias ─ bias ─ vbn to every tail          th_dac ─ vth_p/n to strongarm s,
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 90f3085 (85 minutes on 8 cores; later commits change only the order in which the lane bench runs its decks, and the documents), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 90f3085 (85 minutes on 8 cores; later commits change only the documents), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
 
 | Figure | Value at tt | Source | Run |
 |---|---|---|---|
