@@ -423,8 +423,8 @@ def measure_pulse(env, vdd):
         data_source(bits, False), clock_sources(vdd), lane_drive(codes, vdd),
         ".option klu",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
-        # Only the probed nets are kept, because every node of the lane over a
-        # long run fills several GB.
+        # Only the probed nets are kept. The deck's memory is in its models,
+        # not its vectors, so this does not make the run fit (see lane_slot).
         ".control", "save v(sl_p) v(sl_n)", "run",
         "let vdiff = v(sl_p) - v(sl_n)",
         "linearize vdiff",
@@ -445,8 +445,8 @@ def run_lane(env, vdd, codes, bits, name):
         data_source(bits, True), clock_sources(vdd), lane_drive(codes, vdd),
         ".option klu",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
-        # Only the probed nets are kept, because every node of the lane over
-        # 80 ns fills 3.6 GB a run.
+        # Only the probed nets are kept. The deck's memory is in its models,
+        # not its vectors, so this does not make the run fit (see lane_slot).
         ".control", f"save v(sl_p) v(sl_n) i(vdd) v(clk200) {words}", "run",
         "let vdiff = v(sl_p) - v(sl_n)",
         f"meas tran supply_current avg i(vdd) from={DATA_START_PS * 1e-12:.6e} to={stop_ps * 1e-12:.6e}",
