@@ -28,14 +28,22 @@ test: model
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration in signoff/
 # ----------------------------------------------------------------------------
-# The pending list is printed first and each verdict last, so that the tail
-# of a CI log shows what failed.
+# The pending list is printed first. After a run that fails, the items it
+# failed outside the pending list and its verdict line are printed again, so
+# that the tail of a CI log names them.
 check: test
 	@echo "== signoff/pending"; cat signoff/pending; \
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); log=$(BUILD)/signoff-$$name.log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  if [ $${PIPESTATUS[0]} -ne 0 ]; then \
+	    status=1; \
+	    echo "== $$config: failed outside signoff/pending (repeated from its report)"; \
+	    $(PYTHON) scripts/show_failed.py build/signoff/$$name/report.json; \
+	    tail -n 1 $$log; \
+	  fi; \
 	done; \
 	exit $$status
 

@@ -41,9 +41,13 @@ CLOCK_START_PS = 500.0   # ck_i differential rising crossing
 BIAS_CURRENT = 100e-6
 CONTROL_OHMS = 1000.0
 MAX_STEP_PS = 20         # the lane's edges set finer steps themselves
+PI_CODE_STEP = 4         # the lane's coarse interpolator table
+FRONT_CLOCK_RAMP_PS = 60 # slicer clocks of the front-end pulse deck, 0-100 %
+FRONT_CLOCK_OHMS = 100   # and their source impedance
 LANE_SLOTS = 4           # whole-lane decks at once over all corners
 LANE_DECK_MB = 3300      # what ngspice holds for one whole-lane deck
-FIRST_CORNERS = ("ff",)  # corners whose lane decks take free slots first
+RESERVED_FOR = ("ff",)   # corners whose transients run longest
+RESERVED_SLOTS = 2       # slots that only those corners take
 MEMORY_RESERVE_MB = 2500 # left free for the other benches
 
 
@@ -74,11 +78,12 @@ def environment():
     return env
 
 
-def spice_init(folder):
+def spice_init(folder, settings=()):
     # sky130's models need HSPICE compatibility, and every run takes one thread.
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    # A bench deck's own options (such as pi_code_step) are set here too.
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa", *settings]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
 
 
@@ -88,11 +93,11 @@ NGSPICE_ERROR = re.compile(
     r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
 
-def ngspice(env, name, body, includes=(), whole_lane=False):
+def ngspice(env, name, body, includes=(), whole_lane=False, settings=()):
     """Runs one deck in its own folder and returns its output."""
     folder = Path(env["SIGNOFF_DIR"]) / name
-    init = spice_init(Path(env["SIGNOFF_DIR"]) / "spiceinit")
     folder.mkdir(parents=True, exist_ok=True)
+    init = spice_init(folder, settings)
     deck = folder / "run.sp"
     lines = [f"* {name} at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}",
@@ -173,37 +178,25 @@ def file_lock(path):
 def lane_slot(corner):
     """Holds one of LANE_SLOTS lock files while a whole-lane deck runs.
 
-    The ff transients run longest, so while an ff deck waits, decks of the
-    other corners leave the free slots to it."""
+    The ff transients run longest, so the first RESERVED_SLOTS slots are kept
+    for the corners in RESERVED_FOR; those corners may take any slot."""
     SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    first = corner in FIRST_CORNERS
-    with open(SLOT_FOLDER / "first.lock", "w") as waiting:
-        if first:
-            fcntl.flock(waiting, fcntl.LOCK_SH)
-        while True:
-            if not first:
-                try:
-                    fcntl.flock(waiting, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    time.sleep(2)
-                    continue
-            for slot in range(LANE_SLOTS):
-                handle = open(SLOT_FOLDER / f"slot{slot}.lock", "w")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                fcntl.flock(waiting, fcntl.LOCK_UN)
-                try:
-                    yield slot
-                finally:
-                    fcntl.flock(handle, fcntl.LOCK_UN)
-                    handle.close()
-                return
-            if not first:
-                fcntl.flock(waiting, fcntl.LOCK_UN)
-            time.sleep(2)
+    first = 0 if corner in RESERVED_FOR else RESERVED_SLOTS
+    while True:
+        for slot in range(first, LANE_SLOTS):
+            handle = open(SLOT_FOLDER / f"slot{slot}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield slot
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(2)
 
 
 def deck_body(path):
@@ -391,9 +384,34 @@ def read_table(path, columns, rows, what):
 
 
 def measure_pi(env):
-    folder, text = ngspice(env, "pi", deck_body("benches/pi.sp"))
-    table = read_table(folder / "pi_table.txt", 9, range(CODES), "pi bench")
-    return {code: {"d_ck": row[0], "d_ckb": row[1]} for code, row in table.items()}
+    """d0 and d1 sampling edges of the CDR interpolator at every code.
+
+    The pi bench's deck sweeps every PI_CODE_STEP-th code here, about a third
+    of its full sweep's time, and the codes between are interpolated along
+    the unwrapped phase. A four-code step settles less in one period than
+    the full sweep's one-code steps, and at tt this table lay within 13 ps of
+    the full sweep's: the pick may move by a code in an eye of 560 ps."""
+    folder, _ = ngspice(env, "pi", deck_body("benches/pi.sp"),
+                        settings=[f"set pi_code_step={PI_CODE_STEP}"])
+    measured = range(0, CODES, PI_CODE_STEP)
+    table = read_table(folder / "pi_table.txt", 9, measured, "pi bench")
+    edges = {}
+    for column, edge in ((0, "d_ck"), (1, "d_ckb")):
+        phases = [table[code][column] for code in measured]
+        # unwrap, then close the circle at code 64 = code 0 one period later
+        unwrapped = [phases[0]]
+        for phase in phases[1:] + [phases[0] + CLOCK_PS]:
+            move = circular_ps(phase - unwrapped[-1], CLOCK_PS)
+            if move <= 0:
+                fail(f"pi bench: {edge} steps backward between coarse codes")
+            unwrapped.append(unwrapped[-1] + move)
+        edges[edge] = []
+        for code in range(CODES):
+            index, part = divmod(code, PI_CODE_STEP)
+            fraction = part / PI_CODE_STEP
+            value = unwrapped[index] + fraction * (unwrapped[index + 1] - unwrapped[index])
+            edges[edge].append(value % CLOCK_PS)
+    return {code: {edge: edges[edge][code] for edge in edges} for code in range(CODES)}
 
 
 def measure_aperture(env):
@@ -402,36 +420,60 @@ def measure_aperture(env):
 
 
 def measure_trims(env):
-    # The nominal lane needs only the trim codes, so the bench's flag line is
-    # set to take the search branch instead of the full step sweep.
-    flag = "vsample   sample  0    {MC_MM_SWITCH}"
-    body = deck_body("benches/slicer.sp")
-    if body.count(flag) != 1:
-        fail("slicer bench: its sample flag line was not found once")
-    folder, _ = ngspice(env, "slicer", body.replace(flag, "vsample   sample  0    1"))
+    # The nominal lane needs only the trim codes, not the full step sweep.
+    folder, _ = ngspice(env, "slicer", deck_body("benches/slicer.sp"),
+                        settings=["set slicer_search_only"])
     table = read_table(folder / "trim_codes.txt", 4, range(5), "slicer bench")
     names = ("d0", "d1", "e0", "e1", "s")
     return {names[index]: int(round(table[index][1])) for index in range(5)}
+
+
+def front_end(vdd):
+    """Pads to slicers: termination, both CTLE stages and the five slicers.
+
+    The slicers are clocked from sources with the interpolator's rail-to-rail
+    edges, so their kickback reaches sl_p and sl_n as in the lane; the rest
+    of the lane does not bear on the slicer inputs."""
+    lines = ["* front end, as in rx_lane",
+             "xterm  pad_p pad_n term_p term_n vdd vss rx_term",
+             "xctle1 term_p term_n mid_p mid_n vbn ctle_en vdd vss ctle_stage",
+             "xctle2 mid_p mid_n sl_p sl_n vbn vdd vdd vss ctle_stage",
+             "xbias  ibias vbn vdd vss bias",
+             "c_sl_p sl_p vss 25f", "c_sl_n sl_n vss 25f",
+             "c_mid_p mid_p vss 10f", "c_mid_n mid_n vss 10f", "c_vbn vbn vss 40f",
+             "* slicers at trim 0, the threshold DAC's mid-rail as a source with its decoupling",
+             "vmid_src vmid_s 0 {vdd-0.6}", "r_vmid vmid_s vmid 600", "c_vmid vmid vss 2p"]
+    ramp = FRONT_CLOCK_RAMP_PS * 1e-12
+    width = CLOCK_PS / 2 * 1e-12 - ramp
+    for name, delay_ps in (("ck_d", 0.0), ("ckb_d", CLOCK_PS / 2), ("ck_e", CLOCK_PS / 4),
+                           ("ckb_e", 3 * CLOCK_PS / 4), ("ck_s", 0.0)):
+        start = (CLOCK_START_PS + delay_ps) * 1e-12 - ramp / 2
+        lines.append(f"v{name} s{name} 0 pulse(0 {vdd:.4f} {start:.6e} {ramp:.3e} {ramp:.3e} "
+                     f"{width:.6e} {CLOCK_PS * 1e-12:.6e})")
+        lines.append(f"r{name} s{name} {name} {FRONT_CLOCK_OHMS:g}")
+    for slicer, clock in (("d0", "ck_d"), ("d1", "ckb_d"), ("e0", "ck_e"), ("e1", "ckb_e"), ("s", "ck_s")):
+        trims = " ".join("vss" for _ in range(7))
+        lines.append(f"xsa_{slicer} sl_p sl_n vmid vmid {clock} {trims} q_{slicer} qb_{slicer} vdd vss strongarm")
+        lines.append(f"c_q_{slicer} q_{slicer} vss 15f")
+    lines += [control("ctle_en", 1, vdd), "vdd vdd 0 {vdd}", "vss vss 0 0",
+              f"ibias vdd ibias {BIAS_CURRENT:g}"]
+    return "\n".join(lines)
 
 
 def measure_pulse(env, vdd):
     """Single-bit response from the far-end source to the slicer inputs."""
     bits = [0] * 8 + [1] + [0] * 32
     stop_ps = DATA_START_PS + len(bits) * UI_PS
-    codes = {"cdr": 0, "scan_offset": 0, "trim": dict.fromkeys(("d0", "d1", "e0", "e1", "s"), 0), "dac": 64}
     body = "\n".join([
-        data_source(bits, False), clock_sources(vdd), lane_drive(codes, vdd),
+        data_source(bits, False), front_end(vdd),
         ".option klu",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
-        # Only the probed nets are kept. The deck's memory is in its models,
-        # not its vectors, so this does not make the run fit (see lane_slot).
         ".control", "save v(sl_p) v(sl_n)", "run",
         "let vdiff = v(sl_p) - v(sl_n)",
         "linearize vdiff",
         "wrdata pulse.txt vdiff",
         ".endc"])
-    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp", "cells/rx_lane.sp"],
-                        whole_lane=True)
+    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp"])
     return folder / "pulse.txt", bits
 
 

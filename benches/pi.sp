@@ -170,6 +170,11 @@ c_des_ckb_sq ckb_sq 0 4f
 * periods from the operating point. Codes 16, 32 and 48 flip a sign bit and
 * get four more, because the converters take about four periods to recover
 * from a sign flip but less than one from a weight step.
+*
+* The lane bench needs only a coarse table to pick its CDR code, so it sets
+* pi_code_step in its run's .spiceinit: every pi_code_step-th code is swept,
+* the table holds only those rows and no figure is printed. The step must
+* divide 16, so that the sign flips are still among the codes.
 .control
 set num_threads=1
 save v(ck_d) v(ckb_d) v(ck_e) v(ckb_e) v(ck_s) v(ckb_s) v(ck_sq) v(ckb_sq)
@@ -188,20 +193,29 @@ set half_text = "$&half"
 let period = 1250
 let step   = period/64
 let deg    = 360/period
+let code_step = 1
+if $?pi_code_step
+  let code_step = $pi_code_step
+end
+let step_ok = (code_step ge 1) & (16/code_step eq floor(16/code_step))
+if step_ok = 0
+  echo "pi sweep void: pi_code_step must divide 16"
+  quit 1
+end
 
 let crossing = 8
-let code = 1
+let code = code_step
 while code < 64
   let t_apply = (crossing + 1)*1.25e-9
   stop when time = $&t_apply
   let crossing = crossing + 2 + 4*((code eq 16) | (code eq 32) | (code eq 48))
-  let code = code + 1
+  let code = code + code_step
 end
 let t_stop = (crossing + 1)*1.25e-9 + 0.05e-9
 
 * code 0 is the netlist state of the control sources
 tran 20p $&t_stop
-let code = 1
+let code = code_step
 while code < 64
   let quad = floor(code/16)
   let k    = code - 16*quad
@@ -231,7 +245,7 @@ while code < 64
   alter v_w14 dc = vh*(nq gt 14)
   alter v_w15 dc = vh*(nq gt 15)
   resume
-  let code = code + 1
+  let code = code + code_step
 end
 
 * ----------------------------------------------------------------------------
@@ -342,7 +356,15 @@ while code < 64
   let c7 = row[7]
   echo "$&code $&c0 $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7" >> pi_table.txt
 
-  let code = code + 1
+  let code = code + code_step
+end
+if code_step > 1
+  if valid = 1
+    echo "pi coarse sweep: codes in steps of $&code_step in pi_table.txt, no figures"
+    quit 0
+  end
+  echo "pi sweep void: an edge was not found within its period"
+  quit 1
 end
 
 * ----------------------------------------------------------------------------

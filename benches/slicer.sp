@@ -185,9 +185,14 @@ setplot const
 destroy $run_plot
 let vdd_run = $supply_text
 let common = vdd_run - 0.6
-let mismatch = $flag_text
+let search_only = $flag_text
 
-if mismatch > 0.5
+* A mismatch sample takes only the trim search. So does the lane bench, which
+* needs only the trim codes and sets slicer_search_only in its .spiceinit.
+if $?slicer_search_only
+  let search_only = 1
+end
+if search_only > 0.5
 
 * untrimmed offset
   let low = zero - 0.128

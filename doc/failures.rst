@@ -177,8 +177,29 @@ block, in the order in which the blocks were built.
    nets did not help, because the waveforms were not what filled it. The lane
    now runs two longer transients a corner instead of three, and every
    whole-lane deck holds one of four lock files while it runs, so at most
-   four run at once over all corners. While an ff deck waits, the other
-   corners leave free slots to it, because its transients run longest. A
-   deck also starts only while 5.8 GB is free,
-   and the next one waits until it has taken its memory. The clean-clone
-   run of .ci/run then peaked at 20.0 GB and took 85 minutes.
+   four run at once over all corners. A deck also starts only while 5.8 GB
+   is free, and the next one waits until it has taken its memory. The
+   clean-clone run of .ci/run then peaked at 20.0 GB and took 85 minutes.
+   In that run the ff transients, the longest, waited 20 minutes for a slot
+   that tt and ss had taken first, although ff decks had priority while
+   they waited: ff was not waiting yet. Two of the four slots are now kept
+   for ff, and the slot code is a plain scan over lock files.
+
+7.7 Second CI run failed on a row outside the pending list
+   The second CI run ended SIGNOFF FAIL after 104 minutes, and the tail of
+   its log held only notes, so the failed row was not shown. The likeliest
+   cause is a time-out: signoff gives each run of a deck 30 minutes, and the
+   interpolator bench's run took 26 to 27 minutes a corner in the clean-clone
+   run here, on a machine that CI's 104 minutes against 85 show to be
+   slower. The pi bench now has 60 minutes. After a failed sign-off run,
+   make check prints the failed items that are not pending, read from
+   signoff's report, and the verdict line again, so the tail names them.
+   The lane bench ran the same 64-code interpolator deck (27 to 35 minutes
+   a corner) to pick its CDR code, and a pulse run of the whole lane (10 to
+   13 minutes). It now sweeps every fourth code and interpolates between
+   them (7.6 minutes at tt; the measured codes lie within 11 ps of the full
+   sweep's, as a four-code step settles less in one period than a one-code
+   step), and takes the pulse response from a deck of the front end and
+   the five clocked slicers (53 seconds at tt; within 2 mV of the whole
+   lane's outside the slicers' kickback at their clock edges, which lands
+   at other times because the clocks differ).
