@@ -197,9 +197,17 @@ block, in the order in which the blocks were built.
    The lane bench ran the same 64-code interpolator deck (27 to 35 minutes
    a corner) to pick its CDR code, and a pulse run of the whole lane (10 to
    13 minutes). It now sweeps every fourth code and interpolates between
-   them (7.6 minutes at tt; the measured codes lie within 11 ps of the full
-   sweep's, as a four-code step settles less in one period than a one-code
-   step), and takes the pulse response from a deck of the front end and
-   the five clocked slicers (53 seconds at tt; within 2 mV of the whole
-   lane's outside the slicers' kickback at their clock edges, which lands
-   at other times because the clocks differ).
+   them (7.6 minutes alone at tt; the measured codes lie within 11 ps of the
+   full sweep's, as a four-code step settles less in one period than a
+   one-code step), and takes the pulse response from a deck of the front
+   end and the five clocked slicers (53 seconds alone at tt; within 2 mV of
+   the whole lane's outside the slicers' kickback at their clock edges,
+   which lands at other times because the clocks differ). The clean-clone
+   run of .ci/run on commit dade37f then ended SIGNOFF OPEN in 75 minutes
+   with a peak of 19.2 GB: the lane's coarse sweep took 11 to 14 minutes a
+   corner and its pulse deck 2, the pi bench's runs 24 to 28 minutes, and
+   the worst model eye errors (height, width, centre) moved from 6.3 %,
+   1.1 % and 5.5 ps to 4.5 %, 2.6 % and 6.5 ps. The tt transients still
+   waited 28 minutes for a slot that the ss transients had taken, and
+   signoff started the pi and DAC benches only 45 minutes into the run, so
+   both ended near the lane's last transient.

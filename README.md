@@ -21,15 +21,15 @@ ibias ─ bias ─ vbn to every tail          th_dac ─ vth_p/n to strongarm s,
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 90f3085 (85 minutes on 8 cores; later commits change only the documents), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit dade37f (75 minutes on 8 cores; later commits change only the documents and the eye plot), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
 
 | Figure | Value at tt | Source | Run |
 |---|---|---|---|
 | PRBS7 bit errors through channel and pads | 0 in 264 bits | schematic | lane |
 | Scan slicer errors at offset 0 | 0 in 132 bits | schematic | lane |
 | Eye at the slicer inputs, height and width | 313 mV, 0.901 UI | schematic | lane |
-| Model eye against the transistor eye (height, width, centre) | 2.34 %, 0.71 %, 2.0 ps | model and schematic | lane |
-| CDR code chosen at the model's eye centre | 47 (4.2 ps from the centre) | model | lane |
+| Model eye against the transistor eye (height, width, centre) | 4.54 %, 1.24 %, 5.5 ps | model and schematic | lane |
+| CDR code chosen at the model's eye centre | 47 (7.2 ps from the centre) | model | lane |
 | Lane supply current, energy per bit | 11.7 mA, 13.2 pJ/bit | schematic | lane |
 | Channel loss at 800 MHz, pulse against FFT of S21 | 13.99 dB, 0.001 % | channel model | `channel/check_channel.py` |
 | Differential return loss, 10 MHz to 800 MHz | 28.0 dB | schematic | frontend |
@@ -50,7 +50,7 @@ make lane      # the transistor lane at the typical corner, with its figures
 make check     # builds from source, runs the tests and signoff run on every configuration
 ```
 
-`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 85 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches. ngspice holds about 3.2 GB for a deck of the whole lane, so the lane bench runs at most four such decks at once over all corners, and starts one only while 5.8 GB of memory is free.
+`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 75 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches; `make lane` takes about 40 minutes. ngspice holds about 3.2 GB for a deck of the whole lane, so the lane bench runs at most four such decks at once over all corners, two of them kept for ff, and starts one only while 5.8 GB of memory is free. The lane picks its CDR code from every fourth code of the interpolator bench's sweep and takes its pulse response from a deck of the front end and the five clocked slicers. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Python 3 with NumPy, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints.
 
@@ -68,14 +68,14 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 
 
 ## 5. Figures at every corner
 
-The figures below come from the same sign-off run as those of section 2 (commit 90f3085), on the schematic. Rows marked unmet are listed in `signoff/pending` with their attempts.
+The figures below come from the same sign-off run as those of section 2 (commit dade37f), on the schematic. Rows marked unmet are listed in `signoff/pending` with their attempts.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 264 | 0 in 266 | 0 in 266 |
-| Scan slicer errors at offset 0 (lane) | 0 | 0 in 132 | 0 in 132 | 0 in 132 |
-| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 313 mV, 0.901 UI | 543 mV, 0.878 UI | 208 mV, 0.914 UI |
-| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 2.34 %, 0.71 %, 2.0 ps | 6.27 %, 0.55 %, 5.5 ps | 3.05 %, 1.05 %, 1.0 ps |
+| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 264 | 0 in 266 | 0 in 268 |
+| Scan slicer errors at offset 0 (lane) | 0 | 0 in 132 | 0 in 132 | 0 in 134 |
+| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 313 mV, 0.901 UI | 543 mV, 0.878 UI | 208 mV, 0.912 UI |
+| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 4.54 %, 1.24 %, 5.5 ps | 3.71 %, 1.64 %, 6.5 ps | 4.12 %, 2.63 %, 5.5 ps |
 | Energy per bit (lane, stretch) | 10 pJ/bit | 13.2 pJ/bit | 11.8 pJ/bit | 14.5 pJ/bit |
 | Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.75 mV | 0.65 mV | 0.85 mV |
 | Untrimmed offset, worst of 16 samples (slicer) | reported | 29.75 mV | 28.75 mV | 30.25 mV |
