@@ -428,20 +428,13 @@ def measure_trims(env):
     return {names[index]: int(round(table[index][1])) for index in range(5)}
 
 
-def front_end(vdd):
-    """Pads to slicers: termination, both CTLE stages and the five slicers.
+def slicer_load(vdd):
+    """The five slicers on cells/rx_front.sp's outputs, clocked from sources.
 
-    The slicers are clocked from sources with the interpolator's rail-to-rail
-    edges, so their kickback reaches sl_p and sl_n as in the lane; the rest
-    of the lane does not bear on the slicer inputs."""
-    lines = ["* front end, as in rx_lane",
-             "xterm  pad_p pad_n term_p term_n vdd vss rx_term",
-             "xctle1 term_p term_n mid_p mid_n vbn ctle_en vdd vss ctle_stage",
-             "xctle2 mid_p mid_n sl_p sl_n vbn vdd vdd vss ctle_stage",
-             "xbias  ibias vbn vdd vss bias",
-             "c_sl_p sl_p vss 25f", "c_sl_n sl_n vss 25f",
-             "c_mid_p mid_p vss 10f", "c_mid_n mid_n vss 10f", "c_vbn vbn vss 40f",
-             "* slicers at trim 0, the threshold DAC's mid-rail as a source with its decoupling",
+    The clocks have the interpolator's rail-to-rail edges, so the slicers'
+    kickback reaches sl_p and sl_n as in the lane; the rest of the lane does
+    not bear on the slicer inputs."""
+    lines = ["* slicers at trim 0, the threshold DAC's mid-rail as a source with its decoupling",
              "vmid_src vmid_s 0 {vdd-0.6}", "r_vmid vmid_s vmid 600", "c_vmid vmid vss 2p"]
     ramp = FRONT_CLOCK_RAMP_PS * 1e-12
     width = CLOCK_PS / 2 * 1e-12 - ramp
@@ -465,7 +458,7 @@ def measure_pulse(env, vdd):
     bits = [0] * 8 + [1] + [0] * 32
     stop_ps = DATA_START_PS + len(bits) * UI_PS
     body = "\n".join([
-        data_source(bits, False), front_end(vdd),
+        data_source(bits, False), slicer_load(vdd),
         ".option klu",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
         ".control", "save v(sl_p) v(sl_n)", "run",
@@ -473,7 +466,7 @@ def measure_pulse(env, vdd):
         "linearize vdiff",
         "wrdata pulse.txt vdiff",
         ".endc"])
-    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp"])
+    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp", "cells/rx_front.sp"])
     return folder / "pulse.txt", bits
 
 

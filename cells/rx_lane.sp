@@ -18,11 +18,8 @@
 *   word0..19 clk200                 deserialised words and their clock
 *   vdd vss                          supply
 
-* front end
-xterm  pad_p pad_n term_p term_n vdd vss rx_term
-xctle1 term_p term_n mid_p mid_n vbn ctle_en vdd vss ctle_stage
-xctle2 mid_p mid_n sl_p sl_n vbn vdd vdd vss ctle_stage
-xbias  ibias vbn vdd vss bias
+* front end: termination, both CTLE stages and the bias, pads to sl_p/sl_n
+.include rx_front.sp
 
 * quadrature buffers
 xbufi  ck_i_p ck_i_n ci_p ci_n vbn vdd vss iq_buf
@@ -70,10 +67,6 @@ xdes   q_d0 q_d1 q_e0 q_e1 q_s ck_d ckb_d ck_e ckb_e ck_sq ckb_sq scan_sel0 scan
 + word17 word18 word19 clk200 vdd vss deser
 
 * top-level routing, estimated
-c_sl_p   sl_p   vss 25f
-c_sl_n   sl_n   vss 25f
-c_mid_p  mid_p  vss 10f
-c_mid_n  mid_n  vss 10f
 c_ck_d   ck_d   vss 20f
 c_ckb_d  ckb_d  vss 20f
 c_ck_e   ck_e   vss 20f
@@ -89,4 +82,3 @@ c_q_s    q_s    vss 10f
 c_vmid   vmid   vss 30f
 c_vth_p  vth_p  vss 10f
 c_vth_n  vth_n  vss 10f
-c_vbn    vbn    vss 40f

@@ -1,0 +1,20 @@
+* ============================================================================
+* rx_front.sp                 Receiver front end, pad to slicer inputs
+* ============================================================================
+
+* Part of the lane's flat top level, included by rx_lane.sp, and alone by the
+* lane bench's pulse-response deck, which adds the five slicers as its load.
+* Drive by name: pad_p pad_n, ibias (100 uA sunk), ctle_en, vdd vss.
+* Gives: sl_p sl_n (slicer inputs), vbn (bias for every tail).
+
+xterm  pad_p pad_n term_p term_n vdd vss rx_term
+xctle1 term_p term_n mid_p mid_n vbn ctle_en vdd vss ctle_stage
+xctle2 mid_p mid_n sl_p sl_n vbn vdd vdd vss ctle_stage
+xbias  ibias vbn vdd vss bias
+
+* routing, estimated
+c_sl_p   sl_p   vss 25f
+c_sl_n   sl_n   vss 25f
+c_mid_p  mid_p  vss 10f
+c_mid_n  mid_n  vss 10f
+c_vbn    vbn    vss 40f

@@ -58,7 +58,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf subcircuits, one block a file, and the lane's top level `rx_lane.sp` |
+| `cells/` | leaf subcircuits, one block a file, and the lane's flat top level `rx_lane.sp` with its front end `rx_front.sp` |
 | `channel/` | the host channel's RLGC model and its pulse-against-S21 check |
 | `benches/` | ngspice testbenches of every block, and `lane.py`, the transistor lane |
 | `model/` | C++ measurement library (eye, bit comparison, pulse model, scan statistics) with its tests |
