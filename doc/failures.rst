@@ -210,4 +210,9 @@ block, in the order in which the blocks were built.
    1.1 % and 5.5 ps to 4.5 %, 2.6 % and 6.5 ps. The tt transients still
    waited 28 minutes for a slot that the ss transients had taken, and
    signoff started the pi and DAC benches only 45 minutes into the run, so
-   both ended near the lane's last transient.
+   both ended near the lane's last transient. The clean-clone run of commit
+   632c79d, after the front end moved into cells/rx_front.sp, gave the same
+   figures in 74 minutes with a peak of 19.4 GB, and there the pi bench's
+   runs took 28.9, 30.6 and 33.9 minutes at ss, tt and ff: two of the three
+   ran longer than the 30 minutes that most likely failed the second CI
+   run.

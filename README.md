@@ -21,7 +21,7 @@ ibias ─ bias ─ vbn to every tail          th_dac ─ vth_p/n to strongarm s,
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit dade37f (75 minutes on 8 cores; later commits change only the documents and the eye plot), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 632c79d (74 minutes on 8 cores; later commits change only the documents and the eye plot), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
 
 | Figure | Value at tt | Source | Run |
 |---|---|---|---|
@@ -50,7 +50,7 @@ make lane      # the transistor lane at the typical corner, with its figures
 make check     # builds from source, runs the tests and signoff run on every configuration
 ```
 
-`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 75 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches; `make lane` takes about 40 minutes. ngspice holds about 3.2 GB for a deck of the whole lane, so the lane bench runs at most four such decks at once over all corners, two of them kept for ff, and starts one only while 5.8 GB of memory is free. The lane picks its CDR code from every fourth code of the interpolator bench's sweep and takes its pulse response from a deck of the front end and the five clocked slicers. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
+`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 74 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches; `make lane` takes about 40 minutes. ngspice holds about 3.2 GB for a deck of the whole lane, so the lane bench runs at most four such decks at once over all corners, two of them kept for ff, and starts one only while 5.8 GB of memory is free. The lane picks its CDR code from every fourth code of the interpolator bench's sweep and takes its pulse response from a deck of the front end and the five clocked slicers. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Python 3 with NumPy, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints.
 
@@ -68,7 +68,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 
 
 ## 5. Figures at every corner
 
-The figures below come from the same sign-off run as those of section 2 (commit dade37f), on the schematic. Rows marked unmet are listed in `signoff/pending` with their attempts.
+The figures below come from the same sign-off run as those of section 2 (commit 632c79d), on the schematic. Rows marked unmet are listed in `signoff/pending` with their attempts.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
