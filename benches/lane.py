@@ -335,6 +335,12 @@ def control(name, level, vdd):
     return f"vc_{name} c_{name} 0 {vdd if level else 0}\nrc_{name} c_{name} {name} {CONTROL_OHMS:g}"
 
 
+def supplies():
+    """Supply, ground and the 100 uA bias reference that the lane sinks."""
+    return ["* supply, ground and bias", "vdd vdd 0 {vdd}", "vss vss 0 0",
+            f"ibias vdd ibias {BIAS_CURRENT:g}"]
+
+
 def lane_drive(codes, vdd):
     """Drives the flat lane netlist's control words as DC levels through 1 kohm."""
     lines = ["* control words"]
@@ -354,8 +360,7 @@ def lane_drive(codes, vdd):
         lines.append(control(f"scan_sel{bit}", level, vdd))
     lines += ["* word loads, one logic flop input each"]
     lines += [f"cload_w{bit} word{bit} 0 5f" for bit in range(20)]
-    lines += ["cload_clk clk200 0 20f", "* supply, ground and bias",
-              "vdd vdd 0 {vdd}", "vss vss 0 0", f"ibias vdd ibias {BIAS_CURRENT:g}"]
+    lines += ["cload_clk clk200 0 20f", *supplies()]
     return "\n".join(lines)
 
 
@@ -429,7 +434,8 @@ def measure_trims(env):
 
 
 def slicer_load(vdd):
-    """The five slicers on cells/rx_front.sp's outputs, clocked from sources.
+    """The five slicers on cells/rx_front.sp's outputs, clocked from sources,
+    with the front end's enable, supplies and bias.
 
     The clocks have the interpolator's rail-to-rail edges, so the slicers'
     kickback reaches sl_p and sl_n as in the lane; the rest of the lane does
@@ -448,8 +454,7 @@ def slicer_load(vdd):
         trims = " ".join("vss" for _ in range(7))
         lines.append(f"xsa_{slicer} sl_p sl_n vmid vmid {clock} {trims} q_{slicer} qb_{slicer} vdd vss strongarm")
         lines.append(f"c_q_{slicer} q_{slicer} vss 15f")
-    lines += [control("ctle_en", 1, vdd), "vdd vdd 0 {vdd}", "vss vss 0 0",
-              f"ibias vdd ibias {BIAS_CURRENT:g}"]
+    lines += [control("ctle_en", 1, vdd), *supplies()]
     return "\n".join(lines)
 
 
