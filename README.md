@@ -21,7 +21,7 @@ ibias ─ bias ─ vbn to every tail          th_dac ─ vth_p/n to strongarm s,
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 632c79d (74 minutes on 8 cores; later commits change only the documents and the eye plot), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 632c79d (74 minutes on 8 cores; later commits change the documents, the eye plot and how the lane bench writes its supply lines, with the lane decks unchanged), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
 
 | Figure | Value at tt | Source | Run |
 |---|---|---|---|
