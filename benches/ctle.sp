@@ -11,7 +11,7 @@
 v_vdd      vdd      0   {vdd}
 v_vdd_ctle vdd_ctle 0   {vdd}
 i_bias    vdd      ibias 100u
-x_bias    ibias vbn vdd 0 bias
+x_bias    ibias vbn vbs vbr vdd 0 bias
 
 v_en      en_drive 0   {vdd}
 r_en      en_drive en  1k

@@ -10,7 +10,7 @@ v_iq      vdd_iq  0 {vdd}
 v_pi      vdd_pi  0 {vdd}
 v_load    vdd     0 {vdd}
 i_bias    vdd     ibias 100u
-xbias     ibias vbn vdd 0 bias
+xbias     ibias vbn vbs vbr vdd 0 bias
 
 * ----------------------------------------------------------------------------
 * Quadrature clocks

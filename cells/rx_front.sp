@@ -10,7 +10,7 @@
 xterm  pad_p pad_n term_p term_n vdd vss rx_term
 xctle1 term_p term_n mid_p mid_n vbn ctle_en vdd vss ctle_stage
 xctle2 mid_p mid_n sl_p sl_n vbn vdd vdd vss ctle_stage
-xbias  ibias vbn vdd vss bias
+xbias  ibias vbn vbs vbr vdd vss bias
 
 * routing, estimated
 c_sl_p   sl_p   vss 25f
