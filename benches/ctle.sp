@@ -1,7 +1,7 @@
-* ctle: pad to slicer-input response of rx_term and two CTLE stages
+* ctle: response, bias and uncalibrated offset of rx_term and two CTLE stages
 
 * ============================================================================
-* ctle.sp                     CTLE gain, peaking and bias
+* ctle.sp                     CTLE gain, peaking, bias and unseen offset
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -16,6 +16,9 @@ x_bias    ibias vbn vbs vbr vdd 0 bias
 v_en      en_drive 0   {vdd}
 r_en      en_drive en  1k
 
+* mismatch sample flag
+v_sample  sample   0   {MC_MM_SWITCH}
+
 * ----------------------------------------------------------------------------
 * 100 ohm differential source
 * ----------------------------------------------------------------------------
@@ -27,8 +30,8 @@ r_src_n   src_n pad_n  50
 * Termination and CTLE
 * ----------------------------------------------------------------------------
 x_term    pad_p pad_n term_p term_n vdd 0 rx_term
-x_stage1  term_p term_n mid_p mid_n vbn en vdd_ctle 0 ctle_stage
-x_stage2  mid_p mid_n out_p out_n vbn en vdd_ctle 0 ctle_stage
+x_stage1  term_p term_n mid_p mid_n vbr en       vdd_ctle 0 ctle_stage
+x_stage2  mid_p mid_n out_p out_n   vbr vdd_ctle vdd_ctle 0 ctle_stage
 
 * ----------------------------------------------------------------------------
 * Slicer loads
@@ -58,16 +61,49 @@ op
 let out_cm    = v(out_p)/2 + v(out_n)/2
 let mid_cm    = v(mid_p)/2 + v(mid_n)/2
 let supply    = -1000*i(v_vdd_ctle)
-let tail_1    = v(x_stage1.src_p)
-let tail_2    = v(x_stage2.src_p)
-let tail_min  = tail_1
-if tail_2 < tail_1
-  let tail_min = tail_2
-end
+let tail      = supply/4
+let low_1     = v(x_stage1.src_p)/2 + v(x_stage1.src_n)/2 - abs(v(x_stage1.src_p) - v(x_stage1.src_n))/2
+let low_2     = v(x_stage2.src_p)/2 + v(x_stage2.src_n)/2 - abs(v(x_stage2.src_p) - v(x_stage2.src_n))/2
+let tail_min  = low_1/2 + low_2/2 - abs(low_1 - low_2)/2
+let mission   = v(out_p) - v(out_n)
+let mission_1 = 1000*(v(mid_p) - v(mid_n))
+let mission_2 = 1000*mission
+let flag      = v(sample)
+let supply_v  = v(vdd)
 echo "out_cm_v = $&out_cm"
 echo "mid_cm_v = $&mid_cm"
 echo "supply_ma = $&supply"
+echo "tail_ma = $&tail"
 echo "tail_vds_min_v = $&tail_min"
+echo "mission_offset_mid_mv = $&mission_1"
+echo "mission_offset_mv = $&mission_2"
+set mission_text = "$&mission"
+set out_cm_text  = "$&out_cm"
+set sample_text  = "$&flag"
+set vdd_text     = "$&supply_v"
+
+* ----------------------------------------------------------------------------
+* Calibration mode
+* ----------------------------------------------------------------------------
+* The second stage keeps its enable high, as in the lane, so only the first
+* stage's input-pair offset differs between the two operating points.
+alter v_en dc = 0
+op
+let calibration   = v(out_p) - v(out_n)
+let unseen        = 1000*abs($mission_text - calibration)
+let calibration_1 = 1000*(v(mid_p) - v(mid_n))
+let calibration_2 = 1000*calibration
+let cm_shift      = 1000*(v(out_p)/2 + v(out_n)/2 - $out_cm_text)
+let cal_src       = v(x_stage1.src_p)/2 + v(x_stage1.src_n)/2
+echo "unseen_offset_mv = $&unseen"
+echo "calibration_offset_mid_mv = $&calibration_1"
+echo "calibration_offset_mv = $&calibration_2"
+echo "calibration_cm_shift_mv = $&cm_shift"
+echo "calibration_source_v = $&cal_src"
+alter v_en dc = $vdd_text
+
+* A mismatch sample needs only the two operating points.
+if $sample_text < 0.5
 
 * ----------------------------------------------------------------------------
 * Response
@@ -115,6 +151,7 @@ let bw   = f_3db_all/1e9
 echo "bw_stage1_ghz = $&bw_1"
 echo "bw_stage2_ghz = $&bw_2"
 echo "bw_ghz = $&bw"
+end
 .endc
 
 .end

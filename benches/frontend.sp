@@ -27,15 +27,17 @@ r_port_n  port_n pad_n  50
 * Termination and its loads
 * ----------------------------------------------------------------------------
 x_term    pad_p pad_n term_p term_n vdd 0 rx_term
-x_stage1  term_p term_n mid_p mid_n vbn en vdd 0 ctle_stage
-x_stage2  mid_p mid_n out_p out_n vbn en vdd 0 ctle_stage
+x_stage1  term_p term_n mid_p mid_n vbr en  vdd 0 ctle_stage
+x_stage2  mid_p mid_n out_p out_n   vbr vdd vdd 0 ctle_stage
 
 .control
 set num_threads=1
 
 op
-let vcm_v = v(pad_p)/2 + v(pad_n)/2
+let vcm_v  = v(pad_p)/2 + v(pad_n)/2
+let supply = -1000*i(v_vdd)
 echo "pad_cm_v = $&vcm_v"
+echo "supply_ma = $&supply"
 
 * ----------------------------------------------------------------------------
 * S11 from the pad voltage

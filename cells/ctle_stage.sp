@@ -2,12 +2,13 @@
 * ctle_stage.sp               Source-degenerated CTLE stage
 * ============================================================================
 
-.subckt ctle_stage in_p in_n out_p out_n vbn en vdd vss
+.subckt ctle_stage in_p in_n out_p out_n vbr en vdd vss
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* 800 ohm drops 0.6 V at 0.75 mA, so the output sits near VDD - 0.6 V
+* About 800 ohm. The bias leg's sense resistor is 29 of these strips, so the
+* drop follows VDD/3 and the output sits near 2/3 VDD at every corner.
 xr_load_p   vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=5.76
 xr_load_n   vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=5.76
 
@@ -17,11 +18,13 @@ c_out_n     out_n vss 20f
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* LVT and 40 um keep Vgs near 0.73 V at 0.75 mA, because the first stage
-* sees only 0.6 VDD at its gates and the tail still needs 0.2 V at ss.
-xm_in_p     out_n in_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8
+* LVT and 40 um keep Vgs near 0.75 V, so each tail keeps 0.38 V or more.
+* mult repeats m on every multi-finger device, because the kit scales its
+* mismatch by mult alone and gives an instance with only m the mismatch of
+* a single finger.
+xm_in_p     out_n in_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 +           ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm_in_n     out_p in_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8
+xm_in_n     out_p in_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 +           ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
@@ -37,29 +40,30 @@ c_src_n     src_n vss 5f
 * ----------------------------------------------------------------------------
 * Tails
 * ----------------------------------------------------------------------------
-* 0.75 mA each, 7.5 units of the bias mirror
-xm_tail_p   src_p tail_gate vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 m=5
-+           ad=2.175 as=2.175 pd=15.58 ps=15.58
-xm_tail_n   src_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 m=5
-+           ad=2.175 as=2.175 pd=15.58 ps=15.58
-
-c_tail_gate tail_gate vss 10f
+* 20 units of vbr each, 0.73 mA at tt. The fingers have the unit device's
+* width, because 7.5 um fingers on the same gate carried 13 % more.
+xm_tail_p   src_p vbr vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 m=20 mult=20
++           ad=0.544 as=0.544 pd=4.33 ps=4.33
+xm_tail_n   src_n vbr vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 m=20 mult=20
++           ad=0.544 as=0.544 pd=4.33 ps=4.33
 
 * ----------------------------------------------------------------------------
-* Enable
+* Calibration pair
 * ----------------------------------------------------------------------------
-* en low opens the tail gates from vbn and grounds them, so both outputs
-* rise to vdd through the loads.
-xm_inv_p    en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* en low lifts these gates to vdd. The sources rise to about 0.9 V and cut
+* the input pair off, so each tail's current moves to the load that its
+* input device drives, and the loads and the next stage keep their mission
+* operating point. The second stage ties en high.
+xm_cal_p    out_n cal src_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4
++           ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_cal_n    out_p cal src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4
++           ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+xm_inv_p    cal en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +           ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_inv_n    en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xm_inv_n    cal en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 +           ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xm_pass     tail_gate en   vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+           ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_off      tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+           ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-c_en_b      en_b vss 2f
+c_cal       cal vss 2f
 
 .ends ctle_stage

@@ -10,7 +10,7 @@
 c_pad_p   pad_p vss 50f
 c_pad_n   pad_n vss 50f
 
-* about 100 fF each at the 1.08 V pad level
+* about 100 fF each at the 1.2 V pad level
 * rs_int is set to 0, as in the kit's own _esd wrappers. Its default leaves a
 * series resistance of a few pohm, and the rounding error of that conductance
 * leaks tens of uA into the pad node and pulls vcm down by up to 80 mV.
@@ -23,29 +23,36 @@ xd_esd_up_n pad_n vdd   sky130_fd_pr__diode_pd2nw_05v5 area=165 perim=52 rs_int=
 * Termination legs
 * ----------------------------------------------------------------------------
 * Four 200 ohm strips in parallel, because one 5.73 um head alone is 58 ohm.
-xr_term_p pad_p vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4
-xr_term_n pad_n vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4
+xr_term_p pad_p vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4 mult=4
+xr_term_n pad_n vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4 mult=4
 
 * ----------------------------------------------------------------------------
 * Common-mode divider
 * ----------------------------------------------------------------------------
-* five 1.8 kohm units, two up and three down, for 0.6 VDD at 0.2 mA
-xr_top_1 vdd   vcm_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.71
-xr_top_2 vcm_1 vcm   vss sky130_fd_pr__res_high_po w=0.69 l=2.71
-xr_bot_1 vcm   vcm_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.71
-xr_bot_2 vcm_2 vcm_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.71
-xr_bot_3 vcm_3 vss   vss sky130_fd_pr__res_high_po w=0.69 l=2.71
+* Three 29 kohm units, one up and two down, put vcm at 2/3 VDD for 21 uA at
+* tt. The first CTLE stage then sits at the second stage's input common mode
+* and its tail keeps about 0.45 V.
+xr_top   vdd   vcm   vss sky130_fd_pr__res_high_po w=0.69 l=60
+xr_bot_1 vcm   vcm_1 vss sky130_fd_pr__res_high_po w=0.69 l=60
+xr_bot_2 vcm_1 vss   vss sky130_fd_pr__res_high_po w=0.69 l=60
 
 xc_vcm   vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 c_vcm    vcm vss 20f
 
 * ----------------------------------------------------------------------------
-* Gate isolation
+* Gate isolation and secondary clamp
 * ----------------------------------------------------------------------------
-* 100 ohm in series with the CTLE gates keeps a CDM pulse off the thin oxide
+* 100 ohm in series with the CTLE gates, and small diodes behind it, keep a
+* CDM pulse off the thin oxide.
 xr_iso_p pad_p out_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xr_iso_n pad_n out_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* about 2 fF each
+xd_clamp_dn_p vss   out_p sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
+xd_clamp_up_p out_p vdd   sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
+xd_clamp_dn_n vss   out_n sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
+xd_clamp_up_n out_n vdd   sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
 
 c_out_p  out_p vss 10f
 c_out_n  out_n vss 10f
