@@ -1,0 +1,42 @@
+// ============================================================================
+// sescan_clocks.sv               Word clock divider and reset synchronisers
+// ============================================================================
+module sescan_clocks (
+    input  logic clk200,
+    input  logic rst_n,
+    output logic clk100,
+    output logic rst200_n,
+    output logic rst100_n
+);
+
+    logic [1:0] sync200;
+    logic [1:0] sync100;
+
+    // ------------------------------------------------------------------------
+    // Reset release, one synchroniser per domain
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk200 or negedge rst_n) begin
+        if (!rst_n) sync200 <= 2'b00;
+        else        sync200 <= {sync200[0], 1'b1};
+    end
+
+    assign rst200_n = sync200[1];
+
+    always_ff @(posedge clk100 or negedge rst_n) begin
+        if (!rst_n) sync100 <= 2'b00;
+        else        sync100 <= {sync100[0], 1'b1};
+    end
+
+    assign rst100_n = sync100[1];
+
+    // ------------------------------------------------------------------------
+    // Divide by two
+    // ------------------------------------------------------------------------
+    // The divider is held low through reset, so clk100 is known and the
+    // clk100 synchroniser above only releases after two of its edges.
+    always_ff @(posedge clk200 or negedge rst200_n) begin
+        if (!rst200_n) clk100 <= 1'b0;
+        else           clk100 <= ~clk100;
+    end
+
+endmodule
