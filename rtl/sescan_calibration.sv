@@ -1,0 +1,247 @@
+// ============================================================================
+// sescan_calibration.sv          Bang-bang offset trim search of five slicers
+// ============================================================================
+module sescan_calibration (
+    input  logic          clk100,
+    input  logic          rst100_n,
+    input  logic          start,
+    input  logic          abort,
+    input  logic [3:0]    window_log2,
+    input  logic [3:0]    settle,
+    input  logic [7:0]    stream [5],
+    input  logic          host_write,
+    input  logic [2:0]    host_slicer,
+    input  logic [6:0]    host_trim,
+    output logic          busy,
+    output logic          failed,
+    output logic [2:0]    fail_slicer,
+    output logic          trim_negative [5],
+    output logic [5:0]    trim_magnitude [5],
+    output logic [15:0]   count_below [5],
+    output logic [15:0]   count_at [5],
+    output logic [15:0]   count_above [5]
+);
+
+    // A code change reaches the counters about three words later through the
+    // trim register, the lane and the gearbox, so every wait adds four words.
+    localparam logic [4:0] Pipeline = 5'd4;
+
+    typedef enum logic [1:0] {Idle, Settle, Count, Update} state_t;
+    typedef enum logic [1:0] {Search, Below, At, Above} stage_t;
+
+    state_t      state;
+    stage_t      stage;
+    logic [12:0] timer;
+    logic [12:0] window_words;
+    logic [15:0] half;
+
+    logic signed [6:0] code [5];
+    logic signed [6:0] chosen [5];
+    logic        up [5];
+    logic        started [5];
+    logic        found [5];
+    logic        stuck [5];
+    logic [15:0] count [5];
+    logic [15:0] previous [5];
+
+    // ------------------------------------------------------------------------
+    // Window
+    // ------------------------------------------------------------------------
+    always_comb begin
+        logic [3:0] log2;
+        log2         = window_log2 > 4'd12 ? 4'd12 : window_log2;
+        window_words = 13'd1 << log2;
+        half         = {1'b0, window_words, 2'b00};
+    end
+
+    // ------------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------------
+    function automatic logic [15:0] distance(input logic [15:0] value, input logic [15:0] centre);
+        return value > centre ? value - centre : centre - value;
+    endfunction
+
+    function automatic logic signed [6:0] clamp(input logic signed [7:0] value);
+        if (value > 8'sd63)  return 7'sd63;
+        if (value < -8'sd63) return -7'sd63;
+        return value[6:0];
+    endfunction
+
+    function automatic logic [3:0] ones(input logic [7:0] bits);
+        logic [3:0] total;
+        total = '0;
+        for (int b = 0; b < 8; b++) total = total + {3'd0, bits[b]};
+        return total;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Judgement of one search window
+    // ------------------------------------------------------------------------
+    // A slicer is resolved when its count reaches one half or crosses it
+    // against the direction of its steps. The code nearer one half of the
+    // last two is kept. It has ended when it reaches +-63 without crossing.
+    logic [4:0]        resolved;
+    logic [4:0]        ended;
+    logic [4:0]        rise;
+    logic signed [6:0] pick [5];
+
+    always_comb begin
+        for (int k = 0; k < 5; k++) begin
+            logic crossed;
+            crossed     = started[k] && (up[k] ? count[k] <= half : count[k] >= half);
+            rise[k]     = started[k] ? up[k] : count[k] > half;
+            resolved[k] = found[k] || crossed || (!started[k] && count[k] == half);
+            ended[k]    = stuck[k] || (!resolved[k] && code[k] == (rise[k] ? 7'sd63 : -7'sd63));
+
+            if (found[k])
+                pick[k] = chosen[k];
+            else if (crossed && distance(count[k], half) > distance(previous[k], half))
+                pick[k] = code[k] + (up[k] ? -7'sd1 : 7'sd1);
+            else
+                pick[k] = code[k];
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Search and final counts
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            state       <= Idle;
+            stage       <= Search;
+            timer       <= '0;
+            busy        <= 1'b0;
+            failed      <= 1'b0;
+            fail_slicer <= '0;
+            for (int k = 0; k < 5; k++) begin
+                code[k]        <= '0;
+                chosen[k]      <= '0;
+                up[k]          <= 1'b0;
+                started[k]     <= 1'b0;
+                found[k]       <= 1'b0;
+                stuck[k]       <= 1'b0;
+                count[k]       <= '0;
+                previous[k]    <= '0;
+                count_below[k] <= '0;
+                count_at[k]    <= '0;
+                count_above[k] <= '0;
+            end
+        end else if (abort && state != Idle) begin
+            state <= Idle;
+            stage <= Search;
+            busy  <= 1'b0;
+        end else begin
+            case (state)
+                Idle: begin
+                    if (host_write && host_slicer < 3'd5)
+                        code[host_slicer] <= host_trim[6] ? -$signed({1'b0, host_trim[5:0]})
+                                                          : $signed({1'b0, host_trim[5:0]});
+                    if (start) begin
+                        state       <= Settle;
+                        stage       <= Search;
+                        timer       <= '0;
+                        busy        <= 1'b1;
+                        failed      <= 1'b0;
+                        fail_slicer <= '0;
+                        for (int k = 0; k < 5; k++) begin
+                            code[k]    <= '0;
+                            started[k] <= 1'b0;
+                            found[k]   <= 1'b0;
+                            stuck[k]   <= 1'b0;
+                        end
+                    end
+                end
+
+                Settle: begin
+                    timer <= timer + 13'd1;
+                    if (timer[4:0] == {1'b0, settle} + Pipeline) begin
+                        state <= Count;
+                        timer <= '0;
+                        for (int k = 0; k < 5; k++) count[k] <= '0;
+                    end
+                end
+
+                Count: begin
+                    timer <= timer + 13'd1;
+                    for (int k = 0; k < 5; k++) count[k] <= count[k] + {12'd0, ones(stream[k])};
+                    if (timer == window_words - 13'd1) state <= Update;
+                end
+
+                Update: begin
+                    state <= Settle;
+                    timer <= '0;
+
+                    case (stage)
+                        Search: begin
+                            for (int k = 0; k < 5; k++) begin
+                                found[k]  <= resolved[k];
+                                stuck[k]  <= ended[k];
+                                chosen[k] <= pick[k];
+                                if (!resolved[k] && !ended[k]) begin
+                                    up[k]       <= rise[k];
+                                    started[k]  <= 1'b1;
+                                    previous[k] <= count[k];
+                                    code[k]     <= code[k] + (rise[k] ? 7'sd1 : -7'sd1);
+                                end
+                            end
+
+                            if (&(resolved | ended)) begin
+                                if (|ended) begin
+                                    state  <= Idle;
+                                    busy   <= 1'b0;
+                                    failed <= 1'b1;
+                                    for (int k = 4; k >= 0; k--)
+                                        if (ended[k]) fail_slicer <= 3'(k);
+                                    for (int k = 0; k < 5; k++)
+                                        if (resolved[k]) code[k] <= pick[k];
+                                end else begin
+                                    stage <= Below;
+                                end
+                            end
+                        end
+
+                        Below: begin
+                            for (int k = 0; k < 5; k++) count_below[k] <= count[k];
+                            stage <= At;
+                        end
+
+                        At: begin
+                            for (int k = 0; k < 5; k++) count_at[k] <= count[k];
+                            stage <= Above;
+                        end
+
+                        Above: begin
+                            for (int k = 0; k < 5; k++) begin
+                                count_above[k] <= count[k];
+                                code[k]        <= chosen[k];
+                            end
+                            stage <= Search;
+                            state <= Idle;
+                            busy  <= 1'b0;
+                        end
+                    endcase
+                end
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Trim codes
+    // ------------------------------------------------------------------------
+    // The final stages set the code from the chosen one, so Below, At and
+    // Above count at chosen - 1, chosen and chosen + 1 (clamped to +-63).
+    always_comb begin
+        for (int k = 0; k < 5; k++) begin
+            logic signed [6:0] applied;
+            case (stage)
+                Below:   applied = clamp({chosen[k][6], chosen[k]} - 8'sd1);
+                At:      applied = chosen[k];
+                Above:   applied = clamp({chosen[k][6], chosen[k]} + 8'sd1);
+                default: applied = code[k];
+            endcase
+            trim_negative[k]  = applied < 0;
+            trim_magnitude[k] = applied < 0 ? 6'(-applied) : 6'(applied);
+        end
+    end
+
+endmodule

@@ -1,0 +1,81 @@
+// ============================================================================
+// sescan_lock_detect.sv          CDR lock from vote balance over a window
+// ============================================================================
+module sescan_lock_detect (
+    input  logic        clk100,
+    input  logic        rst100_n,
+    input  logic        enable,
+    input  logic [3:0]  window_log2,
+    input  logic [3:0]  balance_shift,
+    input  logic [4:0]  early,
+    input  logic [4:0]  late,
+    output logic        locked,
+    output logic [15:0] window_early,
+    output logic [15:0] window_late
+);
+
+    logic [12:0] timer;
+    logic [12:0] window_words;
+    logic [16:0] early_sum;
+    logic [16:0] late_sum;
+    logic [16:0] early_total;
+    logic [16:0] late_total;
+    logic [17:0] votes;
+    logic [16:0] imbalance;
+    logic        balanced;
+    logic        last_balanced;
+
+    always_comb begin
+        logic [3:0] log2;
+        log2         = window_log2 > 4'd12 ? 4'd12 : window_log2;
+        window_words = 13'd1 << log2;
+    end
+
+    // ------------------------------------------------------------------------
+    // Balance test
+    // ------------------------------------------------------------------------
+    // A window with fewer votes than words is never balanced, so a lane
+    // without transitions cannot pass for locked.
+    assign early_total = early_sum + {12'd0, early};
+    assign late_total  = late_sum + {12'd0, late};
+    assign votes       = {1'b0, early_total} + {1'b0, late_total};
+    assign imbalance   = early_total > late_total ? early_total - late_total : late_total - early_total;
+    assign balanced    = {1'b0, imbalance} <= (votes >> balance_shift) && votes >= {5'd0, window_words};
+
+    // ------------------------------------------------------------------------
+    // Windows
+    // ------------------------------------------------------------------------
+    // Lock is declared after two balanced windows in a row and dropped after
+    // two unbalanced ones.
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            timer         <= '0;
+            early_sum     <= '0;
+            late_sum      <= '0;
+            last_balanced <= 1'b0;
+            locked        <= 1'b0;
+            window_early  <= '0;
+            window_late   <= '0;
+        end else if (!enable) begin
+            timer         <= '0;
+            early_sum     <= '0;
+            late_sum      <= '0;
+            last_balanced <= 1'b0;
+            locked        <= 1'b0;
+        end else if (timer == window_words - 13'd1) begin
+            timer         <= '0;
+            early_sum     <= '0;
+            late_sum      <= '0;
+            last_balanced <= balanced;
+            if (balanced && last_balanced)   locked <= 1'b1;
+            if (!balanced && !last_balanced) locked <= 1'b0;
+            window_early  <= early_total[16] ? 16'hffff : early_total[15:0];
+            window_late   <= late_total[16] ? 16'hffff : late_total[15:0];
+        end else begin
+            timer     <= timer + 13'd1;
+            early_sum <= early_total;
+            late_sum  <= late_total;
+        end
+    end
+
+endmodule

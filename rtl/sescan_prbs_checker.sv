@@ -1,0 +1,110 @@
+// ============================================================================
+// sescan_prbs_checker.sv         Self-synchronising PRBS7 and PRBS31 checker
+// ============================================================================
+module sescan_prbs_checker (
+    input  logic        clk100,
+    input  logic        rst100_n,
+    input  logic        prbs31,
+    input  logic        clear,
+    input  logic        valid,
+    input  logic [15:0] data,
+    output logic        synced,
+    output logic [31:0] errors,
+    output logic [31:0] bits
+);
+
+    // x^7 + x^6 + 1 and x^31 + x^28 + 1, bit n = bit n-a xor bit n-b
+    localparam int SyncWords = 4;
+    localparam int LossWords = 4;
+
+    logic [30:0] history;
+    logic [30:0] history_next;
+    logic [15:0] predicted;
+    logic [4:0]  mismatches;
+    logic        last_prbs31;
+    logic [2:0]  clean_run;
+    logic [2:0]  bad_run;
+
+    // ------------------------------------------------------------------------
+    // Prediction
+    // ------------------------------------------------------------------------
+    // history[30] is the newest bit. While hunting, the prediction runs on
+    // the received bits. Once synchronised it runs on its own reference, so
+    // one wrong bit is counted once and not once for each tap.
+    always_comb begin
+        logic [46:0] chain;
+        logic        next;
+        chain = {16'd0, history};
+        for (int i = 0; i < 16; i++) begin
+            next = prbs31 ? chain[31 + i - 28] ^ chain[31 + i - 31]
+                          : chain[31 + i - 6] ^ chain[31 + i - 7];
+            predicted[i]    = next;
+            chain[31 + i] = synced ? next : data[i];
+        end
+        history_next = chain[46:16];
+    end
+
+    always_comb begin
+        mismatches = '0;
+        for (int i = 0; i < 16; i++) mismatches = mismatches + {4'd0, predicted[i] ^ data[i]};
+    end
+
+    // ------------------------------------------------------------------------
+    // Synchronisation and counters
+    // ------------------------------------------------------------------------
+    // Sync is taken after 4 clean words with a non-zero history, because an
+    // all-zero input predicts itself, and lost after 4 words in a row with
+    // more than 4 wrong bits.
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            history     <= '0;
+            synced      <= 1'b0;
+            last_prbs31 <= 1'b0;
+            clean_run   <= '0;
+            bad_run     <= '0;
+            errors      <= '0;
+            bits        <= '0;
+        end else begin
+            last_prbs31 <= prbs31;
+
+            if (valid) begin
+                history <= history_next;
+
+                if (!synced) begin
+                    if (mismatches == 5'd0 && |history_next) begin
+                        clean_run <= clean_run + 3'd1;
+                        if (clean_run == 3'(SyncWords - 1)) begin
+                            synced  <= 1'b1;
+                            bad_run <= '0;
+                        end
+                    end else begin
+                        clean_run <= '0;
+                    end
+                end else begin
+                    errors <= errors > 32'hffffffff - 32'd16 ? 32'hffffffff : errors + {27'd0, mismatches};
+                    bits   <= bits > 32'hffffffff - 32'd16 ? 32'hffffffff : bits + 32'd16;
+                    if (mismatches > 5'd4) begin
+                        bad_run <= bad_run + 3'd1;
+                        if (bad_run == 3'(LossWords - 1)) begin
+                            synced    <= 1'b0;
+                            clean_run <= '0;
+                        end
+                    end else begin
+                        bad_run <= '0;
+                    end
+                end
+            end
+
+            if (prbs31 != last_prbs31) begin
+                synced    <= 1'b0;
+                clean_run <= '0;
+            end
+
+            if (clear) begin
+                errors <= '0;
+                bits   <= '0;
+            end
+        end
+    end
+
+endmodule
