@@ -57,10 +57,6 @@ module sescan_calibration (
     // ------------------------------------------------------------------------
     // Helpers
     // ------------------------------------------------------------------------
-    function automatic logic [15:0] distance(input logic [15:0] value, input logic [15:0] centre);
-        return value > centre ? value - centre : centre - value;
-    endfunction
-
     function automatic logic signed [6:0] clamp(input logic signed [7:0] value);
         if (value > 8'sd63)  return 7'sd63;
         if (value < -8'sd63) return -7'sd63;
@@ -87,15 +83,19 @@ module sescan_calibration (
 
     always_comb begin
         for (int k = 0; k < 5; k++) begin
-            logic crossed;
+            logic        crossed;
+            logic [16:0] sum;
             crossed     = started[k] && (up[k] ? count[k] <= half : count[k] >= half);
             rise[k]     = started[k] ? up[k] : count[k] > half;
             resolved[k] = found[k] || crossed || (!started[k] && count[k] == half);
             ended[k]    = stuck[k] || (!resolved[k] && code[k] == (rise[k] ? 7'sd63 : -7'sd63));
 
+            // The two counts lie either side of one half, so their sum against
+            // a whole window says which of them is nearer.
+            sum = {1'b0, count[k]} + {1'b0, previous[k]};
             if (found[k])
                 pick[k] = chosen[k];
-            else if (crossed && distance(count[k], half) > distance(previous[k], half))
+            else if (crossed && (up[k] ? sum < {half, 1'b0} : sum > {half, 1'b0}))
                 pick[k] = code[k] + (up[k] ? -7'sd1 : 7'sd1);
             else
                 pick[k] = code[k];

@@ -61,8 +61,8 @@ module sescan_cdr_filter (
                 frequency_next = frequency_sum[13:0];
         end
 
-        if (clear) frequency_next = '0;
-        if (load)  phase_next     = {load_code, {Fraction{1'b0}}};
+        if (clear || load) frequency_next = '0;
+        if (load)          phase_next     = {load_code, {Fraction{1'b0}}};
     end
 
     always_ff @(posedge clk100 or negedge rst100_n) begin

@@ -22,9 +22,12 @@ module sescan_clocks (
 
     assign rst200_n = sync200[1];
 
-    always_ff @(posedge clk100 or negedge rst_n) begin
-        if (!rst_n) sync100 <= 2'b00;
-        else        sync100 <= {sync100[0], 1'b1};
+    // Cleared from the clk200 side, so that a reset held low from power-up
+    // without an edge on rst_n still reaches this domain at the first clk200
+    // edge, before clk100 starts.
+    always_ff @(posedge clk100 or negedge rst200_n) begin
+        if (!rst200_n) sync100 <= 2'b00;
+        else           sync100 <= {sync100[0], 1'b1};
     end
 
     assign rst100_n = sync100[1];

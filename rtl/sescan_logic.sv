@@ -140,7 +140,7 @@ module sescan_logic (
     sescan_lock_detect lock_detect (
         .clk100        (clk100),
         .rst100_n      (rst100_n),
-        .enable        (loop_enable && !loop_hold),
+        .enable        (loop_enable && !loop_hold && !loop_clear),
         .window_log2   (lock_window),
         .balance_shift (lock_shift),
         .early         (pair_early),

@@ -174,7 +174,8 @@ module sescan_registers (
         case (reg_addr)
             Id:              read_value = IdValue;
             Control:         read_value = {11'd0, prbs31, loop_hold, skip_cal, scan_request, 1'b0};
-            Status:          read_value = {1'b0, address_error, scan_done, scan_busy, prbs_synced,
+            Status:          read_value = {1'b0, address_error, scan_done && !scan_start,
+                                           scan_busy || scan_start, prbs_synced,
                                            fail_slicer, fail_cause, cal_failed, locked, phase};
             CalTimeout:      read_value = cal_timeout;
             LockTimeout:     read_value = lock_timeout;

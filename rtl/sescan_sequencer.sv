@@ -113,8 +113,10 @@ module sescan_sequencer (
                         end
                     end
 
+                    // The lock detector restarts with the phase, so its flag
+                    // is trusted from the fourth word on.
                     Lock: begin
-                        if (locked) begin
+                        if (locked && elapsed >= 20'd4) begin
                             phase   <= Run;
                             elapsed <= '0;
                         end else if (timed_out) begin
@@ -159,7 +161,7 @@ module sescan_sequencer (
             scan_en     <= 1'b0;
         end else begin
             loop_enable <= phase == Lock || phase == Scan || phase == Run;
-            loop_clear  <= phase == Idle || phase == Cal;
+            loop_clear  <= phase == Idle || phase == Cal || restart;
             ctle_en     <= phase != Cal;
             scan_en     <= phase == Cal || phase == Scan;
         end
