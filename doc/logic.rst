@@ -1,0 +1,356 @@
+..  ==========================================================================
+..  logic.rst                    Lane logic, registers and sequences
+..  ==========================================================================
+
+==========
+Lane logic
+==========
+
+1. Design
+=========
+
+The lane logic (``sescan_logic``, SystemVerilog in ``rtl/``) captures the
+lane's 20-bit word on clk200, forms the 16-bit data word and the Alexander
+votes at 200 MHz, and runs everything else on clk100, which it divides from
+clk200. The clk100 side holds the CDR loop filter and the interpolator
+decoders, the offset calibration, the bring-up sequencer, the PRBS checker,
+the scan counters and the register block. Every flop has an asynchronous
+active-low reset that is released synchronously in its own domain, so every
+output is known while rst_n is low and after it rises.
+
+2. Ports
+========
+
+The ports of ``sescan_logic`` are listed in the following table. Slicer k is
+d0, d1, e0, e1, s for k = 0 to 4.
+
+================  =====  ======  ===========================================
+Port              Width  Dir     Meaning
+================  =====  ======  ===========================================
+clk200            1      in      word clock of the lane, 200 MHz
+rst_n             1      in      reset, active low, asynchronous
+word              20     in      hold registers, word[4k + j], j = 0 oldest
+reg_addr          6      in      register address, sampled on clk100
+reg_wdata         16     in      write data
+reg_we            1      in      write strobe, one clk100 cycle a write
+reg_re            1      in      read strobe, one clk100 cycle a read
+clk100            1      out     clk200 divided by two, low in reset
+data_word         16     out     data bits, bit 0 oldest, d0 on even bits
+data_valid        1      out     high from the first clk100 edge after reset
+reg_rdata         16     out     read data, valid after the reg_re edge
+pi_cdr_w          16     out     CDR interpolator thermometer word
+pi_cdr_sgn_i      1      out     CDR interpolator I sign
+pi_cdr_sgn_q      1      out     CDR interpolator Q sign
+pi_scan_w         16     out     scan interpolator thermometer word
+pi_scan_sgn_i     1      out     scan interpolator I sign
+pi_scan_sgn_q     1      out     scan interpolator Q sign
+trim_tp_n         35     out     trim enables, slicer k on bits 7k to 7k + 6
+trim_tn_n         35     out     trim enables, slicer k on bits 7k to 7k + 6
+dac_code          7      out     scan slicer threshold, 64 is zero
+ctle_en           1      out     low during calibration
+scan_en           1      out     scan pair and scan slicer clock on
+scan_sel          3      out     scan hold register select, {sel2, sel1, sel0}
+phase             3      out     sequencer phase (section 5)
+cal_fail          1      out     calibration failed
+locked            1      out     CDR lock
+cdr_code          6      out     code behind pi_cdr_w
+scan_code         6      out     code behind pi_scan_w
+================  =====  ======  ===========================================
+
+Every output except clk100 and data_valid is a flop on clk100. The last two
+ports are additions for the model and the benches. The interpolator and trim
+words follow the decodes of the interface note: quadrant and step are
+divmod(code, 16), and a trim code c in -63 to 63 drives m = \|c\| on lines 0 to
+3 in binary and on lines 4 to 6 as a thermometer of m[5:4], on tp for c > 0
+and on tn for c < 0, all other lines high.
+
+3. Word path and loop latency
+=============================
+
+The lane launches word on the falling edge of clk200 and the logic captures
+it on the rising edge. In a 4-bit group the serial order is d0[j], e0[j],
+d1[j], e1[j], so e0[j] lies between d0[j] and d1[j] and e1[j] between d1[j]
+and d0[j + 1]. For each edge between two unequal data bits the vote is early
+when the edge sample equals the earlier bit (the clock samples ahead of the
+data, so the code must rise) and late when it equals the later bit. Each
+4-bit group yields up to 8 votes, the last edge using the previous group's
+d1[3] and e1[3].
+
+Two groups make one 16-bit word. The older group is parked on the clk200 edge
+at which clk100 rises, and the pair register loads on the edge at which
+clk100 falls, with the summed votes (0 to 16 each way). The next rising edge
+of clk100 reads the pair, which is stable on both sides of that edge. The
+loop filter decodes the interpolator words from its next phase and registers
+them on that same edge. The path from the pair register through the filter to
+the interpolator flops therefore has 5 ns, not 10 ns.
+
+The latency from the capture of the last bit of a word to the change of the
+interpolator words is 2 clk200 periods (10 ns, one word clock). The lane adds
+about 7 ck_d periods (8.75 ns) from the last data sample of a word to its
+capture (Deserialiser timing, section 5), so the total stays below the
+20 ns allowed. The unit test measures 2 clk200 edges for the newer group and
+3 for the older one.
+
+4. CDR loop filter
+==================
+
+The phase accumulator holds the code in 16 bits: 6 bits of code, which wrap
+at 64, and 10 fractional bits. Every word clock with the loop enabled it
+adds the following terms:
+
+* a proportional step of +0.5 code when early votes outnumber late ones,
+  -0.5 code in the opposite case and nothing on a tie
+* the frequency register, a signed 14-bit value in units of 2^-10 code a
+  word, which saturates at +-8 codes a word
+
+The frequency register adds early minus late votes every word, which is an
+integral gain of 2^-10 code a word per vote. A frequency offset of 200 ppm
+needs 0.1 code a word (about 105 units). The CDR code is the integer part of
+the accumulator. The scan code is the next CDR code plus the scan offset,
+modulo 64, decoded in the same cycle, so both interpolators move on the same
+edge.
+
+Writing CDR_CODE loads the accumulator with that code and no fraction, and
+clears the frequency register. LOOP_HOLD freezes both. The frequency register
+is also cleared in the idle and calibration phases and on every restart.
+
+5. Bring-up sequence
+====================
+
+After reset the sequencer starts on its own, as if START had been written.
+The phases are given in the following table.
+
+=====  ============  ==================================================
+Code   Phase         Lane controls and exit
+=====  ============  ==================================================
+0      IDLE          after reset, for one word clock
+1      CAL           ctle_en low, scan_en high, dac_code 64, loop held;
+                     to LOCK when every slicer is trimmed
+2      LOCK          loop on; to RUN when lock is declared
+3      SCAN          loop on, scan_en high; to RUN when SCAN_REQUEST
+                     is cleared
+4      RUN           loop on, scan_en low; to SCAN when SCAN_REQUEST
+                     is set
+5      FAIL          loop held; left only by START
+=====  ============  ==================================================
+
+START restarts from CAL, or from LOCK when SKIP_CAL is set. Each of CAL, LOCK
+and SCAN has a time-out, set in units of 16 word clocks, and a value of 0
+turns it off. A time-out moves the sequencer to FAIL and records the phase
+in the fail cause. The scan slicer needs its clock to be trimmed, so scan_en
+is high during calibration as well as during a scan.
+
+The scan pair's tails load the lane's bias when scan_en rises (a kick of the
+CDR clocks for about 50 ns), so nothing is counted until 8 word clocks after
+scan_en rises: 5 for the 50 ns and 3 for a sample to reach the counters
+through the lane and the gearbox.
+
+5.1 Offset calibration
+----------------------
+
+The five slicers are searched in parallel. Each window first waits for the
+settle time in CAL_CONFIG plus 4 word clocks, because a new trim code takes
+about 3 word clocks to show in the counted words, and then counts the ones of
+each slicer over 2^n words (8 bits a word, 256 bits at the default n = 5).
+The first window runs at code 0. If a count is above one half the code steps
+up, otherwise down, and it keeps that direction until the count reaches or
+crosses one half. Of the last two codes the one whose count lies nearer to one
+half is kept. A slicer that reaches +63 or -63 without a crossing ends the
+search with cal_fail, and the lowest such slicer is reported in STATUS. The
+slicers that did cross keep their chosen code in that case.
+
+After a successful search three more windows count every slicer at the chosen
+code less one, at the chosen code and at the chosen code plus one (held to
++-63), and the counts are kept in CAL_COUNT. The residual offset is bounded
+from them by the trim step. With the defaults a search takes at most 67
+windows of 41 word clocks, about 27.5 us, against the default time-out of
+82 us.
+
+5.2 Lock
+--------
+
+The lock detector sums early and late votes over 2^n words (LOCK_CONFIG,
+default 256). A window is balanced when \|early - late\| is at most
+(early + late) / 2^s (default s = 3, one eighth) and there is at least one vote
+a word on average, so a lane without transitions is never taken for locked.
+Lock is declared after two balanced windows in a row and dropped after two
+unbalanced ones. The sequencer accepts it from the fourth word of LOCK,
+because the detector restarts with the phase. The last window's sums are
+readable in LOCK_EARLY and LOCK_LATE.
+
+6. PRBS checker
+===============
+
+The checker takes PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) from
+CONTROL, with bit n equal to bit n - 6 xor bit n - 7 (or n - 28 and n - 31)
+in the order of data_word, bit 0 first. While hunting it predicts each bit
+from the received ones, and after 4 words without an error and with a non-zero
+history it switches to its own reference, so that one wrong bit counts
+once. It loses sync after 4 words in a row with more than 4 wrong bits, and
+on a change of polynomial. Errors and checked bits are counted only in sync,
+in 32-bit saturating counters. Reading a low half latches its high half for
+the next read. PRBS_CLEAR zeroes both counters.
+
+7. Scan
+=======
+
+The host runs one count at a time in the SCAN phase. It writes SCAN_OFFSET,
+SCAN_DAC and then SCAN_CONTROL with START, and polls STATUS until SCAN_DONE
+is set and SCAN_BUSY clear. On START the offset and DAC code are applied to
+the lane, scan_sel follows the offset on the same edge as pi_scan_w, and the
+counters wait for the settle time in SCAN_CONTROL plus 4 word clocks before
+they count over 2^n words. Note that L9 of the review asks for 4 word clocks
+of DAC settling after each change, which is the default.
+
+The scan_sel rule is given in the following table.
+
+==============  ========
+Scan offset     scan_sel
+==============  ========
+0 to 12         000
+13 to 43        100
+44 to 63        001
+==============  ========
+
+In a time scan (AMPLITUDE clear) each scan sample s[j] is taken x codes after
+d0[j]. For an offset below 32 the two data bits around it are d0[j] and
+d1[j], and from 32 they are d1[j] and d0[j + 1]. SCAN_COUNT_A counts the
+transitions between those two bits and SCAN_COUNT_B how many of them the scan
+sample agrees with the later bit, which is the CDF of the edge position at
+that offset. SCAN_CODE_START holds the CDR code when the count began, and
+SCAN_EXCURSION_MIN and SCAN_EXCURSION_MAX the lowest and highest CDR code
+visited during the count, as signed codes from the start code along the
+unwrapped path.
+
+An amplitude scan (AMPLITUDE set) runs at offset 0 whatever SCAN_OFFSET
+holds, and compares s[j] with d0[j] at the threshold in SCAN_DAC. The host
+steps SCAN_DAC from 64 towards each level. The counts are listed in the
+following table.
+
+==============  =======================  ================================
+Register        Time scan                Amplitude scan
+==============  =======================  ================================
+SCAN_COUNT_A    transitions              data ones
+SCAN_COUNT_B    transitions where s      data ones read as zero by s
+                equals the later bit
+SCAN_COUNT_C    0                        data zeros
+SCAN_COUNT_D    0                        data zeros read as one by s
+==============  =======================  ================================
+
+All scan counters saturate at 65535. Outside the SCAN phase the scan offset
+is 0 and dac_code is 64.
+
+8. Registers
+============
+
+The register block runs on clk100. A write takes effect on the clk100 edge at
+which reg_we is high. A read returns on reg_rdata after the edge at which
+reg_re is high and holds until the next read. An address above 0x2D reads 0
+and sets ADDRESS_ERROR, as does a write to it. Writes to read-only registers
+are ignored. The registers are listed in the following table.
+
+=========  ===================  ======  ======  ==================================
+Address    Name                 Access  Reset   Contents
+=========  ===================  ======  ======  ==================================
+0x00       ID                   RO      0x5E5C  identification
+0x01       CONTROL              RW      0x0000  control bits, below
+0x02       STATUS               RO      --      status bits, below
+0x03       CAL_TIMEOUT          RW      0x0200  CAL time-out, 16 word clocks
+0x04       LOCK_TIMEOUT         RW      0x0100  LOCK time-out, 16 word clocks
+0x05       SCAN_TIMEOUT         RW      0xFFFF  SCAN time-out, 16 word clocks
+0x06       CAL_CONFIG           RW      0x0045  [3:0] window, log2 words (max
+                                                12), [7:4] settle, word clocks
+0x07       LOCK_CONFIG          RW      0x0038  [3:0] window, log2 words (max
+                                                12), [7:4] balance shift s
+0x08       CDR_CODE             RW      0x0000  read [5:0] CDR code, [13:8] scan
+                                                code; a write loads [5:0]
+0x09       CDR_FREQUENCY        RO      0x0000  loop frequency, signed, 2^-10
+                                                code a word
+0x0A       LOCK_EARLY           RO      0x0000  early votes, last lock window
+0x0B       LOCK_LATE            RO      0x0000  late votes, last lock window
+0x0C-0x10  TRIM_D0 to TRIM_S    RW      0x0000  [5:0] magnitude, [6] negative
+0x11-0x1F  CAL_COUNT            RO      0x0000  0x11 + 3k: slicer k at code - 1,
+                                                + 1 at code, + 2 at code + 1
+0x20       PRBS_ERRORS_LOW      RO      0x0000  errors [15:0], latches [31:16]
+0x21       PRBS_ERRORS_HIGH     RO      0x0000  errors [31:16] as latched
+0x22       PRBS_BITS_LOW        RO      0x0000  checked bits [15:0], latches
+                                                [31:16]
+0x23       PRBS_BITS_HIGH       RO      0x0000  checked bits [31:16] as latched
+0x24       SCAN_CONTROL         RW      0x0120  scan control bits, below
+0x25       SCAN_OFFSET          RW      0x0000  [5:0] scan offset, codes
+0x26       SCAN_DAC             RW      0x0040  [6:0] dac_code during a count
+0x27-0x2A  SCAN_COUNT_A to _D   RO      0x0000  scan counts (section 7)
+0x2B       SCAN_CODE_START      RO      0x0000  [5:0] CDR code at count start
+0x2C       SCAN_EXCURSION_MIN   RO      0x0000  signed codes from start
+0x2D       SCAN_EXCURSION_MAX   RO      0x0000  signed codes from start
+=========  ===================  ======  ======  ==================================
+
+A trim write takes effect only outside calibration, and calibration starts
+every slicer from code 0. The bits of CONTROL are given in the following
+table. START, PRBS_CLEAR and ERROR_CLEAR act once on the write and read back
+as 0. The other bits keep the value written, so every write of CONTROL sets
+all of them.
+
+====  ============  ==================================================
+Bit   Name          Meaning
+====  ============  ==================================================
+0     START         restart the sequence
+1     SCAN_REQUEST  enter SCAN from RUN and stay while set
+2     SKIP_CAL      START goes straight to LOCK with the present trims
+3     LOOP_HOLD     freeze the loop filter and the lock detector
+4     PRBS31        check PRBS31 instead of PRBS7
+5     PRBS_CLEAR    zero the PRBS counters
+6     ERROR_CLEAR   clear ADDRESS_ERROR
+====  ============  ==================================================
+
+The bits of STATUS are given in the following table.
+
+=======  =============  ===========================================
+Bits     Name           Meaning
+=======  =============  ===========================================
+[2:0]    PHASE          sequencer phase (section 5)
+3        LOCKED         CDR lock
+4        CAL_FAIL       calibration failed
+[7:5]    FAIL_CAUSE     0 none, 1 CAL time-out, 2 cal_fail,
+                        3 LOCK time-out, 4 SCAN time-out
+[10:8]   FAIL_SLICER    slicer of cal_fail, 0 to 4 for d0 to s
+11       PRBS_SYNC      PRBS checker in sync
+12       SCAN_BUSY      a scan count is waiting or counting
+13       SCAN_DONE      the last scan count has finished
+14       ADDRESS_ERROR  an address above 0x2D was accessed
+=======  =============  ===========================================
+
+The bits of SCAN_CONTROL are given in the following table.
+
+=======  =========  ================================================
+Bits     Name       Meaning
+=======  =========  ================================================
+0        START      start one count, reads back as 0
+1        AMPLITUDE  amplitude scan instead of time scan
+[5:2]    WINDOW     count window, log2 words (max 12), default 8
+[9:6]    SETTLE     word clocks of settling before the count, default 4
+=======  =========  ================================================
+
+9. Verification
+===============
+
+The checks below were run on this version. Each shell script builds its
+test from ``rtl/`` and prints its result.
+
+==============================================  ==============================
+Check                                           Result
+==============================================  ==============================
+``verilator --lint-only -Wall rtl/*.sv``        no warnings
+``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
+``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
+Yosys ``read_slang``, ``synth``, ``stat``       9,735 generic cells,
+                                                1,346 flops
+==============================================  ==============================
+
+The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
+runs 40 more, and counts every output bit that is X or Z at any falling edge
+of clk200 in that time. The unit test checks both decoders at every code, the
+loop latency at both word alignments, and a behavioural lane (PRBS7, 40 ps
+of uniform jitter, slicer offsets from -58 to +41 mV on a 2 mV trim step)
+through calibration, lock at 0 and +200 ppm, the PRBS counters, a time scan,
+an amplitude scan and a calibration that cannot succeed.
