@@ -57,8 +57,8 @@ cdr_code          6      out     code behind pi_cdr_w
 scan_code         6      out     code behind pi_scan_w
 ================  =====  ======  ===========================================
 
-Every output except clk100 and data_valid is a flop on clk100. The last two
-ports are additions for the model and the benches. The interpolator and trim
+Every output except clk100 is a flop on clk100, and clk100 is a flop on
+clk200. The last two ports are additions for the model and the benches. The interpolator and trim
 words follow the decodes of the interface note: quadrant and step are
 divmod(code, 16), and a trim code c in -63 to 63 drives m = \|c\| on lines 0 to
 3 in binary and on lines 4 to 6 as a thermometer of m[5:4], on tp for c > 0
@@ -199,8 +199,8 @@ SCAN_DAC and then SCAN_CONTROL with START, and polls STATUS until SCAN_DONE
 is set and SCAN_BUSY clear. On START the offset and DAC code are applied to
 the lane, scan_sel follows the offset on the same edge as pi_scan_w, and the
 counters wait for the settle time in SCAN_CONTROL plus 4 word clocks before
-they count over 2^n words. Note that L9 of the review asks for 4 word clocks
-of DAC settling after each change, which is the default.
+they count over 2^n words. The default settle time of 4 word clocks covers a
+mid-scale step of the DAC, which settles in about 31 ns at ss.
 
 The scan_sel rule is given in the following table.
 

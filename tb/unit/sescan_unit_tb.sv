@@ -153,6 +153,11 @@ module sescan_unit_tb;
     real         offset_mv [5] = '{12.0, -31.0, 5.0, -58.0, 41.0};
     logic [19:0] delay_line [2];
     bit          prbs [127];
+    bit          pattern31   = 1'b0;
+    bit          inject      = 1'b0;
+    logic [30:0] state31     = '1;
+    logic [63:0] history31   = '0;
+    longint      newest31    = -1;
     longint      frame = 0;
 
     function automatic real uniform(input real span);
@@ -174,12 +179,27 @@ module sescan_unit_tb;
         return value * TrimStepMv;
     endfunction
 
+    // PRBS31 is made on demand, the last 64 bits kept for jittered look-backs
+    function automatic bit bit_at(input longint index);
+        if (!pattern31) return prbs[index % 127];
+        if (newest31 < 0) newest31 = index - 1;
+        while (newest31 < index) begin
+            bit next;
+            next      = state31[27] ^ state31[30];
+            state31   = {state31[29:0], next};
+            history31 = {history31[62:0], next};
+            newest31++;
+        end
+        if (newest31 - index > 63) $fatal(1, "PRBS31 look-back of %0d bits", newest31 - index);
+        return history31[newest31 - index];
+    endfunction
+
     function automatic real signal_mv(input real time_ps);
         real position;
         longint index;
         position = (time_ps + uniform(JitterPs)) * (1.0 + ppm * 1e-6) / UiPs + start_ui;
         index    = longint'($floor(position));
-        return prbs[index % 127] ? LevelMv : -LevelMv;
+        return bit_at(index) ? LevelMv : -LevelMv;
     endfunction
 
     function automatic logic slicer(input int index, input real time_ps, input real threshold_mv);
@@ -201,6 +221,10 @@ module sescan_unit_tb;
             value[4 + j]  = slicer(1, base + 2.0 * 312.5, 0.0);
             value[8 + j]  = slicer(2, base + 312.5, 0.0);
             value[12 + j] = slicer(3, base + 3.0 * 312.5, 0.0);
+            if (j == 0 && inject) begin
+                value[0] = ~value[0];
+                inject   = 1'b0;
+            end
             value[16 + j] = scan_en ? slicer(4, number * 5000.0 + j * 1250.0 + cdr_code * CodePs + scan_delay,
                                              threshold) : 1'b0;
         end
@@ -301,6 +325,28 @@ module sescan_unit_tb;
             check({high, value} >= 32'd15000, $sformatf("PRBS7 bits %0d", {high, value}));
         end
 
+        // one wrong bit counts once
+        inject = 1'b1;
+        repeat (100) @(posedge clk100);
+        read_register(6'h20, value);
+        check(value == 1, $sformatf("one injected error counts %0d", value));
+
+        // PRBS31
+        pattern31 = 1'b1;
+        write_register(6'h01, 16'h0010);
+        repeat (200) @(posedge clk100);
+        write_register(6'h01, 16'h0030);
+        repeat (1000) @(posedge clk100);
+        read_register(6'h02, value);
+        check(value[11], "PRBS31 checker in sync");
+        read_register(6'h20, value);
+        check(value == 0, $sformatf("PRBS31 errors %0d", value));
+        read_register(6'h22, value);
+        check(value >= 15000, $sformatf("PRBS31 bits %0d", value));
+        pattern31 = 1'b0;
+        write_register(6'h01, 16'h0000);
+        repeat (200) @(posedge clk100);
+
         // time scan around the edge that follows d0
         write_register(6'h01, 16'h0002);
         wait (phase == 3'd3);
@@ -342,11 +388,16 @@ module sescan_unit_tb;
         repeat (4) @(posedge clk100);
         wait (phase == 3'd4 || phase == 3'd5);
         check(phase == 3'd4, "lock at +200 ppm");
-        repeat (8000) @(posedge clk100);
-        read_register(6'h09, value);
-        found = $signed(value);
-        check((found >= 60 && found <= 150) || (found >= -150 && found <= -60),
-              $sformatf("loop frequency %0d / 1024 code a word at +200 ppm", found));
+        repeat (2000) @(posedge clk100);
+        found = 0;
+        repeat (64) begin
+            repeat (32) @(posedge clk100);
+            read_register(6'h09, value);
+            found += $signed(value);
+        end
+        found /= 64;
+        check((found >= 80 && found <= 130) || (found >= -130 && found <= -80),
+              $sformatf("mean loop frequency %0d / 1024 code a word at +200 ppm", found));
 
         // loop latency at both word alignments
         measure_latency(0, edges[0]);
