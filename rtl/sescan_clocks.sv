@@ -5,6 +5,7 @@ module sescan_clocks (
     input  logic clk200,
     input  logic rst_n,
     output logic clk100,
+    output logic clk100_phase,
     output logic rst200_n,
     output logic rst100_n
 );
@@ -36,10 +37,17 @@ module sescan_clocks (
     // Divide by two
     // ------------------------------------------------------------------------
     // The divider is held low through reset, so clk100 is known and the
-    // clk100 synchroniser above only releases after two of its edges.
+    // clk100 synchroniser above only releases after two of its edges. A twin
+    // of the divider gives the clk200 logic the phase of clk100, so that the
+    // clock net itself drives only clock pins.
     always_ff @(posedge clk200 or negedge rst200_n) begin
-        if (!rst200_n) clk100 <= 1'b0;
-        else           clk100 <= ~clk100;
+        if (!rst200_n) begin
+            clk100       <= 1'b0;
+            clk100_phase <= 1'b0;
+        end else begin
+            clk100       <= ~clk100;
+            clk100_phase <= ~clk100_phase;
+        end
     end
 
 endmodule

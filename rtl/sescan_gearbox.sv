@@ -4,7 +4,7 @@
 module sescan_gearbox (
     input  logic        clk200,
     input  logic        rst200_n,
-    input  logic        clk100,
+    input  logic        clk100_phase,
     input  logic [19:0] word,
     output logic [7:0]  pair_d0,
     output logic [7:0]  pair_d1,
@@ -93,7 +93,7 @@ module sescan_gearbox (
             pair_s      <= '0;
             pair_early  <= '0;
             pair_late   <= '0;
-        end else if (!clk100) begin
+        end else if (!clk100_phase) begin
             first       <= capture;
             first_early <= half_early;
             first_late  <= half_late;

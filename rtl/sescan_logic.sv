@@ -32,6 +32,7 @@ module sescan_logic (
     output logic [5:0]  scan_code
 );
 
+    logic        clk100_phase;
     logic        rst200_n;
     logic        rst100_n;
 
@@ -75,25 +76,26 @@ module sescan_logic (
     // Clocks, capture and gearbox
     // ------------------------------------------------------------------------
     sescan_clocks clocks (
-        .clk200   (clk200),
-        .rst_n    (rst_n),
-        .clk100   (clk100),
-        .rst200_n (rst200_n),
-        .rst100_n (rst100_n)
+        .clk200       (clk200),
+        .rst_n        (rst_n),
+        .clk100       (clk100),
+        .clk100_phase (clk100_phase),
+        .rst200_n     (rst200_n),
+        .rst100_n     (rst100_n)
     );
 
     sescan_gearbox gearbox (
-        .clk200     (clk200),
-        .rst200_n   (rst200_n),
-        .clk100     (clk100),
-        .word       (word),
-        .pair_d0    (pair_d0),
-        .pair_d1    (pair_d1),
-        .pair_e0    (pair_e0),
-        .pair_e1    (pair_e1),
-        .pair_s     (pair_s),
-        .pair_early (pair_early),
-        .pair_late  (pair_late)
+        .clk200       (clk200),
+        .rst200_n     (rst200_n),
+        .clk100_phase (clk100_phase),
+        .word         (word),
+        .pair_d0      (pair_d0),
+        .pair_d1      (pair_d1),
+        .pair_e0      (pair_e0),
+        .pair_e1      (pair_e1),
+        .pair_s       (pair_s),
+        .pair_early   (pair_early),
+        .pair_late    (pair_late)
     );
 
     // data_word[0] is the oldest bit, d0 on even bits and d1 on odd bits
