@@ -8,8 +8,12 @@ module sescan_cdr_filter (
     input  logic        clear,
     input  logic        load,
     input  logic [5:0]  load_code,
-    input  logic [4:0]  early,
-    input  logic [4:0]  late,
+    input  logic [3:0]  early_old,
+    input  logic [3:0]  late_old,
+    input  logic [3:0]  early_new,
+    input  logic [3:0]  late_new,
+    input  logic [4:0]  early_word,
+    input  logic [4:0]  late_word,
     input  logic [5:0]  scan_offset,
     output logic [5:0]  cdr_code,
     output logic [5:0]  scan_code,
@@ -24,82 +28,93 @@ module sescan_cdr_filter (
 
     // phase in codes with 10 fractional bits, wrapping at 64 codes
     localparam int          Fraction     = 10;
-    localparam logic [15:0] Proportional = 16'd512;
     localparam logic [13:0] FrequencyMax = 14'h1fff;
     localparam logic [13:0] FrequencyMin = 14'h2000;
 
+    typedef enum logic [1:0] {Hold, Up, Down} move_t;
+
     logic [15:0] phase;
-    logic [15:0] phase_next;
-    logic [13:0] frequency_next;
+    logic [15:0] base;
+    logic [15:0] phase_up;
+    logic [15:0] phase_down;
+    logic [5:0]  code [3];
+    logic [5:0]  scan [3];
+    logic [15:0] cdr_w [3];
+    logic [15:0] scan_w [3];
+    logic        cdr_i [3], cdr_q [3];
+    logic        scan_i [3], scan_q [3];
+    logic [4:0]  early_sum, late_sum;
+    move_t       move;
     logic [5:0]  vote;
     logic [14:0] frequency_sum;
-    logic [5:0]  cdr_next;
-    logic [5:0]  scan_next;
-    logic [15:0] cdr_w_next;
-    logic [15:0] scan_w_next;
-    logic        cdr_i_next, cdr_q_next;
-    logic        scan_i_next, scan_q_next;
+    logic        fresh;
 
     // ------------------------------------------------------------------------
-    // Proportional and integral paths
+    // Candidates
     // ------------------------------------------------------------------------
-    assign vote          = {1'b0, early} - {1'b0, late};
-    assign frequency_sum = {frequency[13], frequency} + {{9{vote[5]}}, vote};
+    // The next phase is one of three values that depend on registers only:
+    // the phase plus the frequency, and that sum plus or minus half a code.
+    // They are decoded a whole word clock ahead, so the votes, which arrive
+    // from the gearbox half a word clock before the edge, only pick one.
+    assign base       = enable ? phase + {{2{frequency[13]}}, frequency} : phase;
+    assign phase_up   = {base[15:9] + 7'd1, base[8:0]};
+    assign phase_down = {base[15:9] - 7'd1, base[8:0]};
+
+    assign code[Hold] = base[15:Fraction];
+    assign code[Up]   = phase_up[15:Fraction];
+    assign code[Down] = phase_down[15:Fraction];
+
+    for (genvar m = 0; m < 3; m++) begin : candidates
+        assign scan[m] = code[m] + scan_offset;
+
+        sescan_pi_decode cdr_decode (
+            .code   (code[m]),
+            .weight (cdr_w[m]),
+            .sign_i (cdr_i[m]),
+            .sign_q (cdr_q[m])
+        );
+
+        sescan_pi_decode scan_decode (
+            .code   (scan[m]),
+            .weight (scan_w[m]),
+            .sign_i (scan_i[m]),
+            .sign_q (scan_q[m])
+        );
+    end
+
+    // ------------------------------------------------------------------------
+    // Proportional step
+    // ------------------------------------------------------------------------
+    // half a code towards the majority of the word's votes, none on a tie
+    assign early_sum = {1'b0, early_old} + {1'b0, early_new};
+    assign late_sum  = {1'b0, late_old} + {1'b0, late_new};
 
     always_comb begin
-        phase_next     = phase;
-        frequency_next = frequency;
-
-        if (enable) begin
-            phase_next = phase + {{2{frequency[13]}}, frequency};
-            if (vote[5])       phase_next = phase_next - Proportional;
-            else if (vote != 0) phase_next = phase_next + Proportional;
-
-            if (frequency_sum[14] != frequency_sum[13])
-                frequency_next = frequency_sum[14] ? FrequencyMin : FrequencyMax;
-            else
-                frequency_next = frequency_sum[13:0];
-        end
-
-        if (clear || load) frequency_next = '0;
-        if (load)          phase_next     = {load_code, {Fraction{1'b0}}};
-    end
-
-    always_ff @(posedge clk100 or negedge rst100_n) begin
-        if (!rst100_n) begin
-            phase     <= '0;
-            frequency <= '0;
-        end else begin
-            phase     <= phase_next;
-            frequency <= frequency_next;
-        end
+        move = Hold;
+        if (enable && !load && early_sum > late_sum) move = Up;
+        if (enable && !load && early_sum < late_sum) move = Down;
     end
 
     // ------------------------------------------------------------------------
-    // Interpolator words
+    // Integral path
     // ------------------------------------------------------------------------
-    // Both pairs are decoded from the next phase and registered at the edge
-    // that updates it, so the scan code follows the CDR code in the same word
-    // clock and no extra cycle of loop latency is spent on decoding.
-    assign cdr_next  = phase_next[15:Fraction];
-    assign scan_next = cdr_next + scan_offset;
+    // The frequency adds the net votes of the word before, one word clock
+    // behind the proportional path, which keeps the adder off the votes'
+    // half-cycle path. At 2^-10 code a word per vote the delay is harmless.
+    // The word after a clear or a load is not integrated, because its votes
+    // belong to the phase from before.
+    assign vote          = {1'b0, early_word} - {1'b0, late_word};
+    assign frequency_sum = {frequency[13], frequency} + {{9{vote[5]}}, vote};
 
-    sescan_pi_decode cdr_decode (
-        .code   (cdr_next),
-        .weight (cdr_w_next),
-        .sign_i (cdr_i_next),
-        .sign_q (cdr_q_next)
-    );
-
-    sescan_pi_decode scan_decode (
-        .code   (scan_next),
-        .weight (scan_w_next),
-        .sign_i (scan_i_next),
-        .sign_q (scan_q_next)
-    );
-
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    // A loaded code reaches the interpolators one word clock after the write.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
+            phase         <= '0;
+            frequency     <= '0;
+            fresh         <= 1'b1;
             cdr_code      <= '0;
             scan_code     <= '0;
             pi_cdr_w      <= '0;
@@ -109,14 +124,29 @@ module sescan_cdr_filter (
             pi_scan_sgn_i <= 1'b0;
             pi_scan_sgn_q <= 1'b0;
         end else begin
-            cdr_code      <= cdr_next;
-            scan_code     <= scan_next;
-            pi_cdr_w      <= cdr_w_next;
-            pi_cdr_sgn_i  <= cdr_i_next;
-            pi_cdr_sgn_q  <= cdr_q_next;
-            pi_scan_w     <= scan_w_next;
-            pi_scan_sgn_i <= scan_i_next;
-            pi_scan_sgn_q <= scan_q_next;
+            case (move)
+                Up:      phase <= phase_up;
+                Down:    phase <= phase_down;
+                default: phase <= base;
+            endcase
+            if (load) phase <= {load_code, {Fraction{1'b0}}};
+
+            fresh <= clear || load;
+            if (clear || load)
+                frequency <= '0;
+            else if (enable && !fresh && frequency_sum[14] != frequency_sum[13])
+                frequency <= frequency_sum[14] ? FrequencyMin : FrequencyMax;
+            else if (enable && !fresh)
+                frequency <= frequency_sum[13:0];
+
+            cdr_code      <= code[move];
+            scan_code     <= scan[move];
+            pi_cdr_w      <= cdr_w[move];
+            pi_cdr_sgn_i  <= cdr_i[move];
+            pi_cdr_sgn_q  <= cdr_q[move];
+            pi_scan_w     <= scan_w[move];
+            pi_scan_sgn_i <= scan_i[move];
+            pi_scan_sgn_q <= scan_q[move];
         end
     end
 

@@ -20,6 +20,7 @@ module sescan_lock_detect (
     logic [16:0] late_sum;
     logic [16:0] early_total;
     logic [16:0] late_total;
+    logic        judge;
     logic [17:0] votes;
     logic [16:0] imbalance;
     logic        balanced;
@@ -34,13 +35,12 @@ module sescan_lock_detect (
     // ------------------------------------------------------------------------
     // Balance test
     // ------------------------------------------------------------------------
-    // A window with fewer votes than words is never balanced, so a lane
-    // without transitions cannot pass for locked.
-    assign early_total = early_sum + {12'd0, early};
-    assign late_total  = late_sum + {12'd0, late};
-    assign votes       = {1'b0, early_total} + {1'b0, late_total};
-    assign imbalance   = early_total > late_total ? early_total - late_total : late_total - early_total;
-    assign balanced    = {1'b0, imbalance} <= (votes >> balance_shift) && votes >= {5'd0, window_words};
+    // The totals of a window are judged in the word after it ends. A window
+    // with fewer votes than words is never balanced, so a lane without
+    // transitions cannot pass for locked.
+    assign votes     = {1'b0, early_total} + {1'b0, late_total};
+    assign imbalance = early_total > late_total ? early_total - late_total : late_total - early_total;
+    assign balanced  = {1'b0, imbalance} <= (votes >> balance_shift) && votes >= {5'd0, window_words};
 
     // ------------------------------------------------------------------------
     // Windows
@@ -52,30 +52,42 @@ module sescan_lock_detect (
             timer         <= '0;
             early_sum     <= '0;
             late_sum      <= '0;
+            early_total   <= '0;
+            late_total    <= '0;
+            judge         <= 1'b0;
             last_balanced <= 1'b0;
             locked        <= 1'b0;
-            window_early  <= '0;
-            window_late   <= '0;
         end else if (!enable) begin
             timer         <= '0;
             early_sum     <= '0;
             late_sum      <= '0;
+            judge         <= 1'b0;
             last_balanced <= 1'b0;
             locked        <= 1'b0;
-        end else if (timer == window_words - 13'd1) begin
-            timer         <= '0;
-            early_sum     <= '0;
-            late_sum      <= '0;
-            last_balanced <= balanced;
-            if (balanced && last_balanced)   locked <= 1'b1;
-            if (!balanced && !last_balanced) locked <= 1'b0;
-            window_early  <= early_total[16] ? 16'hffff : early_total[15:0];
-            window_late   <= late_total[16] ? 16'hffff : late_total[15:0];
         end else begin
-            timer     <= timer + 13'd1;
-            early_sum <= early_total;
-            late_sum  <= late_total;
+            judge <= 1'b0;
+            if (timer == window_words - 13'd1) begin
+                timer       <= '0;
+                early_sum   <= '0;
+                late_sum    <= '0;
+                early_total <= early_sum + {12'd0, early};
+                late_total  <= late_sum + {12'd0, late};
+                judge       <= 1'b1;
+            end else begin
+                timer     <= timer + 13'd1;
+                early_sum <= early_sum + {12'd0, early};
+                late_sum  <= late_sum + {12'd0, late};
+            end
+
+            if (judge) begin
+                last_balanced <= balanced;
+                if (balanced && last_balanced)   locked <= 1'b1;
+                if (!balanced && !last_balanced) locked <= 1'b0;
+            end
         end
     end
+
+    assign window_early = early_total[16] ? 16'hffff : early_total[15:0];
+    assign window_late  = late_total[16] ? 16'hffff : late_total[15:0];
 
 endmodule

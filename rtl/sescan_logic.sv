@@ -37,7 +37,8 @@ module sescan_logic (
     logic        rst100_n;
 
     logic [7:0]  pair_d0, pair_d1, pair_e0, pair_e1, pair_s;
-    logic [4:0]  pair_early, pair_late;
+    logic [3:0]  pair_early_old, pair_late_old, pair_early_new, pair_late_new;
+    logic [4:0]  early_word, late_word;
     logic [7:0]  stream [5];
 
     logic        restart, scan_request, skip_cal, loop_hold, prbs31, prbs_clear;
@@ -85,17 +86,19 @@ module sescan_logic (
     );
 
     sescan_gearbox gearbox (
-        .clk200       (clk200),
-        .rst200_n     (rst200_n),
-        .clk100_phase (clk100_phase),
-        .word         (word),
-        .pair_d0      (pair_d0),
-        .pair_d1      (pair_d1),
-        .pair_e0      (pair_e0),
-        .pair_e1      (pair_e1),
-        .pair_s       (pair_s),
-        .pair_early   (pair_early),
-        .pair_late    (pair_late)
+        .clk200         (clk200),
+        .rst200_n       (rst200_n),
+        .clk100_phase   (clk100_phase),
+        .word           (word),
+        .pair_d0        (pair_d0),
+        .pair_d1        (pair_d1),
+        .pair_e0        (pair_e0),
+        .pair_e1        (pair_e1),
+        .pair_s         (pair_s),
+        .pair_early_old (pair_early_old),
+        .pair_late_old  (pair_late_old),
+        .pair_early_new (pair_early_new),
+        .pair_late_new  (pair_late_new)
     );
 
     // data_word[0] is the oldest bit, d0 on even bits and d1 on odd bits
@@ -103,10 +106,14 @@ module sescan_logic (
         if (!rst100_n) begin
             data_word  <= '0;
             data_valid <= 1'b0;
+            early_word <= '0;
+            late_word  <= '0;
             for (int k = 0; k < 5; k++) stream[k] <= '0;
         end else begin
             for (int j = 0; j < 8; j++) data_word[2 * j +: 2] <= {pair_d1[j], pair_d0[j]};
             data_valid <= 1'b1;
+            early_word <= {1'b0, pair_early_old} + {1'b0, pair_early_new};
+            late_word  <= {1'b0, pair_late_old} + {1'b0, pair_late_new};
             stream[0]  <= pair_d0;
             stream[1]  <= pair_d1;
             stream[2]  <= pair_e0;
@@ -125,8 +132,12 @@ module sescan_logic (
         .clear         (loop_clear),
         .load          (code_load),
         .load_code     (reg_wdata[5:0]),
-        .early         (pair_early),
-        .late          (pair_late),
+        .early_old     (pair_early_old),
+        .late_old      (pair_late_old),
+        .early_new     (pair_early_new),
+        .late_new      (pair_late_new),
+        .early_word    (early_word),
+        .late_word     (late_word),
         .scan_offset   (scan_offset),
         .cdr_code      (cdr_code),
         .scan_code     (scan_code),
@@ -145,8 +156,8 @@ module sescan_logic (
         .enable        (loop_enable && !loop_hold && !loop_clear),
         .window_log2   (lock_window),
         .balance_shift (lock_shift),
-        .early         (pair_early),
-        .late          (pair_late),
+        .early         (early_word),
+        .late          (late_word),
         .locked        (locked),
         .window_early  (lock_early),
         .window_late   (lock_late)

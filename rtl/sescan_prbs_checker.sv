@@ -24,6 +24,10 @@ module sescan_prbs_checker (
     logic        last_prbs31;
     logic [2:0]  clean_run;
     logic [2:0]  bad_run;
+    logic        counting;
+    logic [4:0]  counted_errors;
+    logic [32:0] errors_sum;
+    logic [28:0] words_sum;
 
     // ------------------------------------------------------------------------
     // Prediction
@@ -44,13 +48,46 @@ module sescan_prbs_checker (
         history_next = chain[46:16];
     end
 
-    always_comb begin
-        mismatches = '0;
-        for (int i = 0; i < 16; i++) mismatches = mismatches + {4'd0, predicted[i] ^ data[i]};
+    function automatic logic [3:0] count8(input logic [7:0] value);
+        logic [1:0] pairs [4];
+        logic [2:0] quads [2];
+        for (int p = 0; p < 4; p++) pairs[p] = {1'b0, value[2 * p]} + {1'b0, value[2 * p + 1]};
+        for (int q = 0; q < 2; q++) quads[q] = {1'b0, pairs[2 * q]} + {1'b0, pairs[2 * q + 1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
+    endfunction
+
+    assign mismatches = {1'b0, count8(predicted[7:0] ^ data[7:0])} + {1'b0, count8(predicted[15:8] ^ data[15:8])};
+
+    // ------------------------------------------------------------------------
+    // Counters
+    // ------------------------------------------------------------------------
+    // The counters add the word before, so the mismatch count and the 32-bit
+    // carries sit in different cycles. Bits are counted as words of 16.
+    assign errors_sum = {1'b0, errors} + {28'd0, counted_errors};
+    assign words_sum  = {1'b0, bits[31:4]} + 29'd1;
+
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            counting       <= 1'b0;
+            counted_errors <= '0;
+            errors         <= '0;
+            bits           <= '0;
+        end else begin
+            counting       <= valid && synced;
+            counted_errors <= mismatches;
+
+            if (clear) begin
+                errors <= '0;
+                bits   <= '0;
+            end else if (counting) begin
+                errors <= errors_sum[32] ? 32'hffffffff : errors_sum[31:0];
+                bits   <= words_sum[28] ? 32'hffffffff : {words_sum[27:0], 4'd0};
+            end
+        end
     end
 
     // ------------------------------------------------------------------------
-    // Synchronisation and counters
+    // Synchronisation
     // ------------------------------------------------------------------------
     // Sync is taken after 4 clean words with a non-zero history, because an
     // all-zero input predicts itself, and lost after 4 words in a row with
@@ -62,8 +99,6 @@ module sescan_prbs_checker (
             last_prbs31 <= 1'b0;
             clean_run   <= '0;
             bad_run     <= '0;
-            errors      <= '0;
-            bits        <= '0;
         end else begin
             last_prbs31 <= prbs31;
 
@@ -81,8 +116,6 @@ module sescan_prbs_checker (
                         clean_run <= '0;
                     end
                 end else begin
-                    errors <= errors > 32'hffffffff - 32'd16 ? 32'hffffffff : errors + {27'd0, mismatches};
-                    bits   <= bits > 32'hffffffff - 32'd16 ? 32'hffffffff : bits + 32'd16;
                     if (mismatches > 5'd4) begin
                         bad_run <= bad_run + 3'd1;
                         if (bad_run == 3'(LossWords - 1)) begin
@@ -98,11 +131,6 @@ module sescan_prbs_checker (
             if (prbs31 != last_prbs31) begin
                 synced    <= 1'b0;
                 clean_run <= '0;
-            end
-
-            if (clear) begin
-                errors <= '0;
-                bits   <= '0;
             end
         end
     end

@@ -266,6 +266,7 @@ module sescan_unit_tb;
         manual_word = '0;
         write_register(6'h08, 16'd8);
         repeat (8 + alignment) @(posedge clk200);
+        check(cdr_code == 6'd8, $sformatf("loop quiet at code 8 before the votes, alignment %0d", alignment));
         previous = pi_cdr_w;
         manual_word = 20'h00ff0;   // d0 0, d1 1, e0 1, e1 0: every edge late
         @(posedge clk200);         // capture edge
