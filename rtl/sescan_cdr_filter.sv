@@ -8,8 +8,7 @@ module sescan_cdr_filter (
     input  logic        clear,
     input  logic        load,
     input  logic [5:0]  load_code,
-    input  logic [3:0]  early_old,
-    input  logic [3:0]  late_old,
+    input  logic [4:0]  net_old,
     input  logic [3:0]  early_new,
     input  logic [3:0]  late_new,
     input  logic [4:0]  early_word,
@@ -33,17 +32,17 @@ module sescan_cdr_filter (
 
     typedef enum logic [1:0] {Hold, Up, Down} move_t;
 
-    logic [15:0] phase;
-    logic [15:0] base;
-    logic [15:0] phase_up;
-    logic [15:0] phase_down;
+    logic [15:0] accumulator;
+    logic [15:0] sum;
+    logic [6:0]  sum_up;
+    logic [6:0]  sum_down;
     logic [5:0]  code [3];
     logic [5:0]  scan [3];
     logic [15:0] cdr_w [3];
     logic [15:0] scan_w [3];
     logic        cdr_i [3], cdr_q [3];
     logic        scan_i [3], scan_q [3];
-    logic [4:0]  early_sum, late_sum;
+    logic [5:0]  net;
     move_t       move;
     logic [5:0]  vote;
     logic [14:0] frequency_sum;
@@ -52,17 +51,14 @@ module sescan_cdr_filter (
     // ------------------------------------------------------------------------
     // Candidates
     // ------------------------------------------------------------------------
-    // The next phase is one of three values that depend on registers only:
-    // the phase plus the frequency, and that sum plus or minus half a code.
-    // They are decoded a whole word clock ahead, so the votes, which arrive
-    // from the gearbox half a word clock before the edge, only pick one.
-    assign base       = enable ? phase + {{2{frequency[13]}}, frequency} : phase;
-    assign phase_up   = {base[15:9] + 7'd1, base[8:0]};
-    assign phase_down = {base[15:9] - 7'd1, base[8:0]};
-
-    assign code[Hold] = base[15:Fraction];
-    assign code[Up]   = phase_up[15:Fraction];
-    assign code[Down] = phase_down[15:Fraction];
+    // The accumulator holds the next phase before its proportional step, so
+    // the three possible codes (no step, half a code up or down) depend on
+    // registers only and are decoded a whole word clock ahead. The votes,
+    // which arrive from the gearbox half a word clock before the edge, only
+    // pick one of them.
+    assign code[Hold] = accumulator[15:Fraction];
+    assign code[Up]   = accumulator[15:Fraction] + {5'd0, accumulator[Fraction - 1]};
+    assign code[Down] = accumulator[15:Fraction] - {5'd0, !accumulator[Fraction - 1]};
 
     for (genvar m = 0; m < 3; m++) begin : candidates
         assign scan[m] = code[m] + scan_offset;
@@ -86,13 +82,12 @@ module sescan_cdr_filter (
     // Proportional step
     // ------------------------------------------------------------------------
     // half a code towards the majority of the word's votes, none on a tie
-    assign early_sum = {1'b0, early_old} + {1'b0, early_new};
-    assign late_sum  = {1'b0, late_old} + {1'b0, late_new};
+    assign net = {net_old[4], net_old} + {2'b00, early_new} - {2'b00, late_new};
 
     always_comb begin
         move = Hold;
-        if (enable && !load && early_sum > late_sum) move = Up;
-        if (enable && !load && early_sum < late_sum) move = Down;
+        if (enable && !load && !net[5] && net != 6'd0) move = Up;
+        if (enable && !load && net[5])                 move = Down;
     end
 
     // ------------------------------------------------------------------------
@@ -102,9 +97,13 @@ module sescan_cdr_filter (
     // behind the proportional path, which keeps the adder off the votes'
     // half-cycle path. At 2^-10 code a word per vote the delay is harmless.
     // The word after a clear or a load is not integrated, because its votes
-    // belong to the phase from before.
+    // belong to the phase from before. The accumulator takes the frequency
+    // of the word before as well.
     assign vote          = {1'b0, early_word} - {1'b0, late_word};
     assign frequency_sum = {frequency[13], frequency} + {{9{vote[5]}}, vote};
+    assign sum           = accumulator + {{2{frequency[13]}}, frequency};
+    assign sum_up        = sum[15:9] + 7'd1;
+    assign sum_down      = sum[15:9] - 7'd1;
 
     // ------------------------------------------------------------------------
     // Registers
@@ -112,7 +111,7 @@ module sescan_cdr_filter (
     // A loaded code reaches the interpolators one word clock after the write.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
-            phase         <= '0;
+            accumulator   <= '0;
             frequency     <= '0;
             fresh         <= 1'b1;
             cdr_code      <= '0;
@@ -124,12 +123,14 @@ module sescan_cdr_filter (
             pi_scan_sgn_i <= 1'b0;
             pi_scan_sgn_q <= 1'b0;
         end else begin
-            case (move)
-                Up:      phase <= phase_up;
-                Down:    phase <= phase_down;
-                default: phase <= base;
-            endcase
-            if (load) phase <= {load_code, {Fraction{1'b0}}};
+            if (load)
+                accumulator <= {load_code, {Fraction{1'b0}}};
+            else if (enable)
+                case (move)
+                    Up:      accumulator <= {sum_up, sum[8:0]};
+                    Down:    accumulator <= {sum_down, sum[8:0]};
+                    default: accumulator <= sum;
+                endcase
 
             fresh <= clear || load;
             if (clear || load)

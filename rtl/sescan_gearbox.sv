@@ -13,6 +13,7 @@ module sescan_gearbox (
     output logic [7:0]  pair_s,
     output logic [3:0]  pair_early_old,
     output logic [3:0]  pair_late_old,
+    output logic [4:0]  pair_net_old,
     output logic [3:0]  pair_early_new,
     output logic [3:0]  pair_late_new
 );
@@ -89,7 +90,8 @@ module sescan_gearbox (
     // The older half is parked while clk100 rises. The pair loads while
     // clk100 falls and is stable across the next rising edge, which reads it
     // 5 ns later. The vote counts of the two halves are kept apart, so that
-    // no adder sits between the capture and the pair.
+    // no adder sits between the capture and the pair, and the older half's
+    // net vote is formed from its parked counts.
     always_ff @(posedge clk200 or negedge rst200_n) begin
         if (!rst200_n) begin
             first          <= '0;
@@ -102,6 +104,7 @@ module sescan_gearbox (
             pair_s         <= '0;
             pair_early_old <= '0;
             pair_late_old  <= '0;
+            pair_net_old   <= '0;
             pair_early_new <= '0;
             pair_late_new  <= '0;
         end else if (!clk100_phase) begin
@@ -116,6 +119,7 @@ module sescan_gearbox (
             pair_s         <= {capture[19:16], first[19:16]};
             pair_early_old <= first_early;
             pair_late_old  <= first_late;
+            pair_net_old   <= {1'b0, first_early} - {1'b0, first_late};
             pair_early_new <= half_early;
             pair_late_new  <= half_late;
         end

@@ -38,6 +38,7 @@ module sescan_logic (
 
     logic [7:0]  pair_d0, pair_d1, pair_e0, pair_e1, pair_s;
     logic [3:0]  pair_early_old, pair_late_old, pair_early_new, pair_late_new;
+    logic [4:0]  pair_net_old;
     logic [4:0]  early_word, late_word;
     logic [7:0]  stream [5];
 
@@ -97,6 +98,7 @@ module sescan_logic (
         .pair_s         (pair_s),
         .pair_early_old (pair_early_old),
         .pair_late_old  (pair_late_old),
+        .pair_net_old   (pair_net_old),
         .pair_early_new (pair_early_new),
         .pair_late_new  (pair_late_new)
     );
@@ -132,8 +134,7 @@ module sescan_logic (
         .clear         (loop_clear),
         .load          (code_load),
         .load_code     (reg_wdata[5:0]),
-        .early_old     (pair_early_old),
-        .late_old      (pair_late_old),
+        .net_old       (pair_net_old),
         .early_new     (pair_early_new),
         .late_new      (pair_late_new),
         .early_word    (early_word),
