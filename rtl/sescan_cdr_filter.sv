@@ -26,16 +26,16 @@ module sescan_cdr_filter (
 );
 
     // phase in codes with 10 fractional bits, wrapping at 64 codes
-    localparam int          Fraction     = 10;
-    localparam logic [13:0] FrequencyMax = 14'h1fff;
-    localparam logic [13:0] FrequencyMin = 14'h2000;
+    localparam int          Fraction = 10;
+    localparam logic [15:0] HalfCode = 16'd512;
 
     typedef enum logic [1:0] {Hold, Up, Down} move_t;
 
     logic [15:0] accumulator;
-    logic [15:0] sum;
-    logic [6:0]  sum_up;
-    logic [6:0]  sum_down;
+    logic [15:0] frequency_up;
+    logic [15:0] frequency_down;
+    logic [15:0] sum [3];
+    logic        limited;
     logic [5:0]  code [3];
     logic [5:0]  scan [3];
     logic [15:0] cdr_w [3];
@@ -45,7 +45,6 @@ module sescan_cdr_filter (
     logic [5:0]  net;
     move_t       move;
     logic [5:0]  vote;
-    logic [14:0] frequency_sum;
     logic        fresh;
 
     // ------------------------------------------------------------------------
@@ -99,11 +98,17 @@ module sescan_cdr_filter (
     // The word after a clear or a load is not integrated, because its votes
     // belong to the phase from before. The accumulator takes the frequency
     // of the word before as well.
-    assign vote          = {1'b0, early_word} - {1'b0, late_word};
-    assign frequency_sum = {frequency[13], frequency} + {{9{vote[5]}}, vote};
-    assign sum           = accumulator + {{2{frequency[13]}}, frequency};
-    assign sum_up        = sum[15:9] + 7'd1;
-    assign sum_down      = sum[15:9] - 7'd1;
+    //
+    // The frequency is kept with half a code added and taken off, so each
+    // candidate of the accumulator is one adder deep. It stops at 4 codes a
+    // word in either direction, decided from its top bits, so that no carry
+    // chooses a saturated value.
+    assign vote    = {1'b0, early_word} - {1'b0, late_word};
+    assign limited = (frequency[13:12] == 2'b01 && !vote[5]) || (frequency[13:12] == 2'b10 && vote[5]);
+
+    assign sum[Hold] = accumulator + {{2{frequency[13]}}, frequency};
+    assign sum[Up]   = accumulator + frequency_up;
+    assign sum[Down] = accumulator + frequency_down;
 
     // ------------------------------------------------------------------------
     // Registers
@@ -111,34 +116,35 @@ module sescan_cdr_filter (
     // A loaded code reaches the interpolators one word clock after the write.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
-            accumulator   <= '0;
-            frequency     <= '0;
-            fresh         <= 1'b1;
-            cdr_code      <= '0;
-            scan_code     <= '0;
-            pi_cdr_w      <= '0;
-            pi_cdr_sgn_i  <= 1'b0;
-            pi_cdr_sgn_q  <= 1'b0;
-            pi_scan_w     <= '0;
-            pi_scan_sgn_i <= 1'b0;
-            pi_scan_sgn_q <= 1'b0;
+            accumulator    <= '0;
+            frequency      <= '0;
+            frequency_up   <= HalfCode;
+            frequency_down <= -HalfCode;
+            fresh          <= 1'b1;
+            cdr_code       <= '0;
+            scan_code      <= '0;
+            pi_cdr_w       <= '0;
+            pi_cdr_sgn_i   <= 1'b0;
+            pi_cdr_sgn_q   <= 1'b0;
+            pi_scan_w      <= '0;
+            pi_scan_sgn_i  <= 1'b0;
+            pi_scan_sgn_q  <= 1'b0;
         end else begin
             if (load)
                 accumulator <= {load_code, {Fraction{1'b0}}};
             else if (enable)
-                case (move)
-                    Up:      accumulator <= {sum_up, sum[8:0]};
-                    Down:    accumulator <= {sum_down, sum[8:0]};
-                    default: accumulator <= sum;
-                endcase
+                accumulator <= sum[move];
 
             fresh <= clear || load;
-            if (clear || load)
-                frequency <= '0;
-            else if (enable && !fresh && frequency_sum[14] != frequency_sum[13])
-                frequency <= frequency_sum[14] ? FrequencyMin : FrequencyMax;
-            else if (enable && !fresh)
-                frequency <= frequency_sum[13:0];
+            if (clear || load) begin
+                frequency      <= '0;
+                frequency_up   <= HalfCode;
+                frequency_down <= -HalfCode;
+            end else if (enable && !fresh && !limited) begin
+                frequency      <= frequency + {{8{vote[5]}}, vote};
+                frequency_up   <= frequency_up + {{10{vote[5]}}, vote};
+                frequency_down <= frequency_down + {{10{vote[5]}}, vote};
+            end
 
             cdr_code      <= code[move];
             scan_code     <= scan[move];
