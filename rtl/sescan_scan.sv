@@ -33,7 +33,7 @@ module sescan_scan (
     localparam logic [4:0] Pipeline = 5'd4;
     localparam logic [6:0] DacZero  = 7'd64;
 
-    typedef enum logic [1:0] {Idle, Wait, Settle, Count} state_t;
+    typedef enum logic [2:0] {Idle, Wait, Settle, Count, Finish} state_t;
 
     state_t      state;
     logic        mode_amplitude;
@@ -58,33 +58,33 @@ module sescan_scan (
     // Counts run one word late, so the bit after the last d1 of a word (the
     // next word's first d0) is at hand. An offset below 32 lies between d0[j]
     // and d1[j], and from 32 between d1[j] and d0[j + 1].
+    function automatic logic [3:0] count8(input logic [7:0] value);
+        logic [1:0] pairs [4];
+        logic [2:0] quads [2];
+        for (int p = 0; p < 4; p++) pairs[p] = {1'b0, value[2 * p]} + {1'b0, value[2 * p + 1]};
+        for (int q = 0; q < 2; q++) quads[q] = {1'b0, pairs[2 * q]} + {1'b0, pairs[2 * q + 1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
+    endfunction
+
     always_comb begin
-        logic [8:0] d0_run;
-        logic       earlier, later;
+        logic [7:0] earlier, later, edges;
 
-        d0_run  = {d0[0], d0_last};
-        earlier = 1'b0;
-        later   = 1'b0;
-        add_a   = '0;
-        add_b   = '0;
-        add_c   = '0;
-        add_d   = '0;
+        earlier = offset[5] ? d1_last : d0_last;
+        later   = offset[5] ? {d0[0], d0_last[7:1]} : d1_last;
+        edges   = earlier ^ later;
 
-        for (int j = 0; j < 8; j++) begin
-            if (mode_amplitude) begin
-                // a ones, b ones read as zero, c zeros, d zeros read as one
-                add_a = add_a + {3'd0, d0_last[j]};
-                add_b = add_b + {3'd0, d0_last[j] & ~s_last[j]};
-                add_c = add_c + {3'd0, ~d0_last[j]};
-                add_d = add_d + {3'd0, ~d0_last[j] & s_last[j]};
-            end else begin
-                earlier = offset[5] ? d1_last[j] : d0_last[j];
-                later   = offset[5] ? d0_run[j + 1] : d1_last[j];
-                if (earlier != later) begin
-                    add_a = add_a + 4'd1;
-                    if (s_last[j] == later) add_b = add_b + 4'd1;
-                end
-            end
+        // time scan: a transitions, b scan agrees with the later bit
+        // amplitude scan: a ones, b ones read as zero, c zeros, d zeros read as one
+        if (mode_amplitude) begin
+            add_a = count8(d0_last);
+            add_b = count8(d0_last & ~s_last);
+            add_c = count8(~d0_last);
+            add_d = count8(~d0_last & s_last);
+        end else begin
+            add_a = count8(edges);
+            add_b = count8(edges & ~(s_last ^ later));
+            add_c = '0;
+            add_d = '0;
         end
     end
 
@@ -92,19 +92,15 @@ module sescan_scan (
     // Code excursion
     // ------------------------------------------------------------------------
     // The CDR code moves at most a few codes a word, so each step taken as a
-    // signed 6-bit difference unwraps it.
+    // signed 6-bit difference unwraps it. The extremes are taken from the
+    // registered position, one word behind, and once more after the count.
     assign code_step     = cdr_code - code_last;
     assign position_next = position + {{10{code_step[5]}}, code_step};
 
     // ------------------------------------------------------------------------
     // Control
     // ------------------------------------------------------------------------
-    function automatic logic [15:0] saturated(input logic [15:0] count, input logic [3:0] add);
-        logic [16:0] sum;
-        sum = {1'b0, count} + {13'd0, add};
-        return sum[16] ? 16'hffff : sum[15:0];
-    endfunction
-
+    // A window of at most 2^12 words holds 32768 bits, so no count can wrap.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
             state          <= Idle;
@@ -171,19 +167,25 @@ module sescan_scan (
 
                     Count: begin
                         timer    <= timer + 13'd1;
-                        count_a  <= saturated(count_a, add_a);
-                        count_b  <= saturated(count_b, add_b);
-                        count_c  <= saturated(count_c, add_c);
-                        count_d  <= saturated(count_d, add_d);
+                        count_a  <= count_a + {12'd0, add_a};
+                        count_b  <= count_b + {12'd0, add_b};
+                        count_c  <= count_c + {12'd0, add_c};
+                        count_d  <= count_d + {12'd0, add_d};
                         position <= position_next;
-                        if ($signed(position_next) < $signed(excursion_min)) excursion_min <= position_next;
-                        if ($signed(position_next) > $signed(excursion_max)) excursion_max <= position_next;
-                        if (timer == window_words - 13'd1) begin
-                            state <= Idle;
-                            busy  <= 1'b0;
-                            done  <= 1'b1;
-                        end
+                        if ($signed(position) < $signed(excursion_min)) excursion_min <= position;
+                        if ($signed(position) > $signed(excursion_max)) excursion_max <= position;
+                        if (timer == window_words - 13'd1) state <= Finish;
                     end
+
+                    Finish: begin
+                        if ($signed(position) < $signed(excursion_min)) excursion_min <= position;
+                        if ($signed(position) > $signed(excursion_max)) excursion_max <= position;
+                        state <= Idle;
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                    end
+
+                    default: state <= Idle;
                 endcase
             end
         end

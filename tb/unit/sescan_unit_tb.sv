@@ -288,7 +288,8 @@ module sescan_unit_tb;
         int          expected;
         int          found;
         int          transitions, agreements;
-        real         fraction [3];
+        real         fraction [6];
+        int          offset;
 
         rst_n = 1'b0;
         check_decoders();
@@ -348,11 +349,12 @@ module sescan_unit_tb;
         write_register(6'h01, 16'h0000);
         repeat (200) @(posedge clk100);
 
-        // time scan around the edge that follows d0
+        // time scan around the edges that follow d0 and d1
         write_register(6'h01, 16'h0002);
         wait (phase == 3'd3);
         foreach (fraction[n]) begin
-            write_register(6'h25, 16'(8 + 8 * n));
+            offset = n < 3 ? 8 + 8 * n : 16 + 8 * n;
+            write_register(6'h25, 16'(offset));
             write_register(6'h24, 16'h0121);   // start, time, 2^8 words, settle 4
             wait_scan();
             read_register(6'h27, value);
@@ -360,10 +362,18 @@ module sescan_unit_tb;
             read_register(6'h28, value);
             agreements = value;
             fraction[n] = transitions == 0 ? -1.0 : real'(agreements) / transitions;
-            $display("     offset %0d: %0d transitions, %0d agree with the later bit", 8 + 8 * n,
+            $display("     offset %0d: %0d transitions, %0d agree with the later bit", offset,
                      transitions, agreements);
         end
-        check(fraction[0] >= 0.0 && fraction[0] < 0.1 && fraction[2] > 0.9, "edge CDF rises from 0 to 1");
+        check(fraction[0] >= 0.0 && fraction[0] < 0.1 && fraction[2] > 0.9, "edge CDF after d0 rises from 0 to 1");
+        check(fraction[3] >= 0.0 && fraction[3] < 0.1 && fraction[5] > 0.9, "edge CDF after d1 rises from 0 to 1");
+        begin
+            logic [15:0] low, high;
+            read_register(6'h2c, low);
+            read_register(6'h2d, high);
+            check($signed(low) <= 0 && $signed(high) >= 0 && $signed(high) - $signed(low) <= 6,
+                  $sformatf("CDR code excursion during the count %0d to %0d", $signed(low), $signed(high)));
+        end
 
         // amplitude scan at 40 mV and 160 mV above zero
         write_register(6'h26, 16'd74);
