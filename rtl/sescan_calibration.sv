@@ -33,6 +33,7 @@ module sescan_calibration (
     stage_t      stage;
     logic [12:0] timer;
     logic [12:0] window_words;
+    logic [12:0] window_last;
     logic [15:0] half;
 
     logic signed [6:0] code [5];
@@ -47,12 +48,15 @@ module sescan_calibration (
     // ------------------------------------------------------------------------
     // Window
     // ------------------------------------------------------------------------
-    always_comb begin
-        logic [3:0] log2;
-        log2         = window_log2 > 4'd12 ? 4'd12 : window_log2;
-        window_words = 13'd1 << log2;
-        half         = {1'b0, window_words, 2'b00};
-    end
+    sescan_window window (
+        .clk100   (clk100),
+        .rst100_n (rst100_n),
+        .log2     (window_log2),
+        .words    (window_words),
+        .last     (window_last)
+    );
+
+    assign half = {1'b0, window_words, 2'b00};
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -164,7 +168,7 @@ module sescan_calibration (
                 Count: begin
                     timer <= timer + 13'd1;
                     for (int k = 0; k < 5; k++) count[k] <= count[k] + {12'd0, ones(stream[k])};
-                    if (timer == window_words - 13'd1) state <= Update;
+                    if (timer == window_last) state <= Update;
                 end
 
                 Update: begin

@@ -16,6 +16,7 @@ module sescan_lock_detect (
 
     logic [12:0] timer;
     logic [12:0] window_words;
+    logic [12:0] window_last;
     logic [16:0] early_sum;
     logic [16:0] late_sum;
     logic [16:0] early_total;
@@ -26,11 +27,13 @@ module sescan_lock_detect (
     logic        balanced;
     logic        last_balanced;
 
-    always_comb begin
-        logic [3:0] log2;
-        log2         = window_log2 > 4'd12 ? 4'd12 : window_log2;
-        window_words = 13'd1 << log2;
-    end
+    sescan_window window (
+        .clk100   (clk100),
+        .rst100_n (rst100_n),
+        .log2     (window_log2),
+        .words    (window_words),
+        .last     (window_last)
+    );
 
     // ------------------------------------------------------------------------
     // Balance test
@@ -66,7 +69,7 @@ module sescan_lock_detect (
             locked        <= 1'b0;
         end else begin
             judge <= 1'b0;
-            if (timer == window_words - 13'd1) begin
+            if (timer == window_last) begin
                 timer       <= '0;
                 early_sum   <= '0;
                 late_sum    <= '0;

@@ -38,7 +38,7 @@ module sescan_scan (
     state_t      state;
     logic        mode_amplitude;
     logic [12:0] timer;
-    logic [12:0] window_words;
+    logic [12:0] window_last;
     logic [7:0]  d0_last, d1_last, s_last;
     logic [5:0]  code_last;
     logic [5:0]  code_step;
@@ -46,11 +46,16 @@ module sescan_scan (
     logic [15:0] position_next;
     logic [3:0]  add_a, add_b, add_c, add_d;
 
-    always_comb begin
-        logic [3:0] log2;
-        log2         = window_log2 > 4'd12 ? 4'd12 : window_log2;
-        window_words = 13'd1 << log2;
-    end
+    sescan_window window (
+        .clk100   (clk100),
+        .rst100_n (rst100_n),
+        .log2     (window_log2),
+        /* verilator lint_off PINCONNECTEMPTY */
+        // the scan needs only the last word of a window
+        .words    (),
+        /* verilator lint_on PINCONNECTEMPTY */
+        .last     (window_last)
+    );
 
     // ------------------------------------------------------------------------
     // Per-word counts
@@ -174,7 +179,7 @@ module sescan_scan (
                         position <= position_next;
                         if ($signed(position) < $signed(excursion_min)) excursion_min <= position;
                         if ($signed(position) > $signed(excursion_max)) excursion_max <= position;
-                        if (timer == window_words - 13'd1) state <= Finish;
+                        if (timer == window_last) state <= Finish;
                     end
 
                     Finish: begin
