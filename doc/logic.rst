@@ -58,8 +58,9 @@ scan_code         6      out     code behind pi_scan_w
 ================  =====  ======  ===========================================
 
 Every output except clk100 is a flop on clk100, and clk100 is a flop on
-clk200. The last two ports are additions for the model and the benches. The interpolator and trim
-words follow the decodes of the interface note: quadrant and step are
+clk200. The last two ports are additions for the model and the benches. The
+interpolator and trim words follow the decodes of the interface note:
+quadrant and step are
 divmod(code, 16), and a trim code c in -63 to 63 drives m = \|c\| on lines 0 to
 3 in binary and on lines 4 to 6 as a thermometer of m[5:4], on tp for c > 0
 and on tn for c < 0, all other lines high.
@@ -78,15 +79,17 @@ d1[3] and e1[3].
 
 Two groups make one 16-bit word. The older group is parked on the clk200 edge
 at which clk100 rises, and the pair register loads on the edge at which
-clk100 falls, with the summed votes (0 to 16 each way). The next rising edge
-of clk100 reads the pair, which is stable on both sides of that edge. The
-loop filter decodes the interpolator words from its next phase and registers
-them on that same edge. The path from the pair register through the filter to
-the interpolator flops therefore has 5 ns, not 10 ns.
+clk100 falls. The pair holds the 8 bits of each of the five streams, the vote
+counts of each group, and the net vote (early less late) of the older group. The next rising edge of clk100 reads the pair, which is stable on both
+sides of that edge. The path from the pair register to the clk100 flops has
+5 ns, not 10 ns, so on it the votes only select one of three interpolator
+words that were decoded a word clock earlier (section 4). The clk200 logic
+takes the phase of clk100 from a second divider flop, so the clk100 net
+drives clock pins only.
 
 The latency from the capture of the last bit of a word to the change of the
 interpolator words is 2 clk200 periods (10 ns, one word clock). The lane adds
-about 7 ck_d periods (8.75 ns) from the last data sample of a word to its
+at most about 7 ck_d periods (8.75 ns) from the last data sample of a word to its
 capture (Deserialiser timing, section 5), so the total stays below the
 20 ns allowed. The unit test measures 2 clk200 edges for the newer group and
 3 for the older one.
@@ -94,25 +97,38 @@ capture (Deserialiser timing, section 5), so the total stays below the
 4. CDR loop filter
 ==================
 
-The phase accumulator holds the code in 16 bits: 6 bits of code, which wrap
-at 64, and 10 fractional bits. Every word clock with the loop enabled it
-adds the following terms:
+The phase is held in 16 bits: 6 bits of code, which wrap at 64, and 10
+fractional bits. Every word clock with the loop enabled the phase moves by
+the following terms:
 
 * a proportional step of +0.5 code when early votes outnumber late ones,
   -0.5 code in the opposite case and nothing on a tie
 * the frequency register, a signed 14-bit value in units of 2^-10 code a
-  word, which saturates at +-8 codes a word
+  word
 
 The frequency register adds early minus late votes every word, which is an
 integral gain of 2^-10 code a word per vote. A frequency offset of 200 ppm
-needs 0.1 code a word (about 105 units). The CDR code is the integer part of
-the accumulator. The scan code is the next CDR code plus the scan offset,
-modulo 64, decoded in the same cycle, so both interpolators move on the same
-edge.
+needs 0.1 code a word (about 105 units). The register stops moving outwards
+once it passes 4 codes a word (4096 units) in either direction, so it never
+wraps. The CDR code is the integer part of the phase.
 
-Writing CDR_CODE loads the accumulator with that code and no fraction, and
-clears the frequency register. LOOP_HOLD freezes both. The frequency register
-is also cleared in the idle and calibration phases and on every restart.
+The accumulator holds the next phase before its proportional step, that is
+the present phase plus the frequency. The three codes that the next word
+clock can bring (no step, half a code up, half a code down) therefore depend
+on registers only. Both interpolator words of each of them are decoded a word
+clock ahead, the scan word from the code plus the scan offset modulo 64, and
+the votes select one at the edge. Both interpolators move on the same edge,
+and the scan code follows the CDR code in the same word clock. The
+frequency register integrates the votes one word later than the proportional
+step uses them, and the accumulator adds the frequency of the word before.
+At this integral gain the extra word of delay is negligible.
+
+Writing CDR_CODE loads the accumulator with that code and no fraction and
+clears the frequency register. The interpolators show the loaded code one
+word clock after the write. LOOP_HOLD freezes the accumulator, the frequency
+and the lock detector. The frequency register is also cleared in the idle and
+calibration phases and on every restart, and the word after a clear or a load
+is not integrated, because its votes belong to the earlier phase.
 
 5. Bring-up sequence
 ====================
@@ -163,7 +179,7 @@ After a successful search three more windows count every slicer at the chosen
 code less one, at the chosen code and at the chosen code plus one (held to
 +-63), and the counts are kept in CAL_COUNT. The residual offset is bounded
 from them by the trim step. With the defaults a search takes at most 67
-windows of 41 word clocks, about 27.5 us, against the default time-out of
+windows of 42 word clocks, about 28 us, against the default time-out of
 82 us.
 
 5.2 Lock
@@ -237,8 +253,8 @@ SCAN_COUNT_C    0                        data zeros
 SCAN_COUNT_D    0                        data zeros read as one by s
 ==============  =======================  ================================
 
-All scan counters saturate at 65535. Outside the SCAN phase the scan offset
-is 0 and dac_code is 64.
+A window holds at most 2^12 words (32768 bits), so no count can wrap. Outside
+the SCAN phase the scan offset is 0 and dac_code is 64.
 
 8. Registers
 ============
@@ -343,14 +359,16 @@ Check                                           Result
 ``verilator --lint-only -Wall rtl/*.sv``        no warnings
 ``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
 ``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
-Yosys ``read_slang``, ``synth``, ``stat``       9,735 generic cells,
-                                                1,346 flops
+Yosys ``read_slang``, ``synth``, ``stat``       10,017 generic cells,
+                                                1,477 flops
 ==============================================  ==============================
 
-The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
+Mapped onto sky130_fd_sc_hd by Yosys and ABC (tt Liberty, no placement), the
+logic takes 8,675 cells and 81,800 um2. The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
 runs 40 more, and counts every output bit that is X or Z at any falling edge
 of clk200 in that time. The unit test checks both decoders at every code, the
 loop latency at both word alignments, and a behavioural lane (PRBS7, 40 ps
 of uniform jitter, slicer offsets from -58 to +41 mV on a 2 mV trim step)
-through calibration, lock at 0 and +200 ppm, the PRBS counters, a time scan,
-an amplitude scan and a calibration that cannot succeed.
+through calibration, lock at 0 and +200 ppm, the PRBS7 and PRBS31 counters
+with one injected error, time scans on both sides of d1, an amplitude scan
+and a calibration that cannot succeed.
