@@ -92,17 +92,14 @@ module sescan_cdr_filter (
     // ------------------------------------------------------------------------
     // Integral path
     // ------------------------------------------------------------------------
-    // The frequency adds the net votes of the word before, one word clock
-    // behind the proportional path, which keeps the adder off the votes'
-    // half-cycle path. At 2^-10 code a word per vote the delay is harmless.
-    // The word after a clear or a load is not integrated, because its votes
-    // belong to the phase from before. The accumulator takes the frequency
-    // of the word before as well.
+    // The frequency integrates the votes of the word before, and the
+    // accumulator adds the frequency of the word before, so neither adder sits
+    // on the votes' half-cycle path. The word after a clear or a load is not
+    // integrated, because its votes belong to the earlier phase.
     //
-    // The frequency is kept with half a code added and taken off, so each
-    // candidate of the accumulator is one adder deep. It stops at 4 codes a
-    // word in either direction, decided from its top bits, so that no carry
-    // chooses a saturated value.
+    // The frequency is also kept with half a code added and taken off, so each
+    // candidate is one adder deep. It stops at 4 codes a word, judged from its
+    // top bits so that no carry chain selects a limit.
     assign vote    = {1'b0, early_word} - {1'b0, late_word};
     assign limited = (frequency[13:12] == 2'b01 && !vote[5]) || (frequency[13:12] == 2'b10 && vote[5]);
 

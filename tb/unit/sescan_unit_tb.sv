@@ -416,6 +416,16 @@ module sescan_unit_tb;
         $display("     capture to CDR word change: %0d and %0d clk200 edges", edges[0], edges[1]);
         check((edges[0] == 2 && edges[1] == 3) || (edges[0] == 3 && edges[1] == 2),
               "newer half reaches the interpolator in 2 clk200 periods");
+
+        // lock time-out on a lane without transitions
+        manual_word = '0;
+        write_register(6'h04, 16'd2);
+        write_register(6'h01, 16'h0005);
+        repeat (4) @(posedge clk100);
+        wait (phase == 3'd5);
+        read_register(6'h02, value);
+        check(value[7:5] == 3'd3 && !locked, $sformatf("lock time-out, status %h", value));
+        write_register(6'h04, 16'h0100);
         lane_manual = 1'b0;
 
         // calibration that cannot succeed
