@@ -136,19 +136,19 @@ is not integrated, because its votes belong to the earlier phase.
 After reset the sequencer starts on its own, as if START had been written.
 The phases are given in the following table.
 
-=====  ============  ==================================================
-Code   Phase         Lane controls and exit
-=====  ============  ==================================================
-0      IDLE          after reset, for one word clock
-1      CAL           ctle_en low, scan_en high, dac_code 64, loop held;
-                     to LOCK when every slicer is trimmed
-2      LOCK          loop on; to RUN when lock is declared
-3      SCAN          loop on, scan_en high; to RUN when SCAN_REQUEST
-                     is cleared
-4      RUN           loop on, scan_en low; to SCAN when SCAN_REQUEST
-                     is set
-5      FAIL          loop held; left only by START
-=====  ============  ==================================================
+=====  =====  ==========================================  =============================
+Code   Phase  Lane controls                               Exit
+=====  =====  ==========================================  =============================
+0      IDLE   as after reset                              to CAL after one word clock
+1      CAL    ctle_en low, scan_en high, dac_code 64,     to LOCK when every slicer is
+              loop held                                   trimmed
+2      LOCK   loop on                                     to RUN when lock is declared
+3      SCAN   loop on, scan_en high                       to RUN when SCAN_REQUEST is
+                                                          cleared
+4      RUN    loop on, scan_en low                        to SCAN when SCAN_REQUEST is
+                                                          set
+5      FAIL   loop held                                   only by START
+=====  =====  ==========================================  =============================
 
 START restarts from CAL, or from LOCK when SKIP_CAL is set. Each of CAL, LOCK
 and SCAN has a time-out, set in units of 16 word clocks, and a value of 0
@@ -228,8 +228,9 @@ Scan offset     scan_sel
 44 to 63        001
 ==============  ========
 
-In a time scan (AMPLITUDE clear) each scan sample s[j] is taken x codes after
-d0[j]. For an offset below 32 the two data bits around it are d0[j] and
+In a time scan (AMPLITUDE clear) each scan sample s[j] is taken the scan
+offset in codes after d0[j], at the threshold in SCAN_DAC (zero at its
+default of 64). For an offset below 32 the two data bits around it are d0[j] and
 d1[j], and from 32 they are d1[j] and d0[j + 1]. SCAN_COUNT_A counts the
 transitions between those two bits and SCAN_COUNT_B how many of them the scan
 sample agrees with the later bit, which is the CDF of the edge position at
@@ -240,7 +241,9 @@ unwrapped path.
 
 An amplitude scan (AMPLITUDE set) runs at offset 0 whatever SCAN_OFFSET
 holds, and compares s[j] with d0[j] at the threshold in SCAN_DAC. The host
-steps SCAN_DAC from 64 towards each level. The counts are listed in the
+steps SCAN_DAC from 64 towards each level. At SCAN_DAC = 64 the
+disagreements are near zero when s[j] and d0[j] come from the same bit,
+which checks the alignment of the scan samples. The counts are listed in the
 following table.
 
 ==============  =======================  ================================
