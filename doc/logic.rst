@@ -359,7 +359,9 @@ test from ``rtl/`` and prints its result.
 ==============================================  ==============================
 Check                                           Result
 ==============================================  ==============================
-``verilator --lint-only -Wall rtl/*.sv``        no warnings
+``verilator --lint-only -Wall rtl/*.sv``        no warnings, one waiver
+                                                (an unused port) with its
+                                                reason
 ``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
 ``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
 Yosys ``read_slang``, ``synth``, ``stat``       10,017 generic cells,
@@ -367,11 +369,13 @@ Yosys ``read_slang``, ``synth``, ``stat``       10,017 generic cells,
 ==============================================  ==============================
 
 Mapped onto sky130_fd_sc_hd by Yosys and ABC (tt Liberty, no placement), the
-logic takes 8,675 cells and 81,800 um2. The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
+logic takes 8,675 cells and 81,800 um2.
+
+The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
 runs 40 more, and counts every output bit that is X or Z at any falling edge
 of clk200 in that time. The unit test checks both decoders at every code, the
 loop latency at both word alignments, and a behavioural lane (PRBS7, 40 ps
 of uniform jitter, slicer offsets from -58 to +41 mV on a 2 mV trim step)
 through calibration, lock at 0 and +200 ppm, the PRBS7 and PRBS31 counters
-with one injected error, time scans on both sides of d1, an amplitude scan
-and a calibration that cannot succeed.
+with one injected error, time scans on both sides of d1, an amplitude scan,
+a lock time-out and a calibration that cannot succeed.
