@@ -8,9 +8,8 @@ module sescan_cdr_filter (
     input  logic        clear,
     input  logic        load,
     input  logic [5:0]  load_code,
-    input  logic [4:0]  net_old,
-    input  logic [3:0]  early_new,
-    input  logic [3:0]  late_new,
+    input  logic        step_up,
+    input  logic        step_down,
     input  logic [4:0]  early_word,
     input  logic [4:0]  late_word,
     input  logic [5:0]  scan_offset,
@@ -42,7 +41,6 @@ module sescan_cdr_filter (
     logic [15:0] scan_w [3];
     logic        cdr_i [3], cdr_q [3];
     logic        scan_i [3], scan_q [3];
-    logic [5:0]  net;
     move_t       move;
     logic [5:0]  vote;
     logic        fresh;
@@ -52,9 +50,9 @@ module sescan_cdr_filter (
     // ------------------------------------------------------------------------
     // The accumulator holds the next phase before its proportional step, so
     // the three possible codes (no step, half a code up or down) depend on
-    // registers only and are decoded a whole word clock ahead. The votes,
-    // which arrive from the gearbox half a word clock before the edge, only
-    // pick one of them.
+    // registers only and are decoded a whole word clock ahead. The step,
+    // which arrives from the gearbox half a word clock before the edge, only
+    // picks one of them.
     assign code[Hold] = accumulator[15:Fraction];
     assign code[Up]   = accumulator[15:Fraction] + {5'd0, accumulator[Fraction - 1]};
     assign code[Down] = accumulator[15:Fraction] - {5'd0, !accumulator[Fraction - 1]};
@@ -81,12 +79,10 @@ module sescan_cdr_filter (
     // Proportional step
     // ------------------------------------------------------------------------
     // half a code towards the majority of the word's votes, none on a tie
-    assign net = {net_old[4], net_old} + {2'b00, early_new} - {2'b00, late_new};
-
     always_comb begin
         move = Hold;
-        if (enable && !load && !net[5] && net != 6'd0) move = Up;
-        if (enable && !load && net[5])                 move = Down;
+        if (enable && !load && step_up)   move = Up;
+        if (enable && !load && step_down) move = Down;
     end
 
     // ------------------------------------------------------------------------

@@ -13,44 +13,73 @@ module sescan_gearbox (
     output logic [7:0]  pair_s,
     output logic [3:0]  pair_early_old,
     output logic [3:0]  pair_late_old,
-    output logic [4:0]  pair_net_old,
     output logic [3:0]  pair_early_new,
-    output logic [3:0]  pair_late_new
+    output logic [3:0]  pair_late_new,
+    output logic        pair_up,
+    output logic        pair_down
 );
 
+    logic [7:0]  word_early;
+    logic [7:0]  word_late;
+
     logic [19:0] capture;
-    logic        last_d1;
-    logic        last_e1;
+    logic [7:0]  capture_early;
+    logic [7:0]  capture_late;
     logic [3:0]  half_early;
     logic [3:0]  half_late;
 
     logic [19:0] first;
     logic [3:0]  first_early;
     logic [3:0]  first_late;
+    logic [4:0]  first_net;
+    logic [5:0]  net;
 
     // ------------------------------------------------------------------------
-    // Capture
+    // Votes
     // ------------------------------------------------------------------------
-    // The lane launches word on the falling edge of clk200, so the rising
-    // edge sees it half a period from either change.
-    always_ff @(posedge clk200 or negedge rst200_n) begin
-        if (!rst200_n) begin
-            capture <= '0;
-            last_d1 <= 1'b0;
-            last_e1 <= 1'b0;
-        end else begin
-            capture <= word;
-            last_d1 <= capture[7];
-            last_e1 <= capture[15];
+    // Serial order is d0[j], e0[j], d1[j], e1[j], d0[j+1]. An edge sample
+    // equal to the earlier bit means the clock is early (code must rise),
+    // equal to the later bit means it is late. The first edge of a group
+    // follows d1[3] and e1[3] of the group before, which the capture holds.
+    //
+    // The votes are formed from the word pins ahead of the capture flops.
+    // The lane launches word on the falling edge of clk200, so two gates fit
+    // in the half period before the rising edge, and the loop keeps its
+    // latency without a deeper path behind the capture.
+    always_comb begin
+        logic [3:0] d0, d1, e0;
+        logic [3:0] earlier, middle;
+
+        d0 = word[3:0];
+        d1 = word[7:4];
+        e0 = word[11:8];
+
+        earlier = {word[6:4], capture[7]};
+        middle  = {word[14:12], capture[15]};
+
+        for (int j = 0; j < 4; j++) begin
+            word_early[2 * j]     = earlier[j] != d0[j] && middle[j] == earlier[j];
+            word_late[2 * j]      = earlier[j] != d0[j] && middle[j] == d0[j];
+            word_early[2 * j + 1] = d0[j] != d1[j] && e0[j] == d0[j];
+            word_late[2 * j + 1]  = d0[j] != d1[j] && e0[j] == d1[j];
         end
     end
 
     // ------------------------------------------------------------------------
-    // Votes of one half
+    // Capture
     // ------------------------------------------------------------------------
-    // Serial order is d0[j], e0[j], d1[j], e1[j], d0[j+1]. An edge sample
-    // equal to the earlier bit means the clock is early (code must rise),
-    // equal to the later bit means it is late.
+    always_ff @(posedge clk200 or negedge rst200_n) begin
+        if (!rst200_n) begin
+            capture       <= '0;
+            capture_early <= '0;
+            capture_late  <= '0;
+        end else begin
+            capture       <= word;
+            capture_early <= word_early;
+            capture_late  <= word_late;
+        end
+    end
+
     function automatic logic [3:0] count8(input logic [7:0] value);
         logic [1:0] pairs [4];
         logic [2:0] quads [2];
@@ -59,44 +88,24 @@ module sescan_gearbox (
         return {1'b0, quads[0]} + {1'b0, quads[1]};
     endfunction
 
-    always_comb begin
-        logic [3:0] d0, d1, e0;
-        logic [2:0] e1;
-        logic [3:0] earlier, middle;
-        logic [7:0] early_bits, late_bits;
-
-        d0 = capture[3:0];
-        d1 = capture[7:4];
-        e0 = capture[11:8];
-        e1 = capture[14:12];
-
-        earlier = {d1[2:0], last_d1};
-        middle  = {e1[2:0], last_e1};
-
-        for (int j = 0; j < 4; j++) begin
-            early_bits[2 * j]     = earlier[j] != d0[j] && middle[j] == earlier[j];
-            late_bits[2 * j]      = earlier[j] != d0[j] && middle[j] == d0[j];
-            early_bits[2 * j + 1] = d0[j] != d1[j] && e0[j] == d0[j];
-            late_bits[2 * j + 1]  = d0[j] != d1[j] && e0[j] == d1[j];
-        end
-
-        half_early = count8(early_bits);
-        half_late  = count8(late_bits);
-    end
+    assign half_early = count8(capture_early);
+    assign half_late  = count8(capture_late);
 
     // ------------------------------------------------------------------------
     // Pairing
     // ------------------------------------------------------------------------
     // The older half is parked while clk100 rises. The pair loads while
     // clk100 falls and is stable across the next rising edge, which reads it
-    // 5 ns later. The vote counts of the two halves are kept apart, so that
-    // no adder sits between the capture and the pair, and the older half's
-    // net vote is formed from its parked counts.
+    // 5 ns later. The step of the loop (up, down or none) is decided here,
+    // so that the half-cycle path into clk100 carries only a select.
+    assign net = {first_net[4], first_net} + {2'b00, half_early} - {2'b00, half_late};
+
     always_ff @(posedge clk200 or negedge rst200_n) begin
         if (!rst200_n) begin
             first          <= '0;
             first_early    <= '0;
             first_late     <= '0;
+            first_net      <= '0;
             pair_d0        <= '0;
             pair_d1        <= '0;
             pair_e0        <= '0;
@@ -104,13 +113,15 @@ module sescan_gearbox (
             pair_s         <= '0;
             pair_early_old <= '0;
             pair_late_old  <= '0;
-            pair_net_old   <= '0;
             pair_early_new <= '0;
             pair_late_new  <= '0;
+            pair_up        <= 1'b0;
+            pair_down      <= 1'b0;
         end else if (!clk100_phase) begin
             first          <= capture;
             first_early    <= half_early;
             first_late     <= half_late;
+            first_net      <= {1'b0, half_early} - {1'b0, half_late};
         end else begin
             pair_d0        <= {capture[3:0],   first[3:0]};
             pair_d1        <= {capture[7:4],   first[7:4]};
@@ -119,9 +130,10 @@ module sescan_gearbox (
             pair_s         <= {capture[19:16], first[19:16]};
             pair_early_old <= first_early;
             pair_late_old  <= first_late;
-            pair_net_old   <= {1'b0, first_early} - {1'b0, first_late};
             pair_early_new <= half_early;
             pair_late_new  <= half_late;
+            pair_up        <= !net[5] && net != 6'd0;
+            pair_down      <= net[5];
         end
     end
 
