@@ -8,8 +8,8 @@ module sescan_cdr_filter (
     input  logic        clear,
     input  logic        load,
     input  logic [5:0]  load_code,
-    input  logic        step_up,
-    input  logic        step_down,
+    input  logic [4:0]  net_old,
+    input  logic [4:0]  net_new,
     input  logic [4:0]  early_word,
     input  logic [4:0]  late_word,
     input  logic [5:0]  scan_offset,
@@ -43,6 +43,7 @@ module sescan_cdr_filter (
     logic        scan_i [3], scan_q [3];
     move_t       move;
     logic [5:0]  vote;
+    logic [5:0]  net;
     logic        fresh;
 
     // ------------------------------------------------------------------------
@@ -50,9 +51,9 @@ module sescan_cdr_filter (
     // ------------------------------------------------------------------------
     // The accumulator holds the next phase before its proportional step, so
     // the three possible codes (no step, half a code up or down) depend on
-    // registers only and are decoded a whole word clock ahead. The step,
-    // which arrives from the gearbox half a word clock before the edge, only
-    // picks one of them.
+    // registers only and are decoded a whole word clock ahead. The votes,
+    // which arrive from the gearbox half a word clock before the edge, only
+    // pick one of them.
     assign code[Hold] = accumulator[15:Fraction];
     assign code[Up]   = accumulator[15:Fraction] + {5'd0, accumulator[Fraction - 1]};
     assign code[Down] = accumulator[15:Fraction] - {5'd0, !accumulator[Fraction - 1]};
@@ -79,10 +80,12 @@ module sescan_cdr_filter (
     // Proportional step
     // ------------------------------------------------------------------------
     // half a code towards the majority of the word's votes, none on a tie
+    assign net = {net_old[4], net_old} + {net_new[4], net_new};
+
     always_comb begin
         move = Hold;
-        if (enable && !load && step_up)   move = Up;
-        if (enable && !load && step_down) move = Down;
+        if (enable && !load && !net[5] && net != 6'd0) move = Up;
+        if (enable && !load && net[5])                 move = Down;
     end
 
     // ------------------------------------------------------------------------

@@ -15,8 +15,8 @@ module sescan_gearbox (
     output logic [3:0]  pair_late_old,
     output logic [3:0]  pair_early_new,
     output logic [3:0]  pair_late_new,
-    output logic        pair_up,
-    output logic        pair_down
+    output logic [4:0]  pair_net_old,
+    output logic [4:0]  pair_net_new
 );
 
     logic [7:0]  word_early;
@@ -32,7 +32,6 @@ module sescan_gearbox (
     logic [3:0]  first_early;
     logic [3:0]  first_late;
     logic [4:0]  first_net;
-    logic [5:0]  net;
 
     // ------------------------------------------------------------------------
     // Votes
@@ -96,9 +95,9 @@ module sescan_gearbox (
     // ------------------------------------------------------------------------
     // The older half is parked while clk100 rises. The pair loads while
     // clk100 falls and is stable across the next rising edge, which reads it
-    // 5 ns later. The step of the loop (up, down or none) is decided here,
-    // so that the half-cycle path into clk100 carries only a select.
-    assign net = {first_net[4], first_net} + {2'b00, half_early} - {2'b00, half_late};
+    // 5 ns later. Each half's net vote (early less late) is formed on the
+    // way into the pair, so that the half-cycle path into clk100 holds one
+    // 5-bit add ahead of the loop's select.
 
     always_ff @(posedge clk200 or negedge rst200_n) begin
         if (!rst200_n) begin
@@ -115,8 +114,8 @@ module sescan_gearbox (
             pair_late_old  <= '0;
             pair_early_new <= '0;
             pair_late_new  <= '0;
-            pair_up        <= 1'b0;
-            pair_down      <= 1'b0;
+            pair_net_old   <= '0;
+            pair_net_new   <= '0;
         end else if (!clk100_phase) begin
             first          <= capture;
             first_early    <= half_early;
@@ -132,8 +131,8 @@ module sescan_gearbox (
             pair_late_old  <= first_late;
             pair_early_new <= half_early;
             pair_late_new  <= half_late;
-            pair_up        <= !net[5] && net != 6'd0;
-            pair_down      <= net[5];
+            pair_net_old   <= first_net;
+            pair_net_new   <= {1'b0, half_early} - {1'b0, half_late};
         end
     end
 

@@ -38,7 +38,7 @@ module sescan_logic (
 
     logic [7:0]  pair_d0, pair_d1, pair_e0, pair_e1, pair_s;
     logic [3:0]  pair_early_old, pair_late_old, pair_early_new, pair_late_new;
-    logic        pair_up, pair_down;
+    logic [4:0]  pair_net_old, pair_net_new;
     logic [4:0]  early_word, late_word;
     logic [7:0]  stream [5];
 
@@ -100,8 +100,8 @@ module sescan_logic (
         .pair_late_old  (pair_late_old),
         .pair_early_new (pair_early_new),
         .pair_late_new  (pair_late_new),
-        .pair_up        (pair_up),
-        .pair_down      (pair_down)
+        .pair_net_old   (pair_net_old),
+        .pair_net_new   (pair_net_new)
     );
 
     // data_word[0] is the oldest bit, d0 on even bits and d1 on odd bits
@@ -135,8 +135,8 @@ module sescan_logic (
         .clear         (loop_clear),
         .load          (code_load),
         .load_code     (reg_wdata[5:0]),
-        .step_up       (pair_up),
-        .step_down     (pair_down),
+        .net_old       (pair_net_old),
+        .net_new       (pair_net_new),
         .early_word    (early_word),
         .late_word     (late_word),
         .scan_offset   (scan_offset),
