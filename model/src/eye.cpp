@@ -128,11 +128,17 @@ Span longest_open_span(const std::vector<double>& opening)
     const long bins = static_cast<long>(opening.size());
     Span best;
     long closed = -1;
-    for (long j = 0; j < bins; ++j)
+    long narrowest = 0;
+    for (long j = 0; j < bins; ++j) {
         if (!(opening[static_cast<std::size_t>(j)] > 0.0))
             closed = j;
+        if (opening[static_cast<std::size_t>(j)] < opening[static_cast<std::size_t>(narrowest)])
+            narrowest = j;
+    }
+
+    // An eye open at every phase is centred opposite its narrowest bin.
     if (closed < 0)
-        return {0, bins};
+        return {wrap(narrowest + 1, bins), bins};
 
     // Start just after a closed bin so that no run wraps unseen
     long run_start = 0;
@@ -168,7 +174,7 @@ Pass run_pass(const Folded& folded, long centre, Decide decide, bool hold_unit_i
     pass.span = longest_open_span(pass.opening);
 
     double middle;
-    if (pass.span.length == 0 || pass.span.length == folded.bins) {
+    if (pass.span.length == 0) {
         auto best = std::max_element(pass.opening.begin(), pass.opening.end());
         middle = static_cast<double>(best - pass.opening.begin()) + 0.5;
     } else {

@@ -1,0 +1,264 @@
+// ============================================================================
+// link_signal.cpp                Jittered source and slicer input voltage
+// ============================================================================
+#include "sescan/link_signal.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace sescan {
+
+namespace {
+
+const double two_pi = 6.283185307179586476925;
+
+std::uint64_t splitmix(std::uint64_t& state)
+{
+    std::uint64_t value = (state += 0x9e3779b97f4a7c15ull);
+    value = (value ^ (value >> 30)) * 0xbf58476d1ce4e5b9ull;
+    value = (value ^ (value >> 27)) * 0x94d049bb133111ebull;
+    return value ^ (value >> 31);
+}
+
+std::uint64_t rotate(std::uint64_t value, int bits)
+{
+    return (value << bits) | (value >> (64 - bits));
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Random numbers
+// ----------------------------------------------------------------------------
+
+Random::Random(std::uint64_t seed)
+{
+    for (std::uint64_t& word : state_)
+        word = splitmix(seed);
+}
+
+std::uint64_t Random::next()
+{
+    const std::uint64_t result = rotate(state_[1] * 5, 7) * 9;
+    const std::uint64_t shifted = state_[1] << 17;
+    state_[2] ^= state_[0];
+    state_[3] ^= state_[1];
+    state_[1] ^= state_[2];
+    state_[0] ^= state_[3];
+    state_[2] ^= shifted;
+    state_[3] = rotate(state_[3], 45);
+    return result;
+}
+
+double Random::uniform()
+{
+    return static_cast<double>(next() >> 11) * 0x1.0p-53;
+}
+
+double Random::gaussian()
+{
+    if (has_spare_) {
+        has_spare_ = false;
+        return spare_;
+    }
+    double u, v, s;
+    do {
+        u = 2.0 * uniform() - 1.0;
+        v = 2.0 * uniform() - 1.0;
+        s = u * u + v * v;
+    } while (s >= 1.0 || s == 0.0);
+    double scale = std::sqrt(-2.0 * std::log(s) / s);
+    spare_ = v * scale;
+    has_spare_ = true;
+    return u * scale;
+}
+
+// ----------------------------------------------------------------------------
+// Pattern
+// ----------------------------------------------------------------------------
+
+Prbs::Prbs(int order, std::uint32_t seed) : order_(order)
+{
+    if (order == 7)
+        tap_ = 6;
+    else if (order == 31)
+        tap_ = 28;
+    else
+        throw std::invalid_argument("PRBS order must be 7 or 31, not " + std::to_string(order));
+    mask_ = (order == 31) ? 0x7fffffffu : ((1u << order) - 1u);
+    state_ = seed & mask_;
+    if (state_ == 0)
+        throw std::invalid_argument("PRBS seed must have a non-zero bit among the lowest " + std::to_string(order));
+}
+
+int Prbs::next()
+{
+    std::uint32_t bit = ((state_ >> (order_ - 1)) ^ (state_ >> (tap_ - 1))) & 1u;
+    state_ = ((state_ << 1) | bit) & mask_;
+    return static_cast<int>(bit);
+}
+
+// ----------------------------------------------------------------------------
+// Source timing
+// ----------------------------------------------------------------------------
+
+Source::Source(const SourceSettings& settings)
+    : settings_(settings), period_(settings.ui_ps / (1.0 + settings.ppm * 1e-6)),
+      prbs_(settings.prbs_order, settings.prbs_seed), random_(settings.seed)
+{
+    if (!(settings.ui_ps > 0.0))
+        throw std::invalid_argument("source: UI must be positive");
+    if (settings.sj_uipp < 0.0 || settings.rj_ui_rms < 0.0 || settings.sj_frequency_hz < 0.0)
+        throw std::invalid_argument("source: jitter amplitudes and frequency must not be negative");
+    if (std::fabs(settings.ppm) > 1e4)
+        throw std::invalid_argument("source: frequency offset beyond 1 %");
+}
+
+double Source::sj_ps(double time_ps) const
+{
+    if (settings_.sj_uipp == 0.0)
+        return 0.0;
+    return 0.5 * settings_.sj_uipp * settings_.ui_ps *
+           std::sin(two_pi * settings_.sj_frequency_hz * time_ps * 1e-12 + settings_.sj_phase_rad);
+}
+
+double Source::nominal_edge_ps(double index) const
+{
+    double time = settings_.delay_ps + index * period_;
+    return time + sj_ps(time);
+}
+
+long Source::nearest_bit(double time_ps, double delay_ps, double* error_ps) const
+{
+    double launch = time_ps - delay_ps;
+    long index = std::lround((launch - sj_ps(launch) - settings_.delay_ps) / period_);
+    if (error_ps)
+        *error_ps = launch - nominal_edge_ps(static_cast<double>(index));
+    return index;
+}
+
+SourceBit Source::next()
+{
+    SourceBit result{index_, prbs_.next(), nominal_edge_ps(static_cast<double>(index_))};
+    if (settings_.rj_ui_rms > 0.0)
+        result.edge_ps += settings_.rj_ui_rms * settings_.ui_ps * random_.gaussian();
+    ++index_;
+    return result;
+}
+
+// ----------------------------------------------------------------------------
+// Step response
+// ----------------------------------------------------------------------------
+
+StepResponse::StepResponse(const Waveform& pulse, double t_start_s, double baseline_v, double ui_ps, double grid_ps)
+{
+    if (pulse.time.size() < 2)
+        throw std::invalid_argument("step response: the pulse has fewer than 2 samples");
+    if (!(ui_ps > 0.0) || !(grid_ps > 0.0))
+        throw std::invalid_argument("step response: UI and grid must be positive");
+    const double lead = (pulse.time.front() - t_start_s) * 1e12;
+    const double tail = (pulse.time.back() - t_start_s) * 1e12;
+    if (tail < ui_ps)
+        throw std::invalid_argument("step response: the pulse ends within one UI of its launch");
+
+    // Pulse relative to its launch, mV
+    auto pulse_mv = [&](double tau_ps) {
+        if (tau_ps < lead || tau_ps > tail)
+            return 0.0;
+        double time = std::clamp(t_start_s + tau_ps * 1e-12, pulse.time.front(), pulse.time.back());
+        return (value_at(pulse, time) - baseline_v) * 1e3;
+    };
+
+    // First sample that moves, so the table skips the pulse's quiet lead
+    double peak = 0.0;
+    for (std::size_t i = 0; i < pulse.time.size(); ++i)
+        peak = std::max(peak, std::fabs(pulse.value[i] - baseline_v) * 1e3);
+    if (!(peak > 0.0))
+        throw std::invalid_argument("step response: the pulse never leaves its baseline");
+    double first = tail;
+    for (std::size_t i = 0; i < pulse.time.size(); ++i)
+        if (std::fabs(pulse.value[i] - baseline_v) * 1e3 > 1e-4 * peak) {
+            first = (i > 0 ? pulse.time[i - 1] - t_start_s : pulse.time[i] - t_start_s) * 1e12;
+            break;
+        }
+    first_ps_ = std::max(first, lead);
+    inverse_grid_ = 1.0 / grid_ps;
+
+    const double last = tail + ui_ps;
+    const std::size_t count = static_cast<std::size_t>(std::ceil((last - first_ps_) / grid_ps)) + 1;
+    table_.resize(count);
+    for (std::size_t i = 0; i < count; ++i) {
+        double tau = first_ps_ + static_cast<double>(i) * grid_ps;
+        double sum = 0.0;
+        for (double shifted = tau; shifted >= lead; shifted -= ui_ps)
+            sum += pulse_mv(shifted);
+        table_[i] = sum;
+    }
+
+    // Mean over the last UI
+    double sum = 0.0;
+    std::size_t samples = 0;
+    for (std::size_t i = 0; i < count; ++i)
+        if (first_ps_ + static_cast<double>(i) * grid_ps >= tail) {
+            sum += table_[i];
+            ++samples;
+        }
+    final_mv_ = sum / static_cast<double>(samples);
+}
+
+// ----------------------------------------------------------------------------
+// Slicer input
+// ----------------------------------------------------------------------------
+
+SlicerInput::SlicerInput(const StepResponse& response, double rest_mv, Source& source)
+    : response_(response), source_(source), base_mv_(rest_mv - response.final_mv() / 2),
+      history_(static_cast<std::size_t>(history_bits), 0)
+{
+    SourceBit first = source_.next();
+    next_edge_ps_ = first.edge_ps;
+    next_bit_ = first.bit;
+}
+
+void SlicerInput::generate_to(double time_ps)
+{
+    const double horizon = time_ps - response_.first_ps();
+    while (next_edge_ps_ <= horizon) {
+        history_[static_cast<std::size_t>(next_index_ % history_bits)] = static_cast<std::uint8_t>(next_bit_);
+        if (next_bit_ != last_bit_)
+            transitions_.push_back({next_edge_ps_, next_bit_ ? 1.0 : -1.0, next_index_});
+        last_bit_ = next_bit_;
+        ++next_index_;
+        SourceBit bit = source_.next();
+        next_edge_ps_ = bit.edge_ps;
+        next_bit_ = bit.bit;
+    }
+}
+
+double SlicerInput::voltage(double time_ps)
+{
+    generate_to(time_ps);
+    double sum = base_mv_ + settled_ * response_.final_mv();
+    for (const Transition& transition : transitions_)
+        sum += transition.step * response_(time_ps - transition.edge_ps);
+    return sum;
+}
+
+void SlicerInput::forget_before(double time_ps)
+{
+    const double oldest = time_ps - response_.last_ps();
+    while (!transitions_.empty() && transitions_.front().edge_ps < oldest) {
+        settled_ += transitions_.front().step;
+        transitions_.pop_front();
+    }
+}
+
+int SlicerInput::bit(long index) const
+{
+    if (index < 0 || index >= next_index_ || index < next_index_ - history_bits)
+        throw std::out_of_range("sent bit " + std::to_string(index) + " is not held");
+    return history_[static_cast<std::size_t>(index % history_bits)];
+}
+
+}  // namespace sescan
