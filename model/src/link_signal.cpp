@@ -163,27 +163,40 @@ StepResponse::StepResponse(const Waveform& pulse, double t_start_s, double basel
     if (tail < ui_ps)
         throw std::invalid_argument("step response: the pulse ends within one UI of its launch");
 
-    // Pulse relative to its launch, mV
-    auto pulse_mv = [&](double tau_ps) {
-        if (tau_ps < lead || tau_ps > tail)
+    // Pulse relative to its launch on the grid, mV
+    const std::size_t pulse_count = static_cast<std::size_t>(std::floor((tail - lead) / grid_ps)) + 1;
+    std::vector<double> pulse_mv(pulse_count);
+    {
+        std::size_t right = 1;
+        for (std::size_t i = 0; i < pulse_count; ++i) {
+            double time = t_start_s + (lead + static_cast<double>(i) * grid_ps) * 1e-12;
+            while (right + 1 < pulse.time.size() && pulse.time[right] <= time)
+                ++right;
+            double span = pulse.time[right] - pulse.time[right - 1];
+            double fraction = span > 0.0 ? std::clamp((time - pulse.time[right - 1]) / span, 0.0, 1.0) : 1.0;
+            double value = pulse.value[right - 1] + fraction * (pulse.value[right] - pulse.value[right - 1]);
+            pulse_mv[i] = (value - baseline_v) * 1e3;
+        }
+    }
+    auto pulse_at = [&](double tau_ps) {
+        double position = (tau_ps - lead) / grid_ps;
+        if (position < 0.0 || position > static_cast<double>(pulse_count - 1))
             return 0.0;
-        double time = std::clamp(t_start_s + tau_ps * 1e-12, pulse.time.front(), pulse.time.back());
-        return (value_at(pulse, time) - baseline_v) * 1e3;
+        std::size_t index = std::min(static_cast<std::size_t>(position), pulse_count - 2);
+        double fraction = position - static_cast<double>(index);
+        return pulse_mv[index] + fraction * (pulse_mv[index + 1] - pulse_mv[index]);
     };
 
     // First sample that moves, so the table skips the pulse's quiet lead
     double peak = 0.0;
-    for (std::size_t i = 0; i < pulse.time.size(); ++i)
-        peak = std::max(peak, std::fabs(pulse.value[i] - baseline_v) * 1e3);
+    for (double value : pulse_mv)
+        peak = std::max(peak, std::fabs(value));
     if (!(peak > 0.0))
         throw std::invalid_argument("step response: the pulse never leaves its baseline");
-    double first = tail;
-    for (std::size_t i = 0; i < pulse.time.size(); ++i)
-        if (std::fabs(pulse.value[i] - baseline_v) * 1e3 > 1e-4 * peak) {
-            first = (i > 0 ? pulse.time[i - 1] - t_start_s : pulse.time[i] - t_start_s) * 1e12;
-            break;
-        }
-    first_ps_ = std::max(first, lead);
+    std::size_t moving = 0;
+    while (std::fabs(pulse_mv[moving]) <= 1e-4 * peak)
+        ++moving;
+    first_ps_ = lead + static_cast<double>(moving > 0 ? moving - 1 : 0) * grid_ps;
     inverse_grid_ = 1.0 / grid_ps;
 
     const double last = tail + ui_ps;
@@ -193,7 +206,7 @@ StepResponse::StepResponse(const Waveform& pulse, double t_start_s, double basel
         double tau = first_ps_ + static_cast<double>(i) * grid_ps;
         double sum = 0.0;
         for (double shifted = tau; shifted >= lead; shifted -= ui_ps)
-            sum += pulse_mv(shifted);
+            sum += pulse_at(shifted);
         table_[i] = sum;
     }
 
@@ -206,6 +219,15 @@ StepResponse::StepResponse(const Waveform& pulse, double t_start_s, double basel
             ++samples;
         }
     final_mv_ = sum / static_cast<double>(samples);
+
+    // Settling, within 0.01 % of the largest excursion of the step
+    double largest = 0.0;
+    for (double value : table_)
+        largest = std::max(largest, std::fabs(value));
+    std::size_t settled = count - 1;
+    while (settled > 0 && std::fabs(table_[settled - 1] - final_mv_) <= 1e-4 * largest)
+        --settled;
+    settle_ps_ = first_ps_ + static_cast<double>(settled) * grid_ps;
 }
 
 // ----------------------------------------------------------------------------
@@ -247,7 +269,7 @@ double SlicerInput::voltage(double time_ps)
 
 void SlicerInput::forget_before(double time_ps)
 {
-    const double oldest = time_ps - response_.last_ps();
+    const double oldest = time_ps - response_.settle_ps();
     while (!transitions_.empty() && transitions_.front().edge_ps < oldest) {
         settled_ += transitions_.front().step;
         transitions_.pop_front();

@@ -223,7 +223,7 @@ int main()
     LaneParameters handmade = sescan::read_lane_parameters(cases + "/lane.param");
     Lane lane(handmade, sescan::SourceSettings(), 1);
     CHECK(lane.eye_height_mv() > 150.0);
-    CHECK_NEAR(lane.long_run_mv(), 162.0, 1.0);
+    CHECK_NEAR(lane.long_run_mv(), 160.0, 0.5);
 
     return check::summary("lane_model");
 }

@@ -128,9 +128,14 @@ public:
     double last_ps() const { return first_ps_ + static_cast<double>(table_.size() - 1) / inverse_grid_; }
     double final_mv() const { return final_mv_; }
 
+    // From here on the step stays within 0.01 % of its largest excursion of
+    // final_mv, so a transition this old is folded into the settled level.
+    double settle_ps() const { return settle_ps_; }
+
 private:
     std::vector<double> table_;
     double first_ps_;
+    double settle_ps_;
     double inverse_grid_;
     double final_mv_;
 };

@@ -1,0 +1,51 @@
+# ============================================================================
+# model_tests.cmake              Link model runs on the hand-made lane
+# ============================================================================
+
+function(model_test name expected)
+    add_test(NAME model_${name} COMMAND sescan_model ${ARGN} WORKING_DIRECTORY ${SESCAN_CASES})
+    set_tests_properties(model_${name} PROPERTIES PASS_REGULAR_EXPRESSION "${expected}")
+endfunction()
+
+function(model_failure name)
+    string(REPLACE ";" "|" arguments "${ARGN}")
+    add_test(NAME model_${name}
+             COMMAND ${CMAKE_COMMAND} -DTOOL=$<TARGET_FILE:sescan_model> "-DARGUMENTS=${arguments}"
+                     -P ${CMAKE_CURRENT_SOURCE_DIR}/tests/expect_failure.cmake
+             WORKING_DIRECTORY ${SESCAN_CASES})
+endfunction()
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+# Untrimmed thresholds of 12, -8, 5, -15 and 20 mV in 1.2 mV steps, and the
+# eye centre 200.5 ps into the UI, which the d0 clock at 40 ps of aperture
+# reaches at code 57 of the sine-INL table
+model_test(train
+    "trim_d0 = -10\ntrim_d1 = 7\ntrim_e0 = -4\ntrim_e1 = 1[23]\ntrim_s = -17\ncdr_code = 57\n"
+    train lane.param --trace ${CMAKE_CURRENT_BINARY_DIR}/train_trace.txt)
+
+# The DAC's 4 mV steps reach 252 mV up and 256 mV down, against a 160 mV level
+model_test(dac_reach "dac_reach_up_mv = 252\ndac_reach_down_mv = 256\neye_long_run_mv = 160\ndac_reach_margin_mv = 92(\\.0[0-9]*)?\n"
+    dac_reach lane.param)
+model_test(dac_reach_table "dac_reach_up_mv = 239\\.4[0-9]*\ndac_reach_down_mv = 243\\.2[0-9]*\n"
+    dac_reach lane_tables.param)
+
+# At +200 ppm the clocks must move 0.1024 code a word earlier, at -200 ppm later
+model_test(jtol
+    "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.1[0-9]*\n.*jtol_minus_drift_code_per_word = 0\\.1[0-9]*\n.*jtol_errors = 0\njtol_bits = 100000\n"
+    jtol lane.param --bits 100000)
+
+model_test(scan_short "scan_sigma_error_pct = [0-9]\\.[0-9]*\n" scan lane.param --window-log2 8)
+
+# ----------------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------------
+model_failure(missing_key train param_missing_key.param)
+model_failure(garbled_key train param_garbled.param)
+model_failure(unknown_key dac_reach param_unknown_key.param)
+model_failure(missing_pulse train param_missing_pulse.param)
+model_failure(missing_file train no_such.param)
+model_failure(bad_pattern train lane.param --pattern 9)
+model_failure(two_files train lane.param lane.param)
+model_failure(unknown_command lock lane.param)
