@@ -255,6 +255,7 @@ std::uint32_t Lane::frame(const LaneControls& controls)
                         ++check_.errors;
                     check_.peak_phase_error_ps = std::max(check_.peak_phase_error_ps, std::fabs(error_ps));
                     check_.sum_phase_error_ps += error_ps;
+                    check_.sum_square_phase_error_ps += error_ps * error_ps;
                 }
             }
         }

@@ -156,5 +156,21 @@ int main()
     std::swap(reversed.from, reversed.to);
     CHECK_THROWS(measure_eye(wave, reversed), "must follow");
 
+    // ------------------------------------------------------------------------
+    // Open at every phase: 40 ps ramps without jitter cross at half height
+    // on the boundaries, so the centre lies half a UI after them
+    // ------------------------------------------------------------------------
+    {
+        const std::vector<double> none = {0.0};
+        const sescan::Waveform clean = signals::nrz(levels(bits, 0.15, -0.15), 100 * ps + 3 * ui, ui, 40 * ps, none);
+        EyeOptions options = window(0.0, 200);
+        options.bits = bits;
+        EyeResult open = measure_eye(clean, options);
+        CHECK(open.open);
+        CHECK_NEAR(open.height_v, 0.300, 0.001);
+        CHECK_NEAR(open.centre_s / ps, 100.0 + 312.5, 1.0);
+        CHECK(open.latency_ui == 3);
+    }
+
     return check::summary("eye");
 }

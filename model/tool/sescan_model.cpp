@@ -3,6 +3,7 @@
 // ============================================================================
 #include "sescan/lane_model.hpp"
 #include "sescan/link.hpp"
+#include "sescan/link_figures.hpp"
 #include "sescan/scan_statistics.hpp"
 
 #include "arguments.hpp"
@@ -196,9 +197,7 @@ Figures command_jtol(const Arguments& arguments)
     setup.source.rj_ui_rms = 0.02;
 
     Figures figures;
-    long errors = 0;
-    long counted = -1;
-    double peak_ui = 0.0;
+    std::vector<sescan::JitterRun> runs;
     for (double ppm : {200.0, -200.0}) {
         const std::string name = "jtol_" + signed_name(ppm) + "_";
         setup.source.ppm = ppm;
@@ -227,18 +226,20 @@ Figures command_jtol(const Arguments& arguments)
         figures.emplace_back(name + "errors", static_cast<double>(check.errors));
         figures.emplace_back(name + "bits", static_cast<double>(check.bits));
         figures.emplace_back(name + "peak_phase_error_ui", run_peak);
-        figures.emplace_back(name + "mean_phase_error_ui",
-                             check.sum_phase_error_ps / static_cast<double>(check.bits) / setup.parameters.ui_ps);
+        const double mean_ps = check.sum_phase_error_ps / static_cast<double>(check.bits);
+        const double rms_ps = std::sqrt(std::max(0.0, check.sum_square_phase_error_ps / static_cast<double>(check.bits) -
+                                                          mean_ps * mean_ps));
+        figures.emplace_back(name + "mean_phase_error_ui", mean_ps / setup.parameters.ui_ps);
+        figures.emplace_back(name + "rms_phase_error_ui", rms_ps / setup.parameters.ui_ps);
         figures.emplace_back(name + "drift_code_per_word", drift);
         figures.emplace_back(name + "logic_prbs_errors", static_cast<double>(logic_errors));
         figures.emplace_back(name + "logic_prbs_bits", static_cast<double>(logic_bits));
-        errors += check.errors;
-        counted = counted < 0 ? check.bits : std::min(counted, check.bits);
-        peak_ui = std::max(peak_ui, run_peak);
+        runs.push_back({check.errors, check.bits, run_peak});
     }
-    figures.emplace_back("jtol_errors", static_cast<double>(errors));
-    figures.emplace_back("jtol_bits", static_cast<double>(counted));
-    figures.emplace_back("jtol_peak_phase_error_ui", peak_ui);
+    sescan::JitterRun summary = sescan::jitter_summary(runs);
+    figures.emplace_back("jtol_errors", static_cast<double>(summary.errors));
+    figures.emplace_back("jtol_bits", static_cast<double>(summary.bits));
+    figures.emplace_back("jtol_peak_phase_error_ui", summary.peak_phase_error_ui);
     return figures;
 }
 
@@ -248,6 +249,7 @@ Figures command_jtol(const Arguments& arguments)
 
 struct ScanResult {
     double scan_sigma_ps = 0.0;
+    double nominal_sigma_ps = 0.0;
     double scan_mean_ps = 0.0;
     double histogram_sigma_ps = 0.0;
     double histogram_mean_ps = 0.0;
@@ -335,6 +337,10 @@ ScanResult scan_run(Setup setup, double ppm, int park_code, int window_log2)
     sescan::RobustStatistics statistics = sescan::robust_statistics(cdf);
     result.scan_sigma_ps = statistics.sigma_ps;
     result.scan_mean_ps = statistics.mean_ps;
+
+    // The same counts read in nominal codes, to show what the tables change
+    const sescan::PhaseTable nominal = sescan::PhaseTable::nominal(sescan::pi_codes, sescan::clock_period_ps);
+    result.nominal_sigma_ps = sescan::robust_statistics(sescan::edge_cdf(counts, nominal, nominal)).sigma_ps;
     for (const sescan::ScanCount& count : counts)
         result.transitions += count.total;
 
@@ -371,24 +377,25 @@ Figures command_scan(const Arguments& arguments)
                                      {"code56", 0.0, 56}, {"plus200", 200.0, -1}, {"minus200", -200.0, -1}};
 
     Figures figures;
-    double worst = -1.0;
+    std::vector<sescan::SigmaPair> sigmas, nominal;
     for (std::size_t index = 0; index < cases.size(); ++index) {
         const Case& run = cases[index];
         Setup seeded = setup;
         seeded.source.seed += 1000 * index;
         seeded.noise_seed += 1000 * index;
         ScanResult result = scan_run(seeded, run.ppm, run.park, window_log2);
-        double error = 100.0 * (result.scan_sigma_ps - result.histogram_sigma_ps) / result.histogram_sigma_ps;
+        sigmas.push_back({result.scan_sigma_ps, result.histogram_sigma_ps});
+        nominal.push_back({result.nominal_sigma_ps, result.histogram_sigma_ps});
         const std::string prefix = "scan_" + run.name + "_";
         figures.emplace_back(prefix + "sigma_ps", result.scan_sigma_ps);
         figures.emplace_back(prefix + "histogram_sigma_ps", result.histogram_sigma_ps);
-        figures.emplace_back(prefix + "sigma_error_pct", error);
+        figures.emplace_back(prefix + "sigma_error_pct", sescan::sigma_error_pct(sigmas.back()));
         figures.emplace_back(prefix + "mean_ps", result.scan_mean_ps);
         figures.emplace_back(prefix + "histogram_mean_ps", result.histogram_mean_ps);
         figures.emplace_back(prefix + "transitions", static_cast<double>(result.transitions));
-        worst = std::max(worst, std::fabs(error));
     }
-    figures.emplace_back("scan_sigma_error_pct", worst);
+    figures.emplace_back("scan_nominal_sigma_error_pct", sescan::worst_sigma_error_pct(nominal));
+    figures.emplace_back("scan_sigma_error_pct", sescan::worst_sigma_error_pct(sigmas));
     return figures;
 }
 

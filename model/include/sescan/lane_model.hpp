@@ -94,6 +94,7 @@ public:
         long   errors = 0;
         double peak_phase_error_ps = 0.0;
         double sum_phase_error_ps  = 0.0;
+        double sum_square_phase_error_ps = 0.0;
     };
     void check_data(bool on) { checking_ = on; }
     const DataCheck& data_check() const { return check_; }

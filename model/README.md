@@ -1,16 +1,21 @@
-# sescan measurement library
+# sescan measurement library and link model
 
 ## 1. Design
 
 The measurement library turns simulator waveforms, bit streams and scan counts into the figures that the lane script and the link model report. It is C++17 on the standard library alone, in namespace `sescan`, built as the static library `sescan_measure_lib` and wrapped by the command-line tool `sescan_measure`. Every reader rejects a missing, empty or garbled file with an `sescan::InputError` whose message names the file and line, and the tool then exits non-zero without printing any figure.
 
-The library is built and tested as follows.
+The link model is a bit-by-bit simulator of the lane around the logic. The analog side (`sescan_link_lib`) superposes the step response of channel and front end at the slicer inputs, samples it with the five slicers at the instants that the measured interpolator tables give, and forms the deserialiser's 20-bit word. The logic in `rtl/` is compiled by Verilator into `sescan_logic_lib`, clocked once a word and fed back into the slicers. The tool `sescan_model` runs training, jitter tolerance, time scans, the DAC's reach and a speed check on it. The model is described in Sections 6 to 8.
+
+Everything is built and tested as follows. Verilator 5 is taken from PATH. Without `rtl/`, the configuration stops with an error unless `-DSESCAN_LOGIC=OFF` is given, which builds the measurement library and the analog side only.
 
 ```
 cmake -S model -B build/model
-cmake --build build/model -j 4
+cmake --build build/model -j 2
 ctest --test-dir build/model --output-on-failure
+cmake --build build/model --target model_rate
 ```
+
+The last line prints the speed of the model with the logic on the hand-made lane of `tests/cases/model/lane.param`.
 
 ## 2. Functions
 
@@ -25,6 +30,12 @@ The public headers are listed below with their main entry points.
 | `sescan/phase_table.hpp` | `PhaseTable`, `read_phase_table` | measured interpolator phase against code |
 | `sescan/scan_statistics.hpp` | `read_scan_counts`, `offset_time_ps`, `edge_cdf`, `cdf_quantile`, `robust_statistics`, `ber_projection` | edge CDF, quartiles, robust mean and sigma, projected BER |
 | `sescan/text_input.hpp` | `InputError`, `read_text_lines` | strict line reader shared by every file format |
+| `sescan/parameters.hpp` | `ParameterFile` | key = value file with typed reads and unknown-key check |
+| `sescan/link_signal.hpp` | `Random`, `Prbs`, `Source`, `StepResponse`, `SlicerInput` | seeded source with SJ, RJ and frequency offset, voltage at the slicer inputs |
+| `sescan/lane_codes.hpp` | `pi_encode`, `pi_decode`, `trim_encode`, `trim_decode`, `scan_select` | control words between logic and lane |
+| `sescan/lane_model.hpp` | `read_lane_parameters`, `Lane` | slicer instants, thresholds, noise, word, data check, zero crossings |
+| `sescan/link.hpp` | `Link` | the lane closed around the Verilated `sescan_logic`, register access |
+| `sescan/link_figures.hpp` | `jitter_summary`, `worst_sigma_error_pct` | worst cases over runs |
 
 ## 3. Eye measurement
 
@@ -39,7 +50,7 @@ The figures are defined in the next table.
 | eye_centre_ps | ps | middle of that run, from t0, modulo the UI |
 | eye_latency_ui | UI | with bits: the cell centred in unit interval n carries sent bit n − latency |
 
-When sent bits are given without a latency, the latency is found by comparing the decision-directed bits with the sent ones, and every latency up to `max_latency_ui` is tried if that eye is closed. The threshold only affects decisions, never the opening. A decision-directed eye always keeps a sliver of opening at its own decision phase, so one narrower than 0.01 UI is reported closed. A closed eye reports height 0, width 0 and the phase of the least negative opening as its centre. With a given latency, the eye centre should sit away from the UI boundary, because the cell numbering follows the unit interval that holds the centre.
+When sent bits are given without a latency, the latency is found by comparing the decision-directed bits with the sent ones, and every latency up to `max_latency_ui` is tried if that eye is closed. The threshold only affects decisions, never the opening. A decision-directed eye always keeps a sliver of opening at its own decision phase, so one narrower than 0.01 UI is reported closed. A closed eye reports height 0, width 0 and the phase of the least negative opening as its centre. An eye open at every phase (a pulse without ISI or jitter) is centred half a UI from its narrowest bin. With a given latency, the eye centre should sit away from the UI boundary, because the cell numbering follows the unit interval that holds the centre.
 
 ## 4. Pulse model
 
@@ -55,7 +66,86 @@ BER(t) = ρ·[Q((t − μ_left)/σ_left) + Q((μ_right − t)/σ_right)],
 
 where Q is the Gaussian tail and ρ the transition density (0.5 by default). With ρ = 0.5 and equal sigmas this is Eq. 1.11 of the same thesis (Section 1.3.2).
 
-## 6. Command-line tool
+## 6. Link model
+
+### 6.1 Source and slicer input
+
+Bit n of a PRBS7 (x⁷ + x⁶ + 1) or PRBS31 (x³¹ + x²⁸ + 1) pattern starts at
+
+e_n = d + n·T_s + (J_pp·UI/2)·sin(2π·f_sj·(d + n·T_s)) + σ_rj·UI·g_n,  T_s = UI / (1 + ppm·10⁻⁶),
+
+where d is `source_delay_ps`, J_pp the sinusoidal jitter in UIpp, σ_rj the random jitter in UI rms and g_n a seeded unit Gaussian. A positive ppm makes the source faster than the lane's clocks. All jitter is applied to the source, against ideal 800 MHz clocks whose ck_i rising crossings fall at m·T, T = 1250 ps.
+
+The step response is built once from the single-bit response p of the pulse file, launched at t_start on its own axis:
+
+s(τ) = Σ_{k≥0} [p(t_start + τ − k·UI) − p(t_start)],
+
+tabulated on a 1 ps grid from the pulse's first moving sample to one UI past its end, where it is held at its mean over that last UI, s_∞. The differential voltage at the slicer inputs is
+
+v(t) = v_rest − s_∞/2 + Σ_n (b_n − b_{n−1})·s(t − e_n),  b_{−1} = 0,
+
+with v_rest = p(t_start). A long run of ones therefore sits s_∞/2 above v_rest and a long run of zeros s_∞/2 below it, as a DC-balanced pattern does through the AC coupling. A transition whose step has come within 0.01 % of its largest excursion of s_∞ is folded into a settled level, so each instant sums only the transitions of the last few UI. Each edge moves on its own, so a bit's width changes with the jitter of both its edges.
+
+### 6.2 Slicers
+
+Cycle m of the lane's clocks samples at the instants below, where c is the CDR code, x = (scan code − c) mod 64, φ are the rows of the measured interpolator table and a_k the slicer's aperture delay. Each table value is moved by whole periods to lie within half a period of its nominal place after φ_d_ck(c), and c is followed across the wrap from 63 to 0, so the clocks slip by whole periods without losing or repeating a cycle.
+
+| Slicer | Stream k | Instant | Nominal place |
+|---|---|---|---|
+| d0 | 0 | m·T + φ_d_ck(c) + a_d0 | 0 |
+| d1 | 1 | m·T + φ_d_ckb(c) + a_d1 | T/2 |
+| e0 | 2 | m·T + φ_e_ck(c) + a_e0 | T/4 |
+| e1 | 3 | m·T + φ_e_ckb(c) + a_e1 | 3T/4 |
+| s | 4 | m·T + φ_s_ck(c + x) + a_s | x·T/64 |
+
+Slicer k decides q = 1 when v(t) + σ_n·g > θ_k, with a fresh unit Gaussian g per decision and
+
+θ_k = θ_k,0 + Δθ(trim_k) (+ θ_dac(dac_code) for s).
+
+Here θ_k,0 is the slicer's untrimmed threshold, the input at which its ones count is one half, and Δθ is the trim sweep less its value at code 0, so a positive code raises the threshold. With ctle_en low, v(t) is taken as zero. With scan_en low, the scan slicer is not clocked and repeats its last decision.
+
+### 6.3 Deserialiser and logic
+
+One frame is four cycles. Bit 4k + j of its word is stream k in cycle j, with j = 0 the oldest. The logic is clocked once a frame on clk200. Frame f is sampled with the controls that the logic drove after its edge f − 1, and edge f captures the word of frame f − 1, because the hold registers load about five quarters of a period after their frame ends and clk200 captures them 7 T after the frame starts. The controls are decoded from the logic's output pins as the lane sees them.
+
+| Pins | Decoded to |
+|---|---|
+| pi_cdr_w, pi_cdr_sgn_i, pi_cdr_sgn_q | CDR code 0 to 63 (the word must be a thermometer) |
+| pi_scan_w, pi_scan_sgn_i, pi_scan_sgn_q | scan code 0 to 63 |
+| trim_tp_n, trim_tn_n, bits 7k to 7k + 6 | trim code of slicer k: enabled tp weights less enabled tn weights (1, 2, 4, 8, 16, 16, 16) |
+| dac_code, ctle_en, scan_en | as they are |
+| scan_sel | compared with the deserialiser's rule for the offset. Words whose sel differs while scan_en is high are counted but sampled as usual. |
+
+Registers are written and read on clk100 edges while the lane keeps running.
+
+### 6.4 Figures
+
+A data decision at instant t is compared with the sent bit whose eye centre lies nearest, n = round((t − c_e − d − SJ(t − c_e))/T_s), where c_e is the delay from a bit's launch to its eye centre, taken from a PRBS7 eye of the pulse (Section 3). Its phase error is t − c_e − e_n without the RJ term. The zero-crossing histogram holds, for every transition, the time at which v(t) crosses zero, found by bisection to within 0.01 ps and placed in ps after the ck_d edge (φ_d_ck(c), without aperture) of the cycle that holds it. Crossings in the first half period are the edges between a d0 and a d1 bit, which the time scan measures at offsets below 32.
+
+## 7. Parameter file
+
+The model reads one parameter file of `key = value` lines. Text after `#` is a comment, every key must appear once, and a missing, repeated, unknown or garbled key stops the tool with the file and line. File names are taken relative to the parameter file. The keys are listed in the next table.
+
+| Key | Value | Source at the corner |
+|---|---|---|
+| `ui_ps` | 625 | fixed |
+| `pulse_file` | ngspice wrdata, time in s and the differential voltage at the slicer inputs in V | lane bench's pulse deck (`pulse.txt`) |
+| `pulse_start_ps` | launch of the single 1 on the pulse file's axis | the pulse deck's bit edge |
+| `source_delay_ps` | launch of bit 0 after a ck_i rising crossing | the lane deck's data start less its clock start |
+| `phase_table_file` | rows `code d_ck d_ckb e_ck e_ckb s_ck s_ckb [more]`, ps after the ck_i rising crossing, modulo 1250, all 64 codes | the interpolator table of both pairs (`pi_table.txt`) |
+| `aperture_ps` | five numbers, d0 d1 e0 e1 s | slicer or resolve bench |
+| `untrimmed_mv` | five numbers, each slicer's threshold at trim code 0 | slicer bench (`trim_codes.txt`, column 2) |
+| `trim_table_file` | rows `code threshold_mv` for codes −63 to 63 | slicer bench (`trim_sweep.txt`) |
+| `trim_step_mv` | threshold change per trim code, in place of the table | |
+| `dac_table_file` | rows `code threshold_mv` for codes 0 to 127, at the slicer input | DAC bench |
+| `dac_step_mv` | threshold change per DAC code about code 64, in place of the table | |
+| `noise_mv_rms` | input-referred noise of every slicer | a .noise run of the slicer |
+
+Exactly one of `trim_table_file` and `trim_step_mv`, and one of `dac_table_file` and `dac_step_mv`, must be given. The trim sweep gives the shape of the trim characteristic, which is applied to each slicer's own untrimmed threshold. The hand-made lane in `tests/cases/model/lane.param` is an example.
+
+## 8. Command-line tools
+
+### 8.1 sescan_measure
 
 Each subcommand prints `name = number` lines and nothing else on stdout. Times are in seconds except where the option name says ps. The subcommands are listed in the next table.
 
@@ -69,7 +159,29 @@ Each subcommand prints `name = number` lines and nothing else on stdout. Times a
 
 In `compare`, received bit j is matched with sent bit stride·j − latency, so with `--stride 2` the latency also gives the slicer's bit parity. Latencies whose overlap is under half of the best overlap are not considered. `scan` uses the scan table for the CDR as well when `--cdr-table` is not given, and the defaults are 64 codes over 1250 ps. `--opening` writes the opening per bin as `phase_ps opening_mv`.
 
-## 7. Input files
+### 8.2 sescan_model
+
+Every subcommand takes the parameter file first and prints `name = number` lines once all of its runs have finished. Seeds are fixed (`--seed`, default 1), and every run is limited by counts of cycles or bits. A lane that does not reach the sequencer's run phase within 400,000 clk200 cycles stops the tool with the phase and the fail cause from the status register. The subcommands are listed in the next table.
+
+| Usage | Stimulus | Figures |
+|---|---|---|
+| `train P [--trace FILE] [--seed N] [--pattern 7\|31] [--ppm X] [--sj-uipp X] [--sj-mhz X] [--rj-ui X] [--delay-ps X]` | none unless given | trim_d0 … trim_s, cdr_code, cdr_code_mean, cdr_code_rms, cdr_phase_error_mean_ps, lock_ns, train_errors, train_bits, eye_centre_delay_ps |
+| `jtol P [--seed N] [--pattern 7\|31] [--bits N]` | 0.5 UIpp SJ at 1 MHz, 0.02 UI rms RJ, at +200 and at −200 ppm | per run (jtol_plus_, jtol_minus_): errors, bits, peak, mean and rms phase error in UI, drift_code_per_word, logic_prbs_errors, logic_prbs_bits; then jtol_errors, jtol_bits, jtol_peak_phase_error_ui |
+| `scan P [--seed N] [--pattern 7\|31] [--window-log2 N]` | 0.08 UI rms RJ, CDR parked at codes 0, 8, 48 and 56 at 0 ppm, loop running at +200 and −200 ppm | per run: sigma_ps, histogram_sigma_ps, sigma_error_pct, mean_ps, histogram_mean_ps, transitions; then scan_nominal_sigma_error_pct, scan_sigma_error_pct |
+| `dac_reach P` | none | dac_reach_up_mv, dac_reach_down_mv, eye_long_run_mv, dac_reach_margin_mv |
+| `rate P [--bits N] [--seed N]` | none | rate_bits, rate_seconds, rate_bits_per_second |
+
+`train` resets the logic, whose sequencer then runs calibration and lock on its own, and stops at the run phase. It then follows the loop for 1024 words (clk100), and `cdr_code` is the mean of the unwrapped code over them, rounded and taken modulo 64. `--trace` writes a row every word: `time_ns phase cdr_code trim_d0 trim_d1 trim_e0 trim_e1 trim_s`, with the sequencer phase as the logic numbers it (1 calibration, 2 lock, 4 run, 5 fail).
+
+`jtol` trains under the full stimulus, lets the loop run for 20,000 cycles (100 µs), clears the logic's PRBS counters and then compares d0 and d1 decisions with the sent bits until each run holds `--bits` of them (10⁶ by default). `jtol_errors` is the sum of both runs and `jtol_bits` the smaller count. The phase error is that of Section 6.4, and its peak includes the loop's static offset from the eye centre. `drift_code_per_word` is the mean slope of the CDR code over the count, which must be −0.1024 at +200 ppm and +0.1024 at −200 ppm. A run of 10⁶ bits without error bounds the error ratio only as an estimate, for the noise of the parameter file and the jitter above.
+
+`scan` trains, then parks or settles the loop. For a parked run the source's delay puts the eye centre at the d0 sample of that code, the code is loaded into the CdrCode register and loop_hold is set, so the edge sits at scan codes 16, 24, 0 and 8, at the start and the middle of a quadrant. The scan is requested through the Control register and each offset from 1 to 31 is counted for 2^N words (N = 12 by default) with a settle of 4 words. The CDR codes seen while an offset counts go into its count line, and the counts are read through `edge_cdf` and `robust_statistics` with the s_ck table as scan table and the d_ck table as CDR table. The histogram sigma is the standard deviation of the zero crossings between d0 and d1 bits over the same runs. `scan_sigma_error_pct` is the largest magnitude of 100·(scan − histogram)/histogram over the six runs. `scan_nominal_sigma_error_pct` reads the same counts in nominal codes.
+
+`dac_reach` gives the DAC's reach on each side of code 64 at the slicer input, and its margin as the smaller reach less the eye's long-run level s_∞/2.
+
+`rate` trains without jitter and then times the model with the logic over `--bits` bits (4·10⁶ by default) in processor time.
+
+## 9. Input files
 
 Blank lines and lines starting with `#` are skipped in every format. The formats are listed in the next table.
 
@@ -79,8 +191,10 @@ Blank lines and lines starting with `#` are skipped in every format. The formats
 | bits | one bit per line, or strings of 0 and 1 | any other character, no bit |
 | phase table | `code phase_ps [more columns]` | missing or repeated code, code out of range, table not spanning one period |
 | scan counts | `offset seen total [code:words ...]` | seen outside 0 to total, total not positive, repeated offset or code, malformed pair |
+| parameter file | `key = value` (Section 7) | missing, repeated, unknown or valueless key, wrong count of numbers, garbled number, both or neither of a table and its step |
+| trim and DAC tables | `code threshold_mv` | code missing, repeated or out of range, other than two columns |
 
-## 8. Tests
+## 10. Tests
 
 The tests are registered with ctest and are listed in the next table. Input files live in `tests/cases/model/`.
 
@@ -88,9 +202,16 @@ The tests are registered with ctest and are listed in the next table. Input file
 |---|---|
 | waveform | two-vector wrdata file, interpolation at a repeated time point, garbled, empty, missing, ragged, backwards and non-finite files |
 | bits | latency 3 and 41 with two errors, half-rate stream on both parities, inversion only when allowed, a short error-free overlap that must not win, skipped start-up bits |
-| eye | NRZ with 200 ps ramps and ±50 ps alternating edge jitter: 400 mV, 0.84 UI, centre 412.5 ps, latency 3; a wrong latency, inverted data and noise give a closed eye; a weak one and a weak zero in both orders give 170 mV; the centre wraps at t0 + 500 ps |
+| eye | NRZ with 200 ps ramps and ±50 ps alternating edge jitter: 400 mV, 0.84 UI, centre 412.5 ps, latency 3; a wrong latency, inverted data and noise give a closed eye; a weak one and a weak zero in both orders give 170 mV; the centre wraps at t0 + 500 ps; an eye open at every phase is centred half a UI from its crossing |
 | pulse_model | levels of a cursor and post-cursor pulse for 1-after-0 and 0-after-1, baseline at launch, and the superposed PRBS7 eye of 300 mV, 0.96 UI, centre 175 ps |
 | scan_statistics | unwrapped tables, a hand-computed offset time with moving CDR codes, design review case R3 (sigma 50 ± 3 ps through a ±4 degree sine-INL table, visibly wrong in nominal codes, both INL signs), parked and drifting CDR codes, pooled counting noise, BER from tabulated Q values with unequal sigmas in both orders, and the thesis example of Section 6.3.6 |
 | tool_* | the tool's figures on case files, and a non-zero exit with no figure on every bad input |
+| parameters | the hand-made lane's keys and tables; a missing key, a garbled number, a short list, an unknown key, both trim keys, a missing table file, a missing parameter file and a file that is not key = value each fail with their message |
+| lane_codes | interpolator words of codes 20, 37 and 49 and the round trip of all 64; the words that make a quadrant-boundary phase; a non-thermometer word fails; trim lines of 37, −20, 0 and 63 and the round trip of −63 to 63; both sides enabled give the net code; the scan_sel rule at 12/13 and 43/44 |
+| link_signal | PRBS7 balance and period, PRBS31 balance, bad order or seed; +200 and −200 ppm after 10⁶ bits (124.975 ns early, 125.025 ns late); 0.5 UIpp SJ at 1 MHz peaks at 156.25 ps a quarter cycle in; 0.05 UI rms RJ gives 31.25 ± 0.5 ps; a one-UI square pulse gives a 200 mV step, levels of rest ± 100 mV and survives folding |
+| lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups |
+| link_figures | error sums, smallest bit count and largest peak of two jitter runs in both orders; the worst scan sigma error of either sign in both orders |
+| link | the logic's Id register; the decoded CDR code follows the logic's own code through training; trims read back from the registers equal the decoded lines and cancel each untrimmed threshold within a step; a held loop parks the clocks at a loaded code |
+| model_* | `sescan_model` on the hand-made lane: trims −10, 7, −4, 12 or 13, −17 and CDR code 57 from its thresholds and eye centre; the DAC's reach from a step and from a table; jitter tolerance without errors over 10⁵ bits a run with the drift's sign at ±200 ppm; a short scan within 10 %; a non-zero exit with no figure on every bad input |
 
 The thesis example (Section 6.3.6, Eq. 6.6) uses edges at 0 and 34.9 ns, a sigma of 524 ps and a strobe 2 ns after the first edge. The library gives 3.38·10⁻⁵ against the printed 3.45·10⁻⁵, which is within the rounding of the thesis's sigma (5.4 degrees), and the test allows 3 %.
