@@ -237,6 +237,12 @@ std::uint32_t Lane::frame(const LaneControls& controls)
                 decision = scan_last_bit_;
             } else {
                 double voltage = controls.ctle_en ? input_.voltage(instant) : 0.0;
+                if (recording_levels_ && slicer == slicer_s) {
+                    long bit = source_.nearest_bit(instant, centre_delay_ps_);
+                    input_.generate_to(instant);
+                    if (bit >= 0)
+                        levels_[input_.bit(bit)].push_back(voltage);
+                }
                 if (parameters_.noise_mv_rms > 0.0)
                     voltage += parameters_.noise_mv_rms * noise_.gaussian();
                 decision = voltage > threshold[index] ? 1 : 0;

@@ -36,7 +36,16 @@ model_test(jtol
     "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.1[0-9]*\n.*jtol_minus_drift_code_per_word = 0\\.1[0-9]*\n.*jtol_errors = 0\njtol_bits = 100000\n"
     jtol lane.param --bits 100000)
 
+# The scanned ones and zeros levels against the model's own medians at the
+# scan slicer's instants, within one 4 mV DAC step
+model_test(amplitude "amplitude_error_mv = [0-3]\\.[0-9]*\n" amplitude lane.param)
+
 model_test(scan_short "scan_sigma_error_pct = [0-9]\\.[0-9]*\n" scan lane.param --window-log2 8)
+
+# e1's untrimmed threshold of -95 mV lies beyond 63 codes of 1.2 mV, so the
+# logic's calibration fails on slicer 3 and the tool stops without figures
+model_test(cal_fail "did not reach run .*fail cause 2, slicer 3" train param_cal_fail.param)
+model_failure(cal_fail_exit train param_cal_fail.param)
 
 # ----------------------------------------------------------------------------
 # Bad inputs

@@ -8,6 +8,7 @@
 
 #include "arguments.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -26,6 +27,7 @@ const char* const usage =
     "               [--sj-uipp X] [--sj-mhz X] [--rj-ui X] [--delay-ps X]\n"
     "  sescan_model jtol PARAMETERS [--seed N] [--pattern 7|31] [--bits N]\n"
     "  sescan_model scan PARAMETERS [--seed N] [--pattern 7|31] [--window-log2 N]\n"
+    "  sescan_model amplitude PARAMETERS [--seed N] [--pattern 7|31] [--window-log2 N]\n"
     "  sescan_model dac_reach PARAMETERS\n"
     "  sescan_model rate PARAMETERS [--bits N] [--seed N]\n";
 
@@ -420,6 +422,98 @@ Figures command_dac_reach(const Arguments& arguments)
 }
 
 // ----------------------------------------------------------------------------
+// amplitude
+// ----------------------------------------------------------------------------
+
+// Fraction of the ones read as zero (or zeros read as one) by the scan slicer
+// at one DAC code, from an amplitude scan of 2^window_log2 words
+double amplitude_fraction(Link& link, int code, bool ones, int window_log2)
+{
+    link.write_register(sescan::reg::scan_dac, code);
+    link.write_register(sescan::reg::scan_control, 1 | 2 | (window_log2 << 2) | (4 << 6));
+    int status = 0;
+    long polls = 0;
+    do {
+        link.run(poll_cycles);
+        status = link.read_register(sescan::reg::status);
+        if (++polls > 20000)
+            throw std::runtime_error("amplitude scan: DAC code " + std::to_string(code) + " never finished counting");
+    } while ((status & sescan::reg::status_scan_busy) || !(status & sescan::reg::status_scan_done));
+
+    const int first = sescan::reg::scan_count_first + (ones ? 0 : 2);
+    long total = link.read_register(first);
+    long wrong = link.read_register(first + 1);
+    if (total <= 0)
+        throw std::runtime_error("amplitude scan: no " + std::string(ones ? "ones" : "zeros") + " counted");
+    return static_cast<double>(wrong) / static_cast<double>(total);
+}
+
+// Threshold (mV) at which half of the ones read as zero, or half of the zeros
+// read as one, by bisection over the DAC codes and linear interpolation
+// between the two codes either side
+double amplitude_level(Link& link, const std::vector<double>& threshold, bool ones, int window_log2)
+{
+    // Ones: the fraction rises with the code; zeros: it falls.
+    int low = ones ? 64 : 0;
+    int high = ones ? 127 : 64;
+    auto past_half = [&](int code) {
+        double fraction = amplitude_fraction(link, code, ones, window_log2);
+        return ones ? fraction >= 0.5 : fraction < 0.5;
+    };
+    if (past_half(low) || !past_half(high))
+        throw std::runtime_error(std::string("amplitude scan: the ") + (ones ? "ones" : "zeros") +
+                                 " level lies beyond the DAC's reach");
+    while (high - low > 1) {
+        int middle = (low + high) / 2;
+        if (past_half(middle))
+            high = middle;
+        else
+            low = middle;
+    }
+    double below = amplitude_fraction(link, low, ones, window_log2);
+    double above = amplitude_fraction(link, high, ones, window_log2);
+    double weight = (0.5 - below) / (above - below);
+    return threshold[static_cast<std::size_t>(low)] +
+           weight * (threshold[static_cast<std::size_t>(high)] - threshold[static_cast<std::size_t>(low)]);
+}
+
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        throw std::runtime_error("amplitude scan: no model levels recorded");
+    std::size_t middle = values.size() / 2;
+    std::nth_element(values.begin(), values.begin() + static_cast<long>(middle), values.end());
+    return values[middle];
+}
+
+Figures command_amplitude(const Arguments& arguments)
+{
+    Setup setup = make_setup(arguments);
+    const int window_log2 = static_cast<int>(arguments.integer("window-log2", 10));
+    if (window_log2 < 4 || window_log2 > 12)
+        throw UsageError("--window-log2 must lie between 4 and 12");
+
+    Link link(setup.parameters, setup.source, setup.noise_seed);
+    require_lock(link, train(link, nullptr), "amplitude scan");
+    link.write_register(sescan::reg::control, sescan::reg::control_scan_request);
+
+    link.lane().record_levels(true);
+    double ones = amplitude_level(link, setup.parameters.dac_threshold_mv, true, window_log2);
+    double zeros = amplitude_level(link, setup.parameters.dac_threshold_mv, false, window_log2);
+    link.lane().record_levels(false);
+    double model_ones = median(link.lane().levels(1));
+    double model_zeros = median(link.lane().levels(0));
+
+    Figures figures;
+    figures.emplace_back("amplitude_ones_mv", ones);
+    figures.emplace_back("amplitude_zeros_mv", zeros);
+    figures.emplace_back("model_ones_mv", model_ones);
+    figures.emplace_back("model_zeros_mv", model_zeros);
+    figures.emplace_back("amplitude_error_mv", std::max(std::fabs(ones - model_ones), std::fabs(zeros - model_zeros)));
+    return figures;
+}
+
+// ----------------------------------------------------------------------------
 // rate
 // ----------------------------------------------------------------------------
 
@@ -468,6 +562,8 @@ int main(int argc, char** argv)
             figures = command_jtol(Arguments(argc, argv, {"seed", "pattern", "bits"}, {}));
         } else if (command == "scan") {
             figures = command_scan(Arguments(argc, argv, {"seed", "pattern", "window-log2"}, {}));
+        } else if (command == "amplitude") {
+            figures = command_amplitude(Arguments(argc, argv, {"seed", "pattern", "window-log2"}, {}));
         } else if (command == "dac_reach") {
             figures = command_dac_reach(Arguments(argc, argv, {}, {}));
         } else if (command == "rate") {

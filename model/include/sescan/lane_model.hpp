@@ -107,6 +107,11 @@ public:
     const std::vector<double>& crossings(int group) const { return crossings_[group]; }
     long crossings_missed() const { return crossings_missed_; }
 
+    // Noise-free voltage at the scan slicer's instants, by the sent bit whose
+    // eye centre lies nearest
+    void record_levels(bool on) { recording_levels_ = on; }
+    const std::vector<double>& levels(int bit) const { return levels_[bit]; }
+
     long scan_select_mismatches() const { return scan_select_mismatches_; }
 
     Source& source() { return source_; }
@@ -137,6 +142,8 @@ private:
     long next_crossing_index_ = 0;
     std::vector<double> crossings_[2];
     long crossings_missed_ = 0;
+    bool recording_levels_ = false;
+    std::vector<double> levels_[2];
     long scan_select_mismatches_ = 0;
 };
 
