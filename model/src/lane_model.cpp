@@ -279,10 +279,10 @@ void Lane::find_crossings(double frame_end_ps, double reference_ps)
     const double guess_delay = centre_delay_ps_ - ui / 2;
     const double coarse = ui / 8;
 
-    // The search can pull new transitions into the deque, so it is walked by index.
+    // The search can pull new transitions in, so they are walked by index.
     input_.generate_to(frame_end_ps + ui);
-    for (std::size_t i = 0; i < input_.transitions().size(); ++i) {
-        const SlicerInput::Transition transition = input_.transitions()[i];
+    for (std::size_t i = 0; i < input_.transition_count(); ++i) {
+        const SlicerInput::Transition transition = input_.transition(i);
         if (transition.index < next_crossing_index_)
             continue;
         const double guess = transition.edge_ps + guess_delay;

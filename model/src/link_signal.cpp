@@ -207,7 +207,7 @@ StepResponse::StepResponse(const Waveform& pulse, double t_start_s, double basel
         double sum = 0.0;
         for (double shifted = tau; shifted >= lead; shifted -= ui_ps)
             sum += pulse_at(shifted);
-        table_[i] = sum;
+        table_[i] = static_cast<float>(sum);
     }
 
     // Mean over the last UI
@@ -252,8 +252,11 @@ void SlicerInput::generate_to(double time_ps)
             transitions_.push_back({next_edge_ps_, next_bit_ ? 1.0 : -1.0, next_index_});
         last_bit_ = next_bit_;
         ++next_index_;
+
+        // Edges are kept in order, so a sum can stop at the first one still
+        // ahead. Reordering would need neighbouring RJ draws a UI apart.
         SourceBit bit = source_.next();
-        next_edge_ps_ = bit.edge_ps;
+        next_edge_ps_ = std::max(bit.edge_ps, next_edge_ps_);
         next_bit_ = bit.bit;
     }
 }
@@ -262,17 +265,24 @@ double SlicerInput::voltage(double time_ps)
 {
     generate_to(time_ps);
     double sum = base_mv_ + settled_ * response_.final_mv();
-    for (const Transition& transition : transitions_)
-        sum += transition.step * response_(time_ps - transition.edge_ps);
+    const double horizon = time_ps - response_.first_ps();
+    const Transition* end = transitions_.data() + transitions_.size();
+    for (const Transition* transition = transitions_.data() + oldest_;
+         transition != end && transition->edge_ps < horizon; ++transition)
+        sum += transition->step * response_(time_ps - transition->edge_ps);
     return sum;
 }
 
 void SlicerInput::forget_before(double time_ps)
 {
     const double oldest = time_ps - response_.settle_ps();
-    while (!transitions_.empty() && transitions_.front().edge_ps < oldest) {
-        settled_ += transitions_.front().step;
-        transitions_.pop_front();
+    while (oldest_ < transitions_.size() && transitions_[oldest_].edge_ps < oldest) {
+        settled_ += transitions_[oldest_].step;
+        ++oldest_;
+    }
+    if (oldest_ > 4096 && 2 * oldest_ > transitions_.size()) {
+        transitions_.erase(transitions_.begin(), transitions_.begin() + static_cast<long>(oldest_));
+        oldest_ = 0;
     }
 }
 

@@ -6,7 +6,6 @@
 #include "sescan/waveform.hpp"
 
 #include <cstdint>
-#include <deque>
 #include <vector>
 
 namespace sescan {
@@ -121,7 +120,8 @@ public:
         if (index + 1 >= table_.size())
             return final_mv_;
         double fraction = position - static_cast<double>(index);
-        return table_[index] + fraction * (table_[index + 1] - table_[index]);
+        double left = table_[index];
+        return left + fraction * (static_cast<double>(table_[index + 1]) - left);
     }
 
     double first_ps() const { return first_ps_; }
@@ -133,7 +133,8 @@ public:
     double settle_ps() const { return settle_ps_; }
 
 private:
-    std::vector<double> table_;
+    // Single precision keeps the table in cache; its rounding is below 0.1 uV.
+    std::vector<float> table_;
     double first_ps_;
     double settle_ps_;
     double inverse_grid_;
@@ -167,7 +168,8 @@ public:
         double step;   // +1 or -1
         long   index;
     };
-    const std::deque<Transition>& transitions() const { return transitions_; }
+    std::size_t transition_count() const { return transitions_.size() - oldest_; }
+    const Transition& transition(std::size_t i) const { return transitions_[oldest_ + i]; }
 
     // Pulls source bits until every transition that reaches time_ps is known
     void generate_to(double time_ps);
@@ -183,7 +185,8 @@ private:
     long next_index_ = 0;
     double next_edge_ps_;
     int next_bit_;
-    std::deque<Transition> transitions_;
+    std::vector<Transition> transitions_;  // folded ones before oldest_
+    std::size_t oldest_ = 0;
     std::vector<std::uint8_t> history_;
 };
 
