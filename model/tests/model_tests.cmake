@@ -33,8 +33,12 @@ model_test(dac_reach_table "dac_reach_up_mv = 239\\.4[0-9]*\ndac_reach_down_mv =
 
 # At +200 ppm the clocks must move 0.1024 code a word earlier, at -200 ppm later
 model_test(jtol
-    "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.1[0-9]*\n.*jtol_minus_drift_code_per_word = 0\\.1[0-9]*\n.*jtol_errors = 0\njtol_bits = 100000\n"
+    "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.1[0-9]*\njtol_plus_logic_prbs_errors = 0\njtol_plus_logic_prbs_bits = [1-9][0-9]*\n.*jtol_minus_drift_code_per_word = 0\\.1[0-9]*\njtol_minus_logic_prbs_errors = 0\njtol_minus_logic_prbs_bits = [1-9][0-9]*\njtol_errors = 0\njtol_bits = 100000\n"
     jtol lane.param --bits 100000)
+
+# The logic's PRBS31 checker agrees with the source bit for bit
+model_test(jtol_prbs31 "jtol_plus_logic_prbs_errors = 0\njtol_plus_logic_prbs_bits = [1-9][0-9]*\n"
+    jtol lane.param --bits 50000 --pattern 31)
 
 # The scanned ones and zeros levels against the model's own medians at the
 # scan slicer's instants, within one 4 mV DAC step

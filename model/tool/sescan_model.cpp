@@ -257,6 +257,7 @@ struct ScanResult {
     double histogram_mean_ps = 0.0;
     long   crossings = 0;
     long   transitions = 0;
+    long   select_mismatches = 0;
 };
 
 double wrap_ps(double value, double period)
@@ -358,6 +359,7 @@ ScanResult scan_run(Setup setup, double ppm, int park_code, int window_log2)
     result.histogram_mean_ps = mean;
     result.histogram_sigma_ps = std::sqrt(square / static_cast<double>(crossings.size()));
     result.crossings = static_cast<long>(crossings.size());
+    result.select_mismatches = link.lane().scan_select_mismatches();
     return result;
 }
 
@@ -395,6 +397,7 @@ Figures command_scan(const Arguments& arguments)
         figures.emplace_back(prefix + "mean_ps", result.scan_mean_ps);
         figures.emplace_back(prefix + "histogram_mean_ps", result.histogram_mean_ps);
         figures.emplace_back(prefix + "transitions", static_cast<double>(result.transitions));
+        figures.emplace_back(prefix + "select_mismatch_words", static_cast<double>(result.select_mismatches));
     }
     figures.emplace_back("scan_nominal_sigma_error_pct", sescan::worst_sigma_error_pct(nominal));
     figures.emplace_back("scan_sigma_error_pct", sescan::worst_sigma_error_pct(sigmas));

@@ -167,7 +167,7 @@ Every subcommand takes the parameter file first and prints `name = number` lines
 |---|---|---|
 | `train P [--trace FILE] [--seed N] [--pattern 7\|31] [--ppm X] [--sj-uipp X] [--sj-mhz X] [--rj-ui X] [--delay-ps X]` | none unless given | trim_d0 … trim_s, cdr_code, cdr_code_mean, cdr_code_rms, cdr_phase_error_mean_ps, lock_ns, train_errors, train_bits, eye_centre_delay_ps |
 | `jtol P [--seed N] [--pattern 7\|31] [--bits N]` | 0.5 UIpp SJ at 1 MHz, 0.02 UI rms RJ, at +200 and at −200 ppm | per run (jtol_plus_, jtol_minus_): errors, bits, peak, mean and rms phase error in UI, drift_code_per_word, logic_prbs_errors, logic_prbs_bits; then jtol_errors, jtol_bits, jtol_peak_phase_error_ui |
-| `scan P [--seed N] [--pattern 7\|31] [--window-log2 N]` | 0.08 UI rms RJ, CDR parked at codes 0, 8, 48 and 56 at 0 ppm, loop running at +200 and −200 ppm | per run: sigma_ps, histogram_sigma_ps, sigma_error_pct, mean_ps, histogram_mean_ps, transitions; then scan_nominal_sigma_error_pct, scan_sigma_error_pct |
+| `scan P [--seed N] [--pattern 7\|31] [--window-log2 N]` | 0.08 UI rms RJ, CDR parked at codes 0, 8, 48 and 56 at 0 ppm, loop running at +200 and −200 ppm | per run: sigma_ps, histogram_sigma_ps, sigma_error_pct, mean_ps, histogram_mean_ps, transitions, select_mismatch_words; then scan_nominal_sigma_error_pct, scan_sigma_error_pct |
 | `amplitude P [--seed N] [--pattern 7\|31] [--window-log2 N]` | none | amplitude_ones_mv, amplitude_zeros_mv, model_ones_mv, model_zeros_mv, amplitude_error_mv |
 | `dac_reach P` | none | dac_reach_up_mv, dac_reach_down_mv, eye_long_run_mv, dac_reach_margin_mv |
 | `rate P [--bits N] [--seed N]` | none | rate_bits, rate_seconds, rate_bits_per_second |
@@ -215,7 +215,7 @@ The tests are registered with ctest and are listed in the next table. Input file
 | lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups |
 | link_figures | error sums, smallest bit count and largest peak of two jitter runs in both orders; the worst scan sigma error of either sign in both orders |
 | link | the logic's Id register; the decoded CDR code follows the logic's own code through training; trims read back from the registers equal the decoded lines and cancel each untrimmed threshold within a step; a held loop parks the clocks at a loaded code |
-| model_* | `sescan_model` on the hand-made lane: trims −10, 7, −4, 12 or 13, −17 and CDR code 57 from its thresholds and eye centre; the DAC's reach from a step and from a table; jitter tolerance without errors over 10⁵ bits a run with the drift's sign at ±200 ppm; a short scan within 10 %; scanned levels within 4 mV of the model's; calibration failing on an e1 threshold of −95 mV, reported with its slicer; a non-zero exit with no figure on every bad input |
+| model_* | `sescan_model` on the hand-made lane: trims −10, 7, −4, 12 or 13, −17 and CDR code 57 from its thresholds and eye centre; the DAC's reach from a step and from a table; jitter tolerance without errors over 10⁵ bits a run with the drift's sign at ±200 ppm, and the logic's PRBS7 and PRBS31 checkers without errors on the same bits; a short scan within 10 %; scanned levels within 4 mV of the model's; calibration failing on an e1 threshold of −95 mV, reported with its slicer; a non-zero exit with no figure on every bad input |
 
 The thesis example (Section 6.3.6, Eq. 6.6) uses edges at 0 and 34.9 ns, a sigma of 524 ps and a strobe 2 ns after the first edge. The library gives 3.38·10⁻⁵ against the printed 3.45·10⁻⁵, which is within the rounding of the thesis's sigma (5.4 degrees), and the test allows 3 %.
 
