@@ -90,6 +90,14 @@ struct Training {
     Phase phase = Phase::idle;
 };
 
+void trace_row(Link& link, std::FILE* trace)
+{
+    const sescan::LaneControls& controls = link.controls();
+    std::fprintf(trace, "%.1f %d %d %d %d %d %d %d\n", link.lane().time_ps() * 1e-3, static_cast<int>(link.phase()),
+                 controls.cdr_code, controls.trim[0], controls.trim[1], controls.trim[2], controls.trim[3],
+                 controls.trim[4]);
+}
+
 // Steps until the sequencer reaches run or fail. A trace row is written
 // every clk100 word.
 Training train(Link& link, std::FILE* trace)
@@ -100,12 +108,8 @@ Training train(Link& link, std::FILE* trace)
     while (training.cycles < train_limit_cycles) {
         link.step();
         ++training.cycles;
-        if (trace && training.cycles % 2 == 0) {
-            const sescan::LaneControls& controls = link.controls();
-            std::fprintf(trace, "%.1f %d %d %d %d %d %d %d\n", link.lane().time_ps() * 1e-3,
-                         static_cast<int>(link.phase()), controls.cdr_code, controls.trim[0], controls.trim[1],
-                         controls.trim[2], controls.trim[3], controls.trim[4]);
-        }
+        if (trace && training.cycles % 2 == 0)
+            trace_row(link, trace);
         training.phase = link.phase();
         if (training.phase == Phase::run || training.phase == Phase::fail)
             break;
@@ -125,11 +129,13 @@ void require_lock(Link& link, const Training& training, const std::string& what)
 }
 
 // Mean of the unwrapped CDR code over clk100 words, and its rms about it
-std::pair<double, double> mean_code(Link& link, long words)
+std::pair<double, double> mean_code(Link& link, long words, std::FILE* trace = nullptr)
 {
     double sum = 0.0, square = 0.0;
     for (long word = 0; word < words; ++word) {
         link.run(2);
+        if (trace)
+            trace_row(link, trace);
         double code = static_cast<double>(link.lane().cdr_code_unwrapped());
         sum += code;
         square += code * code;
@@ -165,7 +171,9 @@ Figures command_train(const Arguments& arguments)
     const double lock_ns = link.lane().time_ps() * 1e-3;
 
     link.lane().check_data(true);
-    auto [mean, rms] = mean_code(link, words_after_lock);
+    auto [mean, rms] = mean_code(link, words_after_lock, trace.get());
+    if (trace && (std::ferror(trace.get()) || std::fflush(trace.get()) != 0))
+        throw std::runtime_error(arguments.text("trace") + ": write failed");
     const sescan::Lane::DataCheck& check = link.lane().data_check();
     double wrapped = std::fmod(std::fmod(mean, 64.0) + 64.0, 64.0);
 

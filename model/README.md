@@ -172,7 +172,7 @@ Every subcommand takes the parameter file first and prints `name = number` lines
 | `dac_reach P` | none | dac_reach_up_mv, dac_reach_down_mv, eye_long_run_mv, dac_reach_margin_mv |
 | `rate P [--bits N] [--seed N]` | none | rate_bits, rate_seconds, rate_bits_per_second |
 
-`train` resets the logic, whose sequencer then runs calibration and lock on its own, and stops at the run phase. It then follows the loop for 1024 words (clk100), and `cdr_code` is the mean of the unwrapped code over them, rounded and taken modulo 64. `--trace` writes a row every word: `time_ns phase cdr_code trim_d0 trim_d1 trim_e0 trim_e1 trim_s`, with the sequencer phase as the logic numbers it (1 calibration, 2 lock, 4 run, 5 fail).
+`train` resets the logic, whose sequencer then runs calibration and lock on its own, and stops at the run phase. It then follows the loop for 1024 words (clk100), and `cdr_code` is the mean of the unwrapped code over them, rounded and taken modulo 64. `--trace` writes a row every word through training and the 1024 words after it: `time_ns phase cdr_code trim_d0 trim_d1 trim_e0 trim_e1 trim_s`, with the sequencer phase as the logic numbers it (1 calibration, 2 lock, 4 run, 5 fail).
 
 `jtol` trains under the full stimulus, lets the loop run for 20,000 cycles (100 µs), clears the logic's PRBS counters and then compares d0 and d1 decisions with the sent bits until each run holds `--bits` of them (10⁶ by default). `jtol_errors` is the sum of both runs and `jtol_bits` the smaller count. The phase error is that of Section 6.4, and its peak includes the loop's static offset from the eye centre. `drift_code_per_word` is the mean slope of the CDR code over the count, which must be −0.1024 at +200 ppm and +0.1024 at −200 ppm. A run of 10⁶ bits without error bounds the error ratio only as an estimate, for the noise of the parameter file and the jitter above.
 
