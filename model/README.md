@@ -106,7 +106,7 @@ Here θ_k,0 is the slicer's untrimmed threshold, the input at which its ones cou
 
 ### 6.3 Deserialiser and logic
 
-One frame is four cycles. Bit 4k + j of its word is stream k in cycle j, with j = 0 the oldest. The logic is clocked once a frame on clk200. Frame f is sampled with the controls that the logic drove after its edge f − 1, and edge f captures the word of frame f − 1, because the hold registers load about five quarters of a period after their frame ends and clk200 captures them 7 T after the frame starts. The controls are decoded from the logic's output pins as the lane sees them.
+One frame is four cycles. Bit 4k + j of its word is stream k in cycle j, with j = 0 the oldest. The logic is clocked once a frame on clk200. Frame f is sampled with the controls that the logic drove after its edge f − 1, and edge f captures the word of frame f − 1, because the hold registers load about five quarters of a period after their frame ends and clk200 captures them 7 T after the frame starts. Edge f falls 3 T into frame f, so a control that the lane would apply to the last cycle of that frame is applied one frame later in the model, which lengthens the loop's latency by up to 1.25 ns. The controls are decoded from the logic's output pins as the lane sees them.
 
 | Pins | Decoded to |
 |---|---|
