@@ -206,9 +206,13 @@ std::uint32_t Lane::frame(const LaneControls& controls)
     const double d_phase = tables[slicer_d0].time_ps(cdr_unwrapped_);
     const int offset = ((controls.scan_code - controls.cdr_code) % pi_codes + pi_codes) % pi_codes;
 
-    std::array<double, slicer_count> relative{};
-    std::array<double, slicer_count> threshold{};
-    for (int slicer = 0; slicer < slicer_count; ++slicer) {
+    // Instants and thresholds are kept while the codes that set them hold.
+    std::array<double, slicer_count>& relative = relative_;
+    std::array<double, slicer_count>& threshold = threshold_;
+    const bool same = frame_ > 0 && controls.cdr_code == cached_.cdr_code && controls.scan_code == cached_.scan_code &&
+                      controls.trim == cached_.trim && controls.dac_code == cached_.dac_code;
+    cached_ = controls;
+    for (int slicer = 0; slicer < slicer_count && !same; ++slicer) {
         double nominal = slicer == slicer_s ? offset * clock_period_ps / pi_codes : nominal_ps[slicer];
         int code = slicer == slicer_s ? controls.scan_code : controls.cdr_code;
         double phase = tables[static_cast<std::size_t>(slicer)].time_ps(code);

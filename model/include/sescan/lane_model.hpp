@@ -134,6 +134,9 @@ private:
     int cdr_last_ = 0;
     int scan_last_bit_ = 0;
     std::array<std::array<double, slicer_count>, 4> instants_{};
+    LaneControls cached_;
+    std::array<double, slicer_count> relative_{};
+    std::array<double, slicer_count> threshold_{};
 
     bool checking_ = false;
     DataCheck check_;
