@@ -111,6 +111,16 @@ int main()
         double mean_error = lane.data_check().sum_phase_error_ps / static_cast<double>(lane.data_check().bits);
         CHECK_NEAR(mean_error, 41 * 19.53125 + 25.0 - 832.5, 2.0);
 
+        // Without jitter the peak is the offset itself, early or late
+        CHECK_NEAR(lane.data_check().peak_phase_error_ps, 832.5 - 41 * 19.53125 - 25.0, 2.0);
+        Lane late(parameters, source, 1);
+        controls.cdr_code = 43;
+        late.check_data(true);
+        for (int frame = 0; frame < 200; ++frame)
+            late.frame(controls);
+        CHECK_NEAR(late.data_check().peak_phase_error_ps, 43 * 19.53125 + 25.0 - 832.5, 2.0);
+        CHECK(late.data_check().errors == 0);
+
         // At the crossing, 6.71875 ps more aperture on code 57, noise decides
         // half of the transitions
         LaneParameters crossing = parameters;

@@ -4,8 +4,11 @@
 #include "check.hpp"
 
 #include "sescan/link_signal.hpp"
+#include "sescan/pulse_model.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <string>
 #include <vector>
 
 namespace {
@@ -118,6 +121,47 @@ int main()
     input.forget_before(40 * 625.0);
     CHECK_NEAR(input.voltage(40 * 625.0 + 650.0), input.bit(40) ? 105.0 : -95.0, 1e-6);
     CHECK_THROWS(input.bit(1000000), "is not held");
+
+    // ------------------------------------------------------------------------
+    // The hand-made pulse: transitions through the step response give the
+    // waveform that superposing one pulse per 1 bit gives
+    // ------------------------------------------------------------------------
+    {
+        const std::string cases = SESCAN_CASES;
+        sescan::Waveform handmade = sescan::read_waveform(cases + "/lane_pulse.txt");
+        const double baseline = sescan::value_at(handmade, 2e-9);
+        sescan::StepResponse response(handmade, 2e-9, baseline, 625.0);
+        CHECK_NEAR(response.final_mv(), 320.0, 0.01);
+
+        sescan::SourceSettings prbs;
+        prbs.delay_ps = 1000.0;
+        sescan::Source pattern(prbs);
+        sescan::SlicerInput slicer(response, baseline * 1e3, pattern);
+
+        std::vector<double> model;
+        for (int sample = 0; sample < 3200; ++sample) {
+            double time = 20000.0 + sample * 37.0;
+            model.push_back(slicer.voltage(time));
+            slicer.forget_before(time);
+        }
+        sescan::Bits sent;
+        for (long bit = 0; bit < slicer.bits_generated(); ++bit)
+            sent.push_back(slicer.bit(bit));
+
+        sescan::PulseOptions options;
+        options.t_start = 2e-9;
+        options.t_first = 1e-9;
+        options.baseline = baseline;
+        options.v0 = baseline - 0.160;
+        sescan::Waveform superposed = sescan::superpose(handmade, sent, options);
+        double worst = 0.0;
+        for (int sample = 0; sample < 3200; ++sample) {
+            double time = 20000.0 + sample * 37.0;
+            worst = std::max(worst, std::fabs(model[static_cast<std::size_t>(sample)] -
+                                              1e3 * sescan::value_at(superposed, time * 1e-12)));
+        }
+        CHECK(worst < 0.05);
+    }
 
     return check::summary("link_signal");
 }

@@ -211,8 +211,8 @@ The tests are registered with ctest and are listed in the next table. Input file
 | tool_* | the tool's figures on case files, and a non-zero exit with no figure on every bad input |
 | parameters | the hand-made lane's keys and tables; a missing key, a garbled number, a short list, an unknown key, both trim keys, a missing table file, a missing parameter file and a file that is not key = value each fail with their message |
 | lane_codes | interpolator words of codes 20, 37 and 49 and the round trip of all 64; the words that make a quadrant-boundary phase; a non-thermometer word fails; trim lines of 37, −20, 0 and 63 and the round trip of −63 to 63; both sides enabled give the net code; the scan_sel rule at 12/13 and 43/44 |
-| link_signal | PRBS7 balance and period, PRBS31 balance, bad order or seed; +200 and −200 ppm after 10⁶ bits (124.975 ns early, 125.025 ns late); 0.5 UIpp SJ at 1 MHz peaks at 156.25 ps a quarter cycle in; 0.05 UI rms RJ gives 31.25 ± 0.5 ps; a one-UI square pulse gives a 200 mV step, levels of rest ± 100 mV and survives folding |
-| lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups |
+| link_signal | PRBS7 balance and period, PRBS31 balance, bad order or seed; +200 and −200 ppm after 10⁶ bits (124.975 ns early, 125.025 ns late); 0.5 UIpp SJ at 1 MHz peaks at 156.25 ps a quarter cycle in; 0.05 UI rms RJ gives 31.25 ± 0.5 ps; a one-UI square pulse gives a 200 mV step, levels of rest ± 100 mV and survives folding; on the hand-made pulse the slicer input agrees with `superpose` of the same bits within 0.05 mV |
+| lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a peak phase error equal to the offset for a code early and a code late of the centre, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups |
 | link_figures | error sums, smallest bit count and largest peak of two jitter runs in both orders; the worst scan sigma error of either sign in both orders |
 | link | the logic's Id register; the decoded CDR code follows the logic's own code through training; trims read back from the registers equal the decoded lines and cancel each untrimmed threshold within a step; a held loop parks the clocks at a loaded code |
 | model_* | `sescan_model` on the hand-made lane: trims −10, 7, −4, 12 or 13, −17 and CDR code 57 from its thresholds and eye centre; the DAC's reach from a step and from a table; jitter tolerance without errors over 10⁵ bits a run with the drift's sign at ±200 ppm, and the logic's PRBS7 and PRBS31 checkers without errors on the same bits; a short scan within 10 %; scanned levels within 4 mV of the model's; calibration failing on an e1 threshold of −95 mV, reported with its slicer; a non-zero exit with no figure on every bad input |
