@@ -210,6 +210,8 @@ StepResponse::StepResponse(const Waveform& pulse, double t_start_s, double basel
         table_[i] = static_cast<float>(sum);
     }
 
+    last_index_ = static_cast<double>(count - 1);
+
     // Mean over the last UI
     double sum = 0.0;
     std::size_t samples = 0;

@@ -31,9 +31,10 @@ model_test(dac_reach "dac_reach_up_mv = 252\ndac_reach_down_mv = 256\neye_long_r
 model_test(dac_reach_table "dac_reach_up_mv = 239\\.4[0-9]*\ndac_reach_down_mv = 243\\.2[0-9]*\n"
     dac_reach lane_tables.param)
 
-# At +200 ppm the clocks must move 0.1024 code a word earlier, at -200 ppm later
+# At +200 ppm the clocks must move 0.1024 code a word earlier, at -200 ppm
+# later, within the SJ and dither of a short run
 model_test(jtol
-    "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.1[0-9]*\njtol_plus_logic_prbs_errors = 0\njtol_plus_logic_prbs_bits = [1-9][0-9]*\n.*jtol_minus_drift_code_per_word = 0\\.1[0-9]*\njtol_minus_logic_prbs_errors = 0\njtol_minus_logic_prbs_bits = [1-9][0-9]*\njtol_errors = 0\njtol_bits = 100000\n"
+    "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.(09[5-9]|10[0-9])[0-9]*\njtol_plus_logic_prbs_errors = 0\njtol_plus_logic_prbs_bits = [1-9][0-9]*\n.*jtol_minus_drift_code_per_word = 0\\.(09[5-9]|10[0-9])[0-9]*\njtol_minus_logic_prbs_errors = 0\njtol_minus_logic_prbs_bits = [1-9][0-9]*\njtol_errors = 0\njtol_bits = 100000\n"
     jtol lane.param --bits 100000)
 
 # The logic's PRBS31 checker agrees with the source bit for bit

@@ -116,12 +116,13 @@ public:
         double position = (tau_ps - first_ps_) * inverse_grid_;
         if (position <= 0.0)
             return 0.0;
-        std::size_t index = static_cast<std::size_t>(position);
-        if (index + 1 >= table_.size())
+        if (position >= last_index_)
             return final_mv_;
+        // A signed index converts in one instruction.
+        long index = static_cast<long>(position);
         double fraction = position - static_cast<double>(index);
-        double left = table_[index];
-        return left + fraction * (static_cast<double>(table_[index + 1]) - left);
+        double left = table_[static_cast<std::size_t>(index)];
+        return left + fraction * (static_cast<double>(table_[static_cast<std::size_t>(index) + 1]) - left);
     }
 
     double first_ps() const { return first_ps_; }
@@ -135,6 +136,7 @@ public:
 private:
     // Single precision keeps the table in cache; its rounding is below 0.1 uV.
     std::vector<float> table_;
+    double last_index_;
     double first_ps_;
     double settle_ps_;
     double inverse_grid_;
