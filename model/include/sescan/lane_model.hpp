@@ -66,7 +66,8 @@ struct LaneControls {
 // One call to frame() makes the 20-bit word of four 800 MHz cycles with the
 // controls held through them. Cycle m starts at the ck_i rising crossing
 // m * 1250 ps, and the CDR code is followed across its wrap, so the clocks
-// slip by whole periods without losing or repeating a cycle.
+// slip by whole periods without losing or repeating a cycle. The parameters
+// are held by reference and must outlive the lane.
 class Lane {
 public:
     Lane(const LaneParameters& parameters, const SourceSettings& source, std::uint64_t noise_seed);

@@ -156,8 +156,8 @@ public:
 
     double voltage(double time_ps);
 
-    // Transitions that no instant at or after time_ps can still see are folded
-    // into the settled level.
+    // Transitions whose step has settled for every instant at or after
+    // time_ps are folded into the settled level.
     void forget_before(double time_ps);
 
     // Sent bit n; only the last history_bits bits are kept.
