@@ -239,17 +239,22 @@ std::uint32_t Lane::frame(const LaneControls& controls)
             int decision;
             if (slicer == slicer_s && !controls.scan_en) {
                 decision = scan_last_bit_;
-            } else {
+            } else if (recording_levels_ && slicer == slicer_s) {
                 double voltage = controls.ctle_en ? input_.voltage(instant) : 0.0;
-                if (recording_levels_ && slicer == slicer_s) {
-                    long bit = source_.nearest_bit(instant, centre_delay_ps_);
-                    input_.generate_to(instant);
-                    if (bit >= 0)
-                        levels_[input_.bit(bit)].push_back(voltage);
-                }
+                long bit = source_.nearest_bit(instant, centre_delay_ps_);
+                input_.generate_to(instant);
+                if (bit >= 0)
+                    levels_[input_.bit(bit)].push_back(voltage);
                 if (parameters_.noise_mv_rms > 0.0)
                     voltage += parameters_.noise_mv_rms * noise_.gaussian();
                 decision = voltage > threshold[index] ? 1 : 0;
+                scan_last_bit_ = decision;
+            } else {
+                double noise = parameters_.noise_mv_rms > 0.0 ? parameters_.noise_mv_rms * noise_.gaussian() : 0.0;
+                if (controls.ctle_en)
+                    decision = input_.decide(instant, threshold[index] - noise) ? 1 : 0;
+                else
+                    decision = noise > threshold[index] ? 1 : 0;
                 if (slicer == slicer_s)
                     scan_last_bit_ = decision;
             }

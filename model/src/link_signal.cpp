@@ -230,6 +230,25 @@ StepResponse::StepResponse(const Waveform& pulse, double t_start_s, double basel
     while (settled > 0 && std::fabs(table_[settled - 1] - final_mv_) <= 1e-4 * largest)
         --settled;
     settle_ps_ = first_ps_ + static_cast<double>(settled) * grid_ps;
+
+    // Tail bound: from index i on, the residual r = s - final_mv is at most
+    // its largest magnitude plus its total variation there. The cut is the
+    // first index whose bound lies within 0.5 % of the largest excursion.
+    double variation = std::fabs(static_cast<double>(table_.back()) - final_mv_);
+    double peak_residual = variation;
+    std::size_t cut = count - 1;
+    tail_bound_mv_ = variation + peak_residual;
+    for (std::size_t i = count - 1; i > 0; --i) {
+        double next_variation = variation + std::fabs(static_cast<double>(table_[i]) - table_[i - 1]);
+        double next_peak = std::max(peak_residual, std::fabs(static_cast<double>(table_[i - 1]) - final_mv_));
+        if (next_variation + next_peak > 5e-3 * largest)
+            break;
+        variation = next_variation;
+        peak_residual = next_peak;
+        cut = i - 1;
+        tail_bound_mv_ = variation + peak_residual;
+    }
+    tail_ps_ = first_ps_ + static_cast<double>(cut) * grid_ps;
 }
 
 // ----------------------------------------------------------------------------
@@ -273,6 +292,35 @@ double SlicerInput::voltage(double time_ps)
          transition != end && transition->edge_ps < horizon; ++transition)
         sum += transition->step * response_(time_ps - transition->edge_ps);
     return sum;
+}
+
+// The steps strictly alternate in sign, so the transitions older than the
+// tail cut add final_mv times 0 or their oldest step, plus residuals whose
+// sum, taken in adjacent pairs, lies within the tail bound. Only a decision
+// closer to its level than that bound needs the residuals summed.
+bool SlicerInput::decide(double time_ps, double level_mv)
+{
+    generate_to(time_ps);
+    const double horizon = time_ps - response_.first_ps();
+    const double cut = time_ps - response_.tail_ps();
+    const Transition* oldest = transitions_.data() + oldest_;
+    const Transition* newest = transitions_.data() + transitions_.size();
+    while (newest != oldest && (newest - 1)->edge_ps >= horizon)
+        --newest;
+
+    double sum = base_mv_ + settled_ * response_.final_mv();
+    const Transition* recent = newest;
+    while (recent != oldest && (recent - 1)->edge_ps >= cut) {
+        --recent;
+        sum += recent->step * response_(time_ps - recent->edge_ps);
+    }
+    const long old_count = recent - oldest;
+    if (old_count % 2 == 1)
+        sum += oldest->step * response_.final_mv();
+
+    if (old_count == 0 || std::fabs(sum - level_mv) > response_.tail_bound_mv())
+        return sum > level_mv;
+    return voltage(time_ps) > level_mv;
 }
 
 void SlicerInput::forget_before(double time_ps)

@@ -161,6 +161,26 @@ int main()
                                               1e3 * sescan::value_at(superposed, time * 1e-12)));
         }
         CHECK(worst < 0.05);
+
+        // Decisions that skip the settled tail agree with the full sum, at
+        // levels far from the voltage and inside the tail bound
+        CHECK(response.tail_ps() < response.last_ps());
+        CHECK(response.tail_bound_mv() > 0.0 && response.tail_bound_mv() <= 0.005 * 320.0 + 1e-9);
+        sescan::Source again(prbs);
+        sescan::SlicerInput full(response, baseline * 1e3, again);
+        sescan::Random random(3);
+        long disagreements = 0;
+        for (int sample = 0; sample < 20000; ++sample) {
+            double time = 20000.0 + sample * 11.0;
+            double voltage = full.voltage(time);
+            for (double offset : {-50.0, -1.0, -0.3, -0.01, 0.01, 0.3, 1.0, 50.0}) {
+                double level = voltage + offset * (0.5 + random.uniform());
+                if (full.decide(time, level) != (voltage > level))
+                    ++disagreements;
+            }
+            full.forget_before(time);
+        }
+        CHECK(disagreements == 0);
     }
 
     return check::summary("link_signal");

@@ -133,12 +133,19 @@ public:
     // final_mv, so a transition this old is folded into the settled level.
     double settle_ps() const { return settle_ps_; }
 
+    // Beyond tail_ps, the steps of alternating transitions add up to within
+    // tail_bound_mv of final_mv times their count modulo 2.
+    double tail_ps() const { return tail_ps_; }
+    double tail_bound_mv() const { return tail_bound_mv_; }
+
 private:
     // Single precision keeps the table in cache; its rounding is below 0.1 uV.
     std::vector<float> table_;
     double last_index_;
     double first_ps_;
     double settle_ps_;
+    double tail_ps_;
+    double tail_bound_mv_;
     double inverse_grid_;
     double final_mv_;
 };
@@ -155,6 +162,10 @@ public:
     SlicerInput(const StepResponse& response, double rest_mv, Source& source);
 
     double voltage(double time_ps);
+
+    // Exactly voltage(time_ps) > level_mv, summing the settled tail only when
+    // the decision is close
+    bool decide(double time_ps, double level_mv);
 
     // Transitions whose step has settled for every instant at or after
     // time_ps are folded into the settled level.

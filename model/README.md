@@ -84,7 +84,7 @@ tabulated on a 1 ps grid from the pulse's first moving sample to one UI past its
 
 v(t) = v_rest − s_∞/2 + Σ_n (b_n − b_{n−1})·s(t − e_n),  b_{−1} = 0,
 
-with v_rest = p(t_start). A long run of ones therefore sits s_∞/2 above v_rest and a long run of zeros s_∞/2 below it, as a DC-balanced pattern does through the AC coupling. A transition whose step has come within 0.01 % of its largest excursion of s_∞ is folded into a settled level, so each instant sums only the transitions of the last few UI. Each edge moves on its own, so a bit's width changes with the jitter of both its edges.
+with v_rest = p(t_start). A long run of ones therefore sits s_∞/2 above v_rest and a long run of zeros s_∞/2 below it, as a DC-balanced pattern does through the AC coupling. A transition whose step has come within 0.01 % of its largest excursion of s_∞ is folded into a settled level, so each instant sums only the transitions of the last few UI. A decision goes further. Beyond a cut where the residual s − s_∞ keeps within 0.5 % of the largest excursion (its peak plus its total variation), the strictly alternating older steps add s_∞ times their count modulo 2, and their residuals, paired, add no more than that bound. Their residuals are summed only for a decision that lies closer to its level than the bound, so every decision is exact. Each edge moves on its own, so a bit's width changes with the jitter of both its edges.
 
 ### 6.2 Slicers
 
@@ -211,7 +211,7 @@ The tests are registered with ctest and are listed in the next table. Input file
 | tool_* | the tool's figures on case files, and a non-zero exit with no figure on every bad input |
 | parameters | the hand-made lane's keys and tables; a missing key, a garbled number, a short list, an unknown key, both trim keys, a missing table file, a missing parameter file and a file that is not key = value each fail with their message |
 | lane_codes | interpolator words of codes 20, 37 and 49 and the round trip of all 64; the words that make a quadrant-boundary phase; a non-thermometer word fails; trim lines of 37, −20, 0 and 63 and the round trip of −63 to 63; both sides enabled give the net code; the scan_sel rule at 12/13 and 43/44 |
-| link_signal | PRBS7 balance and period, PRBS31 balance, bad order or seed; +200 and −200 ppm after 10⁶ bits (124.975 ns early, 125.025 ns late); 0.5 UIpp SJ at 1 MHz peaks at 156.25 ps a quarter cycle in; 0.05 UI rms RJ gives 31.25 ± 0.5 ps; a one-UI square pulse gives a 200 mV step, levels of rest ± 100 mV and survives folding; on the hand-made pulse the slicer input agrees with `superpose` of the same bits within 0.05 mV |
+| link_signal | PRBS7 balance and period, PRBS31 balance, bad order or seed; +200 and −200 ppm after 10⁶ bits (124.975 ns early, 125.025 ns late); 0.5 UIpp SJ at 1 MHz peaks at 156.25 ps a quarter cycle in; 0.05 UI rms RJ gives 31.25 ± 0.5 ps; a one-UI square pulse gives a 200 mV step, levels of rest ± 100 mV and survives folding; on the hand-made pulse the slicer input agrees with `superpose` of the same bits within 0.05 mV, and 160,000 decisions at levels from 0.005 to 75 mV either side of the voltage agree with the full sum |
 | lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a peak phase error equal to the offset for a code early and a code late of the centre, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups |
 | link_figures | error sums, smallest bit count and largest peak of two jitter runs in both orders; the worst scan sigma error of either sign in both orders |
 | link | the logic's Id register; the decoded CDR code follows the logic's own code through training; trims read back from the registers equal the decoded lines and cancel each untrimmed threshold within a step; a held loop parks the clocks at a loaded code |
