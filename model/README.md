@@ -237,6 +237,6 @@ The hand-made lane in `tests/cases/model/lane.param` is not a measured corner. I
 | scan | histogram sigma, parked and at ±200 ppm | 50.6 to 50.7 ps, 53.4 to 53.5 ps |
 | amplitude | amplitude_error_mv | 2.36 |
 | dac_reach | dac_reach_margin_mv | 92 |
-| rate | rate_bits_per_second | 1.9·10⁶ to 2.3·10⁶ (processor time, shared machine) |
+| rate | rate_bits_per_second | 2.7·10⁶ to 3.3·10⁶ (processor time, shared machine) |
 
 The jitter-tolerance runs estimate an error ratio below 10⁻⁶ only for the noise and jitter listed, and say nothing about a corner until the parameter file comes from that corner's benches. The rate falls with the length of the pulse's settling, because every instant sums the transitions whose step has not yet settled.
