@@ -94,6 +94,18 @@ LaneParameters read_lane_parameters(const std::string& path)
     for (int slicer = 0; slicer < slicer_count; ++slicer)
         parameters.clock_tables.push_back(read_phase_table(table, clock_period_ps, pi_codes, slicer + 1));
 
+    // Every edge within 45 degrees of its place after d_ck, to catch swapped columns
+    const char* const columns[slicer_count] = {"d_ck", "d_ckb", "e_ck", "e_ckb", "s_ck"};
+    for (int slicer = 1; slicer < slicer_count; ++slicer)
+        for (int code = 0; code < pi_codes; ++code) {
+            double nominal = slicer == slicer_s ? 0.0 : nominal_ps[slicer];
+            double phase = parameters.clock_tables[static_cast<std::size_t>(slicer)].time_ps(code);
+            double miss = wrapped(phase - parameters.clock_tables[slicer_d0].time_ps(code) - nominal, clock_period_ps);
+            if (std::fabs(miss) > clock_period_ps / 8)
+                input_error(table, 0, std::string(columns[slicer]) + " at code " + std::to_string(code) + " lies " +
+                                          std::to_string(miss) + " ps from its place after d_ck");
+        }
+
     std::vector<double> aperture = file.numbers("aperture_ps", slicer_count);
     std::vector<double> untrimmed = file.numbers("untrimmed_mv", slicer_count);
     for (int slicer = 0; slicer < slicer_count; ++slicer) {

@@ -45,6 +45,7 @@ int main()
     CHECK_THROWS(sescan::read_lane_parameters(cases + "param_unknown_key.param"), "unknown key 'noise_mv_rm'");
     CHECK_THROWS(sescan::read_lane_parameters(cases + "param_two_trims.param"), "exactly one of trim_table_file");
     CHECK_THROWS(sescan::read_lane_parameters(cases + "param_missing_pulse.param"), "no_such_pulse.txt: cannot be opened");
+    CHECK_THROWS(sescan::read_lane_parameters(cases + "param_swapped_columns.param"), "e_ck at code 0 lies -614.6");
     CHECK_THROWS(sescan::read_lane_parameters(cases + "no_such.param"), "cannot be opened");
     CHECK_THROWS(sescan::read_lane_parameters(cases + "lane_pulse.txt"), "is not 'key = value'");
 

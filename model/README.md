@@ -141,7 +141,7 @@ The model reads one parameter file of `key = value` lines. Text after `#` is a c
 | `dac_step_mv` | threshold change per DAC code about code 64, in place of the table | |
 | `noise_mv_rms` | input-referred noise of every slicer | a .noise run of the slicer |
 
-Exactly one of `trim_table_file` and `trim_step_mv`, and one of `dac_table_file` and `dac_step_mv`, must be given. The trim sweep gives the shape of the trim characteristic, which is applied to each slicer's own untrimmed threshold. The hand-made lane in `tests/cases/model/lane.param` is an example.
+Every edge of the interpolator table must lie within 45 degrees of its nominal place after d_ck at the same code (d_ckb half a period, e_ck a quarter, e_ckb three quarters, s_ck none), which catches swapped columns. Exactly one of `trim_table_file` and `trim_step_mv`, and one of `dac_table_file` and `dac_step_mv`, must be given. The trim sweep gives the shape of the trim characteristic, which is applied to each slicer's own untrimmed threshold. The hand-made lane in `tests/cases/model/lane.param` is an example.
 
 ## 8. Command-line tools
 
@@ -209,7 +209,7 @@ The tests are registered with ctest and are listed in the next table. Input file
 | pulse_model | levels of a cursor and post-cursor pulse for 1-after-0 and 0-after-1, baseline at launch, and the superposed PRBS7 eye of 300 mV, 0.96 UI, centre 175 ps |
 | scan_statistics | unwrapped tables, a hand-computed offset time with moving CDR codes, design review case R3 (sigma 50 ± 3 ps through a ±4 degree sine-INL table, visibly wrong in nominal codes, both INL signs), parked and drifting CDR codes, pooled counting noise, BER from tabulated Q values with unequal sigmas in both orders, and the thesis example of Section 6.3.6 |
 | tool_* | the tool's figures on case files, and a non-zero exit with no figure on every bad input |
-| parameters | the hand-made lane's keys and tables; a missing key, a garbled number, a short list, an unknown key, both trim keys, a missing table file, a missing parameter file and a file that is not key = value each fail with their message |
+| parameters | the hand-made lane's keys and tables; a missing key, a garbled number, a short list, an unknown key, both trim keys, a missing table file, an interpolator table with swapped e columns, a missing parameter file and a file that is not key = value each fail with their message |
 | lane_codes | interpolator words of codes 20, 37 and 49 and the round trip of all 64; the words that make a quadrant-boundary phase; a non-thermometer word fails; trim lines of 37, −20, 0 and 63 and the round trip of −63 to 63; both sides enabled give the net code; the scan_sel rule at 12/13 and 43/44 |
 | link_signal | PRBS7 balance and period, PRBS31 balance, bad order or seed; +200 and −200 ppm after 10⁶ bits (124.975 ns early, 125.025 ns late); 0.5 UIpp SJ at 1 MHz peaks at 156.25 ps a quarter cycle in; 0.05 UI rms RJ gives 31.25 ± 0.5 ps; a one-UI square pulse gives a 200 mV step, levels of rest ± 100 mV and survives folding; on the hand-made pulse the slicer input agrees with `superpose` of the same bits within 0.05 mV, and 160,000 decisions at levels from 0.005 to 75 mV either side of the voltage agree with the full sum |
 | lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a peak phase error equal to the offset for a code early and a code late of the centre, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups |
