@@ -226,17 +226,17 @@ The hand-made lane in `tests/cases/model/lane.param` is not a measured corner. I
 | Subcommand | Figure | Value |
 |---|---|---|
 | train | trim codes d0, d1, e0, e1, s | −10, 7, −4, 13, −17 |
-| train | cdr_code (mean over 1024 words, rms) | 57 (57.08, 0.72 code) |
+| train | cdr_code (mean over 1024 words, rms) | 57 (57.09, 0.70 code) |
 | train | lock_ns | 14165 |
 | jtol | errors, bits a run | 0 in 1,000,000 at +200 ppm, 0 in 1,000,000 at −200 ppm |
 | jtol | logic's PRBS checker over the same runs | 0 errors in 1,000,016 bits each |
-| jtol | peak and rms phase error | 0.176 UI and 0.044 UI (worst run) |
-| jtol | drift_code_per_word | −0.1025 at +200 ppm, +0.1024 at −200 ppm |
+| jtol | peak and rms phase error | 0.171 UI and 0.045 UI (worst run) |
+| jtol | drift_code_per_word | −0.1024 at +200 ppm, +0.1024 at −200 ppm |
 | scan | scan_sigma_error_pct (six runs) | 2.28 |
 | scan | scan_nominal_sigma_error_pct | 13.5 |
 | scan | histogram sigma, parked and at ±200 ppm | 50.6 to 50.7 ps, 53.4 to 53.5 ps |
-| amplitude | amplitude_error_mv | 2.36 |
+| amplitude | amplitude_error_mv | 2.32 |
 | dac_reach | dac_reach_margin_mv | 92 |
-| rate | rate_bits_per_second | 2.7·10⁶ to 3.3·10⁶ (processor time, shared machine) |
+| rate | rate_bits_per_second | 2.7·10⁶ to 3.5·10⁶ (processor time, shared machine) |
 
 The jitter-tolerance runs estimate an error ratio below 10⁻⁶ only for the noise and jitter listed, and say nothing about a corner until the parameter file comes from that corner's benches. The rate falls with the length of the pulse's settling, because every instant sums the transitions whose step has not yet settled.
