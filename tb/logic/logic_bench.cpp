@@ -1,0 +1,990 @@
+// ============================================================================
+// logic_bench.cpp                Logic cases on the link model
+// ============================================================================
+#include "sescan/lane_codes.hpp"
+#include "sescan/lane_model.hpp"
+
+#include "Vsescan_logic.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdarg>
+#include <cstdint>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using sescan::LaneControls;
+using sescan::LaneParameters;
+using sescan::SourceSettings;
+
+// ----------------------------------------------------------------------------
+// Registers, as in the logic's datasheet
+// ----------------------------------------------------------------------------
+namespace address {
+constexpr int id                 = 0x00;
+constexpr int control            = 0x01;
+constexpr int status             = 0x02;
+constexpr int cdr_code           = 0x08;
+constexpr int cdr_frequency      = 0x09;
+constexpr int trim_first         = 0x0c;
+constexpr int prbs_errors_low    = 0x20;
+constexpr int prbs_errors_high   = 0x21;
+constexpr int prbs_bits_low      = 0x22;
+constexpr int prbs_bits_high     = 0x23;
+constexpr int scan_control       = 0x24;
+constexpr int scan_offset        = 0x25;
+constexpr int scan_dac           = 0x26;
+constexpr int scan_count_first   = 0x27;
+constexpr int scan_code_start    = 0x2b;
+constexpr int scan_excursion_min = 0x2c;
+constexpr int scan_excursion_max = 0x2d;
+}  // namespace address
+
+namespace control {
+constexpr int start        = 1 << 0;
+constexpr int scan_request = 1 << 1;
+constexpr int prbs31       = 1 << 4;
+constexpr int prbs_clear   = 1 << 5;
+}  // namespace control
+
+namespace phase {
+constexpr int idle        = 0;
+constexpr int calibration = 1;
+constexpr int lock        = 2;
+constexpr int scan        = 3;
+constexpr int run         = 4;
+constexpr int fail        = 5;
+}  // namespace phase
+
+constexpr int id_value           = 0x5e5c;
+constexpr int fail_cause_cal     = 2;
+constexpr int scan_start         = 1 << 0;
+constexpr int scan_amplitude     = 1 << 1;
+constexpr int scan_default_settle = 4;
+
+struct Status {
+    int  phase;
+    bool locked;
+    bool cal_fail;
+    int  fail_cause;
+    int  fail_slicer;
+    bool prbs_sync;
+    bool scan_busy;
+    bool scan_done;
+};
+
+Status decode_status(int value)
+{
+    Status status;
+    status.phase       = value & 7;
+    status.locked      = (value >> 3) & 1;
+    status.cal_fail    = (value >> 4) & 1;
+    status.fail_cause  = (value >> 5) & 7;
+    status.fail_slicer = (value >> 8) & 7;
+    status.prbs_sync   = (value >> 11) & 1;
+    status.scan_busy   = (value >> 12) & 1;
+    status.scan_done   = (value >> 13) & 1;
+    return status;
+}
+
+int scan_control_word(bool amplitude, int window_log2, int settle)
+{
+    return scan_start | (amplitude ? scan_amplitude : 0) | (window_log2 << 2) | (settle << 6);
+}
+
+int trim_value(int stored)
+{
+    return (stored & 0x40) ? -(stored & 0x3f) : (stored & 0x3f);
+}
+
+int wrap_code(int code)
+{
+    code %= sescan::pi_codes;
+    return code < 0 ? code + sescan::pi_codes : code;
+}
+
+int signed_code(int code)
+{
+    code = wrap_code(code);
+    return code >= sescan::pi_codes / 2 ? code - sescan::pi_codes : code;
+}
+
+int signed16(int value)
+{
+    return value >= 0x8000 ? value - 0x10000 : value;
+}
+
+// ----------------------------------------------------------------------------
+// Limits
+// ----------------------------------------------------------------------------
+constexpr long   bring_up_limit     = 400000;  // clk200 cycles
+constexpr long   prbs_words         = 16384;
+constexpr double word_ns            = 10.0;
+constexpr double frame_ns           = 5.0;
+constexpr int    loop_latency_words = 2;
+constexpr int    dac_settle_words   = 4;
+constexpr double scan_enable_wait_ns = 50.0;
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+
+std::string format(const char* pattern, ...)
+{
+    char buffer[256];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(buffer, sizeof buffer, pattern, arguments);
+    va_end(arguments);
+    return buffer;
+}
+
+// ----------------------------------------------------------------------------
+// Checks of one case
+// ----------------------------------------------------------------------------
+class Case {
+public:
+    explicit Case(std::string name) : name_(std::move(name)) {}
+
+    bool check(const std::string& name, bool passed, const std::string& detail = "")
+    {
+        ++checks_;
+        if (!passed)
+            ++failures_;
+        std::printf("check %s.%s: %s%s%s\n", name_.c_str(), name.c_str(), passed ? "pass" : "FAIL",
+                    detail.empty() ? "" : "  ", detail.c_str());
+        return passed;
+    }
+
+    const std::string& name() const { return name_; }
+    int checks() const { return checks_; }
+    int failures() const { return failures_; }
+
+private:
+    std::string name_;
+    int checks_ = 0;
+    int failures_ = 0;
+};
+
+// ----------------------------------------------------------------------------
+// Lane closed around the logic
+// ----------------------------------------------------------------------------
+// Same timing as sescan::Link: frame f is sampled with the pins that the
+// logic drove after clk200 edge f - 1, and edge f captures the word of frame
+// f - 1. The bench closes the loop itself because a disturbance must change
+// what the lane sees on one frame without touching the logic's pins, and the
+// lane keeps its instants and thresholds while its controls hold, so edits of
+// its parameters would land late.
+class Loop {
+public:
+    Loop(const LaneParameters& parameters, const SourceSettings& source, std::uint64_t seed)
+        : lane_(parameters, source, seed), logic_(std::make_unique<Vsescan_logic>())
+    {
+        logic_->clk200 = 0;
+        logic_->rst_n = 0;
+        logic_->word = 0;
+        logic_->reg_addr = 0;
+        logic_->reg_wdata = 0;
+        logic_->reg_we = 0;
+        logic_->reg_re = 0;
+        logic_->eval();
+
+        for (int cycle = 0; cycle < 8; ++cycle)
+            step();
+        logic_->rst_n = 1;
+        for (int cycle = 0; cycle < 8; ++cycle)
+            step();
+    }
+
+    ~Loop() { logic_->final(); }
+
+    // Called with the index of every frame and the controls the lane will see
+    void disturb(std::function<void(long, LaneControls&)> disturbance) { disturbance_ = std::move(disturbance); }
+    void observe(std::function<void()> observer) { observer_ = std::move(observer); }
+
+    void step()
+    {
+        read_pins();
+        LaneControls seen = pins_;
+        if (disturbance_)
+            disturbance_(lane_.frames(), seen);
+        std::uint32_t word = lane_.frame(seen);
+
+        logic_->word = previous_word_;
+        logic_->clk200 = 1;
+        logic_->eval();
+        logic_->clk200 = 0;
+        logic_->eval();
+        previous_word_ = word;
+        if (observer_)
+            observer_();
+    }
+
+    void run(long cycles)
+    {
+        for (long cycle = 0; cycle < cycles; ++cycle)
+            step();
+    }
+
+    // Register access on clk100, which rises on every other clk200 edge
+    void write_register(int address, int value)
+    {
+        if (logic_->clk100)
+            step();
+        logic_->reg_addr = static_cast<std::uint8_t>(address);
+        logic_->reg_wdata = static_cast<std::uint16_t>(value);
+        logic_->reg_we = 1;
+        step();
+        logic_->reg_we = 0;
+    }
+
+    int read_register(int address)
+    {
+        if (logic_->clk100)
+            step();
+        logic_->reg_addr = static_cast<std::uint8_t>(address);
+        logic_->reg_re = 1;
+        step();
+        logic_->reg_re = 0;
+        return logic_->reg_rdata;
+    }
+
+    // Pins as they sampled the last frame
+    const LaneControls& controls() const { return pins_; }
+    int phase() const { return logic_->phase; }
+    bool locked() const { return logic_->locked != 0; }
+    bool cal_fail() const { return logic_->cal_fail != 0; }
+    sescan::Lane& lane() { return lane_; }
+
+private:
+    void read_pins()
+    {
+        pins_.cdr_code = sescan::pi_decode({logic_->pi_cdr_w, logic_->pi_cdr_sgn_i != 0, logic_->pi_cdr_sgn_q != 0});
+        pins_.scan_code =
+            sescan::pi_decode({logic_->pi_scan_w, logic_->pi_scan_sgn_i != 0, logic_->pi_scan_sgn_q != 0});
+        const std::uint64_t tp = logic_->trim_tp_n;
+        const std::uint64_t tn = logic_->trim_tn_n;
+        for (int slicer = 0; slicer < sescan::slicer_count; ++slicer) {
+            sescan::TrimLines lines{static_cast<std::uint8_t>((tp >> (7 * slicer)) & 0x7f),
+                                    static_cast<std::uint8_t>((tn >> (7 * slicer)) & 0x7f)};
+            pins_.trim[static_cast<std::size_t>(slicer)] = sescan::trim_decode(lines);
+        }
+        pins_.dac_code = logic_->dac_code;
+        pins_.ctle_en = logic_->ctle_en != 0;
+        pins_.scan_en = logic_->scan_en != 0;
+        pins_.scan_sel = logic_->scan_sel;
+    }
+
+    sescan::Lane lane_;
+    std::unique_ptr<Vsescan_logic> logic_;
+    LaneControls pins_;
+    std::uint32_t previous_word_ = 0;
+    std::function<void(long, LaneControls&)> disturbance_;
+    std::function<void()> observer_;
+};
+
+// ----------------------------------------------------------------------------
+// One lane with its pins recorded frame by frame
+// ----------------------------------------------------------------------------
+struct Sample {
+    LaneControls controls;  // pins as they sampled this frame
+    int  phase;             // after the clk200 edge that follows it
+    bool locked;
+    long cdr_unwrapped;     // of the pins' CDR code
+};
+
+class Trial {
+public:
+    Trial(const LaneParameters& parameters, const SourceSettings& source, std::uint64_t seed)
+        : parameters_(std::make_unique<LaneParameters>(parameters)),
+          loop_(std::make_unique<Loop>(*parameters_, source, seed))
+    {
+        cdr_last_ = loop_->controls().cdr_code;
+        cdr_unwrapped_ = cdr_last_;
+        loop_->observe([this] {
+            int code = loop_->controls().cdr_code;
+            cdr_unwrapped_ += signed_code(code - cdr_last_);
+            cdr_last_ = code;
+            if (recording_)
+                samples_.push_back({loop_->controls(), loop_->phase(), loop_->locked(), cdr_unwrapped_});
+        });
+    }
+
+    Loop& link() { return *loop_; }
+    const LaneParameters& parameters() const { return *parameters_; }
+
+    // Index of the next frame
+    long frame() { return loop_->lane().frames(); }
+
+    void record(bool on)
+    {
+        if (on && !recording_) {
+            first_recorded_ = frame();
+            samples_.clear();
+        }
+        recording_ = on;
+    }
+    const std::vector<Sample>& samples() const { return samples_; }
+    long first_recorded() const { return first_recorded_; }
+    const Sample& at(long frame) const { return samples_.at(static_cast<std::size_t>(frame - first_recorded_)); }
+
+    void disturb(std::function<void(long, LaneControls&)> disturbance) { loop_->disturb(std::move(disturbance)); }
+
+    int phase() { return loop_->phase(); }
+    Status status() { return decode_status(loop_->read_register(address::status)); }
+
+    bool run_until(const std::function<bool()>& done, long limit)
+    {
+        for (long cycle = 0; cycle < limit; ++cycle) {
+            if (done())
+                return true;
+            loop_->step();
+        }
+        return done();
+    }
+
+    void run_words(long words) { loop_->run(2 * words); }
+
+    // Bring-up after reset: every phase entered, in order
+    std::vector<int> bring_up()
+    {
+        std::vector<int> phases{phase()};
+        run_until(
+            [&] {
+                int now = phase();
+                if (now != phases.back())
+                    phases.push_back(now);
+                return now == phase::run || now == phase::fail;
+            },
+            bring_up_limit);
+        return phases;
+    }
+
+    long read32(int low, int high)
+    {
+        long value = loop_->read_register(low);
+        value |= static_cast<long>(loop_->read_register(high)) << 16;
+        return value;
+    }
+
+    std::array<int, 4> scan_counts()
+    {
+        std::array<int, 4> counts{};
+        for (int n = 0; n < 4; ++n)
+            counts[static_cast<std::size_t>(n)] = loop_->read_register(address::scan_count_first + n);
+        return counts;
+    }
+
+    bool wait_scan_done(long limit)
+    {
+        for (long poll = 0; poll < limit; ++poll) {
+            Status now = status();
+            if (now.scan_done && !now.scan_busy)
+                return true;
+        }
+        return false;
+    }
+
+private:
+    std::unique_ptr<LaneParameters> parameters_;
+    std::unique_ptr<Loop> loop_;
+    bool recording_ = false;
+    long first_recorded_ = 0;
+    std::vector<Sample> samples_;
+    int cdr_last_ = 0;
+    long cdr_unwrapped_ = 0;
+};
+
+std::string phase_list(const std::vector<int>& phases)
+{
+    std::string text;
+    for (int value : phases)
+        text += (text.empty() ? "" : " ") + std::to_string(value);
+    return text;
+}
+
+bool is_bring_up_order(const std::vector<int>& phases)
+{
+    std::vector<int> tail = phases;
+    if (!tail.empty() && tail.front() == phase::idle)
+        tail.erase(tail.begin());
+    return tail == std::vector<int>{phase::calibration, phase::lock, phase::run};
+}
+
+// ----------------------------------------------------------------------------
+// Bench setup
+// ----------------------------------------------------------------------------
+struct Setup {
+    LaneParameters parameters;
+    std::uint64_t seed = 1;
+
+    SourceSettings source(int order = 7, double ppm = 0.0) const
+    {
+        SourceSettings settings;
+        settings.ui_ps = parameters.ui_ps;
+        settings.delay_ps = parameters.source_delay_ps;
+        settings.prbs_order = order;
+        settings.ppm = ppm;
+        settings.seed = seed;
+        return settings;
+    }
+};
+
+double trim_step_mv(const LaneParameters& parameters)
+{
+    return parameters.trim_shift_mv[64];
+}
+
+// ============================================================================
+// Bring-up: calibration, lock and error-free PRBS7 and PRBS31
+// ============================================================================
+void prbs_window(Trial& trial, Case& result, const std::string& name, int order)
+{
+    Loop& link = trial.link();
+    const int prbs = order == 31 ? control::prbs31 : 0;
+
+    link.write_register(address::control, prbs);
+    bool synced = trial.run_until([&] { return trial.status().prbs_sync; }, 256);
+    result.check(name + "_sync", synced, "checker in sync within 256 polls");
+
+    bool held = true;
+    link.write_register(address::control, prbs | control::prbs_clear);
+    for (long word = 0; word < prbs_words; ++word) {
+        link.run(2);
+        held = held && link.locked();
+    }
+    long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
+    long bits = trial.read32(address::prbs_bits_low, address::prbs_bits_high);
+    result.check(name + "_errors", errors == 0, format("%ld errors", errors));
+    result.check(name + "_bits", bits >= 16 * prbs_words && bits <= 16 * (prbs_words + 8),
+                 format("%ld bits over %ld words", bits, prbs_words));
+    result.check(name + "_lock_held", held, "locked through the window");
+}
+
+void case_bring_up(const Setup& setup, Case& result)
+{
+    const double step = trim_step_mv(setup.parameters);
+
+    // PRBS7 lane
+    {
+        Trial trial(setup.parameters, setup.source(7), setup.seed);
+        Loop& link = trial.link();
+        result.check("id", link.read_register(address::id) == id_value);
+
+        std::vector<int> phases = trial.bring_up();
+        result.check("phase_order", is_bring_up_order(phases), "phases " + phase_list(phases));
+
+        Status status = trial.status();
+        result.check("status_run_locked",
+                     status.phase == phase::run && status.locked && !status.cal_fail && status.fail_cause == 0,
+                     format("phase %d locked %d cal_fail %d cause %d", status.phase, status.locked,
+                            status.cal_fail, status.fail_cause));
+
+        bool cancelled = true;
+        std::string codes;
+        for (int slicer = 0; slicer < sescan::slicer_count; ++slicer) {
+            int code = trim_value(link.read_register(address::trim_first + slicer));
+            double residual = setup.parameters.untrimmed_mv[static_cast<std::size_t>(slicer)] + code * step;
+            cancelled = cancelled && std::fabs(residual) <= 1.5 * step &&
+                        code == link.controls().trim[static_cast<std::size_t>(slicer)];
+            codes += format("%s%s %d (%.1f mV)", codes.empty() ? "" : ", ", sescan::slicer_names[slicer], code,
+                            residual);
+        }
+        result.check("trims_cancel_offsets", cancelled, codes);
+
+        prbs_window(trial, result, "prbs7", 7);
+
+        // Errors must be counted: the CTLE is off for four frames
+        link.write_register(address::control, control::prbs_clear);
+        long target = trial.frame() + 8;
+        trial.disturb([target](long frame, LaneControls& seen) {
+            if (frame >= target && frame < target + 4)
+                seen.ctle_en = false;
+        });
+        trial.run_words(64);
+        trial.disturb(nullptr);
+        long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
+        result.check("prbs7_counts_errors", errors >= 1 && errors <= 32,
+                     format("%ld errors in 32 data bits without input", errors));
+
+        // PRBS31 data is not taken for PRBS7
+    }
+
+    // PRBS31 lane
+    {
+        Trial trial(setup.parameters, setup.source(31), setup.seed);
+        std::vector<int> phases = trial.bring_up();
+        result.check("prbs31_phase_order", is_bring_up_order(phases), "phases " + phase_list(phases));
+        trial.run_words(256);
+        result.check("prbs31_not_taken_as_prbs7", !trial.status().prbs_sync, "no PRBS7 sync on PRBS31 data");
+        prbs_window(trial, result, "prbs31", 31);
+    }
+}
+
+// ============================================================================
+// Calibration that cannot succeed
+// ============================================================================
+void case_cal_fail(const Setup& setup, Case& result)
+{
+    constexpr int failing = sescan::slicer_d1;
+    LaneParameters parameters = setup.parameters;
+    const double step = trim_step_mv(parameters);
+    parameters.untrimmed_mv[failing] = 64 * step + 30.0;
+
+    Trial trial(parameters, setup.source(7), setup.seed);
+    Loop& link = trial.link();
+    std::vector<int> phases = trial.bring_up();
+    std::vector<int> expected{phase::calibration, phase::fail};
+    std::vector<int> tail = phases;
+    if (!tail.empty() && tail.front() == phase::idle)
+        tail.erase(tail.begin());
+    result.check("phase_order", tail == expected, "phases " + phase_list(phases));
+    result.check("cal_fail_pin", link.cal_fail());
+
+    Status status = trial.status();
+    result.check("status_fail", status.phase == phase::fail && status.cal_fail,
+                 format("phase %d cal_fail %d", status.phase, status.cal_fail));
+    result.check("fail_cause", status.fail_cause == fail_cause_cal, format("cause %d", status.fail_cause));
+    result.check("fail_slicer", status.fail_slicer == failing, format("slicer %d", status.fail_slicer));
+
+    int code = trim_value(link.read_register(address::trim_first + failing));
+    result.check("failing_trim_at_end", code == -63, format("trim %d", code));
+
+    bool others = true;
+    std::string codes;
+    for (int slicer = 0; slicer < sescan::slicer_count; ++slicer) {
+        if (slicer == failing)
+            continue;
+        int value = trim_value(link.read_register(address::trim_first + slicer));
+        double residual = parameters.untrimmed_mv[static_cast<std::size_t>(slicer)] + value * step;
+        others = others && std::fabs(residual) <= 1.5 * step;
+        codes += format("%s%s %d", codes.empty() ? "" : ", ", sescan::slicer_names[slicer], value);
+    }
+    result.check("others_trimmed", others, codes);
+
+    // The sequencer stays there and the loop stays still
+    trial.record(true);
+    trial.run_words(4096);
+    trial.record(false);
+    bool stayed = true;
+    int first_code = trial.samples().front().controls.cdr_code;
+    for (const Sample& sample : trial.samples())
+        stayed = stayed && sample.phase == phase::fail && !sample.locked && sample.controls.cdr_code == first_code;
+    result.check("stays_failed", stayed, "4096 words in FAIL, unlocked, CDR code held");
+}
+
+// ============================================================================
+// Phase step of 8 codes: loop latency
+// ============================================================================
+// Two identical lanes see the source step 8 codes later and 8 codes earlier
+// from the first frame of a word, as their clocks sit 8 codes before or after
+// the code that the logic drives. The first update that uses a stepped word
+// moves the two loops half a code apart in opposite directions, so their CDR
+// codes part on that update whatever fraction the accumulator held.
+void case_phase_step(const Setup& setup, Case& result)
+{
+    constexpr int step_codes = 8;
+    constexpr long settle_words = 4096;
+    constexpr long follow_words = 2048;
+
+    Trial later(setup.parameters, setup.source(7), setup.seed);
+    Trial earlier(setup.parameters, setup.source(7), setup.seed);
+    bool up = is_bring_up_order(later.bring_up()) && is_bring_up_order(earlier.bring_up());
+    result.check("both_locked", up && later.link().locked() && earlier.link().locked());
+    later.run_words(settle_words);
+    earlier.run_words(settle_words);
+
+    // A register read returns just after a rising clk100 edge e, and frames
+    // e + 2k - 2 start words.
+    later.link().read_register(address::id);
+    earlier.link().read_register(address::id);
+    long edge = later.frame() - 1;
+    long step_frame = edge + 2 + 16;
+    result.check("trials_aligned", earlier.frame() == later.frame());
+
+    for (Trial* trial : {&later, &earlier}) {
+        int shift = trial == &later ? -step_codes : step_codes;
+        trial->disturb([step_frame, shift](long frame, LaneControls& seen) {
+            if (frame < step_frame)
+                return;
+            seen.cdr_code = wrap_code(seen.cdr_code + shift);
+            seen.scan_code = wrap_code(seen.scan_code + shift);
+        });
+        trial->record(true);
+        trial->run_words(follow_words);
+        trial->record(false);
+    }
+
+    // First frame sampled at parted codes
+    bool identical = true;
+    long parted = -1;
+    for (long frame = later.first_recorded(); frame < later.frame(); ++frame) {
+        bool same = later.at(frame).controls.cdr_code == earlier.at(frame).controls.cdr_code;
+        if (frame < step_frame)
+            identical = identical && same;
+        else if (!same) {
+            parted = frame;
+            break;
+        }
+    }
+    result.check("identical_before_step", identical);
+
+    // The word that holds the step ends 2 frames after it
+    long latency_frames = parted < 0 ? -1 : parted - (step_frame + 2);
+    double latency_ns = latency_frames * frame_ns;
+    result.check("latency", parted >= 0 && latency_ns <= loop_latency_words * word_ns,
+                 format("%.0f ns (%.1f word clocks) from the last bit of the first stepped word to the "
+                        "first frame at a moved code",
+                        latency_ns, latency_ns / word_ns));
+    if (parted >= 0) {
+        int apart = signed_code(later.at(parted).controls.cdr_code - earlier.at(parted).controls.cdr_code);
+        result.check("direction", apart > 0, format("later source minus earlier source: %+d codes", apart));
+    } else {
+        result.check("direction", false, "codes never parted");
+    }
+
+    // Each loop follows its step and locks again
+    for (Trial* trial : {&later, &earlier}) {
+        bool is_later = trial == &later;
+        long moved = trial->samples().back().cdr_unwrapped - trial->at(step_frame).cdr_unwrapped;
+        long wanted = is_later ? step_codes : -step_codes;
+        std::string name = is_later ? "later" : "earlier";
+        result.check(name + "_follows", std::labs(moved - wanted) <= 2,
+                     format("moved %+ld codes for %+ld", moved, wanted));
+        result.check(name + "_relocked", trial->link().locked());
+    }
+}
+
+// ============================================================================
+// Frequency offset during a time scan
+// ============================================================================
+void case_frequency_scan(const Setup& setup, Case& result)
+{
+    constexpr int window_log2 = 9;
+    constexpr long window = 1L << window_log2;
+    constexpr double drift = 200e-6 * 16 * sescan::pi_codes / 2;  // codes a word at 200 ppm
+
+    for (double ppm : {200.0, -200.0}) {
+        const std::string tag = ppm > 0 ? "plus" : "minus";
+        Trial trial(setup.parameters, setup.source(7, ppm), setup.seed);
+        Loop& link = trial.link();
+        bool up = is_bring_up_order(trial.bring_up());
+        result.check(tag + "_locked", up && link.locked());
+        trial.run_words(2048);
+
+        int frequency = signed16(link.read_register(address::cdr_frequency));
+        double expected = -ppm / 200.0 * drift * 1024;
+        result.check(tag + "_frequency", std::fabs(frequency - expected) <= 0.3 * std::fabs(expected),
+                     format("%d units for %.0f", frequency, expected));
+
+        link.write_register(address::control, control::scan_request);
+        bool scanning = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
+        result.check(tag + "_scan_phase", scanning);
+
+        for (int offset : {4, 28}) {
+            const std::string name = format("%s_offset%d", tag.c_str(), offset);
+            long select_mismatches = link.lane().scan_select_mismatches();
+            link.write_register(address::scan_offset, offset);
+            trial.record(true);
+            link.write_register(address::scan_control, scan_control_word(false, window_log2, scan_default_settle));
+            bool done = trial.wait_scan_done(4 * window);
+            trial.record(false);
+            result.check(name + "_done", done);
+
+            // Scan code = CDR code + offset on every frame once the offset is applied
+            long applied = 0, violations = 0;
+            long low = 0, high = 0;
+            long base = 0;
+            bool following = false;
+            for (const Sample& sample : trial.samples()) {
+                int seen = wrap_code(sample.controls.scan_code - sample.controls.cdr_code);
+                if (!following && seen == offset) {
+                    following = true;
+                    base = sample.cdr_unwrapped;
+                }
+                if (!following)
+                    continue;
+                ++applied;
+                violations += seen != offset;
+                low = std::min(low, sample.cdr_unwrapped - base);
+                high = std::max(high, sample.cdr_unwrapped - base);
+            }
+            result.check(name + "_scan_follows_cdr", following && violations == 0,
+                         format("%ld of %ld frames off the offset", violations, applied));
+            long select = link.lane().scan_select_mismatches() - select_mismatches;
+            result.check(name + "_scan_sel", select == 0, format("%ld frames with a wrong scan_sel", select));
+
+            // The CDR code really moved during the count
+            long travel = ppm > 0 ? -low : high;
+            result.check(name + "_cdr_moved", travel >= 0.8 * drift * window,
+                         format("%ld codes in %ld frames", ppm > 0 ? low : high, applied));
+
+            // Counts
+            std::array<int, 4> counts = trial.scan_counts();
+            int transitions = counts[0], later = counts[1];
+            result.check(name + "_transitions",
+                         transitions >= 0.4 * 8 * window && transitions <= 0.6 * 8 * window,
+                         format("%d transitions in %ld words", transitions, window));
+            bool agree = offset < 16 ? later <= 0.05 * transitions : later >= 0.95 * transitions;
+            result.check(name + "_edge_count", agree && later <= transitions,
+                         format("%d of %d at the later bit", later, transitions));
+            result.check(name + "_unused_counts", counts[2] == 0 && counts[3] == 0);
+
+            int excursion_low = signed16(link.read_register(address::scan_excursion_min));
+            int excursion_high = signed16(link.read_register(address::scan_excursion_max));
+            bool matches = ppm > 0 ? std::labs(excursion_low - low) <= 3 : std::labs(excursion_high - high) <= 3;
+            result.check(name + "_excursion", matches,
+                         format("registers %d to %d, pins %ld to %ld", excursion_low, excursion_high, low, high));
+        }
+    }
+}
+
+// ============================================================================
+// Lock lost and regained
+// ============================================================================
+void case_lock_loss(const Setup& setup, Case& result)
+{
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    Loop& link = trial.link();
+    bool up = is_bring_up_order(trial.bring_up());
+    trial.run_words(1024);
+    Status before = trial.status();
+    result.check("locked_before", up && before.locked && before.prbs_sync);
+
+    // Every slicer reads zero, as with the source stopped
+    bool quiet = true;
+    trial.disturb([&quiet](long, LaneControls& seen) {
+        if (!quiet)
+            return;
+        seen.ctle_en = false;
+        seen.trim.fill(63);
+        seen.dac_code = 127;
+    });
+    long start = trial.frame();
+    bool lost = trial.run_until([&] { return !link.locked(); }, 2 * 2048);
+    long lost_words = (trial.frame() - start) / 2;
+    result.check("lock_lost", lost, format("after %ld words", lost_words));
+    trial.run_words(64);
+    Status during = trial.status();
+    result.check("status_unlocked", !during.locked && !during.prbs_sync,
+                 format("locked %d prbs_sync %d", during.locked, during.prbs_sync));
+
+    // Source back
+    quiet = false;
+    start = trial.frame();
+    bool regained = trial.run_until([&] { return link.locked(); }, 2 * 8192);
+    long regained_words = (trial.frame() - start) / 2;
+    result.check("lock_regained", regained, format("after %ld words", regained_words));
+    trial.disturb(nullptr);
+
+    bool synced = trial.run_until([&] { return trial.status().prbs_sync; }, 256);
+    link.write_register(address::control, control::prbs_clear);
+    trial.run_words(4096);
+    long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
+    long bits = trial.read32(address::prbs_bits_low, address::prbs_bits_high);
+    result.check("error_free_after", synced && errors == 0 && bits >= 16 * 4096,
+                 format("%ld errors in %ld bits", errors, bits));
+    result.check("phase_run", trial.phase() == phase::run, format("phase %d", trial.phase()));
+}
+
+// ============================================================================
+// DAC settling and scan_en waits
+// ============================================================================
+// The first counted frame after an event on the pins is found by taking the
+// DAC as unsettled from the event on and searching for the shortest span that
+// changes the counts. On an unsettled frame the lane sees DAC code 127 or 0,
+// so the scan slicer reads all zeros or all ones. Both are tried, so a frame
+// whose d0 bits are all ones or all zeros is still seen.
+struct ScanPlan {
+    int  settle = scan_default_settle;
+    int  window_log2 = 4;
+    std::array<int, 2> dac{{72, 56}};
+};
+
+struct ScanOutcome {
+    bool ok = false;
+    long scan_enable_frame = -1;            // first frame sampled with scan_en high in SCAN
+    std::array<long, 2> dac_frame{{-1, -1}};  // first frame sampled at each count's DAC code
+    std::array<std::array<int, 4>, 2> counts{};
+    bool dac_held = true;                   // dac_code still from the change to the count's end
+};
+
+// sign: +1 reads zeros, -1 ones, 0 nothing; frames from and to included
+ScanOutcome scan_trial(const Setup& setup, const ScanPlan& plan, long from, long to, int sign)
+{
+    ScanOutcome outcome;
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    Loop& link = trial.link();
+    if (!is_bring_up_order(trial.bring_up()))
+        return outcome;
+    trial.run_words(256);
+
+    trial.disturb([&](long frame, LaneControls& seen) {
+        if (sign != 0 && frame >= from && frame <= to)
+            seen.dac_code = sign > 0 ? 127 : 0;
+    });
+
+    link.write_register(address::scan_dac, plan.dac[0]);
+    trial.record(true);
+    link.write_register(address::control, control::scan_request);
+    for (std::size_t count = 0; count < 2; ++count) {
+        if (count > 0)
+            link.write_register(address::scan_dac, plan.dac[count]);
+        link.write_register(address::scan_control, scan_control_word(true, plan.window_log2, plan.settle));
+        if (!trial.wait_scan_done(1024))
+            return outcome;
+        outcome.counts[count] = trial.scan_counts();
+    }
+    trial.record(false);
+
+    // Events on the pins
+    const std::vector<Sample>& samples = trial.samples();
+    int dac = samples.front().controls.dac_code;
+    bool enabled = samples.front().controls.scan_en;
+    std::size_t next = 0;
+    for (std::size_t index = 0; index < samples.size(); ++index) {
+        const LaneControls& controls = samples[index].controls;
+        long frame = trial.first_recorded() + static_cast<long>(index);
+        if (controls.scan_en && !enabled && outcome.scan_enable_frame < 0)
+            outcome.scan_enable_frame = frame;
+        enabled = controls.scan_en;
+        if (controls.dac_code != dac) {
+            if (next < 2 && controls.dac_code == plan.dac[next])
+                outcome.dac_frame[next++] = frame;
+            else
+                outcome.dac_held = false;
+            dac = controls.dac_code;
+        }
+    }
+    outcome.ok = outcome.scan_enable_frame >= 0 && next == 2;
+    return outcome;
+}
+
+struct Wait {
+    bool measured = false;
+    bool probe_seen = false;
+    bool same_events = true;
+    long first_counted = -1;  // frames after the event
+};
+
+// event: 0 scan_en, 1 and 2 the DAC changes of the two counts
+Wait first_counted_frame(const Setup& setup, const ScanPlan& plan, const ScanOutcome& base, int event)
+{
+    constexpr long span_limit = 96;
+    Wait wait;
+    long origin = event == 0 ? base.scan_enable_frame : base.dac_frame[static_cast<std::size_t>(event - 1)];
+    std::size_t count = event == 2 ? 1 : 0;
+
+    auto changed = [&](long span) {
+        for (int sign : {1, -1}) {
+            ScanOutcome probe = scan_trial(setup, plan, origin, origin + span, sign);
+            if (!probe.ok || probe.scan_enable_frame != base.scan_enable_frame ||
+                probe.dac_frame != base.dac_frame)
+                wait.same_events = false;
+            if (probe.counts[count] != base.counts[count])
+                return true;
+        }
+        return false;
+    };
+
+    wait.probe_seen = changed(span_limit);
+    if (!wait.probe_seen)
+        return wait;
+    long low = -1, high = span_limit;  // changed(low) false, changed(high) true
+    while (high - low > 1) {
+        long middle = (low + high) / 2;
+        if (changed(middle))
+            high = middle;
+        else
+            low = middle;
+    }
+    wait.first_counted = high;
+    wait.measured = true;
+    return wait;
+}
+
+void case_scan_waits(const Setup& setup, Case& result)
+{
+    // Default settle: the DAC wait after both changes
+    ScanPlan plan;
+    ScanOutcome base = scan_trial(setup, plan, 0, -1, 0);
+    result.check("scan_runs", base.ok, "two amplitude counts with their DAC changes on the pins");
+    if (!base.ok)
+        return;
+    result.check("dac_held_while_counting", base.dac_held, "dac_code changes only at a count's start");
+
+    for (int event : {1, 2}) {
+        Wait wait = first_counted_frame(setup, plan, base, event);
+        std::string name = format("dac_wait_%d", event);
+        result.check(name + "_probe", wait.probe_seen && wait.same_events,
+                     "forced decisions reach the counts, events unchanged");
+        double elapsed = wait.first_counted * frame_ns;
+        result.check(name, wait.measured && elapsed >= dac_settle_words * word_ns,
+                     format("first counted sample %.0f ns after dac_code changed (%ld frames)", elapsed,
+                            wait.first_counted));
+    }
+
+    // No settle: the scan_en wait alone holds the count off
+    ScanPlan bare = plan;
+    bare.settle = 0;
+    ScanOutcome quick = scan_trial(setup, bare, 0, -1, 0);
+    result.check("bare_scan_runs", quick.ok);
+    if (!quick.ok)
+        return;
+    Wait wait = first_counted_frame(setup, bare, quick, 0);
+    result.check("scan_en_wait_probe", wait.probe_seen && wait.same_events,
+                 "forced decisions reach the counts, events unchanged");
+    double elapsed = wait.first_counted * frame_ns;
+    result.check("scan_en_wait", wait.measured && elapsed >= scan_enable_wait_ns,
+                 format("first counted sample %.0f ns after scan_en rose (%ld frames), settle 0", elapsed,
+                        wait.first_counted));
+}
+
+}  // namespace
+
+// ============================================================================
+// Main
+// ============================================================================
+int main(int argc, char** argv)
+{
+    const std::string parameter_file = argc > 1 ? argv[1] : SESCAN_LOGIC_CASES "/lane.param";
+
+    struct Entry {
+        const char* name;
+        void (*run)(const Setup&, Case&);
+    };
+    const Entry entries[] = {
+        {"bring_up", case_bring_up},           {"cal_fail", case_cal_fail},
+        {"phase_step", case_phase_step},       {"frequency_scan", case_frequency_scan},
+        {"lock_loss", case_lock_loss},         {"scan_waits", case_scan_waits},
+    };
+
+    std::vector<Case> cases;
+    try {
+        Setup setup;
+        setup.parameters = sescan::read_lane_parameters(parameter_file);
+        for (const Entry& entry : entries) {
+            cases.emplace_back(entry.name);
+            entry.run(setup, cases.back());
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 2;
+    }
+
+    int failures = 0;
+    for (const Case& result : cases) {
+        std::printf("case %s: %d checks, %d failed\n", result.name().c_str(), result.checks(), result.failures());
+        failures += result.failures();
+    }
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %zu\n", cases.size());
+    return 0;
+}
