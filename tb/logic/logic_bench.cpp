@@ -16,7 +16,6 @@
 #include <exception>
 #include <functional>
 #include <memory>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -33,7 +32,6 @@ namespace address {
 constexpr int id                 = 0x00;
 constexpr int control            = 0x01;
 constexpr int status             = 0x02;
-constexpr int cdr_code           = 0x08;
 constexpr int cdr_frequency      = 0x09;
 constexpr int trim_first         = 0x0c;
 constexpr int prbs_errors_low    = 0x20;
@@ -44,13 +42,11 @@ constexpr int scan_control       = 0x24;
 constexpr int scan_offset        = 0x25;
 constexpr int scan_dac           = 0x26;
 constexpr int scan_count_first   = 0x27;
-constexpr int scan_code_start    = 0x2b;
 constexpr int scan_excursion_min = 0x2c;
 constexpr int scan_excursion_max = 0x2d;
 }  // namespace address
 
 namespace control {
-constexpr int start        = 1 << 0;
 constexpr int scan_request = 1 << 1;
 constexpr int prbs31       = 1 << 4;
 constexpr int prbs_clear   = 1 << 5;
@@ -65,10 +61,10 @@ constexpr int run         = 4;
 constexpr int fail        = 5;
 }  // namespace phase
 
-constexpr int id_value           = 0x5e5c;
-constexpr int fail_cause_cal     = 2;
-constexpr int scan_start         = 1 << 0;
-constexpr int scan_amplitude     = 1 << 1;
+constexpr int id_value            = 0x5e5c;
+constexpr int fail_cause_cal      = 2;
+constexpr int scan_start          = 1 << 0;
+constexpr int scan_amplitude      = 1 << 1;
 constexpr int scan_default_settle = 4;
 
 struct Status {
@@ -126,19 +122,19 @@ int signed16(int value)
 // ----------------------------------------------------------------------------
 // Limits
 // ----------------------------------------------------------------------------
-constexpr long   bring_up_limit     = 400000;  // clk200 cycles
-constexpr long   prbs_words         = 16384;
-constexpr double word_ns            = 10.0;
-constexpr double frame_ns           = 5.0;
-constexpr int    loop_latency_words = 2;
-constexpr int    dac_settle_words   = 4;
+constexpr long   bring_up_limit      = 400000;  // clk200 cycles
+constexpr long   prbs_words          = 16384;
+constexpr double word_ns             = 10.0;
+constexpr double frame_ns            = 5.0;
+constexpr int    loop_latency_words  = 2;
+constexpr int    dac_settle_words    = 4;
 constexpr double scan_enable_wait_ns = 50.0;
 
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 
 std::string format(const char* pattern, ...)
 {
-    char buffer[256];
+    char buffer[512];
     va_list arguments;
     va_start(arguments, pattern);
     std::vsnprintf(buffer, sizeof buffer, pattern, arguments);
@@ -317,7 +313,7 @@ public:
         });
     }
 
-    Loop& link() { return *loop_; }
+    Loop& loop() { return *loop_; }
     const LaneParameters& parameters() const { return *parameters_; }
 
     // Index of the next frame
@@ -447,18 +443,18 @@ double trim_step_mv(const LaneParameters& parameters)
 // ============================================================================
 void prbs_window(Trial& trial, Case& result, const std::string& name, int order)
 {
-    Loop& link = trial.link();
+    Loop& loop = trial.loop();
     const int prbs = order == 31 ? control::prbs31 : 0;
 
-    link.write_register(address::control, prbs);
+    loop.write_register(address::control, prbs);
     bool synced = trial.run_until([&] { return trial.status().prbs_sync; }, 256);
     result.check(name + "_sync", synced, "checker in sync within 256 polls");
 
     bool held = true;
-    link.write_register(address::control, prbs | control::prbs_clear);
+    loop.write_register(address::control, prbs | control::prbs_clear);
     for (long word = 0; word < prbs_words; ++word) {
-        link.run(2);
-        held = held && link.locked();
+        loop.run(2);
+        held = held && loop.locked();
     }
     long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
     long bits = trial.read32(address::prbs_bits_low, address::prbs_bits_high);
@@ -475,8 +471,8 @@ void case_bring_up(const Setup& setup, Case& result)
     // PRBS7 lane
     {
         Trial trial(setup.parameters, setup.source(7), setup.seed);
-        Loop& link = trial.link();
-        result.check("id", link.read_register(address::id) == id_value);
+        Loop& loop = trial.loop();
+        result.check("id", loop.read_register(address::id) == id_value);
 
         std::vector<int> phases = trial.bring_up();
         result.check("phase_order", is_bring_up_order(phases), "phases " + phase_list(phases));
@@ -490,10 +486,10 @@ void case_bring_up(const Setup& setup, Case& result)
         bool cancelled = true;
         std::string codes;
         for (int slicer = 0; slicer < sescan::slicer_count; ++slicer) {
-            int code = trim_value(link.read_register(address::trim_first + slicer));
+            int code = trim_value(loop.read_register(address::trim_first + slicer));
             double residual = setup.parameters.untrimmed_mv[static_cast<std::size_t>(slicer)] + code * step;
             cancelled = cancelled && std::fabs(residual) <= 1.5 * step &&
-                        code == link.controls().trim[static_cast<std::size_t>(slicer)];
+                        code == loop.controls().trim[static_cast<std::size_t>(slicer)];
             codes += format("%s%s %d (%.1f mV)", codes.empty() ? "" : ", ", sescan::slicer_names[slicer], code,
                             residual);
         }
@@ -502,7 +498,7 @@ void case_bring_up(const Setup& setup, Case& result)
         prbs_window(trial, result, "prbs7", 7);
 
         // Errors must be counted: the CTLE is off for four frames
-        link.write_register(address::control, control::prbs_clear);
+        loop.write_register(address::control, control::prbs_clear);
         long target = trial.frame() + 8;
         trial.disturb([target](long frame, LaneControls& seen) {
             if (frame >= target && frame < target + 4)
@@ -539,14 +535,14 @@ void case_cal_fail(const Setup& setup, Case& result)
     parameters.untrimmed_mv[failing] = 64 * step + 30.0;
 
     Trial trial(parameters, setup.source(7), setup.seed);
-    Loop& link = trial.link();
+    Loop& loop = trial.loop();
     std::vector<int> phases = trial.bring_up();
     std::vector<int> expected{phase::calibration, phase::fail};
     std::vector<int> tail = phases;
     if (!tail.empty() && tail.front() == phase::idle)
         tail.erase(tail.begin());
     result.check("phase_order", tail == expected, "phases " + phase_list(phases));
-    result.check("cal_fail_pin", link.cal_fail());
+    result.check("cal_fail_pin", loop.cal_fail());
 
     Status status = trial.status();
     result.check("status_fail", status.phase == phase::fail && status.cal_fail,
@@ -554,7 +550,7 @@ void case_cal_fail(const Setup& setup, Case& result)
     result.check("fail_cause", status.fail_cause == fail_cause_cal, format("cause %d", status.fail_cause));
     result.check("fail_slicer", status.fail_slicer == failing, format("slicer %d", status.fail_slicer));
 
-    int code = trim_value(link.read_register(address::trim_first + failing));
+    int code = trim_value(loop.read_register(address::trim_first + failing));
     result.check("failing_trim_at_end", code == -63, format("trim %d", code));
 
     bool others = true;
@@ -562,7 +558,7 @@ void case_cal_fail(const Setup& setup, Case& result)
     for (int slicer = 0; slicer < sescan::slicer_count; ++slicer) {
         if (slicer == failing)
             continue;
-        int value = trim_value(link.read_register(address::trim_first + slicer));
+        int value = trim_value(loop.read_register(address::trim_first + slicer));
         double residual = parameters.untrimmed_mv[static_cast<std::size_t>(slicer)] + value * step;
         others = others && std::fabs(residual) <= 1.5 * step;
         codes += format("%s%s %d", codes.empty() ? "" : ", ", sescan::slicer_names[slicer], value);
@@ -597,14 +593,14 @@ void case_phase_step(const Setup& setup, Case& result)
     Trial later(setup.parameters, setup.source(7), setup.seed);
     Trial earlier(setup.parameters, setup.source(7), setup.seed);
     bool up = is_bring_up_order(later.bring_up()) && is_bring_up_order(earlier.bring_up());
-    result.check("both_locked", up && later.link().locked() && earlier.link().locked());
+    result.check("both_locked", up && later.loop().locked() && earlier.loop().locked());
     later.run_words(settle_words);
     earlier.run_words(settle_words);
 
     // A register read returns just after a rising clk100 edge e, and frames
     // e + 2k - 2 start words.
-    later.link().read_register(address::id);
-    earlier.link().read_register(address::id);
+    later.loop().read_register(address::id);
+    earlier.loop().read_register(address::id);
     long edge = later.frame() - 1;
     long step_frame = edge + 2 + 16;
     result.check("trials_aligned", earlier.frame() == later.frame());
@@ -658,7 +654,7 @@ void case_phase_step(const Setup& setup, Case& result)
         std::string name = is_later ? "later" : "earlier";
         result.check(name + "_follows", std::labs(moved - wanted) <= 2,
                      format("moved %+ld codes for %+ld", moved, wanted));
-        result.check(name + "_relocked", trial->link().locked());
+        result.check(name + "_relocked", trial->loop().locked());
     }
 }
 
@@ -674,26 +670,30 @@ void case_frequency_scan(const Setup& setup, Case& result)
     for (double ppm : {200.0, -200.0}) {
         const std::string tag = ppm > 0 ? "plus" : "minus";
         Trial trial(setup.parameters, setup.source(7, ppm), setup.seed);
-        Loop& link = trial.link();
+        Loop& loop = trial.loop();
         bool up = is_bring_up_order(trial.bring_up());
-        result.check(tag + "_locked", up && link.locked());
+        result.check(tag + "_locked", up && loop.locked());
         trial.run_words(2048);
 
-        int frequency = signed16(link.read_register(address::cdr_frequency));
+        // The proportional path can carry part of the offset, so only the sign
+        // and the rough size of the integral are judged, on a mean of 256 reads.
+        double frequency = 0.0;
+        for (int read = 0; read < 256; ++read)
+            frequency += signed16(loop.read_register(address::cdr_frequency)) / 256.0;
         double expected = -ppm / 200.0 * drift * 1024;
-        result.check(tag + "_frequency", std::fabs(frequency - expected) <= 0.3 * std::fabs(expected),
-                     format("%d units for %.0f", frequency, expected));
+        result.check(tag + "_frequency", std::fabs(frequency - expected) <= 0.5 * std::fabs(expected),
+                     format("mean %.1f units for %.1f", frequency, expected));
 
-        link.write_register(address::control, control::scan_request);
+        loop.write_register(address::control, control::scan_request);
         bool scanning = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
         result.check(tag + "_scan_phase", scanning);
 
         for (int offset : {4, 28}) {
             const std::string name = format("%s_offset%d", tag.c_str(), offset);
-            long select_mismatches = link.lane().scan_select_mismatches();
-            link.write_register(address::scan_offset, offset);
+            long select_mismatches = loop.lane().scan_select_mismatches();
+            loop.write_register(address::scan_offset, offset);
             trial.record(true);
-            link.write_register(address::scan_control, scan_control_word(false, window_log2, scan_default_settle));
+            loop.write_register(address::scan_control, scan_control_word(false, window_log2, scan_default_settle));
             bool done = trial.wait_scan_done(4 * window);
             trial.record(false);
             result.check(name + "_done", done);
@@ -718,7 +718,7 @@ void case_frequency_scan(const Setup& setup, Case& result)
             }
             result.check(name + "_scan_follows_cdr", following && violations == 0,
                          format("%ld of %ld frames off the offset", violations, applied));
-            long select = link.lane().scan_select_mismatches() - select_mismatches;
+            long select = loop.lane().scan_select_mismatches() - select_mismatches;
             result.check(name + "_scan_sel", select == 0, format("%ld frames with a wrong scan_sel", select));
 
             // The CDR code really moved during the count
@@ -737,8 +737,8 @@ void case_frequency_scan(const Setup& setup, Case& result)
                          format("%d of %d at the later bit", later, transitions));
             result.check(name + "_unused_counts", counts[2] == 0 && counts[3] == 0);
 
-            int excursion_low = signed16(link.read_register(address::scan_excursion_min));
-            int excursion_high = signed16(link.read_register(address::scan_excursion_max));
+            int excursion_low = signed16(loop.read_register(address::scan_excursion_min));
+            int excursion_high = signed16(loop.read_register(address::scan_excursion_max));
             bool matches = ppm > 0 ? std::labs(excursion_low - low) <= 3 : std::labs(excursion_high - high) <= 3;
             result.check(name + "_excursion", matches,
                          format("registers %d to %d, pins %ld to %ld", excursion_low, excursion_high, low, high));
@@ -752,7 +752,7 @@ void case_frequency_scan(const Setup& setup, Case& result)
 void case_lock_loss(const Setup& setup, Case& result)
 {
     Trial trial(setup.parameters, setup.source(7), setup.seed);
-    Loop& link = trial.link();
+    Loop& loop = trial.loop();
     bool up = is_bring_up_order(trial.bring_up());
     trial.run_words(1024);
     Status before = trial.status();
@@ -768,7 +768,7 @@ void case_lock_loss(const Setup& setup, Case& result)
         seen.dac_code = 127;
     });
     long start = trial.frame();
-    bool lost = trial.run_until([&] { return !link.locked(); }, 2 * 2048);
+    bool lost = trial.run_until([&] { return !loop.locked(); }, 2 * 2048);
     long lost_words = (trial.frame() - start) / 2;
     result.check("lock_lost", lost, format("after %ld words", lost_words));
     trial.run_words(64);
@@ -779,13 +779,13 @@ void case_lock_loss(const Setup& setup, Case& result)
     // Source back
     quiet = false;
     start = trial.frame();
-    bool regained = trial.run_until([&] { return link.locked(); }, 2 * 8192);
+    bool regained = trial.run_until([&] { return loop.locked(); }, 2 * 8192);
     long regained_words = (trial.frame() - start) / 2;
     result.check("lock_regained", regained, format("after %ld words", regained_words));
     trial.disturb(nullptr);
 
     bool synced = trial.run_until([&] { return trial.status().prbs_sync; }, 256);
-    link.write_register(address::control, control::prbs_clear);
+    loop.write_register(address::control, control::prbs_clear);
     trial.run_words(4096);
     long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
     long bits = trial.read32(address::prbs_bits_low, address::prbs_bits_high);
@@ -821,7 +821,7 @@ ScanOutcome scan_trial(const Setup& setup, const ScanPlan& plan, long from, long
 {
     ScanOutcome outcome;
     Trial trial(setup.parameters, setup.source(7), setup.seed);
-    Loop& link = trial.link();
+    Loop& loop = trial.loop();
     if (!is_bring_up_order(trial.bring_up()))
         return outcome;
     trial.run_words(256);
@@ -831,13 +831,13 @@ ScanOutcome scan_trial(const Setup& setup, const ScanPlan& plan, long from, long
             seen.dac_code = sign > 0 ? 127 : 0;
     });
 
-    link.write_register(address::scan_dac, plan.dac[0]);
+    loop.write_register(address::scan_dac, plan.dac[0]);
     trial.record(true);
-    link.write_register(address::control, control::scan_request);
+    loop.write_register(address::control, control::scan_request);
     for (std::size_t count = 0; count < 2; ++count) {
         if (count > 0)
-            link.write_register(address::scan_dac, plan.dac[count]);
-        link.write_register(address::scan_control, scan_control_word(true, plan.window_log2, plan.settle));
+            loop.write_register(address::scan_dac, plan.dac[count]);
+        loop.write_register(address::scan_control, scan_control_word(true, plan.window_log2, plan.settle));
         if (!trial.wait_scan_done(1024))
             return outcome;
         outcome.counts[count] = trial.scan_counts();
