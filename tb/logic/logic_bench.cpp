@@ -509,8 +509,6 @@ void case_bring_up(const Setup& setup, Case& result)
         long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
         result.check("prbs7_counts_errors", errors >= 1 && errors <= 32,
                      format("%ld errors in 32 data bits without input", errors));
-
-        // PRBS31 data is not taken for PRBS7
     }
 
     // PRBS31 lane
