@@ -1,0 +1,44 @@
+# Logic bench
+
+## 1. Design
+
+The logic bench runs the Verilated `sescan_logic` closed around the model's lane (`sescan::Lane`) on the hand-made lane of `tests/cases/logic/lane.param`, and judges the logic through its registers and its pins. The loop is closed in the bench with the frame timing of `sescan::Link`: frame f is sampled with the pins that the logic drove after clk200 edge f − 1, and edge f captures the word of frame f − 1. Closing it in the bench lets a case alter the controls that the lane sees on chosen frames while the logic's pins stay as they are. Every run starts from reset with fixed seeds and is limited by counts of cycles.
+
+The hand-made lane has a single-bit response of 120 ps erf edges, 300 mV and a 15 %, 400 ps tail, an interpolator table with ±3° of sine INL a quadrant, 1.5 mV rms of noise and a trim step of 1.2 mV. The untrimmed thresholds of d0, d1, e0, e1 and s are 18, −22, 9, −46 and 27 mV, so e1 needs trim code 38, which drives thermometer lines 4 and 5.
+
+## 2. Running
+
+The bench is built and run, followed by the logic's reset test, as follows.
+
+```
+tb/logic/run.sh
+```
+
+The script configures `tb/logic` into `build/logic`, which adds the model's project from `model/` with the logic from `rtl/`, builds with `make -j2`, runs the bench and then `tb/reset/run.sh`. The checks go to stderr and the figures to stdout. A bench that does not build or does not run to its end prints no figure and exits non-zero. The figures are listed in the following table.
+
+| Figure | Meaning |
+|---|---|
+| failures | failed checks over all cases |
+| cases | cases run |
+| reset_unknown_outputs | output bits of the logic that are X or Z after reset (Icarus) |
+
+The bench alone prints one line a check, one line a case with its checks and failures, and then `failures = N` and `cases = N`. It exits non-zero only when it cannot run to its end.
+
+## 3. Cases
+
+The cases and the rules that they check are listed in the following table.
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| bring_up | PRBS7 and PRBS31 lanes from reset | Phases 1, 2 and 4 in order, and STATUS in RUN, locked, without fail cause. Every trim register equals the decoded lines and cancels its slicer's threshold within 1.5 steps. For each pattern the checker is in sync and counts no error and 16 bits a word over 16,384 words, with lock held. PRBS31 data is not taken for PRBS7, and 1 to 32 errors are counted with the CTLE off for 4 frames. |
+| cal_fail | d1 threshold of 106.8 mV, beyond the trim range | Phases 1 and 5, the cal_fail pin and bit, fail cause 2 and fail slicer 1 in STATUS, d1 trim at −63 and the other slicers trimmed. The logic stays in FAIL, unlocked, with the CDR code held over 4,096 words. |
+| phase_step | two identical lanes whose clocks move 8 codes before and after the logic's code from the first frame of a word | The CDR codes part, in the right direction, at most 2 word clocks (20 ns) after the last bit of the first stepped word. Each loop follows its step within 2 codes and locks again. |
+| frequency_scan | +200 and −200 ppm, time scans at offsets 4 and 28 over 512 words | The integral path's mean has the offset's sign and lies within 50 % of 0.1024 code a word. On every frame the scan code equals the CDR code plus the offset and scan_sel follows the deserialiser's rule, while the CDR code moves at least 80 % of the offset's drift. Transitions are 40 % to 60 % of the bits, at most 5 % (offset 4) or at least 95 % (offset 28) of them are seen at the later bit, counts C and D are zero and the excursion registers lie within 3 codes of the pins. |
+| lock_loss | every slicer reads zero (CTLE off, trims +63, DAC 127), then the input returns | Lock is lost within 2,048 words and PRBS sync with it, lock is regained within 8,192 words, no error follows over 4,096 words and the sequencer stays in RUN. |
+| scan_waits | amplitude counts at DAC codes 72 and 56 with the default settle, and one count with a settle of 0 | dac_code holds through each count. The first counted sample comes at least 4 word clocks (40 ns) after each dac_code change, and at least 50 ns after scan_en rises with a settle of 0. |
+
+In scan_waits the first counted sample is found by taking the DAC as unsettled from the event on the pins. On those frames the lane sees DAC code 127 or 0, so the scan slicer reads all zeros or all ones, and the shortest span that changes the counts is searched by bisection. Both codes are tried, so a frame whose d0 bits are all ones or all zeros is still seen. The disturbance reaches neither the CDR nor the data, so the lane's path is the same in every run, which the case also checks.
+
+## 4. Fault
+
+`tests/faults/logic_trim_thermometer.patch` takes trim enable line 4 from magnitude bit 4 alone instead of the OR of the two upper bits. The search then leaves e1 at code 48 with 11.6 mV of residual offset, and the bench reports two failures (bring_up.trims_cancel_offsets and cal_fail.others_trimmed).
