@@ -3,6 +3,7 @@
 // ============================================================================
 #include "sescan/lane_codes.hpp"
 #include "sescan/lane_model.hpp"
+#include "sescan/link.hpp"
 
 #include "Vsescan_logic.h"
 #include "verilated.h"
@@ -523,6 +524,39 @@ void case_bring_up(const Setup& setup, Case& result)
 }
 
 // ============================================================================
+// Bench loop against the model's own
+// ============================================================================
+// The bench closes the loop itself, so it must stay in step with sescan::Link.
+void case_closure(const Setup& setup, Case& result)
+{
+    constexpr long words = 4096;
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    sescan::Link link(trial.parameters(), setup.source(7), setup.seed);
+    result.check("same_start", trial.frame() == link.lane().frames(),
+                 format("%ld and %ld frames after reset", trial.frame(), link.lane().frames()));
+
+    long differing = 0, frames = 0;
+    bool running = false;
+    long after = 0;
+    while (frames < bring_up_limit && after < 2 * words) {
+        trial.loop().step();
+        link.step();
+        ++frames;
+        const LaneControls& mine = trial.loop().controls();
+        const LaneControls& theirs = link.controls();
+        bool same = mine.cdr_code == theirs.cdr_code && mine.scan_code == theirs.scan_code &&
+                    mine.trim == theirs.trim && mine.dac_code == theirs.dac_code &&
+                    mine.ctle_en == theirs.ctle_en && mine.scan_en == theirs.scan_en &&
+                    mine.scan_sel == theirs.scan_sel && trial.phase() == static_cast<int>(link.phase());
+        differing += !same;
+        running = running || trial.phase() == phase::run;
+        after += running;
+    }
+    result.check("same_pins", running && differing == 0,
+                 format("%ld of %ld frames differ, through bring-up and %ld words of RUN", differing, frames, words));
+}
+
+// ============================================================================
 // Calibration that cannot succeed
 // ============================================================================
 void case_cal_fail(const Setup& setup, Case& result)
@@ -959,7 +993,8 @@ int main(int argc, char** argv)
         void (*run)(const Setup&, Case&);
     };
     const Entry entries[] = {
-        {"bring_up", case_bring_up},           {"cal_fail", case_cal_fail},
+        {"closure", case_closure},             {"bring_up", case_bring_up},
+        {"cal_fail", case_cal_fail},
         {"phase_step", case_phase_step},       {"frequency_scan", case_frequency_scan},
         {"lock_loss", case_lock_loss},         {"scan_waits", case_scan_waits},
     };

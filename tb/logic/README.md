@@ -30,6 +30,7 @@ The cases and the rules that they check are listed in the following table.
 
 | Case | Stimulus | Checks |
 |---|---|---|
+| closure | `sescan::Link` and the bench's loop side by side | The pins and the sequencer phase agree on every frame through bring-up and 4,096 words of RUN, so the bench's loop keeps the model's timing. |
 | bring_up | PRBS7 and PRBS31 lanes from reset | Phases 1, 2 and 4 in order, and STATUS in RUN, locked, without fail cause. Every trim register equals the decoded lines and cancels its slicer's threshold within 1.5 steps. For each pattern the checker is in sync and counts no error and 16 bits a word over 16,384 words, with lock held. PRBS31 data is not taken for PRBS7, and 1 to 32 errors are counted with the CTLE off for 4 frames. |
 | cal_fail | d1 threshold of 106.8 mV, beyond the trim range | Phases 1 and 5, the cal_fail pin and bit, fail cause 2 and fail slicer 1 in STATUS, d1 trim at −63 and the other slicers trimmed. The logic stays in FAIL, unlocked, with the CDR code held over 4,096 words. |
 | phase_step | two identical lanes whose clocks move 8 codes before and after the logic's code from the first frame of a word | The CDR codes part, in the right direction, at most 2 word clocks (20 ns) after the last bit of the first stepped word. Each loop follows its step within 2 codes and locks again. |
