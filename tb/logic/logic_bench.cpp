@@ -48,6 +48,7 @@ constexpr int scan_excursion_max = 0x2d;
 }  // namespace address
 
 namespace control {
+constexpr int start        = 1 << 0;
 constexpr int scan_request = 1 << 1;
 constexpr int prbs31       = 1 << 4;
 constexpr int prbs_clear   = 1 << 5;
@@ -64,6 +65,7 @@ constexpr int fail        = 5;
 
 constexpr int id_value            = 0x5e5c;
 constexpr int fail_cause_cal      = 2;
+constexpr int fail_cause_lock     = 3;
 constexpr int scan_start          = 1 << 0;
 constexpr int scan_amplitude      = 1 << 1;
 constexpr int scan_default_settle = 4;
@@ -827,6 +829,65 @@ void case_lock_loss(const Setup& setup, Case& result)
 }
 
 // ============================================================================
+// Lock time-out and restart
+// ============================================================================
+// Calibration runs with the CTLE off and needs no input, so the dead input
+// is applied only while the CTLE is on. LOCK then waits for its time-out.
+void case_lock_timeout(const Setup& setup, Case& result)
+{
+    constexpr long timeout_words = 0x100 * 16;
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    Loop& loop = trial.loop();
+
+    bool dead = true;
+    trial.disturb([&dead](long, LaneControls& seen) {
+        if (!dead || !seen.ctle_en)
+            return;
+        seen.ctle_en = false;
+        seen.trim.fill(63);
+        seen.dac_code = 127;
+    });
+
+    long lock_start = -1, lock_end = -1;
+    std::vector<int> phases{trial.phase()};
+    trial.run_until(
+        [&] {
+            int now = trial.phase();
+            if (now != phases.back()) {
+                phases.push_back(now);
+                if (now == phase::lock)
+                    lock_start = trial.frame();
+                else if (phases[phases.size() - 2] == phase::lock)
+                    lock_end = trial.frame();
+            }
+            return now == phase::run || now == phase::fail;
+        },
+        bring_up_limit);
+    std::vector<int> tail = phases;
+    if (!tail.empty() && tail.front() == phase::idle)
+        tail.erase(tail.begin());
+    result.check("phase_order", tail == std::vector<int>{phase::calibration, phase::lock, phase::fail},
+                 "phases " + phase_list(phases));
+
+    Status status = trial.status();
+    result.check("fail_cause", status.phase == phase::fail && status.fail_cause == fail_cause_lock && !status.cal_fail,
+                 format("phase %d cause %d cal_fail %d", status.phase, status.fail_cause, status.cal_fail));
+    long words = lock_start < 0 || lock_end < 0 ? -1 : (lock_end - lock_start) / 2;
+    result.check("timeout_length", words >= timeout_words && words <= timeout_words + 32,
+                 format("%ld words in LOCK for a time-out of %ld", words, timeout_words));
+
+    // START brings the lane up once the input is back
+    dead = false;
+    loop.write_register(address::control, control::start);
+    trial.disturb(nullptr);
+    trial.run_until([&] { return trial.phase() != phase::fail; }, 16);
+    std::vector<int> again = trial.bring_up();
+    result.check("restart", is_bring_up_order(again) && loop.locked(), "phases " + phase_list(again));
+    Status after = trial.status();
+    result.check("cause_cleared", after.fail_cause == 0, format("cause %d", after.fail_cause));
+}
+
+// ============================================================================
 // DAC settling and scan_en waits
 // ============================================================================
 // The first counted frame after an event on the pins is found by taking the
@@ -996,7 +1057,8 @@ int main(int argc, char** argv)
         {"closure", case_closure},             {"bring_up", case_bring_up},
         {"cal_fail", case_cal_fail},
         {"phase_step", case_phase_step},       {"frequency_scan", case_frequency_scan},
-        {"lock_loss", case_lock_loss},         {"scan_waits", case_scan_waits},
+        {"lock_loss", case_lock_loss},         {"lock_timeout", case_lock_timeout},
+        {"scan_waits", case_scan_waits},
     };
 
     std::vector<Case> cases;
