@@ -888,6 +888,39 @@ void case_lock_timeout(const Setup& setup, Case& result)
 }
 
 // ============================================================================
+// Amplitude scan counts
+// ============================================================================
+// DAC codes 127 and 0 lie beyond both levels of the eye and 64 is zero, so the
+// scan slicer must read every one as zero, every zero as one and agree with
+// the data slicer.
+void case_amplitude_scan(const Setup& setup, Case& result)
+{
+    constexpr int window_log2 = 8;
+    constexpr int bits = 8 << window_log2;
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    Loop& loop = trial.loop();
+    bool up = is_bring_up_order(trial.bring_up());
+    result.check("locked", up && loop.locked());
+
+    loop.write_register(address::control, control::scan_request);
+    for (int dac : {127, 64, 0}) {
+        const std::string name = format("dac%d", dac);
+        loop.write_register(address::scan_dac, dac);
+        loop.write_register(address::scan_control, scan_control_word(true, window_log2, scan_default_settle));
+        bool done = trial.wait_scan_done(1024);
+        std::array<int, 4> counts = trial.scan_counts();
+        int ones = counts[0], ones_low = counts[1], zeros = counts[2], zeros_high = counts[3];
+        bool balanced = ones + zeros == bits && ones >= 0.4 * bits && ones <= 0.6 * bits;
+        bool expected = dac == 127 ? ones_low == ones && zeros_high == 0
+                        : dac == 0 ? ones_low == 0 && zeros_high == zeros
+                                   : ones_low == 0 && zeros_high == 0;
+        result.check(name, done && balanced && expected,
+                     format("ones %d (%d read as zero), zeros %d (%d read as one) in %d bits", ones, ones_low,
+                            zeros, zeros_high, bits));
+    }
+}
+
+// ============================================================================
 // DAC settling and scan_en waits
 // ============================================================================
 // The first counted frame after an event on the pins is found by taking the
@@ -1058,7 +1091,7 @@ int main(int argc, char** argv)
         {"cal_fail", case_cal_fail},
         {"phase_step", case_phase_step},       {"frequency_scan", case_frequency_scan},
         {"lock_loss", case_lock_loss},         {"lock_timeout", case_lock_timeout},
-        {"scan_waits", case_scan_waits},
+        {"amplitude_scan", case_amplitude_scan}, {"scan_waits", case_scan_waits},
     };
 
     std::vector<Case> cases;

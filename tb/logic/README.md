@@ -37,6 +37,7 @@ The cases and the rules that they check are listed in the following table.
 | frequency_scan | +200 and −200 ppm, time scans at offsets 4 and 28 over 512 words | The integral path's mean has the offset's sign and lies within 50 % of 0.1024 code a word. On every frame the scan code equals the CDR code plus the offset and scan_sel follows the deserialiser's rule, while the CDR code moves at least 80 % of the offset's drift. Transitions are 40 % to 60 % of the bits, at most 5 % (offset 4) or at least 95 % (offset 28) of them are seen at the later bit, counts C and D are zero and the excursion registers lie within 3 codes of the pins. |
 | lock_loss | every slicer reads zero (CTLE off, trims +63, DAC 127), then the input returns | Lock is lost within 2,048 words and PRBS sync with it, lock is regained within 8,192 words, no error follows over 4,096 words and the sequencer stays in RUN. |
 | lock_timeout | every slicer reads zero whenever the CTLE is on, from reset, then the input returns and START is written | Phases 1, 2 and 5, fail cause 3 without cal_fail, and 4,096 to 4,128 words in LOCK for the default time-out of 256 × 16 words. After START the lane comes up to RUN, locked, with the fail cause cleared. |
+| amplitude_scan | amplitude counts of 256 words at DAC codes 127, 64 and 0 | Ones and zeros add up to the bits counted and each is 40 % to 60 % of them. At code 127 every one reads as zero, at code 0 every zero reads as one, and at code 64 the scan slicer agrees with d0. |
 | scan_waits | amplitude counts at DAC codes 72 and 56 with the default settle, and one count with a settle of 0 | dac_code holds through each count. The first counted sample comes at least 4 word clocks (40 ns) after each dac_code change, and at least 50 ns after scan_en rises with a settle of 0. |
 
 In scan_waits the first counted sample is found by taking the DAC as unsettled from the event on the pins. On those frames the lane sees DAC code 127 or 0, so the scan slicer reads all zeros or all ones, and the shortest span that changes the counts is searched by bisection. Both codes are tried, so a frame whose d0 bits are all ones or all zeros is still seen. The disturbance reaches neither the CDR nor the data, so the lane's path is the same in every run, which the case also checks.
