@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The logic bench runs the Verilated `sescan_logic` closed around the model's lane (`sescan::Lane`) on the hand-made lane of `tests/cases/logic/lane.param`, and judges the logic through its registers and its pins. The loop is closed in the bench with the frame timing of `sescan::Link`: frame f is sampled with the pins that the logic drove after clk200 edge f − 1, and edge f captures the word of frame f − 1. Closing it in the bench lets a case alter the controls that the lane sees on chosen frames while the logic's pins stay as they are. Every run starts from reset with fixed seeds and is limited by counts of cycles.
+The logic bench runs the Verilated `sescan_logic` closed around the model's lane (`sescan::Lane`) on the hand-made lane of `tests/cases/logic/lane.param`, and judges the logic through its registers and its pins. The loop is closed in the bench with the frame timing of `sescan::Link`, in which frame f is sampled with the pins that the logic drove after clk200 edge f − 1, and edge f captures the word of frame f − 1. Closing it in the bench lets a case alter the controls that the lane sees on chosen frames while the logic's pins stay as they are. Every run starts from reset with fixed seeds and is limited by counts of cycles.
 
 The hand-made lane has a single-bit response of 120 ps erf edges, 300 mV and a 15 %, 400 ps tail, an interpolator table with ±3° of sine INL a quadrant, 1.5 mV rms of noise and a trim step of 1.2 mV. The untrimmed thresholds of d0, d1, e0, e1 and s are 18, −22, 9, −46 and 27 mV, so e1 needs trim code 38, which drives thermometer lines 4 and 5.
 
