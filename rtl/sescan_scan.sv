@@ -1,0 +1,209 @@
+// ============================================================================
+// sescan_scan.sv                 Eye scan controller and counters
+// ============================================================================
+module sescan_scan (
+    input  logic        clk100,
+    input  logic        rst100_n,
+    input  logic        in_scan,
+    input  logic        ready,
+    input  logic        start,
+    input  logic        amplitude,
+    input  logic [5:0]  offset_request,
+    input  logic [6:0]  dac_request,
+    input  logic [3:0]  window_log2,
+    input  logic [3:0]  settle,
+    input  logic [7:0]  d0,
+    input  logic [7:0]  d1,
+    input  logic [7:0]  s,
+    input  logic [5:0]  cdr_code,
+    output logic [5:0]  offset,
+    output logic [6:0]  dac,
+    output logic [2:0]  sel,
+    output logic        busy,
+    output logic        done,
+    output logic [15:0] count_a,
+    output logic [15:0] count_b,
+    output logic [15:0] count_c,
+    output logic [15:0] count_d,
+    output logic [5:0]  code_start,
+    output logic [15:0] excursion_min,
+    output logic [15:0] excursion_max
+);
+
+    localparam logic [4:0] Pipeline = 5'd4;
+    localparam logic [6:0] DacZero  = 7'd64;
+
+    typedef enum logic [2:0] {Idle, Wait, Settle, Count, Finish} state_t;
+
+    state_t      state;
+    logic        mode_amplitude;
+    logic [12:0] timer;
+    logic [12:0] window_last;
+    logic [7:0]  d0_last, d1_last, s_last;
+    logic [5:0]  code_last;
+    logic [5:0]  code_step;
+    logic [15:0] position;
+    logic [15:0] position_next;
+    logic [3:0]  add_a, add_b, add_c, add_d;
+
+    sescan_window window (
+        .clk100   (clk100),
+        .rst100_n (rst100_n),
+        .log2     (window_log2),
+        /* verilator lint_off PINCONNECTEMPTY */
+        // the scan needs only the last word of a window
+        .words    (),
+        /* verilator lint_on PINCONNECTEMPTY */
+        .last     (window_last)
+    );
+
+    // ------------------------------------------------------------------------
+    // Per-word counts
+    // ------------------------------------------------------------------------
+    // Counts run one word late, so the bit after the last d1 of a word (the
+    // next word's first d0) is at hand. An offset below 32 lies between d0[j]
+    // and d1[j], and from 32 between d1[j] and d0[j + 1].
+    function automatic logic [3:0] count8(input logic [7:0] value);
+        logic [1:0] pairs [4];
+        logic [2:0] quads [2];
+        for (int p = 0; p < 4; p++) pairs[p] = {1'b0, value[2 * p]} + {1'b0, value[2 * p + 1]};
+        for (int q = 0; q < 2; q++) quads[q] = {1'b0, pairs[2 * q]} + {1'b0, pairs[2 * q + 1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
+    endfunction
+
+    always_comb begin
+        logic [7:0] earlier, later, edges;
+
+        earlier = offset[5] ? d1_last : d0_last;
+        later   = offset[5] ? {d0[0], d0_last[7:1]} : d1_last;
+        edges   = earlier ^ later;
+
+        // time scan: a transitions, b scan agrees with the later bit
+        // amplitude scan: a ones, b ones read as zero, c zeros, d zeros read as one
+        if (mode_amplitude) begin
+            add_a = count8(d0_last);
+            add_b = count8(d0_last & ~s_last);
+            add_c = count8(~d0_last);
+            add_d = count8(~d0_last & s_last);
+        end else begin
+            add_a = count8(edges);
+            add_b = count8(edges & ~(s_last ^ later));
+            add_c = '0;
+            add_d = '0;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Code excursion
+    // ------------------------------------------------------------------------
+    // The CDR code moves at most a few codes a word, so each step taken as a
+    // signed 6-bit difference unwraps it. The extremes are taken from the
+    // registered position, one word behind, and once more after the count.
+    assign code_step     = cdr_code - code_last;
+    assign position_next = position + {{10{code_step[5]}}, code_step};
+
+    // ------------------------------------------------------------------------
+    // Control
+    // ------------------------------------------------------------------------
+    // A window of at most 2^12 words holds 32768 bits, so no count can wrap.
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            state          <= Idle;
+            mode_amplitude <= 1'b0;
+            timer          <= '0;
+            offset         <= '0;
+            dac            <= DacZero;
+            busy           <= 1'b0;
+            done           <= 1'b0;
+            d0_last        <= '0;
+            d1_last        <= '0;
+            s_last         <= '0;
+            code_last      <= '0;
+            position       <= '0;
+            count_a        <= '0;
+            count_b        <= '0;
+            count_c        <= '0;
+            count_d        <= '0;
+            code_start     <= '0;
+            excursion_min  <= '0;
+            excursion_max  <= '0;
+        end else begin
+            d0_last   <= d0;
+            d1_last   <= d1;
+            s_last    <= s;
+            code_last <= cdr_code;
+
+            if (!in_scan) begin
+                state  <= Idle;
+                offset <= '0;
+                dac    <= DacZero;
+                busy   <= 1'b0;
+            end else begin
+                case (state)
+                    Idle: if (start) begin
+                        state <= Wait;
+                        busy  <= 1'b1;
+                        done  <= 1'b0;
+                    end
+
+                    Wait: if (ready) begin
+                        state          <= Settle;
+                        timer          <= '0;
+                        mode_amplitude <= amplitude;
+                        offset         <= amplitude ? 6'd0 : offset_request;
+                        dac            <= dac_request;
+                    end
+
+                    Settle: begin
+                        timer <= timer + 13'd1;
+                        if (timer[4:0] == {1'b0, settle} + Pipeline) begin
+                            state         <= Count;
+                            timer         <= '0;
+                            count_a       <= '0;
+                            count_b       <= '0;
+                            count_c       <= '0;
+                            count_d       <= '0;
+                            code_start    <= cdr_code;
+                            position      <= '0;
+                            excursion_min <= '0;
+                            excursion_max <= '0;
+                        end
+                    end
+
+                    Count: begin
+                        timer    <= timer + 13'd1;
+                        count_a  <= count_a + {12'd0, add_a};
+                        count_b  <= count_b + {12'd0, add_b};
+                        count_c  <= count_c + {12'd0, add_c};
+                        count_d  <= count_d + {12'd0, add_d};
+                        position <= position_next;
+                        if ($signed(position) < $signed(excursion_min)) excursion_min <= position;
+                        if ($signed(position) > $signed(excursion_max)) excursion_max <= position;
+                        if (timer == window_last) state <= Finish;
+                    end
+
+                    Finish: begin
+                        if ($signed(position) < $signed(excursion_min)) excursion_min <= position;
+                        if ($signed(position) > $signed(excursion_max)) excursion_max <= position;
+                        state <= Idle;
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                    end
+
+                    default: state <= Idle;
+                endcase
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Scan hold register select
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n)            sel <= 3'b000;
+        else if (offset <= 6'd12) sel <= 3'b000;
+        else if (offset <= 6'd43) sel <= 3'b100;
+        else                      sel <= 3'b001;
+    end
+
+endmodule
