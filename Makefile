@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test check lane bench plots clean
+.PHONY: all model test check lane bench logic model-rate plots clean
 
 all: model
 
@@ -56,6 +56,13 @@ lane: model
 bench:
 	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=name [CORNER=tt]"; exit 2; }
 	signoff sim signoff/lane.toml $(BENCH) --corner $(CORNER)
+
+logic:
+	tb/logic/run.sh
+
+# bits a second of the link model with the logic, on one core (a benchmark)
+model-rate: model
+	cmake --build $(BUILD)/model --target model_rate
 
 plots:
 	$(PYTHON) scripts/plot_channel.py
