@@ -33,14 +33,16 @@ module sescan_cdr_filter (
     logic [15:0] accumulator;
     logic [15:0] frequency_up;
     logic [15:0] frequency_down;
-    logic [15:0] sum [3];
+    (* keep *) logic [15:0] sum [3];
     logic        limited;
-    logic [5:0]  code [3];
-    logic [5:0]  scan [3];
-    logic [15:0] cdr_w [3];
-    logic [15:0] scan_w [3];
-    logic        cdr_i [3], cdr_q [3];
-    logic        scan_i [3], scan_q [3];
+    // Kept as nets, so that synthesis cannot move the late select of the
+    // votes back into the candidates' adders and decoders.
+    (* keep *) logic [5:0]  code [3];
+    (* keep *) logic [5:0]  scan [3];
+    (* keep *) logic [15:0] cdr_w [3];
+    (* keep *) logic [15:0] scan_w [3];
+    (* keep *) logic        cdr_i [3], cdr_q [3];
+    (* keep *) logic        scan_i [3], scan_q [3];
     move_t       move;
     logic [5:0]  vote;
     logic [5:0]  net;

@@ -27,6 +27,7 @@ module sescan_gearbox (
     logic [7:0]  capture_late;
     logic [3:0]  half_early;
     logic [3:0]  half_late;
+    logic [4:0]  half_net;
 
     logic [19:0] first;
     logic [3:0]  first_early;
@@ -87,8 +88,21 @@ module sescan_gearbox (
         return {1'b0, quads[0]} + {1'b0, quads[1]};
     endfunction
 
+    // early less late over 8 edges, summed in pairs of edges
+    function automatic logic [4:0] net8(input logic [7:0] early, input logic [7:0] late);
+        logic [2:0] pairs [4];
+        logic [3:0] quads [2];
+        for (int p = 0; p < 4; p++)
+            pairs[p] = {2'b00, early[2 * p]} + {2'b00, early[2 * p + 1]}
+                     - {2'b00, late[2 * p]} - {2'b00, late[2 * p + 1]};
+        for (int q = 0; q < 2; q++)
+            quads[q] = {pairs[2 * q][2], pairs[2 * q]} + {pairs[2 * q + 1][2], pairs[2 * q + 1]};
+        return {quads[0][3], quads[0]} + {quads[1][3], quads[1]};
+    endfunction
+
     assign half_early = count8(capture_early);
     assign half_late  = count8(capture_late);
+    assign half_net   = net8(capture_early, capture_late);
 
     // ------------------------------------------------------------------------
     // Pairing
@@ -120,7 +134,7 @@ module sescan_gearbox (
             first          <= capture;
             first_early    <= half_early;
             first_late     <= half_late;
-            first_net      <= {1'b0, half_early} - {1'b0, half_late};
+            first_net      <= half_net;
         end else begin
             pair_d0        <= {capture[3:0],   first[3:0]};
             pair_d1        <= {capture[7:4],   first[7:4]};
@@ -132,7 +146,7 @@ module sescan_gearbox (
             pair_early_new <= half_early;
             pair_late_new  <= half_late;
             pair_net_old   <= first_net;
-            pair_net_new   <= {1'b0, half_early} - {1'b0, half_late};
+            pair_net_new   <= half_net;
         end
     end
 

@@ -33,7 +33,7 @@ module sescan_scan (
     localparam logic [4:0] Pipeline = 5'd4;
     localparam logic [6:0] DacZero  = 7'd64;
 
-    typedef enum logic [2:0] {Idle, Wait, Settle, Count, Finish} state_t;
+    typedef enum logic [1:0] {Idle, Wait, Settle, Count} state_t;
 
     state_t      state;
     logic        mode_amplitude;
@@ -44,6 +44,10 @@ module sescan_scan (
     logic [5:0]  code_step;
     logic [15:0] position;
     logic [15:0] position_next;
+    logic [15:0] above_min;
+    logic [15:0] below_max;
+    logic        new_min;
+    logic        new_max;
     logic [3:0]  add_a, add_b, add_c, add_d;
 
     sescan_window window (
@@ -97,10 +101,17 @@ module sescan_scan (
     // Code excursion
     // ------------------------------------------------------------------------
     // The CDR code moves at most a few codes a word, so each step taken as a
-    // signed 6-bit difference unwraps it. The extremes are taken from the
-    // registered position, one word behind, and once more after the count.
+    // signed 6-bit difference unwraps it. The distances of the position
+    // from its extremes are kept instead of comparing 16-bit values. A step
+    // of at most 32 codes can pass an extreme only from a distance below 64,
+    // so a 6-bit sum decides it.
     assign code_step     = cdr_code - code_last;
     assign position_next = position + {{10{code_step[5]}}, code_step};
+
+    assign new_min = above_min[15:6] == '0
+                     && $signed({2'b00, above_min[5:0]}) + $signed({{2{code_step[5]}}, code_step}) < 8'sd0;
+    assign new_max = below_max[15:6] == '0
+                     && $signed({2'b00, below_max[5:0]}) - $signed({{2{code_step[5]}}, code_step}) < 8'sd0;
 
     // ------------------------------------------------------------------------
     // Control
@@ -120,6 +131,8 @@ module sescan_scan (
             s_last         <= '0;
             code_last      <= '0;
             position       <= '0;
+            above_min      <= '0;
+            below_max      <= '0;
             count_a        <= '0;
             count_b        <= '0;
             count_c        <= '0;
@@ -165,6 +178,8 @@ module sescan_scan (
                             count_d       <= '0;
                             code_start    <= cdr_code;
                             position      <= '0;
+                            above_min     <= '0;
+                            below_max     <= '0;
                             excursion_min <= '0;
                             excursion_max <= '0;
                         end
@@ -177,20 +192,27 @@ module sescan_scan (
                         count_c  <= count_c + {12'd0, add_c};
                         count_d  <= count_d + {12'd0, add_d};
                         position <= position_next;
-                        if ($signed(position) < $signed(excursion_min)) excursion_min <= position;
-                        if ($signed(position) > $signed(excursion_max)) excursion_max <= position;
-                        if (timer == window_last) state <= Finish;
-                    end
 
-                    Finish: begin
-                        if ($signed(position) < $signed(excursion_min)) excursion_min <= position;
-                        if ($signed(position) > $signed(excursion_max)) excursion_max <= position;
-                        state <= Idle;
-                        busy  <= 1'b0;
-                        done  <= 1'b1;
-                    end
+                        if (new_min) begin
+                            excursion_min <= position_next;
+                            above_min     <= '0;
+                        end else begin
+                            above_min <= above_min + {{10{code_step[5]}}, code_step};
+                        end
 
-                    default: state <= Idle;
+                        if (new_max) begin
+                            excursion_max <= position_next;
+                            below_max     <= '0;
+                        end else begin
+                            below_max <= below_max - {{10{code_step[5]}}, code_step};
+                        end
+
+                        if (timer == window_last) begin
+                            state <= Idle;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                        end
+                    end
                 endcase
             end
         end
