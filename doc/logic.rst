@@ -77,15 +77,18 @@ data, so the code must rise) and late when it equals the later bit. Each
 4-bit group yields up to 8 votes, the last edge using the previous group's
 d1[3] and e1[3].
 
-Two groups make one 16-bit word. The older group is parked on the clk200 edge
-at which clk100 rises, and the pair register loads on the edge at which
-clk100 falls. The pair holds the 8 bits of each of the five streams, the vote
-counts of each group, and the net vote (early less late) of the older group. The next rising edge of clk100 reads the pair, which is stable on both
-sides of that edge. The path from the pair register to the clk100 flops has
-5 ns, not 10 ns, so on it the votes only select one of three interpolator
-words that were decoded a word clock earlier (section 4). The clk200 logic
-takes the phase of clk100 from a second divider flop, so the clk100 net
-drives clock pins only.
+The edge votes are formed from the word pins ahead of the capture flops,
+which leaves two gates in the half period between the launch of word and the
+capture. Two groups make one 16-bit word. The older group is parked on the
+clk200 edge at which clk100 rises, and the pair register loads on the edge
+at which clk100 falls. The pair holds the 8 bits of each of the five
+streams, the vote counts of each group and the net vote (early less late) of
+each group. The next rising edge of clk100 reads the pair, which is stable
+on both sides of that edge. The path from the pair register to the clk100
+flops has 5 ns, not 10 ns, so on it the two net votes are only added and the
+sum selects one of three interpolator words that were decoded a word clock
+earlier (section 4). The clk200 logic takes the phase of clk100 from a
+second divider flop, so the clk100 net drives clock pins only.
 
 The latency from the capture of the last bit of a word to the change of the
 interpolator words is 2 clk200 periods (10 ns, one word clock). The lane adds
@@ -364,12 +367,12 @@ Check                                           Result
                                                 reason
 ``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
 ``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
-Yosys ``read_slang``, ``synth``, ``stat``       10,017 generic cells,
-                                                1,477 flops
+Yosys ``read_slang``, ``synth``, ``stat``       10,204 generic cells,
+                                                1,532 flops
 ==============================================  ==============================
 
 Mapped onto sky130_fd_sc_hd by Yosys and ABC (tt Liberty, no placement), the
-logic takes 8,675 cells and 81,800 um2.
+logic takes 8,960 cells and 83,700 um2.
 
 The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
 runs 40 more, and counts every output bit that is X or Z at any falling edge
