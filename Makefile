@@ -24,6 +24,7 @@ model:
 test: model
 	ctest --test-dir $(BUILD)/model --output-on-failure
 	$(PYTHON) channel/check_channel.py $(BUILD)/channel
+	tb/unit/run.sh
 
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration in signoff/
