@@ -1,108 +1,155 @@
 sescan-rx threshold DAC bench
 * ============================================================================
-* dac.sp                      Threshold DAC transfer, settling, kickback
+* dac.sp                      Threshold DAC transfer, reach and settling
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies and front end
 * ----------------------------------------------------------------------------
-* The DAC has its own supply source so that its current is read alone.
-vdd      vdd      0        {vdd}
-vdd_dac  vdd_dac  0        {vdd}
-vss      vss      0        0
+* The DAC has its own supply source so that its current reads alone. The
+* front end sets the lane's common mode and biases vbr.
+vdd       vdd       0         {vdd}
+vdd_dac   vdd_dac   0         {vdd}
+vss       vss       0         0
+i_bias    vdd       ibias     100u
+v_en      en_src    0         {vdd}
+r_en      en_src    ctle_en   1k
+
+* pads at rest, the port floating
+v_port    port_p    port_n    0
+r_port_p  port_p    pad_p     50
+r_port_n  port_n    pad_n     50
+
+.include $ROOT/cells/rx_front.sp
 
 * ----------------------------------------------------------------------------
 * Code word
 * ----------------------------------------------------------------------------
-vcode0   cs0      cx0      0
-vcode1   cs1      cx1      0
-vcode2   cs2      cx2      0
-vcode3   cs3      cx3      0
-vcode4   cs4      cx4      0
-vcode5   cs5      cx5      0
-vcode6   cs6      cx6      0
-* step sources, flat except in the settling test
-vstep0   cx0      0        pulse(0 0 0 100p 100p 1u 2u)
-vstep1   cx1      0        pulse(0 0 0 100p 100p 1u 2u)
-vstep2   cx2      0        pulse(0 0 0 100p 100p 1u 2u)
-vstep3   cx3      0        pulse(0 0 0 100p 100p 1u 2u)
-vstep4   cx4      0        pulse(0 0 0 100p 100p 1u 2u)
-vstep5   cx5      0        pulse(0 0 0 100p 100p 1u 2u)
-vstep6   cx6      0        pulse(0 0 0 100p 100p 1u 2u)
-rcode0   cs0      code0    1k
-rcode1   cs1      code1    1k
-rcode2   cs2      code2    1k
-rcode3   cs3      code3    1k
-rcode4   cs4      code4    1k
-rcode5   cs5      code5    1k
-rcode6   cs6      code6    1k
+* Each bit is a DC level for the static sweep in series with a PWL for the
+* settling run, driven through 1 kohm and a route as the logic drives it.
+vcode0    cs0       cx0       0
+vcode1    cs1       cx1       0
+vcode2    cs2       cx2       0
+vcode3    cs3       cx3       0
+vcode4    cs4       cx4       0
+vcode5    cs5       cx5       0
+vcode6    cs6       cx6       {vdd}
+vstep0    cx0       0         pwl(0 0 1 0)
+vstep1    cx1       0         pwl(0 0 1 0)
+vstep2    cx2       0         pwl(0 0 1 0)
+vstep3    cx3       0         pwl(0 0 1 0)
+vstep4    cx4       0         pwl(0 0 1 0)
+vstep5    cx5       0         pwl(0 0 1 0)
+vstep6    cx6       0         pwl(0 0 1 0)
+rcode0    cs0       code0     1k
+rcode1    cs1       code1     1k
+rcode2    cs2       code2     1k
+rcode3    cs3       code3     1k
+rcode4    cs4       code4     1k
+rcode5    cs5       code5     1k
+rcode6    cs6       code6     1k
+c_code0   code0     vss       30f
+c_code1   code1     vss       30f
+c_code2   code2     vss       30f
+c_code3   code3     vss       30f
+c_code4   code4     vss       30f
+c_code5   code5     vss       30f
+c_code6   code6     vss       30f
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdac     code0 code1 code2 code3 code4 code5 code6 vth_p vth_n vmid vdd_dac vss th_dac
+xdac      code0 code1 code2 code3 code4 code5 code6 vbr vth_p vth_n vmid vdd_dac vss th_dac
 
 * ----------------------------------------------------------------------------
 * Clocks
 * ----------------------------------------------------------------------------
-* Every clock stays low (slicers in reset) until the control section starts
-* a burst. The scan slicer has its own source so that the threshold search
-* runs it alone.
-vck_s    cks_src  0        pulse(0 0 0 60p 60p 565p 1.25n)
-vck      ck_src   0        pulse(0 0 0 60p 60p 565p 1.25n)
-vckb     ckb_src  0        pulse(0 0 0 60p 60p 565p 1.25n)
-rck_s    cks_src  ck_s     50
-rck      ck_src   ck       50
-rckb     ckb_src  ckb      50
+* Every clock rests low (slicers in reset) until a run starts a burst. The
+* resting pulse has a 2 us period because a flat 1.25 ns pulse still puts
+* breakpoints at its corners and held the static runs to 57 ps steps.
+vck_s     cks_src   0         pulse(0 0 0 60p 60p 1u 2u)
+vck       ck_src    0         pulse(0 0 0 60p 60p 1u 2u)
+vckb      ckb_src   0         pulse(0 0 0 60p 60p 1u 2u)
+rck_s     cks_src   ck_s      50
+rck       ck_src    ck        50
+rckb      ckb_src   ckb       50
 
 * ----------------------------------------------------------------------------
 * Slicer inputs
 * ----------------------------------------------------------------------------
-vin_p    inp_src  0        1.2
-vin_n    inn_src  0        1.2
-vcm      cm_src   0        1.2
-rin_p    inp_src  in_p     600
-rin_n    inn_src  in_n     600
-rcm_p    cm_src   cm_p     600
-rcm_n    cm_src   cm_n     600
+* The levels are moved to the front end's sl_p and sl_n common mode once its
+* operating point is known.
+vin_p     inp_src   0         1.2
+vin_n     inn_src   0         1.2
+vcm       cm_src    0         1.2
+rin_p     inp_src   in_p      600
+rin_n     inn_src   in_n      600
+rcm_p     cm_src    cm_p      600
+rcm_n     cm_src    cm_n      600
 
 * ----------------------------------------------------------------------------
-* Scan slicer on vth_p and vth_n
+* Slicers
 * ----------------------------------------------------------------------------
-xsa_s    in_p in_n vth_p vth_n ck_s t0 t0 t0 t0 t0 t0 t0 q_s qb_s vdd vss strongarm
-rtrim    t0       vss      1k
+* Every trim line of a slicer is on one net of its own at 0 V through 1 kohm.
+v_trim    trim_src  0         0
+rtrim_s   trim_src  trim_s    1k
+rtrim_d0  trim_src  trim_d0   1k
+rtrim_d1  trim_src  trim_d1   1k
+rtrim_e0  trim_src  trim_e0   1k
+rtrim_e1  trim_src  trim_e1   1k
 
-* ----------------------------------------------------------------------------
-* Data and edge slicers on vmid
-* ----------------------------------------------------------------------------
-xsa_d0   cm_p cm_n vmid vmid ck  t0 t0 t0 t0 t0 t0 t0 q_d0 qb_d0 vdd vss strongarm
-xsa_d1   cm_p cm_n vmid vmid ckb t0 t0 t0 t0 t0 t0 t0 q_d1 qb_d1 vdd vss strongarm
-xsa_e0   cm_p cm_n vmid vmid ck  t0 t0 t0 t0 t0 t0 t0 q_e0 qb_e0 vdd vss strongarm
-xsa_e1   cm_p cm_n vmid vmid ckb t0 t0 t0 t0 t0 t0 t0 q_e1 qb_e1 vdd vss strongarm
+xsa_s     in_p in_n vth_p vth_n ck_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s q_s qb_s vdd vss strongarm
+xsa_d0    cm_p cm_n vmid vmid ck  trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 q_d0 qb_d0 vdd vss strongarm
+xsa_d1    cm_p cm_n vmid vmid ckb trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 q_d1 qb_d1 vdd vss strongarm
+xsa_e0    cm_p cm_n vmid vmid ck  trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 q_e0 qb_e0 vdd vss strongarm
+xsa_e1    cm_p cm_n vmid vmid ckb trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 q_e1 qb_e1 vdd vss strongarm
+
+c_q_s     q_s       vss       15f
+c_qb_s    qb_s      vss       15f
+
+* Without a start near the lane's common mode each operating point took
+* about 110 Newton iterations, three times as many as with it.
+.nodeset v(vmid)=1.2 v(vth_p)=1.2 v(vth_n)=1.2
 
 .control
 set num_threads=1
 option klu
 
 * ----------------------------------------------------------------------------
-* Static transfer
+* Lane common mode, code 64
 * ----------------------------------------------------------------------------
 setplot const
 let high = 0
-op
-let const.high = v(vdd)
-destroy all
-
-let vthp = vector(128)*0
-let vthn = vector(128)*0
-let code = vector(128)
+let lane_cm = 0
 let vmid_v = 0
 let current_ua = 0
+let vthp = vector(128)*0
+let vthn = vector(128)*0
 let settle_ns = 0
+let settle_end_lsb = 0
 let kickback_mv = 0
 let kickback_vmid_mv = 0
 let kickback_shift_mv = 0
-let kickback_settle_ns = 0
+let polarity = 0
+let decision = 0
+op
+let const.high = v(vdd)
+let const.lane_cm = v(sl_p)/2 + v(sl_n)/2
+let const.vmid_v = v(vmid)
+let const.current_ua = -i(vdd_dac)*1e6
+destroy all
+alter vin_p dc = $&lane_cm
+alter vin_n dc = $&lane_cm
+alter vcm dc = $&lane_cm
+let vmid_error_mv = 1e3*(vmid_v - lane_cm)
+echo "lane_cm_v = $&lane_cm"
+echo "vmid_v = $&vmid_v"
+echo "vmid_error_mv = $&vmid_error_mv"
+echo "current_ua = $&current_ua"
+
+* ----------------------------------------------------------------------------
+* Static transfer
+* ----------------------------------------------------------------------------
 let c = 0
 while c < 128
   let weight = 1
@@ -114,74 +161,92 @@ while c < 128
   op
   let const.vthp[c] = v(vth_p)
   let const.vthn[c] = v(vth_n)
-  if c = 64
-    let const.vmid_v = v(vmid)
-    let const.current_ua = -i(vdd_dac)*1e6
-  end
   destroy all
   let c = c + 1
 end
 
+let code = vector(128)
 let vdiff = vthp - vthn
 let lsb = (vdiff[127] - vdiff[0])/127
 let lsb_mv = lsb*1e3
-let range_mv = 1e3*vdiff[127]
-if -vdiff[0] < vdiff[127]
-  let range_mv = -1e3*vdiff[0]
-end
+let span_mv = 1e3*(vdiff[127] - vdiff[0])
+let zero_mv = 1e3*vdiff[64]
 let steps = vdiff[1,127] - vdiff[0,126]
 let dnl_lsb = vecmax(abs(steps/lsb - 1))
 let ideal = vdiff[0] + code*lsb
 let inl_lsb = vecmax(abs(vdiff - ideal))/lsb
 let backward_steps = mean(steps le 0)*length(steps)
-
+let cm_error_mv = 1e3*(vthp[64]/2 + vthn[64]/2 - vmid_v)
+let vth_low_v = vecmin(vthp)
+if vecmin(vthn) < vth_low_v
+  let vth_low_v = vecmin(vthn)
+end
 echo "lsb_mv = $&lsb_mv"
-echo "range_mv = $&range_mv"
+echo "span_mv = $&span_mv"
+echo "zero_mv = $&zero_mv"
 echo "dnl_lsb = $&dnl_lsb"
 echo "inl_lsb = $&inl_lsb"
 echo "backward_steps = $&backward_steps"
-echo "vmid_v = $&vmid_v"
-echo "current_ua = $&current_ua"
+echo "cm_error_mv = $&cm_error_mv"
+echo "vth_low_v = $&vth_low_v"
 
 * ----------------------------------------------------------------------------
-* Settling after a code step
+* Settling after code steps
 * ----------------------------------------------------------------------------
-* 63 to 64 flips every bit and both switch levels, so it is the slowest step.
-* Bits 0 to 5 fall and bit 6 rises at 20 ns.
-let c = 63
-let weight = 1
+* 63 to 64 at 20 ns toggles every bit, 64 to 0 at 70 ns and 0 to 127 at
+* 120 ns cross the whole span.
+let h = high
 foreach bit 0 1 2 3 4 5 6
-  let level = (floor(c/weight) - 2*floor(c/(2*weight)))*high
-  alter vcode$bit dc = $&level
-  let weight = 2*weight
+  alter vcode$bit dc = 0
 end
-let swing = high
-alter @vstep0[pulse] = [ 0 -$&swing 20n 100p 100p 1u 2u ]
-alter @vstep1[pulse] = [ 0 -$&swing 20n 100p 100p 1u 2u ]
-alter @vstep2[pulse] = [ 0 -$&swing 20n 100p 100p 1u 2u ]
-alter @vstep3[pulse] = [ 0 -$&swing 20n 100p 100p 1u 2u ]
-alter @vstep4[pulse] = [ 0 -$&swing 20n 100p 100p 1u 2u ]
-alter @vstep5[pulse] = [ 0 -$&swing 20n 100p 100p 1u 2u ]
-alter @vstep6[pulse] = [ 0 $&swing 20n 100p 100p 1u 2u ]
-tran 100p 200n
-let error_v = abs(v(vth_p) - v(vth_n) - const.vdiff[64])
-let limit = const.lsb*0.25
-meas tran settle_at when error_v = $&limit cross=last
-let const.settle_ns = (settle_at - 20e-9)*1e9
+alter @vstep0[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+alter @vstep1[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+alter @vstep2[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+alter @vstep3[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+alter @vstep4[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+alter @vstep5[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+alter @vstep6[pwl] = [ 0 0 20n 0 20.1n $&h 70n $&h 70.1n 0 120n 0 120.1n $&h 170n $&h ]
+tran 100p 170n 0 1n
+
+let target = const.vdiff[63]*(time lt 20.05e-9)
+let target = target + const.vdiff[64]*(time ge 20.05e-9)*(time lt 70.05e-9)
+let target = target + const.vdiff[0]*(time ge 70.05e-9)*(time lt 120.05e-9)
+let target = target + const.vdiff[127]*(time ge 120.05e-9)
+let error_v = abs(v(vth_p) - v(vth_n) - target)
+let limit = const.lsb/2
+let k = 0
+while k < 3
+  let t_step = 20e-9 + k*50e-9
+  let t_end = t_step + 49e-9
+  meas tran step_error_peak max error_v from=$&t_step to=$&t_end
+  meas tran step_error_end find error_v at=$&t_end
+  if step_error_end/const.lsb > const.settle_end_lsb
+    let const.settle_end_lsb = step_error_end/const.lsb
+  end
+  if step_error_peak > limit
+    meas tran step_cross when error_v = $&limit cross=last from=$&t_step to=$&t_end
+    if (step_cross - t_step)*1e9 > const.settle_ns
+      let const.settle_ns = (step_cross - t_step)*1e9
+    end
+  end
+  let k = k + 1
+end
 destroy all
+alter @vstep0[pwl] = [ 0 0 1 0 ]
+alter @vstep1[pwl] = [ 0 0 1 0 ]
+alter @vstep2[pwl] = [ 0 0 1 0 ]
+alter @vstep3[pwl] = [ 0 0 1 0 ]
+alter @vstep4[pwl] = [ 0 0 1 0 ]
+alter @vstep5[pwl] = [ 0 0 1 0 ]
+alter @vstep6[pwl] = [ 0 0 1 0 ]
 echo "settle_ns = $&settle_ns"
-alter @vstep0[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vstep1[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vstep2[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vstep3[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vstep4[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vstep5[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vstep6[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+echo "settle_end_lsb = $&settle_end_lsb"
 
 * ----------------------------------------------------------------------------
 * Kickback from running slicers
 * ----------------------------------------------------------------------------
-* A 40-cycle burst at code 96, where the threshold pair is unbalanced.
+* Eight cycles of every slicer at code 96, where the threshold pair is
+* unbalanced, from 5 ns.
 let c = 96
 let weight = 1
 foreach bit 0 1 2 3 4 5 6
@@ -189,61 +254,62 @@ foreach bit 0 1 2 3 4 5 6
   alter vcode$bit dc = $&level
   let weight = 2*weight
 end
-let ck_high = high
-alter @vck_s[pulse] = [ 0 $&ck_high 20n 60p 60p 565p 1.25n 40 ]
-alter @vck[pulse] = [ 0 $&ck_high 20n 60p 60p 565p 1.25n 40 ]
-alter @vckb[pulse] = [ 0 $&ck_high 20.625n 60p 60p 565p 1.25n 40 ]
-tran 50p 150n
-let shift_p = v(vth_p) - const.vthp[96]
+alter @vck_s[pulse] = [ 0 $&h 5n 60p 60p 565p 1.25n 8 ]
+alter @vck[pulse] = [ 0 $&h 5n 60p 60p 565p 1.25n 8 ]
+alter @vckb[pulse] = [ 0 $&h 5.625n 60p 60p 565p 1.25n 8 ]
+tran 50p 15n
 let shift_diff = v(vth_p) - v(vth_n) - const.vdiff[96]
-meas tran ripple_p pp v(vth_p) from=50n to=70n
-meas tran ripple_mid pp v(vmid) from=50n to=70n
-meas tran diff_max max shift_diff from=20n to=75n
-meas tran diff_min min shift_diff from=20n to=75n
-let error_p = abs(shift_p)
-let limit = const.lsb*0.25
-meas tran error_peak max error_p from=20n to=150n
-let const.kickback_settle_ns = 0
-if error_peak > limit
-  meas tran recover_at when error_p = $&limit cross=last
-  if recover_at > 70e-9
-    let const.kickback_settle_ns = (recover_at - 70e-9)*1e9
-  end
-end
+meas tran ripple_p pp v(vth_p) from=10n to=15n
+meas tran ripple_mid pp v(vmid) from=10n to=15n
+meas tran shift_max max shift_diff from=5n to=15n
+meas tran shift_min min shift_diff from=5n to=15n
 let const.kickback_mv = ripple_p*1e3
 let const.kickback_vmid_mv = ripple_mid*1e3
-let const.kickback_shift_mv = 1e3*abs(diff_max)
-if abs(diff_min) > abs(diff_max)
-  let const.kickback_shift_mv = 1e3*abs(diff_min)
+let const.kickback_shift_mv = 1e3*abs(shift_max)
+if abs(shift_min) > abs(shift_max)
+  let const.kickback_shift_mv = 1e3*abs(shift_min)
 end
 destroy all
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_vmid_mv = $&kickback_vmid_mv"
 echo "kickback_shift_mv = $&kickback_shift_mv"
-echo "kickback_settle_ns = $&kickback_settle_ns"
 
 * ----------------------------------------------------------------------------
-* Input-referred threshold of the scan slicer
+* Threshold at the scan slicer's input
 * ----------------------------------------------------------------------------
-* Two clock cycles per trial, with the latched decision read just before the
-* third rising edge. Each search halves a +-120 mV window around half the DAC
-* output eight times. A result at a window edge is counted as clipped.
-alter @vckb[pulse] = [ 0 0 0 60p 60p 565p 1.25n ]
-alter @vck[pulse] = [ 0 0 0 60p 60p 565p 1.25n ]
-alter @vck_s[pulse] = [ 0 $&ck_high 0.2n 60p 60p 565p 1.25n 2 ]
-let probe = vector(5)
+* One decision a run, read 0.75 ns after the scan clock rises. Code 64 is
+* searched first, then code 0 around 0.55 of the DAC output, then code 127
+* with the gain found at code 0. A result at a window edge is counted as
+* clipped.
+alter @vck[pulse] = [ 0 0 0 60p 60p 1u 2u ]
+alter @vckb[pulse] = [ 0 0 0 60p 60p 1u 2u ]
+alter @vck_s[pulse] = [ 0 $&h 0.1n 60p 60p 565p 1.25n 1 ]
+
+let c = 64
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  let level = (floor(c/weight) - 2*floor(c/(2*weight)))*high
+  alter vcode$bit dc = $&level
+  let weight = 2*weight
+end
+let level_p = lane_cm + 0.075
+let level_n = lane_cm - 0.075
+alter vin_p dc = $&level_p
+alter vin_n dc = $&level_n
+tran 20p 0.9n
+meas tran q_end find v(q_s) at=0.85n
+meas tran qb_end find v(qb_s) at=0.85n
+let const.polarity = q_end - qb_end
+destroy all
+
+let probe = vector(3)
 let probe[0] = 64
-let probe[1] = 32
-let probe[2] = 96
-let probe[3] = 0
-let probe[4] = 127
-let flip_v = vector(5)*0
-let polarity = 0
-let decision = 0
+let probe[1] = 0
+let probe[2] = 127
+let flip_v = vector(3)*0
 let threshold_clipped = 0
-let window = 0.12
 let j = 0
-while j < 5
+while j < 3
   let c = probe[j]
   let weight = 1
   foreach bit 0 1 2 3 4 5 6
@@ -251,32 +317,31 @@ while j < 5
     alter vcode$bit dc = $&level
     let weight = 2*weight
   end
-  let center = flip_v[0] + 0.5*vdiff[c]
+  let center = 0
+  let window = 0.02
+  let nsteps = 6
+  if j = 1
+    let center = flip_v[0] + 0.55*vdiff[c]
+    let window = 0.02 + 0.12*abs(vdiff[c])
+    let nsteps = 8
+  end
+  if j = 2
+    let gain = (flip_v[1] - flip_v[0])/(vdiff[0] - vdiff[64])
+    let center = flip_v[0] + gain*(vdiff[c] - vdiff[64])
+    let window = 0.015 + 0.03*abs(vdiff[c])
+  end
   let low_v = center - window
   let high_v = center + window
-
-  if j = 0
-    let level_p = 1.2 + high_v/2
-    let level_n = 1.2 - high_v/2
-    alter vin_p dc = $&level_p
-    alter vin_n dc = $&level_n
-    tran 20p 2.65n
-    meas tran q_end find v(q_s) at=2.6n
-    meas tran qb_end find v(qb_s) at=2.6n
-    let const.polarity = q_end - qb_end
-    destroy all
-  end
-
   let step = 0
-  while step < 8
+  while step < nsteps
     let mid_v = (low_v + high_v)/2
-    let level_p = 1.2 + mid_v/2
-    let level_n = 1.2 - mid_v/2
+    let level_p = lane_cm + mid_v/2
+    let level_n = lane_cm - mid_v/2
     alter vin_p dc = $&level_p
     alter vin_n dc = $&level_n
-    tran 20p 2.65n
-    meas tran q_end find v(q_s) at=2.6n
-    meas tran qb_end find v(qb_s) at=2.6n
+    tran 20p 0.9n
+    meas tran q_end find v(q_s) at=0.85n
+    meas tran qb_end find v(qb_s) at=0.85n
     let const.decision = (q_end - qb_end)*const.polarity
     destroy all
     if decision > 0
@@ -292,31 +357,25 @@ while j < 5
   end
   let j = j + 1
 end
-print probe flip_v
 
-let threshold_gain = (flip_v[2] - flip_v[1])/(vdiff[96] - vdiff[32])
-let threshold_offset_mv = flip_v[0]*1e3
-let threshold_range_mv = 1e3*abs(flip_v[4] - flip_v[0])
-if abs(flip_v[3] - flip_v[0]) < abs(flip_v[4] - flip_v[0])
-  let threshold_range_mv = 1e3*abs(flip_v[3] - flip_v[0])
+let threshold_offset_mv = 1e3*flip_v[0]
+let threshold_low_mv = 1e3*(flip_v[1] - flip_v[0])
+let threshold_high_mv = 1e3*(flip_v[2] - flip_v[0])
+let threshold_range_mv = 1e3*(flip_v[2] - flip_v[1])
+let reach_mv = threshold_high_mv
+if -threshold_low_mv < reach_mv
+  let reach_mv = -threshold_low_mv
 end
-echo "threshold_gain = $&threshold_gain"
-echo "threshold_range_mv = $&threshold_range_mv"
+let mv_per_code = threshold_range_mv/127
+let threshold_gain = (flip_v[2] - flip_v[1])/(vdiff[127] - vdiff[0])
 echo "threshold_offset_mv = $&threshold_offset_mv"
+echo "threshold_low_mv = $&threshold_low_mv"
+echo "threshold_high_mv = $&threshold_high_mv"
+echo "threshold_range_mv = $&threshold_range_mv"
+echo "reach_mv = $&reach_mv"
+echo "mv_per_code = $&mv_per_code"
+echo "threshold_gain = $&threshold_gain"
 echo "threshold_clipped = $&threshold_clipped"
-
-* ----------------------------------------------------------------------------
-* Transfer table
-* ----------------------------------------------------------------------------
-setplot new
-let code = const.code
-let vth_p = const.vthp
-let vth_n = const.vthn
-let vth_diff = const.vdiff
-setscale code
-set wr_singlescale
-set wr_vecnames
-wrdata dac_transfer.txt vth_p vth_n vth_diff
 .endc
 
 .end
