@@ -25,7 +25,7 @@ charge from vmid and dropped it by 24 mV, and vmid's 50 ns recovery moved
 the tails' current. A full-span step at ss then settled in 34 ns and was
 still 0.3 LSB off 49 ns after the step. The drivers now run from vdd, and a
 cascode on each tail, with its gate at vmid, holds the replica's operating
-point. The same step at ss leaves vmid within 1 mV.
+point. The same steps at ss now move vmid by 2 mV at most.
 
 3. Narrow tail fingers
 ======================
