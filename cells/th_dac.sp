@@ -8,12 +8,14 @@
 * ----------------------------------------------------------------------------
 * Replica scale
 * ----------------------------------------------------------------------------
-* The ladder unit is 9.8 CTLE loads (w=2.85 l=5.76) and a tail finger
-* carries 1/26 of a CTLE tail, so vmid drops from vdd exactly as the CTLE's
-* output common mode and the step is a fixed share of the CTLE's I x R. If
-* the CTLE's load or tail changes, scale ladder_l with I_tail x R_load.
+* The ladder unit is a string of kit poly strips and a tail finger is a
+* fixed share of a CTLE tail on vbr, so vmid drops from vdd as the CTLE's
+* output common mode does and the step is a fixed share of the CTLE's
+* I x R. ladder_l was refitted to the CTLE on vbr: vmid sits 0.1, +11.6
+* and -11.8 mV from the CTLE's output common mode at tt, ss and ff. If the
+* CTLE's load or tail changes, scale ladder_l with I_tail x R_load.
 .param ladder_w = 0.69
-.param ladder_l = 15.6
+.param ladder_l = 13.35
 
 * ----------------------------------------------------------------------------
 * Code buffers
