@@ -3,9 +3,32 @@
 * resolve.sp                  Slicer decision time and aperture
 * ============================================================================
 
-vdd       vdd     0    {vdd}
-vss       vss     0    0
+.option klu
 
+* ----------------------------------------------------------------------------
+* Supplies, bias and front end
+* ----------------------------------------------------------------------------
+vdd       vdd       0         {vdd}
+vss       vss       0         0
+ibias     vdd       ibias     100u
+ven       en_drive  0         {vdd}
+ren       en_drive  ctle_en   1k
+
+* far-end source at rest
+* The AC-coupled source of the lane is left out, because its 100 nF
+* coupling capacitors stalled the time step here. At rest it only ties
+* the pads together through 50 ohm a side, as these resistors do.
+rrest_p   pad_p     rest      50
+rrest_n   pad_n     rest      50
+
+* The front end only sets the common mode, read from an operating point.
+* $PWD is the project's root, where both signoff and the lane bench start,
+* and the lane bench runs this deck from a folder of its own.
+.include $PWD/cells/rx_front.sp
+
+* ----------------------------------------------------------------------------
+* Slicer
+* ----------------------------------------------------------------------------
 * clock
 * Second rising edge near 1.975 ns. The first cycle presets the latch with
 * the opposite decision, so the measured edge always moves q and qb.
@@ -13,26 +36,27 @@ vck       cks     0    pulse({vdd} 0 0.1n 50p 50p 0.575n 1.25n)
 xcb       cks vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
 * differential input
-* Each side is a pulse about the VDD - 0.6 V common mode with 20 ps edges
-* behind 600 ohm.
+* Each side is a pulse about the lane's common mode with 20 ps edges behind
+* 600 ohm. The control section sets the levels.
 vp        sp      0    pulse({vdd-0.61} {vdd-0.59} 1.0n 20p 20p 5n 10n)
 vn        sn      0    pulse({vdd-0.59} {vdd-0.61} 1.0n 20p 20p 5n 10n)
 rp        sp      ip   600
 rn        sn      in   600
 
-* threshold DAC midpoint
+* threshold DAC midpoint, set to the common mode
 vmid      mid     0    {vdd-0.6}
-rtp       mid     tp   600
-rtn       mid     tn   600
+rtp       mid     thp  600
+rtn       mid     thn  600
 
-* trim code 0
-vtrim     ts      0    0
+* trim code 0, every enable line high
+vtrim     ts      0    {vdd}
 rtrim     ts      tz   1k
 
 * own supply, so that the slicer current can be read alone
 vsa       vdd_sa  0    {vdd}
 
-xs        ip in tp tn ck tz tz tz tz tz tz tz q qb vdd_sa vss strongarm
+xs        ip in thp thn ck tz tz tz tz tz tz tz tz tz tz tz tz tz tz q qb vdd_sa vss
++         strongarm
 
 * next stage
 xff       ck q vss vss vdd vdd qo sky130_fd_sc_hd__dfxtp_1
@@ -45,13 +69,17 @@ cw        q       0    15f
 set num_threads=1
 setplot const
 let worst = vector(2)
+
+* common mode of the lane
 op
-let supply = v(vdd)
-set supply_text = "$&supply"
+let front = (v(sl_p) + v(sl_n))/2
+set common_text = "$&front"
+echo "common_mode_v = $&front"
 set run_plot = $curplot
 setplot const
 destroy $run_plot
-let common = $supply_text - 0.6
+let common = $common_text
+alter vmid dc = common
 
 * decision time
 * The time runs from the clock at vdd/2 to the first of q or qb crossing

@@ -2,8 +2,8 @@
 * strongarm.sp                StrongARM slicer with capacitive offset trim
 * ============================================================================
 
-.subckt strongarm in_p in_n th_p th_n ck trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ q qb vdd vss
+.subckt strongarm in_p in_n th_p th_n ck tp0 tp1 tp2 tp3 tp4 tp5 tp6
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 q qb vdd vss
 
 * ----------------------------------------------------------------------------
 * Integrating stage
@@ -40,96 +40,104 @@ xpr_p     ro_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr_n     ro_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drain node precharge, restores about 30 fF well inside the low phase
-xpd_p     di_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpd_n     di_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* drain node precharge, restores the trim array's largest load to within
+* 10 mV of vdd in the low phase at ss
+xpd_p     di_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
++ ad=0.435 as=0.87 pd=3.58 ps=7.16
+xpd_n     di_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
++ ad=0.435 as=0.87 pd=3.58 ps=7.16
 
 * ----------------------------------------------------------------------------
 * Offset trim
 * ----------------------------------------------------------------------------
-* sign decode
-* trim6 = 0 pulls the en_a lines low and moves the offset positive.
-* Each enable line is driven by the output inverter of an or2b cell, so
-* its pull-up does not depend on the sign. With NAND2 drivers the drain
-* nodes kicked the enable lines unequally, and code zero moved by 7 mV
-* with the sign bit.
-xsgn      trim6  vss vss vdd vdd sign_b sky130_fd_sc_hd__inv_1
-xda0      trim6  trim0 vss vss vdd vdd en_a0 sky130_fd_sc_hd__or2b_1
-xdb0      sign_b trim0 vss vss vdd vdd en_b0 sky130_fd_sc_hd__or2b_1
-xda1      trim6  trim1 vss vss vdd vdd en_a1 sky130_fd_sc_hd__or2b_1
-xdb1      sign_b trim1 vss vss vdd vdd en_b1 sky130_fd_sc_hd__or2b_1
-xda2      trim6  trim2 vss vss vdd vdd en_a2 sky130_fd_sc_hd__or2b_1
-xdb2      sign_b trim2 vss vss vdd vdd en_b2 sky130_fd_sc_hd__or2b_1
-xda3      trim6  trim3 vss vss vdd vdd en_a3 sky130_fd_sc_hd__or2b_1
-xdb3      sign_b trim3 vss vss vdd vdd en_b3 sky130_fd_sc_hd__or2b_1
-xda4      trim6  trim4 vss vss vdd vdd en_a4 sky130_fd_sc_hd__or2b_1
-xdb4      sign_b trim4 vss vss vdd vdd en_b4 sky130_fd_sc_hd__or2b_1
-xda5      trim6  trim5 vss vss vdd vdd en_a5 sky130_fd_sc_hd__or2b_1
-xdb5      sign_b trim5 vss vss vdd vdd en_b5 sky130_fd_sc_hd__or2b_1
+* Each line is an active-low enable from the logic. An enabled line inverts a
+* large nfet varactor on one drain node and a 0.42 um one on the other, so the
+* trim weight is set by the width difference alone and the overlap and
+* junction terms cancel. tp lines load di_p, which raises the threshold.
+* Lines 0 to 3 are binary and lines 4 to 6 a thermometer of 16 units each.
+* Widths were fitted in simulation, because each enabled line adds
+* common-mode load and the offset grows less than linearly with it.
+* line 0, weight 1
+xvl_p0    tp0    di_p   tp0    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 nf=1
++ ad=0.1798 as=0.1798 pd=1.82 ps=1.82
+xvs_n0    tp0    di_n   tp0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvl_n0    tn0    di_n   tn0    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 nf=1
++ ad=0.1798 as=0.1798 pd=1.82 ps=1.82
+xvs_p0    tn0    di_p   tn0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* line 1, weight 2
+xvl_p1    tp1    di_p   tp1    vss  sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 nf=1
++ ad=0.2378 as=0.2378 pd=2.22 ps=2.22
+xvs_n1    tp1    di_n   tp1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvl_n1    tn1    di_n   tn1    vss  sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 nf=1
++ ad=0.2378 as=0.2378 pd=2.22 ps=2.22
+xvs_p1    tn1    di_p   tn1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* line 2, weight 4
+xvl_p2    tp2    di_p   tp2    vss  sky130_fd_pr__nfet_01v8 w=1.275 l=0.15 nf=1
++ ad=0.3697 as=0.3697 pd=3.13 ps=3.13
+xvs_n2    tp2    di_n   tp2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvl_n2    tn2    di_n   tn2    vss  sky130_fd_pr__nfet_01v8 w=1.275 l=0.15 nf=1
++ ad=0.3697 as=0.3697 pd=3.13 ps=3.13
+xvs_p2    tn2    di_p   tn2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* line 3, weight 8
+xvl_p3    tp3    di_p   tp3    vss  sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 nf=1
++ ad=0.5597 as=0.5597 pd=4.44 ps=4.44
+xvs_n3    tp3    di_n   tp3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvl_n3    tn3    di_n   tn3    vss  sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 nf=1
++ ad=0.5597 as=0.5597 pd=4.44 ps=4.44
+xvs_p3    tn3    di_p   tn3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* line 4, weight 16
+xvl_p4    tp4    di_p   tp4    vss  sky130_fd_pr__nfet_01v8 w=3.55 l=0.15 nf=1
++ ad=1.029 as=1.029 pd=7.68 ps=7.68
+xvs_n4    tp4    di_n   tp4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvl_n4    tn4    di_n   tn4    vss  sky130_fd_pr__nfet_01v8 w=3.55 l=0.15 nf=1
++ ad=1.029 as=1.029 pd=7.68 ps=7.68
+xvs_p4    tn4    di_p   tn4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* line 5, weight 16
+xvl_p5    tp5    di_p   tp5    vss  sky130_fd_pr__nfet_01v8 w=3.355 l=0.15 nf=1
++ ad=0.9729 as=0.9729 pd=7.29 ps=7.29
+xvs_n5    tp5    di_n   tp5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvl_n5    tn5    di_n   tn5    vss  sky130_fd_pr__nfet_01v8 w=3.355 l=0.15 nf=1
++ ad=0.9729 as=0.9729 pd=7.29 ps=7.29
+xvs_p5    tn5    di_p   tn5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* line 6, weight 16
+xvl_p6    tp6    di_p   tp6    vss  sky130_fd_pr__nfet_01v8 w=3.26 l=0.15 nf=1
++ ad=0.9454 as=0.9454 pd=7.1 ps=7.1
+xvs_n6    tp6    di_n   tp6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvl_n6    tn6    di_n   tn6    vss  sky130_fd_pr__nfet_01v8 w=3.26 l=0.15 nf=1
++ ad=0.9454 as=0.9454 pd=7.1 ps=7.1
+xvs_p6    tn6    di_p   tn6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trim varactors
-* Each bit is a pair of nfet varactors, gate on a drain node and channel on
-* an active-low enable. An enabled bit loads one drain node with the large
-* device and the other with a minimum one, so the trim step is set by the
-* width difference alone and the overlap and junction terms cancel.
-* Bit widths were fitted in simulation because the offset grows less than
-* linearly with the added capacitance.
-* bit 0, large device 0.585 um
-xvl_p0    en_a0  di_p   en_a0  vss  sky130_fd_pr__nfet_01v8 w=0.585 l=0.15 nf=1
-+ ad=0.1696 as=0.1696 pd=1.75 ps=1.75
-xvs_n0    en_a0  di_n   en_a0  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n0    en_b0  di_n   en_b0  vss  sky130_fd_pr__nfet_01v8 w=0.585 l=0.15 nf=1
-+ ad=0.1696 as=0.1696 pd=1.75 ps=1.75
-xvs_p0    en_b0  di_p   en_b0  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 1, large device 0.775 um
-xvl_p1    en_a1  di_p   en_a1  vss  sky130_fd_pr__nfet_01v8 w=0.775 l=0.15 nf=1
-+ ad=0.2247 as=0.2247 pd=2.13 ps=2.13
-xvs_n1    en_a1  di_n   en_a1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n1    en_b1  di_n   en_b1  vss  sky130_fd_pr__nfet_01v8 w=0.775 l=0.15 nf=1
-+ ad=0.2247 as=0.2247 pd=2.13 ps=2.13
-xvs_p1    en_b1  di_p   en_b1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 2, large device 1.155 um
-xvl_p2    en_a2  di_p   en_a2  vss  sky130_fd_pr__nfet_01v8 w=1.155 l=0.15 nf=1
-+ ad=0.3349 as=0.3349 pd=2.89 ps=2.89
-xvs_n2    en_a2  di_n   en_a2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n2    en_b2  di_n   en_b2  vss  sky130_fd_pr__nfet_01v8 w=1.155 l=0.15 nf=1
-+ ad=0.3349 as=0.3349 pd=2.89 ps=2.89
-xvs_p2    en_b2  di_p   en_b2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 3, large device 1.920 um
-xvl_p3    en_a3  di_p   en_a3  vss  sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 nf=1
-+ ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-xvs_n3    en_a3  di_n   en_a3  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n3    en_b3  di_n   en_b3  vss  sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 nf=1
-+ ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-xvs_p3    en_b3  di_p   en_b3  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 4, large device 3.470 um
-xvl_p4    en_a4  di_p   en_a4  vss  sky130_fd_pr__nfet_01v8 w=3.47 l=0.15 nf=1
-+ ad=1.006 as=1.006 pd=7.52 ps=7.52
-xvs_n4    en_a4  di_n   en_a4  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n4    en_b4  di_n   en_b4  vss  sky130_fd_pr__nfet_01v8 w=3.47 l=0.15 nf=1
-+ ad=1.006 as=1.006 pd=7.52 ps=7.52
-xvs_p4    en_b4  di_p   en_b4  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 5, large device 7.170 um
-xvl_p5    en_a5  di_p   en_a5  vss  sky130_fd_pr__nfet_01v8 w=7.17 l=0.15 nf=2
-+ ad=1.04 as=2.079 pd=7.75 ps=15.5
-xvs_n5    en_a5  di_n   en_a5  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n5    en_b5  di_n   en_b5  vss  sky130_fd_pr__nfet_01v8 w=7.17 l=0.15 nf=2
-+ ad=1.04 as=2.079 pd=7.75 ps=15.5
-xvs_p5    en_b5  di_p   en_b5  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* local line decoupling
+* About 0.2 pF on every line, because the varactors' channel charge would
+* otherwise bounce a line driven from the logic and move the trim weight.
+xc_tp0    tp0    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tp1    tp1    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tp2    tp2    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tp3    tp3    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tp4    tp4    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tp5    tp5    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tp6    tp6    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tn0    tn0    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tn1    tn1    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tn2    tn2    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tn3    tn3    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tn4    tn4    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tn5    tn5    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_tn6    tn6    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ----------------------------------------------------------------------------
 * Output latch
@@ -192,20 +200,20 @@ c_sb_n    sb_n    vss 1f
 * latch cross-coupling
 c_q       q       vss 1f
 c_qb      qb      vss 1f
-* sign line
-c_sign_b  sign_b  vss 2f
 * enable lines
-c_en_a0   en_a0   vss 1f
-c_en_b0   en_b0   vss 1f
-c_en_a1   en_a1   vss 1f
-c_en_b1   en_b1   vss 1f
-c_en_a2   en_a2   vss 1f
-c_en_b2   en_b2   vss 1f
-c_en_a3   en_a3   vss 1f
-c_en_b3   en_b3   vss 1f
-c_en_a4   en_a4   vss 1f
-c_en_b4   en_b4   vss 1f
-c_en_a5   en_a5   vss 1f
-c_en_b5   en_b5   vss 1f
+c_tp0      tp0      vss 1f
+c_tp1      tp1      vss 1f
+c_tp2      tp2      vss 1f
+c_tp3      tp3      vss 1f
+c_tp4      tp4      vss 1f
+c_tp5      tp5      vss 1f
+c_tp6      tp6      vss 1f
+c_tn0      tn0      vss 1f
+c_tn1      tn1      vss 1f
+c_tn2      tn2      vss 1f
+c_tn3      tn3      vss 1f
+c_tn4      tn4      vss 1f
+c_tn5      tn5      vss 1f
+c_tn6      tn6      vss 1f
 
 .ends strongarm
