@@ -75,3 +75,13 @@ ff      1.378 V         63.2 mV       1.80 mV
 
 The largest step at ff falls at the line 2 carries (3 to 4, 11 to 12 and
 their repeats), and the ss range leaves 2.6 mV over the 40 mV limit.
+
+6. Larger time step in the trim search
+======================================
+
+A mismatch sample costs about 70 CPU seconds at ss and 80 at ff with a
+largest time step of 25 ps and four settling clocks. With 50 ps and three
+clocks the ss samples kept their codes within one and their residuals
+within 0.4 mV in 40 seconds, but at ff one untrimmed offset read 45.25 mV
+instead of 1.25 mV and codes moved by up to six. The bench keeps 25 ps and
+four clocks.
