@@ -90,19 +90,20 @@ rcm_n     cm_src    cm_n      600
 * ----------------------------------------------------------------------------
 * Slicers
 * ----------------------------------------------------------------------------
-* Every trim line of a slicer is on one net of its own at 0 V through 1 kohm.
-v_trim    trim_src  0         0
+* Every trim line of a slicer is on one net of its own, held high (code 0)
+* through 1 kohm.
+v_trim    trim_src  0         {vdd}
 rtrim_s   trim_src  trim_s    1k
 rtrim_d0  trim_src  trim_d0   1k
 rtrim_d1  trim_src  trim_d1   1k
 rtrim_e0  trim_src  trim_e0   1k
 rtrim_e1  trim_src  trim_e1   1k
 
-xsa_s     in_p in_n vth_p vth_n ck_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s q_s qb_s vdd vss strongarm
-xsa_d0    cm_p cm_n vmid vmid ck  trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 q_d0 qb_d0 vdd vss strongarm
-xsa_d1    cm_p cm_n vmid vmid ckb trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 q_d1 qb_d1 vdd vss strongarm
-xsa_e0    cm_p cm_n vmid vmid ck  trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 q_e0 qb_e0 vdd vss strongarm
-xsa_e1    cm_p cm_n vmid vmid ckb trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 q_e1 qb_e1 vdd vss strongarm
+xsa_s     in_p in_n vth_p vth_n ck_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s trim_s q_s qb_s vdd vss strongarm
+xsa_d0    cm_p cm_n vmid vmid ck  trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 trim_d0 q_d0 qb_d0 vdd vss strongarm
+xsa_d1    cm_p cm_n vmid vmid ckb trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 trim_d1 q_d1 qb_d1 vdd vss strongarm
+xsa_e0    cm_p cm_n vmid vmid ck  trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 trim_e0 q_e0 qb_e0 vdd vss strongarm
+xsa_e1    cm_p cm_n vmid vmid ckb trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 trim_e1 q_e1 qb_e1 vdd vss strongarm
 
 c_q_s     q_s       vss       15f
 c_qb_s    qb_s      vss       15f
