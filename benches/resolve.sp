@@ -24,7 +24,7 @@ rrest_n   pad_n     rest      50
 * The front end only sets the common mode, read from an operating point.
 * $PWD is the project's root, where both signoff and the lane bench start,
 * and the lane bench runs this deck from a folder of its own.
-.include $PWD/cells/rx_front.sp
+.include $ROOT/cells/rx_front.sp
 
 * ----------------------------------------------------------------------------
 * Slicer
