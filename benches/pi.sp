@@ -1,13 +1,16 @@
-* pi bench: phase interpolator code sweep with slicer and deserialiser clock loads
+* pi bench: interpolator phase table, quadrant crossings and scan_en steps
 * ============================================================================
-* pi.sp                       Interpolator phase table, every code
+* pi.sp                       Interpolator phase table and CDR disturbances
 * ============================================================================
+
+.option klu
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
 v_iq      vdd_iq  0 {vdd}
 v_pi      vdd_pi  0 {vdd}
+v_pis     vdd_pis 0 {vdd}
 v_load    vdd     0 {vdd}
 i_bias    vdd     ibias 100u
 xbias     ibias vbn vbs vbr vdd 0 bias
@@ -35,63 +38,86 @@ r_ck_q_n  src_q_n ck_q_n 50
 * ----------------------------------------------------------------------------
 * Control words
 * ----------------------------------------------------------------------------
-* One set of sources feeds both interpolators, each through its own 1 kohm.
-v_w0      ctl_w0  0 0
-v_w1      ctl_w1  0 0
-v_w2      ctl_w2  0 0
-v_w3      ctl_w3  0 0
-v_w4      ctl_w4  0 0
-v_w5      ctl_w5  0 0
-v_w6      ctl_w6  0 0
-v_w7      ctl_w7  0 0
-v_w8      ctl_w8  0 0
-v_w9      ctl_w9  0 0
-v_w10     ctl_w10 0 0
-v_w11     ctl_w11 0 0
-v_w12     ctl_w12 0 0
-v_w13     ctl_w13 0 0
-v_w14     ctl_w14 0 0
-v_w15     ctl_w15 0 0
-v_sgn_i   ctl_sgn_i 0 0
-v_sgn_q   ctl_sgn_q 0 0
+* Each interpolator has its own sources, every line through 1 kohm.
 
-r_cdr_w0  ctl_w0  cdr_w0  1k
-r_cdr_w1  ctl_w1  cdr_w1  1k
-r_cdr_w2  ctl_w2  cdr_w2  1k
-r_cdr_w3  ctl_w3  cdr_w3  1k
-r_cdr_w4  ctl_w4  cdr_w4  1k
-r_cdr_w5  ctl_w5  cdr_w5  1k
-r_cdr_w6  ctl_w6  cdr_w6  1k
-r_cdr_w7  ctl_w7  cdr_w7  1k
-r_cdr_w8  ctl_w8  cdr_w8  1k
-r_cdr_w9  ctl_w9  cdr_w9  1k
-r_cdr_w10 ctl_w10 cdr_w10 1k
-r_cdr_w11 ctl_w11 cdr_w11 1k
-r_cdr_w12 ctl_w12 cdr_w12 1k
-r_cdr_w13 ctl_w13 cdr_w13 1k
-r_cdr_w14 ctl_w14 cdr_w14 1k
-r_cdr_w15 ctl_w15 cdr_w15 1k
-r_cdr_si  ctl_sgn_i cdr_sgn_i 1k
-r_cdr_sq  ctl_sgn_q cdr_sgn_q 1k
+v_cw0     ctl_cdr_w0     0 0
+v_cw1     ctl_cdr_w1     0 0
+v_cw2     ctl_cdr_w2     0 0
+v_cw3     ctl_cdr_w3     0 0
+v_cw4     ctl_cdr_w4     0 0
+v_cw5     ctl_cdr_w5     0 0
+v_cw6     ctl_cdr_w6     0 0
+v_cw7     ctl_cdr_w7     0 0
+v_cw8     ctl_cdr_w8     0 0
+v_cw9     ctl_cdr_w9     0 0
+v_cw10    ctl_cdr_w10    0 0
+v_cw11    ctl_cdr_w11    0 0
+v_cw12    ctl_cdr_w12    0 0
+v_cw13    ctl_cdr_w13    0 0
+v_cw14    ctl_cdr_w14    0 0
+v_cw15    ctl_cdr_w15    0 0
+v_csi     ctl_cdr_sgn_i  0 0
+v_csq     ctl_cdr_sgn_q  0 0
 
-r_scn_w0  ctl_w0  scn_w0  1k
-r_scn_w1  ctl_w1  scn_w1  1k
-r_scn_w2  ctl_w2  scn_w2  1k
-r_scn_w3  ctl_w3  scn_w3  1k
-r_scn_w4  ctl_w4  scn_w4  1k
-r_scn_w5  ctl_w5  scn_w5  1k
-r_scn_w6  ctl_w6  scn_w6  1k
-r_scn_w7  ctl_w7  scn_w7  1k
-r_scn_w8  ctl_w8  scn_w8  1k
-r_scn_w9  ctl_w9  scn_w9  1k
-r_scn_w10 ctl_w10 scn_w10 1k
-r_scn_w11 ctl_w11 scn_w11 1k
-r_scn_w12 ctl_w12 scn_w12 1k
-r_scn_w13 ctl_w13 scn_w13 1k
-r_scn_w14 ctl_w14 scn_w14 1k
-r_scn_w15 ctl_w15 scn_w15 1k
-r_scn_si  ctl_sgn_i scn_sgn_i 1k
-r_scn_sq  ctl_sgn_q scn_sgn_q 1k
+v_sw0     ctl_scn_w0     0 0
+v_sw1     ctl_scn_w1     0 0
+v_sw2     ctl_scn_w2     0 0
+v_sw3     ctl_scn_w3     0 0
+v_sw4     ctl_scn_w4     0 0
+v_sw5     ctl_scn_w5     0 0
+v_sw6     ctl_scn_w6     0 0
+v_sw7     ctl_scn_w7     0 0
+v_sw8     ctl_scn_w8     0 0
+v_sw9     ctl_scn_w9     0 0
+v_sw10    ctl_scn_w10    0 0
+v_sw11    ctl_scn_w11    0 0
+v_sw12    ctl_scn_w12    0 0
+v_sw13    ctl_scn_w13    0 0
+v_sw14    ctl_scn_w14    0 0
+v_sw15    ctl_scn_w15    0 0
+v_ssi     ctl_scn_sgn_i  0 0
+v_ssq     ctl_scn_sgn_q  0 0
+v_sen     ctl_scan_en    0 {vdd}
+
+r_cw0     ctl_cdr_w0     cdr_w0     1k
+r_cw1     ctl_cdr_w1     cdr_w1     1k
+r_cw2     ctl_cdr_w2     cdr_w2     1k
+r_cw3     ctl_cdr_w3     cdr_w3     1k
+r_cw4     ctl_cdr_w4     cdr_w4     1k
+r_cw5     ctl_cdr_w5     cdr_w5     1k
+r_cw6     ctl_cdr_w6     cdr_w6     1k
+r_cw7     ctl_cdr_w7     cdr_w7     1k
+r_cw8     ctl_cdr_w8     cdr_w8     1k
+r_cw9     ctl_cdr_w9     cdr_w9     1k
+r_cw10    ctl_cdr_w10    cdr_w10    1k
+r_cw11    ctl_cdr_w11    cdr_w11    1k
+r_cw12    ctl_cdr_w12    cdr_w12    1k
+r_cw13    ctl_cdr_w13    cdr_w13    1k
+r_cw14    ctl_cdr_w14    cdr_w14    1k
+r_cw15    ctl_cdr_w15    cdr_w15    1k
+r_csi     ctl_cdr_sgn_i  cdr_sgn_i  1k
+r_csq     ctl_cdr_sgn_q  cdr_sgn_q  1k
+
+r_sw0     ctl_scn_w0     scn_w0     1k
+r_sw1     ctl_scn_w1     scn_w1     1k
+r_sw2     ctl_scn_w2     scn_w2     1k
+r_sw3     ctl_scn_w3     scn_w3     1k
+r_sw4     ctl_scn_w4     scn_w4     1k
+r_sw5     ctl_scn_w5     scn_w5     1k
+r_sw6     ctl_scn_w6     scn_w6     1k
+r_sw7     ctl_scn_w7     scn_w7     1k
+r_sw8     ctl_scn_w8     scn_w8     1k
+r_sw9     ctl_scn_w9     scn_w9     1k
+r_sw10    ctl_scn_w10    scn_w10    1k
+r_sw11    ctl_scn_w11    scn_w11    1k
+r_sw12    ctl_scn_w12    scn_w12    1k
+r_sw13    ctl_scn_w13    scn_w13    1k
+r_sw14    ctl_scn_w14    scn_w14    1k
+r_sw15    ctl_scn_w15    scn_w15    1k
+r_ssi     ctl_scn_sgn_i  scn_sgn_i  1k
+r_ssq     ctl_scn_sgn_q  scn_sgn_q  1k
+r_sen     ctl_scan_en    scan_en    1k
+r_cen     vdd            cdr_en     1k
 
 * ----------------------------------------------------------------------------
 * Clock buffers and interpolators
@@ -103,82 +129,90 @@ xiq_q     ck_q_p ck_q_n bq_p bq_n vbn vdd_iq 0 iq_buf
 xpi_d     bi_p bi_n bq_p bq_n
 +         cdr_w0 cdr_w1 cdr_w2 cdr_w3 cdr_w4 cdr_w5 cdr_w6 cdr_w7
 +         cdr_w8 cdr_w9 cdr_w10 cdr_w11 cdr_w12 cdr_w13 cdr_w14 cdr_w15
-+         cdr_sgn_i cdr_sgn_q vbn ck_d ckb_d vdd_pi 0 pi_slice
++         cdr_sgn_i cdr_sgn_q cdr_en vbn ck_d ckb_d vdd_pi 0 pi_slice
 xpi_e     bq_p bq_n bi_n bi_p
 +         cdr_w0 cdr_w1 cdr_w2 cdr_w3 cdr_w4 cdr_w5 cdr_w6 cdr_w7
 +         cdr_w8 cdr_w9 cdr_w10 cdr_w11 cdr_w12 cdr_w13 cdr_w14 cdr_w15
-+         cdr_sgn_i cdr_sgn_q vbn ck_e ckb_e vdd_pi 0 pi_slice
++         cdr_sgn_i cdr_sgn_q cdr_en vbn ck_e ckb_e vdd_pi 0 pi_slice
 xpi_s     bi_p bi_n bq_p bq_n
 +         scn_w0 scn_w1 scn_w2 scn_w3 scn_w4 scn_w5 scn_w6 scn_w7
 +         scn_w8 scn_w9 scn_w10 scn_w11 scn_w12 scn_w13 scn_w14 scn_w15
-+         scn_sgn_i scn_sgn_q vbn ck_s ckb_s vdd_pi 0 pi_slice
++         scn_sgn_i scn_sgn_q scan_en vbs ck_s ckb_s vdd_pis 0 pi_slice
 xpi_sq    bq_p bq_n bi_n bi_p
 +         scn_w0 scn_w1 scn_w2 scn_w3 scn_w4 scn_w5 scn_w6 scn_w7
 +         scn_w8 scn_w9 scn_w10 scn_w11 scn_w12 scn_w13 scn_w14 scn_w15
-+         scn_sgn_i scn_sgn_q vbn ck_sq ckb_sq vdd_pi 0 pi_slice
++         scn_sgn_i scn_sgn_q scan_en vbs ck_sq ckb_sq vdd_pis 0 pi_slice
 
 * ----------------------------------------------------------------------------
-* Slicer and deserialiser loads
+* Clock loads
 * ----------------------------------------------------------------------------
-* Slicers see 100 mV at the CTLE output common mode. Balanced inputs would
-* leave them metastable and the transient crawling.
-v_in_p    in_p_src 0 {vdd-0.55}
-v_in_n    in_n_src 0 {vdd-0.65}
-v_th      th_src   0 {vdd-0.6}
-r_in_p    in_p_src in_p 50
-r_in_n    in_n_src in_n 50
-r_th      th_src   th   50
-v_trim    trim_src 0 0
-r_trim    trim_src trim 1k
+* The clocked devices of one StrongARM, with the nodes they switch held at
+* the rail they precharge to
+.subckt sa_clock ck vdd vss
+xtail     vss ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++         ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpr_p     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr_n     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_p     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++         ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpd_n     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++         ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends sa_clock
 
-xsa_d0    in_p in_n th th ck_d  trim trim trim trim trim trim trim d0 d0b vdd 0 strongarm
-xsa_d1    in_n in_p th th ckb_d trim trim trim trim trim trim trim d1 d1b vdd 0 strongarm
-xsa_e0    in_p in_n th th ck_e  trim trim trim trim trim trim trim e0 e0b vdd 0 strongarm
-xsa_e1    in_n in_p th th ckb_e trim trim trim trim trim trim trim e1 e1b vdd 0 strongarm
-xsa_s     in_p in_n th th ck_s  trim trim trim trim trim trim trim s  sb  vdd 0 strongarm
+* slicers
+xsa_d0    ck_d  vdd 0 sa_clock
+xsa_d1    ckb_d vdd 0 sa_clock
+xsa_e0    ck_e  vdd 0 sa_clock
+xsa_e1    ckb_e vdd 0 sa_clock
+xsa_s     ck_s  vdd 0 sa_clock
 
-* The deserialiser's clock inputs, cell for cell as in deser.sp. The whole
-* deserialiser would multiply the run time by about six for the same load.
-xrun_d0   ckb_e  vdd 0 0 vdd vdd run_d0  sky130_fd_sc_hd__dlclkp_1
-xload_d0  ckb_e  0   0 0 vdd vdd load_d0 sky130_fd_sc_hd__dlclkp_1
-xrun_d1   ck_e   vdd 0 0 vdd vdd run_d1  sky130_fd_sc_hd__dlclkp_1
-xload_d1  ck_e   0   0 0 vdd vdd load_d1 sky130_fd_sc_hd__dlclkp_1
-xrun_e0   ck_d   vdd 0 0 vdd vdd run_e0  sky130_fd_sc_hd__dlclkp_1
-xload_e0  ck_d   0   0 0 vdd vdd load_e0 sky130_fd_sc_hd__dlclkp_1
-xrun_e1   ckb_d  vdd 0 0 vdd vdd run_e1  sky130_fd_sc_hd__dlclkp_1
-xload_e1  ckb_d  0   0 0 vdd vdd load_e1 sky130_fd_sc_hd__dlclkp_1
-xrun_s    ckb_sq vdd 0 0 vdd vdd run_s   sky130_fd_sc_hd__dlclkp_1
-xload_s   ckb_sq 0   0 0 vdd vdd load_s  sky130_fd_sc_hd__dlclkp_1
-xctl_ck_d  ck_d  0 0 vdd vdd ctl_ck_d  sky130_fd_sc_hd__clkbuf_2
-xctl_ckb_d ckb_d 0 0 vdd vdd ctl_ckb_d sky130_fd_sc_hd__clkbuf_2
-xctl_ck_e  ck_e  0 0 vdd vdd ctl_ck_e  sky130_fd_sc_hd__clkbuf_2
-xctl_ckb_e ckb_e 0 0 vdd vdd ctl_ckb_e sky130_fd_sc_hd__clkbuf_2
+* Deserialiser clock pins at 10 fF each: two clock gates and a control
+* buffer on each CDR phase, the scan retiming delay cell on ckb_sq
+c_des_ck_d    ck_d   0 30f
+c_des_ckb_d   ckb_d  0 30f
+c_des_ck_e    ck_e   0 30f
+c_des_ckb_e   ckb_e  0 30f
+c_des_ckb_sq  ckb_sq 0 10f
 
-* deserialiser pin wiring
-c_des_ck_d   ck_d   0 4f
-c_des_ckb_d  ckb_d  0 4f
-c_des_ck_e   ck_e   0 4f
-c_des_ckb_e  ckb_e  0 4f
-c_des_ckb_sq ckb_sq 0 4f
+* lane routing, as estimated in rx_lane.sp
+c_rt_ck_d     ck_d   0 20f
+c_rt_ckb_d    ckb_d  0 20f
+c_rt_ck_e     ck_e   0 20f
+c_rt_ckb_e    ckb_e  0 20f
+c_rt_ck_s     ck_s   0 10f
+c_rt_ck_sq    ck_sq  0 15f
+c_rt_ckb_sq   ckb_sq 0 15f
 
 * ----------------------------------------------------------------------------
-* Code sweep
+* Schedule
 * ----------------------------------------------------------------------------
-* The sweep is one transient. Each code is applied at a breakpoint, where the
-* run stops to alter the control sources, and measured over the period that
-* starts at the second rising ck_i crossing after it. Code 0 gets eight
-* periods from the operating point. Codes 16, 32 and 48 flip a sign bit and
-* get four more, because the converters take about four periods to recover
-* from a sign flip but less than one from a weight step.
+* The run is one transient, stopped at each event to alter the control
+* sources. Window n is the period from the n-th rising ck_i crossing (n T).
+*
+* Code sweep: both interpolators step through the codes together. A code is
+* applied at the start of one window and measured in the next. Code 0 gets
+* six windows from the operating point, and codes 16, 32 and 48 four more,
+* because the converters need about four periods after a sign flip.
+*
+* Quadrant crossings: the CDR code is held at 8 while the scan code steps
+* 15 to 16, 31 to 32, 47 to 48 and 63 to 0, each step a quarter period later
+* in its window than the one before. The CDR edges of the four windows after
+* a step are compared with those of the window before it.
+*
+* scan_en: with both codes held, scan_en falls and rises 20 ns later, and the
+* CDR edges of the 16 windows after each step are compared with the window
+* before it.
 *
 * The lane bench needs only a coarse table to pick its CDR code, so it sets
 * pi_code_step in its run's .spiceinit: every pi_code_step-th code is swept,
-* the table holds only those rows and no figure is printed. The step must
-* divide 16, so that the sign flips are still among the codes.
+* the table holds only those rows, and neither the disturbance cases nor any
+* figure is run. The step must divide 16, so the sign flips stay in the sweep.
 .control
 set num_threads=1
 save v(ck_d) v(ckb_d) v(ck_e) v(ckb_e) v(ck_s) v(ckb_s) v(ck_sq) v(ckb_sq)
-+    v(src_i_p) v(src_i_n) v(vdd) i(v_iq) i(v_pi)
++    v(src_i_p) v(src_i_n) v(vdd) i(v_iq) i(v_pi) i(v_pis)
 
 * supply level for the control sources
 op
@@ -191,6 +225,7 @@ let vh     = $vdd_text
 let half   = vh/2
 set half_text = "$&half"
 let period = 1250
+let tclk   = 1.25e-9
 let step   = period/64
 let deg    = 360/period
 let code_step = 1
@@ -202,54 +237,138 @@ if step_ok = 0
   echo "pi sweep void: pi_code_step must divide 16"
   quit 1
 end
+let coarse = code_step gt 1
+let cdr_hold = 8
 
-let crossing = 8
+* events: time, CDR code, scan code, scan_en
+let ev_t    = vector(100)*0
+let ev_cdr  = vector(100)*0
+let ev_scan = vector(100)*0
+let ev_en   = vector(100)*0 + 1
+let events  = 0
+
+let crossing = 6
 let code = code_step
 while code < 64
-  let t_apply = (crossing + 1)*1.25e-9
-  stop when time = $&t_apply
+  let ev_t[events]    = (crossing + 1)*tclk
+  let ev_cdr[events]  = code
+  let ev_scan[events] = code
+  let events = events + 1
   let crossing = crossing + 2 + 4*((code eq 16) | (code eq 32) | (code eq 48))
   let code = code + code_step
 end
-let t_stop = (crossing + 1)*1.25e-9 + 0.05e-9
+let sweep_last = crossing
+let t_stop = (crossing + 1)*tclk + 0.05e-9
 
-* code 0 is the netlist state of the control sources
-tran 20p $&t_stop
-let code = code_step
-while code < 64
-  let quad = floor(code/16)
-  let k    = code - 16*quad
-  let nq   = k
-  if quad = 1
-    let nq = 16 - k
+* windows of the disturbance cases and the window each is compared with
+let case_win  = vector(64)*0
+let case_base = vector(64)*0
+let case_kind = vector(64)*0
+let cases = 0
+if coarse = 0
+  let ev_t[events]    = (sweep_last + 1)*tclk
+  let ev_cdr[events]  = cdr_hold
+  let ev_scan[events] = 15
+  let events = events + 1
+  let base = sweep_last + 6
+  let crossing_step = 0
+  while crossing_step < 4
+    let ev_t[events]    = (base + 1 + crossing_step/4)*tclk
+    let ev_cdr[events]  = cdr_hold
+    let ev_scan[events] = 16*(crossing_step + 1) - 64*(crossing_step eq 3)
+    let events = events + 1
+    let offset = 0
+    while offset < 5
+      let case_win[cases]  = base + offset
+      let case_base[cases] = base
+      let case_kind[cases] = 1
+      let cases = cases + 1
+      let offset = offset + 1
+    end
+    if crossing_step < 3
+      let ev_t[events]    = (base + 5)*tclk
+      let ev_cdr[events]  = cdr_hold
+      let ev_scan[events] = 16*(crossing_step + 1) + 15
+      let events = events + 1
+      let base = base + 7
+    end
+    let crossing_step = crossing_step + 1
   end
-  if quad = 3
-    let nq = 16 - k
+
+  let base = base + 7
+  let toggle = 0
+  while toggle < 2
+    let ev_t[events]    = (base + 1 + 1/8)*tclk
+    let ev_cdr[events]  = cdr_hold
+    let ev_scan[events] = 0
+    let ev_en[events]   = toggle
+    let events = events + 1
+    let offset = 0
+    while offset < 17
+      let case_win[cases]  = base + offset
+      let case_base[cases] = base
+      let case_kind[cases] = 2
+      let cases = cases + 1
+      let offset = offset + 1
+    end
+    let base = base + 16
+    let toggle = toggle + 1
   end
-  alter v_sgn_i dc = vh*((quad eq 1) | (quad eq 2))
-  alter v_sgn_q dc = vh*(quad ge 2)
-  alter v_w0  dc = vh*(nq gt 0)
-  alter v_w1  dc = vh*(nq gt 1)
-  alter v_w2  dc = vh*(nq gt 2)
-  alter v_w3  dc = vh*(nq gt 3)
-  alter v_w4  dc = vh*(nq gt 4)
-  alter v_w5  dc = vh*(nq gt 5)
-  alter v_w6  dc = vh*(nq gt 6)
-  alter v_w7  dc = vh*(nq gt 7)
-  alter v_w8  dc = vh*(nq gt 8)
-  alter v_w9  dc = vh*(nq gt 9)
-  alter v_w10 dc = vh*(nq gt 10)
-  alter v_w11 dc = vh*(nq gt 11)
-  alter v_w12 dc = vh*(nq gt 12)
-  alter v_w13 dc = vh*(nq gt 13)
-  alter v_w14 dc = vh*(nq gt 14)
-  alter v_w15 dc = vh*(nq gt 15)
-  resume
-  let code = code + code_step
+  let en_off_first = base - 24
+  let en_off_last  = base - 16
+  let t_stop = (base + 1)*tclk + 0.05e-9
+end
+
+let event = 0
+while event < events
+  let t_event = ev_t[event]
+  stop when time = $&t_event
+  let event = event + 1
 end
 
 * ----------------------------------------------------------------------------
-* Edges
+* Run
+* ----------------------------------------------------------------------------
+* code 0, scan_en high is the netlist state of the control sources
+tran 20p $&t_stop
+let event = 0
+while event < events
+  let code = ev_cdr[event]
+  let quad = floor(code/16)
+  let on_q = code - 16*quad
+  if (quad = 1) | (quad = 3)
+    let on_q = 16 - on_q
+  end
+  alter v_csi dc = vh*((quad eq 1) | (quad eq 2))
+  alter v_csq dc = vh*(quad ge 2)
+  let bit = 0
+  while bit < 16
+    set source = v_cw$&bit
+    alter $source dc = vh*(on_q gt bit)
+    let bit = bit + 1
+  end
+
+  let code = ev_scan[event]
+  let quad = floor(code/16)
+  let on_q = code - 16*quad
+  if (quad = 1) | (quad = 3)
+    let on_q = 16 - on_q
+  end
+  alter v_ssi dc = vh*((quad eq 1) | (quad eq 2))
+  alter v_ssq dc = vh*(quad ge 2)
+  let bit = 0
+  while bit < 16
+    set source = v_sw$&bit
+    alter $source dc = vh*(on_q gt bit)
+    let bit = bit + 1
+  end
+  alter v_sen dc = vh*ev_en[event]
+  resume
+  let event = event + 1
+end
+
+* ----------------------------------------------------------------------------
+* Phase table
 * ----------------------------------------------------------------------------
 let d_ck   = vector(64)*0
 let d_ckb  = vector(64)*0
@@ -267,15 +386,17 @@ let ref    = v(src_i_p) - v(src_i_n)
 
 echo "# code d_ck d_ckb e_ck e_ckb s_ck s_ckb sq_ck sq_ckb (ps after the ck_i rising crossing, modulo 1250)" > pi_table.txt
 
-let crossing = 8
+let crossing = 6
 let code = 0
 while code < 64
   let crossing = crossing + 2*(code gt 0) + 4*((code eq 16) | (code eq 32) | (code eq 48))
-  let t_nominal = crossing*1.25e-9
+  let t_nominal = crossing*tclk
   let t_search = t_nominal - 0.3e-9
 
   * A failed measurement keeps the value set here, so every edge must also
-  * lie within the period around its reference.
+  * lie within the period around its reference. Edges are searched from
+  * 100 ps before the reference, because a crossing inside the time step
+  * that holds the start of a search can be missed.
   let t_ref = 0
   let t_d_ck = -1
   let t_d_ckb = -1
@@ -291,22 +412,32 @@ while code < 64
   let f_sq_ck = -1
   let a_iq = 0
   let a_pi = 0
+  let a_pis = 0
   meas tran t_ref when ref=0 rise=1 td=$&t_search
-  let t_end = t_ref + 1.25e-9
-  meas tran t_d_ck   when v(ck_d)=$half_text   rise=1 td=$&t_ref
-  meas tran t_d_ckb  when v(ckb_d)=$half_text  rise=1 td=$&t_ref
-  meas tran t_e_ck   when v(ck_e)=$half_text   rise=1 td=$&t_ref
-  meas tran t_e_ckb  when v(ckb_e)=$half_text  rise=1 td=$&t_ref
-  meas tran t_s_ck   when v(ck_s)=$half_text   rise=1 td=$&t_ref
-  meas tran t_s_ckb  when v(ckb_s)=$half_text  rise=1 td=$&t_ref
-  meas tran t_sq_ck  when v(ck_sq)=$half_text  rise=1 td=$&t_ref
-  meas tran t_sq_ckb when v(ckb_sq)=$half_text rise=1 td=$&t_ref
-  meas tran f_d_ck   when v(ck_d)=$half_text   fall=1 td=$&t_ref
-  meas tran f_e_ck   when v(ck_e)=$half_text   fall=1 td=$&t_ref
-  meas tran f_s_ck   when v(ck_s)=$half_text   fall=1 td=$&t_ref
-  meas tran f_sq_ck  when v(ck_sq)=$half_text  fall=1 td=$&t_ref
-  meas tran a_iq avg i(v_iq) from=$&t_ref to=$&t_end
-  meas tran a_pi avg i(v_pi) from=$&t_ref to=$&t_end
+  let t_end = t_ref + tclk
+  let t_early = t_ref - 0.1e-9
+  meas tran t_d_ck   when v(ck_d)=$half_text   rise=1 td=$&t_early
+  meas tran t_d_ckb  when v(ckb_d)=$half_text  rise=1 td=$&t_early
+  meas tran t_e_ck   when v(ck_e)=$half_text   rise=1 td=$&t_early
+  meas tran t_e_ckb  when v(ckb_e)=$half_text  rise=1 td=$&t_early
+  meas tran t_s_ck   when v(ck_s)=$half_text   rise=1 td=$&t_early
+  meas tran t_s_ckb  when v(ckb_s)=$half_text  rise=1 td=$&t_early
+  meas tran t_sq_ck  when v(ck_sq)=$half_text  rise=1 td=$&t_early
+  meas tran t_sq_ckb when v(ckb_sq)=$half_text rise=1 td=$&t_early
+
+  * A late rise takes the low time before it, so that no edge used for the
+  * duty cycle lies beyond the next code's step.
+  let t_back = t_d_ck - 0.75*tclk*(t_d_ck gt (t_ref + tclk/2))
+  meas tran f_d_ck when v(ck_d)=$half_text fall=1 td=$&t_back
+  let t_back = t_e_ck - 0.75*tclk*(t_e_ck gt (t_ref + tclk/2))
+  meas tran f_e_ck when v(ck_e)=$half_text fall=1 td=$&t_back
+  let t_back = t_s_ck - 0.75*tclk*(t_s_ck gt (t_ref + tclk/2))
+  meas tran f_s_ck when v(ck_s)=$half_text fall=1 td=$&t_back
+  let t_back = t_sq_ck - 0.75*tclk*(t_sq_ck gt (t_ref + tclk/2))
+  meas tran f_sq_ck when v(ck_sq)=$half_text fall=1 td=$&t_back
+  meas tran a_iq  avg i(v_iq)  from=$&t_ref to=$&t_end
+  meas tran a_pi  avg i(v_pi)  from=$&t_ref to=$&t_end
+  meas tran a_pis avg i(v_pis) from=$&t_ref to=$&t_end
 
   let row = vector(8)
   let row[0] = (t_d_ck - t_ref)*1e12
@@ -324,10 +455,7 @@ while code < 64
   let high[3] = (f_sq_ck - t_sq_ck)*1e12
   let high = high + period*(high lt 0)
   let ok = abs(t_ref - t_nominal) lt 20e-12
-  let ok = ok & (vecmin(row) gt -50) & (vecmax(row) lt period)
-
-  * The search interpolates across its start, so an edge up to one time
-  * step before the reference can be returned. It belongs at the period end.
+  let ok = ok & (vecmin(row) gt -150) & (vecmax(row) lt period)
   let row = row + period*(row lt 0)
   let ok = ok & (vecmin(high) gt 0) & (vecmax(high) lt period)
   let valid = valid & ok
@@ -345,7 +473,7 @@ while code < 64
   let duty[4*code+2] = high[2]
   let duty[4*code+3] = high[3]
   let i_iq[code] = -a_iq*1e3
-  let i_pi[code] = -a_pi*1e3
+  let i_pi[code] = -(a_pi + a_pis)*1e3
   let c0 = row[0]
   let c1 = row[1]
   let c2 = row[2]
@@ -358,7 +486,7 @@ while code < 64
 
   let code = code + code_step
 end
-if code_step > 1
+if coarse = 1
   if valid = 1
     echo "pi coarse sweep: codes in steps of $&code_step in pi_table.txt, no figures"
     quit 0
@@ -366,6 +494,72 @@ if code_step > 1
   echo "pi sweep void: an edge was not found within its period"
   quit 1
 end
+
+* ----------------------------------------------------------------------------
+* CDR edges in the disturbance cases
+* ----------------------------------------------------------------------------
+let case_d_ck  = vector(64)*0
+let case_d_ckb = vector(64)*0
+let case_e_ck  = vector(64)*0
+let case_e_ckb = vector(64)*0
+let move_quadrant = 0
+let move_scan_en  = 0
+let index = 0
+while index < cases
+  let t_nominal = case_win[index]*tclk
+  let t_search = t_nominal - 0.3e-9
+  let t_ref = 0
+  let t_d_ck = -1
+  let t_d_ckb = -1
+  let t_e_ck = -1
+  let t_e_ckb = -1
+  meas tran t_ref when ref=0 rise=1 td=$&t_search
+  let t_early = t_ref - 0.1e-9
+  meas tran t_d_ck   when v(ck_d)=$half_text   rise=1 td=$&t_early
+  meas tran t_d_ckb  when v(ckb_d)=$half_text  rise=1 td=$&t_early
+  meas tran t_e_ck   when v(ck_e)=$half_text   rise=1 td=$&t_early
+  meas tran t_e_ckb  when v(ckb_e)=$half_text  rise=1 td=$&t_early
+  let row = vector(4)
+  let row[0] = (t_d_ck - t_ref)*1e12
+  let row[1] = (t_d_ckb - t_ref)*1e12
+  let row[2] = (t_e_ck - t_ref)*1e12
+  let row[3] = (t_e_ckb - t_ref)*1e12
+  let ok = abs(t_ref - t_nominal) lt 20e-12
+  let ok = ok & (vecmin(row) gt -150) & (vecmax(row) lt period)
+  let valid = valid & ok
+  let row = row + period*(row lt 0)
+  let case_d_ck[index]  = row[0]
+  let case_d_ckb[index] = row[1]
+  let case_e_ck[index]  = row[2]
+  let case_e_ckb[index] = row[3]
+
+  let base = case_base[index]
+  let first = index - (case_win[index] - base)
+  let moves = vector(4)
+  let moves[0] = row[0] - case_d_ck[first]
+  let moves[1] = row[1] - case_d_ckb[first]
+  let moves[2] = row[2] - case_e_ck[first]
+  let moves[3] = row[3] - case_e_ckb[first]
+  let moves = moves - period*floor(moves/period + 0.5)
+  let worst = vecmax(abs(moves))
+  if (case_kind[index] = 1) & (worst > move_quadrant)
+    let move_quadrant = worst
+  end
+  if (case_kind[index] = 2) & (worst > move_scan_en)
+    let move_scan_en = worst
+  end
+  let index = index + 1
+end
+
+* scan pair supply with scan_en low, after its first 10 ns
+let t_from = en_off_first*tclk
+let t_to   = en_off_last*tclk
+let a_off = 1
+let a_cdr = 1
+meas tran a_off avg i(v_pis) from=$&t_from to=$&t_to
+meas tran a_cdr avg i(v_pi)  from=$&t_from to=$&t_to
+let scan_off_ua = -a_off*1e6
+let cdr_pair_ma = -a_cdr*1e3
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -458,6 +652,37 @@ while pair < 4
   let pair = pair + 1
 end
 
+* Rising ckb against the rising ck half a period earlier. In the CDR pair
+* both edges clock slicers. In the scan pair only ck_s and ckb_sq are used,
+* and ckb_s and ck_sq carry far less load, so its spacing is printed apart.
+let spacing_cdr = 0
+let spacing_scan = 0
+let slice = 0
+while slice < 4
+  if slice = 0
+    let spacing = d_ckb - d_ck
+  end
+  if slice = 1
+    let spacing = e_ckb - e_ck
+  end
+  if slice = 2
+    let spacing = s_ckb - s_ck
+  end
+  if slice = 3
+    let spacing = sq_ckb - sq_ck
+  end
+  let spacing = spacing - period/2
+  let spacing = spacing - period*floor(spacing/period + 0.5)
+  let error = vecmax(abs(spacing))
+  if (slice < 2) & (error > spacing_cdr)
+    let spacing_cdr = error
+  end
+  if (slice > 1) & (error > spacing_scan)
+    let spacing_scan = error
+  end
+  let slice = slice + 1
+end
+
 * ck high time, the one furthest from half a period
 let duty_pct = 100*duty/period
 let duty_high = vecmax(duty_pct)
@@ -470,17 +695,23 @@ end
 let iq_ma = mean(i_iq)
 let pi_ma = mean(i_pi)
 
-* A void sweep prints no figures, so signoff reads the rows as missing.
+* A void run prints no figures, so signoff reads the rows as missing.
 if valid = 1
   echo "inl_deg = $&inl_worst"
   echo "backward_steps = $&backward_steps"
   echo "dnl_max_deg = $&dnl_worst"
   echo "duty_worst_pct = $&duty_worst"
   echo "quad_error_deg = $&quad_worst"
+  echo "ckb_spacing_ps = $&spacing_cdr"
+  echo "ckb_spacing_scan_ps = $&spacing_scan"
+  echo "cdr_move_quadrant_ps = $&move_quadrant"
+  echo "cdr_move_scan_en_ps = $&move_scan_en"
   echo "iq_buf_ma = $&iq_ma"
   echo "pi_slice_ma = $&pi_ma"
+  echo "cdr_pair_ma = $&cdr_pair_ma"
+  echo "scan_pair_off_ua = $&scan_off_ua"
 else
-  echo "pi sweep void: an edge was not found within its period"
+  echo "pi run void: an edge was not found within its period"
 end
 .endc
 

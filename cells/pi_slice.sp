@@ -2,38 +2,88 @@
 * pi_slice.sp                 Current-mode I/Q phase interpolator slice
 * ============================================================================
 
-.subckt pi_slice i_p i_n q_p q_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sgn_i sgn_q vbn ck ckb vdd vss
+.subckt pi_slice i_p i_n q_p q_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12
++ w13 w14 w15 sgn_i sgn_q en vb ck ckb vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+xm_en_p    en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_en_n    en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The tails' common source is switched, so their gates stay on vb. Switching
+* the gates instead moved the CDR clocks by 13 ps after scan_en rose, because
+* the gate charge of the scan tails reached vbn through the shared reference.
+xm_tail_en ts en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8
++          ad=1.45 as=1.45 pd=10.58 ps=10.58
+c_ts       ts vss 10f
 
 * ----------------------------------------------------------------------------
 * Sign select
 * ----------------------------------------------------------------------------
-* inverters for the crossed pass devices, minimum size on static levels
-xm_sgi_inp sgn_i_b sgn_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* Each pass-gate line has its own driver with a strong pull-up and a long,
+* weak pull-down, so a line turns its pair off fast and on slowly. The
+* crossed line's pull-down waits for a second inverter, so in both
+* directions the pair being turned off opens before the other closes and no
+* sign change bridges the I or Q buses that all four slices share. The slow
+* close also softens the charge the gate lines take from the buses, which
+* moves the other slices' edges less with longer pull-downs.
+
+* I axis
+xm_si_inp  sgn_i_b sgn_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_si_inn  sgn_i_b sgn_i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++          ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_si_dlp  sgn_i_d sgn_i_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_sgi_inn sgn_i_b sgn_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xm_si_dln  sgn_i_d sgn_i_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_sgq_inp sgn_q_b sgn_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xm_gis_p   gi_str sgn_i_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_gis_n   gi_str sgn_i_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_sgq_inn sgn_q_b sgn_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xm_gix_p   gi_crs sgn_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_gix_n   gi_crs sgn_i_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Q axis
+xm_sq_inp  sgn_q_b sgn_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_sq_inn  sgn_q_b sgn_q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++          ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_sq_dlp  sgn_q_d sgn_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sq_dln  sgn_q_d sgn_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_gqs_p   gq_str sgn_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_gqs_n   gq_str sgn_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_gqx_p   gq_crs sgn_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_gqx_n   gq_crs sgn_q_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Pass devices are PMOS only, because the clocks sit near VDD where an
 * NMOS would be off. 4 um keeps the gate line RC near 20 ps.
-xm_pi_pp   ia_p sgn_i i_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pi_pp   ia_p gi_str i_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_pi_nn   ia_n sgn_i i_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pi_nn   ia_n gi_str i_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_pi_np   ia_p sgn_i_b i_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pi_np   ia_p gi_crs i_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_pi_pn   ia_n sgn_i_b i_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pi_pn   ia_n gi_crs i_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_pq_pp   qa_p sgn_q q_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pq_pp   qa_p gq_str q_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_pq_nn   qa_n sgn_q q_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pq_nn   qa_n gq_str q_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_pq_np   qa_p sgn_q_b q_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pq_np   qa_p gq_crs q_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_pq_pn   qa_n sgn_q_b q_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xm_pq_pn   qa_n gq_crs q_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate lines along 16 units
@@ -41,8 +91,10 @@ c_ia_p     ia_p vss 25f
 c_ia_n     ia_n vss 25f
 c_qa_p     qa_p vss 25f
 c_qa_n     qa_n vss 25f
-c_sgn_i_b  sgn_i_b vss 2f
-c_sgn_q_b  sgn_q_b vss 2f
+c_gi_str   gi_str vss 2f
+c_gi_crs   gi_crs vss 2f
+c_gq_str   gq_str vss 2f
+c_gq_crs   gq_crs vss 2f
 
 * ----------------------------------------------------------------------------
 * Unit cells
@@ -56,7 +108,7 @@ xm_w0_p    wb0 w0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w0_n    wb0 w0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t0      t0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t0      t0 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si0     si0 wb0 t0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,7 +128,7 @@ xm_w1_p    wb1 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w1_n    wb1 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t1      t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t1      t1 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si1     si1 wb1 t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -96,7 +148,7 @@ xm_w2_p    wb2 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w2_n    wb2 w2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t2      t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t2      t2 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si2     si2 wb2 t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,7 +168,7 @@ xm_w3_p    wb3 w3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w3_n    wb3 w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t3      t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t3      t3 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si3     si3 wb3 t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,7 +188,7 @@ xm_w4_p    wb4 w4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w4_n    wb4 w4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t4      t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t4      t4 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si4     si4 wb4 t4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,7 +208,7 @@ xm_w5_p    wb5 w5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w5_n    wb5 w5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t5      t5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t5      t5 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si5     si5 wb5 t5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -176,7 +228,7 @@ xm_w6_p    wb6 w6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w6_n    wb6 w6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t6      t6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t6      t6 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si6     si6 wb6 t6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -196,7 +248,7 @@ xm_w7_p    wb7 w7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w7_n    wb7 w7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t7      t7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t7      t7 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si7     si7 wb7 t7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -216,7 +268,7 @@ xm_w8_p    wb8 w8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w8_n    wb8 w8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t8      t8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t8      t8 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si8     si8 wb8 t8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -236,7 +288,7 @@ xm_w9_p    wb9 w9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w9_n    wb9 w9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t9      t9 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t9      t9 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si9     si9 wb9 t9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -256,7 +308,7 @@ xm_w10_p   wb10 w10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w10_n   wb10 w10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t10     t10 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t10     t10 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si10    si10 wb10 t10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -276,7 +328,7 @@ xm_w11_p   wb11 w11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w11_n   wb11 w11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t11     t11 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t11     t11 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si11    si11 wb11 t11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -296,7 +348,7 @@ xm_w12_p   wb12 w12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w12_n   wb12 w12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t12     t12 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t12     t12 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si12    si12 wb12 t12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -316,7 +368,7 @@ xm_w13_p   wb13 w13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w13_n   wb13 w13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t13     t13 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t13     t13 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si13    si13 wb13 t13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -336,7 +388,7 @@ xm_w14_p   wb14 w14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w14_n   wb14 w14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t14     t14 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t14     t14 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si14    si14 wb14 t14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -356,7 +408,7 @@ xm_w15_p   wb15 w15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_w15_n   wb15 w15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_t15     t15 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+xm_t15     t15 vb ts vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 +          ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_si15    si15 wb15 t15 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -384,31 +436,34 @@ c_on       on vss 20f
 * ----------------------------------------------------------------------------
 * CML to CMOS
 * ----------------------------------------------------------------------------
-* Replica of the first inverter at its own trip point, four times wider so
-* that a code step does not leave the bias settling for several periods.
-xm_rep_p   trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4
-+          ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_rep_n   trip trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
-+          ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc_trip    trip vss     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-c_trip     trip vss 5f
-
-* AC coupling, one side each. With 2.5 kohm and 100 fF the edges settle
-* to 1 ps about four periods after a start or a sign flip.
+* AC coupling into inverters biased at their own trip point by a feedback
+* resistor. With a replica bias instead, most slices stopped toggling in a
+* tt mismatch run. With en low the heads open and the outputs are pulled
+* low, which leaves ck and ckb low and draws no current.
 xc_cc_ck   on ac_ck       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xr_bi_ck   trip ac_ck vss sky130_fd_pr__res_high_po w=0.35 l=1.55
 xc_cc_ckb  op ac_ckb       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xr_bi_ckb  trip ac_ckb vss sky130_fd_pr__res_high_po w=0.35 l=1.55
+* long feedback resistors load the inputs little at 800 MHz
+xr_fb_ck   b_ck ac_ck vss sky130_fd_pr__res_high_po w=0.35 l=30
+xr_fb_ckb  b_ckb ac_ckb vss sky130_fd_pr__res_high_po w=0.35 l=30
 
-* first gain stage, same ratio as the replica
-xm_a_ck_p  b_ck ac_ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* Wide heads drop little. A first stage of 2 um and 1 um swings b_ck by
+* 1.2 V at tt.
+xm_h_ck    h_ck en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++          ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_h_ckb   h_ckb en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++          ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_a_ck_p  b_ck ac_ck h_ck vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++          ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_a_ck_n  b_ck ac_ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_a_ck_n  b_ck ac_ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+          ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_a_ckb_p b_ckb ac_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xm_a_ckb_p b_ckb ac_ckb h_ckb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++          ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_a_ckb_n b_ckb ac_ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_a_ckb_n b_ckb ac_ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+          ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_o_ck    b_ck en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_o_ckb   b_ckb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 c_ac_ck    ac_ck vss 3f
 c_ac_ckb   ac_ckb vss 3f
@@ -416,8 +471,7 @@ c_ac_ckb   ac_ckb vss 3f
 * ----------------------------------------------------------------------------
 * Clock drivers
 * ----------------------------------------------------------------------------
-* fan-out of about four per stage into 100 fF of slicer, deserialiser and
-* route
+* fan-out of about four per stage into the slicer, deserialiser and route
 xm_c_ck_p  c_ck b_ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
 +          ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_c_ck_n  c_ck b_ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
@@ -435,8 +489,8 @@ xm_d_ckb_p ckb c_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6
 xm_d_ckb_n ckb c_ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=6
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* route to slicers and deserialiser
-c_ck       ck vss 40f
-c_ckb      ckb vss 40f
+* driver outputs within the slice
+c_ck       ck vss 10f
+c_ckb      ckb vss 10f
 
 .ends pi_slice
