@@ -193,8 +193,8 @@ c_rt_ckb_sq   ckb_sq 0 15f
 *
 * Code sweep: both interpolators step through the codes together. A code is
 * applied at the start of one window and measured in the next. Code 0 gets
-* six windows from the operating point, and codes 16, 32 and 48 four more,
-* because the converters need about four periods after a sign flip.
+* six windows from the operating point, and codes 16, 32 and 48 four more
+* for the converters to settle after a sign flip.
 *
 * Quadrant crossings: the CDR code is held at 8 while the scan code steps
 * 15 to 16, 31 to 32, 47 to 48 and 63 to 0, each step a quarter period later

@@ -1,0 +1,178 @@
+..  ==========================================================================
+..  notes_pi.rst                 Interpolator notes and bench results
+..  ==========================================================================
+
+=====================================
+sescan-rx phase interpolator notes
+=====================================
+
+1. Design
+=========
+
+Each pi_slice sums 16 unit cells of 50 uA between its I and Q pairs into
+1 kohm loads, AC-couples the two summing nodes into inverters biased at their
+own trip point by a feedback resistor, and drives ck and ckb through two
+inverter stages. The quadrant signs select the bus polarity through PMOS pass
+pairs whose gate lines have separate drivers with a strong pull-up and a
+3 um long pull-down, so the pair being released opens before the other
+closes. With en low the tails' common source opens, the first inverters lose
+their heads and their outputs are pulled low, so ck and ckb rest low and the
+slice draws a few microamperes. The tails' gates stay on vb in both states.
+
+The slice's ports are listed in the following table.
+
+==============================  ==============================================
+Port                            Use
+==============================  ==============================================
+i_p i_n q_p q_n                 quadrature buses from the two iq_buf cells
+w0 .. w15                       thermometer word, high steers a unit to Q
+sgn_i sgn_q                     quadrant signs, 1 crosses the pair
+en                              high runs the slice, tied high in the CDR pair
+vb                              tail bias, vbn for the CDR pair, vbs for scan
+ck ckb                          clock outputs, rail to rail
+vdd vss                         supply
+==============================  ==============================================
+
+A slice holds 187 transistor instances (218 with each m counted), against
+170 (200) before. The enable adds 3, the sign drivers 12 and the converter 2,
+and the converter has no replica. The bench holds 780 instances: four
+slices, two iq_buf cells of 3, five StrongARM clock loads of 5 and the
+bias cell's reference.
+
+2. Bench
+========
+
+benches/pi.sp holds both iq_buf cells, the bias cell, the CDR pair on vbn and
+the scan pair on vbs with its own enable. Each clock net is loaded as in the
+lane: the clocked devices of a StrongARM on ck_d, ckb_d, ck_e, ckb_e and ck_s,
+10 fF for each deserialiser clock pin (three on each CDR phase, one on
+ckb_sq) and the route estimates of rx_lane.sp. The transient runs three
+cases one after the other:
+
+* the code sweep, both pairs together, one window to settle and one to
+  measure at each code, five windows at a sign flip;
+* the quadrant crossings, with the CDR code held at 8 while the scan code
+  steps 15 to 16, 31 to 32, 47 to 48 and 63 to 0, each CDR edge of the next
+  four periods compared with the period before the step;
+* scan_en falling and, 20 ns later, rising, with both codes held, each CDR
+  edge of the next 16 periods compared with the period before the step.
+
+With pi_code_step set in .spiceinit the deck sweeps every pi_code_step-th
+code, writes pi_table.txt and quits without the other cases or any figure.
+This is how benches/lane.py runs it.
+
+The table file is written into the run folder as pi_table.txt. Its first line
+is a comment, and each further line holds the code and eight rising edges in
+picoseconds after the rising ck_i crossing, modulo 1250, in this order:
+d_ck d_ckb e_ck e_ckb s_ck s_ckb sq_ck sq_ckb.
+
+3. Results
+==========
+
+All figures below come from the schematic. They were printed by the pi bench
+(signoff sim, one corner a run) with the committed deck and cells.
+
+The figures at each corner are given in the following table.
+
+==========================  ======  ======  ======  ==============
+Figure                      tt      ss      ff      Row
+==========================  ======  ======  ======  ==============
+inl_deg                     5.16    6.60    6.50    at most 15
+backward_steps              0       0       0       0
+dnl_max_deg                 3.93    3.23    4.02
+duty_worst_pct              48.95   50.79   48.89   45 to 55
+quad_error_deg              7.55    9.36    5.70    at most 10
+ckb_spacing_ps              4.26    6.30    4.38    at most 10
+ckb_spacing_scan_ps         26.3    36.4    22.2
+cdr_move_quadrant_ps        10.4    17.1    8.1     at most 10
+cdr_move_scan_en_ps         7.1     9.0     6.9     at most 10
+iq_buf_ma                   1.92    1.87    1.95
+pi_slice_ma                 3.86    3.68    4.04
+cdr_pair_ma                 2.11    2.00    2.21
+scan_pair_off_ua            6.0     10.8    2.8
+==========================  ======  ======  ======  ==============
+
+pi_slice_ma is the four slices' supply current during the sweep, cdr_pair_ma
+the CDR pair's and scan_pair_off_ua the scan pair's with scan_en low.
+
+The CPU time of each run (user and system, signoff sim on a shared machine
+with eight workers) is given in the following table.
+
+=========================================  ======  ======  ======
+Run, CPU minutes                           tt      ss      ff
+=========================================  ======  ======  ======
+pi bench, full                             7.5     7.5     8.2
+pi bench, coarse table of lane.py, step 4  1.7
+=========================================  ======  ======  ======
+
+The ck to ckb spacing of the scan pair is printed apart
+(ckb_spacing_scan_ps), because ckb_s drives no load and ck_sq only its route,
+so the pair's spacing is set by its load imbalance. Neither ckb_s nor ck_sq
+clocks anything.
+
+4. Mismatch run
+===============
+
+The spacing under mismatch comes from benches/pi_spacing.sp, which runs code
+0 and code 8 for a few periods and prints the signed spacing of each slice.
+Its rows sit in signoff/sweeps/pi_spacing.toml, outside CI, and are run with
+the following command.
+
+::
+
+   signoff sim signoff/sweeps/pi_spacing.toml pi_spacing --corner tt --samples 16 -j 1
+
+The results of one run (16 samples at tt, 9.3 CPU minutes) are given in the
+following table. Both rows are missed, which is finding 5.3.
+
+============  ========  ========  ==================  ==========
+Figure        Mean      Sigma     Mean +- 3 sigma     Row
+============  ========  ========  ==================  ==========
+spacing_d_ps  2.2       15.1      -43.0 to 47.3       -10 to 10
+spacing_e_ps  0.2       17.1      -51.0 to 51.3       -10 to 10
+============  ========  ========  ==================  ==========
+
+5. Failures
+===========
+
+5.1 Converter stopped under mismatch
+   The replica-biased converter stopped toggling in 12 of 16 slices at tt
+   mismatch (four samples of the four slices, the cell as it was before this
+   work). Its first stage swung b_ck only from 0.40 V to 1.28 V without
+   mismatch, so an offset against the replica left the second stage
+   unswitched. The first inverters are now biased at their own trip point
+   through a feedback resistor and swing b_ck from 0.22 V to 1.46 V.
+
+5.2 Long first inverters
+   First inverters of 0.5 um length, for less Vt mismatch, swung b_ck only
+   from 0.03 V to 0.60 V and gave no clock. They stay at 0.15 um.
+
+5.3 ck to ckb spacing under mismatch
+   The signed spacing of the CDR slices has a sigma of 15 to 17 ps at tt
+   (section 4), against 3.3 ps for the 10 ps at 3 sigma. Trial runs with
+   the first converter stage at 2, 4 and 8 times the old area gave nearly the
+   same spread, so the first inverters' trip points do not set it. This is
+   open.
+
+5.4 Edge search missing a crossing
+   At code 34 (tt) d_ck read 1261.5 ps, one period late, because a crossing
+   inside the time step that holds the start of a search was skipped. Every
+   search now starts 100 ps before its reference.
+
+5.5 Duty cycle read across the next code
+   The high time of a late rise ended after the next code's step, and at
+   code 63, before the CDR code jumps to 8, the sq slice read 44.2 % at ss. A
+   late rise now takes the low time before it.
+
+5.6 scan_en kick through the shared reference
+   With the tails switched at their gates, the CDR edges moved 13.1 ps after
+   scan_en rose (tt) and recovered over more than 20 ns, because the scan
+   tails' gate charge reached vbn through the reference diode that vbn and vbs
+   share. Switching the tails' common source gave 7.1 ps.
+
+5.7 Quadrant crossing kick
+   The break-before-make sign drivers remove the bridging of i_p to i_n, but
+   the first period after a scan quadrant crossing still moves a CDR edge by
+   10.4 ps at tt and 17.1 ps at ss, against the 10 ps row. The kick grew as
+   the close got faster (12.9, 11.0 and 10.4 ps with pull-downs of 0.8, 1.5
+   and 3 um length at tt), and it is gone within two periods. This is open.
