@@ -149,10 +149,10 @@ spacing_e_ps  0.2       17.1      -51.0 to 51.3       -10 to 10
 
 5.3 ck to ckb spacing under mismatch
    The signed spacing of the CDR slices has a sigma of 15 to 17 ps at tt
-   (section 4), against 3.3 ps for the 10 ps at 3 sigma. Trial runs with
-   the first converter stage at 2, 4 and 8 times the old area gave nearly the
-   same spread, so the first inverters' trip points do not set it. This is
-   open.
+   (section 4), against 3.3 ps for the 10 ps at 3 sigma. Trial runs of four
+   samples with the first converter stage at 2 and 4 times the old area, and
+   with the second stage doubled, gave nearly the same values, so the first
+   inverters' trip points do not set it. This is open.
 
 5.4 Edge search missing a crossing
    At code 34 (tt) d_ck read 1261.5 ps, one period late, because a crossing
