@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test check lane bench logic model-rate plots clean
+.PHONY: all model test check lane bench logic model-rate pi-spacing plots clean
 
 all: model
 
@@ -60,6 +60,13 @@ bench:
 
 logic:
 	tb/logic/run.sh
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, results recorded in doc/
+# ----------------------------------------------------------------------------
+# ck to ckb spacing of every slice over 16 mismatch samples at tt
+pi-spacing:
+	signoff sim sweeps/pi_spacing.toml pi_spacing --corner tt --samples 16
 
 # bits a second of the link model with the logic, on one core (a benchmark)
 model-rate: model

@@ -115,12 +115,12 @@ clocks anything.
 
 The spacing under mismatch comes from benches/pi_spacing.sp, which runs code
 0 and code 8 for a few periods and prints the signed spacing of each slice.
-Its rows sit in signoff/sweeps/pi_spacing.toml, outside CI, and are run with
+Its rows sit in sweeps/pi_spacing.toml, outside CI, and are run with
 the following command.
 
 ::
 
-   signoff sim signoff/sweeps/pi_spacing.toml pi_spacing --corner tt --samples 16 -j 1
+   make pi-spacing
 
 The results of one run (16 samples at tt, 9.3 CPU minutes) are given in the
 following table. Both rows are missed, which is finding 5.3.
