@@ -9,17 +9,16 @@ Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
 and SIGNOFF_CORNER set), or by hand with the same variables."""
 
 import concurrent.futures
-import contextlib
-import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# trim drivers in the lane and the slicer bench's drivers and clock buffers
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TOOL = ROOT / "build" / "model" / "sescan_measure"
 
 UI_PS = 625.0
@@ -32,23 +31,24 @@ CODES = 64
 SOURCE_SWING = 0.6       # V pp differential into a matched load
 SOURCE_RAMP_PS = 100.0   # 0-100 % of a linear edge, 60 ps 20-80 %
 DATA_START_PS = 3000.0   # first bit edge, after the clocks start
-LANE_RUNS = 2            # lane transients, run side by side
-RUN_BITS = 160           # each run loses the deser's latency and its edges
+RUN_BITS = 290           # one transient, less the deser's latency and its edges
+SCAN_BITS = 180          # scan path on for these, then mission mode
+MISSION_SETTLE_PS = 20000.0  # after scan_en falls, before the mission current
 SETTLE_BITS = 12         # channel and CTLE settling after the source leaves rest
 CLOCK_SWING = 0.4        # V pp per side, 0.8 V pp differential
 CLOCK_RAMP_PS = 100.0
 CLOCK_START_PS = 500.0   # ck_i differential rising crossing
 BIAS_CURRENT = 100e-6
 CONTROL_OHMS = 1000.0
+TRIM_ROUTE_OHMS = 300.0  # logic output to a slicer's enable line, estimated
+TRIM_ROUTE_FARADS = 20e-15
 MAX_STEP_PS = 20         # the lane's edges set finer steps themselves
 PI_CODE_STEP = 4         # the lane's coarse interpolator table
+PI_COLUMNS = ("d_ck", "d_ckb", "e_ck", "e_ckb", "s_ck", "s_ckb", "sq_ck", "sq_ckb")
+SLICER_NOISE_MV = 1.0    # StrongARM's own input noise, assumed; .noise cannot see a clocked latch
+NOISE_BAND_HZ = (1e6, 10e9)
 FRONT_CLOCK_RAMP_PS = 60 # slicer clocks of the front-end pulse deck, 0-100 %
 FRONT_CLOCK_OHMS = 100   # and their source impedance
-LANE_SLOTS = 4           # whole-lane decks at once over all corners
-LANE_DECK_MB = 3300      # what ngspice holds for one whole-lane deck
-RESERVED_FOR = ("ff",)   # corners whose transients run longest
-RESERVED_SLOTS = 2       # slots that only those corners take
-MEMORY_RESERVE_MB = 2500 # left free for the other benches
 
 
 class LaneError(RuntimeError):
@@ -93,7 +93,7 @@ NGSPICE_ERROR = re.compile(
     r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
 
-def ngspice(env, name, body, includes=(), whole_lane=False, settings=()):
+def ngspice(env, name, body, includes=(), settings=()):
     """Runs one deck in its own folder and returns its output."""
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,102 +101,22 @@ def ngspice(env, name, body, includes=(), whole_lane=False, settings=()):
     deck = folder / "run.sp"
     lines = [f"* {name} at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {STANDARD_CELLS}"]
     lines += [f".include {ROOT / path}" for path in includes]
     deck.write_text("\n".join(lines) + "\n" + body + "\n.end\n")
-    run_env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    # bench decks include the front end from $ROOT, as under signoff
+    run_env = dict(os.environ, SPICE_USERINIT_DIR=str(init), ROOT=str(ROOT), PWD=str(ROOT))
     log = folder / "run.log"
-    with contextlib.ExitStack() as held:
-        admission = None
-        if whole_lane:
-            held.enter_context(lane_slot(env["SIGNOFF_CORNER"]))
-            admission = held.enter_context(file_lock(SLOT_FOLDER / "admission.lock"))
-            wait_for_memory()
-        with open(log, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
-                                       stdout=output, stderr=subprocess.STDOUT)
-            if admission is not None:
-                # The next deck is admitted once this one holds its memory.
-                while process.poll() is None and resident_mb(process.pid) < 0.8 * LANE_DECK_MB:
-                    time.sleep(2)
-                fcntl.flock(admission, fcntl.LOCK_UN)
-            returncode = process.wait()
+    with open(log, "w") as output:
+        returncode = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
+                                    stdout=output, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     bad = NGSPICE_ERROR.search(text)
     if returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {returncode}"
         fail(f"ngspice failed in {name}: {reason}; see {log}")
     return folder, text
-
-
-# ----------------------------------------------------------------------------
-# Memory
-# ----------------------------------------------------------------------------
-# ngspice holds about 0.7 MB for every kit transistor, so a deck of the whole
-# lane takes about 3.2 GB. The three corners run at once, and without these
-# limits their decks outgrow the machine's memory.
-SLOT_FOLDER = ROOT / "build" / "lane-slots"
-
-
-def meminfo_mb(key):
-    for line in Path("/proc/meminfo").read_text().splitlines():
-        if line.startswith(key + ":"):
-            return int(line.split()[1]) // 1024
-    fail(f"/proc/meminfo has no {key} line")
-
-
-def resident_mb(pid):
-    try:
-        status = Path(f"/proc/{pid}/status").read_text()
-    except OSError:
-        return 0
-    match = re.search(r"^VmRSS:\s+(\d+)", status, re.M)
-    return int(match.group(1)) // 1024 if match else 0
-
-
-def wait_for_memory():
-    need = LANE_DECK_MB + MEMORY_RESERVE_MB
-    if meminfo_mb("MemTotal") < need:
-        fail(f"a whole-lane deck needs {need} MB free and the machine has "
-             f"{meminfo_mb('MemTotal')} MB in all")
-    while meminfo_mb("MemAvailable") < need:
-        time.sleep(2)
-
-
-@contextlib.contextmanager
-def file_lock(path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield handle
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-@contextlib.contextmanager
-def lane_slot(corner):
-    """Holds one of LANE_SLOTS lock files while a whole-lane deck runs.
-
-    The ff transients run longest, so the first RESERVED_SLOTS slots are kept
-    for the corners in RESERVED_FOR; those corners may take any slot."""
-    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    first = 0 if corner in RESERVED_FOR else RESERVED_SLOTS
-    while True:
-        for slot in range(first, LANE_SLOTS):
-            handle = open(SLOT_FOLDER / f"slot{slot}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield slot
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(2)
 
 
 def deck_body(path):
@@ -247,12 +167,22 @@ def pi_controls(code):
     return [1 if bit < on_q else 0 for bit in range(16)], sign_i, sign_q
 
 
-def trim_bits(code):
-    """Sign-magnitude trim: bits 5..0 magnitude, bit 6 set for a negative code."""
+def trim_lines(code):
+    """Active-low enable lines of a sign-magnitude trim code, tp0..6 then tn0..6.
+
+    Lines 0 to 3 carry the low magnitude bits, lines 4 to 6 a thermometer of
+    the upper two; a positive code drives the tp lines."""
     if not -63 <= code <= 63:
         fail(f"trim code out of range: {code}")
     magnitude = abs(code)
-    return [(magnitude >> bit) & 1 for bit in range(6)] + [1 if code < 0 else 0]
+    upper = magnitude >> 4
+    enabled = [(magnitude >> bit) & 1 for bit in range(4)] + [1 if upper > level else 0 for level in range(3)]
+    idle = [0] * 7
+    tp, tn = (enabled, idle) if code > 0 else (idle, enabled)
+    return [1 - bit for bit in tp + tn]
+
+
+TRIM_LINES = [f"tp{line}" for line in range(7)] + [f"tn{line}" for line in range(7)]
 
 
 def dac_bits(code):
@@ -341,8 +271,22 @@ def supplies():
             f"ibias vdd ibias {BIAS_CURRENT:g}"]
 
 
-def lane_drive(codes, vdd):
-    """Drives the flat lane netlist's control words as DC levels through 1 kohm."""
+def trim_drive(slicer, code):
+    """Trim lines of one slicer through a kit inverter, the strength of a logic
+    flop's output, and an estimated route."""
+    lines = [f"* trim lines of {slicer}, code {code}"]
+    for line, level in zip(TRIM_LINES, trim_lines(code)):
+        net = f"trim_{slicer}_{line}"
+        lines.append(f"vt_{net} t_{net} 0 {{{0 if level else 'vdd'}}}")
+        lines.append(f"xdt_{net} t_{net} vss vss vdd vdd b_{net} sky130_fd_sc_hd__inv_1")
+        lines.append(f"rt_{net} b_{net} {net} {TRIM_ROUTE_OHMS:g}")
+        lines.append(f"ct_{net} {net} vss {TRIM_ROUTE_FARADS:g}")
+    return lines
+
+
+def lane_drive(codes, vdd, scan_off_ps):
+    """Drives the flat lane netlist's control words as DC levels through 1 kohm,
+    the trims through kit buffers, and scan_en high until scan_off_ps."""
     lines = ["* control words"]
     for prefix, code in (("pi_cdr", codes["cdr"]), ("pi_scan", (codes["cdr"] + codes["scan_offset"]) % CODES)):
         word, sign_i, sign_q = pi_controls(code)
@@ -351,13 +295,16 @@ def lane_drive(codes, vdd):
         lines.append(control(f"{prefix}_sgn_i", sign_i, vdd))
         lines.append(control(f"{prefix}_sgn_q", sign_q, vdd))
     for slicer in ("d0", "d1", "e0", "e1", "s"):
-        for bit, level in enumerate(trim_bits(codes["trim"][slicer])):
-            lines.append(control(f"trim_{slicer}_{bit}", level, vdd))
+        lines += trim_drive(slicer, codes["trim"][slicer])
     for bit, level in enumerate(dac_bits(codes["dac"])):
         lines.append(control(f"dac_code{bit}", level, vdd))
     lines.append(control("ctle_en", 1, vdd))
     for bit, level in enumerate(scan_select(codes["scan_offset"])):
         lines.append(control(f"scan_sel{bit}", level, vdd))
+    fall = scan_off_ps * 1e-12
+    lines += ["* scan path on, then mission mode",
+              f"vc_scan_en c_scan_en 0 pwl(0 {vdd} {fall:.6e} {vdd} {fall + 100e-12:.6e} 0)",
+              f"rc_scan_en c_scan_en scan_en {CONTROL_OHMS:g}"]
     lines += ["* word loads, one logic flop input each"]
     lines += [f"cload_w{bit} word{bit} 0 5f" for bit in range(20)]
     lines += ["cload_clk clk200 0 20f", *supplies()]
@@ -389,19 +336,16 @@ def read_table(path, columns, rows, what):
 
 
 def measure_pi(env):
-    """d0 and d1 sampling edges of the CDR interpolator at every code.
+    """Both edges of every slice at every code, written as a full table.
 
-    The pi bench's deck sweeps every PI_CODE_STEP-th code here, about a third
-    of its full sweep's time, and the codes between are interpolated along
-    the unwrapped phase. A four-code step settles less in one period than
-    the full sweep's one-code steps, and at tt this table lay within 13 ps of
-    the full sweep's: the pick may move by a code in an eye of 560 ps."""
+    The pi bench's deck sweeps every PI_CODE_STEP-th code here, and the codes
+    between are interpolated along each column's unwrapped phase."""
     folder, _ = ngspice(env, "pi", deck_body("benches/pi.sp"),
                         settings=[f"set pi_code_step={PI_CODE_STEP}"])
     measured = range(0, CODES, PI_CODE_STEP)
     table = read_table(folder / "pi_table.txt", 9, measured, "pi bench")
-    edges = {}
-    for column, edge in ((0, "d_ck"), (1, "d_ckb")):
+    columns = []
+    for column, edge in enumerate(PI_COLUMNS):
         phases = [table[code][column] for code in measured]
         # unwrap, then close the circle at code 64 = code 0 one period later
         unwrapped = [phases[0]]
@@ -410,13 +354,18 @@ def measure_pi(env):
             if move <= 0:
                 fail(f"pi bench: {edge} steps backward between coarse codes")
             unwrapped.append(unwrapped[-1] + move)
-        edges[edge] = []
+        values = []
         for code in range(CODES):
             index, part = divmod(code, PI_CODE_STEP)
             fraction = part / PI_CODE_STEP
             value = unwrapped[index] + fraction * (unwrapped[index + 1] - unwrapped[index])
-            edges[edge].append(value % CLOCK_PS)
-    return {code: {edge: edges[edge][code] for edge in edges} for code in range(CODES)}
+            values.append(value % CLOCK_PS)
+        columns.append(values)
+    path = Path(env["SIGNOFF_DIR"]) / "phase_table.txt"
+    rows = ["# code " + " ".join(PI_COLUMNS) + " (ps after the ck_i rising crossing, interpolated)"]
+    rows += [f"{code} " + " ".join(f"{values[code]:.2f}" for values in columns) for code in range(CODES)]
+    path.write_text("\n".join(rows) + "\n")
+    return {code: {edge: values[code] for edge, values in zip(PI_COLUMNS, columns)} for code in range(CODES)}, path
 
 
 def measure_aperture(env):
@@ -425,12 +374,19 @@ def measure_aperture(env):
 
 
 def measure_trims(env):
-    # The nominal lane needs only the trim codes, not the full step sweep.
-    folder, _ = ngspice(env, "slicer", deck_body("benches/slicer.sp"),
-                        settings=["set slicer_search_only"])
+    """Each slicer's untrimmed threshold and the mean trim step, from the slicer
+    bench's search alone."""
+    folder, text = ngspice(env, "slicer", deck_body("benches/slicer.sp"),
+                           settings=["set slicer_search_only"])
     table = read_table(folder / "trim_codes.txt", 4, range(5), "slicer bench")
-    names = ("d0", "d1", "e0", "e1", "s")
-    return {names[index]: int(round(table[index][1])) for index in range(5)}
+    untrimmed = [table[index][0] for index in range(5)]
+    return untrimmed, figure(figures(text), "trim_step_mean_mv", "slicer bench")
+
+
+def measure_dac(env):
+    """Threshold step at the slicer input, from the DAC bench's quick run."""
+    _, text = ngspice(env, "dac", deck_body("benches/dac.sp"), settings=["set dac_quick"])
+    return figure(figures(text), "mv_per_code", "dac bench")
 
 
 def slicer_load(vdd):
@@ -451,7 +407,7 @@ def slicer_load(vdd):
                      f"{width:.6e} {CLOCK_PS * 1e-12:.6e})")
         lines.append(f"r{name} s{name} {name} {FRONT_CLOCK_OHMS:g}")
     for slicer, clock in (("d0", "ck_d"), ("d1", "ckb_d"), ("e0", "ck_e"), ("e1", "ckb_e"), ("s", "ck_s")):
-        trims = " ".join("vss" for _ in range(7))
+        trims = " ".join("vdd" for _ in TRIM_LINES)
         lines.append(f"xsa_{slicer} sl_p sl_n vmid vmid {clock} {trims} q_{slicer} qb_{slicer} vdd vss strongarm")
         lines.append(f"c_q_{slicer} q_{slicer} vss 15f")
     lines += [control("ctle_en", 1, vdd), *supplies()]
@@ -475,33 +431,88 @@ def measure_pulse(env, vdd):
     return folder / "pulse.txt", bits
 
 
+def measure_noise(env, vdd):
+    """Differential noise at the slicer inputs from source, channel and front end.
+
+    No KLU here, because it breaks .noise. The slicers sit in precharge at
+    the operating point and load the CTLE as in the lane."""
+    body = "\n".join([
+        data_source([0, 0], False), slicer_load(vdd).replace("pulse(0 ", "pulse(0 "),
+        f".noise v(sl_p,sl_n) vsrcp dec 20 {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}",
+        ".control", "run", "setplot noise2", "echo \"frontend_noise_v = $&onoise_total\"", ".endc"])
+    body = body.replace("vsrcp src_p 0 pwl(", "vsrcp src_p 0 ac 0.5 pwl(", 1)
+    _, text = ngspice(env, "noise", body, ["channel/host_channel.sp", "cells/rx_front.sp"])
+    return 1e3 * figure(figures(text), "frontend_noise_v", "noise deck")
+
+
+# ----------------------------------------------------------------------------
+# Link model
+# ----------------------------------------------------------------------------
+MODEL = ROOT / "build" / "model" / "sescan_model"
+
+
+def model_tool(*arguments):
+    if not MODEL.is_file():
+        fail(f"{MODEL} is missing; run make first")
+    done = subprocess.run([str(MODEL), *map(str, arguments)], stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+    if done.returncode != 0:
+        fail(f"sescan_model {arguments[0]} failed: {done.stderr.strip()}")
+    return figures(done.stdout)
+
+
+def write_parameters(folder, blocks):
+    """The model's parameter file from the block measurements at this corner."""
+    five = lambda values: "  ".join(f"{value:.3f}" for value in values)
+    lines = [
+        f"# lane at {os.environ.get('SIGNOFF_CORNER', '?')}, from the block benches of this run",
+        f"ui_ps            = {UI_PS:g}",
+        f"pulse_file       = {blocks['pulse_file']}",
+        f"pulse_start_ps   = {blocks['pulse_start_ps']:g}",
+        f"source_delay_ps  = {DATA_START_PS - CLOCK_START_PS:g}",
+        f"phase_table_file = {blocks['phase_table']}",
+        f"aperture_ps      = {five([blocks['aperture']] * 5)}",
+        f"untrimmed_mv     = {five(blocks['untrimmed'])}",
+        f"trim_step_mv     = {blocks['trim_step']:.4f}",
+        f"dac_step_mv      = {blocks['dac_step']:.4f}",
+        f"noise_mv_rms     = {blocks['noise']:.4f}",
+    ]
+    path = folder / "lane.param"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # ----------------------------------------------------------------------------
 # Transistor lane
 # ----------------------------------------------------------------------------
 def run_lane(env, vdd, codes, bits, name):
     stop_ps = DATA_START_PS + (len(bits) + 4) * UI_PS
+    scan_off_ps = DATA_START_PS + SCAN_BITS * UI_PS
+    scan_from_ps = DATA_START_PS + SETTLE_BITS * UI_PS
+    mission_from_ps = scan_off_ps + MISSION_SETTLE_PS
     words = " ".join(f"v(word{bit})" for bit in range(20))
+    window = lambda start, end: f"from={start * 1e-12:.6e} to={end * 1e-12:.6e}"
     body = "\n".join([
-        data_source(bits, True), clock_sources(vdd), lane_drive(codes, vdd),
+        data_source(bits, True), clock_sources(vdd), lane_drive(codes, vdd, scan_off_ps),
         ".option klu",
         f".tran 5p {stop_ps * 1e-12:.6e} 0 {MAX_STEP_PS}p",
-        # Only the probed nets are kept. The deck's memory is in its models,
-        # not its vectors, so this does not make the run fit (see lane_slot).
         ".control", f"save v(sl_p) v(sl_n) i(vdd) v(clk200) {words}", "run",
         "let vdiff = v(sl_p) - v(sl_n)",
-        f"meas tran supply_current avg i(vdd) from={DATA_START_PS * 1e-12:.6e} to={stop_ps * 1e-12:.6e}",
-        "echo \"lane_supply_current = $&supply_current\"",
+        f"meas tran scan_current avg i(vdd) {window(scan_from_ps, scan_off_ps)}",
+        f"meas tran mission_current avg i(vdd) {window(mission_from_ps, stop_ps)}",
+        "echo \"lane_scan_current = $&scan_current\"",
+        "echo \"lane_mission_current = $&mission_current\"",
         "wrdata eye.txt vdiff",
         f"wrdata words.txt v(clk200) {words}",
         ".endc"])
-    folder, text = ngspice(env, name, body, ["channel/host_channel.sp", "cells/rx_lane.sp"],
-                           whole_lane=True)
-    current = -figure(figures(text), "lane_supply_current", name)
-    return folder, current
+    folder, text = ngspice(env, name, body, ["channel/host_channel.sp", "cells/rx_lane.sp"])
+    found = figures(text)
+    currents = {mode: -figure(found, f"lane_{mode}_current", name) for mode in ("scan", "mission")}
+    return folder, currents, scan_off_ps
 
 
-def read_words(path, vdd):
-    """Samples the 20 word bits at every rising clk200 crossing."""
+def read_words(path, vdd, before_ps=None):
+    """Samples the 20 word bits at every rising clk200 crossing, up to before_ps."""
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         parts = line.split()
@@ -517,6 +528,8 @@ def read_words(path, vdd):
     threshold = vdd / 2
     samples = []
     for previous, row in zip(rows, rows[1:]):
+        if before_ps is not None and row[0] * 1e12 >= before_ps:
+            break
         if previous[1] < threshold <= row[1]:
             samples.append([1 if row[3 + 2 * bit] > threshold else 0 for bit in range(20)])
     return samples
@@ -538,15 +551,15 @@ def circular_ps(value, period=UI_PS):
     return (value + period / 2) % period - period / 2
 
 
+def pick_miss(table, aperture_ps, centre_ps, code):
+    """How far a code's d0 and d1 sampling instants sit from an eye centre, worst of the two."""
+    return max(abs(circular_ps(CLOCK_START_PS + table[code][edge] + aperture_ps - centre_ps))
+               for edge in ("d_ck", "d_ckb"))
+
+
 def pick_cdr_code(table, aperture_ps, centre_ps):
     """Code whose d0 and d1 sampling instants sit closest to the model's eye centre."""
-    best = None
-    for code, row in table.items():
-        errors = [abs(circular_ps(CLOCK_START_PS + row[edge] + aperture_ps - centre_ps))
-                  for edge in ("d_ck", "d_ckb")]
-        score = max(errors)
-        if best is None or score < best[0]:
-            best = (score, code)
+    best = min((pick_miss(table, aperture_ps, centre_ps, code), code) for code in table)
     return best[1], best[0]
 
 
@@ -591,108 +604,135 @@ def model_eye(folder, pulse_file, pulse_start_ps, bits, name):
 
 
 def lane_run(env, vdd, codes, bits, name):
-    """One transistor transient: its bits compared stream by stream, and its eye."""
+    """One transistor transient: its bits compared stream by stream, and its eye.
+
+    The scan slicer is compared only over the words taken while scan_en was
+    high; the data slicers over the whole run."""
     folder = Path(env["SIGNOFF_DIR"])
-    lane_folder, current = run_lane(env, vdd, codes, bits, name)
+    lane_folder, currents, scan_off_ps = run_lane(env, vdd, codes, bits, name)
     sent = write_bits(folder / f"{name}_sent.txt", bits)
     samples = read_words(lane_folder / "words.txt", vdd)
+    scan_samples = read_words(lane_folder / "words.txt", vdd, before_ps=scan_off_ps)
 
     # The first bits follow the source's step from rest, a half swing that no
     # pattern has, so the comparison starts where the eye window starts.
     settled = write_bits(folder / f"{name}_settled.txt", bits[SETTLE_BITS:])
     compared = {}
-    for slicer, index in (("d0", 0), ("d1", 1), ("s", 4)):
-        got = write_bits(folder / f"{name}_got_{slicer}.txt", stream(samples, index))
+    for slicer, index, taken in (("d0", 0, samples), ("d1", 1, samples), ("s", 4, scan_samples)):
+        got = write_bits(folder / f"{name}_got_{slicer}.txt", stream(taken, index))
         found = measure_tool("compare", "--sent", settled, "--got", got, "--stride", 2, "--max-latency", 100)
         compared[slicer] = {key: figure(found, key, f"{name} {slicer} comparison")
                             for key in ("errors", "bits", "latency")}
-    return {"compared": compared, "current": current,
+    return {"compared": compared, "currents": currents,
             "eye": eye(lane_folder / "eye.txt", sent, DATA_START_PS, len(bits))}
 
 
-def main():
-    env = environment()
-    vdd = env["vdd"]
-    folder = Path(env["SIGNOFF_DIR"])
-    pattern = prbs7(127)
-
-    # block measurements
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+def measure_blocks(env, vdd):
+    """Every block figure that the model takes, at this corner."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {"pi": pool.submit(measure_pi, env),
                 "aperture": pool.submit(measure_aperture, env),
                 "trims": pool.submit(measure_trims, env),
-                "pulse": pool.submit(measure_pulse, env, vdd)}
+                "dac": pool.submit(measure_dac, env),
+                "pulse": pool.submit(measure_pulse, env, vdd),
+                "noise": pool.submit(measure_noise, env, vdd)}
         results = {name: job.result() for name, job in jobs.items()}
-    table, aperture, trims = results["pi"], results["aperture"], results["trims"]
+    table, table_file = results["pi"]
     pulse_file, pulse_bits = results["pulse"]
-    pulse_start = DATA_START_PS + pulse_bits.index(1) * UI_PS
-    print(f"aperture_ps = {aperture:.2f}")
+    untrimmed, trim_step = results["trims"]
+    frontend_noise = results["noise"]
+    blocks = {"table": table, "phase_table": table_file, "aperture": results["aperture"],
+              "untrimmed": untrimmed, "trim_step": trim_step, "dac_step": results["dac"],
+              "pulse_file": pulse_file, "pulse_bits": pulse_bits,
+              "pulse_start_ps": DATA_START_PS + pulse_bits.index(1) * UI_PS,
+              "noise": math.hypot(frontend_noise, SLICER_NOISE_MV)}
+    print(f"aperture_ps = {blocks['aperture']:.2f}")
+    print(f"trim_step_mv = {trim_step:.3f}")
+    print(f"dac_step_mv = {blocks['dac_step']:.3f}")
+    print(f"frontend_noise_mv = {frontend_noise:.3f}")
+    print(f"noise_mv = {blocks['noise']:.3f}")
+    blocks["parameters"] = write_parameters(Path(env["SIGNOFF_DIR"]), blocks)
+    return blocks
+
+
+def model_bench(blocks):
+    """The model's rows at this corner."""
+    parameters = blocks["parameters"]
+    for command in ("jtol", "scan", "dac_reach"):
+        for name, value in model_tool(command, parameters).items():
+            print(f"{name} = {value:g}")
+
+
+def lane_bench(env, vdd, blocks):
+    folder = Path(env["SIGNOFF_DIR"])
+    pattern = prbs7(127)
+
+    # codes that the logic found on the model
+    trace = folder / "training.txt"
+    trained = model_tool("train", blocks["parameters"], "--trace", trace)
+    trims = {name: int(figure(trained, f"trim_{name}", "training")) for name in ("d0", "d1", "e0", "e1", "s")}
+    cdr_code = int(figure(trained, "cdr_code", "training"))
+    codes = {"cdr": cdr_code, "scan_offset": 0, "trim": trims, "dac": 64}
     for name, code in trims.items():
         print(f"trim_{name} = {code}")
-
-    # codes at the model's eye centre, over two periods of the pattern
-    _, _, centre = model_eye(folder, pulse_file, pulse_start, pattern * 2, "pattern")
-    cdr_code, miss_ps = pick_cdr_code(table, aperture, centre + DATA_START_PS)
-    codes = {"cdr": cdr_code, "scan_offset": 0, "trim": trims, "dac": 64}
     print(f"cdr_code = {cdr_code}")
-    print(f"cdr_code_miss_ps = {miss_ps:.1f}")
+    print(f"cdr_code_mean = {figure(trained, 'cdr_code_mean', 'training'):.2f}")
 
-    # transistor lane, each run starting at its own place in the pattern
-    starts = [run * len(pattern) // LANE_RUNS for run in range(LANE_RUNS)]
-    run_bits = [[pattern[(start + index) % len(pattern)] for index in range(RUN_BITS)] for start in starts]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=LANE_RUNS) as pool:
-        jobs = [pool.submit(lane_run, env, vdd, codes, bits, f"lane{run}") for run, bits in enumerate(run_bits)]
-        runs = [job.result() for job in jobs]
+    # the model's own eye centre, for comparison with the logic's code
+    _, _, centre = model_eye(folder, blocks["pulse_file"], blocks["pulse_start_ps"], pattern * 2, "pattern")
+    best_code, miss_ps = pick_cdr_code(blocks["table"], blocks["aperture"], centre + DATA_START_PS)
+    print(f"eye_centre_code = {best_code}")
+    print(f"cdr_code_miss_ps = {pick_miss(blocks['table'], blocks['aperture'], centre + DATA_START_PS, cdr_code):.1f}")
 
-    errors = counted = scan_errors = scan_counted = 0
-    for run, result in enumerate(runs):
-        compared = result["compared"]
-        run_errors = compared["d0"]["errors"] + compared["d1"]["errors"]
-        if int(compared["d0"]["latency"] - compared["d1"]["latency"]) % 2 == 0:
-            # Both data slicers on the same bit parity means half the bits were never seen.
-            run_errors += compared["d1"]["bits"]
-            print(f"lane{run}_parity_fault = 1")
-        errors += run_errors
-        counted += compared["d0"]["bits"] + compared["d1"]["bits"]
-        scan_errors += compared["s"]["errors"]
-        scan_counted += compared["s"]["bits"]
-        print(f"lane{run}_errors = {int(run_errors)}")
-        print(f"lane{run}_latency_d0 = {int(compared['d0']['latency'])}")
-        print(f"lane{run}_latency_d1 = {int(compared['d1']['latency'])}")
+    # transistor lane
+    bits = [pattern[index % len(pattern)] for index in range(RUN_BITS)]
+    result = lane_run(env, vdd, codes, bits, "lane")
+    compared = result["compared"]
+    errors = compared["d0"]["errors"] + compared["d1"]["errors"]
+    if int(compared["d0"]["latency"] - compared["d1"]["latency"]) % 2 == 0:
+        # Both data slicers on the same bit parity means half the bits were never seen.
+        errors += compared["d1"]["bits"]
+        print("parity_fault = 1")
+    print(f"latency_d0 = {int(compared['d0']['latency'])}")
+    print(f"latency_d1 = {int(compared['d1']['latency'])}")
 
-    # eyes, worst over the runs
-    height_errors, width_errors, centre_errors, heights, widths = [], [], [], [], []
-    for run, (result, bits) in enumerate(zip(runs, run_bits)):
-        height, width, centre_ps = result["eye"]
-        model_height, model_width, model_centre = model_eye(folder, pulse_file, pulse_start, bits, f"lane{run}")
-        print(f"lane{run}_eye_height_mv = {height:.2f}")
-        print(f"lane{run}_model_eye_height_mv = {model_height:.2f}")
-        print(f"lane{run}_eye_width_ui = {width:.4f}")
-        print(f"lane{run}_model_eye_width_ui = {model_width:.4f}")
-        print(f"lane{run}_eye_centre_ps = {centre_ps:.1f}")
-        print(f"lane{run}_model_eye_centre_ps = {model_centre:.1f}")
-        heights.append(height)
-        widths.append(width)
-        height_errors.append(100 * abs(model_height - height) / max(abs(height), 1e-9))
-        width_errors.append(100 * abs(model_width - width) / max(abs(width), 1e-9))
-        centre_errors.append(abs(circular_ps(model_centre - centre_ps)))
+    # eyes
+    height, width, centre_ps = result["eye"]
+    model_height, model_width, model_centre = model_eye(folder, blocks["pulse_file"], blocks["pulse_start_ps"], bits, "lane")
+    print(f"model_eye_height_mv = {model_height:.2f}")
+    print(f"model_eye_width_ui = {model_width:.4f}")
+    print(f"eye_centre_ps = {centre_ps:.1f}")
+    print(f"model_eye_centre_ps = {model_centre:.1f}")
 
-    current = sum(result["current"] for result in runs) / len(runs)
+    currents = result["currents"]
     print(f"errors = {int(errors)}")
-    print(f"bits = {int(counted)}")
-    print(f"scan_errors = {int(scan_errors)}")
-    print(f"scan_bits = {int(scan_counted)}")
-    print(f"eye_height_mv = {min(heights):.2f}")
-    print(f"eye_width_ui = {min(widths):.4f}")
-    if min(heights) > 0 and min(widths) > 0:
-        print(f"model_eye_height_error_pct = {max(height_errors):.2f}")
-        print(f"model_eye_width_error_pct = {max(width_errors):.2f}")
-        print(f"model_eye_centre_error_ps = {max(centre_errors):.1f}")
+    print(f"bits = {int(compared['d0']['bits'] + compared['d1']['bits'])}")
+    print(f"scan_errors = {int(compared['s']['errors'])}")
+    print(f"scan_bits = {int(compared['s']['bits'])}")
+    print(f"eye_height_mv = {height:.2f}")
+    print(f"eye_width_ui = {width:.4f}")
+    if height > 0 and width > 0:
+        print(f"model_eye_height_error_pct = {100 * abs(model_height - height) / height:.2f}")
+        print(f"model_eye_width_error_pct = {100 * abs(model_width - width) / width:.2f}")
+        print(f"model_eye_centre_error_ps = {abs(circular_ps(model_centre - centre_ps)):.1f}")
     else:
         # A closed transistor eye has no height, width or centre to agree with.
         print("model_eye_compared = 0")
-    print(f"supply_current_ma = {current * 1e3:.3f}")
-    print(f"energy_pj_per_bit = {current * vdd / 1.6e9 * 1e12:.3f}")
+    print(f"supply_current_ma = {currents['mission'] * 1e3:.3f}")
+    print(f"scan_supply_current_ma = {currents['scan'] * 1e3:.3f}")
+    print(f"energy_pj_per_bit = {currents['mission'] * vdd / 1.6e9 * 1e12:.3f}")
+    print(f"scan_energy_pj_per_bit = {currents['scan'] * vdd / 1.6e9 * 1e12:.3f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        fail("usage: lane.py model|lane")
+    env = environment()
+    blocks = measure_blocks(env, env["vdd"])
+    if sys.argv[1] == "model":
+        model_bench(blocks)
+    else:
+        lane_bench(env, env["vdd"], blocks)
 
 
 if __name__ == "__main__":
