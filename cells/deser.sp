@@ -1,305 +1,415 @@
 * ============================================================================
-* deser.sp               Retime, 1:4 shift, gated hold and clk200 capture
+* deser.sp                    Retime, 1:4 shift, gated hold and clk200
 * ============================================================================
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* Junction areas are those of one contacted strip, 0.29 um long, on both
+* sides of every device: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
+* ----------------------------------------------------------------------------
+* TSPC flop
+* ----------------------------------------------------------------------------
+* Rising-edge true single-phase flop, q = not d. Used on the clocks that
+* never stop (ck_d, ckb_d, ck_e, ckb_e), where the dynamic nodes are
+* rewritten every 1.25 ns. q floats while ck is low.
+* q dips when it stays high across an edge. The dip only turns off the
+* next flop's input nfet, which cannot disturb it, so flops drive flops
+* directly and take no output inverter.
+.subckt deser_tspc d q ck vdd vss
+* input p-latch, pfets doubled for the series pair
+xp1   x1     d      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp2   a      ck     x1     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn1   a      d      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* precharged stage, foot wide so that b falls before the output stage opens
+xp3   b      ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2   b      a      x2     vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3   x2     ck     vss    vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output stage, nfets at minimum to keep the dip shallow
+xp4   q      b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4   q      ck     x3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn5   x3     b      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends deser_tspc
+
+* ----------------------------------------------------------------------------
+* TSPC flop with static output
+* ----------------------------------------------------------------------------
+* For the load enables, which cross into other clock domains and gate
+* latches and must not float. The inverter also restores q = d.
+.subckt deser_tspcs d q ck vdd vss
+xff   d      qi     ck     vdd  vss  deser_tspc
+xon   q      qi     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop   q      qi     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends deser_tspcs
+
+* ----------------------------------------------------------------------------
+* Static flop
+* ----------------------------------------------------------------------------
+* Transmission-gate master-slave flop on the local pair ckp (rising edge) and
+* ckn. Used where the clock can stop (the scan stream, whose clock rests low
+* while scan_en is low) and in the divider, whose output is clk200. q = d,
+* qb = not d, both from full inverters.
+.subckt deser_flop d q qb ckp ckn vdd vss
+* master, open while ckp is low
+xmin_n  m      ckn    d      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmin_p  m      ckp    d      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi_n   mb     m      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi_p   mb     m      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* master keeper, minimum: it only restores leakage
+xmk_n   mk     mb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk_p   mk     mb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkt_n  m      ckp    mk     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkt_p  m      ckn    mk     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave, open while ckp is high
+xsin_n  s      ckp    mb     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsin_p  s      ckn    mb     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsi_n   q      s      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_p   q      s      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* slave keeper, full size because qb is an output
+xsk_n   qb     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsk_p   qb     q      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xskt_n  s      ckn    qb     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xskt_p  s      ckp    qb     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends deser_flop
+
+* ----------------------------------------------------------------------------
+* Hold latch
+* ----------------------------------------------------------------------------
+* Static latch, open while g is high. The gated clock is high for the half
+* period after a load edge, so the latch closes mid-cycle, half a period
+* from either change of the shift register. q = d and qb = not d both come
+* from inverters sized to drive a word line to the logic.
+.subckt deser_latch d q qb g gb vdd vss
+xin_n   y      g      d      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_p   y      gb     d      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfw_n   qb     y      vss    vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xfw_p   qb     y      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xbk_n   q      qb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xbk_p   q      qb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xbt_n   y      gb     q      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbt_p   y      g      q      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends deser_latch
+
+* ----------------------------------------------------------------------------
+* Clock gate
+* ----------------------------------------------------------------------------
+* Latch open while ck is low, then NAND with ck itself, so a falling ck
+* blocks the NAND at the same instant as it opens the latch and no new
+* enable can reach gclk. x is dynamic for the high half period only. ck is
+* the domain's port clock and ckn its first local inverter, so the latch
+* closes a buffer delay before the flops of the domain launch the next
+* enable. gclk rises two stages after ck, like the domain's ckp.
+.subckt deser_gate en ck ckn gclk gclkb vdd vss
+xl_n    x      ckn    en     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl_p    x      ck     en     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND, nfets doubled for the stack
+xna_n   gclkb  ck     xs     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnb_n   xs     x      vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xna_p   gclkb  ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnb_p   gclkb  x      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* driver for four latches, 12 fF with wire
+xdr_n   gclk   gclkb  vss    vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdr_p   gclk   gclkb  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends deser_gate
+
+* ----------------------------------------------------------------------------
+* Clock buffer
+* ----------------------------------------------------------------------------
+* Local pair for one domain: ckn after one stage, ckp after two. ckp carries
+* up to seven flops, about 50 fF with wire.
+.subckt deser_clkbuf ck ckn ckp vdd vss
+xi1_n   ckn    ck     vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1_p   ckn    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi2_n   ckp    ckn    vss    vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2_p   ckp    ckn    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends deser_clkbuf
+
+* ----------------------------------------------------------------------------
+* Gates
+* ----------------------------------------------------------------------------
+.subckt deser_nor2 a b y vdd vss
+xa_n    y      a      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb_n    y      b      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet stack at twice the inverter width
+xa_p    ys     a      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xb_p    y      b      ys     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends deser_nor2
+
+.subckt deser_inv a y vdd vss
+xn      y      a      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp      y      a      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends deser_inv
+
+.subckt deser_tg a y on off vdd vss
+xn      y      on     a      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp      y      off    a      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends deser_tg
+
+* ============================================================================
+* Deserialiser
+* ============================================================================
 .subckt deser d0 d1 e0 e1 s ck_d ckb_d ck_e ckb_e ck_sq ckb_sq sel0 sel1 sel2
 + word0  word1  word2  word3  word4  word5  word6  word7  word8  word9
 + word10 word11 word12 word13 word14 word15 word16 word17 word18 word19
 + clk200 vdd vss
 
-* ck_sq has no load here. The scan stream retimes on ckb_sq alone.
+* ck_sq and sel1 have no load here. The scan stream retimes on ckb_sq alone,
+* and the scan_sel rule never sets sel1.
 
 * ----------------------------------------------------------------------------
-* Stream clocks
+* Domain clocks
 * ----------------------------------------------------------------------------
-* The run gate has its GATE tied high so that the shift and hold registers
-* see the same insertion delay and the shift-to-hold path keeps its hold.
-* Each dlclkp_1 drives four flops.
-xrun_d0         ckb_e vdd vss vss vdd vdd run_d0                   sky130_fd_sc_hd__dlclkp_1
-xload_d0        ckb_e en_d0 vss vss vdd vdd load_d0                sky130_fd_sc_hd__dlclkp_1
-xrun_d1         ck_e vdd vss vss vdd vdd run_d1                    sky130_fd_sc_hd__dlclkp_1
-xload_d1        ck_e en_d1 vss vss vdd vdd load_d1                 sky130_fd_sc_hd__dlclkp_1
-xrun_e0         ck_d vdd vss vss vdd vdd run_e0                    sky130_fd_sc_hd__dlclkp_1
-xload_e0        ck_d en_e0 vss vss vdd vdd load_e0                 sky130_fd_sc_hd__dlclkp_1
-xrun_e1         ckb_d vdd vss vss vdd vdd run_e1                   sky130_fd_sc_hd__dlclkp_1
-xload_e1        ckb_d en_e1 vss vss vdd vdd load_e1                sky130_fd_sc_hd__dlclkp_1
+xbuf_d0   ckb_e   ckn_d0  ckp_d0  vdd vss  deser_clkbuf
+xbuf_e0   ck_d    ckn_e0  ckp_e0  vdd vss  deser_clkbuf
+xbuf_d1   ck_e    ckn_d1  ckp_d1  vdd vss  deser_clkbuf
+xbuf_e1   ckb_d   ckn_e1  ckp_e1  vdd vss  deser_clkbuf
+xbuf_s    ckb_sq  ckn_s   ckp_s   vdd vss  deser_clkbuf
 
-* scan clocks
-* ckb_sq is delayed by about one flop clock-to-Q before the scan gates, so
-* the scan enable launch and its load edge track over the corners.
-xtrack_s        ckb_sq vss vss vdd vdd ckb_sq_t                    sky130_fd_sc_hd__clkdlybuf4s25_1
-xrun_s          ckb_sq_t vdd vss vss vdd vdd run_s                 sky130_fd_sc_hd__dlclkp_1
-xload_sa        ckb_sq_t en_sa vss vss vdd vdd load_sa             sky130_fd_sc_hd__dlclkp_1
-xload_sb        ckb_sq_t en_sb vss vss vdd vdd load_sb             sky130_fd_sc_hd__dlclkp_1
-
-* control flops, clkbuf_2 for up to eight clock pins
-xctl_ck_d       ck_d vss vss vdd vdd ctl_ck_d                      sky130_fd_sc_hd__clkbuf_2
-xctl_ckb_d      ckb_d vss vss vdd vdd ctl_ckb_d                    sky130_fd_sc_hd__clkbuf_2
-xctl_ck_e       ck_e vss vss vdd vdd ctl_ck_e                      sky130_fd_sc_hd__clkbuf_2
-xctl_ckb_e      ckb_e vss vss vdd vdd ctl_ckb_e                    sky130_fd_sc_hd__clkbuf_2
+xgate_d0  en_d0   ckb_e   ckn_d0  g_d0  gb_d0  vdd vss  deser_gate
+xgate_e0  en_e0   ck_d    ckn_e0  g_e0  gb_e0  vdd vss  deser_gate
+xgate_d1  en_d1   ck_e    ckn_d1  g_d1  gb_d1  vdd vss  deser_gate
+xgate_e1  en_e1   ckb_d   ckn_e1  g_e1  gb_e1  vdd vss  deser_gate
+xgate_s   en_s    ckb_sq  ckn_s   g_s   gb_s   vdd vss  deser_gate
 
 * wire loads, clock
-c_ck_d          ck_d                 vss 5f
-c_ckb_d         ckb_d                vss 5f
-c_ck_e          ck_e                 vss 5f
-c_ckb_e         ckb_e                vss 5f
-c_ckb_sq        ckb_sq               vss 5f
-c_ckb_sq_t      ckb_sq_t             vss 4f
-c_run_d0        run_d0               vss 6f
-c_load_d0       load_d0              vss 6f
-c_run_d1        run_d1               vss 6f
-c_load_d1       load_d1              vss 6f
-c_run_e0        run_e0               vss 6f
-c_load_e0       load_e0              vss 6f
-c_run_e1        run_e1               vss 6f
-c_load_e1       load_e1              vss 6f
-c_run_s         run_s                vss 6f
-c_load_sa       load_sa              vss 6f
-c_load_sb       load_sb              vss 6f
-c_ctl_ck_d      ctl_ck_d             vss 8f
-c_ctl_ckb_d     ctl_ckb_d            vss 8f
-c_ctl_ck_e      ctl_ck_e             vss 8f
-c_ctl_ckb_e     ctl_ckb_e            vss 8f
+c_ckp_d0  ckp_d0  vss 10f
+c_ckp_e0  ckp_e0  vss 12f
+c_ckp_d1  ckp_d1  vss 10f
+c_ckp_e1  ckp_e1  vss 10f
+c_ckp_s   ckp_s   vss 10f
+c_ckn_d0  ckn_d0  vss 3f
+c_ckn_e0  ckn_e0  vss 4f
+c_ckn_d1  ckn_d1  vss 3f
+c_ckn_e1  ckn_e1  vss 3f
+c_ckn_s   ckn_s   vss 4f
+c_g_d0    g_d0    vss 6f
+c_g_e0    g_e0    vss 6f
+c_g_d1    g_d1    vss 6f
+c_g_e1    g_e1    vss 6f
+c_g_s     g_s     vss 6f
+c_gb_d0   gb_d0   vss 4f
+c_gb_e0   gb_e0   vss 4f
+c_gb_d1   gb_d1   vss 4f
+c_gb_e1   gb_e1   vss 4f
+c_gb_s    gb_s    vss 4f
 
 * ----------------------------------------------------------------------------
 * Retime and 1:4 shift
 * ----------------------------------------------------------------------------
-* stream d0
-xretime_d0      run_d0 d0 vss vss vdd vdd d0_r                     sky130_fd_sc_hd__dfxtp_1
-xshift1_d0      run_d0 d0_r vss vss vdd vdd d0_s1                  sky130_fd_sc_hd__dfxtp_1
-xshift2_d0      run_d0 d0_s1 vss vss vdd vdd d0_s2                 sky130_fd_sc_hd__dfxtp_1
-xshift3_d0      run_d0 d0_s2 vss vss vdd vdd d0_s3                 sky130_fd_sc_hd__dfxtp_1
+* Every TSPC stage inverts: r and s2 hold the stream inverted, s1 and s3 true.
+xr_d0     d0      r_d0    ckp_d0  vdd vss  deser_tspc
+xs1_d0    r_d0    s1_d0   ckp_d0  vdd vss  deser_tspc
+xs2_d0    s1_d0   s2_d0   ckp_d0  vdd vss  deser_tspc
+xs3_d0    s2_d0   s3_d0   ckp_d0  vdd vss  deser_tspc
 
-* stream d1
-xretime_d1      run_d1 d1 vss vss vdd vdd d1_r                     sky130_fd_sc_hd__dfxtp_1
-xshift1_d1      run_d1 d1_r vss vss vdd vdd d1_s1                  sky130_fd_sc_hd__dfxtp_1
-xshift2_d1      run_d1 d1_s1 vss vss vdd vdd d1_s2                 sky130_fd_sc_hd__dfxtp_1
-xshift3_d1      run_d1 d1_s2 vss vss vdd vdd d1_s3                 sky130_fd_sc_hd__dfxtp_1
+xr_e0     e0      r_e0    ckp_e0  vdd vss  deser_tspc
+xs1_e0    r_e0    s1_e0   ckp_e0  vdd vss  deser_tspc
+xs2_e0    s1_e0   s2_e0   ckp_e0  vdd vss  deser_tspc
+xs3_e0    s2_e0   s3_e0   ckp_e0  vdd vss  deser_tspc
 
-* stream e0
-xretime_e0      run_e0 e0 vss vss vdd vdd e0_r                     sky130_fd_sc_hd__dfxtp_1
-xshift1_e0      run_e0 e0_r vss vss vdd vdd e0_s1                  sky130_fd_sc_hd__dfxtp_1
-xshift2_e0      run_e0 e0_s1 vss vss vdd vdd e0_s2                 sky130_fd_sc_hd__dfxtp_1
-xshift3_e0      run_e0 e0_s2 vss vss vdd vdd e0_s3                 sky130_fd_sc_hd__dfxtp_1
+xr_d1     d1      r_d1    ckp_d1  vdd vss  deser_tspc
+xs1_d1    r_d1    s1_d1   ckp_d1  vdd vss  deser_tspc
+xs2_d1    s1_d1   s2_d1   ckp_d1  vdd vss  deser_tspc
+xs3_d1    s2_d1   s3_d1   ckp_d1  vdd vss  deser_tspc
 
-* stream e1
-xretime_e1      run_e1 e1 vss vss vdd vdd e1_r                     sky130_fd_sc_hd__dfxtp_1
-xshift1_e1      run_e1 e1_r vss vss vdd vdd e1_s1                  sky130_fd_sc_hd__dfxtp_1
-xshift2_e1      run_e1 e1_s1 vss vss vdd vdd e1_s2                 sky130_fd_sc_hd__dfxtp_1
-xshift3_e1      run_e1 e1_s2 vss vss vdd vdd e1_s3                 sky130_fd_sc_hd__dfxtp_1
+xr_e1     e1      r_e1    ckp_e1  vdd vss  deser_tspc
+xs1_e1    r_e1    s1_e1   ckp_e1  vdd vss  deser_tspc
+xs2_e1    s1_e1   s2_e1   ckp_e1  vdd vss  deser_tspc
+xs3_e1    s2_e1   s3_e1   ckp_e1  vdd vss  deser_tspc
 
-* stream s
-xretime_s       run_s s vss vss vdd vdd s_r                        sky130_fd_sc_hd__dfxtp_1
-xshift1_s       run_s s_r vss vss vdd vdd s_s1                     sky130_fd_sc_hd__dfxtp_1
-xshift2_s       run_s s_s1 vss vss vdd vdd s_s2                    sky130_fd_sc_hd__dfxtp_1
-xshift3_s       run_s s_s2 vss vss vdd vdd s_s3                    sky130_fd_sc_hd__dfxtp_1
+* scan stream, static because ckb_sq stops outside scans
+xr_s      s       r_s     rb_s    ckp_s  ckn_s  vdd vss  deser_flop
+xs1_s     r_s     s1_s    s1b_s   ckp_s  ckn_s  vdd vss  deser_flop
+xs2_s     s1_s    s2_s    s2b_s   ckp_s  ckn_s  vdd vss  deser_flop
+xs3_s     s2_s    s3_s    s3b_s   ckp_s  ckn_s  vdd vss  deser_flop
 
 * wire loads, shift
-c_d0            d0                   vss 3f
-c_d0_r          d0_r                 vss 3f
-c_d0_s1         d0_s1                vss 3f
-c_d0_s2         d0_s2                vss 3f
-c_d0_s3         d0_s3                vss 3f
-c_d1            d1                   vss 3f
-c_d1_r          d1_r                 vss 3f
-c_d1_s1         d1_s1                vss 3f
-c_d1_s2         d1_s2                vss 3f
-c_d1_s3         d1_s3                vss 3f
-c_e0            e0                   vss 3f
-c_e0_r          e0_r                 vss 3f
-c_e0_s1         e0_s1                vss 3f
-c_e0_s2         e0_s2                vss 3f
-c_e0_s3         e0_s3                vss 3f
-c_e1            e1                   vss 3f
-c_e1_r          e1_r                 vss 3f
-c_e1_s1         e1_s1                vss 3f
-c_e1_s2         e1_s2                vss 3f
-c_e1_s3         e1_s3                vss 3f
-c_s             s                    vss 3f
-c_s_r           s_r                  vss 3f
-c_s_s1          s_s1                 vss 4f
-c_s_s2          s_s2                 vss 4f
-c_s_s3          s_s3                 vss 4f
+c_d0      d0      vss 3f
+c_e0      e0      vss 3f
+c_d1      d1      vss 3f
+c_e1      e1      vss 3f
+c_s       s       vss 3f
+c_r_d0    r_d0    vss 2f
+c_s1_d0   s1_d0   vss 2f
+c_s2_d0   s2_d0   vss 2f
+c_s3_d0   s3_d0   vss 2f
+c_r_e0    r_e0    vss 2f
+c_s1_e0   s1_e0   vss 2f
+c_s2_e0   s2_e0   vss 2f
+c_s3_e0   s3_e0   vss 2f
+c_r_d1    r_d1    vss 2f
+c_s1_d1   s1_d1   vss 2f
+c_s2_d1   s2_d1   vss 2f
+c_s3_d1   s3_d1   vss 2f
+c_r_e1    r_e1    vss 2f
+c_s1_e1   s1_e1   vss 2f
+c_s2_e1   s2_e1   vss 2f
+c_s3_e1   s3_e1   vss 2f
+c_r_s     r_s     vss 2f
+c_s1_s    s1_s    vss 2f
+c_s2_s    s2_s    vss 2f
+c_s3_s    s3_s    vss 2f
 
 * ----------------------------------------------------------------------------
 * Hold registers
 * ----------------------------------------------------------------------------
-* hold bit 0 takes the oldest sample
-xhold0_d0       load_d0 d0_s3 vss vss vdd vdd h0_d0                sky130_fd_sc_hd__dfxtp_1
-xhold1_d0       load_d0 d0_s2 vss vss vdd vdd h1_d0                sky130_fd_sc_hd__dfxtp_1
-xhold2_d0       load_d0 d0_s1 vss vss vdd vdd h2_d0                sky130_fd_sc_hd__dfxtp_1
-xhold3_d0       load_d0 d0_r vss vss vdd vdd h3_d0                 sky130_fd_sc_hd__dfxtp_1
+* word[4k + j], j = 0 the oldest sample. Inverted stages are read from qb.
+xh0_d0    s3_d0   word0   nc_h0_d0   g_d0  gb_d0  vdd vss  deser_latch
+xh1_d0    s2_d0   nc_h1_d0   word1   g_d0  gb_d0  vdd vss  deser_latch
+xh2_d0    s1_d0   word2   nc_h2_d0   g_d0  gb_d0  vdd vss  deser_latch
+xh3_d0    r_d0    nc_h3_d0   word3   g_d0  gb_d0  vdd vss  deser_latch
 
-xhold0_d1       load_d1 d1_s3 vss vss vdd vdd h0_d1                sky130_fd_sc_hd__dfxtp_1
-xhold1_d1       load_d1 d1_s2 vss vss vdd vdd h1_d1                sky130_fd_sc_hd__dfxtp_1
-xhold2_d1       load_d1 d1_s1 vss vss vdd vdd h2_d1                sky130_fd_sc_hd__dfxtp_1
-xhold3_d1       load_d1 d1_r vss vss vdd vdd h3_d1                 sky130_fd_sc_hd__dfxtp_1
+xh0_d1    s3_d1   word4   nc_h0_d1   g_d1  gb_d1  vdd vss  deser_latch
+xh1_d1    s2_d1   nc_h1_d1   word5   g_d1  gb_d1  vdd vss  deser_latch
+xh2_d1    s1_d1   word6   nc_h2_d1   g_d1  gb_d1  vdd vss  deser_latch
+xh3_d1    r_d1    nc_h3_d1   word7   g_d1  gb_d1  vdd vss  deser_latch
 
-xhold0_e0       load_e0 e0_s3 vss vss vdd vdd h0_e0                sky130_fd_sc_hd__dfxtp_1
-xhold1_e0       load_e0 e0_s2 vss vss vdd vdd h1_e0                sky130_fd_sc_hd__dfxtp_1
-xhold2_e0       load_e0 e0_s1 vss vss vdd vdd h2_e0                sky130_fd_sc_hd__dfxtp_1
-xhold3_e0       load_e0 e0_r vss vss vdd vdd h3_e0                 sky130_fd_sc_hd__dfxtp_1
+xh0_e0    s3_e0   word8   nc_h0_e0   g_e0  gb_e0  vdd vss  deser_latch
+xh1_e0    s2_e0   nc_h1_e0   word9   g_e0  gb_e0  vdd vss  deser_latch
+xh2_e0    s1_e0   word10  nc_h2_e0   g_e0  gb_e0  vdd vss  deser_latch
+xh3_e0    r_e0    nc_h3_e0   word11  g_e0  gb_e0  vdd vss  deser_latch
 
-xhold0_e1       load_e1 e1_s3 vss vss vdd vdd h0_e1                sky130_fd_sc_hd__dfxtp_1
-xhold1_e1       load_e1 e1_s2 vss vss vdd vdd h1_e1                sky130_fd_sc_hd__dfxtp_1
-xhold2_e1       load_e1 e1_s1 vss vss vdd vdd h2_e1                sky130_fd_sc_hd__dfxtp_1
-xhold3_e1       load_e1 e1_r vss vss vdd vdd h3_e1                 sky130_fd_sc_hd__dfxtp_1
+xh0_e1    s3_e1   word12  nc_h0_e1   g_e1  gb_e1  vdd vss  deser_latch
+xh1_e1    s2_e1   nc_h1_e1   word13  g_e1  gb_e1  vdd vss  deser_latch
+xh2_e1    s1_e1   word14  nc_h2_e1   g_e1  gb_e1  vdd vss  deser_latch
+xh3_e1    r_e1    nc_h3_e1   word15  g_e1  gb_e1  vdd vss  deser_latch
 
-* The scan stream has two hold registers, loaded from the ck_d launch (a)
-* and from the ckb_d launch (b). sel2 picks one ahead of the capture. It is
-* registered on the capture clock so that a change reaches the mux just
-* after a capture and the word in flight keeps its own branch.
-xhold0_sa       load_sa s_s3 vss vss vdd vdd h0_sa                 sky130_fd_sc_hd__dfxtp_1
-xhold1_sa       load_sa s_s2 vss vss vdd vdd h1_sa                 sky130_fd_sc_hd__dfxtp_1
-xhold2_sa       load_sa s_s1 vss vss vdd vdd h2_sa                 sky130_fd_sc_hd__dfxtp_1
-xhold3_sa       load_sa s_r vss vss vdd vdd h3_sa                  sky130_fd_sc_hd__dfxtp_1
-
-xhold0_sb       load_sb s_s3 vss vss vdd vdd h0_sb                 sky130_fd_sc_hd__dfxtp_1
-xhold1_sb       load_sb s_s2 vss vss vdd vdd h1_sb                 sky130_fd_sc_hd__dfxtp_1
-xhold2_sb       load_sb s_s1 vss vss vdd vdd h2_sb                 sky130_fd_sc_hd__dfxtp_1
-xhold3_sb       load_sb s_r vss vss vdd vdd h3_sb                  sky130_fd_sc_hd__dfxtp_1
-
-xsel2_r         cap_clk sel2 vss vss vdd vdd sel2_r                sky130_fd_sc_hd__dfxtp_1
-xpick0_s        h0_sa h0_sb sel2_r vss vss vdd vdd h0_s            sky130_fd_sc_hd__mux2_1
-xpick1_s        h1_sa h1_sb sel2_r vss vss vdd vdd h1_s            sky130_fd_sc_hd__mux2_1
-xpick2_s        h2_sa h2_sb sel2_r vss vss vdd vdd h2_s            sky130_fd_sc_hd__mux2_1
-xpick3_s        h3_sa h3_sb sel2_r vss vss vdd vdd h3_s            sky130_fd_sc_hd__mux2_1
-
-* wire loads, hold
-c_h0_d0         h0_d0                vss 3f
-c_h1_d0         h1_d0                vss 3f
-c_h2_d0         h2_d0                vss 3f
-c_h3_d0         h3_d0                vss 3f
-c_h0_d1         h0_d1                vss 3f
-c_h1_d1         h1_d1                vss 3f
-c_h2_d1         h2_d1                vss 3f
-c_h3_d1         h3_d1                vss 3f
-c_h0_e0         h0_e0                vss 3f
-c_h1_e0         h1_e0                vss 3f
-c_h2_e0         h2_e0                vss 3f
-c_h3_e0         h3_e0                vss 3f
-c_h0_e1         h0_e1                vss 3f
-c_h1_e1         h1_e1                vss 3f
-c_h2_e1         h2_e1                vss 3f
-c_h3_e1         h3_e1                vss 3f
-c_h0_sa         h0_sa                vss 3f
-c_h1_sa         h1_sa                vss 3f
-c_h2_sa         h2_sa                vss 3f
-c_h3_sa         h3_sa                vss 3f
-c_h0_sb         h0_sb                vss 3f
-c_h1_sb         h1_sb                vss 3f
-c_h2_sb         h2_sb                vss 3f
-c_h3_sb         h3_sb                vss 3f
-c_h0_s          h0_s                 vss 3f
-c_h1_s          h1_s                 vss 3f
-c_h2_s          h2_s                 vss 3f
-c_h3_s          h3_s                 vss 3f
-c_sel2_r        sel2_r               vss 5f
+xh0_s     s3_s    word16  nc_h0_s    g_s   gb_s   vdd vss  deser_latch
+xh1_s     s2_s    word17  nc_h1_s    g_s   gb_s   vdd vss  deser_latch
+xh2_s     s1_s    word18  nc_h2_s    g_s   gb_s   vdd vss  deser_latch
+xh3_s     r_s     word19  nc_h3_s    g_s   gb_s   vdd vss  deser_latch
 
 * ----------------------------------------------------------------------------
-* Divider and load pulses
+* Divider
 * ----------------------------------------------------------------------------
-* Two-bit Johnson counter, 00 10 11 01. Every state lies on the cycle, so
-* the divider needs no reset.
-xdiv_a          ctl_ck_d div_bn vss vss vdd vdd div_a div_an       sky130_fd_sc_hd__dfxbp_1
-xdiv_b          ctl_ck_d div_a vss vss vdd vdd div_b div_bn        sky130_fd_sc_hd__dfxbp_1
-xdiv_dec        div_a div_bn vss vss vdd vdd div_p                 sky130_fd_sc_hd__and2_1
-xpulse0         ctl_ck_d div_p vss vss vdd vdd pulse0              sky130_fd_sc_hd__dfxtp_1
-xpulse1         ctl_ck_d pulse0 vss vss vdd vdd pulse1             sky130_fd_sc_hd__dfxtp_1
+* Two-bit Johnson counter on ck_d, (div_a, div_b) = 11 01 00 10. Every state
+* lies on the cycle, so it needs no reset, and one bit changes an edge, so
+* the two-input decodes below cannot glitch.
+xdiv_a    div_bb  div_a   div_ab  ckp_e0  ckn_e0  vdd vss  deser_flop
+xdiv_b    div_a   div_b   div_bb  ckp_e0  ckn_e0  vdd vss  deser_flop
 
-* data and edge enables
-xen_e0          ctl_ck_d pulse1 vss vss vdd vdd en_e0              sky130_fd_sc_hd__dfxtp_1
-xen_d0          ctl_ckb_e pulse1 vss vss vdd vdd en_d0             sky130_fd_sc_hd__dfxtp_1
-xen_e1          ctl_ckb_d en_d0 vss vss vdd vdd en_e1              sky130_fd_sc_hd__dfxtp_1
-xpre_d1a        ctl_ckb_e pulse0 vss vss vdd vdd pre_d1a           sky130_fd_sc_hd__dfxtp_1
-xpre_d1b        ctl_ckb_d pre_d1a vss vss vdd vdd pre_d1b          sky130_fd_sc_hd__dfxtp_1
-xen_d1          ctl_ck_e pre_d1b vss vss vdd vdd en_d1             sky130_fd_sc_hd__dfxtp_1
+* state decodes
+* Each is named by the ck_d cycle of the word frame in which it is high.
+* Frame cycle 0 is state 11, and the hold loads fall in cycles 0 and 1.
+xdec3     div_ab  div_b   dec3    vdd vss  deser_nor2
+xdec2     div_a   div_b   dec2    vdd vss  deser_nor2
+xdec0     div_ab  div_bb  dec0    vdd vss  deser_nor2
 
-* scan cycle select
-* match_a and match_b compare the divider with the state that sel1 and sel0
-* name, one gate ahead of each flop. sel[1:0] = 0 picks state 11.
-xsel_code       sel1 sel0 vss vss vdd vdd sel_x                    sky130_fd_sc_hd__xor2_1
-xcmp_a          div_bn sel_x vss vss vdd vdd cmp_a                 sky130_fd_sc_hd__xor2_1
-xcmp_b          div_a sel1 vss vss vdd vdd cmp_b                   sky130_fd_sc_hd__xor2_1
-xmatch_a        ctl_ck_d cmp_a vss vss vdd vdd match_a             sky130_fd_sc_hd__dfxtp_1
-xmatch_b        ctl_ck_d cmp_b vss vss vdd vdd match_b             sky130_fd_sc_hd__dfxtp_1
-xmatch          match_a match_b vss vss vdd vdd match              sky130_fd_sc_hd__and2_1
+* clk200 rises with div_a at the start of frame cycle 3
+xck200a_n ck200a  div_a   vss    vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xck200a_p ck200a  div_a   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* output driver for the logic's clock root, 40 fF
+xck200b_n clk200  ck200a  vss    vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck200b_p clk200  ck200a  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* scan enable launch
-* The last flop of each branch sits on the clock pin itself, without the
-* control buffer, to keep the launch delay spread small.
-xscan_p         ck_d match vss vss vdd vdd scan_p                  sky130_fd_sc_hd__dfxtp_1
-xscan_a         ck_d scan_p vss vss vdd vdd en_sa                  sky130_fd_sc_hd__dfxtp_1
-xscan_h         ckb_e scan_p vss vss vdd vdd scan_h                sky130_fd_sc_hd__dfxtp_1
-xscan_b         ckb_d scan_h vss vss vdd vdd en_sb                 sky130_fd_sc_hd__dfxtp_1
+* ----------------------------------------------------------------------------
+* Load enables
+* ----------------------------------------------------------------------------
+* Each enable is high for one cycle of its own domain, launched one cycle
+* ahead of its load edge. Every crossing between domains spans three
+* quarters of a period or a whole one.
+* e0: ck_d at frame 0, load at 1.00 T
+xen_e0    dec3    en_e0   ckp_e0  vdd vss  deser_tspcs
+* d0: ckb_e at 0.75 T before frame 0, load at 0.75 T
+xen_d0    dec3    en_d0   ckp_d0  vdd vss  deser_tspcs
+* e1: ckb_d at 0.50 T, load at 1.50 T
+xen_e1    en_d0   en_e1   ckp_e1  vdd vss  deser_tspcs
+* d1: from frame cycle 2 through ckb_e and ckb_d to ck_e at 0.25 T,
+* load at 1.25 T
+xpre_a    dec2    pre_a   ckp_d0  vdd vss  deser_tspcs
+xpre_b    pre_a   pre_b   ckp_e1  vdd vss  deser_tspcs
+xen_d1    pre_b   en_d1   ckp_d1  vdd vss  deser_tspcs
+* scan launch for sel0 = 1: ck_d at 1.00 T
+xen_late  dec0    en_late ckp_e0  vdd vss  deser_tspcs
+
+* scan enable select
+* sel2 = 1 takes the ckb_d launch (en_e1), else sel0 picks the ck_d launch
+* at frame 0 (en_e0) or one cycle later (en_late). The selects are static
+* during a scan, so pass gates add only their resistance to the path.
+xsel0_inv sel0    sel0b   vdd vss  deser_inv
+xsel2_inv sel2    sel2b   vdd vss  deser_inv
+xpick_e0  en_e0   en_a    sel0b   sel0   vdd vss  deser_tg
+xpick_lt  en_late en_a    sel0    sel0b  vdd vss  deser_tg
+xpick_a   en_a    en_s    sel2b   sel2   vdd vss  deser_tg
+xpick_e1  en_e1   en_s    sel2    sel2b  vdd vss  deser_tg
 
 * wire loads, control
-c_div_a         div_a                vss 3f
-c_div_an        div_an               vss 3f
-c_div_b         div_b                vss 3f
-c_div_bn        div_bn               vss 3f
-c_div_p         div_p                vss 3f
-c_pulse0        pulse0               vss 3f
-c_pulse1        pulse1               vss 3f
-c_en_e0         en_e0                vss 3f
-c_en_d0         en_d0                vss 3f
-c_en_e1         en_e1                vss 3f
-c_pre_d1a       pre_d1a              vss 3f
-c_pre_d1b       pre_d1b              vss 3f
-c_en_d1         en_d1                vss 3f
-c_sel_x         sel_x                vss 3f
-c_cmp_a         cmp_a                vss 3f
-c_cmp_b         cmp_b                vss 3f
-c_match_a       match_a              vss 3f
-c_match_b       match_b              vss 3f
-c_match         match                vss 3f
-c_scan_p        scan_p               vss 3f
-c_scan_h        scan_h               vss 3f
-c_en_sa         en_sa                vss 3f
-c_en_sb         en_sb                vss 3f
-
-* ----------------------------------------------------------------------------
-* Capture and word clock
-* ----------------------------------------------------------------------------
-* Capture clocks on the rising edge of div_an, which is the falling edge of
-* clk200, so the word is held across the logic's rising-edge sample.
-* clkbuf_8 drives the 20 capture flops and, on clk200, the logic's clock tree.
-xcap_pre        div_an vss vss vdd vdd cap_pre                     sky130_fd_sc_hd__clkbuf_4
-xcap_drv        cap_pre vss vss vdd vdd cap_clk                    sky130_fd_sc_hd__clkbuf_8
-xclk200_pre     div_a vss vss vdd vdd clk200_pre                   sky130_fd_sc_hd__clkbuf_4
-xclk200_drv     clk200_pre vss vss vdd vdd clk200                  sky130_fd_sc_hd__clkbuf_8
-
-xcapture0       cap_clk h0_d0 vss vss vdd vdd word0                sky130_fd_sc_hd__dfxtp_1
-xcapture1       cap_clk h1_d0 vss vss vdd vdd word1                sky130_fd_sc_hd__dfxtp_1
-xcapture2       cap_clk h2_d0 vss vss vdd vdd word2                sky130_fd_sc_hd__dfxtp_1
-xcapture3       cap_clk h3_d0 vss vss vdd vdd word3                sky130_fd_sc_hd__dfxtp_1
-
-xcapture4       cap_clk h0_d1 vss vss vdd vdd word4                sky130_fd_sc_hd__dfxtp_1
-xcapture5       cap_clk h1_d1 vss vss vdd vdd word5                sky130_fd_sc_hd__dfxtp_1
-xcapture6       cap_clk h2_d1 vss vss vdd vdd word6                sky130_fd_sc_hd__dfxtp_1
-xcapture7       cap_clk h3_d1 vss vss vdd vdd word7                sky130_fd_sc_hd__dfxtp_1
-
-xcapture8       cap_clk h0_e0 vss vss vdd vdd word8                sky130_fd_sc_hd__dfxtp_1
-xcapture9       cap_clk h1_e0 vss vss vdd vdd word9                sky130_fd_sc_hd__dfxtp_1
-xcapture10      cap_clk h2_e0 vss vss vdd vdd word10               sky130_fd_sc_hd__dfxtp_1
-xcapture11      cap_clk h3_e0 vss vss vdd vdd word11               sky130_fd_sc_hd__dfxtp_1
-
-xcapture12      cap_clk h0_e1 vss vss vdd vdd word12               sky130_fd_sc_hd__dfxtp_1
-xcapture13      cap_clk h1_e1 vss vss vdd vdd word13               sky130_fd_sc_hd__dfxtp_1
-xcapture14      cap_clk h2_e1 vss vss vdd vdd word14               sky130_fd_sc_hd__dfxtp_1
-xcapture15      cap_clk h3_e1 vss vss vdd vdd word15               sky130_fd_sc_hd__dfxtp_1
-
-xcapture16      cap_clk h0_s vss vss vdd vdd word16                sky130_fd_sc_hd__dfxtp_1
-xcapture17      cap_clk h1_s vss vss vdd vdd word17                sky130_fd_sc_hd__dfxtp_1
-xcapture18      cap_clk h2_s vss vss vdd vdd word18                sky130_fd_sc_hd__dfxtp_1
-xcapture19      cap_clk h3_s vss vss vdd vdd word19                sky130_fd_sc_hd__dfxtp_1
-
-* wire loads, word clock
-c_cap_pre       cap_pre              vss 4f
-c_cap_clk       cap_clk              vss 25f
-c_clk200_pre    clk200_pre           vss 4f
-c_clk200        clk200               vss 10f
+c_div_a   div_a   vss 3f
+c_div_ab  div_ab  vss 2f
+c_div_b   div_b   vss 2f
+c_div_bb  div_bb  vss 2f
+c_dec3    dec3    vss 4f
+c_dec2    dec2    vss 3f
+c_dec0    dec0    vss 2f
+c_ck200a  ck200a  vss 2f
+c_clk200  clk200  vss 10f
+c_en_e0   en_e0   vss 4f
+c_en_d0   en_d0   vss 4f
+c_en_e1   en_e1   vss 4f
+c_pre_a   pre_a   vss 3f
+c_pre_b   pre_b   vss 3f
+c_en_d1   en_d1   vss 2f
+c_en_late en_late vss 3f
+c_en_a    en_a    vss 2f
+c_en_s    en_s    vss 3f
+c_sel0b   sel0b   vss 2f
+c_sel2b   sel2b   vss 2f
 
 .ends deser

@@ -5,189 +5,199 @@
 Deserialiser timing
 ===================
 
-1. Clocking
------------
+1. Design
+---------
 
 Every slicer output is retimed by the clock phase three quarters of a period
-after its own, then shifted 1:4 on that retiming clock. The retiming and shift
-flops run from a clock gate (dlclkp_1) with its GATE tied high, and the four
-hold flops of the stream run from a second, identical gate whose enable is
-launched one cycle before the load edge. Both gates see the same clock and
-similar loads, so the shift-to-hold path keeps its hold margin. The control
-flops of each domain run from a clkbuf_2 on the same pin.
+after its own and shifted 1:4 on that retiming clock. Once a word, a clock
+gate passes one high half period of the retiming clock to the stream's hold
+register, a latch that closes on the falling gated clock. The hold
+registers drive word[19:0] directly. clk200 is ck_d divided by four, and the
+logic captures word on its rising edge.
 
-The table below gives the clocks of each stream. T is the 1.25 ns period of
-the 800 MHz clocks, x is the scan offset in codes of 19.53 ps, and times are
-counted in the word frame, from the ck_d edge at which the divider enters
-state 00.
+The circuit is written in kit transistors, with junction areas on every
+device. It contains the cells listed in the following table.
 
-=======  =============  ===============  ==========================
-Stream   Slicer clock   Retiming         Hold load edge
-=======  =============  ===============  ==========================
-d0       ck_d           ckb_e            4.75 T
-e0       ck_e           ck_d             5.00 T
-d1       ckb_d          ck_e             5.25 T
-e1       ckb_e          ckb_d            5.50 T
-s        ck_s           ckb_sq, delayed  4.75 T + x
-=======  =============  ===============  ==========================
+==============  =====  =========  ===========================================
+Cell            Count  Devices    Use
+==============  =====  =========  ===========================================
+deser_tspc      16     9          retime and shift of d0, d1, e0, e1
+deser_tspcs     7      11         load enables, TSPC with a static output
+deser_flop      6      16         scan retime and shift, divider
+deser_latch     20     8          hold registers
+deser_gate      5      8          clock gates
+deser_clkbuf    5      4          local clock pair of each domain
+others                 30         decodes, scan select, clk200 driver
+Total                  565
+==============  =====  =========  ===========================================
 
-clk200 is ck_d divided by 4 in a two-bit Johnson counter (00, 10, 11, 01).
-Every state lies on the cycle, so the divider needs no reset and starts in any
-state. A decode of state 10 is registered into two pulses (pulse0, pulse1),
-one ck_d cycle apart, and the data and edge enables are derived from them.
+The TSPC flop is used only on ck_d, ckb_d, ck_e and ckb_e, which never stop,
+so its dynamic nodes are rewritten every 1.25 ns. Its output stage has long
+channels to give a clock-to-output delay of at least 120 ps, which is the
+hold margin of one shift stage to the next. The scan stream uses static
+transmission-gate flops, because ckb_sq rests low while scan_en is low.
+Every hold register is a static latch, so word holds for as long as the
+clocks stop.
 
-2. Data and edge load timing
-----------------------------
+The clock gate is a latch that is open while the port clock is low,
+followed by a NAND with the port clock itself. A falling clock blocks the
+NAND at the instant it opens the latch, so a new enable cannot reach the
+gated clock. The latch closes on the port clock, one buffer delay before
+the flops of the same domain launch the next enable.
 
-Every crossing between clock domains in the enable path spans three quarters
-of a period or a full period, never a quarter or a half. The enables are
-built as follows:
+2. Clocks and loads
+-------------------
 
-* en_e0 is pulse1 registered on ck_d.
-* en_d0 is pulse1 registered on ckb_e, and en_e1 is en_d0 registered on ckb_d.
-* en_d1 is pulse0 passed through ckb_e, ckb_d and ck_e.
+T is the 1.25 ns period of the 800 MHz clocks, and x is the scan offset in
+codes of 19.53 ps. Times are counted in the word frame from the ck_d edge at
+which the divider enters state 11. The clocks of each stream are given in
+the following table.
 
-The capture registers clock on the rising edge of the inverted clk200, which
-is the ck_d edge 7 T into the frame. The data and edge hold registers
-therefore change between 2.25 T and 1.5 T before the capture.
+=======  =============  =========  ===============  ==================
+Stream   Slicer clock   Retiming   Enable launch    Hold load edge
+=======  =============  =========  ===============  ==================
+d0       ck_d           ckb_e      ckb_e, -0.25 T   ckb_e, 0.75 T
+e0       ck_e           ck_d       ck_d, 0 T        ck_d, 1.00 T
+d1       ckb_d          ck_e       ck_e, 0.25 T     ck_e, 1.25 T
+e1       ckb_e          ckb_d      ckb_d, 0.50 T    ckb_d, 1.50 T
+s        ck_s           ckb_sq     set by scan_sel  ckb_sq, 0.75 T + x
+=======  =============  =========  ===============  ==================
+
+The divider is a two-bit Johnson counter on ck_d with the states 11, 01, 00
+and 10. Every state lies on the cycle, so it needs no reset, and one bit
+changes at each edge, so its two-input decodes cannot glitch. Every crossing
+between domains in the enable path spans three quarters of a period or a
+whole one. The enables are built as follows:
+
+* en_e0 is the decode of state 10 registered on ck_d.
+* en_d0 is the same decode registered on ckb_e, and en_e1 is en_d0
+  registered on ckb_d.
+* en_d1 is the decode of state 00 passed through ckb_e, ckb_d and ck_e.
+* en_late is the decode of state 11 registered on ck_d, one cycle after
+  en_e0.
+
+The hold latch is open for the half period after its load edge and closes
+when the shift register is half a period from either of its changes. It
+then holds samples 0 (age 3, word[4k + 3]) back to -3 (age 0, word[4k]) of
+the frame, where sample n of every stream is taken in the ck_d cycle that
+starts at n T. In time order the bits of one word are d0[0], e0[0], d1[0],
+e1[0], d0[1] and so on.
 
 3. Scan load
 ------------
 
 The scan hold register loads on ckb_sq, whose phase moves with the scan
-offset, so its enable crosses from the ck_d domain at an interval that
-depends on x. The enable is launched on ck_d or on ckb_d, half a period
-apart, and must reach the clock gate inside a window of one period less the
-spread of its own delay and the gate's setup and hold. Three measures keep
-that window wider than the half period between launches at every corner:
+offset, so its enable crosses from the ck_d domain by an interval that
+depends on x. scan_sel picks one of three enables that are launched half a
+period apart, so that the enable reaches the scan gate well inside its
+window at every offset. sel2 takes en_e1 (ckb_d). Otherwise sel0 takes
+en_late (ck_d, one cycle later) or en_e0 (ck_d). The selects pass through
+transmission gates, and sel1 has no load. The logic must set sel from the
+scan offset (scan code minus CDR code) as shown in the following table.
 
-* The launch flops (scan_a on ck_d, scan_b on ckb_d) are clocked on the pins
-  themselves and drive the gate directly, with no logic in between.
-* The scan gates see ckb_sq through a clkdlybuf4s25_1, whose delay follows
-  the flop's clock-to-Q over the corners (212 ps against 209 ps at tt, 280 ps
-  against 296 ps at ss, 168 ps against 158 ps at ff, the flop taken as the
-  mean of rise and fall in a single-cell run). The scan retiming edge moves
-  by the same delay.
-* Each launch has its own hold register (a and b). sel2 picks one through a
-  mux2 ahead of the capture flops, where the path has more than a period of
-  slack.
+==============  ====  ====  ====  ====================
+Scan offset     sel2  sel1  sel0  Enable launch
+==============  ====  ====  ====  ====================
+0 to 12         0     0     0     en_e0, ck_d at 0 T
+13 to 43        1     0     0     en_e1, ckb_d at 0.5 T
+44 to 63        0     0     1     en_late, ck_d at 1 T
+==============  ====  ====  ====  ====================
 
-sel1 and sel0 select the divider state that starts the enable. The state is
-compared with the divider one gate ahead of a pair of flops (match_a,
-match_b), so no decode sits in a timed path. sel2 is registered on the
-capture clock before it reaches the mux. When sel changes on a rising edge of
-clk200, as the logic drives it, the word in flight is captured from its own
-branch and the next word already comes from the new one, so no word is lost.
+With this rule the scan bit j of a word comes from the same ck_d cycle as
+the d0 bit j, sampled x later. The lane uses offset 0 (sel = 000).
 
-The logic must set sel from the scan offset (scan code minus CDR code) as
-shown in the following table.
+A change of scan_sel takes effect at the next scan load. The scan bits of
+the first two words read after a change of scan offset or of scan_sel must
+be discarded, because the phase move and the new load cycle fall inside
+them.
 
-==============  ====  ====  ====  =================  ===========
-Scan offset     sel2  sel1  sel0  Enable launch      Branch
-==============  ====  ====  ====  =================  ===========
-0 to 12         0     0     0     ck_d at 4.0 T      a
-13 to 43        1     0     0     ckb_d at 4.5 T     b
-44 to 63        0     0     1     ck_d at 5.0 T      a
-==============  ====  ====  ====  =================  ===========
+4. Word timing
+--------------
 
-The lane uses offset 0 (sel = 000). With this rule the scan bit j of a word
-comes from the same ck_d cycle as the d0 bit j, sampled x later.
-
-Each setting works over a range wider than its own rows, so the boundaries
-were placed near the middle of the overlap of neighbouring settings, from the
-gate margins that the bench measures at each offset. The tightest gate
-margins fall on the boundaries: hold of the ck_d launch at offset 12 to 13 at
-ff, and setup of the later launch just past each boundary at ss.
-
-4. Word format and timing
--------------------------
-
-word[4k+j] is stream k (0 = d0, 1 = d1, 2 = e0, 3 = e1, 4 = s) and sample j,
-where j = 0 is the oldest sample of that stream in the word. In time order the
-serial bits of one word are d0[0], e0[0], d1[0], e1[0], d0[1] and so on. The
-word is launched on the falling edge of clk200 and is read by the logic on the
-next rising edge, so it has half a period of the 5 ns word clock on either
-side of that edge. clk200 leaves through a clkbuf_8.
+word[4k + j] is stream k (0 = d0, 1 = d1, 2 = e0, 3 = e1, 4 = s) and age j,
+where j = 0 is the oldest sample. clk200 rises one buffer and one flop delay
+after the ck_d edge at 3 T of the frame, and word changes between about
+1.75 T and 2.75 T after that edge. The interval from the rising clk200 to
+each change of word is measured by the bench and given in section 5. The
+logic must use it as the input delay of word against clk200.
 
 5. Measured figures
 -------------------
 
-The figures below come from benches/deser.sp, run as
-``signoff sim signoff/lane.toml deser --corner CORNER``. Five StrongARM
-slicers are driven with PRBS7 at +-20 mV and +-300 mV differential through
-600 ohm, the clocks come through 50 ohm and a clkbuf_4 each, and every word
-bit drives a dfxtp_1 D pin and 10 fF. The scan code ramps one code a cycle
-through all 64 offsets, and sel follows the rule from three flops clocked on
-clk200. The code waits half a code short of each boundary until the new
-setting has taken effect, so every offset runs on its own row of the rule.
+5.1 Bench
+~~~~~~~~~
 
-Setup and hold times of dfxtp_1 D and dlclkp_1 GATE are taken from the kit
-Liberty at the nearest corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) at
-0.1 ns clock and 0.15 ns data transition, the larger of the rise and fall
-values. Each margin is the interval from a data-pin crossing to the clock
-edge, less that setup or hold time. A crossing that falls inside a negative
-hold time before an edge is counted as hold of that edge. The scan hold
-registers and their gates count only while their branch is selected, and skip
-5 ns after a sel change. Note that the ss Liberty is characterised at 1.60 V,
-below the 1.71 V of the ss corner, so the ss margins are pessimistic.
+benches/deser.sp is run as ``signoff sim signoff/lane.toml deser --corner
+CORNER``, and benches/deser_check.py reads its waveforms. The front end
+(cells/rx_front.sp) gives the common mode of the slicer inputs from an
+operating point at the corner. Five StrongARM slicers at trim code zero are
+then driven at that common mode with PRBS7 bits of +-20 mV or +-300 mV
+through 600 ohm. The clocks have 60 ps edges through 100 ohm, every word bit
+carries 7 fF and clk200 carries 40 fF. The scan offset is 0 for 15 ns, then
+12, 13, 43 and 44 for 12.5 ns each, and scan_sel follows the rule from the
+instant of each move.
 
-The results are listed in the following table.
+Each margin is taken from every data crossing at the pin of a storage cell
+against the edge train of its own clock, less the cell's setup or hold
+time. A crossing belongs to the hold of the last edge at least one hold
+time before it and to the setup of the next edge, so a violation shows as a
+negative setup margin. The edges are the rising ckp of a domain for the
+flops, the falling gated clock for the hold latches and the rising port
+clock for the clock gates. Scan-domain crossings within 6 ns after a move
+or sel change are skipped.
 
-==============================  =========  =========  =========
-Figure                          tt         ss         ff
-==============================  =========  =========  =========
-setup_margin_ps                 692.8      508.8      766.3
-hold_margin_ps                  162.2      141.7      169.6
-retime_setup_margin_ps          692.8      508.8      766.3
-retime_hold_margin_ps           162.2      141.7      169.6
-shift_setup_margin_ps           833.9      579.7      938.1
-shift_hold_margin_ps            253.6      384.3      177.0
-capture_setup_margin_ps         1323.3     1121.8     1407.8
-capture_hold_margin_ps          440.2      645.7      322.8
-control_setup_margin_ps         527.6      277.9      625.3
-control_hold_margin_ps          249.8      377.1      175.6
-gate_setup_margin_ps            390.0      211.1      447.3
-gate_hold_margin_ps             180.8      276.3      137.4
-word_errors                     0          0          0
-scan_offset_errors              0          0          0
-scan_samples_min                1          1          1
-word_delay_min_ps               201.8      298.1      149.7
-word_delay_max_ps               261.2      367.6      204.2
-current_ma                      1.18       1.10       1.26
-CPU time (min)                  19.0       19.1       24.0
-==============================  =========  =========  =========
+The setup and hold times come from benches/deser_cells.sp, which bisects
+the data edge against the clock edge of each cell in its own deck. Setup is
+met when the output has crossed half the supply within 1.1 times its
+clock-to-output delay (100 ps after the edge for the latch). Hold is met
+when the output stays within 30 % of its rail for 550 ps. The times used are
+listed in the following table (ps, worse of rising and falling data).
 
-setup_margin_ps and hold_margin_ps are the worst of the retiming, shift and
-capture flops. The worst hold is at the scan retiming flop, whose clock comes
-through the tracking delay, and the worst setup at a data retiming flop. The
-worst gate margins are at the rule boundaries (offsets 13 and 45).
+=======  =========  =========  =========  =========  =========  =========
+Cell     tt setup   tt hold    ss setup   ss hold    ff setup   ff hold
+=======  =========  =========  =========  =========  =========  =========
+tspc     98.0       36.7
+flop     185.9      -92.2
+latch    105.9      -64.8
+gate     76.6       -16.0
+=======  =========  =========  =========  =========  =========  =========
 
-word_errors counts the d0, d1, e0 and e1 bits that differ from the slicer
-inputs after a latency search (69 bits a stream). In every stream sample j is
-taken in the ck_d cycle that starts 10 - j cycles before the cycle in which
-the logic reads the word on the rising edge of clk200. scan_offset_errors
-counts the offsets whose scan samples miss the pattern or that got no sample.
+5.2 Results
+~~~~~~~~~~~
 
-The bench also writes deser_scan.txt in the run folder, with one row for each
-offset: offset, sel2, sel1, sel0 (from the rule), samples, wrong samples,
-and the worst gate setup and hold margin in ps of the crossings at that code
-(a dash where none fell).
+The results at each corner are listed in the following table. All figures
+are from the schematic.
 
-6. Open items
+===========================  =========  =========  =========
+Figure                       tt         ss         ff
+===========================  =========  =========  =========
+word_errors
+scan_errors
+scan_bits
+setup_margin_ps
+hold_margin_ps
+retime_setup_ps
+retime_hold_ps
+shift_setup_ps
+shift_hold_ps
+hold_setup_ps
+hold_hold_ps
+gate_setup_ps
+gate_hold_ps
+control_setup_ps
+control_hold_ps
+word_launch_min_ps
+word_launch_max_ps
+supply_ma
+CPU time (min)
+===========================  =========  =========  =========
+
+6. Scan sweep
 -------------
 
-The gate margins of the ckb_d launch at offsets 13 to 16 and of the later
-ck_d launch at offset 44 are not measured, because their crossings fall in
-the 5 ns skipped after each sel change. A straight-line extension of the
-measured offsets puts them at about 170 ps and 190 ps of setup at ss, below
-the measured worst of 211 ps.
-
-The gate margins use the ss Liberty at 1.60 V. A characterisation of
-dlclkp_1 at the ss corner itself would give the true ss gate margins, which
-are expected to be larger.
-
-A run takes 19 to 24 CPU minutes. About five minutes of it is ngspice's
-subcircuit and parameter expansion, which grows with the square of the
-device count (27 s for 1200 kit transistors, 114 s for 2400, 284 s for this
-deck of about 3200). The rest is the transient of 120 ns, of which 80 ns is
-the sweep itself at one code a cycle.
+``python3 benches/deser_sweep.py tt ss ff`` runs the same bench with the
+scan code ramped one code a period through all 64 offsets, stopping half a
+code short of each scan_sel boundary while sel changes. Its results go to
+build/deser_sweep/CORNER/ (deser_scan.txt has one row for each offset:
+samples, wrong samples and the worst scan gate setup and hold margin at
+that code).
