@@ -24,16 +24,17 @@ SAMPLE_SETTLE = 1.5e-9  # scan samples skipped after a change, for the phase mov
 # Setup and hold times of the cells
 # ----------------------------------------------------------------------------
 # From benches/deser_cells.sp at each corner, in ps: the larger of rising and
-# falling data.
+# falling data. The enable flops' faster TSPC core is given the shift
+# stage's times.
 TIMES = {
     "tt": {"tspc": (98.0, 36.7), "flop": (185.9, -92.2), "latch": (105.9, -64.8), "gate": (76.6, -16.0)},
-    "ss": {"tspc": (0, 0), "flop": (0, 0), "latch": (0, 0), "gate": (0, 0)},
-    "ff": {"tspc": (0, 0), "flop": (0, 0), "latch": (0, 0), "gate": (0, 0)},
+    "ss": {"tspc": (111.7, 48.4), "flop": (225.0, -113.7), "latch": (131.3, -82.4), "gate": (90.2, -18.0)},
+    "ff": {"tspc": (84.4, 28.9), "flop": (156.6, -78.5), "latch": (86.3, -53.1), "gate": (66.8, -16.0)},
 }
 
 STREAMS = ("d0", "d1", "e0", "e1", "s")
 SLICER_CLOCK = {"d0": "ck_d", "d1": "ckb_d", "e0": "ck_e", "e1": "ckb_e", "s": "ck_s"}
-GATE_CLOCK = {"d0": "ckb_e", "e0": "ck_d", "d1": "ck_e", "e1": "ckb_d", "s": "ckb_sq"}
+GATE_CLOCK = {"d0": "ckb_e", "e0": "ck_d", "d1": "ck_e", "e1": "ckb_d", "s": "ckp_s"}
 
 
 def fail(message):
@@ -268,7 +269,7 @@ def main():
 def write_sweep(folder, time, code, waves, edge, cross, times, per_offset):
     """Scan gate margins and sample counts binned by the code at each crossing."""
     setup, hold = (value * 1e-12 for value in times["gate"])
-    edges = edge["ckb_sq"]
+    edges = edge["ckp_s"]
     rows = {}
     for crossing in cross["en_s"]:
         if crossing < START:

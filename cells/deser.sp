@@ -42,13 +42,33 @@ xn5   x3     b      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1
 * TSPC flop with static output
 * ----------------------------------------------------------------------------
 * For the load enables, which cross into other clock domains and gate
-* latches and must not float. The inverter also restores q = d.
+* latches and must not float. The core is the TSPC above with a minimum
+* output stage for a short clock-to-output delay, because the scan enable
+* must reach its gate early in the window. The inverter restores q = d.
 .subckt deser_tspcs d q ck vdd vss
-xff   d      qi     ck     vdd  vss  deser_tspc
-xon   q      qi     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xp1   x1     d      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp2   a      ck     x1     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn1   a      d      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xop   q      qi     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+xp3   b      ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2   b      a      x2     vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3   x2     ck     vss    vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4   qi     b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn4   qi     ck     x3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn5   x3     b      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output inverter, doubled for the gate latch and the scan select
+xon   q      qi     vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xop   q      qi     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends deser_tspcs
 
 * ----------------------------------------------------------------------------
@@ -222,7 +242,12 @@ xgate_d0  en_d0   ckb_e   ckn_d0  g_d0  gb_d0  vdd vss  deser_gate
 xgate_e0  en_e0   ck_d    ckn_e0  g_e0  gb_e0  vdd vss  deser_gate
 xgate_d1  en_d1   ck_e    ckn_d1  g_d1  gb_d1  vdd vss  deser_gate
 xgate_e1  en_e1   ckb_d   ckn_e1  g_e1  gb_e1  vdd vss  deser_gate
-xgate_s   en_s    ckb_sq  ckn_s   g_s   gb_s   vdd vss  deser_gate
+* The scan gate closes on ckp_s, a buffer delay after the port, to centre
+* its window on the enables, which come through a flop and the select. Its
+* latch nfet takes a third stage (ckq_s), so that it opens after the NAND
+* is blocked, as on the port clock.
+xckq_s    ckp_s   ckq_s   vdd vss  deser_inv
+xgate_s   en_s    ckp_s   ckq_s   g_s   gb_s   vdd vss  deser_gate
 
 * wire loads, clock
 c_ckp_d0  ckp_d0  vss 10f
@@ -235,6 +260,7 @@ c_ckn_e0  ckn_e0  vss 4f
 c_ckn_d1  ckn_d1  vss 3f
 c_ckn_e1  ckn_e1  vss 3f
 c_ckn_s   ckn_s   vss 4f
+c_ckq_s   ckq_s   vss 2f
 c_g_d0    g_d0    vss 6f
 c_g_e0    g_e0    vss 6f
 c_g_d1    g_d1    vss 6f

@@ -22,13 +22,13 @@ device. It contains the cells listed in the following table.
 Cell            Count  Devices    Use
 ==============  =====  =========  ===========================================
 deser_tspc      16     9          retime and shift of d0, d1, e0, e1
-deser_tspcs     7      11         load enables, TSPC with a static output
+deser_tspcs     7      11         load enables, fast TSPC, static output
 deser_flop      6      16         scan retime and shift, divider
 deser_latch     20     8          hold registers
 deser_gate      5      8          clock gates
 deser_clkbuf    5      4          local clock pair of each domain
-others                 30         decodes, scan select, clk200 driver
-Total                  565
+others                 32         decodes, scan select, clk200 driver
+Total                  567
 ==============  =====  =========  ===========================================
 
 The TSPC flop is used only on ck_d, ckb_d, ck_e and ckb_e, which never stop,
@@ -43,7 +43,8 @@ The clock gate is a latch that is open while the port clock is low,
 followed by a NAND with the port clock itself. A falling clock blocks the
 NAND at the instant it opens the latch, so a new enable cannot reach the
 gated clock. The latch closes on the port clock, one buffer delay before
-the flops of the same domain launch the next enable.
+the flops of the same domain launch the next enable. The scan gate is the
+exception (section 3).
 
 2. Clocks and loads
 -------------------
@@ -92,7 +93,14 @@ depends on x. scan_sel picks one of three enables that are launched half a
 period apart, so that the enable reaches the scan gate well inside its
 window at every offset. sel2 takes en_e1 (ckb_d). Otherwise sel0 takes
 en_late (ck_d, one cycle later) or en_e0 (ck_d). The selects pass through
-transmission gates, and sel1 has no load. The logic must set sel from the
+transmission gates, and sel1 has no load.
+
+An enable reaches the scan gate about 0.5 ns after its launch edge at tt
+(clock buffer, flop and select), which would put the window off centre by
+about 0.3 ns. The scan gate therefore closes on the domain's ckp_s, two
+stages after the port, and its latch nfet is driven from a third stage so
+that it opens only after the NAND is blocked. The enable flops use a TSPC
+core with a minimum output stage for the same reason. The logic must set sel from the
 scan offset (scan code minus CDR code) as shown in the following table.
 
 ==============  ====  ====  ====  ====================
@@ -151,15 +159,16 @@ the data edge against the clock edge of each cell in its own deck. Setup is
 met when the output has crossed half the supply within 1.1 times its
 clock-to-output delay (100 ps after the edge for the latch). Hold is met
 when the output stays within 30 % of its rail for 550 ps. The times used are
-listed in the following table (ps, worse of rising and falling data).
+listed in the following table (ps, worse of rising and falling data). The
+enable flops' faster TSPC core is given the times of deser_tspc.
 
 =======  =========  =========  =========  =========  =========  =========
 Cell     tt setup   tt hold    ss setup   ss hold    ff setup   ff hold
 =======  =========  =========  =========  =========  =========  =========
-tspc     98.0       36.7
-flop     185.9      -92.2
-latch    105.9      -64.8
-gate     76.6       -16.0
+tspc     98.0       36.7       111.7      48.4       84.4       28.9
+flop     185.9      -92.2      225.0      -113.7     156.6      -78.5
+latch    105.9      -64.8      131.3      -82.4      86.3       -53.1
+gate     76.6       -16.0      90.2       -18.0      66.8       -16.0
 =======  =========  =========  =========  =========  =========  =========
 
 5.2 Results
