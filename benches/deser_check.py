@@ -19,6 +19,7 @@ CODE = PERIOD / 64
 START = 8e-9            # divider and shift registers settled
 SCAN_SETTLE = 6e-9      # scan margins skipped after an offset or sel change
 SAMPLE_SETTLE = 1.5e-9  # scan samples skipped after a change, for the phase move
+LOAD_BEFORE_READ = 1.5e-9  # every hold load ends at least this long before a read
 
 # ----------------------------------------------------------------------------
 # Setup and hold times of the cells
@@ -167,7 +168,7 @@ def main():
     # ------------------------------------------------------------------------
     # Each word is read at a rising clk200 crossing. Every expected bit is
     # the sign of its slicer's input at that slicer's clock edge.
-    reads = [t for t in edge["clk200"] if t > START + 4 * PERIOD and t < stop - 0.5e-9]
+    reads = [t for t in edge["clk200"] if t > START + 2e-9 and t < stop - 0.5e-9]
     words = np.array([[value_at(time, waves[f"word{bit}"], t) > half for bit in range(20)] for t in reads])
     expected = {}
     for stream in STREAMS:
@@ -213,8 +214,9 @@ def main():
         if picks[-1] >= len(s_edges):
             continue
         samples = [s_edges[pick] for pick in picks]
-        # one setting from the first sample to the read
-        if since_change(samples[0]) < SAMPLE_SETTLE or since_change(read) < read - samples[0]:
+        # one setting from the first sample to the last load before the read
+        first = bisect_right(changes, samples[0] - SAMPLE_SETTLE)
+        if first < len(changes) and changes[first] < read - LOAD_BEFORE_READ:
             continue
         for age, pick in enumerate(picks):
             offset = value_at(time, code, samples[age])
@@ -259,8 +261,7 @@ def main():
     print(f"worst setup at {worst['setup'][1]} on {worst['setup'][2]}, worst hold at {worst['hold'][1]} on {worst['hold'][2]}")
     for offset in sorted(per_offset):
         seen, bad = per_offset[offset]
-        if bad:
-            print(f"scan offset {offset}: {bad} of {seen} samples wrong")
+        print(f"scan offset {offset}: {bad} of {seen} samples wrong")
 
     if sweep:
         write_sweep(folder, time, code, waves, edge, cross, times, per_offset)

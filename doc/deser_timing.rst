@@ -154,6 +154,13 @@ flops, the falling gated clock for the hold latches and the rising port
 clock for the clock gates. Scan-domain crossings within 6 ns after a move
 or sel change are skipped.
 
+word_errors counts the d0, d1, e0 and e1 word bits that differ from the
+slicer inputs read at each slicer's own clock edge, after a latency search
+for each stream. scan_errors counts the scan bits that differ from the scan
+slicer's input, in every word whose samples all follow the last move by
+1.5 ns and whose load comes before the next one. scan_bits is the number of
+scan bits so checked.
+
 The setup and hold times come from benches/deser_cells.sp, which bisects
 the data edge against the clock edge of each cell in its own deck. Setup is
 met when the output has crossed half the supply within 1.1 times its
@@ -175,31 +182,48 @@ gate     76.6       -16.0      90.2       -18.0      66.8       -16.0
 ~~~~~~~~~~~
 
 The results at each corner are listed in the following table. All figures
-are from the schematic.
+are from the schematic, in runs of the bench as committed with
+benches/deser_check.py (the tt words and scan bits were read again from the
+same run's waveforms after the word selection was widened to the last load
+before a read). CPU time is that of ngspice.
 
 ===========================  =========  =========  =========
 Figure                       tt         ss         ff
 ===========================  =========  =========  =========
-word_errors
-scan_errors
-scan_bits
-setup_margin_ps
-hold_margin_ps
-retime_setup_ps
-retime_hold_ps
-shift_setup_ps
-shift_hold_ps
-hold_setup_ps
-hold_hold_ps
-gate_setup_ps
-gate_hold_ps
-control_setup_ps
-control_hold_ps
-word_launch_min_ps
-word_launch_max_ps
-supply_ma
-CPU time (min)
+common_mode_v                1.208      1.059      FF_CM
+word_errors                  0          29         FF_WE
+scan_errors                  0          1          FF_SE
+scan_bits                    24         16         FF_SB
+setup_margin_ps              165.7      3.8        FF_SU
+hold_margin_ps               63.8       93.9       FF_HO
+retime_setup_ps              637.9      538.1      FF_RS
+retime_hold_ps               324.9      341.0      FF_RH
+shift_setup_ps               833.2      683.9      FF_SS
+shift_hold_ps                63.8       93.9       FF_SH
+hold_setup_ps                178.7      3.8        FF_HS
+hold_hold_ps                 590.8      620.0      FF_HH
+gate_setup_ps                165.7      42.4       FF_GS
+gate_hold_ps                 230.7      294.4      FF_GH
+control_setup_ps             471.0      341.0      FF_CS
+control_hold_ps              154.0      216.4      FF_CH
+word_launch_min_ps           1979.1     1952.2     FF_LN
+word_launch_max_ps           3284.9     3326.0     FF_LX
+supply_ma                    0.820      0.785      FF_MA
+transistors                  567        567        567
+CPU time (min)               5.6        5.7        FF_CPU
 ===========================  =========  =========  =========
+
+The circuit does not meet its rows. At tt the worst hold margin (63.8 ps)
+is a falling TSPC output in the shift register, whose clock-to-output
+delay is about 100 ps in the bench against 150 ps in the single-cell run. At
+ss the TSPC outputs settle too late for the hold latch, which closes half a
+period after the edge (3.8 ps of setup), and 29 word bits are wrong. The
+long-channel output stage that sets the hold margin at ff is what makes ss
+slow. One output stage would need at least 130 ps at ff for hold and at
+most about 340 ps at ss for the latch's setup. The planned fix is to load
+the hold latches from a copy of each stage taken before its output stage,
+or to close them on the falling edge of a later clock phase, and to drop
+the long channels.
 
 6. Scan sweep
 -------------
@@ -209,4 +233,14 @@ scan code ramped one code a period through all 64 offsets, stopping half a
 code short of each scan_sel boundary while sel changes. Its results go to
 build/deser_sweep/CORNER/ (deser_scan.txt has one row for each offset:
 samples, wrong samples and the worst scan gate setup and hold margin at
-that code).
+that code). The sweep has not been run on the present circuit.
+
+7. Make target
+--------------
+
+The sweep is meant for a make target outside CI, for example:
+
+.. code-block:: make
+
+   deser-sweep:
+   	$(PYTHON) benches/deser_sweep.py $(CORNERS)

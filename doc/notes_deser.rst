@@ -29,3 +29,21 @@ Deserialiser notes
    clock comes through a buffer of the same two stages. The hold register is
    a latch that closes on the falling gated clock, half a period from any
    change of the shift register, so the race is gone.
+
+5. Hold latch short of setup at ss
+   With the long-channel TSPC output stage of note 1, the shift register
+   settles about 450 ps after its edge at ss, and the hold latch, which
+   closes half a period after that edge, kept 3.8 ps of setup in the deser
+   bench at ss, with 29 wrong word bits. At tt the same stage falls in
+   about 100 ps in the bench, leaving 63.8 ps of hold. Not fixed yet: the
+   hold latch needs data that settles earlier than the next stage's hold
+   needs it, so the two should come from different nodes or clock phases.
+
+6. Scan enable late in its window
+   The first bench run at tt had 4 wrong scan bits at offsets 13 and 44 and
+   -5 ps of setup at the scan gate. The enable reached the gate 491 ps after
+   its launch edge (122 ps clock buffer, 290 ps long-channel TSPC and
+   inverter, 78 ps select), which put the window 0.3 ns off centre. The
+   enable flops got a fast TSPC core, and the scan gate closes on its
+   domain's buffered clock. The next run had no scan error and 166 ps of
+   gate setup at tt.
