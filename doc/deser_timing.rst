@@ -190,32 +190,33 @@ before a read). CPU time is that of ngspice.
 ===========================  =========  =========  =========
 Figure                       tt         ss         ff
 ===========================  =========  =========  =========
-common_mode_v                1.208      1.059      FF_CM
-word_errors                  0          29         FF_WE
-scan_errors                  0          1          FF_SE
-scan_bits                    24         16         FF_SB
-setup_margin_ps              165.7      3.8        FF_SU
-hold_margin_ps               63.8       93.9       FF_HO
-retime_setup_ps              637.9      538.1      FF_RS
-retime_hold_ps               324.9      341.0      FF_RH
-shift_setup_ps               833.2      683.9      FF_SS
-shift_hold_ps                63.8       93.9       FF_SH
-hold_setup_ps                178.7      3.8        FF_HS
-hold_hold_ps                 590.8      620.0      FF_HH
-gate_setup_ps                165.7      42.4       FF_GS
-gate_hold_ps                 230.7      294.4      FF_GH
-control_setup_ps             471.0      341.0      FF_CS
-control_hold_ps              154.0      216.4      FF_CH
-word_launch_min_ps           1979.1     1952.2     FF_LN
-word_launch_max_ps           3284.9     3326.0     FF_LX
-supply_ma                    0.820      0.785      FF_MA
+common_mode_v                1.208      1.059      1.378
+word_errors                  0          29         0
+scan_errors                  0          1          0
+scan_bits                    24         16         24
+setup_margin_ps              165.7      3.8        250.3
+hold_margin_ps               63.8       93.9       23.9
+retime_setup_ps              637.9      538.1      699.1
+retime_hold_ps               324.9      341.0      317.3
+shift_setup_ps               833.2      683.9      915.0
+shift_hold_ps                63.8       93.9       23.9
+hold_setup_ps                178.7      3.8        276.6
+hold_hold_ps                 590.8      620.0      584.7
+gate_setup_ps                165.7      42.4       250.3
+gate_hold_ps                 230.7      294.4      184.9
+control_setup_ps             471.0      341.0      568.8
+control_hold_ps              154.0      216.4      117.7
+word_launch_min_ps           1979.1     1952.2     1998.0
+word_launch_max_ps           3284.9     3326.0     3228.0
+supply_ma                    0.820      0.785      0.851
 transistors                  567        567        567
-CPU time (min)               5.6        5.7        FF_CPU
+CPU time (min)               5.6        5.7        7.0
 ===========================  =========  =========  =========
 
-The circuit does not meet its rows. At tt the worst hold margin (63.8 ps)
-is a falling TSPC output in the shift register, whose clock-to-output
-delay is about 100 ps in the bench against 150 ps in the single-cell run. At
+The circuit does not meet its rows. At tt and ff the worst hold margin
+(63.8 ps and 23.9 ps) is a falling TSPC output in the shift register, whose
+clock-to-output delay at tt is about 100 ps in the bench against 150 ps in
+the single-cell run. At
 ss the TSPC outputs settle too late for the hold latch, which closes half a
 period after the edge (3.8 ps of setup), and 29 word bits are wrong. The
 long-channel output stage that sets the hold margin at ff is what makes ss
@@ -224,6 +225,10 @@ most about 340 ps at ss for the latch's setup. The planned fix is to load
 the hold latches from a copy of each stage taken before its output stage,
 or to close them on the falling edge of a later clock phase, and to drop
 the long channels.
+
+A run costs 5.6 to 7.0 CPU minutes, above the 4 minutes planned for this
+bench. About a minute of it is the expansion of the kit cells that today's
+slicer uses for its trim decode.
 
 6. Scan sweep
 -------------
