@@ -11,9 +11,9 @@
 * Rising-edge true single-phase flop, q = not d. Used on the clocks that
 * never stop (ck_d, ckb_d, ck_e, ckb_e), where the dynamic nodes are
 * rewritten every 1.25 ns. q floats while ck is low.
-* q dips when it stays high across an edge. The dip only turns off the
-* next flop's input nfet, which cannot disturb it, so flops drive flops
-* directly and take no output inverter.
+* q dips when it stays high across an edge, while b falls. Flops drive
+* flops directly, without an output inverter, so that the dip reaches the
+* next stage only as a weaker input nfet.
 .subckt deser_tspc d q ck vdd vss
 * input p-latch, pfets doubled for the series pair
 xp1   x1     d      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
@@ -29,7 +29,9 @@ xn2   b      a      x2     vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3   x2     ck     vss    vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output stage, nfets at minimum to keep the dip shallow
+* output stage, long channels for the next stage's hold and a shallow dip
+* This stage is too slow at ss for the hold latch (3.8 ps of setup in the
+* deser bench) and still too fast at ff for the next stage's hold (23.9 ps).
 xp4   q      b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn4   q      ck     x3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1
