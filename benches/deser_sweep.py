@@ -4,11 +4,13 @@
 # ============================================================================
 """Runs the deser bench with the scan clock ramped through all 64 offsets.
 
-usage: python3 benches/deser_sweep.py [tt] [ss] [ff]
+usage: python3 benches/deser_sweep.py [--cells] [tt] [ss] [ff]
 
 The deck is benches/deser.sp with its scan program, scan input and run time
 replaced. Results go to build/deser_sweep/CORNER/: the figures, the CPU time
-and deser_scan.txt with one row for each offset."""
+and deser_scan.txt with one row for each offset. With --cells it runs
+benches/deser_cells.sp instead, which gives the cells' setup and hold times
+that benches/deser_check.py uses."""
 
 import re
 import resource
@@ -115,24 +117,26 @@ def deck(stop, points, sel_steps):
 
 
 def main():
-    corners = sys.argv[1:] or ["tt"]
+    cells = "--cells" in sys.argv
+    corners = [name for name in sys.argv[1:] if name != "--cells"] or ["tt"]
+    bench = "deser_cells" if cells else "deser_sweep"
     points, sel_steps, stop = program()
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / "deser_sweep.sp").write_text(deck(stop, points, sel_steps))
     (FOLDER / "sweep.toml").write_text(
         'include = "signoff/lane.toml"\n\n[[bench]]\nname    = "deser_sweep"\n'
         'deck    = "build/deser_sweep/deser_sweep.sp"\npost    = "python3 benches/deser_check.py --sweep"\n'
-        'minutes = 120\n')
+        'minutes = 120\n\n[[bench]]\nname = "deser_cells"\ndeck = "benches/deser_cells.sp"\n')
     status = 0
     for corner in corners:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["signoff", "sim", str(FOLDER / "sweep.toml"), "deser_sweep", "--corner", corner],
+        result = subprocess.run(["signoff", "sim", str(FOLDER / "sweep.toml"), bench, "--corner", corner],
                                 cwd=ROOT, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        out = FOLDER / corner
+        out = FOLDER / (f"cells_{corner}" if cells else corner)
         out.mkdir(exist_ok=True)
-        run = next((ROOT / "build" / "signoff").glob(f"*deser_sweep*/spec/deser_sweep/{corner}"), None)
+        run = next((ROOT / "build" / "signoff").glob(f"sweep.sim.{bench}/spec/{bench}/{corner}"), None)
         if run and (run / "deser_scan.txt").exists():
             shutil.copy(run / "deser_scan.txt", out / "deser_scan.txt")
         if run and (run / "run.log").exists():

@@ -161,8 +161,9 @@ slicer's input, in every word whose samples all follow the last move by
 1.5 ns and whose load comes before the next one. scan_bits is the number of
 scan bits so checked.
 
-The setup and hold times come from benches/deser_cells.sp, which bisects
-the data edge against the clock edge of each cell in its own deck. Setup is
+The setup and hold times come from benches/deser_cells.sp (run by
+``python3 benches/deser_sweep.py --cells tt ss ff``), which bisects the data
+edge against the clock edge of each cell in its own deck. Setup is
 met when the output has crossed half the supply within 1.1 times its
 clock-to-output delay (100 ps after the edge for the latch). Hold is met
 when the output stays within 30 % of its rail for 550 ps. The times used are
