@@ -239,7 +239,14 @@ scan code ramped one code a period through all 64 offsets, stopping half a
 code short of each scan_sel boundary while sel changes. Its results go to
 build/deser_sweep/CORNER/ (deser_scan.txt has one row for each offset:
 samples, wrong samples and the worst scan gate setup and hold margin at
-that code). The sweep has not been run on the present circuit.
+that code).
+
+The sweep was run at tt only (8.3 CPU minutes, ``python3
+benches/deser_sweep.py tt``, schematic). It checked 96 scan bits: offsets
+61, 62 and 63 each had one wrong sample, and offset 42 got no sample. The
+worst scan gate margins were 155.6 ps of setup and 267.2 ps of hold, and
+word_errors was 0. The errors at the top of the range have not been
+explained yet. ss and ff were not run.
 
 7. Make target
 --------------
