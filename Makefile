@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test check lane bench logic model-rate pi-spacing plots clean
+.PHONY: all model test check lane bench logic model-rate pi-spacing deser-sweep plots clean
 
 all: model
 
@@ -68,13 +68,22 @@ logic:
 pi-spacing:
 	signoff sim sweeps/pi_spacing.toml pi_spacing --corner tt --samples 16
 
+# deser bench through all 64 scan offsets, one ngspice run a corner
+CORNERS ?= tt ss ff
+deser-sweep:
+	$(PYTHON) benches/deser_sweep.py $(CORNERS)
+
 # bits a second of the link model with the logic, on one core (a benchmark)
 model-rate: model
 	cmake --build $(BUILD)/model --target model_rate
 
+# from the sign-off run's lane and model benches at tt
+RUN ?= $(BUILD)/signoff/lane/spec
 plots:
 	$(PYTHON) scripts/plot_channel.py
-	$(PYTHON) scripts/plot_eye.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
+	$(PYTHON) scripts/plot_eye.py $(RUN)/lane/tt
+	$(PYTHON) scripts/plot_training.py $(RUN)/lane/tt/training.txt --title "Training on the link model at tt"
+	$(PYTHON) scripts/plot_bathtub.py $(RUN)/model/tt/model_scan.txt --title "Bathtub projected from a time scan on the link model at tt"
 
 clean:
 	rm -rf $(BUILD)

@@ -655,12 +655,14 @@ def measure_blocks(env, vdd):
     return blocks
 
 
-def model_bench(blocks):
-    """The model's rows at this corner."""
+def model_bench(env, blocks):
+    """The model's rows at this corner, each command's figures kept in the run folder."""
     parameters = blocks["parameters"]
     for command in ("jtol", "scan", "dac_reach"):
-        for name, value in model_tool(command, parameters).items():
-            print(f"{name} = {value:g}")
+        found = model_tool(command, parameters)
+        lines = [f"{name} = {value:g}" for name, value in found.items()]
+        (Path(env["SIGNOFF_DIR"]) / f"model_{command}.txt").write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
 
 
 def lane_bench(env, vdd, blocks):
@@ -730,7 +732,7 @@ def main():
     env = environment()
     blocks = measure_blocks(env, env["vdd"])
     if sys.argv[1] == "model":
-        model_bench(blocks)
+        model_bench(env, blocks)
     else:
         lane_bench(env, env["vdd"], blocks)
 

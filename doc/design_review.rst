@@ -32,17 +32,19 @@ no covering run yet, and the part that will cover it is named.
      - Half-code proportional step in a fractional phase accumulator, votes
        formed at 200 MHz, at most 2 word clocks from the last bit of a word
        to the interpolator's move.
-     - Open. The logic bench (an 8-code phase step that must move the code
-       within 2 word clocks) and the model's jitter-tolerance runs at
-       +200 and -200 ppm come with the logic and the bit-by-bit model.
+     - Logic bench case phase_step (an 8-code step of the source moves the
+       code 1.5 word clocks after the last bit of the stepped word); model
+       bench rows jtol_errors and jtol_bits at +200 and -200 ppm, which also
+       print the peak phase error.
    * - 2
      - A scan code held still while the CDR tracks 200 ppm smears the edge
        CDF and walks the scan retiming out of its window in about 75 words.
      - major
      - The scan code is the CDR code plus the scan offset, rewritten on the
        same word clock.
-     - Open. Model scans at 0 and +-200 ppm (row scan_sigma_error) come with
-       the bit-by-bit model.
+     - Model bench row scan_sigma_error (parked codes and +-200 ppm); logic
+       bench case frequency_scan (scan code equal to CDR code plus offset on
+       every word at +-200 ppm).
    * - 3
      - Interpolator steps vary from 0.68 to 1.29 of nominal, so a sigma read
        in nominal codes errs by up to 43 % at a quadrant boundary.
@@ -51,7 +53,8 @@ no covering run yet, and the part that will cover it is named.
        phase table before the CDF is interpolated.
      - ``test_scan_statistics`` (sine-weighted table, edge on a quadrant
        boundary, sigma 50 ps read as 50 +- 3 ps, nominal codes visibly
-       wrong). Model scans at two edge positions stay open.
+       wrong). Model bench scans with the edge at the start and the middle
+       of a quadrant (CDR parked at codes 0, 8, 48 and 56).
    * - 4
      - Retiming a slicer on the next edge of its own clock leaves less than
        100 ps of hold at ff with a large input.
@@ -85,23 +88,26 @@ no covering run yet, and the part that will cover it is named.
      - major
      - The slicer aperture delay comes from the ``resolve`` bench, the phase
        table gives both clock edges, and the eye centres are compared.
-     - Row model_eye_centre_error of the ``lane`` bench. The mean code of the
-       loop over 1024 words comes with the logic.
+     - Row model_eye_centre_error of the ``lane`` bench, which runs with the
+       loop's mean code over 1024 words after lock on the model.
    * - 8
      - Calibration with ctle_en low never trims the first CTLE stage's
        offset.
      - minor
-     - None to the architecture, because shorting the first stage's inputs
-       puts switches in the data path. The voltage budget carries 6 mV.
-     - Open. A make target that runs the calibrated lane with a CTLE
-       mismatch sample comes with the logic.
+     - Revised by finding L13 below: ctle_en low steers the first stage's
+       tail into a calibration pair, so only its input pair's offset goes
+       unseen, and the voltage budget carries 11.4 mV for it.
+     - Row ctle_unseen_offset of the ``ctle`` bench (16 mismatch samples at
+       each corner). The make target that runs the calibrated lane with a
+       CTLE mismatch sample is still open (pending ctle_offset_target).
    * - 9
      - The first timing budget left 0.064 UI, and random jitter taken at
        1e-6 gives a 37 % chance of zero errors in 1e6 bits.
      - minor
      - Budget rewritten with random jitter at 5.3 sigma and the tracking
        error as an rms figure.
-     - Open. The jitter-tolerance rows of the bit-by-bit model.
+     - Rows jtol_errors and jtol_bits of the ``model`` bench, stated as
+       estimates for the noise and jitter that the model assumes.
    * - 10
      - A scan load enable launched from the ck_d divider on a fixed edge
        meets ck_sq exactly at scan offset 16, so the load slips a cycle at
@@ -132,3 +138,126 @@ no covering run yet, and the part that will cover it is named.
      - ``test_scan_statistics`` (CDR parked at codes 0, 7 and 40, and
        drifting over several codes). Model scans at +-200 ppm and at several
        parked codes come with the bit-by-bit model.
+
+2. Findings on the first lane
+=============================
+
+The first transistor lane was read against the plan, with a few single-bench
+runs, and the plan was revised. The findings are kept below in the same form.
+Figures named in the last column come from the benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The slicer, resolve, dac and deser benches drove the StrongARMs off
+       the lane's common mode, which moves the threshold weight, the trim
+       range and the decision time.
+     - major
+     - Every bench that drives a StrongARM takes the lane's common mode
+       from an operating point of the front end in its own deck.
+     - ``slicer``, ``resolve``, ``dac`` and ``deser`` benches and the lane
+       bench's pulse deck, each including cells/rx_front.sp; their rows at
+       every corner.
+   * - L2
+     - vmid sat at 2/3 VDD while the eye scaled with the CTLE, so the scanned
+       levels carried a 20 to 35 % scale error and the reach fell short at
+       tt.
+     - major
+     - th_dac is a replica of the CTLE's second stage on vbr with code-steered
+       tail fingers, so vmid and the step follow the CTLE.
+     - ``dac`` rows dac_vmid_track_low and dac_vmid_track_high (within
+       25 mV of the CTLE's common mode) and dac_reach per corner; ``model``
+       row dac_reach_margin against the eye's long-run level.
+   * - L3
+     - A fixed reference let the CTLE gain spread from 11 to 17.4 dB and its
+       output common mode leave its window at ff.
+     - major
+     - CTLE tails on vbr, which holds VDD/2 across a string of load strips,
+       and the input common mode at 2/3 VDD for more tail headroom.
+     - ``ctle`` rows ctle_out_cm_low, ctle_out_cm_high, ctle_tail_headroom
+       and ctle_peaking at every corner; the eye rows of the ``lane`` bench.
+   * - L4
+     - The interpolator's sign pass pairs bridged the shared I and Q buses
+       while the scan code crossed a quadrant, moving the CDR clocks.
+     - major
+     - Each sign line has its own driver that releases fast and closes
+       slowly, so the pair being released opens first.
+     - ``pi`` row pi_cdr_move_quadrant (at most 10 ps). Missed at tt and ss
+       and listed in signoff/pending with its attempts.
+   * - L5
+     - ck and ckb come from matched chains, so the duty cycle rows say
+       nothing of when the odd slicers sample, and converter mismatch moves
+       the spacing.
+     - major
+     - The spacing is measured on its own, and the converter biases its
+       first inverters by feedback instead of a replica.
+     - ``pi`` row pi_ckb_spacing on the nominal sample; ``make pi-spacing``
+       over 16 mismatch samples at tt, which misses (3 sigma about 45 to
+       51 ps) and is listed in signoff/pending.
+   * - L6
+     - The kit's standard-cell netlists carry no junction areas, so the
+       deserialiser's margins missed their drain capacitance.
+     - major
+     - The deserialiser is hand-written TSPC and static cells with junction
+       areas, and the trim decoding is in the logic.
+     - ``deser`` bench at every corner at the offsets next to the scan_sel
+       boundaries, and its 64-offset sweep (``make deser-sweep``).
+   * - L7
+     - The scan path drew about 2.7 mA in mission mode.
+     - minor
+     - scan_en turns the scan interpolator pair and its clocks off outside
+       scans.
+     - ``lane`` bench energy per bit with scan_en low (mission mode) and
+       with the scan running; ``pi`` figure scan_pair_off_ua.
+   * - L8
+     - CI took 535 CPU minutes, with a whole-lane deck of 4,640 transistors.
+     - blocking
+     - Lane near 2,000 transistors (deserialiser, DAC and trim decoding),
+       KLU in every transient deck, one lane transient a corner, lean
+       interpolator and slicer decks, no memory slots in lane.py, long
+       sweeps as make targets.
+     - The README's table of CI cost from the clean-clone run.
+   * - L9
+     - A mid-scale DAC step settles in 30.8 ns at ss, three word clocks.
+     - minor
+     - The scan controller waits 4 word clocks after each dac_code change.
+     - ``dac`` row dac_settle (at most 40 ns); logic bench case scan_waits.
+   * - L10
+     - The series resistor to the CTLE gates had no secondary clamp.
+     - minor
+     - Small diodes at the CTLE side of the series resistors.
+     - ``frontend`` return loss with the clamps in.
+   * - L11
+     - Enable lines driven from afar bounce with the varactors' channel
+       charge and move the trim step.
+     - major
+     - A 0.2 pF MIM on each enable line inside the slicer, and the lines
+       driven through a kit inverter and an estimated route in the benches
+       and the lane.
+     - ``slicer`` stretch rows trim_drive_offset and trim_drive_step (1 kohm
+       against a kit inverter's drive) and the trim rows at every corner.
+   * - L12
+     - Reconnecting the scan pair's tails dipped the shared bias and moved
+       the CDR clocks 100 to 170 ps.
+     - major
+     - The scan pair runs on vbs, a filter of its own, and its enable opens
+       a source switch while its tail gates stay biased; the logic waits
+       50 ns after raising scan_en.
+     - ``pi`` row pi_cdr_move_scan_en (at most 10 ps); logic bench case
+       scan_waits; the ``lane`` bench drops scan_en mid-run while comparing
+       every data bit.
+   * - L13
+     - With ctle_en low the second stage ran in triode, so most of the CTLE's
+       offset was never seen by calibration.
+     - major
+     - ctle_en low steers the first stage's tail into a calibration pair on
+       the same loads.
+     - ``ctle`` row ctle_unseen_offset (at most 12 mV, 16 mismatch samples
+       at each corner).

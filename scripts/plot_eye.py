@@ -7,8 +7,8 @@
 usage: plot_eye.py RUN_FOLDER [--output doc/plots/eye_tt.png] [--title TEXT]
 
 RUN_FOLDER is a lane bench's run folder at one corner, for example
-build/signoff/lane.sim.lane/spec/lane/tt. Its lane0/eye.txt is the transistor
-waveform and lane0_model.txt the model's."""
+build/signoff/lane.sim.lane/spec/lane/tt. Its lane/eye.txt is the transistor
+waveform and lane_model.txt the model's."""
 
 import argparse
 import sys
@@ -63,8 +63,8 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    transistor = arguments.folder / "lane0" / "eye.txt"
-    model = arguments.folder / "lane0_model.txt"
+    transistor = arguments.folder / "lane" / "eye.txt"
+    model = arguments.folder / "lane_model.txt"
     for path in (transistor, model):
         if not path.is_file():
             sys.exit(f"plot_eye: {path} is missing; run the lane bench first")
