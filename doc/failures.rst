@@ -9,6 +9,12 @@ sescan-rx design failure notes
 Each note gives what failed, its cause and the fix. They are grouped by
 block, in the order in which the blocks were built.
 
+The notes below cover the first lane. The failures met while the blocks
+were revised for the second lane (tracking CTLE bias, slicer with decoded
+trim lines, interpolator with an enable, DAC on a CTLE replica,
+hand-written deserialiser) are kept in the Front-end, Slicer, Phase
+interpolator, Threshold DAC and Deserialiser notes beside this one.
+
 1. Channel
 ==========
 
