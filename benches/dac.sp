@@ -120,6 +120,13 @@ option klu
 * Lane common mode, code 64
 * ----------------------------------------------------------------------------
 setplot const
+* The lane and model benches set dac_quick. They need only mv_per_code and
+* reach_mv, so the static sweep keeps codes 0, 64 and 127 and the settling
+* and kickback runs are left out.
+let quick = 0
+if $?dac_quick
+  let quick = 1
+end
 let high = 0
 let lane_cm = 0
 let vmid_v = 0
@@ -143,10 +150,12 @@ alter vin_p dc = $&lane_cm
 alter vin_n dc = $&lane_cm
 alter vcm dc = $&lane_cm
 let vmid_error_mv = 1e3*(vmid_v - lane_cm)
-echo "lane_cm_v = $&lane_cm"
-echo "vmid_v = $&vmid_v"
-echo "vmid_error_mv = $&vmid_error_mv"
-echo "current_ua = $&current_ua"
+if quick = 0
+  echo "lane_cm_v = $&lane_cm"
+  echo "vmid_v = $&vmid_v"
+  echo "vmid_error_mv = $&vmid_error_mv"
+  echo "current_ua = $&current_ua"
+end
 
 * ----------------------------------------------------------------------------
 * Static transfer
@@ -163,117 +172,123 @@ while c < 128
   let const.vthp[c] = v(vth_p)
   let const.vthn[c] = v(vth_n)
   destroy all
-  let c = c + 1
+  if quick = 0
+    let c = c + 1
+  else
+    let c = (c = 0)*64 + (c = 64)*127 + (c = 127)*128
+  end
 end
 
-let code = vector(128)
 let vdiff = vthp - vthn
-let lsb = (vdiff[127] - vdiff[0])/127
-let lsb_mv = lsb*1e3
-let span_mv = 1e3*(vdiff[127] - vdiff[0])
-let zero_mv = 1e3*vdiff[64]
-let steps = vdiff[1,127] - vdiff[0,126]
-let dnl_lsb = vecmax(abs(steps/lsb - 1))
-let ideal = vdiff[0] + code*lsb
-let inl_lsb = vecmax(abs(vdiff - ideal))/lsb
-let backward_steps = mean(steps le 0)*length(steps)
-let cm_error_mv = 1e3*(vthp[64]/2 + vthn[64]/2 - vmid_v)
-let vth_low_v = vecmin(vthp)
-if vecmin(vthn) < vth_low_v
-  let vth_low_v = vecmin(vthn)
-end
-echo "lsb_mv = $&lsb_mv"
-echo "span_mv = $&span_mv"
-echo "zero_mv = $&zero_mv"
-echo "dnl_lsb = $&dnl_lsb"
-echo "inl_lsb = $&inl_lsb"
-echo "backward_steps = $&backward_steps"
-echo "cm_error_mv = $&cm_error_mv"
-echo "vth_low_v = $&vth_low_v"
+let h = high
+if quick = 0
+  let code = vector(128)
+  let lsb = (vdiff[127] - vdiff[0])/127
+  let lsb_mv = lsb*1e3
+  let span_mv = 1e3*(vdiff[127] - vdiff[0])
+  let zero_mv = 1e3*vdiff[64]
+  let steps = vdiff[1,127] - vdiff[0,126]
+  let dnl_lsb = vecmax(abs(steps/lsb - 1))
+  let ideal = vdiff[0] + code*lsb
+  let inl_lsb = vecmax(abs(vdiff - ideal))/lsb
+  let backward_steps = mean(steps le 0)*length(steps)
+  let cm_error_mv = 1e3*(vthp[64]/2 + vthn[64]/2 - vmid_v)
+  let vth_low_v = vecmin(vthp)
+  if vecmin(vthn) < vth_low_v
+    let vth_low_v = vecmin(vthn)
+  end
+  echo "lsb_mv = $&lsb_mv"
+  echo "span_mv = $&span_mv"
+  echo "zero_mv = $&zero_mv"
+  echo "dnl_lsb = $&dnl_lsb"
+  echo "inl_lsb = $&inl_lsb"
+  echo "backward_steps = $&backward_steps"
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "vth_low_v = $&vth_low_v"
 
 * ----------------------------------------------------------------------------
 * Settling after code steps
 * ----------------------------------------------------------------------------
 * 63 to 64 at 20 ns toggles every bit, 64 to 0 at 70 ns and 0 to 127 at
 * 120 ns cross the whole span.
-let h = high
-foreach bit 0 1 2 3 4 5 6
-  alter vcode$bit dc = 0
-end
-alter @vstep0[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
-alter @vstep1[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
-alter @vstep2[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
-alter @vstep3[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
-alter @vstep4[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
-alter @vstep5[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
-alter @vstep6[pwl] = [ 0 0 20n 0 20.1n $&h 70n $&h 70.1n 0 120n 0 120.1n $&h 170n $&h ]
-tran 100p 170n 0 1n
+  foreach bit 0 1 2 3 4 5 6
+    alter vcode$bit dc = 0
+  end
+  alter @vstep0[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+  alter @vstep1[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+  alter @vstep2[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+  alter @vstep3[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+  alter @vstep4[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+  alter @vstep5[pwl] = [ 0 $&h 20n $&h 20.1n 0 120n 0 120.1n $&h 170n $&h ]
+  alter @vstep6[pwl] = [ 0 0 20n 0 20.1n $&h 70n $&h 70.1n 0 120n 0 120.1n $&h 170n $&h ]
+  tran 100p 170n 0 1n
 
-let target = const.vdiff[63]*(time lt 20.05e-9)
-let target = target + const.vdiff[64]*(time ge 20.05e-9)*(time lt 70.05e-9)
-let target = target + const.vdiff[0]*(time ge 70.05e-9)*(time lt 120.05e-9)
-let target = target + const.vdiff[127]*(time ge 120.05e-9)
-let error_v = abs(v(vth_p) - v(vth_n) - target)
-let limit = const.lsb/2
-let k = 0
-while k < 3
-  let t_step = 20e-9 + k*50e-9
-  let t_end = t_step + 49e-9
-  meas tran step_error_peak max error_v from=$&t_step to=$&t_end
-  meas tran step_error_end find error_v at=$&t_end
-  if step_error_end/const.lsb > const.settle_end_lsb
-    let const.settle_end_lsb = step_error_end/const.lsb
-  end
-  if step_error_peak > limit
-    meas tran step_cross when error_v = $&limit cross=last from=$&t_step to=$&t_end
-    if (step_cross - t_step)*1e9 > const.settle_ns
-      let const.settle_ns = (step_cross - t_step)*1e9
+  let target = const.vdiff[63]*(time lt 20.05e-9)
+  let target = target + const.vdiff[64]*(time ge 20.05e-9)*(time lt 70.05e-9)
+  let target = target + const.vdiff[0]*(time ge 70.05e-9)*(time lt 120.05e-9)
+  let target = target + const.vdiff[127]*(time ge 120.05e-9)
+  let error_v = abs(v(vth_p) - v(vth_n) - target)
+  let limit = const.lsb/2
+  let k = 0
+  while k < 3
+    let t_step = 20e-9 + k*50e-9
+    let t_end = t_step + 49e-9
+    meas tran step_error_peak max error_v from=$&t_step to=$&t_end
+    meas tran step_error_end find error_v at=$&t_end
+    if step_error_end/const.lsb > const.settle_end_lsb
+      let const.settle_end_lsb = step_error_end/const.lsb
     end
+    if step_error_peak > limit
+      meas tran step_cross when error_v = $&limit cross=last from=$&t_step to=$&t_end
+      if (step_cross - t_step)*1e9 > const.settle_ns
+        let const.settle_ns = (step_cross - t_step)*1e9
+      end
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-destroy all
-alter @vstep0[pwl] = [ 0 0 1 0 ]
-alter @vstep1[pwl] = [ 0 0 1 0 ]
-alter @vstep2[pwl] = [ 0 0 1 0 ]
-alter @vstep3[pwl] = [ 0 0 1 0 ]
-alter @vstep4[pwl] = [ 0 0 1 0 ]
-alter @vstep5[pwl] = [ 0 0 1 0 ]
-alter @vstep6[pwl] = [ 0 0 1 0 ]
-echo "settle_ns = $&settle_ns"
-echo "settle_end_lsb = $&settle_end_lsb"
+  destroy all
+  alter @vstep0[pwl] = [ 0 0 1 0 ]
+  alter @vstep1[pwl] = [ 0 0 1 0 ]
+  alter @vstep2[pwl] = [ 0 0 1 0 ]
+  alter @vstep3[pwl] = [ 0 0 1 0 ]
+  alter @vstep4[pwl] = [ 0 0 1 0 ]
+  alter @vstep5[pwl] = [ 0 0 1 0 ]
+  alter @vstep6[pwl] = [ 0 0 1 0 ]
+  echo "settle_ns = $&settle_ns"
+  echo "settle_end_lsb = $&settle_end_lsb"
 
 * ----------------------------------------------------------------------------
 * Kickback from running slicers
 * ----------------------------------------------------------------------------
 * Eight cycles of every slicer at code 96, where the threshold pair is
 * unbalanced, from 5 ns.
-let c = 96
-let weight = 1
-foreach bit 0 1 2 3 4 5 6
-  let level = (floor(c/weight) - 2*floor(c/(2*weight)))*high
-  alter vcode$bit dc = $&level
-  let weight = 2*weight
+  let c = 96
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6
+    let level = (floor(c/weight) - 2*floor(c/(2*weight)))*high
+    alter vcode$bit dc = $&level
+    let weight = 2*weight
+  end
+  alter @vck_s[pulse] = [ 0 $&h 5n 60p 60p 565p 1.25n 8 ]
+  alter @vck[pulse] = [ 0 $&h 5n 60p 60p 565p 1.25n 8 ]
+  alter @vckb[pulse] = [ 0 $&h 5.625n 60p 60p 565p 1.25n 8 ]
+  tran 50p 15n
+  let shift_diff = v(vth_p) - v(vth_n) - const.vdiff[96]
+  meas tran ripple_p pp v(vth_p) from=10n to=15n
+  meas tran ripple_mid pp v(vmid) from=10n to=15n
+  meas tran shift_max max shift_diff from=5n to=15n
+  meas tran shift_min min shift_diff from=5n to=15n
+  let const.kickback_mv = ripple_p*1e3
+  let const.kickback_vmid_mv = ripple_mid*1e3
+  let const.kickback_shift_mv = 1e3*abs(shift_max)
+  if abs(shift_min) > abs(shift_max)
+    let const.kickback_shift_mv = 1e3*abs(shift_min)
+  end
+  destroy all
+  echo "kickback_mv = $&kickback_mv"
+  echo "kickback_vmid_mv = $&kickback_vmid_mv"
+  echo "kickback_shift_mv = $&kickback_shift_mv"
 end
-alter @vck_s[pulse] = [ 0 $&h 5n 60p 60p 565p 1.25n 8 ]
-alter @vck[pulse] = [ 0 $&h 5n 60p 60p 565p 1.25n 8 ]
-alter @vckb[pulse] = [ 0 $&h 5.625n 60p 60p 565p 1.25n 8 ]
-tran 50p 15n
-let shift_diff = v(vth_p) - v(vth_n) - const.vdiff[96]
-meas tran ripple_p pp v(vth_p) from=10n to=15n
-meas tran ripple_mid pp v(vmid) from=10n to=15n
-meas tran shift_max max shift_diff from=5n to=15n
-meas tran shift_min min shift_diff from=5n to=15n
-let const.kickback_mv = ripple_p*1e3
-let const.kickback_vmid_mv = ripple_mid*1e3
-let const.kickback_shift_mv = 1e3*abs(shift_max)
-if abs(shift_min) > abs(shift_max)
-  let const.kickback_shift_mv = 1e3*abs(shift_min)
-end
-destroy all
-echo "kickback_mv = $&kickback_mv"
-echo "kickback_vmid_mv = $&kickback_vmid_mv"
-echo "kickback_shift_mv = $&kickback_shift_mv"
 
 * ----------------------------------------------------------------------------
 * Threshold at the scan slicer's input
@@ -369,14 +384,16 @@ if -threshold_low_mv < reach_mv
 end
 let mv_per_code = threshold_range_mv/127
 let threshold_gain = (flip_v[2] - flip_v[1])/(vdiff[127] - vdiff[0])
-echo "threshold_offset_mv = $&threshold_offset_mv"
-echo "threshold_low_mv = $&threshold_low_mv"
-echo "threshold_high_mv = $&threshold_high_mv"
-echo "threshold_range_mv = $&threshold_range_mv"
 echo "reach_mv = $&reach_mv"
 echo "mv_per_code = $&mv_per_code"
-echo "threshold_gain = $&threshold_gain"
-echo "threshold_clipped = $&threshold_clipped"
+if quick = 0
+  echo "threshold_offset_mv = $&threshold_offset_mv"
+  echo "threshold_low_mv = $&threshold_low_mv"
+  echo "threshold_high_mv = $&threshold_high_mv"
+  echo "threshold_range_mv = $&threshold_range_mv"
+  echo "threshold_gain = $&threshold_gain"
+  echo "threshold_clipped = $&threshold_clipped"
+end
 .endc
 
 .end

@@ -476,12 +476,15 @@ set flag_text = "$&flag"
 set common_text = "$&front"
 echo "common_mode_v = $&front"
 set search_only = 0
+set step_run = 0
 if flag gt 0.5
   set search_only = 1
 end
-* The lane bench needs only the trim codes and sets slicer_search_only.
+* The lane and model benches set slicer_search_only. They need the trim
+* codes and the mean trim step of slicer 0, which the samples skip.
 if $?slicer_search_only
   set search_only = 1
+  set step_run = 1
 end
 set run_plot = $curplot
 setplot const
@@ -544,10 +547,15 @@ tran 10p 2u 0 25p
 let vdd_run = $supply_text
 let common = $common_text
 let period = 1.25e-9
-* Four clocks pass after every code change before a decision is read,
-* because a line with its 0.2 pF behind a flop-strength driver takes about
-* that long to settle at ss.
+* After a code change the sweep waits four clocks before it reads a
+* decision, because a line with its 0.2 pF behind a flop-strength driver
+* takes about 2.5 ns to rise at ss. The search waits two, which kept every
+* code and residual of the four-clock search at tt, ss and ff. One clock
+* after lines were only enabled moved a code at ss by five.
 let settle_clocks = 4
+if $search_only eq 1
+  let settle_clocks = 2
+end
 let weight = vector(4)
 let weight[0] = 1
 let weight[1] = 2
@@ -582,6 +590,14 @@ if $search_only eq 1
   let code_high = zero + 64
   let residual_low = zero
   let residual_high = zero
+  let residual_first = zero
+  let first_low = zero
+  let after_search = 20
+  if $step_run eq 1
+    let after_search = 7
+  end
+  let offset_up = 0
+  let offset_down = 0
 else
   * offset at every code
   * Slicers 0 to 3 walk four chains of 33 codes on buffer drive, and slicer 4
@@ -677,9 +693,12 @@ while phase lt 20
     if count eq 0
       let code_low = (code_low lt -63)*(-63) + (code_low ge -63)*code_low
       let code_high = (code_high gt 63)*63 + (code_high le 63)*code_high
-      let code = code_low
-      let low = zero - 1.5*window
-      let high = zero + 0.5*window
+
+      * The code still applied is measured first, to save its settling.
+      let first_low = applied eq code_low
+      let code = first_low*code_low + (1 - first_low)*code_high
+      let low = zero - (0.5 + first_low)*window
+      let high = zero + (1.5 - first_low)*window
       let count = 5
       let fresh = 1
       let phase = 3
@@ -707,7 +726,7 @@ while phase lt 20
         let next = 2
       end
       if phase eq 3
-        let residual_low = result
+        let residual_first = result
         let next = 5
         let held_mask = pinned
         if vecmax(pinned) gt 0
@@ -718,19 +737,20 @@ while phase lt 20
         end
       end
       if phase eq 4
-        let residual_low = held_mask*result + (1 - held_mask)*residual_low
+        let residual_first = held_mask*result + (1 - held_mask)*residual_first
         let repeats = repeats + 1
         let next = 5
       end
       if next eq 5
-        let code = code_high
-        let low = zero - 0.5*window
-        let high = zero + 1.5*window
+        let code = first_low*code_high + (1 - first_low)*code_low
+        let low = zero - (1.5 - first_low)*window
+        let high = zero + (0.5 + first_low)*window
         let count = 5
       end
       if phase eq 5
-        let residual_high = result
-        let next = 20
+        let residual_high = first_low*result + (1 - first_low)*residual_first
+        let residual_low = first_low*residual_first + (1 - first_low)*result
+        let next = after_search
         let held_mask = pinned
         if vecmax(pinned) gt 0
           let low = zero - 0.128
@@ -740,9 +760,33 @@ while phase lt 20
         end
       end
       if phase eq 6
-        let residual_high = held_mask*result + (1 - held_mask)*residual_high
+        let result = held_mask*result + (1 - held_mask)*(first_low*residual_high + (1 - first_low)*residual_low)
+        let residual_high = first_low*result + (1 - first_low)*residual_first
+        let residual_low = first_low*residual_first + (1 - first_low)*result
         let repeats = repeats + 1
+        let next = after_search
+      end
+
+      * trim range of slicer 0, codes 63 and -63
+      if phase eq 7
+        let offset_up = result[0]
+        let next = 8
+      end
+      if phase eq 8
+        let offset_down = result[0]
         let next = 20
+      end
+      if phase lt 9
+        if next gt 6
+          if next lt 9
+            let sign = 15 - 2*next
+            let code = applied
+            let code[0] = 63*sign
+            let low = untrimmed + sign*0.06 - 0.096
+            let high = untrimmed + sign*0.06 + 0.096
+            let count = 10
+          end
+        end
       end
 
       * sweep mode
@@ -866,6 +910,10 @@ let untrimmed_offset_mv = 1000*vecmax(abs(untrimmed))
 echo "residual_offset_mv = $&residual_offset_mv"
 echo "untrimmed_offset_mv = $&untrimmed_offset_mv"
 echo "search clocks: $&clock, window repeats: $&repeats"
+if $step_run eq 1
+  let trim_step_mean_mv = 1000*(offset_up - offset_down)/126
+  echo "trim_step_mean_mv = $&trim_step_mean_mv"
+end
 echo "# index untrimmed_mv code residual_mv" > trim_codes.txt
 let i = 0
 while i lt 5
