@@ -55,3 +55,13 @@ The resting clocks were flat pulses with a 1.25 ns period. Their corners
 are breakpoints all the same, and they held the settling run to 57 ps steps
 (2970 time points for 170 ns at ss). The resting pulses now have a 2 us
 period, and the same run takes 236 time points at ff.
+
+6. Static sweep in DC runs
+==========================
+
+The static sweep was tried as 32 DC runs, each sweeping bits 0 and 1 over
+four codes from the previous point. Every figure came out the same, but
+every point still needed gmin stepping (152 times a run, as with 128
+operating points), and the run took 83, 63 and 102 CPU seconds at tt, ss
+and ff against 80, 66 and 114 with operating points. The bench keeps the
+operating points.

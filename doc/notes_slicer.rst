@@ -85,3 +85,17 @@ clocks the ss samples kept their codes within one and their residuals
 within 0.4 mV in 40 seconds, but at ff one untrimmed offset read 45.25 mV
 instead of 1.25 mV and codes moved by up to six. The bench keeps 25 ps and
 four clocks.
+
+7. One settling clock in the trim search
+========================================
+
+The mismatch samples cost 40 to 56 CPU seconds with four settling clocks
+and 59 clocks a search. With one settling clock after a code that only
+enabled lines and two after a code that released one, sample 1 at ss
+ended slicer 2 on code 32 with a residual of 3.06 mV instead of code 27
+and 0.05 mV. The enabled thermometer lines had not fallen far enough
+within 1.9 ns. The search now waits two clocks after every code change and
+measures the code still applied at the end of the code search first. It
+takes 41 clocks, and samples 1 and 2 at tt, ss and ff gave the same
+codes, untrimmed offsets and residuals as the four-clock search. The step
+sweep keeps four clocks.
