@@ -12,6 +12,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -735,6 +736,8 @@ def main():
         model_bench(env, blocks)
     else:
         lane_bench(env, env["vdd"], blocks)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
