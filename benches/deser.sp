@@ -301,13 +301,15 @@ wrdata deser_waves.txt v(ck_d) v(ckb_d) v(ck_e) v(ckb_e) v(ck_s) v(ckb_sq)
 + v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
 + v(word8) v(word9) v(word10) v(word11) v(word12) v(word13) v(word14)
 + v(word15) v(word16) v(word17) v(word18) v(word19)
-+ v(xdut.ckp_d0) v(xdut.ckp_e0) v(xdut.ckp_d1) v(xdut.ckp_e1) v(xdut.ckp_s)
++ v(xdut.ckp_d0) v(xdut.ckp_e0) v(xdut.ckp_d1) v(xdut.ckp_e1) v(xdut.ckp_s) v(xdut.ckr_s)
 + v(xdut.g_d0) v(xdut.g_e0) v(xdut.g_d1) v(xdut.g_e1) v(xdut.g_s)
 + v(xdut.r_d0) v(xdut.s1_d0) v(xdut.s2_d0) v(xdut.s3_d0)
 + v(xdut.r_e0) v(xdut.s1_e0) v(xdut.s2_e0) v(xdut.s3_e0)
 + v(xdut.r_d1) v(xdut.s1_d1) v(xdut.s2_d1) v(xdut.s3_d1)
 + v(xdut.r_e1) v(xdut.s1_e1) v(xdut.s2_e1) v(xdut.s3_e1)
 + v(xdut.r_s) v(xdut.s1_s) v(xdut.s2_s) v(xdut.s3_s)
++ v(xdut.rd_d0) v(xdut.s1d_d0) v(xdut.s2d_d0) v(xdut.rd_e0) v(xdut.s1d_e0) v(xdut.s2d_e0)
++ v(xdut.rd_d1) v(xdut.s1d_d1) v(xdut.s2d_d1) v(xdut.rd_e1) v(xdut.s1d_e1) v(xdut.s2d_e1)
 + v(xdut.en_d0) v(xdut.en_e0) v(xdut.en_d1) v(xdut.en_e1) v(xdut.en_s)
 + v(xdut.div_a) v(xdut.div_bb) v(xdut.dec3) v(xdut.dec2) v(xdut.dec0)
 + v(xdut.pre_a) v(xdut.pre_b) v(xdut.en_late)

@@ -23,7 +23,7 @@ c_g       g       0       6f
 * Cells under test
 * ----------------------------------------------------------------------------
 * Data edges of 100 ps, as a TSPC stage gives. Each output carries the
-* input of its next stage.
+* input of its next stage, the TSPC also its delay inverter and hold latch.
 v_dt      d_t     0       pulse(0 {vdd} 1n 100p 100p 20n 40n)
 v_df      d_f     0       pulse(0 {vdd} 1n 100p 100p 20n 40n)
 v_dl      d_l     0       pulse(0 {vdd} 1n 100p 100p 20n 40n)
@@ -34,7 +34,9 @@ xflop     d_f     q_f     qb_f    ckp    ckn   vdd 0  deser_flop
 xlatch    d_l     q_l     qb_l    g      gb    vdd 0  deser_latch
 xgate     d_g     ck      ckn     q_g    qb_g  vdd 0  deser_gate
 
-xload_t   q_t     nc_t    ckp     vdd 0  deser_tspc
+xload_t   q_t     qd_t    vdd 0  deser_delay
+xnext_t   qd_t    nc_t    ckp     vdd 0  deser_tspc
+xlatch_t  q_t     nc_lq_t nc_lb_t g      gb    vdd 0  deser_latch
 xload_f   q_f     nc_f    ckp     vdd 0  deser_tspc
 c_q_l     q_l     0       7f
 c_q_g     q_g     0       12f

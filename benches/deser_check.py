@@ -28,14 +28,14 @@ LOAD_BEFORE_READ = 1.5e-9  # every hold load ends at least this long before a re
 # falling data. The enable flops' faster TSPC core is given the shift
 # stage's times.
 TIMES = {
-    "tt": {"tspc": (98.0, 36.7), "flop": (185.9, -92.2), "latch": (105.9, -64.8), "gate": (76.6, -16.0)},
-    "ss": {"tspc": (111.7, 48.4), "flop": (225.0, -113.7), "latch": (131.3, -82.4), "gate": (90.2, -18.0)},
-    "ff": {"tspc": (84.4, 28.9), "flop": (156.6, -78.5), "latch": (86.3, -53.1), "gate": (66.8, -16.0)},
+    "tt": {"tspc": (94.1, 21.1), "flop": (180.1, -88.3), "latch": (109.8, -66.8), "gate": (76.6, -16.0)},
+    "ss": {"tspc": (109.8, 27.0), "flop": (219.1, -109.8), "latch": (137.1, -84.4), "gate": (90.2, -18.0)},
+    "ff": {"tspc": (82.4, 17.2), "flop": (148.8, -74.6), "latch": (90.2, -55.1), "gate": (66.8, -16.0)},
 }
 
 STREAMS = ("d0", "d1", "e0", "e1", "s")
 SLICER_CLOCK = {"d0": "ck_d", "d1": "ckb_d", "e0": "ck_e", "e1": "ckb_e", "s": "ck_s"}
-GATE_CLOCK = {"d0": "ckb_e", "e0": "ck_d", "d1": "ck_e", "e1": "ckb_d", "s": "ckp_s"}
+GATE_CLOCK = {"d0": "ckb_e", "e0": "ck_d", "d1": "ck_e", "e1": "ckb_d", "s": "ckr_s"}
 
 
 def fail(message):
@@ -127,7 +127,7 @@ def main():
     settled = lambda crossing: crossing > START
 
     edge = {}
-    for name in ("ck_d", "ckb_d", "ck_e", "ckb_e", "ckb_sq", "ck_s", "clk200"):
+    for name in ("ck_d", "ckb_d", "ck_e", "ckb_e", "ckb_sq", "ck_s", "clk200", "ckr_s"):
         edge[name] = crossings(time, waves[name], half, 1)
     for stream in STREAMS:
         edge["ckp_" + stream if stream != "s" else "ckp_s"] = crossings(time, waves["ckp_" + stream], half, 1)
@@ -139,7 +139,8 @@ def main():
     for stream in STREAMS:
         cell = "flop" if stream == "s" else "tspc"
         checks.append(("retime", stream, "ckp_" + stream, cell, stream == "s"))
-        for stage in ("r", "s1", "s2"):
+        # the TSPC stages take their input through a delay inverter
+        for stage in (("r", "s1", "s2") if stream == "s" else ("rd", "s1d", "s2d")):
             checks.append(("shift", f"{stage}_{stream}", "ckp_" + stream, cell, stream == "s"))
         for stage in ("r", "s1", "s2", "s3"):
             checks.append(("hold", f"{stage}_{stream}", "g_" + stream, "latch", stream == "s"))
@@ -270,7 +271,7 @@ def main():
 def write_sweep(folder, time, code, waves, edge, cross, times, per_offset):
     """Scan gate margins and sample counts binned by the code at each crossing."""
     setup, hold = (value * 1e-12 for value in times["gate"])
-    edges = edge["ckp_s"]
+    edges = edge["ckr_s"]
     rows = {}
     for crossing in cross["en_s"]:
         if crossing < START:

@@ -11,9 +11,9 @@
 * Rising-edge true single-phase flop, q = not d. Used on the clocks that
 * never stop (ck_d, ckb_d, ck_e, ckb_e), where the dynamic nodes are
 * rewritten every 1.25 ns. q floats while ck is low.
-* q dips when it stays high across an edge, while b falls. Flops drive
-* flops directly, without an output inverter, so that the dip reaches the
-* next stage only as a weaker input nfet.
+* q dips when it stays high across an edge, while b falls. Every q carries
+* a delay inverter and a hold latch, which keep the dip above half the
+* supply, and the next stage sees it only through the delay inverter.
 .subckt deser_tspc d q ck vdd vss
 * input p-latch, pfets doubled for the series pair
 xp1   x1     d      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
@@ -29,24 +29,36 @@ xn2   b      a      x2     vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3   x2     ck     vss    vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output stage, long channels for the next stage's hold and a shallow dip
-* This stage is too slow at ss for the hold latch (3.8 ps of setup in the
-* deser bench) and still too fast at ff for the next stage's hold (23.9 ps).
-xp4   q      b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 nf=1
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn4   q      ck     x3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1
+* output stage, minimum nfets for a shallow dip
+xp4   q      b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn4   q      ck     x3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn5   x3     b      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1
+xn5   x3     b      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends deser_tspc
+
+* ----------------------------------------------------------------------------
+* Delay inverter
+* ----------------------------------------------------------------------------
+* Between shift stages only. It holds the next stage's input after the edge
+* for the shift hold at ff, so the hold latches can read the fast TSPC output
+* directly and still meet setup at ss.
+.subckt deser_delay a y vdd vss
+* long channels set the delay, the nfet's longer for the fast falling edge
+xn      y      a      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp      y      a      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends deser_delay
 
 * ----------------------------------------------------------------------------
 * TSPC flop with static output
 * ----------------------------------------------------------------------------
 * For the load enables, which cross into other clock domains and gate
-* latches and must not float. The core is the TSPC above with a minimum
-* output stage for a short clock-to-output delay, because the scan enable
-* must reach its gate early in the window. The inverter restores q = d.
+* latches and must not float. The core is the TSPC above with a wider
+* output pfet, because the scan enable must reach its gate early in the
+* window. The inverter restores q = d.
 .subckt deser_tspcs d q ck vdd vss
 xp1   x1     d      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -244,12 +256,14 @@ xgate_d0  en_d0   ckb_e   ckn_d0  g_d0  gb_d0  vdd vss  deser_gate
 xgate_e0  en_e0   ck_d    ckn_e0  g_e0  gb_e0  vdd vss  deser_gate
 xgate_d1  en_d1   ck_e    ckn_d1  g_d1  gb_d1  vdd vss  deser_gate
 xgate_e1  en_e1   ckb_d   ckn_e1  g_e1  gb_e1  vdd vss  deser_gate
-* The scan gate closes on ckp_s, a buffer delay after the port, to centre
-* its window on the enables, which come through a flop and the select. Its
-* latch nfet takes a third stage (ckq_s), so that it opens after the NAND
-* is blocked, as on the port clock.
-xckq_s    ckp_s   ckq_s   vdd vss  deser_inv
-xgate_s   en_s    ckp_s   ckq_s   g_s   gb_s   vdd vss  deser_gate
+* The scan gate closes on ckr_s, two inverters after ckp_s, so that its
+* clock path tracks the enables, which come through a clock buffer, a flop
+* and the select. Its latch nfet takes a further stage (ckq_s), so that it
+* opens after the NAND is blocked, as on the port clock.
+xckr1_s   ckp_s   ckr1_s  vdd vss  deser_inv
+xckr2_s   ckr1_s  ckr_s   vdd vss  deser_inv
+xckq_s    ckr_s   ckq_s   vdd vss  deser_inv
+xgate_s   en_s    ckr_s   ckq_s   g_s   gb_s   vdd vss  deser_gate
 
 * wire loads, clock
 c_ckp_d0  ckp_d0  vss 10f
@@ -262,6 +276,8 @@ c_ckn_e0  ckn_e0  vss 4f
 c_ckn_d1  ckn_d1  vss 3f
 c_ckn_e1  ckn_e1  vss 3f
 c_ckn_s   ckn_s   vss 4f
+c_ckr1_s  ckr1_s  vss 2f
+c_ckr_s   ckr_s   vss 3f
 c_ckq_s   ckq_s   vss 2f
 c_g_d0    g_d0    vss 6f
 c_g_e0    g_e0    vss 6f
@@ -277,26 +293,39 @@ c_gb_s    gb_s    vss 4f
 * ----------------------------------------------------------------------------
 * Retime and 1:4 shift
 * ----------------------------------------------------------------------------
-* Every TSPC stage inverts: r and s2 hold the stream inverted, s1 and s3 true.
+* Every TSPC stage inverts and every delay inverter restores, so r, s1, s2
+* and s3 all hold the stream inverted.
 xr_d0     d0      r_d0    ckp_d0  vdd vss  deser_tspc
-xs1_d0    r_d0    s1_d0   ckp_d0  vdd vss  deser_tspc
-xs2_d0    s1_d0   s2_d0   ckp_d0  vdd vss  deser_tspc
-xs3_d0    s2_d0   s3_d0   ckp_d0  vdd vss  deser_tspc
+xrd_d0    r_d0    rd_d0   vdd vss  deser_delay
+xs1_d0    rd_d0   s1_d0   ckp_d0  vdd vss  deser_tspc
+xs1d_d0   s1_d0   s1d_d0  vdd vss  deser_delay
+xs2_d0    s1d_d0  s2_d0   ckp_d0  vdd vss  deser_tspc
+xs2d_d0   s2_d0   s2d_d0  vdd vss  deser_delay
+xs3_d0    s2d_d0  s3_d0   ckp_d0  vdd vss  deser_tspc
 
 xr_e0     e0      r_e0    ckp_e0  vdd vss  deser_tspc
-xs1_e0    r_e0    s1_e0   ckp_e0  vdd vss  deser_tspc
-xs2_e0    s1_e0   s2_e0   ckp_e0  vdd vss  deser_tspc
-xs3_e0    s2_e0   s3_e0   ckp_e0  vdd vss  deser_tspc
+xrd_e0    r_e0    rd_e0   vdd vss  deser_delay
+xs1_e0    rd_e0   s1_e0   ckp_e0  vdd vss  deser_tspc
+xs1d_e0   s1_e0   s1d_e0  vdd vss  deser_delay
+xs2_e0    s1d_e0  s2_e0   ckp_e0  vdd vss  deser_tspc
+xs2d_e0   s2_e0   s2d_e0  vdd vss  deser_delay
+xs3_e0    s2d_e0  s3_e0   ckp_e0  vdd vss  deser_tspc
 
 xr_d1     d1      r_d1    ckp_d1  vdd vss  deser_tspc
-xs1_d1    r_d1    s1_d1   ckp_d1  vdd vss  deser_tspc
-xs2_d1    s1_d1   s2_d1   ckp_d1  vdd vss  deser_tspc
-xs3_d1    s2_d1   s3_d1   ckp_d1  vdd vss  deser_tspc
+xrd_d1    r_d1    rd_d1   vdd vss  deser_delay
+xs1_d1    rd_d1   s1_d1   ckp_d1  vdd vss  deser_tspc
+xs1d_d1   s1_d1   s1d_d1  vdd vss  deser_delay
+xs2_d1    s1d_d1  s2_d1   ckp_d1  vdd vss  deser_tspc
+xs2d_d1   s2_d1   s2d_d1  vdd vss  deser_delay
+xs3_d1    s2d_d1  s3_d1   ckp_d1  vdd vss  deser_tspc
 
 xr_e1     e1      r_e1    ckp_e1  vdd vss  deser_tspc
-xs1_e1    r_e1    s1_e1   ckp_e1  vdd vss  deser_tspc
-xs2_e1    s1_e1   s2_e1   ckp_e1  vdd vss  deser_tspc
-xs3_e1    s2_e1   s3_e1   ckp_e1  vdd vss  deser_tspc
+xrd_e1    r_e1    rd_e1   vdd vss  deser_delay
+xs1_e1    rd_e1   s1_e1   ckp_e1  vdd vss  deser_tspc
+xs1d_e1   s1_e1   s1d_e1  vdd vss  deser_delay
+xs2_e1    s1d_e1  s2_e1   ckp_e1  vdd vss  deser_tspc
+xs2d_e1   s2_e1   s2d_e1  vdd vss  deser_delay
+xs3_e1    s2d_e1  s3_e1   ckp_e1  vdd vss  deser_tspc
 
 * scan stream, static because ckb_sq stops outside scans
 xr_s      s       r_s     rb_s    ckp_s  ckn_s  vdd vss  deser_flop
@@ -326,6 +355,18 @@ c_r_e1    r_e1    vss 2f
 c_s1_e1   s1_e1   vss 2f
 c_s2_e1   s2_e1   vss 2f
 c_s3_e1   s3_e1   vss 2f
+c_rd_d0   rd_d0   vss 2f
+c_s1d_d0  s1d_d0  vss 2f
+c_s2d_d0  s2d_d0  vss 2f
+c_rd_e0   rd_e0   vss 2f
+c_s1d_e0  s1d_e0  vss 2f
+c_s2d_e0  s2d_e0  vss 2f
+c_rd_d1   rd_d1   vss 2f
+c_s1d_d1  s1d_d1  vss 2f
+c_s2d_d1  s2d_d1  vss 2f
+c_rd_e1   rd_e1   vss 2f
+c_s1d_e1  s1d_e1  vss 2f
+c_s2d_e1  s2d_e1  vss 2f
 c_r_s     r_s     vss 2f
 c_s1_s    s1_s    vss 2f
 c_s2_s    s2_s    vss 2f
@@ -334,25 +375,26 @@ c_s3_s    s3_s    vss 2f
 * ----------------------------------------------------------------------------
 * Hold registers
 * ----------------------------------------------------------------------------
-* word[4k + j], j = 0 the oldest sample. Inverted stages are read from qb.
-xh0_d0    s3_d0   word0   nc_h0_d0   g_d0  gb_d0  vdd vss  deser_latch
+* word[4k + j], j = 0 the oldest sample. The TSPC streams are inverted and
+* are read from qb.
+xh0_d0    s3_d0   nc_h0_d0   word0   g_d0  gb_d0  vdd vss  deser_latch
 xh1_d0    s2_d0   nc_h1_d0   word1   g_d0  gb_d0  vdd vss  deser_latch
-xh2_d0    s1_d0   word2   nc_h2_d0   g_d0  gb_d0  vdd vss  deser_latch
+xh2_d0    s1_d0   nc_h2_d0   word2   g_d0  gb_d0  vdd vss  deser_latch
 xh3_d0    r_d0    nc_h3_d0   word3   g_d0  gb_d0  vdd vss  deser_latch
 
-xh0_d1    s3_d1   word4   nc_h0_d1   g_d1  gb_d1  vdd vss  deser_latch
+xh0_d1    s3_d1   nc_h0_d1   word4   g_d1  gb_d1  vdd vss  deser_latch
 xh1_d1    s2_d1   nc_h1_d1   word5   g_d1  gb_d1  vdd vss  deser_latch
-xh2_d1    s1_d1   word6   nc_h2_d1   g_d1  gb_d1  vdd vss  deser_latch
+xh2_d1    s1_d1   nc_h2_d1   word6   g_d1  gb_d1  vdd vss  deser_latch
 xh3_d1    r_d1    nc_h3_d1   word7   g_d1  gb_d1  vdd vss  deser_latch
 
-xh0_e0    s3_e0   word8   nc_h0_e0   g_e0  gb_e0  vdd vss  deser_latch
+xh0_e0    s3_e0   nc_h0_e0   word8   g_e0  gb_e0  vdd vss  deser_latch
 xh1_e0    s2_e0   nc_h1_e0   word9   g_e0  gb_e0  vdd vss  deser_latch
-xh2_e0    s1_e0   word10  nc_h2_e0   g_e0  gb_e0  vdd vss  deser_latch
+xh2_e0    s1_e0   nc_h2_e0   word10  g_e0  gb_e0  vdd vss  deser_latch
 xh3_e0    r_e0    nc_h3_e0   word11  g_e0  gb_e0  vdd vss  deser_latch
 
-xh0_e1    s3_e1   word12  nc_h0_e1   g_e1  gb_e1  vdd vss  deser_latch
+xh0_e1    s3_e1   nc_h0_e1   word12  g_e1  gb_e1  vdd vss  deser_latch
 xh1_e1    s2_e1   nc_h1_e1   word13  g_e1  gb_e1  vdd vss  deser_latch
-xh2_e1    s1_e1   word14  nc_h2_e1   g_e1  gb_e1  vdd vss  deser_latch
+xh2_e1    s1_e1   nc_h2_e1   word14  g_e1  gb_e1  vdd vss  deser_latch
 xh3_e1    r_e1    nc_h3_e1   word15  g_e1  gb_e1  vdd vss  deser_latch
 
 xh0_s     s3_s    word16  nc_h0_s    g_s   gb_s   vdd vss  deser_latch

@@ -8,9 +8,9 @@ Deserialiser notes
 1. TSPC shift hold
    The first TSPC flop had a clock-to-output delay of 62 ps at tt, so a
    shift stage would have kept about 25 ps of hold margin after the TSPC's
-   own hold time. The output stage now has long channels (nfets 0.42/0.7,
-   pfet 0.84/0.4), which gives 122 ps at ff and 312 ps at ss (single-cell
-   run) and also makes the dip of a high output at each edge shallower.
+   own hold time. The output stage was then given long channels (nfets
+   0.42/0.7, pfet 0.84/0.4), which gave 122 ps at ff and 312 ps at ss
+   (single-cell run). Note 5 shows why that was dropped.
 
 2. Newton iterations with the slicers loading the flops
    With the five slicers driving the deserialiser, the transient took 21
@@ -32,12 +32,15 @@ Deserialiser notes
 
 5. Hold latch short of setup at ss
    With the long-channel TSPC output stage of note 1, the shift register
-   settles about 450 ps after its edge at ss, and the hold latch, which
+   settled about 450 ps after its edge at ss, and the hold latch, which
    closes half a period after that edge, kept 3.8 ps of setup in the deser
-   bench at ss, with 29 wrong word bits. At tt the same stage falls in
-   about 100 ps in the bench, leaving 63.8 ps of hold. Not fixed yet: the
-   hold latch needs data that settles earlier than the next stage's hold
-   needs it, so the two should come from different nodes or clock phases.
+   bench at ss, with 29 wrong word bits. At tt the same stage fell in about
+   100 ps in the bench, leaving 63.8 ps of shift hold. One output stage
+   could not serve both. The TSPC output stage is now minimum length, the
+   hold latches read it directly, and each shift stage takes its input
+   through a long-channel delay inverter (nfet 0.42/0.8, pfet 0.84/0.5).
+   The deser bench at ss then had no wrong word bit and 255 ps of hold
+   latch setup, with 210.9 ps of shift hold.
 
 6. Scan enable late in its window
    The first bench run at tt had 4 wrong scan bits at offsets 13 and 44 and
@@ -47,3 +50,13 @@ Deserialiser notes
    enable flops got a fast TSPC core, and the scan gate closes on its
    domain's buffered clock. The next run had no scan error and 166 ps of
    gate setup at tt.
+
+7. Scan gate setup at ss
+   With the fix of note 5, the deser bench at ss had 3 wrong scan bits at
+   offset 44 and 53.7 ps of setup at the scan gate, against 256 ps at ff.
+   The enable passes a clock buffer, a TSPC flop, an inverter and two
+   transmission gates, while the gate's clock passed only the clock buffer,
+   so the enable moved late in the window at ss. The scan gate now closes
+   on ckr_s, two minimum inverters after ckp_s, whose delay grows with the
+   corner as the enable path does. The next run at ss had no wrong scan
+   bit, 223.3 ps of gate setup and 121.2 ps of gate hold.
