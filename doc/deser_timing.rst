@@ -22,19 +22,23 @@ device. It contains the cells listed in the following table.
 Cell            Count  Devices    Use
 ==============  =====  =========  ===========================================
 deser_tspc      16     9          retime and shift of d0, d1, e0, e1
+deser_delay     12     2          shift stage inputs of d0, d1, e0, e1
 deser_tspcs     7      11         load enables, fast TSPC, static output
 deser_flop      6      16         scan retime and shift, divider
 deser_latch     20     8          hold registers
 deser_gate      5      8          clock gates
 deser_clkbuf    5      4          local clock pair of each domain
-others                 32         decodes, scan select, clk200 driver
-Total                  567
+others                 36         decodes, scan select, scan gate clock, clk200
+Total                  595
 ==============  =====  =========  ===========================================
 
 The TSPC flop is used only on ck_d, ckb_d, ck_e and ckb_e, which never stop,
-so its dynamic nodes are rewritten every 1.25 ns. Its output stage has long
-channels to give a clock-to-output delay of at least 120 ps, which is the
-hold margin of one shift stage to the next. The scan stream uses static
+so its dynamic nodes are rewritten every 1.25 ns. Its output stage is
+minimum length, and the hold latches read it directly. Each shift stage
+takes its input through a long-channel delay inverter, which holds the
+input after the clock edge long enough for the shift hold at ff, so every
+TSPC stream is held inverted and read from the latch's inverted output.
+The scan stream uses static
 transmission-gate flops, because ckb_sq rests low while scan_en is low.
 Every hold register is a static latch, so word holds for as long as the
 clocks stop.
@@ -95,13 +99,13 @@ window at every offset. sel2 takes en_e1 (ckb_d). Otherwise sel0 takes
 en_late (ck_d, one cycle later) or en_e0 (ck_d). The selects pass through
 transmission gates, and sel1 has no load.
 
-An enable reaches the scan gate about 0.5 ns after its launch edge at tt
-(clock buffer, flop and select), which would put the window off centre by
-about 0.3 ns. The scan gate therefore closes on the domain's ckp_s, two
-stages after the port, and its latch nfet is driven from a third stage so
-that it opens only after the NAND is blocked. The enable flops use a TSPC
-core with a minimum output stage for the same reason. The logic must set sel from the
-scan offset (scan code minus CDR code) as shown in the following table.
+An enable reaches the scan gate through a clock buffer, a TSPC flop with an
+output inverter and the select, and that delay grows from ff to ss. The
+scan gate therefore closes on ckr_s, two minimum inverters after the
+domain's ckp_s, so that its clock path grows with the corner as well, and
+its latch nfet is driven from a further stage so that it opens only after
+the NAND is blocked. The logic must set sel from the scan offset (scan code
+minus CDR code) as shown in the following table.
 
 ==============  ====  ====  ====  ====================
 Scan offset     sel2  sel1  sel0  Enable launch
@@ -150,9 +154,10 @@ against the edge train of its own clock, less the cell's setup or hold
 time. A crossing belongs to the hold of the last edge at least one hold
 time before it and to the setup of the next edge, so a violation shows as a
 negative setup margin. The edges are the rising ckp of a domain for the
-flops, the falling gated clock for the hold latches and the rising port
-clock for the clock gates. Scan-domain crossings within 6 ns after a move
-or sel change are skipped.
+flops, the falling gated clock for the hold latches and the rising clock
+pin of each clock gate (the port clock, or ckr_s for the scan gate). The
+TSPC shift stages are checked at their inputs behind the delay inverters.
+Scan-domain crossings within 6 ns after a move or sel change are skipped.
 
 word_errors counts the d0, d1, e0 and e1 word bits that differ from the
 slicer inputs read at each slicer's own clock edge, after a latency search
@@ -161,21 +166,24 @@ slicer's input, in every word whose samples all follow the last move by
 1.5 ns and whose load comes before the next one. scan_bits is the number of
 scan bits so checked.
 
-The setup and hold times come from benches/deser_cells.sp (run by
-``python3 benches/deser_sweep.py --cells tt ss ff``), which bisects the data
-edge against the clock edge of each cell in its own deck. Setup is
-met when the output has crossed half the supply within 1.1 times its
-clock-to-output delay (100 ps after the edge for the latch). Hold is met
-when the output stays within 30 % of its rail for 550 ps. The times used are
-listed in the following table (ps, worse of rising and falling data). The
-enable flops' faster TSPC core is given the times of deser_tspc.
+The setup and hold times come from benches/deser_cells.sp, which bisects
+the data edge against the clock edge of each cell in its own deck
+(``python3 benches/deser_sweep.py --cells tt ss ff`` runs it at the three
+corners). Setup is met when the output has crossed half the supply within
+1.1 times its clock-to-output delay (100 ps after the edge for the latch).
+Hold is met when the output stays within 30 % of its rail for 550 ps. The
+TSPC under test drives its delay inverter, the next TSPC and a hold latch.
+The enable flops' TSPC core is given the times of deser_tspc. The times
+used are listed in the following table (ps, worse of rising and falling
+data, schematic, from runs of the deck through signoff sim at each
+corner).
 
 =======  =========  =========  =========  =========  =========  =========
 Cell     tt setup   tt hold    ss setup   ss hold    ff setup   ff hold
 =======  =========  =========  =========  =========  =========  =========
-tspc     98.0       36.7       111.7      48.4       84.4       28.9
-flop     185.9      -92.2      225.0      -113.7     156.6      -78.5
-latch    105.9      -64.8      131.3      -82.4      86.3       -53.1
+tspc     94.1       21.1       109.8      27.0       82.4       17.2
+flop     180.1      -88.3      219.1      -109.8     148.8      -74.6
+latch    109.8      -66.8      137.1      -84.4      90.2       -55.1
 gate     76.6       -16.0      90.2       -18.0      66.8       -16.0
 =======  =========  =========  =========  =========  =========  =========
 
@@ -184,52 +192,40 @@ gate     76.6       -16.0      90.2       -18.0      66.8       -16.0
 
 The results at each corner are listed in the following table. All figures
 are from the schematic, in runs of the bench as committed with
-benches/deser_check.py (the tt words and scan bits were read again from the
-same run's waveforms after the word selection was widened to the last load
-before a read). CPU time is that of ngspice.
+benches/deser_check.py (``signoff sim signoff/lane.toml deser --corner
+CORNER``). CPU time is the user time of the whole run.
 
 ===========================  =========  =========  =========
 Figure                       tt         ss         ff
 ===========================  =========  =========  =========
-common_mode_v                1.208      1.059      1.378
-word_errors                  0          29         0
-scan_errors                  0          1          0
-scan_bits                    24         16         24
-setup_margin_ps              165.7      3.8        250.3
-hold_margin_ps               63.8       93.9       23.9
-retime_setup_ps              637.9      538.1      699.1
-retime_hold_ps               324.9      341.0      317.3
-shift_setup_ps               833.2      683.9      915.0
-shift_hold_ps                63.8       93.9       23.9
-hold_setup_ps                178.7      3.8        276.6
-hold_hold_ps                 590.8      620.0      584.7
-gate_setup_ps                165.7      42.4       250.3
-gate_hold_ps                 230.7      294.4      184.9
-control_setup_ps             471.0      341.0      568.8
-control_hold_ps              154.0      216.4      117.7
-word_launch_min_ps           1979.1     1952.2     1998.0
-word_launch_max_ps           3284.9     3326.0     3228.0
-supply_ma                    0.820      0.785      0.851
-transistors                  567        567        567
-CPU time (min)               5.6        5.7        7.0
+common_mode_v                1.213      1.158      1.269
+word_errors                  0          0          0
+scan_errors                  0          0          0
+scan_bits                    24         24         24
+setup_margin_ps              303.3      223.3      359.5
+hold_margin_ps               111.3      121.2      103.8
+retime_setup_ps              635.1      549.4      696.0
+retime_hold_ps               346.9      361.0      337.5
+shift_setup_ps               741.1      565.8      862.8
+shift_hold_ps                154.3      210.9      119.0
+hold_setup_ps                362.5      255.0      431.8
+hold_hold_ps                 458.8      420.6      485.5
+gate_setup_ps                303.3      223.3      359.5
+gate_hold_ps                 111.3      121.2      103.8
+control_setup_ps             480.5      345.0      571.5
+control_hold_ps              155.2      217.8      117.4
+word_launch_min_ps           1952.4     1897.8     1988.5
+word_launch_max_ps           3108.9     3150.6     3089.9
+supply_ma                    0.814      0.785      0.841
+transistors                  595        595        595
+CPU time (min)               4.5        3.0        4.5
 ===========================  =========  =========  =========
 
-The circuit does not meet its rows. At tt and ff the worst hold margin
-(63.8 ps and 23.9 ps) is a falling TSPC output in the shift register, whose
-clock-to-output delay at tt is about 100 ps in the bench against 150 ps in
-the single-cell run. At
-ss the TSPC outputs settle too late for the hold latch, which closes half a
-period after the edge (3.8 ps of setup), and 29 word bits are wrong. The
-long-channel output stage that sets the hold margin at ff is what makes ss
-slow. One output stage would need at least 130 ps at ff for hold and at
-most about 340 ps at ss for the latch's setup. The planned fix is to load
-the hold latches from a copy of each stage taken before its output stage,
-or to close them on the falling edge of a later clock phase, and to drop
-the long channels.
-
-A run costs 5.6 to 7.0 CPU minutes, above the 4 minutes planned for this
-bench. About a minute of it is the expansion of the kit cells that today's
-slicer uses for its trim decode.
+Every deser row is met at the three corners. The worst hold margin at every
+corner is the scan gate's, set by the offsets next to a scan_sel boundary,
+and at ff it is within 4 ps of its row. The scan gate's setup and hold
+margins add up to about 335 to 465 ps across the corners, so more hold at
+ff costs setup at ss and the delay of ckr_s leaves little room either way.
 
 6. Scan sweep
 -------------
@@ -241,12 +237,13 @@ build/deser_sweep/CORNER/ (deser_scan.txt has one row for each offset:
 samples, wrong samples and the worst scan gate setup and hold margin at
 that code).
 
-The sweep was run at tt only (8.3 CPU minutes, ``python3
-benches/deser_sweep.py tt``, schematic). It checked 96 scan bits: offsets
-61, 62 and 63 each had one wrong sample, and offset 42 got no sample. The
-worst scan gate margins were 155.6 ps of setup and 267.2 ps of hold, and
-word_errors was 0. The errors at the top of the range have not been
-explained yet. ss and ff were not run.
+The sweep was run at tt only, on the circuit before the delay inverters and
+ckr_s were added (8.3 CPU minutes, ``python3 benches/deser_sweep.py tt``,
+schematic). It checked 96 scan bits: offsets 61, 62 and 63 each had one
+wrong sample, and offset 42 got no sample. The worst scan gate margins were
+155.6 ps of setup and 267.2 ps of hold, and word_errors was 0. The errors at
+the top of the range have not been explained yet. The sweep has not been
+run on the present circuit, nor at ss and ff.
 
 7. Make target
 --------------

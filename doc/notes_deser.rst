@@ -38,9 +38,11 @@ Deserialiser notes
    100 ps in the bench, leaving 63.8 ps of shift hold. One output stage
    could not serve both. The TSPC output stage is now minimum length, the
    hold latches read it directly, and each shift stage takes its input
-   through a long-channel delay inverter (nfet 0.42/0.8, pfet 0.84/0.5).
-   The deser bench at ss then had no wrong word bit and 255 ps of hold
-   latch setup, with 210.9 ps of shift hold.
+   through a long-channel delay inverter. With a 0.5 um nfet in it the deser
+   bench had no wrong word bit at ss and ff, but only 100.5 ps of shift hold
+   at ff, so the nfet is now 0.42/0.8 (pfet 0.84/0.5). With this and note 7
+   the bench at ss had 255 ps of hold latch setup and 210.9 ps of shift
+   hold, and at ff 119 ps of shift hold.
 
 6. Scan enable late in its window
    The first bench run at tt had 4 wrong scan bits at offsets 13 and 44 and
