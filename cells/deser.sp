@@ -11,9 +11,10 @@
 * Rising-edge true single-phase flop, q = not d. Used on the clocks that
 * never stop (ck_d, ckb_d, ck_e, ckb_e), where the dynamic nodes are
 * rewritten every 1.25 ns. q floats while ck is low.
-* q dips when it stays high across an edge, while b falls. Every q carries
-* a delay inverter and a hold latch, which keep the dip above half the
-* supply, and the next stage sees it only through the delay inverter.
+* q dips when it stays high across an edge, while b falls. The next stage
+* sees the dip only through a delay inverter. On s3, which carries only its
+* hold latch, the dip reaches about half the supply in the deser bench, and
+* it passes into the open latch and recovers long before the latch closes.
 .subckt deser_tspc d q ck vdd vss
 * input p-latch, pfets doubled for the series pair
 xp1   x1     d      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
@@ -261,7 +262,12 @@ xgate_e1  en_e1   ckb_d   ckn_e1  g_e1  gb_e1  vdd vss  deser_gate
 * and the select. Its latch nfet takes a further stage (ckq_s), so that it
 * opens after the NAND is blocked, as on the port clock.
 xckr1_s   ckp_s   ckr1_s  vdd vss  deser_inv
-xckr2_s   ckr1_s  ckr_s   vdd vss  deser_inv
+* driver for the scan gate's NAND and latch, 1.5 times minimum to trim the
+* delay for the gate's hold at ff
+xckr2_n   ckr_s   ckr1_s  vss    vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xckr2_p   ckr_s   ckr1_s  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xckq_s    ckr_s   ckq_s   vdd vss  deser_inv
 xgate_s   en_s    ckr_s   ckq_s   g_s   gb_s   vdd vss  deser_gate
 

@@ -202,30 +202,30 @@ common_mode_v                1.213      1.158      1.269
 word_errors                  0          0          0
 scan_errors                  0          0          0
 scan_bits                    24         24         24
-setup_margin_ps              303.3      223.3      359.5
-hold_margin_ps               111.3      121.2      103.8
+setup_margin_ps              290.4      209.4      347.5
+hold_margin_ps               124.5      135.9      115.4
 retime_setup_ps              635.1      549.4      696.0
 retime_hold_ps               346.9      361.0      337.5
 shift_setup_ps               741.1      565.8      862.8
 shift_hold_ps                154.3      210.9      119.0
 hold_setup_ps                362.5      255.0      431.8
-hold_hold_ps                 458.8      420.6      485.5
-gate_setup_ps                303.3      223.3      359.5
-gate_hold_ps                 111.3      121.2      103.8
+hold_hold_ps                 477.8      459.4      497.6
+gate_setup_ps                290.4      209.4      347.5
+gate_hold_ps                 124.5      135.9      115.4
 control_setup_ps             480.5      345.0      571.5
 control_hold_ps              155.2      217.8      117.4
 word_launch_min_ps           1952.4     1897.8     1988.5
-word_launch_max_ps           3108.9     3150.6     3089.9
-supply_ma                    0.814      0.785      0.841
+word_launch_max_ps           3086.2     3123.8     3072.2
+supply_ma                    0.816      0.787      0.843
 transistors                  595        595        595
-CPU time (min)               4.5        3.0        4.5
+CPU time (min)               4.9        3.9        4.5
 ===========================  =========  =========  =========
 
-Every deser row is met at the three corners. The worst hold margin at every
-corner is the scan gate's, set by the offsets next to a scan_sel boundary,
-and at ff it is within 4 ps of its row. The scan gate's setup and hold
-margins add up to about 335 to 465 ps across the corners, so more hold at
-ff costs setup at ss and the delay of ckr_s leaves little room either way.
+Every deser row is met at the three corners. The worst setup and hold
+margins at every corner are the scan gate's, set by the offsets next to a
+scan_sel boundary. Its setup and hold margins add up to about 345 to 465 ps
+across the corners, so a change to the delay of ckr_s trades hold at ff
+against setup at ss.
 
 6. Scan sweep
 -------------

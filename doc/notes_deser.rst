@@ -59,6 +59,8 @@ Deserialiser notes
    The enable passes a clock buffer, a TSPC flop, an inverter and two
    transmission gates, while the gate's clock passed only the clock buffer,
    so the enable moved late in the window at ss. The scan gate now closes
-   on ckr_s, two minimum inverters after ckp_s, whose delay grows with the
-   corner as the enable path does. The next run at ss had no wrong scan
-   bit, 223.3 ps of gate setup and 121.2 ps of gate hold.
+   on ckr_s, two inverters after ckp_s, whose delay grows with the corner
+   as the enable path does. With two minimum inverters the next runs had
+   no wrong scan bit and 223.3 ps of gate setup at ss, but only 103.8 ps of
+   gate hold at ff. The second inverter is now 1.5 times minimum, which
+   gave 209.4 ps of setup at ss and 115.4 ps of hold at ff.
