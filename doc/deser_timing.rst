@@ -28,7 +28,7 @@ deser_flop      6      16         scan retime and shift, divider
 deser_latch     20     8          hold registers
 deser_gate      5      8          clock gates
 deser_clkbuf    5      4          local clock pair of each domain
-others                 36         decodes, scan select, scan gate clock, clk200
+others                 34         decodes, scan select, scan gate clock, clk200
 Total                  595
 ==============  =====  =========  ===========================================
 
