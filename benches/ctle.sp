@@ -36,20 +36,21 @@ x_stage2  mid_p mid_n out_p out_n   vbr vdd_ctle vdd_ctle 0 ctle_stage
 * ----------------------------------------------------------------------------
 * Slicer loads
 * ----------------------------------------------------------------------------
-* Five StrongARMs with the clock low, trims at 0 and thresholds at 1.2 V
+* Five StrongARMs with the clock low, trims at 0 (active-low lines held high)
+* and thresholds at 1.2 V
 v_ck      ck_drive 0   0
 r_ck      ck_drive ck  1k
-v_trim    trim_drive 0 0
+v_trim    trim_drive 0 {vdd}
 r_trim    trim_drive trim 1k
 v_th      th_drive 0   1.2
 r_th_p    th_drive th_p 1k
 r_th_n    th_drive th_n 1k
 
-x_slicer_d0 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_d0 qb_d0 vdd 0 strongarm
-x_slicer_d1 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_d1 qb_d1 vdd 0 strongarm
-x_slicer_e0 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_e0 qb_e0 vdd 0 strongarm
-x_slicer_e1 out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_e1 qb_e1 vdd 0 strongarm
-x_slicer_s  out_p out_n th_p th_n ck trim trim trim trim trim trim trim q_s  qb_s  vdd 0 strongarm
+x_slicer_d0 out_p out_n th_p th_n ck trim trim trim trim trim trim trim trim trim trim trim trim trim trim q_d0 qb_d0 vdd 0 strongarm
+x_slicer_d1 out_p out_n th_p th_n ck trim trim trim trim trim trim trim trim trim trim trim trim trim trim q_d1 qb_d1 vdd 0 strongarm
+x_slicer_e0 out_p out_n th_p th_n ck trim trim trim trim trim trim trim trim trim trim trim trim trim trim q_e0 qb_e0 vdd 0 strongarm
+x_slicer_e1 out_p out_n th_p th_n ck trim trim trim trim trim trim trim trim trim trim trim trim trim trim q_e1 qb_e1 vdd 0 strongarm
+x_slicer_s  out_p out_n th_p th_n ck trim trim trim trim trim trim trim trim trim trim trim trim trim trim q_s  qb_s  vdd 0 strongarm
 
 .control
 set num_threads=1

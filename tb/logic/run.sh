@@ -7,6 +7,12 @@ set -euo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/../.." && pwd)
 build=$root/build/logic
+
+# A build folder copied from another checkout keeps that checkout's CMake
+# cache, which CMake refuses, so it is built afresh here.
+if [ -f "$build/CMakeCache.txt" ] && ! grep -qx "CMAKE_CACHEFILE_DIR:INTERNAL=$build" "$build/CMakeCache.txt"; then
+    rm -rf "$build"
+fi
 mkdir -p "$build"
 
 fail() {
