@@ -2,44 +2,55 @@
 
 sescan-rx is a 1.6 Gb/s NRZ receiver lane for SKY130 at 1.8 V ±5 % from −40 to 95 °C. It takes the host-side electrical signal of an optical module from the pads to a 16-bit word at 100 MHz, recovers its clock with a half-rate bang-bang CDR and carries a fifth StrongARM slicer, with its own phase interpolator and threshold DAC, for a probabilistic eye scan that projects the lane's bit-error ratio.
 
-The analog lane and the deserialiser exist as transistors. The logic (CDR loop filter, sequencer, PRBS checker, scan counters) and the bit-by-bit model do not exist yet, so the lane bench sets the CDR code at the eye centre of its first-cut pulse-response model and takes the trims from the slicer bench's search. Every part not built yet is listed in `signoff/pending`.
+The analog lane and the deserialiser exist as transistors, and the logic (capture and gearbox, CDR loop filter, calibration, sequencer, PRBS checker, scan controller and registers) as SystemVerilog. The bit-by-bit link model runs the Verilated logic closed around the lane's blocks as measured at each corner, and the transistor lane runs with the trims and CDR code that the logic found on it. The drawn slicer, the OpenROAD flow, the IBIS-AMI model and the datasheet are not built yet, and every part not built is listed in `signoff/pending`.
 
 ## 1. Block diagram
 
-The lane is clocked at half rate from 800 MHz quadrature clocks. Every block below is a hand-written SPICE subcircuit on kit devices in `cells/`, and `cells/rx_lane.sp` joins them.
+The lane is clocked at half rate from 800 MHz quadrature clocks. Every analog block below is a hand-written SPICE subcircuit on kit devices in `cells/`, and `cells/rx_lane.sp` joins them. The logic is in `rtl/`, one module a file.
 
 ```
 pad_p/n ─ rx_term ─ ctle_stage ─ ctle_stage ─┬─ strongarm d0 (ck_d)   ─┐
           (ESD, 100 Ω, vcm)   (ctle_en)       ├─ strongarm d1 (ckb_d)  ─┤
-                                              ├─ strongarm e0 (ck_e)   ─┼─ deser ─ word[19:0], clk200
-                                              ├─ strongarm e1 (ckb_e)  ─┤
-                                              └─ strongarm s  (ck_s)   ─┘
-ck_i, ck_q ─ iq_buf ×2 ─┬─ pi_slice d, pi_slice e    CDR interpolator (ck_d, ck_e)
-                        └─ pi_slice s, pi_slice sq   scan interpolator (ck_s, ck_sq)
-ibias ─ bias ─ vbn to every tail          th_dac ─ vth_p/n to strongarm s, vmid to the other four
+                                              ├─ strongarm e0 (ck_e)   ─┼─ deser ─ word[19:0], clk200 ─ sescan_logic ─ data_word[15:0], clk100
+                                              ├─ strongarm e1 (ckb_e)  ─┤                                (capture, gearbox, CDR filter, calibration,
+                                              └─ strongarm s  (ck_s)   ─┘                                 sequencer, PRBS, scan, registers)
+ck_i, ck_q ─ iq_buf ×2 ─┬─ pi_slice d, pi_slice e    CDR interpolator on vbn (ck_d, ck_e)
+                        └─ pi_slice s, pi_slice sq   scan interpolator on vbs, enabled by scan_en (ck_s, ck_sq)
+ibias ─ bias ─ vbn, vbs, vbr (CTLE tails and DAC replica)     th_dac on vbr ─ vth_p/n to strongarm s, vmid to the other four
+sescan_logic ─ pi_cdr_w/sgn, pi_scan_w/sgn, trim_tp_n/tn_n (active low), dac_code, ctle_en, scan_en, scan_sel ─ lane
 ```
+
+The logic's ports, registers and sequences are described in `doc/logic.rst`, and the link model's equations in `model/README.md`.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 632c79d (74 minutes on 8 cores; later commits change the documents, the eye plot and how the lane bench writes its supply lines, with the lane decks unchanged), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). The model figures come from the first-cut pulse-response model that the lane bench builds at the same corner in the same run. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit dcc3a29 (26 minutes on 8 cores), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). Model figures come from the link model fitted to the block benches of the same corner in the same run; a zero error count on the model is an estimate for the noise and jitter that it assumes. The channel figures come from `make test`. The figures at every corner are in section 5, and every row not met is in `signoff/pending`.
 
-| Figure | Value at tt | Source | Run |
+The rows and figures at the typical corner are listed in the next table.
+
+| Figure | Value at tt | Source | Bench |
 |---|---|---|---|
-| PRBS7 bit errors through channel and pads | 0 in 264 bits | schematic | lane |
-| Scan slicer errors at offset 0 | 0 in 132 bits | schematic | lane |
-| Eye at the slicer inputs, height and width | 313 mV, 0.901 UI | schematic | lane |
-| Model eye against the transistor eye (height, width, centre) | 4.54 %, 1.24 %, 5.5 ps | model and schematic | lane |
-| CDR code chosen at the model's eye centre | 47 (7.2 ps from the centre) | model | lane |
-| Lane supply current, energy per bit | 11.7 mA, 13.2 pJ/bit | schematic | lane |
+| PRBS7 bit errors through channel and pads | 0 in 270 bits | schematic | lane |
+| Scan slicer errors at offset 0, scan path on | 0 in 79 bits | schematic | lane |
+| Eye at the slicer inputs, height and width | 298 mV, 0.891 UI | schematic | lane |
+| Model eye against the transistor eye (height, width, centre) | 3.66 %, 0 %, 3.0 ps | model and schematic | lane |
+| CDR code from the logic on the model (mean over 1024 words) | 51, 0.5 ps from the model's eye centre | model | lane |
+| Trims from the logic's calibration on the model | 0 on every slicer | model | lane |
+| Supply current and energy per bit, mission mode (scan_en low) | 8.64 mA, 9.72 pJ/bit | schematic | lane |
+| Supply current and energy per bit, scan running | 10.72 mA, 12.06 pJ/bit | schematic | lane |
+| Jitter tolerance: errors in 10^6 bits at +200 and at -200 ppm (estimate) | 0 and 0, peak phase error 0.20 UI | model | model |
+| Scan robust sigma against the zero-crossing sigma, worst of six runs | 7.6 % | model | model |
+| DAC reach beyond the eye's long-run level | 261 mV | model | model |
+| Logic bench failures in 9 cases, unknown outputs after reset | 0, 0 | logic on the model, Icarus | logic |
 | Channel loss at 800 MHz, pulse against FFT of S21 | 13.99 dB, 0.001 % | channel model | `channel/check_channel.py` |
-| Differential return loss, 10 MHz to 800 MHz | 28.0 dB | schematic | frontend |
-| CTLE peaking, both stages, five slicers as load | 16.1 dB | schematic | ctle |
-| Interpolator INL, backward steps | 4.71 deg, 0 | schematic | pi |
-| Slicer aperture delay | 35.7 ps | schematic | resolve (in the lane bench) |
-| Slicer trim range and largest step | 57.6 mV, 1.85 mV | schematic | slicer |
-| Worst residual and untrimmed offset, 16 mismatch samples | 0.75 mV, 29.75 mV | schematic | slicer |
+| Differential return loss, 10 MHz to 800 MHz | 27.9 dB | schematic | frontend |
+| CTLE peaking and output common mode, five slicers as load | 16.5 dB, 1.212 V | schematic | ctle |
+| Interpolator INL, backward steps | 5.16 deg, 0 | schematic | pi |
+| Slicer trim range and largest step | 54.7 mV, 1.50 mV | schematic | slicer |
+| Worst residual and untrimmed offset, 16 mismatch samples | 0.65 mV, 23.75 mV | schematic | slicer |
+| Deserialiser setup and hold margins, word and scan errors | 290 ps, 125 ps, 0, 0 | schematic | deser |
 
-The transistor and model eyes at tt from that run are drawn in `doc/plots/eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
+The transistor and model eyes at tt from that run are drawn in `doc/plots/eye_tt.png`, the training of the logic on the model in `doc/plots/training_tt.png`, the bathtub projected from the model's time scan in `doc/plots/bathtub_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
 
 ## 3. Use
 
@@ -50,43 +61,80 @@ make lane      # the transistor lane at the typical corner, with its figures
 make check     # builds from source, runs the tests and signoff run on every configuration
 ```
 
-`make bench BENCH=pi CORNER=ss` runs one block bench at one corner, and `make plots` redraws the plots in `doc/plots/` (it needs matplotlib). A whole `make check` takes about 74 minutes on 8 cores, most of it in the lane, interpolator and slicer mismatch benches; `make lane` takes about 40 minutes. ngspice holds about 3.2 GB for a deck of the whole lane, so the lane bench runs at most four such decks at once over all corners, two of them kept for ff, and starts one only while 5.8 GB of memory is free. The lane picks its CDR code from every fourth code of the interpolator bench's sweep and takes its pulse response from a deck of the front end and the five clocked slicers. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
+`make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples) and `make deser-sweep` (all 64 scan offsets through the deserialiser); their results are recorded in the interpolator notes and the deserialiser timing note.
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Python 3 with NumPy, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints.
+The lane and model benches share one script, `benches/lane.py`. At each corner it measures the blocks (interpolator table of both pairs, slicer aperture, untrimmed thresholds and trim step, DAC step, single-bit response of channel and front end, and the front end's noise), writes the link model's parameter file and runs the model. As bench model it prints the jitter-tolerance, scan and DAC-reach figures. As bench lane it trains the logic on the model, takes its trims and its mean CDR code over 1024 words after lock, and runs one transient of the whole transistor lane: 290 PRBS7 bits with the scan path on for the first 180 and off for the rest, so that the supply current is measured in both modes.
+
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Verilator 5, Icarus Verilog, Python 3 with NumPy, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
 
 ## 4. Layout of the repository
+
+The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf subcircuits, one block a file, and the lane's flat top level `rx_lane.sp` with its front end `rx_front.sp` |
 | `channel/` | the host channel's RLGC model and its pulse-against-S21 check |
-| `benches/` | ngspice testbenches of every block, and `lane.py`, the transistor lane |
-| `model/` | C++ measurement library (eye, bit comparison, pulse model, scan statistics) with its tests |
+| `benches/` | ngspice testbenches of every block, and `lane.py`, the lane and model benches |
+| `rtl/` | the lane logic in SystemVerilog |
+| `tb/` | the logic bench around the link model, the Icarus reset test and the logic's unit test |
+| `model/` | C++ measurement library, link model around the Verilated logic, and their tests |
 | `signoff/` | the locked limits, the lane's configuration and the pending list |
-| `doc/` | design review findings, design failures, timing notes and plots |
-| `tests/cases/` | inputs that the tests use |
+| `sweeps/` | configurations of the sweeps that run outside CI |
+| `doc/` | logic, design review findings, design failures and block notes, timing notes and plots |
+| `tests/` | inputs that the tests use (`cases/`) and the planted faults (`faults/`) |
 
 ## 5. Figures at every corner
 
-The figures below come from the same sign-off run as those of section 2 (commit 632c79d), on the schematic. Rows marked unmet are listed in `signoff/pending` with their attempts.
+The figures below come from the same sign-off run as those of section 2 (commit dcc3a29), on the schematic unless marked model. Rows marked unmet are listed in `signoff/pending` with their attempts.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 264 | 0 in 266 | 0 in 268 |
-| Scan slicer errors at offset 0 (lane) | 0 | 0 in 132 | 0 in 132 | 0 in 134 |
-| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 313 mV, 0.901 UI | 543 mV, 0.878 UI | 208 mV, 0.912 UI |
-| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 4.54 %, 1.24 %, 5.5 ps | 3.71 %, 1.64 %, 6.5 ps | 4.12 %, 2.63 %, 5.5 ps |
-| Energy per bit (lane, stretch) | 10 pJ/bit | 13.2 pJ/bit | 11.8 pJ/bit | 14.5 pJ/bit |
-| Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.75 mV | 0.65 mV | 0.85 mV |
-| Untrimmed offset, worst of 16 samples (slicer) | reported | 29.75 mV | 28.75 mV | 30.25 mV |
-| Trim range, smaller side (slicer) | at least 40 mV | 57.6 mV | 48.6 mV | 67.4 mV |
-| Largest trim step (slicer) | 2 mV | 1.85 mV | 1.40 mV | 2.17 mV, unmet |
-| Decision time for 20 mV (resolve) | 450 ps at ss | | 345 ps | |
-| Interpolator INL, backward steps (pi) | 15 deg, 0 | 4.71, 0 | 5.88, 0 | 4.88, 0 |
-| Interpolator duty cycle, quadrature error (pi) | 45 to 55 %, 10 deg | 47.6 %, 4.8 | 53.1 %, 6.7 | 48.8 %, 3.4 |
-| CTLE peaking, output common mode (ctle) | 12 dB, 1.05 to 1.35 V | 16.1 dB, 1.208 V | 15.1 dB, 1.059 V | 13.5 dB, 1.378 V, unmet |
-| Return loss, 10 MHz to 800 MHz (frontend) | reported | 28.0 dB | 20.8 dB | 21.0 dB |
-| DAC mid level, backward steps (dac) | 1.05 to 1.35 V, 0 | 1.200 V, 0 | 1.142 V, 0 | 1.258 V, 0 |
-| DAC threshold range at the slicer input (dac) | reported | 291 mV | 224 mV | 377 mV |
+| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 270 | 0 in 271 | 0 in 274 |
+| Scan slicer errors at offset 0 (lane) | 0 | 0 in 79 | 0 in 79 | 0 in 77 |
+| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 298 mV, 0.891 UI | 358 mV, 0.843 UI | 213 mV, 0.914 UI |
+| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 3.66 %, 0 %, 3.0 ps | 4.14 %, 0.38 %, 7.0 ps | 3.88 %, 0.88 %, 1.5 ps |
+| CDR code from the logic, its miss of the model's eye centre (lane, model) | reported | 51, 0.5 ps | 11, 13.3 ps | 57, 3.5 ps |
+| Energy per bit, mission mode (lane, stretch) | 10 pJ/bit | 9.72 | 8.35 | 11.40, unmet |
+| Energy per bit, scan running (lane) | reported | 12.06 | 10.46 | 13.98 |
+| Jitter tolerance errors in 10^6 bits a run, estimate (model) | 0 | 0 | 0 | 0 |
+| Peak CDR phase error in the jitter runs (model) | reported | 0.200 UI | 0.233 UI | 0.202 UI |
+| Scan sigma error, worst of six runs (model) | 20 % | 7.58 % | 2.38 % | 9.50 % |
+| DAC reach beyond the eye's long-run level (model) | at least 0 | 261 mV | 172 mV | 413 mV |
+| Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.65 mV | 0.75 mV | 0.75 mV |
+| Untrimmed offset, worst of 16 samples (slicer) | reported | 23.75 mV | 23.75 mV | 27.25 mV |
+| Trim range, smaller side; largest step (slicer) | at least 40 mV; 2 mV | 54.7 mV; 1.50 mV | 49.3 mV; 1.50 mV | 54.8 mV; 1.60 mV |
+| Trim drive check, kit inverter against 1 kohm: offset, step (slicer, stretch) | 0.5 mV | 0.08, 0.10 mV | 0.25, 0.45 mV | 0.10, 0.15 mV |
+| Decision time for 20 mV (resolve) | 450 ps at ss | | 343 ps | |
+| Interpolator INL, backward steps (pi) | 15 deg, 0 | 5.16, 0 | 6.60, 0 | 6.50, 0 |
+| Duty cycle, quadrature error, ck to ckb spacing (pi) | 45 to 55 %, 10 deg, 10 ps | 49.0 %, 7.5, 4.2 ps | 50.8 %, 9.4, 6.3 ps | 48.9 %, 5.7, 4.4 ps |
+| CDR edge move, scan code across a quadrant (pi) | 10 ps | 10.4, unmet | 17.1, unmet | 8.1 |
+| CDR edge move, scan_en toggled (pi) | 10 ps | 8.5 | 11.0, unmet | 8.1 |
+| CTLE peaking, output common mode, tail headroom (ctle) | 12 dB, 1.05 to 1.35 V, 0.2 V | 16.5 dB, 1.212 V, 0.45 V | 18.4 dB, 1.158 V, 0.38 V | 13.5 dB, 1.268 V, 0.52 V |
+| Offset unseen by calibration, worst of 16 samples (ctle) | 12 mV | 4.63 mV | 4.99 mV | 4.26 mV |
+| Return loss, 10 MHz to 800 MHz (frontend) | reported | 27.9 dB | 20.7 dB | 21.0 dB |
+| DAC mid level and its error from the CTLE's common mode (dac) | 1.05 to 1.35 V, 25 mV | 1.212 V, -0.3 mV | 1.167 V, +9.1 mV | 1.258 V, -10.5 mV |
+| DAC settling, reach at the slicer input, transistors (dac) | 40 ns, corner's level, 200 | 16.3 ns, 494 mV, 62 | 21.3 ns, 437 mV, 62 | 12.2 ns, 618 mV, 62 |
+| Deserialiser word and scan errors, scan bits checked (deser) | 0, 0, at least 16 | 0, 0, 24 | 0, 0, 24 | 0, 0, 24 |
+| Deserialiser setup and hold margins (deser) | 150 ps, 100 ps | 290 ps, 125 ps | 209 ps, 136 ps | 348 ps, 115 ps |
 
-Rows with no bench yet (the model's jitter tolerance and scan sigma, the logic's bench and reset test, the flow's routing and slack) are listed in `signoff/pending`.
+The logic bench (9 cases, 0 failures) and the reset test (0 unknown outputs) run once, on the model and in Icarus. The flow's routing and slack rows have no bench yet and are listed in `signoff/pending`.
+
+## 6. Cost of CI
+
+The clean-clone run of `.ci/run` on commit dcc3a29 took 26 minutes on 8 cores and 172 CPU minutes in all (user and system time of every process, from `/usr/bin/time`), against a budget of 220. The table below, made by `scripts/ci_cost.py` from that run's folders, gives the time of each bench's runs added up.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| lane (block decks, training, one transient of 290 bits a corner) | 3 | 59.2 |
+| slicer (nominal sweep and 16 mismatch samples a corner) | 51 | 57.4 |
+| pi | 3 | 22.6 |
+| model (block decks, jitter tolerance, scans) | 3 | 14.8 |
+| deser | 3 | 11.5 |
+| dac | 3 | 5.3 |
+| ctle (nominal and 16 mismatch samples a corner) | 51 | 2.7 |
+| logic (build and bench) and its planted fault | 1 and 1 | 1.3 and about 1.5 |
+| resolve, frontend | 4 | 0.2 |
+| all benches | | 175.0 |
+
+The lane and model figures are the CPU time that the script measured for its own child processes; the others are wall times of single-thread runs while all eight cores were busy, so they overstate their CPU time somewhat. The rest of the 172 CPU minutes measured in all went into the build, the model's 42 tests and the logic's unit test.
