@@ -144,14 +144,19 @@ def figure(found, name, source):
     return found[name]
 
 
-def measure_tool(*arguments):
-    if not TOOL.is_file():
-        fail(f"{TOOL} is missing; run make first")
-    done = subprocess.run([str(TOOL), *map(str, arguments)], stdout=subprocess.PIPE,
+def run_tool(tool, *arguments):
+    """Runs one of the model's command-line tools and returns its figures."""
+    if not tool.is_file():
+        fail(f"{tool} is missing; run make first")
+    done = subprocess.run([str(tool), *map(str, arguments)], stdout=subprocess.PIPE,
                           stderr=subprocess.PIPE, text=True)
     if done.returncode != 0:
-        fail(f"sescan_measure {arguments[0]} failed: {done.stderr.strip()}")
+        fail(f"{tool.name} {arguments[0]} failed: {done.stderr.strip()}")
     return figures(done.stdout)
+
+
+def measure_tool(*arguments):
+    return run_tool(TOOL, *arguments)
 
 
 # ----------------------------------------------------------------------------
@@ -438,7 +443,7 @@ def measure_noise(env, vdd):
     No KLU here, because it breaks .noise. The slicers sit in precharge at
     the operating point and load the CTLE as in the lane."""
     body = "\n".join([
-        data_source([0, 0], False), slicer_load(vdd).replace("pulse(0 ", "pulse(0 "),
+        data_source([0, 0], False), slicer_load(vdd),
         f".noise v(sl_p,sl_n) vsrcp dec 20 {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}",
         ".control", "run", "setplot noise2", "echo \"frontend_noise_v = $&onoise_total\"", ".endc"])
     body = body.replace("vsrcp src_p 0 pwl(", "vsrcp src_p 0 ac 0.5 pwl(", 1)
@@ -453,13 +458,7 @@ MODEL = ROOT / "build" / "model" / "sescan_model"
 
 
 def model_tool(*arguments):
-    if not MODEL.is_file():
-        fail(f"{MODEL} is missing; run make first")
-    done = subprocess.run([str(MODEL), *map(str, arguments)], stdout=subprocess.PIPE,
-                          stderr=subprocess.PIPE, text=True)
-    if done.returncode != 0:
-        fail(f"sescan_model {arguments[0]} failed: {done.stderr.strip()}")
-    return figures(done.stdout)
+    return run_tool(MODEL, *arguments)
 
 
 def write_parameters(folder, blocks):
