@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test check lane bench logic model-rate pi-spacing deser-sweep plots clean
+.PHONY: all model test check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
 
 all: model
 
@@ -72,6 +72,13 @@ pi-spacing:
 CORNERS ?= tt ss ff
 deser-sweep:
 	$(PYTHON) benches/deser_sweep.py $(CORNERS)
+
+# each block's shortest bench and the model bench at the crossed corners of
+# sweeps/crossed.toml, no mismatch; results recorded in doc/crossed.rst
+CROSSED ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
+crossed: model
+	signoff sim sweeps/crossed.toml frontend ctle pi slicer resolve dac deser model \
+	    --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
 
 # bits a second of the link model with the logic, on one core (a benchmark)
 model-rate: model
