@@ -31,6 +31,13 @@ TIMES = {
     "tt": {"tspc": (94.1, 21.1), "flop": (180.1, -88.3), "latch": (109.8, -66.8), "gate": (76.6, -16.0)},
     "ss": {"tspc": (109.8, 27.0), "flop": (219.1, -109.8), "latch": (137.1, -84.4), "gate": (90.2, -18.0)},
     "ff": {"tspc": (82.4, 17.2), "flop": (148.8, -74.6), "latch": (90.2, -55.1), "gate": (66.8, -16.0)},
+    # crossed corners of sweeps/crossed.toml, outside CI
+    "ss_cold":    {"tspc": (144.9, 28.9), "flop": (238.7, -121.5), "latch": (141.0, -84.4), "gate": (100.0, -18.0)},
+    "ff_hot_low": {"tspc": (74.6, 21.1), "flop": (162.5, -80.5), "latch": (103.9, -59.0), "gate": (68.8, -12.1)},
+    "ss_rc_low":  {"tspc": (109.8, 27.0), "flop": (219.1, -109.8), "latch": (137.1, -84.4), "gate": (90.2, -18.0)},
+    "ff_rc_high": {"tspc": (82.4, 17.2), "flop": (148.8, -74.6), "latch": (90.2, -55.1), "gate": (66.8, -16.0)},
+    "sf":         {"tspc": (111.7, 23.0), "flop": (197.7, -92.2), "latch": (107.8, -64.8), "gate": (76.6, -14.1)},
+    "fs":         {"tspc": (82.4, 17.2), "flop": (166.4, -92.2), "latch": (111.7, -68.8), "gate": (74.6, -18.0)},
 }
 
 STREAMS = ("d0", "d1", "e0", "e1", "s")
@@ -202,16 +209,26 @@ def main():
         latency[stream] = best[1]
         print(f"stream {stream}: {best[2]} bits checked, {best[0]} wrong, read {best[1]} clock edges after the newest sample")
 
-    # Scan bit j is sampled by the first ck_s edge at or after d0 bit j's
-    # ck_d edge, less an eighth of a period for clock skew at offset 0.
+    # Scan bit j is sampled by the ck_s edge nearest to d0 bit j's ck_d edge
+    # plus the commanded offset. A fixed window after the ck_d edge would
+    # hand the samples of offsets 57 to 63, which land within an eighth of a
+    # period before the next ck_d edge, to the next bit.
     d0_edges = expected["d0"][0]
     s_edges, s_bits = expected["s"]
+
+    def scan_pick(d0_edge):
+        target = d0_edge + value_at(time, code, d0_edge) * CODE
+        index = bisect_left(s_edges, target)
+        if index >= len(s_edges):
+            return index
+        return index - 1 if index and target - s_edges[index - 1] < s_edges[index] - target else index
+
     scan_checked, scan_errors, per_offset = 0, 0, {}
     for read, word in zip(reads, words):
         last = bisect_left(d0_edges, read) - 1 - latency["d0"]
         if last - 3 < 0:
             continue
-        picks = [bisect_left(s_edges, d0_edges[last - 3 + age] - PERIOD / 8) for age in range(4)]
+        picks = [scan_pick(d0_edges[last - 3 + age]) for age in range(4)]
         if picks[-1] >= len(s_edges):
             continue
         samples = [s_edges[pick] for pick in picks]

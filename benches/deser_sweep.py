@@ -29,11 +29,12 @@ EDGE = 80e-12
 # ----------------------------------------------------------------------------
 # Scan program
 # ----------------------------------------------------------------------------
-# One code a period, so every offset gets about one sample. The code
+# One code every two periods, so every offset gets about two samples and
+# none is lost to the words skipped around a sel change. The code
 # stops half a code short of each scan_sel boundary, sel changes 1 ns later
 # and the ramp goes on 12 ns after that, when the loads under the new sel
 # have settled. Offset 0 is held first while the bench starts.
-RATE = 1.0 / PERIOD
+RATE = 0.5 / PERIOD
 HOLD = 13e-9
 PROGRAM = [(0.0, 25e-9), (12.45, None), (43.45, None), (63.45, None)]
 SELECTS = {12.45: (0, 0, 1), 43.45: (1, 0, 0)}   # sel0 sel1 sel2 after each hold

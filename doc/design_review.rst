@@ -98,8 +98,11 @@ no covering run yet, and the part that will cover it is named.
        tail into a calibration pair, so only its input pair's offset goes
        unseen, and the voltage budget carries 11.4 mV for it.
      - Row ctle_unseen_offset of the ``ctle`` bench (16 mismatch samples at
-       each corner). The make target that runs the calibrated lane with a
-       CTLE mismatch sample is still open (pending ctle_offset_target).
+       each corner), in place of the make target that was to run the
+       calibrated lane with one CTLE mismatch sample. The row prints the
+       offset at the slicer inputs in mission mode less the one seen with
+       ctle_en low, which is what calibration leaves behind, on 48 samples
+       in CI instead of one outside it.
    * - 9
      - The first timing budget left 0.064 UI, and random jitter taken at
        1e-6 gives a 37 % chance of zero errors in 1e6 bits.
