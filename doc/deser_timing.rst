@@ -230,27 +230,41 @@ against setup at ss.
 6. Scan sweep
 -------------
 
-``python3 benches/deser_sweep.py tt ss ff`` runs the same bench with the
-scan code ramped one code a period through all 64 offsets, stopping half a
-code short of each scan_sel boundary while sel changes. Its results go to
-build/deser_sweep/CORNER/ (deser_scan.txt has one row for each offset:
-samples, wrong samples and the worst scan gate setup and hold margin at
-that code).
+``make deser-sweep`` (``python3 benches/deser_sweep.py tt ss ff``) runs
+the same bench with the scan code ramped one code every two periods
+through all 64 offsets, stopping half a code short of each scan_sel
+boundary while sel changes. Its results go to build/deser_sweep/CORNER/
+(deser_scan.txt has one row for each offset: samples, wrong samples and
+the worst scan gate setup and hold margin at that code).
 
-The sweep was run at tt only, on the circuit before the delay inverters and
-ckr_s were added (8.3 CPU minutes, ``python3 benches/deser_sweep.py tt``,
-schematic). It checked 96 scan bits: offsets 61, 62 and 63 each had one
-wrong sample, and offset 42 got no sample. The worst scan gate margins were
-155.6 ps of setup and 267.2 ps of hold, and word_errors was 0. The errors at
-the top of the range have not been explained yet. The sweep has not been
-run on the present circuit, nor at ss and ff.
+Each scan sample is checked against the scan slicer's input at the ck_s
+edge nearest to the d0 edge plus the commanded offset. The first sweep
+paired a sample with the first ck_s edge after the d0 edge less an eighth
+of a period, which hands the samples of offsets above about 56 to the next
+bit. That rule gave one wrong sample at each of offsets 61, 62 and 63 at
+every corner, and the same waveforms at ff gave none with the nearest-edge
+rule.
+
+The sweep was run on the present circuit at the three corners in three
+clones of commit 662f158, one corner each, on the schematic. Its figures
+are given in the following table.
+
+======  ===========  ======  ======  ===============  ==============  ===========
+Corner  Scan bits    Wrong   Unseen  Setup margin     Hold margin     CPU
+======  ===========  ======  ======  ===============  ==============  ===========
+tt      160          0       0       283.8 ps         128.2 ps        8.3 min
+ss      160          0       0       203.9 ps         138.5 ps        7.6 min
+ff      156          0       1       340.4 ps         112.1 ps        8.9 min
+======  ===========  ======  ======  ===============  ==============  ===========
+
+No word bit was wrong at any corner. At ff offset 11 got no checked sample,
+because its only samples fell in the word that straddles the sel change at
+12.45 and is skipped. Its gate margins were measured (1013.7 ps of setup,
+192.3 ps of hold). The deser bench in CI checks the offsets next to the
+two scan_sel boundaries at each corner.
 
 7. Make target
 --------------
 
-The sweep is meant for a make target outside CI, for example:
-
-.. code-block:: make
-
-   deser-sweep:
-   	$(PYTHON) benches/deser_sweep.py $(CORNERS)
+``make deser-sweep`` runs the sweep at the corners in CORNERS (tt, ss and
+ff unless set), one after the other.

@@ -211,7 +211,8 @@ Figures named in the last column come from the benches on the schematic.
      - The deserialiser is hand-written TSPC and static cells with junction
        areas, and the trim decoding is in the logic.
      - ``deser`` bench at every corner at the offsets next to the scan_sel
-       boundaries, and its 64-offset sweep (``make deser-sweep``).
+       boundaries, and its 64-offset sweep (``make deser-sweep``, 0 wrong
+       samples at tt, ss and ff, recorded in the deserialiser timing note).
    * - L7
      - The scan path drew about 2.7 mA in mission mode.
      - minor
