@@ -99,3 +99,28 @@ measures the code still applied at the end of the code search first. It
 takes 41 clocks, and samples 1 and 2 at tt, ss and ff gave the same
 codes, untrimmed offsets and residuals as the four-clock search. The step
 sweep keeps four clocks.
+
+8. Trim range at slow and cold
+==============================
+
+At the crossed corner ss_cold (slow transistors, 1.71 V, -40 C, passives
+high) the slicer bench gave a trim range of 37.9 mV against the 40 mV
+limit, because the lower overdrive of the input pair at cold makes each
+varactor's charge worth fewer millivolts. Every varactor's width above
+the 0.42 um one on the other node was scaled by 1.08, so that the
+weights keep their ratios (lines 0 to 6 at 0.635, 0.85, 1.345, 2.05,
+3.8, 3.59 and 3.485 um). The nominal slicer bench then gave the figures
+below, on the schematic at the lane's common mode (``signoff sim
+signoff/lane.toml slicer`` and ``signoff sim sweeps/crossed.toml slicer``,
+no mismatch).
+
+==========  ============  =============
+Corner      Trim range    Largest step
+==========  ============  =============
+tt          57.3 mV       1.60 mV
+ss          51.8 mV       1.55 mV
+ff          57.9 mV       1.70 mV
+ss_cold     40.8 mV       1.40 mV
+ff_rc_high  57.9 mV       1.70 mV
+sf          62.1 mV       1.80 mV
+==========  ============  =============
