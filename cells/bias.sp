@@ -4,7 +4,7 @@
 * Each output is the gate of a unit device at the reference density. A tail
 * of current I is L = 0.5 um with a total width of 5 um x I / 100 uA.
 *   vbn   CDR interpolator pair and quadrature buffers
-*   vbs   scan interpolator pair, on a filter of its own
+*   vbs   scan interpolator pair, on a diode of its own
 *   vbr   CTLE tails and the threshold DAC's replica, tracking res_high_po
 
 .subckt bias ibias vbn vbs vbr vdd vss
@@ -17,13 +17,34 @@ xm_ref  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
 
 * About 1.5 kohm and 2 pF roll the reference noise off near 50 MHz, well
 * below the 800 MHz clocks that couple into each leg through its tails.
-* The scan pair's tails charge from 0 V when scan_en rises, so they sit on
-* their own filter and the dip does not reach the CDR clocks.
 xr_filt   ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=0.6
 xc_filt   vbn   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 c_wire    vbn   vss     40f
 
-xr_filt_s ibias vbs vss sky130_fd_pr__res_high_po w=0.35 l=0.6
+* ----------------------------------------------------------------------------
+* Scan leg
+* ----------------------------------------------------------------------------
+* The scan pair's tails draw charge from vbs whenever scan_en switches. With
+* vbs filtered from the shared diode, that charge came back through it and
+* moved vbn by 8 mV at ss (pi bench), so vbs has a diode of its own behind a
+* PMOS mirror, whose output impedance keeps the charge on this side.
+
+* 25 uA copy of the reference
+xm_sc_n   sfeed ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
++         ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
+* 16 um holds sfeed near 0.7 V, close to the reference's drain
+xm_sc_pd  sfeed sfeed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4
++         ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sc_pm  sref  sfeed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4
++         ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 1.21 um, not 1.25, makes up the 2.5 % the copy loses at its lower drain
+* voltages, so vbs sits within 1 mV of vbn at tt, ss and ff
+xm_sref   sref sref vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5
++         ad=0.351 as=0.351 pd=3.0 ps=3.0
+
+xr_filt_s sref  vbs vss sky130_fd_pr__res_high_po w=0.35 l=0.6
 xc_filt_s vbs   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 c_wire_s  vbs   vss     40f
 
