@@ -4,7 +4,7 @@
 * Each output is the gate of a unit device at the reference density. A tail
 * of current I is L = 0.5 um with a total width of 5 um x I / 100 uA.
 *   vbn   CDR interpolator pair and quadrature buffers
-*   vbs   scan interpolator pair, on a diode of its own
+*   vbs   scan interpolator pair and its buffers, on a diode of its own
 *   vbr   CTLE tails and the threshold DAC's replica, tracking res_high_po
 
 .subckt bias ibias vbn vbs vbr vdd vss
@@ -29,20 +29,21 @@ c_wire    vbn   vss     40f
 * moved vbn by 8 mV at ss (pi bench), so vbs has a diode of its own behind a
 * PMOS mirror, whose output impedance keeps the charge on this side.
 
-* 25 uA copy of the reference
-xm_sc_n   sfeed ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
-+         ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* 100 uA copy of the reference. With 25 uA the diode's own resistance held
+* vbs for a time constant near 30 ns after scan_en rose (ss).
+xm_sc_n   sfeed ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
++         ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* 16 um holds sfeed near 0.7 V, close to the reference's drain
-xm_sc_pd  sfeed sfeed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4
+* 64 um holds sfeed near 0.7 V, close to the reference's drain
+xm_sc_pd  sfeed sfeed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=16
 +         ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sc_pm  sref  sfeed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4
+xm_sc_pm  sref  sfeed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=16
 +         ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 1.21 um, not 1.25, makes up the 2.5 % the copy loses at its lower drain
+* 4.84 um, not 5, makes up the 2.5 % the copy loses at its lower drain
 * voltages, so vbs sits within 1 mV of vbn at tt, ss and ff
-xm_sref   sref sref vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5
-+         ad=0.351 as=0.351 pd=3.0 ps=3.0
+xm_sref   sref sref vss vss sky130_fd_pr__nfet_01v8 w=4.84 l=0.5
++         ad=1.4036 as=1.4036 pd=10.26 ps=10.26
 
 xr_filt_s sref  vbs vss sky130_fd_pr__res_high_po w=0.35 l=0.6
 xc_filt_s vbs   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=33
