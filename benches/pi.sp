@@ -11,6 +11,7 @@
 v_iq      vdd_iq  0 {vdd}
 v_pi      vdd_pi  0 {vdd}
 v_pis     vdd_pis 0 {vdd}
+v_iqs     vdd_iqs 0 {vdd}
 v_load    vdd     0 {vdd}
 i_bias    vdd     ibias 100u
 xbias     ibias vbn vbs vbr vdd 0 bias
@@ -122,8 +123,13 @@ r_cen     vdd            cdr_en     1k
 * ----------------------------------------------------------------------------
 * Clock buffers and interpolators
 * ----------------------------------------------------------------------------
-xiq_i     ck_i_p ck_i_n bi_p bi_n vbn vdd_iq 0 iq_buf
-xiq_q     ck_q_p ck_q_n bq_p bq_n vbn vdd_iq 0 iq_buf
+xiq_i     ck_i_p ck_i_n bi_p bi_n cdr_en vbn vdd_iq 0 iq_buf
+xiq_q     ck_q_p ck_q_n bq_p bq_n cdr_en vbn vdd_iq 0 iq_buf
+
+* The scan pair has buffers of its own, as in the lane, on a supply of their
+* own so that iq_buf_ma stays the CDR buffers' current.
+xiq_si    ck_i_p ck_i_n scan_i_p scan_i_n scan_en vbs vdd_iqs 0 iq_buf
+xiq_sq    ck_q_p ck_q_n scan_q_p scan_q_n scan_en vbs vdd_iqs 0 iq_buf
 
 * e and sq take (Q, -I), 16 codes after d and s
 xpi_d     bi_p bi_n bq_p bq_n
@@ -134,11 +140,11 @@ xpi_e     bq_p bq_n bi_n bi_p
 +         cdr_w0 cdr_w1 cdr_w2 cdr_w3 cdr_w4 cdr_w5 cdr_w6 cdr_w7
 +         cdr_w8 cdr_w9 cdr_w10 cdr_w11 cdr_w12 cdr_w13 cdr_w14 cdr_w15
 +         cdr_sgn_i cdr_sgn_q cdr_en vbn ck_e ckb_e vdd_pi 0 pi_slice
-xpi_s     bi_p bi_n bq_p bq_n
+xpi_s     scan_i_p scan_i_n scan_q_p scan_q_n
 +         scn_w0 scn_w1 scn_w2 scn_w3 scn_w4 scn_w5 scn_w6 scn_w7
 +         scn_w8 scn_w9 scn_w10 scn_w11 scn_w12 scn_w13 scn_w14 scn_w15
 +         scn_sgn_i scn_sgn_q scan_en vbs ck_s ckb_s vdd_pis 0 pi_slice
-xpi_sq    bq_p bq_n bi_n bi_p
+xpi_sq    scan_q_p scan_q_n scan_i_n scan_i_p
 +         scn_w0 scn_w1 scn_w2 scn_w3 scn_w4 scn_w5 scn_w6 scn_w7
 +         scn_w8 scn_w9 scn_w10 scn_w11 scn_w12 scn_w13 scn_w14 scn_w15
 +         scn_sgn_i scn_sgn_q scan_en vbs ck_sq ckb_sq vdd_pis 0 pi_slice
@@ -212,7 +218,7 @@ c_rt_ckb_sq   ckb_sq 0 15f
 .control
 set num_threads=1
 save v(ck_d) v(ckb_d) v(ck_e) v(ckb_e) v(ck_s) v(ckb_s) v(ck_sq) v(ckb_sq)
-+    v(src_i_p) v(src_i_n) v(vdd) i(v_iq) i(v_pi) i(v_pis)
++    v(src_i_p) v(src_i_n) v(vdd) i(v_iq) i(v_iqs) i(v_pi) i(v_pis)
 
 * supply level for the control sources
 op
@@ -381,6 +387,7 @@ let sq_ckb = vector(64)*0
 let duty   = vector(256)*0
 let i_iq   = vector(64)*0
 let i_pi   = vector(64)*0
+let i_iqs  = vector(64)*0
 let valid  = 1
 let ref    = v(src_i_p) - v(src_i_n)
 
@@ -413,6 +420,7 @@ while code < 64
   let a_iq = 0
   let a_pi = 0
   let a_pis = 0
+  let a_iqs = 0
   meas tran t_ref when ref=0 rise=1 td=$&t_search
   let t_end = t_ref + tclk
   let t_early = t_ref - 0.1e-9
@@ -438,6 +446,7 @@ while code < 64
   meas tran a_iq  avg i(v_iq)  from=$&t_ref to=$&t_end
   meas tran a_pi  avg i(v_pi)  from=$&t_ref to=$&t_end
   meas tran a_pis avg i(v_pis) from=$&t_ref to=$&t_end
+  meas tran a_iqs avg i(v_iqs) from=$&t_ref to=$&t_end
 
   let row = vector(8)
   let row[0] = (t_d_ck - t_ref)*1e12
@@ -474,6 +483,7 @@ while code < 64
   let duty[4*code+3] = high[3]
   let i_iq[code] = -a_iq*1e3
   let i_pi[code] = -(a_pi + a_pis)*1e3
+  let i_iqs[code] = -a_iqs*1e3
   let c0 = row[0]
   let c1 = row[1]
   let c2 = row[2]
@@ -551,14 +561,16 @@ while index < cases
   let index = index + 1
 end
 
-* scan pair supply with scan_en low, after its first 10 ns
+* scan pair and scan buffer supplies with scan_en low, after the first 10 ns
 let t_from = en_off_first*tclk
 let t_to   = en_off_last*tclk
 let a_off = 1
+let a_off_buf = 1
 let a_cdr = 1
 meas tran a_off avg i(v_pis) from=$&t_from to=$&t_to
+meas tran a_off_buf avg i(v_iqs) from=$&t_from to=$&t_to
 meas tran a_cdr avg i(v_pi)  from=$&t_from to=$&t_to
-let scan_off_ua = -a_off*1e6
+let scan_off_ua = -(a_off + a_off_buf)*1e6
 let cdr_pair_ma = -a_cdr*1e3
 
 * ----------------------------------------------------------------------------
@@ -693,6 +705,7 @@ if (50 - duty_low) > (duty_high - 50)
 end
 
 let iq_ma = mean(i_iq)
+let iq_scan_ma = mean(i_iqs)
 let pi_ma = mean(i_pi)
 
 * A void run prints no figures, so signoff reads the rows as missing.
@@ -707,6 +720,7 @@ if valid = 1
   echo "cdr_move_quadrant_ps = $&move_quadrant"
   echo "cdr_move_scan_en_ps = $&move_scan_en"
   echo "iq_buf_ma = $&iq_ma"
+  echo "iq_buf_scan_ma = $&iq_scan_ma"
   echo "pi_slice_ma = $&pi_ma"
   echo "cdr_pair_ma = $&cdr_pair_ma"
   echo "scan_pair_off_ua = $&scan_off_ua"

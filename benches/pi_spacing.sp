@@ -122,8 +122,12 @@ r_cen     vdd            cdr_en     1k
 * ----------------------------------------------------------------------------
 * Clock buffers and interpolators
 * ----------------------------------------------------------------------------
-xiq_i     ck_i_p ck_i_n bi_p bi_n vbn vdd_iq 0 iq_buf
-xiq_q     ck_q_p ck_q_n bq_p bq_n vbn vdd_iq 0 iq_buf
+xiq_i     ck_i_p ck_i_n bi_p bi_n cdr_en vbn vdd_iq 0 iq_buf
+xiq_q     ck_q_p ck_q_n bq_p bq_n cdr_en vbn vdd_iq 0 iq_buf
+
+* the scan pair's own buffers, as in the lane
+xiq_si    ck_i_p ck_i_n scan_i_p scan_i_n scan_en vbs vdd_iq 0 iq_buf
+xiq_sq    ck_q_p ck_q_n scan_q_p scan_q_n scan_en vbs vdd_iq 0 iq_buf
 
 * e and sq take (Q, -I), 16 codes after d and s
 xpi_d     bi_p bi_n bq_p bq_n
@@ -134,11 +138,11 @@ xpi_e     bq_p bq_n bi_n bi_p
 +         cdr_w0 cdr_w1 cdr_w2 cdr_w3 cdr_w4 cdr_w5 cdr_w6 cdr_w7
 +         cdr_w8 cdr_w9 cdr_w10 cdr_w11 cdr_w12 cdr_w13 cdr_w14 cdr_w15
 +         cdr_sgn_i cdr_sgn_q cdr_en vbn ck_e ckb_e vdd_pi 0 pi_slice
-xpi_s     bi_p bi_n bq_p bq_n
+xpi_s     scan_i_p scan_i_n scan_q_p scan_q_n
 +         scn_w0 scn_w1 scn_w2 scn_w3 scn_w4 scn_w5 scn_w6 scn_w7
 +         scn_w8 scn_w9 scn_w10 scn_w11 scn_w12 scn_w13 scn_w14 scn_w15
 +         scn_sgn_i scn_sgn_q scan_en vbs ck_s ckb_s vdd_pis 0 pi_slice
-xpi_sq    bq_p bq_n bi_n bi_p
+xpi_sq    scan_q_p scan_q_n scan_i_n scan_i_p
 +         scn_w0 scn_w1 scn_w2 scn_w3 scn_w4 scn_w5 scn_w6 scn_w7
 +         scn_w8 scn_w9 scn_w10 scn_w11 scn_w12 scn_w13 scn_w14 scn_w15
 +         scn_sgn_i scn_sgn_q scan_en vbs ck_sq ckb_sq vdd_pis 0 pi_slice

@@ -2,7 +2,7 @@
 * iq_buf.sp                   Quadrature clock buffer, CML
 * ============================================================================
 
-.subckt iq_buf in_p in_n out_p out_n vbn vdd vss
+.subckt iq_buf in_p in_n out_p out_n en vb vdd vss
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -47,7 +47,14 @@ c_src      src vss 5f
 * Tail
 * ----------------------------------------------------------------------------
 * 1 mA, ten bias units
-xm_tail    src vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10
+xm_tail    td vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10
 +          ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* The scan pair's buffers stop with scan_en. The switch sits between the
+* pair and the tail, so its 30 mV comes off the tail's drain and costs under
+* 1 % of the current. Under the tail it cut the current by 11 % at ss.
+xm_tail_en src en td vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=10
++          ad=1.45 as=1.45 pd=10.58 ps=10.58
+c_td       td vss 10f
 
 .ends iq_buf

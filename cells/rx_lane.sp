@@ -23,8 +23,13 @@
 .include rx_front.sp
 
 * quadrature buffers
-xbufi  ck_i_p ck_i_n ci_p ci_n vbn vdd vss iq_buf
-xbufq  ck_q_p ck_q_n cq_p cq_n vbn vdd vss iq_buf
+xbufi  ck_i_p ck_i_n ci_p ci_n vdd vbn vdd vss iq_buf
+xbufq  ck_q_p ck_q_n cq_p cq_n vdd vbn vdd vss iq_buf
+
+* The scan pair has buffers of its own, because its sign switches on shared
+* buses moved the CDR clock edges by up to 17 ps at a quadrant crossing.
+xbufsi ck_i_p ck_i_n scan_i_p scan_i_n scan_en vbs vdd vss iq_buf
+xbufsq ck_q_p ck_q_n scan_q_p scan_q_n scan_en vbs vdd vss iq_buf
 
 * CDR interpolator, second slice on (Q, -I)
 xpi_d  ci_p ci_n cq_p cq_n pi_cdr_w0 pi_cdr_w1 pi_cdr_w2 pi_cdr_w3 pi_cdr_w4 pi_cdr_w5 pi_cdr_w6
@@ -37,11 +42,11 @@ xpi_e  cq_p cq_n ci_n ci_p pi_cdr_w0 pi_cdr_w1 pi_cdr_w2 pi_cdr_w3 pi_cdr_w4 pi_
 + ckb_e vdd vss pi_slice
 
 * scan interpolator
-xpi_s  ci_p ci_n cq_p cq_n pi_scan_w0 pi_scan_w1 pi_scan_w2 pi_scan_w3 pi_scan_w4 pi_scan_w5
+xpi_s  scan_i_p scan_i_n scan_q_p scan_q_n pi_scan_w0 pi_scan_w1 pi_scan_w2 pi_scan_w3 pi_scan_w4 pi_scan_w5
 + pi_scan_w6 pi_scan_w7 pi_scan_w8 pi_scan_w9 pi_scan_w10 pi_scan_w11
 + pi_scan_w12 pi_scan_w13 pi_scan_w14 pi_scan_w15 pi_scan_sgn_i
 + pi_scan_sgn_q scan_en vbs ck_s ckb_s vdd vss pi_slice
-xpi_sq cq_p cq_n ci_n ci_p pi_scan_w0 pi_scan_w1 pi_scan_w2 pi_scan_w3 pi_scan_w4 pi_scan_w5
+xpi_sq scan_q_p scan_q_n scan_i_n scan_i_p pi_scan_w0 pi_scan_w1 pi_scan_w2 pi_scan_w3 pi_scan_w4 pi_scan_w5
 + pi_scan_w6 pi_scan_w7 pi_scan_w8 pi_scan_w9 pi_scan_w10 pi_scan_w11
 + pi_scan_w12 pi_scan_w13 pi_scan_w14 pi_scan_w15 pi_scan_sgn_i
 + pi_scan_sgn_q scan_en vbs ck_sq ckb_sq vdd vss pi_slice
