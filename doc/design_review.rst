@@ -188,9 +188,11 @@ Figures named in the last column come from the benches on the schematic.
        while the scan code crossed a quadrant, moving the CDR clocks.
      - major
      - Each sign line has its own driver that releases fast and closes
-       slowly, so the pair being released opens first.
-     - ``pi`` row pi_cdr_move_quadrant (at most 10 ps). Missed at tt and ss
-       and listed in signoff/pending with its attempts.
+       slowly, so the pair being released opens first. The scan pair has
+       its own two iq_buf cells on vbs, stopped by scan_en, because the
+       charge its pass pairs exchange with the buses still moved the CDR
+       clocks by up to 17 ps at ss.
+     - ``pi`` row pi_cdr_move_quadrant (at most 10 ps).
    * - L5
      - ck and ckb come from matched chains, so the duty cycle rows say
        nothing of when the odd slicers sample, and converter mismatch moves
@@ -212,8 +214,8 @@ Figures named in the last column come from the benches on the schematic.
    * - L7
      - The scan path drew about 2.7 mA in mission mode.
      - minor
-     - scan_en turns the scan interpolator pair and its clocks off outside
-       scans.
+     - scan_en turns the scan interpolator pair, its buffers and its clocks
+       off outside scans.
      - ``lane`` bench energy per bit with scan_en low (mission mode) and
        with the scan running; ``pi`` figure scan_pair_off_ua.
    * - L8
@@ -247,9 +249,9 @@ Figures named in the last column come from the benches on the schematic.
      - Reconnecting the scan pair's tails dipped the shared bias and moved
        the CDR clocks 100 to 170 ps.
      - major
-     - The scan pair runs on vbs, a filter of its own, and its enable opens
-       a source switch while its tail gates stay biased; the logic waits
-       50 ns after raising scan_en.
+     - The scan pair runs on vbs, which has a diode of its own fed through
+       a PMOS mirror, and its enable opens a source switch while its tail
+       gates stay biased; the logic waits 50 ns after raising scan_en.
      - ``pi`` row pi_cdr_move_scan_en (at most 10 ps); logic bench case
        scan_waits; the ``lane`` bench drops scan_en mid-run while comparing
        every data bit.

@@ -159,10 +159,10 @@ turns it off. A time-out moves the sequencer to FAIL and records the phase
 in the fail cause. The scan slicer needs its clock to be trimmed, so scan_en
 is high during calibration as well as during a scan.
 
-The scan pair's tails load the lane's bias when scan_en rises (a kick of the
-CDR clocks for about 50 ns), so nothing is counted until 8 word clocks after
-scan_en rises: 5 for the 50 ns and 3 for a sample to reach the counters
-through the lane and the gearbox.
+The scan pair and its buffers load their own bias line when scan_en rises,
+and it settles with a time constant of about 11 ns at ss, so nothing is
+counted until 8 word clocks after scan_en rises: 5 for 50 ns and 3 for a
+sample to reach the counters through the lane and the gearbox.
 
 5.1 Offset calibration
 ----------------------

@@ -19,12 +19,21 @@ closes. With en low the tails' common source opens, the first inverters lose
 their heads and their outputs are pulled low, so ck and ckb rest low and the
 slice draws a few microamperes. The tails' gates stay on vb in both states.
 
+The CDR pair and the scan pair each have their own two iq_buf cells, so a
+scan slice's sign pass pairs never touch the buses that feed ck_d and ck_e.
+The CDR buffers run from vbn with en tied high, and the scan buffers run
+from vbs and stop with scan_en. An iq_buf's enable switch sits between its
+input pair and its tail, so it takes its drop from the tail's drain. vbs
+comes from a diode of its own, fed with a 100 uA copy of the reference
+through a PMOS mirror, so the charge the scan tails draw when scan_en
+switches stays on the scan side.
+
 The slice's ports are listed in the following table.
 
 ==============================  ==============================================
 Port                            Use
 ==============================  ==============================================
-i_p i_n q_p q_n                 quadrature buses from the two iq_buf cells
+i_p i_n q_p q_n                 quadrature buses from the pair's iq_buf cells
 w0 .. w15                       thermometer word, high steers a unit to Q
 sgn_i sgn_q                     quadrant signs, 1 crosses the pair
 en                              high runs the slice, tied high in the CDR pair
@@ -35,15 +44,18 @@ vdd vss                         supply
 
 A slice holds 187 transistor instances (218 with each m counted), against
 170 (200) before. The enable adds 3, the sign drivers 12 and the converter 2,
-and the converter has no replica. The bench holds 780 instances: four
-slices, two iq_buf cells of 3, five StrongARM clock loads of 5 and the
-bias cell's reference.
+and the converter has no replica. The bench holds 800 instances: four
+slices, four iq_buf cells of 4, five StrongARM clock loads of 5 and the
+bias cell's 11. Against the lane before these changes, the scan buffers add
+8, the enable switches of the CDR buffers 2 and the scan leg of the bias 4.
 
 2. Bench
 ========
 
-benches/pi.sp holds both iq_buf cells, the bias cell, the CDR pair on vbn and
-the scan pair on vbs with its own enable. Each clock net is loaded as in the
+benches/pi.sp holds the bias cell, the CDR pair and its iq_buf cells on vbn,
+and the scan pair and its iq_buf cells on vbs with scan_en. The scan
+buffers have a supply source of their own, so iq_buf_ma stays the CDR
+buffers' current. Each clock net is loaded as in the
 lane: the clocked devices of a StrongARM on ck_d, ckb_d, ck_e, ckb_e and ck_s,
 10 fF for each deserialiser clock pin (three on each CDR phase, one on
 ckb_sq) and the route estimates of rx_lane.sp. The transient runs three
@@ -77,33 +89,45 @@ The figures at each corner are given in the following table.
 ==========================  ======  ======  ======  ==============
 Figure                      tt      ss      ff      Row
 ==========================  ======  ======  ======  ==============
-inl_deg                     5.16    6.60    6.50    at most 15
+inl_deg                     5.81    6.22    7.77    at most 15
 backward_steps              0       0       0       0
-dnl_max_deg                 3.93    3.23    4.02
-duty_worst_pct              48.95   50.79   48.89   45 to 55
-quad_error_deg              7.55    9.36    5.70    at most 10
-ckb_spacing_ps              4.26    6.30    4.38    at most 10
-ckb_spacing_scan_ps         26.3    36.4    22.2
-cdr_move_quadrant_ps        10.4    17.1    8.1     at most 10
-cdr_move_scan_en_ps         7.1     9.0     6.9     at most 10
-iq_buf_ma                   1.92    1.87    1.95
-pi_slice_ma                 3.86    3.68    4.04
-cdr_pair_ma                 2.11    2.00    2.21
-scan_pair_off_ua            6.0     10.8    2.8
+dnl_max_deg                 4.88    3.12    4.40
+duty_worst_pct              48.99   49.21   48.83   45 to 55
+quad_error_deg              6.34    8.58    5.67    at most 10
+ckb_spacing_ps              3.91    5.70    2.66    at most 10
+ckb_spacing_scan_ps         24.8    33.7    21.8
+cdr_move_quadrant_ps        0.1     0.3     0.1     at most 10
+cdr_move_scan_en_ps         0.2     0.3     0.3     at most 10
+iq_buf_ma                   1.92    1.85    1.95
+iq_buf_scan_ma              1.92    1.85    1.95
+pi_slice_ma                 3.86    3.67    4.04
+cdr_pair_ma                 2.08    1.98    2.18
+scan_pair_off_ua            6.4     11.4    3.1
 ==========================  ======  ======  ======  ==============
 
-pi_slice_ma is the four slices' supply current during the sweep, cdr_pair_ma
-the CDR pair's and scan_pair_off_ua the scan pair's with scan_en low.
+iq_buf_ma is the CDR buffers' supply current and iq_buf_scan_ma the scan
+buffers', both during the sweep. pi_slice_ma is the four slices' supply
+current during the sweep, cdr_pair_ma the CDR pair's, and scan_pair_off_ua
+the scan pair's and its buffers' together with scan_en low. The scan
+buffers add about 1.9 mA while scan_en is high and under 1 uA while it
+is low, and the scan leg of the bias adds 100 uA at all times.
 
-The CPU time of each run (user and system, signoff sim on a shared machine
-with eight workers) is given in the following table.
+Each bus now carries two slices instead of four, so its edges are faster
+and the INL rose from 5.16, 6.60 and 6.50 degrees at tt, ss and ff. The
+quadrature error fell at tt and ss and held at ff, and the ck to ckb
+spacing fell at every corner.
+
+The elapsed time of each run (signoff sim, one ngspice run with a core of
+its own on a shared machine) is given in the following table.
 
 =========================================  ======  ======  ======
-Run, CPU minutes                           tt      ss      ff
+Run, minutes                               tt      ss      ff
 =========================================  ======  ======  ======
-pi bench, full                             7.5     7.5     8.2
-pi bench, coarse table of lane.py, step 4  1.7
+pi bench, full                             5.3     5.3     6.9
 =========================================  ======  ======  ======
+
+The coarse table of lane.py (step 4) took 1.7 CPU minutes at tt with the
+deck before the scan buffers were added, and it was not run again.
 
 The ck to ckb spacing of the scan pair is printed apart
 (ckb_spacing_scan_ps), because ckb_s drives no load and ck_sq only its route,
@@ -122,8 +146,10 @@ the following command.
 
    make pi-spacing
 
-The results of one run (16 samples at tt, 9.3 CPU minutes) are given in the
-following table. Both rows are missed, which is finding 5.3.
+The results of one run (16 samples at tt, 9.3 CPU minutes) with the deck as
+it was before the scan pair had its own buffers are given in the following
+table. Both rows are missed, which is finding 5.3. The deck has not been
+run since that change.
 
 ============  ========  ========  ==================  ==========
 Figure        Mean      Sigma     Mean +- 3 sigma     Row
@@ -167,12 +193,69 @@ spacing_e_ps  0.2       17.1      -51.0 to 51.3       -10 to 10
 5.6 scan_en kick through the shared reference
    With the tails switched at their gates, the CDR edges moved 13.1 ps after
    scan_en rose (tt) and recovered over more than 20 ns, because the scan
-   tails' gate charge reached vbn through the reference diode that vbn and vbs
-   share. Switching the tails' common source gave 7.1 ps.
+   tails' gate charge reached vbn through the reference diode that vbn and
+   vbs shared. Switching the tails' common source instead left 8.5, 11.0
+   and 8.1 ps at tt, ss and ff.
+
+   A cut of the pi bench that runs only the quadrant and scan_en cases was
+   run at ss with probes on the bias and the buses. When scan_en rose, vbs
+   dipped 32 mV, the reference node 11 mV and vbn 8 mV, and all four CDR
+   edges moved late together by up to 11.6 ps. With the scan pair fed from a
+   second bias cell with its own 100 uA source, the move fell to 3.8 ps, and
+   what was left came from the scan pair's load on the shared buses. vbs now
+   has a diode of its own, fed through a PMOS mirror, and vbn no longer
+   moves when scan_en switches (under 0.1 mV in the cut bench).
+
+   The attempts and their figures from the pi bench, in picoseconds, are
+   given in the following table. Attempt 3 meets the row on its own.
+
+   =======  =============================================  =====  =====  =====
+   Attempt  Change                                         tt     ss     ff
+   =======  =============================================  =====  =====  =====
+   1        enable switches the tails' gates               13.1
+   2        source switch under the tails                  8.5    11.0   8.1
+   3        vbs on a diode of its own, 25 uA mirror        2.1    2.7    2.4
+   3 + 5.7  100 uA mirror, scan pair on its own buffers    0.2    0.3    0.3
+   =======  =============================================  =====  =====  =====
+
+   With the 25 uA copy, the diode's own resistance held vbs for a time
+   constant of about 30 ns after scan_en rose at ss (cut bench), against
+   the 50 ns the logic waits before a scan counts. The copy is now 100 uA,
+   which brings it to about 11 ns.
 
 5.7 Quadrant crossing kick
    The break-before-make sign drivers remove the bridging of i_p to i_n, but
-   the first period after a scan quadrant crossing still moves a CDR edge by
-   10.4 ps at tt and 17.1 ps at ss, against the 10 ps row. The kick grew as
-   the close got faster (12.9, 11.0 and 10.4 ps with pull-downs of 0.8, 1.5
-   and 3 um length at tt), and it is gone within two periods. This is open.
+   after a scan quadrant crossing the CDR edges still moved by 10.4, 17.1
+   and 8.1 ps at tt, ss and ff. The kick grew as the close got faster
+   (12.9, 11.0 and 10.4 ps with pull-downs of 0.8, 1.5 and 3 um length at
+   tt).
+
+   In the cut bench at ss, the differential voltage of the buses departed
+   from the period before the step by 9 to 16 mV for two periods, their
+   common mode by at most 6 mV, and vbn and vbs by under 0.5 mV. With the
+   scan pair on a separate bias cell the move stayed at 17.4 ps. The kick
+   is therefore the charge that a scan slice's gate lines (ia_p, ia_n, qa_p
+   and qa_n, each 25 fF of route and 16 pair gates) exchange with the
+   shared buses when they change sides, and no timing of the pass pairs
+   removes it. The scan pair now has its own two iq_buf cells on vbs, which
+   scan_en stops, and the CDR edges stay within 0.3 ps.
+
+   The attempts and their figures from the pi bench, in picoseconds, are
+   given in the following table.
+
+   =======  =============================================  =====  =====  =====
+   Attempt  Change                                         tt     ss     ff
+   =======  =============================================  =====  =====  =====
+   1        break-before-make sign drivers                 10.4   17.1   8.1
+   2        scan pair on its own iq_buf cells              0.1    0.3    0.1
+   =======  =============================================  =====  =====  =====
+
+5.8 Buffer enable under the tail
+   The scan buffers' enable switch first sat under the tail, as in
+   pi_slice. Its 17 mV drop came off the tail's gate drive and cut each
+   buffer's current by 11 % (iq_buf_ma 1.66 mA against 1.87 mA at ss). At tt
+   the scan slices then stepped backwards twice (s_ckb from code 63 to 0,
+   sq_ck from code 14 to 15), inl_deg read 10.5 degrees and quad_error_deg
+   11.7 degrees. The switch now sits between the input pair and the tail. In
+   an operating point at tt, ss and ff the buffer's current is then within
+   1 % of the buffer without a switch, and every row holds (section 3).

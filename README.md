@@ -14,8 +14,8 @@ pad_p/n ─ rx_term ─ ctle_stage ─ ctle_stage ─┬─ strongarm d0 (ck_d) 
                                               ├─ strongarm e0 (ck_e)   ─┼─ deser ─ word[19:0], clk200 ─ sescan_logic ─ data_word[15:0], clk100
                                               ├─ strongarm e1 (ckb_e)  ─┤                                (capture, gearbox, CDR filter, calibration,
                                               └─ strongarm s  (ck_s)   ─┘                                 sequencer, PRBS, scan, registers)
-ck_i, ck_q ─ iq_buf ×2 ─┬─ pi_slice d, pi_slice e    CDR interpolator on vbn (ck_d, ck_e)
-                        └─ pi_slice s, pi_slice sq   scan interpolator on vbs, enabled by scan_en (ck_s, ck_sq)
+ck_i, ck_q ─┬─ iq_buf ×2 ─ pi_slice d, pi_slice e    CDR interpolator on vbn (ck_d, ck_e)
+            └─ iq_buf ×2 ─ pi_slice s, pi_slice sq   scan interpolator and its buffers on vbs, enabled by scan_en (ck_s, ck_sq)
 ibias ─ bias ─ vbn, vbs, vbr (CTLE tails and DAC replica)     th_dac on vbr ─ vth_p/n to strongarm s, vmid to the other four
 sescan_logic ─ pi_cdr_w/sgn, pi_scan_w/sgn, trim_tp_n/tn_n (active low), dac_code, ctle_en, scan_en, scan_sel ─ lane
 ```
