@@ -46,8 +46,9 @@ A slice holds 187 transistor instances (218 with each m counted), against
 170 (200) before. The enable adds 3, the sign drivers 12 and the converter 2,
 and the converter has no replica. The bench holds 800 instances: four
 slices, four iq_buf cells of 4, five StrongARM clock loads of 5 and the
-bias cell's 11. Against the lane before these changes, the scan buffers add
-8, the enable switches of the CDR buffers 2 and the scan leg of the bias 4.
+bias cell's 11. The lane gains 14 with the scan pair's own buffers: 8 in
+those buffers, the enable switches of the CDR buffers and 4 in the scan leg
+of the bias.
 
 2. Bench
 ========
@@ -55,11 +56,11 @@ bias cell's 11. Against the lane before these changes, the scan buffers add
 benches/pi.sp holds the bias cell, the CDR pair and its iq_buf cells on vbn,
 and the scan pair and its iq_buf cells on vbs with scan_en. The scan
 buffers have a supply source of their own, so iq_buf_ma stays the CDR
-buffers' current. Each clock net is loaded as in the
-lane: the clocked devices of a StrongARM on ck_d, ckb_d, ck_e, ckb_e and ck_s,
-10 fF for each deserialiser clock pin (three on each CDR phase, one on
-ckb_sq) and the route estimates of rx_lane.sp. The transient runs three
-cases one after the other:
+buffers' current. Each clock net is loaded as in the lane: the clocked
+devices of a StrongARM on ck_d, ckb_d, ck_e, ckb_e and ck_s, 10 fF for each
+deserialiser clock pin (three on each CDR phase, one on ckb_sq) and the
+route estimates of rx_lane.sp. The transient runs three cases one after
+the other:
 
 * the code sweep, both pairs together, one window to settle and one to
   measure at each code, five windows at a sign flip;
