@@ -51,8 +51,9 @@ xm_tail    td vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10
 +          ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * The scan pair's buffers stop with scan_en. The switch sits between the
-* pair and the tail, so its 30 mV comes off the tail's drain and costs under
-* 1 % of the current. Under the tail it cut the current by 11 % at ss.
+* pair and the tail, so its drop of 22 to 30 mV comes off the tail's drain
+* and costs under 1 % of the current. Under the tail it cut the current by
+* 11 % at ss.
 xm_tail_en src en td vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=10
 +          ad=1.45 as=1.45 pd=10.58 ps=10.58
 c_td       td vss 10f
