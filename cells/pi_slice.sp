@@ -452,13 +452,17 @@ xm_h_ck    h_ck en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_h_ckb   h_ckb en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_a_ck_p  b_ck ac_ck h_ck vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+
+* Low-Vt first inverters, the PMOS at its 0.35 um minimum. Standard devices
+* carried 2.4 uA at the trip point at ss, 1.71 V and -40 C and gained 0.9 at
+* 800 MHz, so the CDR clocks stopped near code 8 of each quadrant.
+xm_a_ck_p  b_ck ac_ck h_ck vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 +          ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_a_ck_n  b_ck ac_ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xm_a_ck_n  b_ck ac_ck vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_a_ckb_p b_ckb ac_ckb h_ckb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xm_a_ckb_p b_ckb ac_ckb h_ckb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 +          ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_a_ckb_n b_ckb ac_ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xm_a_ckb_n b_ckb ac_ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 +          ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_o_ck    b_ck en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +          ad=0.1218 as=0.1218 pd=1.42 ps=1.42

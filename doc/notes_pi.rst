@@ -176,3 +176,52 @@ spacing_e_ps  0.2       17.1      -51.0 to 51.3       -10 to 10
    10.4 ps at tt and 17.1 ps at ss, against the 10 ps row. The kick grew as
    the close got faster (12.9, 11.0 and 10.4 ps with pull-downs of 0.8, 1.5
    and 3 um length at tt), and it is gone within two periods. This is open.
+
+5.8 CDR clocks stopped at ss, 1.71 V and -40 C
+   The pi bench at the crossed corner ss_cold (ss, 1.71 V, -40 C, res and
+   cap high) was void. With standard-Vt devices the first converter inverter
+   rested at its trip point (b_ck 0.79 V). Run alone, it carried 2.4 uA
+   there, against 18 uA at ss and 23 uA at tt, and its gain at 800 MHz was
+   0.9, against 3.1 at ss. Near code 8 of each quadrant the summing nodes
+   swing only 0.26 V, so b_ck swung from 0.63 V to 0.91 V, and the CDR
+   drivers, which carry the slicer and deserialiser load, gave runt pulses.
+   The lighter scan outputs still switched. The table lost the CDR edges at
+   codes 7 to 11, 23 to 27, 39 to 43 and 55 to 58, and with the CDR code held
+   at 8 the ck_d peaks after 185 ns were 0.45 V to 1.1 V. The scan_en steps
+   only moved these peaks through vbn, which rose by 4 mV when scan_en fell
+   at 224 ns and dipped by 6 mV when it rose at 244 ns. No CDR edge crossed
+   VDD/2 after 236 ns.
+
+   The first inverters are now low-Vt, with the PMOS at its 0.35 um minimum
+   length and the widths unchanged. Run alone at ss_cold, they carry 22 uA
+   and gain 5.1 at 800 MHz. In the pi bench at ss_cold b_ck swings from
+   0.29 V to 1.34 V at code 8, and successive rising edges of each CDR clock
+   are at most 1.47 ns apart over the whole run. The one exception is ckb_e,
+   which loses a pulse at the jump from code 63 to 8 (181.25 ns), outside the
+   measured windows. The same jump cost ck_e and ckb_e a pulse each at ss
+   with the standard-Vt inverters, and none with the low-Vt ones. The
+   figures in section 3 were taken with the standard-Vt inverters.
+
+   The figures of the pi bench (signoff sim, schematic) with the low-Vt
+   first inverters are given in the following table.
+
+   ==========================  =======  ======  ======  ======
+   Figure                      ss_cold  tt      ss      ff
+   ==========================  =======  ======  ======  ======
+   inl_deg                     5.07     5.82    5.42    6.80
+   backward_steps              0        0       0       0
+   dnl_max_deg                 3.10     3.64    3.18    4.63
+   duty_worst_pct              53.46    49.19   51.00   48.50
+   quad_error_deg              7.63     5.96    8.78    5.30
+   ckb_spacing_ps              4.27     4.40    4.10    2.47
+   ckb_spacing_scan_ps         26.4     23.2    30.3    20.3
+   cdr_move_quadrant_ps        10.6     9.4     13.1    7.7
+   cdr_move_scan_en_ps         7.0      7.3     8.3     7.6
+   pi_slice_ma                 3.58     4.06    3.79    4.37
+   cdr_pair_ma                 1.96     2.22    2.06    2.38
+   ==========================  =======  ======  ======  ======
+
+   The quadrant-crossing row is still missed at ss and ss_cold (finding
+   5.7). The duty cycle at ss_cold lies closest to its row, because there
+   the low-Vt first stage, run alone, rests at 0.84 V, above the second
+   stage's trip point. The mismatch run of section 4 was not repeated.
