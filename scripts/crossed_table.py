@@ -2,12 +2,13 @@
 # ============================================================================
 # crossed_table.py            Table of the crossed-corner figures
 # ============================================================================
-"""usage: python3 scripts/crossed_table.py RUN_FOLDER [RUN_FOLDER ...]
+"""usage: python3 scripts/crossed_table.py RUN_FOLDER[=BENCH,...] ...
 
 Reads the figures that each bench printed ("name = number" in run.log,
 post.log or command.log) under RUN_FOLDER/spec/BENCH/CORNER/ of one or more
 `signoff sim sweeps/crossed.toml` runs, and prints the table of
-doc/crossed.rst in reStructuredText. A bench or corner with no log gives an
+doc/crossed.rst in reStructuredText. A list after = takes only those
+benches from that run. A bench or corner with no log gives an
 empty cell; a log without the figure gives "none"."""
 
 import re
@@ -48,11 +49,15 @@ ROWS = [
 
 def read_figures(folders):
     found = {}
-    for folder in folders:
+    for argument in folders:
+        folder, _, names = argument.partition("=")
         spec = Path(folder) / "spec"
         if not spec.is_dir():
             sys.exit(f"crossed_table: {spec} is not a folder of a signoff sim run")
-        for bench in spec.iterdir():
+        benches = [spec / name for name in names.split(",")] if names else list(spec.iterdir())
+        for bench in benches:
+            if not bench.is_dir():
+                sys.exit(f"crossed_table: {bench} holds no run of that bench")
             for corner in CORNERS:
                 logs = [bench / corner / name for name in LOGS if (bench / corner / name).is_file()]
                 if not logs:
