@@ -13,7 +13,9 @@ The notes below cover the first lane. The failures met while the blocks
 were revised for the second lane (tracking CTLE bias, slicer with decoded
 trim lines, interpolator with an enable, DAC on a CTLE replica,
 hand-written deserialiser) are kept in the Front-end, Slicer, Phase
-interpolator, Threshold DAC and Deserialiser notes beside this one.
+interpolator, Threshold DAC and Deserialiser notes beside this one, and
+those found at the crossed corners (interpolator clocks stopped at slow
+and cold, trim range at slow and cold) in the Crossed corners note.
 
 1. Channel
 ==========
