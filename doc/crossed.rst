@@ -261,8 +261,9 @@ found the following.
 
 On the present circuit the lane carries PRBS7 with no error in 268 to
 274 compared bits at all six corners, the scan slicer makes no error, and
-the model's rows hold there. The following are still missed or slim. They are
-listed in signoff/pending under keys that start with crossed.
+the model's rows hold there. The following are still missed or slim. The
+two misses of the first item are listed in signoff/pending under keys that
+start with crossed. The stretch rows gate nothing.
 
 - At ss_rc_low the scan interpolator's ckb_s output steps back 1.9 ps from
   code 62 to 63, and the quadrature error is 10.7 degrees against 10. ckb_s
@@ -270,8 +271,8 @@ listed in signoff/pending under keys that start with crossed.
 - At ss_cold the trim drive step (a stretch row) is 0.75 mV against
   0.5 mV. It is the largest difference between a trim step with the lines
   driven by a kit inverter and the same step driven through 1 kohm.
-- The duty cycle at ff_hot_low (45.1 %), the CTLE peaking at ss_rc_low
-  (12.4 dB) and the trim range at ss_cold (40.8 mV) are met with under
-  0.5 dB or 1 mV to spare.
+- The duty cycle at ff_hot_low (45.08 % against 45 %), the CTLE peaking
+  at ss_rc_low (12.45 dB against 12 dB) and the trim range at ss_cold
+  (40.75 mV against 40 mV) are met with little to spare.
 - Energy per bit in mission mode (a stretch row) is 10.63 pJ at ff_rc_high
   and 10.07 pJ at sf against 10 pJ.
