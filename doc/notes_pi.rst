@@ -147,17 +147,20 @@ the following command.
 
    make pi-spacing
 
-The results of one run (16 samples at tt, 9.3 CPU minutes) with the deck as
-it was before the scan pair had its own buffers are given in the following
-table. Both rows are missed, which is finding 5.3. The deck has not been
-run since that change.
+The results of two runs (16 samples at tt) are given in the following
+table. The first (9.3 CPU minutes) was made with the deck as it was before
+the scan pair had its own buffers, the second on commit 69889b9, with the
+scan buffers and the low-Vt first converter inverters. Both rows are still
+missed, which is finding 5.3.
 
-============  ========  ========  ==================  ==========
-Figure        Mean      Sigma     Mean +- 3 sigma     Row
-============  ========  ========  ==================  ==========
-spacing_d_ps  2.2       15.1      -43.0 to 47.3       -10 to 10
-spacing_e_ps  0.2       17.1      -51.0 to 51.3       -10 to 10
-============  ========  ========  ==================  ==========
+============  ==========  ========  ========  ==================  ==========
+Figure        Run         Mean      Sigma     Mean +- 3 sigma     Row
+============  ==========  ========  ========  ==================  ==========
+spacing_d_ps  first       2.2       15.1      -43.0 to 47.3       -10 to 10
+spacing_e_ps  first       0.2       17.1      -51.0 to 51.3       -10 to 10
+spacing_d_ps  69889b9     -1.7      8.9       -28.5 to 25.0       -10 to 10
+spacing_e_ps  69889b9     3.3       11.3      -30.6 to 37.2       -10 to 10
+============  ==========  ========  ========  ==================  ==========
 
 5. Failures
 ===========
