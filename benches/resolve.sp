@@ -31,15 +31,17 @@ rrest_n   pad_n     rest      50
 * ----------------------------------------------------------------------------
 * clock
 * Second rising edge near 1.975 ns. The first cycle presets the latch with
-* the opposite decision, so the measured edge always moves q and qb.
+* the opposite decision, so the measured edge always moves q and qb. The
+* input steps at 1.5 ns, in the precharge before that edge, because a slow
+* first decision still followed a step made during its evaluation.
 vck       cks     0    pulse({vdd} 0 0.1n 50p 50p 0.575n 1.25n)
 xcb       cks vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
 * differential input
 * Each side is a pulse about the lane's common mode with 20 ps edges behind
 * 600 ohm. The control section sets the levels.
-vp        sp      0    pulse({vdd-0.61} {vdd-0.59} 1.0n 20p 20p 5n 10n)
-vn        sn      0    pulse({vdd-0.59} {vdd-0.61} 1.0n 20p 20p 5n 10n)
+vp        sp      0    pulse({vdd-0.61} {vdd-0.59} 1.5n 20p 20p 5n 10n)
+vn        sn      0    pulse({vdd-0.59} {vdd-0.61} 1.5n 20p 20p 5n 10n)
 rp        sp      ip   600
 rn        sn      in   600
 
@@ -95,10 +97,10 @@ while level < 2
     let sign = 1 - 2*polarity
     let before = common - sign*half
     let after = common + sign*half
-    alter @vp[pulse] = [ $&before $&after 1.0n 20p 20p 5n 10n ]
+    alter @vp[pulse] = [ $&before $&after 1.5n 20p 20p 5n 10n ]
     let before = common + sign*half
     let after = common - sign*half
-    alter @vn[pulse] = [ $&before $&after 1.0n 20p 20p 5n 10n ]
+    alter @vn[pulse] = [ $&before $&after 1.5n 20p 20p 5n 10n ]
     tran 5p 3.2n
     let vmid_level = v(vdd)[0]/2
     meas tran clock_edge when v(ck)=vmid_level rise=2

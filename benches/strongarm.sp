@@ -19,13 +19,15 @@ vmid      mid       0         {cm}
 * Clock, inputs and threshold
 * ----------------------------------------------------------------------------
 * The first cycle presets the latch with the opposite decision, so the
-* measured edge always moves q and qb.
+* measured edge always moves q and qb. The input steps at 1.5 ns, in the
+* precharge before the measured edge, because a slow first decision still
+* followed a step made during its evaluation.
 vck       cks       0         pulse({vdd} 0 0.1n 50p 50p 0.575n 1.25n)
 xcb       cks vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
 * 20 mV differential step behind 600 ohm with 20 ps edges
-vp        sp        0         pulse({cm-0.01} {cm+0.01} 1.0n 20p 20p 5n 10n)
-vn        sn        0         pulse({cm+0.01} {cm-0.01} 1.0n 20p 20p 5n 10n)
+vp        sp        0         pulse({cm-0.01} {cm+0.01} 1.5n 20p 20p 5n 10n)
+vn        sn        0         pulse({cm+0.01} {cm-0.01} 1.5n 20p 20p 5n 10n)
 rp        sp        ip        600
 rn        sn        in        600
 rtp       mid       thp       600
@@ -66,8 +68,8 @@ while polarity < 2
   let sign = 1 - 2*polarity
   let before = common - sign*0.01
   let after = common + sign*0.01
-  alter @vp[pulse] = [ $&before $&after 1.0n 20p 20p 5n 10n ]
-  alter @vn[pulse] = [ $&after $&before 1.0n 20p 20p 5n 10n ]
+  alter @vp[pulse] = [ $&before $&after 1.5n 20p 20p 5n 10n ]
+  alter @vn[pulse] = [ $&after $&before 1.5n 20p 20p 5n 10n ]
   tran 5p 3.2n
   meas tran clock_edge when v(ck)=vmid_level rise=2
   meas tran q_edge when v(q)=vmid_level td=1.9n cross=1
