@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
+.PHONY: all model test layout check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
 
 all: model
 
@@ -27,12 +27,31 @@ test: model
 	tb/unit/run.sh
 
 # ----------------------------------------------------------------------------
+# Drawn slicer
+# ----------------------------------------------------------------------------
+# Magic can exit 0 after a Tcl error, so the GDS is removed first and the log
+# is searched for errors before the GDS is trusted.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	@mkdir -p $(BUILD)/layout doc/plots
+	rm -f $(BUILD)/layout/strongarm.gds
+	LAYOUT_GDS=$(BUILD)/layout/strongarm.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/strongarm.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	@if grep -Eiq '^(error|.*tcl error)|invalid command|can.t read|problems occurred' $(BUILD)/layout/magic.log \
+	    || ! grep -q 'strongarm.tcl: wrote' $(BUILD)/layout/magic.log \
+	    || ! test -s $(BUILD)/layout/strongarm.gds; then \
+	  tail -n 20 $(BUILD)/layout/magic.log; echo "layout: Magic run failed"; exit 1; fi
+	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/strongarm.gds doc/plots/strongarm_layout.png 1000
+
+# ----------------------------------------------------------------------------
 # Sign-off, every configuration in signoff/
 # ----------------------------------------------------------------------------
 # The pending list is printed first. After a run that fails, the items it
 # failed outside the pending list and its verdict line are printed again, so
 # that the tail of a CI log names them.
-check: test
+check: test layout
 	@echo "== signoff/pending"; cat signoff/pending; \
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -181,39 +181,4 @@ xqb_na    qb     sb_n   qb_s   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 xqb_nb    qb_s   q      vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* tail to pairs
-c_src     src     vss 2f
-* pair drains to trim array
-c_di_p    di_p    vss 4f
-c_di_n    di_n    vss 4f
-* regenerative node
-c_ro_p    ro_p    vss 2f
-c_ro_n    ro_n    vss 2f
-* latch input
-c_s_p     s_p     vss 1f
-c_s_n     s_n     vss 1f
-c_sb_p    sb_p    vss 1f
-c_sb_n    sb_n    vss 1f
-* latch cross-coupling
-c_q       q       vss 1f
-c_qb      qb      vss 1f
-* enable lines
-c_tp0      tp0      vss 1f
-c_tp1      tp1      vss 1f
-c_tp2      tp2      vss 1f
-c_tp3      tp3      vss 1f
-c_tp4      tp4      vss 1f
-c_tp5      tp5      vss 1f
-c_tp6      tp6      vss 1f
-c_tn0      tn0      vss 1f
-c_tn1      tn1      vss 1f
-c_tn2      tn2      vss 1f
-c_tn3      tn3      vss 1f
-c_tn4      tn4      vss 1f
-c_tn5      tn5      vss 1f
-c_tn6      tn6      vss 1f
-
 .ends strongarm

@@ -1,0 +1,481 @@
+# ============================================================================
+# strongarm.tcl                StrongARM slicer layout from sky130 generators
+# ============================================================================
+# The slicer's centre line is x = 0. Band rows of trim varactors sit at the
+# bottom between two MIM columns (tp lines left, tn lines right), and the
+# core rows sit above them. Every length is in um.
+
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/strongarm.gds"}]
+
+# ----------------------------------------------------------------------------
+# Drawing procs
+# ----------------------------------------------------------------------------
+proc um {v} { format %.3fum $v }
+
+proc r {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+               [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# metal3 and metal4 wires get square ends so that their corners fill
+proc hw {layer y x1 x2 {width 0.26}} {
+    set e [expr {$layer in {m3 m4} ? $width/2 : 0}]
+    r $layer [expr {min($x1,$x2)-$e}] [expr {$y-$width/2}] [expr {max($x1,$x2)+$e}] [expr {$y+$width/2}]
+}
+proc vw {layer x y1 y2 {width 0.26}} {
+    set e [expr {$layer in {m3 m4} ? $width/2 : 0}]
+    r $layer [expr {$x-$width/2}] [expr {min($y1,$y2)-$e}] [expr {$x+$width/2}] [expr {max($y1,$y2)+$e}]
+}
+
+# via stack between two layers of {li m1 m2 m3 m4}; flat pads fit a gate contact
+proc via {x y from to {flat 0}} {
+    set x [expr {round($x*100)/100.0}]
+    set y [expr {round($y*100)/100.0}]
+    set layers {li m1 m2 m3 m4}
+    set cuts   {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    set pads   {li 0.29 m1 0.32 m2 0.32 m3 0.5 m4 0.5}
+    set lo [lsearch $layers $from]
+    set hi [lsearch $layers $to]
+    for {set i $lo} {$i <= $hi} {incr i} {
+        set layer [lindex $layers $i]
+        if {$layer eq "li"} continue
+        set w [dict get $pads $layer]
+        if {$layer eq "m1" && $lo == 0} { set w 0.29 }
+        if {$layer eq "m2" && $hi >= 3} { set w 0.38 }
+        set h $w
+        if {$layer eq "m1" && $lo == 1} { set w 0.26 }
+        if {$flat} { set w 0.32; set h 0.26 }
+        r $layer [expr {$x-$w/2}] [expr {$y-$h/2}] [expr {$x+$w/2}] [expr {$y+$h/2}]
+    }
+    for {set i $lo} {$i < $hi} {incr i} {
+        set half [expr {[lindex $cuts [expr {2*$i+1}]]/2}]
+        r [lindex $cuts [expr {2*$i}]] [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+    }
+}
+
+proc pin {name layer x y {port 1}} {
+    r $layer [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
+    label $name center $layer
+    if {$port} { port make }
+}
+
+# unused gate contact, grown away from the channel to the metal1 area rule
+proc padfill {x y dir} {
+    r m1 [expr {$x-0.145}] [expr {$y-0.115*$dir}] [expr {$x+0.145}] [expr {$y+0.205*$dir}]
+}
+
+# devices are listed first and placed after all generator cells exist
+set devices {}
+proc dev {name device x y orient args} { lappend ::devices [list $name $device $x $y $orient $args] }
+proc nmos {name w nf x y {orient 0} args} { dev $name nfet_01v8 $x $y $orient w $w nf $nf l 0.15 guard 1 {*}$args }
+proc pmos {name w nf x y {orient 0} args} { dev $name pfet_01v8 $x $y $orient w $w nf $nf l 0.15 guard 1 {*}$args }
+
+# orientation of the mirrored half
+proc flip {s} { expr {$s < 0 ? 0 : "h"} }
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+set pitch  11.4
+set edge   17.48
+set capx   11.55
+set sheet  [expr {$capx - 5.93}]
+set large  {0.635 0.85 1.345 2.05 3.8 3.59 3.485}
+set top6   [expr {6*$pitch}]
+set yT     [expr {$top6 + 8.9}]
+set yI     [expr {$yT + 7.4}]
+set yH     [expr {$yI + 3.57}]
+set yR     [expr {$yH + 6.17}]
+set yP     [expr {$yR + 6.08}]
+set yck    [expr {$yR + 2.9}]
+set ymid   [expr {$yR + 3.5}]
+
+# ----------------------------------------------------------------------------
+# Trim band: varactors and line decoupling
+# ----------------------------------------------------------------------------
+for {set k 0} {$k < 7} {incr k} {
+    set y [expr {$k*$pitch}]
+    set wl [lindex $large $k]
+    foreach s {-1 1} side {p n} {
+        nmos vl_$side$k $wl 1 [expr {$s*2.37}] $y [flip $s] botc 0 viagl 100
+        nmos vs_$side$k 0.42 1 [expr {$s*0.79}] $y [flip $s] botc 0
+    }
+    dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$y-0.6}] h w 10 l 10
+    dev c_tn$k cap_mim_m3_1 $capx [expr {$y-1.2}] 0 w 10 l 10
+}
+
+# ----------------------------------------------------------------------------
+# Core devices
+# ----------------------------------------------------------------------------
+# tail
+nmos tail 5 2 0 $yT 0 viagr 100
+
+# input pair ABBA and threshold pair CDDC, dummies at the row ends
+foreach s {-1 1} {
+    nmos in_p_[expr {$s+1}] 2 2 [expr {$s*3.15}] $yI [flip $s]
+    nmos in_n_[expr {$s+1}] 2 2 [expr {$s*1.05}] $yI [flip $s]
+    nmos dummy_i[expr {$s+1}] 2 1 [expr {$s*4.99}] $yI [flip $s] viagl 100
+    nmos th_n_[expr {$s+1}] 2 1 [expr {$s*2.37}] $yH [flip $s]
+    nmos th_p_[expr {$s+1}] 2 1 [expr {$s*0.79}] $yH [flip $s]
+    nmos dummy_h[expr {$s+1}] 2 1 [expr {$s*3.95}] $yH [flip $s] viagl 100
+}
+
+# regenerative pair, precharge and latch, p side left and n side right
+foreach s {-1 1} side {p n} {
+    nmos rn_$side  3    1 [expr {$s*0.79}]  $yR [flip $s]
+    pmos rp_$side  1.5  1 [expr {$s*0.79}]  $yP [flip $s] viagr 100
+    pmos pr_$side  1    1 [expr {$s*2.37}]  $yP [flip $s] viagr 100
+    pmos pd_$side  1.5  2 [expr {$s*4.21}]  $yP [expr {$s < 0 ? "h" : 0}]
+    nmos ia${side}_n 0.42 1 [expr {$s*6.05}]  $yR [flip $s] viagr 100
+    pmos ia${side}_p 1.26 1 [expr {$s*6.05}]  $yP [flip $s] viagr 100
+    nmos ib${side}_n 1    1 [expr {$s*7.63}]  $yR [flip $s] viagr 100
+    pmos ib${side}_p 2    1 [expr {$s*7.63}]  $yP [flip $s] viagr 100
+    nmos na_$side  2    1 [expr {$s*9.21}]  $yR [flip $s]
+    pmos pa_$side  2    1 [expr {$s*9.21}]  $yP [flip $s] viagr 100
+    nmos nb_$side  2    1 [expr {$s*10.79}] $yR [flip $s] viagr 100 viagl 100
+    pmos pb_$side  2    1 [expr {$s*10.79}] $yP [flip $s] viagr 100 viagl 100
+}
+
+# ----------------------------------------------------------------------------
+# Generate and place
+# ----------------------------------------------------------------------------
+foreach d $devices {
+    lassign $d name device x y orient params
+    if {![info exists cell($device$params)]} {
+        set cell($device$params) [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$params]
+    }
+}
+load strongarm_tree
+box values 0 0 0 0
+# varactors are given by the bottom of their guard ring, so that a row of
+# different widths shares one ring line (FIXED_BBOX is in 5 nm units)
+foreach d $devices {
+    lassign $d name device x y orient params
+    if {[string match v?_* $name]} {
+        set y [expr {$y + 0.005*[lindex [cellname list property $cell($device$params) FIXED_BBOX] 3]}]
+    }
+    box position [um $x] [um $y]
+    getcell $cell($device$params) $orient child 0 0
+    identify $name
+}
+
+# ----------------------------------------------------------------------------
+# Trim band wiring
+# ----------------------------------------------------------------------------
+for {set k 0} {$k < 7} {incr k} {
+    set y  [expr {$k*$pitch}]
+    set wl [lindex $large $k]
+    set tp [expr {$y-0.6}]
+    set tn [expr {$y-1.2}]
+
+    # lines: tp runs from the left edge to vs_n, tn from vs_p to the right edge
+    hw m2 $tp -$edge 0.95 0.32
+    hw m2 $tn -0.95 $edge 0.32
+    foreach x {-2.37 -0.79 0.79 2.37} line [list $tp $tn $tp $tn] {
+        r m1 [expr {$x-0.335}] [expr {$line-0.16}] [expr {$x+0.335}] [expr {$y+0.575}]
+        via $x $line m1 m2
+    }
+
+    # line to MIM top plate
+    foreach s {-1 1} line [list $tp $tn] {
+        via [expr {$s*4.2}] $line m2 m4
+        hw m4 $line [expr {$s*4.2}] [expr {$s*6.4}] 0.5
+    }
+
+    # varactor gates to the drain node buses
+    set gl [expr {$y+$wl+0.75}]
+    set gs [expr {$y+1.17}]
+    foreach s {-1 1} {
+        via [expr {$s*2.37}] $gl m1 m2 1
+        via [expr {$s*0.79}] $gs m1 m2 1
+        hw m2 $gl [expr {$s*2.37}] [expr {$s*1.58}]
+        hw m2 $gs [expr {$s*0.79}] [expr {$s*1.58}]
+        vw m2 [expr {$s*1.58}] $gs $gl 0.38
+        via [expr {$s*1.58}] $gs m2 m3
+    }
+
+    # row guard rings to the vss sheets
+    set yv [expr {$y+$wl/2+0.63}]
+    foreach s {-1 1} {
+        via [expr {$s*3.16}] $yv m1 m3
+        hw m3 $yv [expr {$s*3.16}] [expr {$s*($sheet+0.2)}] 0.4
+    }
+
+    pin tp$k m2 [expr {-$edge+0.2}] $tp
+    pin tn$k m2 [expr {$edge-0.2}] $tn
+}
+
+# MIM bottom plates and vss bars up the block sides
+foreach s {-1 1} yc {-0.6 -1.2} {
+    r m3 [expr {$s*$sheet}] [expr {$yc-5.2}] [expr {$s*$edge}] [expr {$top6+$yc+5.2}]
+    r m3 [expr {$s*($edge-1.5)}] 0 [expr {$s*$edge}] [expr {$yR+0.3}]
+}
+
+# drain node buses from the band to the precharge row
+vw m3 -1.58 1.17 [expr {$yP+0.3}] 0.5
+vw m3  1.58 1.17 [expr {$yP+0.3}] 0.5
+
+# ----------------------------------------------------------------------------
+# Tail
+# ----------------------------------------------------------------------------
+# gate fingers joined around the left strip
+r m1 -0.93 [expr {$yT-2.89}] -0.75 [expr {$yT+2.89}]
+r m1 -0.93 [expr {$yT+2.66}] 0.385 [expr {$yT+2.89}]
+r m1 -0.93 [expr {$yT-2.89}] -0.095 [expr {$yT-2.66}]
+
+# src
+via -0.48 [expr {$yT+1.5}] m1 m2
+via  0.48 [expr {$yT+1.5}] m1 m2
+hw m2 [expr {$yT+1.5}] -0.94 0.94
+foreach s {-1 1} {
+    via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m3
+    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] [expr {$yH-0.55}] 0.4
+}
+
+# source to guard ring
+via 0 [expr {$yT-1.5}] m1 m2
+via 1.05 [expr {$yT-1.5}] m1 m2
+hw m2 [expr {$yT-1.5}] 0 1.05
+
+# clock trunk up to the precharge row
+r m1 0.095 [expr {$yT+2.66}] 0.385 [expr {$yT+3.94}]
+r m1 -0.16 [expr {$yT+3.63}] 0.385 [expr {$yT+3.94}]
+via 0 [expr {$yT+3.785}] m1 m3
+vw m3 0 [expr {$yT+3.785}] $yck 0.3
+pin ck m3 0 [expr {$yT+4.5}]
+
+# tail ring to input row ring
+via -0.7 [expr {$yT+3.285}] li m1
+via -0.7 [expr {$yI-1.785}] li m1
+vw m1 -0.7 [expr {$yT+3.285}] [expr {$yI-1.785}] 0.29
+
+# ----------------------------------------------------------------------------
+# Input and threshold pairs
+# ----------------------------------------------------------------------------
+foreach s {-1 1} {
+    # input pieces: gates joined around the outer strip, drains and source
+    foreach c {3.15 1.05} net {in_p in_n} drain {0 0.55} track {2.95 2.35} {
+        set x [expr {$s*$c}]
+        set m [expr {-$s}]
+        r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.75*$m}] [expr {$yI+1.39}]
+        r m1 [expr {$x-0.93*$m}] [expr {$yI+1.16}] [expr {$x+0.385*$m}] [expr {$yI+1.39}]
+        r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.095*$m}] [expr {$yI-1.16}]
+        set g [expr {$x-0.24*$m}]
+        r m1 [expr {$g-0.145}] [expr {$yI-$track-0.16}] [expr {$g+0.145}] [expr {$yI-1.16}]
+        via $g [expr {$yI-$track}] m1 m2
+        via $x [expr {$yI-0.55}] m1 m2
+        via [expr {$x-0.48}] [expr {$yI+$drain}] m1 m2
+        via [expr {$x+0.48}] [expr {$yI+$drain}] m1 m2
+    }
+
+    # threshold pieces: drain, source and gate
+    foreach c {2.37 0.79} drain {0 0.55} track {2.5 3.1} {
+        set x [expr {$s*$c}]
+        via [expr {$x+$s*0.22}] [expr {$yH+$drain}] m1 m2
+        via [expr {$x-$s*0.22}] [expr {$yH-0.55}] m1 m2
+        r m1 [expr {$x-0.145}] [expr {$yH+1.16}] [expr {$x+0.145}] [expr {$yH+$track+0.16}]
+        via $x [expr {$yH+$track}] m1 m2
+    }
+
+    # dummies tied to their guard ring
+    r m1 [expr {$s*5.78}] [expr {$yI-1.39}] [expr {$s*4.655}] [expr {$yI+1.39}]
+    r m1 [expr {$s*4.74}] [expr {$yH-1.39}] [expr {$s*3.615}] [expr {$yH+1.39}]
+
+    # src into both rows
+    via [expr {$s*0.75}] [expr {$yI-0.55}] m2 m3
+    via [expr {$s*0.75}] [expr {$yH-0.55}] m2 m3
+
+    # input row guard ring to the vss bar
+    via [expr {$s*5.78}] $yI m1 m2
+    hw m2 $yI [expr {$s*5.78}] [expr {$s*($edge-0.75)}]
+    via [expr {$s*($edge-0.75)}] $yI m2 m3
+}
+
+# tracks over the pairs
+hw m2 [expr {$yI-0.55}] -3.15 3.15
+hw m2 $yI -3.63 3.63
+hw m2 [expr {$yI+0.55}] -1.53 1.58
+hw m2 [expr {$yI-2.95}] -3.39 3.39
+hw m2 [expr {$yI-2.35}] -1.29 1.29
+hw m2 [expr {$yH-0.55}] -2.15 2.15
+hw m2 $yH -2.59 2.59
+hw m2 [expr {$yH+0.55}] -1.01 1.58
+hw m2 [expr {$yH+2.5}] -2.37 2.37
+hw m2 [expr {$yH+3.1}] -0.79 0.79
+via -1.58 $yI m2 m3
+via  1.58 [expr {$yI+0.55}] m2 m3
+via -1.58 $yH m2 m3
+via  1.58 [expr {$yH+0.55}] m2 m3
+pin in_p m2 -3.39 [expr {$yI-2.95}]
+pin in_n m2 -1.29 [expr {$yI-2.35}]
+pin th_n m2 -2.37 [expr {$yH+2.5}]
+pin th_p m2 -0.79 [expr {$yH+3.1}]
+
+# threshold row guard ring to the regenerative pair's ring
+via 0 [expr {$yH+1.785}] li m1
+via 0 [expr {$yR-2.285}] li m1
+vw m1 0 [expr {$yH+1.785}] [expr {$yR-2.285}] 0.29
+
+# ----------------------------------------------------------------------------
+# Regenerative pair and precharge
+# ----------------------------------------------------------------------------
+foreach s {-1 1} {
+    # own drain to the output bus, source to the drain node bus
+    via [expr {$s*1.01}] [expr {$yR+0.6}] m1 m2
+    hw m2 [expr {$yR+0.6}] [expr {$s*2.4}] [expr {$s*1.01}]
+    via [expr {$s*2.4}] [expr {$yR+0.6}] m2 m3
+    via [expr {$s*0.57}] [expr {$yR-0.6}] m1 m2
+    hw m2 [expr {$yR-0.6}] [expr {$s*1.58}] [expr {$s*0.57}]
+    via [expr {$s*1.58}] [expr {$yR-0.6}] m2 m3
+
+    # precharge: drains, vdd and clock gates
+    via [expr {$s*4.69}] [expr {$yP+0.3}] m1 m2
+    via [expr {$s*3.73}] [expr {$yP+0.3}] m1 m2
+    hw m2 [expr {$yP+0.3}] [expr {$s*4.69}] [expr {$s*1.58}]
+    via [expr {$s*1.58}] [expr {$yP+0.3}] m2 m3
+    via [expr {$s*2.59}] [expr {$yP-0.3}] m1 m2
+    via [expr {$s*1.01}] [expr {$yP-0.3}] m1 m2
+    hw m2 [expr {$yP-0.3}] [expr {$s*2.59}] [expr {$s*1.01}]
+    via [expr {$s*2.4}] [expr {$yP-0.3}] m2 m3
+    via [expr {$s*4.21}] [expr {$yP-0.3}] m1 m2
+    via [expr {$s*5.26}] [expr {$yP-0.3}] m1 m2
+    hw m2 [expr {$yP-0.3}] [expr {$s*5.26}] [expr {$s*4.21}]
+    r m1 [expr {$s*2.15}] [expr {$yP-0.5}] [expr {$s*1.58}] [expr {$yP+0.5}]
+    r m1 [expr {$s*0.57}] [expr {$yP-0.75}] 0 [expr {$yP+0.75}]
+
+    # drain node precharge gates joined around the inner strip
+    set x [expr {$s*4.21}]
+    r m1 [expr {$x-0.93*$s}] [expr {$yP-1.185}] [expr {$x-0.75*$s}] [expr {$yP+1.185}]
+    r m1 [expr {$x-0.93*$s}] [expr {$yP+0.955}] [expr {$x+0.385*$s}] [expr {$yP+1.185}]
+    r m1 [expr {$x-0.93*$s}] [expr {$yP-1.185}] [expr {$x-0.095*$s}] [expr {$yP-0.955}]
+
+    # clock from the trunk, same length to both sides
+    foreach x [list [expr {$s*3.97}] [expr {$s*2.37}]] ytop [list [expr {$yP-0.955}] [expr {$yP-0.705}]] {
+        r m1 [expr {$x-0.145}] [expr {$yck-0.16}] [expr {$x+0.145}] $ytop
+        via $x $yck m1 m2
+    }
+}
+hw m2 $yck -3.97 3.97
+via 0 $yck m2 m3
+
+# cross-coupled gates
+via -0.79 [expr {$yR+1.775}] m1 m2 1
+hw m2 [expr {$yR+1.775}] -0.79 2.4
+via 2.4 [expr {$yR+1.775}] m2 m3
+via 0.79 [expr {$yR-1.775}] m1 m2 1
+hw m2 [expr {$yR-1.775}] -2.4 0.79
+via -2.4 [expr {$yR-1.775}] m2 m3
+via -0.79 [expr {$yP+1.07}] m1 m2 1
+hw m2 [expr {$yP+1.07}] -0.79 2.4
+via 2.4 [expr {$yP+1.07}] m2 m3
+via 0.79 [expr {$yP-1.07}] m1 m2 1
+hw m2 [expr {$yP-1.07}] -2.4 0.79
+via -2.4 [expr {$yP-1.07}] m2 m3
+
+# output buses
+vw m3 -2.4 [expr {$yR-1.775}] [expr {$yP-0.3}] 0.5
+vw m3  2.4 [expr {$yR+0.6}] [expr {$yP+1.07}] 0.5
+pin ro_p m3 -2.4 [expr {$yR+1.2}] 0
+pin ro_n m3  2.4 [expr {$yR+1.2}] 0
+pin di_p m3 -1.58 [expr {$yT}] 0
+pin di_n m3  1.58 [expr {$yT}] 0
+
+# ----------------------------------------------------------------------------
+# Output latch
+# ----------------------------------------------------------------------------
+foreach s {-1 1} {
+    # gates from the nfet's top contact to the pfet's bottom contact
+    foreach c {6.05 7.63 9.21 10.79} wn {0.42 1.0 2.0 2.0} wp {1.26 2.0 2.0 2.0} {
+        set x [expr {$s*$c}]
+        r m1 [expr {$x-0.145}] [expr {$yR+$wn/2+0.16}] [expr {$x+0.145}] [expr {$yP-$wp/2-0.205}]
+        r m1 [expr {$x-0.145*$s}] [expr {$ymid-0.16}] [expr {$x-0.41*$s}] [expr {$ymid+0.16}]
+    }
+
+    # supply strips to the guard rings
+    foreach c {6.05 7.63 10.79} wn {0.42 1.0 2.0} {
+        r m1 [expr {$s*($c-0.22)}] [expr {$yR-$wn/2}] [expr {$s*($c-0.79)}] [expr {$yR+$wn/2}]
+    }
+    foreach c {6.05 7.63 9.21 10.79} wp {1.26 2.0 2.0 2.0} {
+        r m1 [expr {$s*($c-0.22)}] [expr {$yP-$wp/2}] [expr {$s*($c-0.79)}] [expr {$yP+$wp/2}]
+    }
+
+    # output bus to the first inverter
+    via [expr {$s*2.4}] $ymid m2 m3
+    hw m2 $ymid [expr {$s*2.4}] [expr {$s*5.8}]
+    via [expr {$s*5.8}] $ymid m1 m2
+
+    # drains through the channel: s, sb and the latch output
+    foreach c {6.27 7.85 9.43} yn {0 0.3 0.4} next {7.38 8.96 {}} {
+        set x [expr {$s*$c}]
+        via $x [expr {$yR+$yn}] m1 m2
+        via $x [expr {$yP-0.3}] m1 m2
+        vw m2 $x [expr {$yR+$yn}] [expr {$yP-0.3}]
+        if {$next ne ""} {
+            hw m2 $ymid $x [expr {$s*$next}]
+            via [expr {$s*$next}] $ymid m1 m2
+        }
+    }
+
+    # second pfet of the NAND and the nfet stack
+    via [expr {$s*11.01}] [expr {$yP-0.3}] m1 m2
+    hw m2 [expr {$yP-0.3}] [expr {$s*11.01}] [expr {$s*9.43}]
+    via [expr {$s*11.01}] [expr {$yR-0.4}] m1 m2
+    via [expr {$s*8.99}] [expr {$yR-0.4}] m1 m2
+    hw m2 [expr {$yR-0.4}] [expr {$s*11.01}] [expr {$s*8.99}]
+
+    # supply rails at the block sides
+    via [expr {$s*11.58}] $yR m1 m2
+    hw m2 $yR [expr {$s*11.58}] [expr {$s*($edge-0.75)}]
+    via [expr {$s*($edge-0.75)}] $yR m2 m3
+    via [expr {$s*11.58}] $yP m1 m2
+    hw m2 $yP [expr {$s*11.58}] [expr {$s*$edge}]
+}
+
+# cross-coupling over the top: q on metal3, qb on metal4
+set yq  [expr {$yP+2.6}]
+set yqb [expr {$yP+3.2}]
+via -9.43 [expr {$yP-0.3}] m2 m3
+vw m3 -9.43 [expr {$yP-0.3}] $yq 0.4
+hw m3 $yq -9.43 10.54 0.4
+vw m3 10.54 $ymid $yq 0.4
+via 10.54 $ymid m1 m3
+via 9.43 [expr {$yP-0.3}] m2 m4
+vw m4 9.43 [expr {$yP-0.3}] $yqb 0.4
+hw m4 $yqb 9.43 -10.54 0.4
+vw m4 -10.54 $ymid $yqb 0.4
+via -10.54 $ymid m1 m4
+pin q m3 0 $yq
+pin qb m4 0 $yqb
+pin vdd m2 [expr {-$edge+0.2}] $yP
+pin vss m3 [expr {-$edge+0.75}] [expr {$yT}]
+
+# ----------------------------------------------------------------------------
+# Unused gate contacts and the pfet well
+# ----------------------------------------------------------------------------
+foreach s {-1 1} {
+    padfill [expr {$s*2.37}] [expr {$yH-1.275}] -1
+    padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
+    padfill [expr {$s*2.37}] [expr {$yP+0.82}] 1
+    foreach c {6.05 7.63 9.21 10.79} wn {0.42 1.0 2.0 2.0} wp {1.26 2.0 2.0 2.0} {
+        padfill [expr {$s*$c}] [expr {$yR-$wn/2-0.275}] -1
+        padfill [expr {$s*$c}] [expr {$yP+$wp/2+0.32}] 1
+    }
+}
+padfill -0.79 [expr {$yR-1.775}] -1
+padfill  0.79 [expr {$yR+1.775}] 1
+padfill -0.79 [expr {$yP-1.07}] -1
+padfill  0.79 [expr {$yP+1.07}] 1
+r nwell -11.845 [expr {$yP-2.095}] 11.845 [expr {$yP+2.095}]
+
+# ----------------------------------------------------------------------------
+# Flatten and write
+# ----------------------------------------------------------------------------
+# Flattening merges the contact areas of abutted guard rings before the cuts
+# are generated, so shared ring sides get one set of cuts.
+flatten strongarm
+load strongarm
+file mkdir [file dirname $out]
+gds write $out
+puts "strongarm.tcl: wrote $out"
+quit -noprompt
