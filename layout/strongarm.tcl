@@ -1,9 +1,9 @@
 # ============================================================================
 # strongarm.tcl                StrongARM slicer layout from sky130 generators
 # ============================================================================
-# The slicer's centre line is x = 0. Band rows of trim varactors sit at the
-# bottom between two MIM columns (tp lines left, tn lines right), and the
-# core rows sit above them. Every length is in um.
+# The slicer's centre line is x = 0. The trim varactor rows sit at the
+# bottom of the middle column with the core above them, between two MIM
+# columns (tp lines left, tn lines right). Every length is in um.
 
 set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/strongarm.gds"}]
 
@@ -77,32 +77,47 @@ proc flip {s} { expr {$s < 0 ? 0 : "h"} }
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
+# MIM sheets start at xin; the top plates face the block edges, where the
+# line stacks keep the 1.34 um from capm that unrelated metal3 needs
+set xin    6.7
+set capx   [expr {$xin + 5.93}]
+set stackx [expr {$capx + 7.32}]
+set edge   [expr {$stackx + 0.25}]
 set pitch  11.4
-set edge   17.48
-set capx   11.55
-set sheet  [expr {$capx - 5.93}]
 set large  {0.635 0.85 1.345 2.05 3.8 3.59 3.485}
-set top6   [expr {6*$pitch}]
-set yT     [expr {$top6 + 8.9}]
+
+# varactor rows packed by size; cap rows offset so no line crosses another
+set band {}
+set y 0
+foreach wl $large {
+    lappend band $y
+    set y [expr {$y + $wl + 2.6}]
+}
+set capl 3.9
+set capr 3.3
+
+set yT     [expr {[lindex $band 6] + 3.485 + 5.63}]
 set yI     [expr {$yT + 7.4}]
 set yH     [expr {$yI + 3.57}]
 set yR     [expr {$yH + 6.17}]
-set yP     [expr {$yR + 6.08}]
+set yP     [expr {$yR + 5.35}]
+set yL     [expr {$yP + 4.0}]
+set yN     [expr {$yL + 6.0}]
 set yck    [expr {$yR + 2.9}]
-set ymid   [expr {$yR + 3.5}]
+set yro    [expr {$yL + 2.4}]
 
 # ----------------------------------------------------------------------------
-# Trim band: varactors and line decoupling
+# Trim varactors and line decoupling
 # ----------------------------------------------------------------------------
 for {set k 0} {$k < 7} {incr k} {
-    set y [expr {$k*$pitch}]
+    set y [lindex $band $k]
     set wl [lindex $large $k]
     foreach s {-1 1} side {p n} {
         nmos vl_$side$k $wl 1 [expr {$s*2.37}] $y [flip $s] botc 0 viagl 100
         nmos vs_$side$k 0.42 1 [expr {$s*0.79}] $y [flip $s] botc 0
     }
-    dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$y-0.6}] h w 10 l 10
-    dev c_tn$k cap_mim_m3_1 $capx [expr {$y-1.2}] 0 w 10 l 10
+    dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$capl+$k*$pitch}] 0 w 10 l 10
+    dev c_tn$k cap_mim_m3_1 $capx [expr {$capr+$k*$pitch}] h w 10 l 10
 }
 
 # ----------------------------------------------------------------------------
@@ -123,18 +138,18 @@ foreach s {-1 1} {
 
 # regenerative pair, precharge and latch, p side left and n side right
 foreach s {-1 1} side {p n} {
-    nmos rn_$side  3    1 [expr {$s*0.79}]  $yR [flip $s]
-    pmos rp_$side  1.5  1 [expr {$s*0.79}]  $yP [flip $s] viagr 100
-    pmos pr_$side  1    1 [expr {$s*2.37}]  $yP [flip $s] viagr 100
-    pmos pd_$side  1.5  2 [expr {$s*4.21}]  $yP [expr {$s < 0 ? "h" : 0}]
-    nmos ia${side}_n 0.42 1 [expr {$s*6.05}]  $yR [flip $s] viagr 100
-    pmos ia${side}_p 1.26 1 [expr {$s*6.05}]  $yP [flip $s] viagr 100
-    nmos ib${side}_n 1    1 [expr {$s*7.63}]  $yR [flip $s] viagr 100
-    pmos ib${side}_p 2    1 [expr {$s*7.63}]  $yP [flip $s] viagr 100
-    nmos na_$side  2    1 [expr {$s*9.21}]  $yR [flip $s]
-    pmos pa_$side  2    1 [expr {$s*9.21}]  $yP [flip $s] viagr 100
-    nmos nb_$side  2    1 [expr {$s*10.79}] $yR [flip $s] viagr 100 viagl 100
-    pmos pb_$side  2    1 [expr {$s*10.79}] $yP [flip $s] viagr 100 viagl 100
+    nmos rn_$side   3    1 [expr {$s*0.79}] $yR [flip $s]
+    pmos rp_$side   1.5  1 [expr {$s*0.79}] $yP [flip $s] viagr 100
+    pmos pr_$side   1    1 [expr {$s*2.37}] $yP [flip $s] viagr 100
+    pmos pd_$side   1.5  2 [expr {$s*4.21}] $yP [flip [expr {-$s}]] viagr 100
+    pmos nand_pb_$side 2.0  1 [expr {$s*0.79}] $yL [flip $s] viagr 100
+    pmos nand_pa_$side 2.0  1 [expr {$s*2.37}] $yL [flip [expr {-$s}]] viagr 100
+    pmos inv_b${side}_p 2.0  1 [expr {$s*3.95}] $yL [flip [expr {-$s}]] viagr 100
+    pmos inv_a${side}_p 1.26 1 [expr {$s*5.53}] $yL [flip [expr {-$s}]] viagr 100
+    nmos nand_nb_$side 2.0  1 [expr {$s*0.79}] $yN [flip $s] viagr 100
+    nmos nand_na_$side 2.0  1 [expr {$s*2.37}] $yN [flip [expr {-$s}]]
+    nmos inv_b${side}_n 1.0  1 [expr {$s*3.95}] $yN [flip [expr {-$s}]] viagr 100
+    nmos inv_a${side}_n 0.42 1 [expr {$s*5.53}] $yN [flip [expr {-$s}]] viagr 100
 }
 
 # ----------------------------------------------------------------------------
@@ -148,6 +163,7 @@ foreach d $devices {
 }
 load strongarm_tree
 box values 0 0 0 0
+
 # varactors are given by the bottom of their guard ring, so that a row of
 # different widths shares one ring line (FIXED_BBOX is in 5 nm units)
 foreach d $devices {
@@ -161,27 +177,35 @@ foreach d $devices {
 }
 
 # ----------------------------------------------------------------------------
-# Trim band wiring
+# Trim varactor wiring
 # ----------------------------------------------------------------------------
 for {set k 0} {$k < 7} {incr k} {
-    set y  [expr {$k*$pitch}]
+    set y  [lindex $band $k]
     set wl [lindex $large $k]
     set tp [expr {$y-0.6}]
     set tn [expr {$y-1.2}]
+    set jog [expr {8.0+0.6*$k}]
 
-    # lines: tp runs from the left edge to vs_n, tn from vs_p to the right edge
-    hw m2 $tp -$edge 0.95 0.32
-    hw m2 $tn -0.95 $edge 0.32
+    # lines: tp runs from vs_n to the left MIM column, tn from vs_p to the right
+    hw m2 $tp -$jog 0.95 0.32
+    hw m2 $tn -0.95 $jog 0.32
     foreach x {-2.37 -0.79 0.79 2.37} line [list $tp $tn $tp $tn] {
         r m1 [expr {$x-0.335}] [expr {$line-0.16}] [expr {$x+0.335}] [expr {$y+0.575}]
         via $x $line m1 m2
     }
 
-    # line to MIM top plate
-    foreach s {-1 1} line [list $tp $tn] {
-        via [expr {$s*4.2}] $line m2 m4
-        hw m4 $line [expr {$s*4.2}] [expr {$s*6.4}] 0.5
+    # under the MIM sheet up or down to the cap row, then to its top plate
+    foreach s {-1 1} line [list $tp $tn] yc [list [expr {$capl+$k*$pitch}] [expr {$capr+$k*$pitch}]] {
+        set x [expr {$s*$jog}]
+        via $x $line m1 m2
+        vw m1 $x $line $yc
+        via $x $yc m1 m2
+        hw m2 $yc $x [expr {$s*$stackx}]
+        via [expr {$s*$stackx}] $yc m2 m4
+        hw m4 $yc [expr {$s*$stackx}] [expr {$s*($capx+5.2)}] 0.5
     }
+    pin tp$k m2 -$stackx [expr {$capl+$k*$pitch}]
+    pin tn$k m2 $stackx [expr {$capr+$k*$pitch}]
 
     # varactor gates to the drain node buses
     set gl [expr {$y+$wl+0.75}]
@@ -195,26 +219,24 @@ for {set k 0} {$k < 7} {incr k} {
         via [expr {$s*1.58}] $gs m2 m3
     }
 
-    # row guard rings to the vss sheets
+    # guard rings to the MIM sheets
     set yv [expr {$y+$wl/2+0.63}]
     foreach s {-1 1} {
         via [expr {$s*3.16}] $yv m1 m3
-        hw m3 $yv [expr {$s*3.16}] [expr {$s*($sheet+0.2)}] 0.4
+        hw m3 $yv [expr {$s*3.16}] [expr {$s*($xin+0.2)}] 0.4
     }
-
-    pin tp$k m2 [expr {-$edge+0.2}] $tp
-    pin tn$k m2 [expr {$edge-0.2}] $tn
 }
 
-# MIM bottom plates and vss bars up the block sides
-foreach s {-1 1} yc {-0.6 -1.2} {
-    r m3 [expr {$s*$sheet}] [expr {$yc-5.2}] [expr {$s*$edge}] [expr {$top6+$yc+5.2}]
-    r m3 [expr {$s*($edge-1.5)}] 0 [expr {$s*$edge}] [expr {$yR+0.3}]
-}
+# MIM bottom plates, one vss sheet a side
+r m3 -$xin [expr {$capl-5.2}] [expr {-$capx-5.93}] [expr {$capl+6*$pitch+5.2}]
+r m3  $xin [expr {$capr-5.2}] [expr {$capx+5.93}] [expr {$capr+6*$pitch+5.2}]
+pin vss m3 [expr {-$xin-0.5}] [expr {$yT}]
 
-# drain node buses from the band to the precharge row
-vw m3 -1.58 1.17 [expr {$yP+0.3}] 0.5
-vw m3  1.58 1.17 [expr {$yP+0.3}] 0.5
+# drain node buses from the varactors to the precharge row
+vw m3 -1.58 1.17 [expr {$yP+0.3}] 0.3
+vw m3  1.58 1.17 [expr {$yP+0.3}] 0.3
+pin di_p m3 -1.58 [expr {$yT}] 0
+pin di_n m3  1.58 [expr {$yT}] 0
 
 # ----------------------------------------------------------------------------
 # Tail
@@ -230,7 +252,7 @@ via  0.48 [expr {$yT+1.5}] m1 m2
 hw m2 [expr {$yT+1.5}] -0.94 0.94
 foreach s {-1 1} {
     via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m3
-    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] [expr {$yH-0.55}] 0.4
+    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] [expr {$yH-0.7}] 0.4
 }
 
 # source to guard ring
@@ -254,8 +276,9 @@ vw m1 -0.7 [expr {$yT+3.285}] [expr {$yI-1.785}] 0.29
 # Input and threshold pairs
 # ----------------------------------------------------------------------------
 foreach s {-1 1} {
-    # input pieces: gates joined around the outer strip, drains and source
-    foreach c {3.15 1.05} net {in_p in_n} drain {0 0.55} track {2.95 2.35} {
+    # input pieces: gates joined around the outer strip, the middle strip
+    # is the drain so that the drain node carries the smaller diffusion
+    foreach c {3.15 1.05} drain {0 0.7} track {2.95 2.35} {
         set x [expr {$s*$c}]
         set m [expr {-$s}]
         r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.75*$m}] [expr {$yI+1.39}]
@@ -264,16 +287,16 @@ foreach s {-1 1} {
         set g [expr {$x-0.24*$m}]
         r m1 [expr {$g-0.145}] [expr {$yI-$track-0.16}] [expr {$g+0.145}] [expr {$yI-1.16}]
         via $g [expr {$yI-$track}] m1 m2
-        via $x [expr {$yI-0.55}] m1 m2
-        via [expr {$x-0.48}] [expr {$yI+$drain}] m1 m2
-        via [expr {$x+0.48}] [expr {$yI+$drain}] m1 m2
+        via $x [expr {$yI+$drain}] m1 m2
+        via [expr {$x-0.48}] [expr {$yI-0.7}] m1 m2
+        via [expr {$x+0.48}] [expr {$yI-0.7}] m1 m2
     }
 
     # threshold pieces: drain, source and gate
-    foreach c {2.37 0.79} drain {0 0.55} track {2.5 3.1} {
+    foreach c {2.37 0.79} drain {0 0.7} track {2.5 3.1} {
         set x [expr {$s*$c}]
         via [expr {$x+$s*0.22}] [expr {$yH+$drain}] m1 m2
-        via [expr {$x-$s*0.22}] [expr {$yH-0.55}] m1 m2
+        via [expr {$x-$s*0.22}] [expr {$yH-0.7}] m1 m2
         r m1 [expr {$x-0.145}] [expr {$yH+1.16}] [expr {$x+0.145}] [expr {$yH+$track+0.16}]
         via $x [expr {$yH+$track}] m1 m2
     }
@@ -283,30 +306,30 @@ foreach s {-1 1} {
     r m1 [expr {$s*4.74}] [expr {$yH-1.39}] [expr {$s*3.615}] [expr {$yH+1.39}]
 
     # src into both rows
-    via [expr {$s*0.75}] [expr {$yI-0.55}] m2 m3
-    via [expr {$s*0.75}] [expr {$yH-0.55}] m2 m3
+    via [expr {$s*0.75}] [expr {$yI-0.7}] m2 m3
+    via [expr {$s*0.75}] [expr {$yH-0.7}] m2 m3
 
-    # input row guard ring to the vss bar
+    # input row guard ring to the vss sheet
     via [expr {$s*5.78}] $yI m1 m2
-    hw m2 $yI [expr {$s*5.78}] [expr {$s*($edge-0.75)}]
-    via [expr {$s*($edge-0.75)}] $yI m2 m3
+    hw m2 $yI [expr {$s*5.78}] [expr {$s*7.4}]
+    via [expr {$s*7.4}] $yI m2 m3
 }
 
 # tracks over the pairs
-hw m2 [expr {$yI-0.55}] -3.15 3.15
-hw m2 $yI -3.63 3.63
-hw m2 [expr {$yI+0.55}] -1.53 1.58
+hw m2 [expr {$yI-0.7}] -3.63 3.63
+hw m2 $yI -3.15 3.15
+hw m2 [expr {$yI+0.7}] -1.05 1.58
 hw m2 [expr {$yI-2.95}] -3.39 3.39
 hw m2 [expr {$yI-2.35}] -1.29 1.29
-hw m2 [expr {$yH-0.55}] -2.15 2.15
+hw m2 [expr {$yH-0.7}] -2.15 2.15
 hw m2 $yH -2.59 2.59
-hw m2 [expr {$yH+0.55}] -1.01 1.58
+hw m2 [expr {$yH+0.7}] -1.01 1.58
 hw m2 [expr {$yH+2.5}] -2.37 2.37
 hw m2 [expr {$yH+3.1}] -0.79 0.79
 via -1.58 $yI m2 m3
-via  1.58 [expr {$yI+0.55}] m2 m3
+via  1.58 [expr {$yI+0.7}] m2 m3
 via -1.58 $yH m2 m3
-via  1.58 [expr {$yH+0.55}] m2 m3
+via  1.58 [expr {$yH+0.7}] m2 m3
 pin in_p m2 -3.39 [expr {$yI-2.95}]
 pin in_n m2 -1.29 [expr {$yI-2.35}]
 pin th_n m2 -2.37 [expr {$yH+2.5}]
@@ -355,9 +378,16 @@ foreach s {-1 1} {
         r m1 [expr {$x-0.145}] [expr {$yck-0.16}] [expr {$x+0.145}] $ytop
         via $x $yck m1 m2
     }
+
+    # vdd from the precharge ring to the latch ring
+    via [expr {$s*5.26}] [expr {$yP+0.9}] m1 m2
+    hw m2 [expr {$yP+0.9}] [expr {$s*5.26}] [expr {$s*6.32}]
+    vw m2 [expr {$s*6.32}] [expr {$yP+0.9}] $yL
+    via [expr {$s*6.32}] $yL m1 m2
 }
 hw m2 $yck -3.97 3.97
 via 0 $yck m2 m3
+pin vdd m2 -6.32 [expr {$yP+2.0}]
 
 # cross-coupled gates
 via -0.79 [expr {$yR+1.775}] m1 m2 1
@@ -373,82 +403,70 @@ via 0.79 [expr {$yP-1.07}] m1 m2 1
 hw m2 [expr {$yP-1.07}] -2.4 0.79
 via -2.4 [expr {$yP-1.07}] m2 m3
 
-# output buses
-vw m3 -2.4 [expr {$yR-1.775}] [expr {$yP-0.3}] 0.5
-vw m3  2.4 [expr {$yR+0.6}] [expr {$yP+1.07}] 0.5
+# output buses up to the latch
+vw m3 -2.4 [expr {$yR-1.775}] $yro 0.5
+vw m3  2.4 [expr {$yR+0.6}] $yro 0.5
 pin ro_p m3 -2.4 [expr {$yR+1.2}] 0
 pin ro_n m3  2.4 [expr {$yR+1.2}] 0
-pin di_p m3 -1.58 [expr {$yT}] 0
-pin di_n m3  1.58 [expr {$yT}] 0
 
 # ----------------------------------------------------------------------------
 # Output latch
 # ----------------------------------------------------------------------------
-foreach s {-1 1} {
-    # gates from the nfet's top contact to the pfet's bottom contact
-    foreach c {6.05 7.63 9.21 10.79} wn {0.42 1.0 2.0 2.0} wp {1.26 2.0 2.0 2.0} {
+# The latch pfets sit in the row above the precharge and the nfets above
+# them; gates and drains cross the channel between the two rows.
+set yq  [expr {$yL+3.0}]
+set yqb [expr {$yL+3.6}]
+foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
+    # gates from the pfet's top contact to the nfet's bottom contact
+    foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
         set x [expr {$s*$c}]
-        r m1 [expr {$x-0.145}] [expr {$yR+$wn/2+0.16}] [expr {$x+0.145}] [expr {$yP-$wp/2-0.205}]
-        r m1 [expr {$x-0.145*$s}] [expr {$ymid-0.16}] [expr {$x-0.41*$s}] [expr {$ymid+0.16}]
+        r m1 [expr {$x-0.145}] [expr {$yL+$wp/2+0.205}] [expr {$x+0.145}] [expr {$yN-$wn/2-0.16}]
     }
 
     # supply strips to the guard rings
-    foreach c {6.05 7.63 10.79} wn {0.42 1.0 2.0} {
-        r m1 [expr {$s*($c-0.22)}] [expr {$yR-$wn/2}] [expr {$s*($c-0.79)}] [expr {$yR+$wn/2}]
-    }
-    foreach c {6.05 7.63 9.21 10.79} wp {1.26 2.0 2.0 2.0} {
-        r m1 [expr {$s*($c-0.22)}] [expr {$yP-$wp/2}] [expr {$s*($c-0.79)}] [expr {$yP+$wp/2}]
+    foreach c {0.57 2.59 4.17 5.75} ring {0 3.16 4.74 6.32} wp {2.0 2.0 2.0 1.26} wn {2.0 0 1.0 0.42} {
+        r m1 [expr {$s*$c}] [expr {$yL-$wp/2}] [expr {$s*$ring}] [expr {$yL+$wp/2}]
+        if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN-$wn/2}] [expr {$s*$ring}] [expr {$yN+$wn/2}] }
     }
 
     # output bus to the first inverter
-    via [expr {$s*2.4}] $ymid m2 m3
-    hw m2 $ymid [expr {$s*2.4}] [expr {$s*5.8}]
-    via [expr {$s*5.8}] $ymid m1 m2
+    hw m3 $yro [expr {$s*2.4}] [expr {$s*5.78}] 0.4
+    r m1 [expr {$s*5.53}] [expr {$yro-0.16}] [expr {$s*5.78}] [expr {$yro+0.16}]
+    via [expr {$s*5.78}] $yro m1 m3
 
-    # drains through the channel: s, sb and the latch output
-    foreach c {6.27 7.85 9.43} yn {0 0.3 0.4} next {7.38 8.96 {}} {
+    # drains across the channel: s, sb and the latch output
+    foreach c {5.31 3.73 2.15} yn {0 -0.2 -0.4} gate {4.2 2.62 {}} {
         set x [expr {$s*$c}]
-        via $x [expr {$yR+$yn}] m1 m2
-        via $x [expr {$yP-0.3}] m1 m2
-        vw m2 $x [expr {$yR+$yn}] [expr {$yP-0.3}]
-        if {$next ne ""} {
-            hw m2 $ymid $x [expr {$s*$next}]
-            via [expr {$s*$next}] $ymid m1 m2
+        via $x [expr {$yL+0.3}] m1 m2
+        via $x [expr {$yN+$yn}] m1 m2
+        vw m2 $x [expr {$yL+0.3}] [expr {$yN+$yn}]
+        if {$gate ne ""} {
+            set yg [expr {$yL+2.4}]
+            hw m2 $yg $x [expr {$s*$gate}]
+            r m1 [expr {$s*($gate-0.25)}] [expr {$yg-0.16}] [expr {$s*$gate}] [expr {$yg+0.16}]
+            via [expr {$s*$gate}] $yg m1 m2
         }
     }
 
+    # NAND output to the other NAND's second gate
+    hw m2 $own [expr {$s*2.15}] [expr {-$s*0.54}]
+    r m1 [expr {-$s*0.79}] [expr {$own-0.16}] [expr {-$s*0.54}] [expr {$own+0.16}]
+    via [expr {-$s*0.54}] $own m1 m2
+
     # second pfet of the NAND and the nfet stack
-    via [expr {$s*11.01}] [expr {$yP-0.3}] m1 m2
-    hw m2 [expr {$yP-0.3}] [expr {$s*11.01}] [expr {$s*9.43}]
-    via [expr {$s*11.01}] [expr {$yR-0.4}] m1 m2
-    via [expr {$s*8.99}] [expr {$yR-0.4}] m1 m2
-    hw m2 [expr {$yR-0.4}] [expr {$s*11.01}] [expr {$s*8.99}]
+    via [expr {$s*1.01}] [expr {$yL+0.3}] m1 m2
+    hw m2 [expr {$yL+0.3}] [expr {$s*1.01}] [expr {$s*2.15}]
+    via [expr {$s*1.01}] [expr {$yN+0.4}] m1 m2
+    via [expr {$s*2.59}] [expr {$yN+0.4}] m1 m2
+    hw m2 [expr {$yN+0.4}] [expr {$s*1.01}] [expr {$s*2.59}]
 
-    # supply rails at the block sides
-    via [expr {$s*11.58}] $yR m1 m2
-    hw m2 $yR [expr {$s*11.58}] [expr {$s*($edge-0.75)}]
-    via [expr {$s*($edge-0.75)}] $yR m2 m3
-    via [expr {$s*11.58}] $yP m1 m2
-    hw m2 $yP [expr {$s*11.58}] [expr {$s*$edge}]
+    # nfet ring to the vss sheet
+    via [expr {$s*6.32}] $yN m1 m2
+    hw m2 $yN [expr {$s*6.32}] [expr {$s*7.4}]
+    via [expr {$s*7.4}] $yN m2 m3
 }
-
-# cross-coupling over the top: q on metal3, qb on metal4
-set yq  [expr {$yP+2.6}]
-set yqb [expr {$yP+3.2}]
-via -9.43 [expr {$yP-0.3}] m2 m3
-vw m3 -9.43 [expr {$yP-0.3}] $yq 0.4
-hw m3 $yq -9.43 10.54 0.4
-vw m3 10.54 $ymid $yq 0.4
-via 10.54 $ymid m1 m3
-via 9.43 [expr {$yP-0.3}] m2 m4
-vw m4 9.43 [expr {$yP-0.3}] $yqb 0.4
-hw m4 $yqb 9.43 -10.54 0.4
-vw m4 -10.54 $ymid $yqb 0.4
-via -10.54 $ymid m1 m4
-pin q m3 0 $yq
-pin qb m4 0 $yqb
-pin vdd m2 [expr {-$edge+0.2}] $yP
-pin vss m3 [expr {-$edge+0.75}] [expr {$yT}]
+pin q m2 -1.3 $yq
+pin qb m2 1.3 $yqb
 
 # ----------------------------------------------------------------------------
 # Unused gate contacts and the pfet well
@@ -457,16 +475,16 @@ foreach s {-1 1} {
     padfill [expr {$s*2.37}] [expr {$yH-1.275}] -1
     padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
     padfill [expr {$s*2.37}] [expr {$yP+0.82}] 1
-    foreach c {6.05 7.63 9.21 10.79} wn {0.42 1.0 2.0 2.0} wp {1.26 2.0 2.0 2.0} {
-        padfill [expr {$s*$c}] [expr {$yR-$wn/2-0.275}] -1
-        padfill [expr {$s*$c}] [expr {$yP+$wp/2+0.32}] 1
+    foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
+        padfill [expr {$s*$c}] [expr {$yL-$wp/2-0.32}] -1
+        padfill [expr {$s*$c}] [expr {$yN+$wn/2+0.275}] 1
     }
 }
 padfill -0.79 [expr {$yR-1.775}] -1
 padfill  0.79 [expr {$yR+1.775}] 1
 padfill -0.79 [expr {$yP-1.07}] -1
 padfill  0.79 [expr {$yP+1.07}] 1
-r nwell -11.845 [expr {$yP-2.095}] 11.845 [expr {$yP+2.095}]
+r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+2.095}]
 
 # ----------------------------------------------------------------------------
 # Flatten and write
