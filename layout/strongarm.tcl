@@ -12,11 +12,11 @@ set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/
 # ----------------------------------------------------------------------------
 proc um {v} { format %.3fum $v }
 
-proc r {layer x1 y1 x2 y2} {
+proc at {x1 y1 x2 y2} {
     box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
                [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
 }
+proc r {layer x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; paint $layer }
 
 # metal3 and metal4 wires get square ends so that their corners fill
 proc hw {layer y x1 x2 {width 0.26}} {
@@ -493,6 +493,20 @@ r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+2.095}]
 # are generated, so shared ring sides get one set of cuts.
 flatten strongarm
 load strongarm
+
+# The generator centres a device, so it rounds a width to 10 nm. The odd
+# varactor widths lose the bottom 5 nm of their diffusion, and the gate
+# keeps its poly there.
+foreach k {0 2 6} {
+    set y [expr {[lindex $band $k] + 0.475}]
+    foreach s {-1 1} {
+        set x [expr {$s*2.37}]
+        at [expr {$x-0.365}] $y [expr {$x+0.365}] [expr {$y+0.005}]
+        erase ndiff
+        erase nfet
+        r poly [expr {$x-0.075}] $y [expr {$x+0.075}] [expr {$y+0.005}]
+    }
+}
 file mkdir [file dirname $out]
 gds write $out
 puts "strongarm.tcl: wrote $out"
