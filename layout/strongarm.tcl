@@ -102,9 +102,9 @@ set yH     [expr {$yI + 3.57}]
 set yR     [expr {$yH + 6.17}]
 set yP     [expr {$yR + 5.35}]
 set yL     [expr {$yP + 4.0}]
-set yN     [expr {$yL + 6.0}]
+set yN     [expr {$yL + 5.0}]
 set yck    [expr {$yR + 2.9}]
-set yro    [expr {$yL + 2.4}]
+set yro    [expr {$yL + 2.3}]
 
 # ----------------------------------------------------------------------------
 # Trim varactors and line decoupling
@@ -252,7 +252,7 @@ via  0.48 [expr {$yT+1.5}] m1 m2
 hw m2 [expr {$yT+1.5}] -0.94 0.94
 foreach s {-1 1} {
     via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m3
-    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] [expr {$yH-0.7}] 0.4
+    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] $yH 0.4
 }
 
 # source to guard ring
@@ -277,8 +277,9 @@ vw m1 -0.7 [expr {$yT+3.285}] [expr {$yI-1.785}] 0.29
 # ----------------------------------------------------------------------------
 foreach s {-1 1} {
     # input pieces: gates joined around the outer strip, the middle strip
-    # is the drain so that the drain node carries the smaller diffusion
-    foreach c {3.15 1.05} drain {0 0.7} track {2.95 2.35} {
+    # is the drain so that the drain node carries the smaller diffusion;
+    # src runs between the two drain tracks
+    foreach c {3.15 1.05} drain {-0.7 0.7} track {2.95 2.35} {
         set x [expr {$s*$c}]
         set m [expr {-$s}]
         r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.75*$m}] [expr {$yI+1.39}]
@@ -288,15 +289,15 @@ foreach s {-1 1} {
         r m1 [expr {$g-0.145}] [expr {$yI-$track-0.16}] [expr {$g+0.145}] [expr {$yI-1.16}]
         via $g [expr {$yI-$track}] m1 m2
         via $x [expr {$yI+$drain}] m1 m2
-        via [expr {$x-0.48}] [expr {$yI-0.7}] m1 m2
-        via [expr {$x+0.48}] [expr {$yI-0.7}] m1 m2
+        via [expr {$x-0.48}] $yI m1 m2
+        via [expr {$x+0.48}] $yI m1 m2
     }
 
     # threshold pieces: drain, source and gate
-    foreach c {2.37 0.79} drain {0 0.7} track {2.5 3.1} {
+    foreach c {2.37 0.79} drain {-0.7 0.7} track {2.5 3.1} {
         set x [expr {$s*$c}]
         via [expr {$x+$s*0.22}] [expr {$yH+$drain}] m1 m2
-        via [expr {$x-$s*0.22}] [expr {$yH-0.7}] m1 m2
+        via [expr {$x-$s*0.22}] $yH m1 m2
         r m1 [expr {$x-0.145}] [expr {$yH+1.16}] [expr {$x+0.145}] [expr {$yH+$track+0.16}]
         via $x [expr {$yH+$track}] m1 m2
     }
@@ -306,8 +307,8 @@ foreach s {-1 1} {
     r m1 [expr {$s*4.74}] [expr {$yH-1.39}] [expr {$s*3.615}] [expr {$yH+1.39}]
 
     # src into both rows
-    via [expr {$s*0.75}] [expr {$yI-0.7}] m2 m3
-    via [expr {$s*0.75}] [expr {$yH-0.7}] m2 m3
+    via [expr {$s*0.75}] $yI m2 m3
+    via [expr {$s*0.75}] $yH m2 m3
 
     # input row guard ring to the vss sheet
     via [expr {$s*5.78}] $yI m1 m2
@@ -316,19 +317,19 @@ foreach s {-1 1} {
 }
 
 # tracks over the pairs
-hw m2 [expr {$yI-0.7}] -3.63 3.63
-hw m2 $yI -3.15 3.15
+hw m2 $yI -3.63 3.63
+hw m2 [expr {$yI-0.7}] -3.15 3.15
 hw m2 [expr {$yI+0.7}] -1.05 1.58
 hw m2 [expr {$yI-2.95}] -3.39 3.39
 hw m2 [expr {$yI-2.35}] -1.29 1.29
-hw m2 [expr {$yH-0.7}] -2.15 2.15
-hw m2 $yH -2.59 2.59
+hw m2 $yH -2.15 2.15
+hw m2 [expr {$yH-0.7}] -2.59 2.59
 hw m2 [expr {$yH+0.7}] -1.01 1.58
 hw m2 [expr {$yH+2.5}] -2.37 2.37
 hw m2 [expr {$yH+3.1}] -0.79 0.79
-via -1.58 $yI m2 m3
+via -1.58 [expr {$yI-0.7}] m2 m3
 via  1.58 [expr {$yI+0.7}] m2 m3
-via -1.58 $yH m2 m3
+via -1.58 [expr {$yH-0.7}] m2 m3
 via  1.58 [expr {$yH+0.7}] m2 m3
 pin in_p m2 -3.39 [expr {$yI-2.95}]
 pin in_n m2 -1.29 [expr {$yI-2.35}]
@@ -414,8 +415,8 @@ pin ro_n m3  2.4 [expr {$yR+1.2}] 0
 # ----------------------------------------------------------------------------
 # The latch pfets sit in the row above the precharge and the nfets above
 # them; gates and drains cross the channel between the two rows.
-set yq  [expr {$yL+3.0}]
-set yqb [expr {$yL+3.6}]
+set yq  [expr {$yL+2.8}]
+set yqb [expr {$yL+3.3}]
 foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
     # gates from the pfet's top contact to the nfet's bottom contact
     foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
@@ -434,14 +435,15 @@ foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
     r m1 [expr {$s*5.53}] [expr {$yro-0.16}] [expr {$s*5.78}] [expr {$yro+0.16}]
     via [expr {$s*5.78}] $yro m1 m3
 
-    # drains across the channel: s, sb and the latch output
+    # drains across the channel: s, sb and the latch output, each run
+    # 0.12 um off its strip so that it does not overlap its own gate
     foreach c {5.31 3.73 2.15} yn {0 -0.2 -0.4} gate {4.2 2.62 {}} {
-        set x [expr {$s*$c}]
-        via $x [expr {$yL+0.3}] m1 m2
-        via $x [expr {$yN+$yn}] m1 m2
+        set x [expr {$s*($c-0.12)}]
+        via [expr {$s*$c}] [expr {$yL+0.3}] m1 m2
+        via [expr {$s*$c}] [expr {$yN+$yn}] m1 m2
         vw m2 $x [expr {$yL+0.3}] [expr {$yN+$yn}]
         if {$gate ne ""} {
-            set yg [expr {$yL+2.4}]
+            set yg $yro
             hw m2 $yg $x [expr {$s*$gate}]
             r m1 [expr {$s*($gate-0.25)}] [expr {$yg-0.16}] [expr {$s*$gate}] [expr {$yg+0.16}]
             via [expr {$s*$gate}] $yg m1 m2
@@ -449,7 +451,7 @@ foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
     }
 
     # NAND output to the other NAND's second gate
-    hw m2 $own [expr {$s*2.15}] [expr {-$s*0.54}]
+    hw m2 $own [expr {$s*2.03}] [expr {-$s*0.54}]
     r m1 [expr {-$s*0.79}] [expr {$own-0.16}] [expr {-$s*0.54}] [expr {$own+0.16}]
     via [expr {-$s*0.54}] $own m1 m2
 
