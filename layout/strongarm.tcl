@@ -204,8 +204,8 @@ for {set k 0} {$k < 7} {incr k} {
         via [expr {$s*$stackx}] $yc m2 m4
         hw m4 $yc [expr {$s*$stackx}] [expr {$s*($capx+5.2)}] 0.5
     }
-    pin tp$k m2 -$stackx [expr {$capl+$k*$pitch}]
-    pin tn$k m2 $stackx [expr {$capr+$k*$pitch}]
+    pin tp$k m2 [expr {0.6-$stackx}] [expr {$capl+$k*$pitch}]
+    pin tn$k m2 [expr {$stackx-0.6}] [expr {$capr+$k*$pitch}]
 
     # varactor gates to the drain node buses
     set gl [expr {$y+$wl+0.75}]
