@@ -124,3 +124,126 @@ ss_cold     40.8 mV       1.40 mV
 ff_rc_high  57.9 mV       1.70 mV
 sf          62.1 mV       1.80 mV
 ==========  ============  =============
+
+9. Layout
+=========
+
+The slicer is drawn by ``layout/strongarm.tcl`` from Magic's sky130 device
+generators, and ``make layout`` writes ``build/layout/strongarm.gds`` and
+``doc/plots/strongarm_layout.png``. The varactor rows are packed by size at
+the bottom of the middle column, the core rows sit above them, and the MIM
+columns flank both. DRC, LVS and extraction were run with ``signoff run
+signoff/strongarm.toml --only drc,lvs,pex``. The notes below give each
+failure met while drawing it.
+
+9.1 Devices placed nowhere
+--------------------------
+
+In batch mode ``magic::gencell_makecell`` leaves the box tool in the cell
+it has just generated, so a ``getcell`` into the top cell placed nothing
+("The box is in cell ..., not in the edit cell"). The script now generates
+every device cell first and only then loads the top cell and places the
+instances.
+
+9.2 Off-grid via centres
+------------------------
+
+A varactor placed at the half height its width gives (0.9475 um for
+0.635 um) put its ring via off the 5 nm grid. Magic then reported two
+problems when it wrote the GDS, and its DRC reported via1 enclosure
+errors. The varactors are now placed by the bottom of their guard ring,
+read from each cell's FIXED_BBOX, and via centres are rounded to 10 nm.
+
+9.3 Unused gate contacts
+------------------------
+
+The generator's gate contact carries 0.067 um2 of metal1, less than the
+0.083 um2 of met1.6, so every contact left unwired was a DRC error. Each
+one is grown to 0.093 um2 away from the channel. A width written as ``1``
+was divided to 0 by Tcl's integer arithmetic and misplaced one of these
+fills, so the widths in the script are written as ``1.0``.
+
+9.4 Well notches, wire corners and the MIM's metal3 rule
+--------------------------------------------------------
+
+Pfets of different widths left notches in the n-well narrower than the
+1.27 um of nwell.2a, so one n-well rectangle now covers both pfet rows.
+L-shaped metal3 and metal4 wires left 0.1 um corners (met3.1, met4.1), and
+via pads on a 0.4 um bus left 0.27 um notches (met3.2). These wires now
+have square ends, and the output buses are as wide as their via pads. The
+line stacks first stood 0.65 um from a capm edge, where capm.11 asks 1.34 um
+for unrelated metal3, so they now stand outside the MIM columns at the
+block edges.
+
+9.5 Via pads beside a joined gate
+---------------------------------
+
+A 0.32 um metal1 pad on a drain strip came 0.11 um from the metal1 that
+joins the two fingers of a precharge pfet (met1.2). Via1 pads on strips
+are now 0.26 um across the strip and 0.32 um along it.
+
+9.6 Varactor widths rounded by the generator
+--------------------------------------------
+
+The generator centres a device and rounds its width to 10 nm, so the
+0.635, 1.345 and 3.485 um varactors came out 5 nm wide. LVS allows 1%, but
+the trim weights rest on these widths. After flattening, the script
+removes the bottom 5 nm of their diffusion and keeps the gate poly there,
+and extraction gives the schematic's w, ad and pd.
+
+9.7 Port labels moved onto vias
+-------------------------------
+
+Magic moved the tp and tn labels from metal2 to via2, because they sat on
+the line stacks. They now sit on the metal2 segments next to the stacks.
+
+9.8 Decision time on the extracted netlist
+------------------------------------------
+
+The first layout placed one varactor row at each MIM row, which made
+each drain node bus about 100 um long, and drew the latch beside the
+core, which made q and qb about 25 um long. The varactor rows are now
+packed by size under the core, and the latch has two rows of its own above
+the precharge row. The table below gives the decision time of ``signoff run
+signoff/strongarm.toml`` and the wiring capacitance of four nets. The
+schematic line is the schematic with its former estimated wire loads.
+
+====================  ======  ======  ======  =======  =======  =======  =======
+Netlist               tt      ss      ff      di_p     ro_p     s_p      q
+====================  ======  ======  ======  =======  =======  =======  =======
+Schematic             267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF
+First layout          386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
+Present layout        366 ps  none    287 ps  23.0 fF  8.9 fF   3.1 fF   4.3 fF
+====================  ======  ======  ======  =======  =======  =======  =======
+
+At ss the bench finds no output edge. Its input step at 1.0 ns comes about
+50 ps after the clock edge that is meant to preset the latch with the
+opposite decision, and with the added drain node load that evaluation
+already follows the new input, so the measured one moves neither q nor
+qb. The schematic shows the same race. With 8 fF instead of 4 fF on each
+drain node it also gives no value at ss, while 6 fF gives 349 ps. The
+bench was not changed. In a copy of it with the input step at 1.5 ns, the
+present layout gives 486 ps at ss, above the 450 ps limit, and the same
+figures at tt and ff.
+
+The table below gives the ss figure of that copy with the extracted
+capacitance of one group of nets removed at a time, which shows where the
+delay was added.
+
+=========================  ==========
+Capacitance removed        ss
+=========================  ==========
+None                       486 ps
+di_p, di_n                 430 ps
+ro_p, ro_n                 435 ps
+s_p, s_n                   442 ps
+sb_p, sb_n                 457 ps
+q, qb                      467 ps
+ck                         467 ps
+src                        469 ps
+All wiring                 322 ps
+=========================  ==========
+
+The first inverters are small on purpose (note on the output latch in
+``cells/strongarm.sp``), so each femtofarad on s_p or s_n costs about
+15 ps at ss. The ss figure remains open.
