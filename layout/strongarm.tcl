@@ -316,15 +316,15 @@ foreach s {-1 1} {
     via [expr {$s*7.4}] $yI m2 m3
 }
 
-# tracks over the pairs
+# tracks over the pairs, both drain tracks of equal length
 hw m2 $yI -3.63 3.63
 hw m2 [expr {$yI-0.7}] -3.15 3.15
-hw m2 [expr {$yI+0.7}] -1.05 1.58
+hw m2 [expr {$yI+0.7}] -3.15 3.15
 hw m2 [expr {$yI-2.95}] -3.39 3.39
 hw m2 [expr {$yI-2.35}] -1.29 1.29
 hw m2 $yH -2.15 2.15
 hw m2 [expr {$yH-0.7}] -2.59 2.59
-hw m2 [expr {$yH+0.7}] -1.01 1.58
+hw m2 [expr {$yH+0.7}] -2.59 2.59
 hw m2 [expr {$yH+2.5}] -2.37 2.37
 hw m2 [expr {$yH+3.1}] -0.79 0.79
 via -1.58 [expr {$yI-0.7}] m2 m3
@@ -390,22 +390,25 @@ hw m2 $yck -3.97 3.97
 via 0 $yck m2 m3
 pin vdd m2 -6.32 [expr {$yP+2.0}]
 
-# cross-coupled gates
+# cross-coupled gates from the drain strips, one top and one bottom
+# contact for each output
 via -0.79 [expr {$yR+1.775}] m1 m2 1
-hw m2 [expr {$yR+1.775}] -0.79 2.4
-via 2.4 [expr {$yR+1.775}] m2 m3
+via 1.01 [expr {$yR+1.35}] m1 m2
+vw m2 1.01 [expr {$yR+1.35}] [expr {$yR+1.775}] 0.32
+hw m2 [expr {$yR+1.775}] -0.79 1.01
 via 0.79 [expr {$yR-1.775}] m1 m2 1
-hw m2 [expr {$yR-1.775}] -2.4 0.79
-via -2.4 [expr {$yR-1.775}] m2 m3
-via -0.79 [expr {$yP+1.07}] m1 m2 1
-hw m2 [expr {$yP+1.07}] -0.79 2.4
-via 2.4 [expr {$yP+1.07}] m2 m3
-via 0.79 [expr {$yP-1.07}] m1 m2 1
-hw m2 [expr {$yP-1.07}] -2.4 0.79
-via -2.4 [expr {$yP-1.07}] m2 m3
+via -1.01 [expr {$yR-1.35}] m1 m2
+vw m2 -1.01 [expr {$yR-1.35}] [expr {$yR-1.775}] 0.32
+hw m2 [expr {$yR-1.775}] -1.01 0.79
+via 0.79 [expr {$yP+1.07}] m1 m2 1
+vw m2 -1.01 [expr {$yP-0.3}] [expr {$yP+1.07}] 0.32
+hw m2 [expr {$yP+1.07}] -1.01 0.79
+via -0.79 [expr {$yP-1.07}] m1 m2 1
+vw m2 1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
+hw m2 [expr {$yP-1.07}] -0.79 1.01
 
 # output buses up to the latch
-vw m3 -2.4 [expr {$yR-1.775}] $yro 0.5
+vw m3 -2.4 [expr {$yR+0.6}] $yro 0.5
 vw m3  2.4 [expr {$yR+0.6}] $yro 0.5
 pin ro_p m3 -2.4 [expr {$yR+1.2}] 0
 pin ro_n m3  2.4 [expr {$yR+1.2}] 0
@@ -484,8 +487,8 @@ foreach s {-1 1} {
 }
 padfill -0.79 [expr {$yR-1.775}] -1
 padfill  0.79 [expr {$yR+1.775}] 1
-padfill -0.79 [expr {$yP-1.07}] -1
-padfill  0.79 [expr {$yP+1.07}] 1
+padfill -0.79 [expr {$yP+1.07}] 1
+padfill  0.79 [expr {$yP-1.07}] -1
 r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+2.095}]
 
 # ----------------------------------------------------------------------------
