@@ -96,7 +96,7 @@ foreach wl $large {
 set capl 3.9
 set capr 3.3
 
-set yT     [expr {[lindex $band 6] + 3.485 + 5.63}]
+set yT     [expr {[lindex $band 6] + [lindex $large 6] + 5.63}]
 set yI     [expr {$yT + 7.4}]
 set yH     [expr {$yI + 3.57}]
 set yR     [expr {$yH + 6.17}]
@@ -316,17 +316,17 @@ foreach s {-1 1} {
     via [expr {$s*7.4}] $yI m2 m3
 }
 
-# tracks over the pairs, both drain tracks of equal length
+# tracks over the pairs, each pair of tracks of equal length
 hw m2 $yI -3.63 3.63
 hw m2 [expr {$yI-0.7}] -3.15 3.15
 hw m2 [expr {$yI+0.7}] -3.15 3.15
 hw m2 [expr {$yI-2.95}] -3.39 3.39
-hw m2 [expr {$yI-2.35}] -1.29 1.29
+hw m2 [expr {$yI-2.35}] -3.39 3.39
 hw m2 $yH -2.15 2.15
 hw m2 [expr {$yH-0.7}] -2.59 2.59
 hw m2 [expr {$yH+0.7}] -2.59 2.59
 hw m2 [expr {$yH+2.5}] -2.37 2.37
-hw m2 [expr {$yH+3.1}] -0.79 0.79
+hw m2 [expr {$yH+3.1}] -2.37 2.37
 via -1.58 [expr {$yI-0.7}] m2 m3
 via  1.58 [expr {$yI+0.7}] m2 m3
 via -1.58 [expr {$yH-0.7}] m2 m3
