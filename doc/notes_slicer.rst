@@ -203,17 +203,19 @@ the line stacks. They now sit on the metal2 segments next to the stacks.
 The first layout placed one varactor row at each MIM row, which made
 each drain node bus about 100 um long, and drew the latch beside the
 core, which made q and qb about 25 um long. The varactor rows are now
-packed by size under the core, and the latch has two rows of its own above
-the precharge row. The table below gives the decision time of ``signoff run
-signoff/strongarm.toml`` and the wiring capacitance of four nets. The
-schematic line is the schematic with its former estimated wire loads.
+packed by size under the core, the latch has two rows of its own above
+the precharge row, and the wiring of the two sides is balanced to within
+0.3 fF on every net. The table below gives the decision time of
+``signoff run signoff/strongarm.toml`` and the wiring capacitance of four
+nets. The schematic line is the schematic with its former estimated wire
+loads.
 
 ====================  ======  ======  ======  =======  =======  =======  =======
 Netlist               tt      ss      ff      di_p     ro_p     s_p      q
 ====================  ======  ======  ======  =======  =======  =======  =======
 Schematic             267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF
 First layout          386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
-Present layout        366 ps  none    287 ps  23.0 fF  8.9 fF   3.1 fF   4.3 fF
+Present layout        360 ps  none    281 ps  23.0 fF  8.4 fF   3.1 fF   4.3 fF
 ====================  ======  ======  ======  =======  =======  =======  =======
 
 At ss the bench finds no output edge. Its input step at 1.0 ns comes about
@@ -223,8 +225,8 @@ already follows the new input, so the measured one moves neither q nor
 qb. The schematic shows the same race. With 8 fF instead of 4 fF on each
 drain node it also gives no value at ss, while 6 fF gives 349 ps. The
 bench was not changed. In a copy of it with the input step at 1.5 ns, the
-present layout gives 486 ps at ss, above the 450 ps limit, and the same
-figures at tt and ff.
+present layout gives 475 ps at ss, above the 450 ps limit, and 360 ps at
+tt and 284 ps at ff.
 
 The table below gives the ss figure of that copy with the extracted
 capacitance of one group of nets removed at a time, which shows where the
@@ -233,17 +235,17 @@ delay was added.
 =========================  ==========
 Capacitance removed        ss
 =========================  ==========
-None                       486 ps
-di_p, di_n                 430 ps
-ro_p, ro_n                 435 ps
-s_p, s_n                   442 ps
-sb_p, sb_n                 457 ps
-q, qb                      467 ps
-ck                         467 ps
-src                        469 ps
+None                       475 ps
+di_p, di_n                 424 ps
+ro_p, ro_n                 432 ps
+s_p, s_n                   432 ps
+sb_p, sb_n                 446 ps
+q, qb                      456 ps
+ck                         462 ps
+src                        460 ps
 All wiring                 322 ps
 =========================  ==========
 
 The first inverters are small on purpose (note on the output latch in
 ``cells/strongarm.sp``), so each femtofarad on s_p or s_n costs about
-15 ps at ss. The ss figure remains open.
+14 ps at ss. The ss figure remains open.
