@@ -204,8 +204,8 @@ The first layout placed one varactor row at each MIM row, which made
 each drain node bus about 100 um long, and drew the latch beside the
 core, which made q and qb about 25 um long. The varactor rows are now
 packed by size under the core, the latch has two rows of its own above
-the precharge row, and the wiring of the two sides is balanced to within
-0.3 fF on every net. The table below gives the decision time of
+the precharge row, and the wiring of each net is within 0.35 fF of its
+counterpart on the other side. The table below gives the decision time of
 ``signoff run signoff/strongarm.toml`` and the wiring capacitance of four
 nets. The schematic line is the schematic with its former estimated wire
 loads.
