@@ -101,10 +101,10 @@ set yI     [expr {$yT + 7.4}]
 set yH     [expr {$yI + 3.57}]
 set yR     [expr {$yH + 6.17}]
 set yP     [expr {$yR + 5.35}]
-set yL     [expr {$yP + 4.0}]
-set yN     [expr {$yL + 5.0}]
+set yL     [expr {$yP + 5.68}]
+set yN     [expr {$yL + 1.2}]
 set yck    [expr {$yR + 2.9}]
-set yro    [expr {$yL + 2.3}]
+set yro    [expr {$yL + 0.1}]
 
 # ----------------------------------------------------------------------------
 # Trim varactors and line decoupling
@@ -113,8 +113,8 @@ for {set k 0} {$k < 7} {incr k} {
     set y [lindex $band $k]
     set wl [lindex $large $k]
     foreach s {-1 1} side {p n} {
-        nmos vl_$side$k $wl 1 [expr {$s*2.37}] $y [flip $s] botc 0 viagl 100
-        nmos vs_$side$k 0.42 1 [expr {$s*0.79}] $y [flip $s] botc 0
+        nmos vl_$side$k $wl 1 [expr {$s*2.37}] [list bottom $y] [flip $s] botc 0 viagl 100
+        nmos vs_$side$k 0.42 1 [expr {$s*0.79}] [list bottom $y] [flip $s] botc 0
     }
     dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$capl+$k*$pitch}] 0 w 10 l 10
     dev c_tn$k cap_mim_m3_1 $capx [expr {$capr+$k*$pitch}] h w 10 l 10
@@ -142,14 +142,14 @@ foreach s {-1 1} side {p n} {
     pmos rp_$side   1.5  1 [expr {$s*0.79}] $yP [flip $s] viagr 100
     pmos pr_$side   1    1 [expr {$s*2.37}] $yP [flip $s] viagr 100
     pmos pd_$side   1.5  2 [expr {$s*4.21}] $yP [flip [expr {-$s}]] viagr 100
-    pmos nand_pb_$side 2.0  1 [expr {$s*0.79}] $yL [flip $s] viagr 100
-    pmos nand_pa_$side 2.0  1 [expr {$s*2.37}] $yL [flip [expr {-$s}]] viagr 100
-    pmos inv_b${side}_p 2.0  1 [expr {$s*3.95}] $yL [flip [expr {-$s}]] viagr 100
-    pmos inv_a${side}_p 1.26 1 [expr {$s*5.53}] $yL [flip [expr {-$s}]] viagr 100
-    nmos nand_nb_$side 2.0  1 [expr {$s*0.79}] $yN [flip $s] viagr 100
-    nmos nand_na_$side 2.0  1 [expr {$s*2.37}] $yN [flip [expr {-$s}]]
-    nmos inv_b${side}_n 1.0  1 [expr {$s*3.95}] $yN [flip [expr {-$s}]] viagr 100
-    nmos inv_a${side}_n 0.42 1 [expr {$s*5.53}] $yN [flip [expr {-$s}]] viagr 100
+    pmos nand_pb_$side 2.0  1 [expr {$s*0.79}] [list top $yL] [flip $s] viagr 100
+    pmos nand_pa_$side 2.0  1 [expr {$s*2.37}] [list top $yL] [flip [expr {-$s}]] viagr 100
+    pmos inv_b${side}_p 2.0  1 [expr {$s*3.95}] [list top $yL] [flip [expr {-$s}]] viagr 100
+    pmos inv_a${side}_p 1.26 1 [expr {$s*5.53}] [list top $yL] [flip [expr {-$s}]] viagr 100
+    nmos nand_nb_$side 2.0  1 [expr {$s*0.79}] [list bottom $yN] [flip $s] viagr 100
+    nmos nand_na_$side 2.0  1 [expr {$s*2.37}] [list bottom $yN] [flip [expr {-$s}]]
+    nmos inv_b${side}_n 1.0  1 [expr {$s*3.95}] [list bottom $yN] [flip [expr {-$s}]] viagr 100
+    nmos inv_a${side}_n 0.42 1 [expr {$s*5.53}] [list bottom $yN] [flip [expr {-$s}]] viagr 100
 }
 
 # ----------------------------------------------------------------------------
@@ -164,12 +164,13 @@ foreach d $devices {
 load strongarm_tree
 box values 0 0 0 0
 
-# varactors are given by the bottom of their guard ring, so that a row of
-# different widths shares one ring line (FIXED_BBOX is in 5 nm units)
+# a device given by the bottom or top of its guard ring shares that ring
+# line with the rest of its row whatever its width (FIXED_BBOX is in 5 nm)
 foreach d $devices {
     lassign $d name device x y orient params
-    if {[string match v?_* $name]} {
-        set y [expr {$y + 0.005*[lindex [cellname list property $cell($device$params) FIXED_BBOX] 3]}]
+    if {[llength $y] == 2} {
+        set half [expr {0.005*[lindex [cellname list property $cell($device$params) FIXED_BBOX] 3]}]
+        set y [expr {[lindex $y 0] eq "bottom" ? [lindex $y 1]+$half : [lindex $y 1]-$half}]
     }
     box position [um $x] [um $y]
     getcell $cell($device$params) $orient child 0 0
@@ -383,8 +384,8 @@ foreach s {-1 1} {
     # vdd from the precharge ring to the latch ring
     via [expr {$s*5.26}] [expr {$yP+0.9}] m1 m2
     hw m2 [expr {$yP+0.9}] [expr {$s*5.26}] [expr {$s*6.32}]
-    vw m2 [expr {$s*6.32}] [expr {$yP+0.9}] $yL
-    via [expr {$s*6.32}] $yL m1 m2
+    vw m2 [expr {$s*6.32}] [expr {$yP+0.9}] [expr {$yL-1.46}]
+    via [expr {$s*6.32}] [expr {$yL-1.46}] m1 m2
 }
 hw m2 $yck -3.97 3.97
 via 0 $yck m2 m3
@@ -417,20 +418,21 @@ pin ro_n m3  2.4 [expr {$yR+1.2}] 0
 # Output latch
 # ----------------------------------------------------------------------------
 # The latch pfets sit in the row above the precharge and the nfets above
-# them; gates and drains cross the channel between the two rows.
-set yq  [expr {$yL+2.8}]
-set yqb [expr {$yL+3.3}]
+# them, each row lined up on the ring next to the channel between them;
+# gates and drains cross that channel.
+set yq  [expr {$yL+0.6}]
+set yqb [expr {$yL+1.1}]
 foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
     # gates from the pfet's top contact to the nfet's bottom contact
     foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
         set x [expr {$s*$c}]
-        r m1 [expr {$x-0.145}] [expr {$yL+$wp/2+0.205}] [expr {$x+0.145}] [expr {$yN-$wn/2-0.16}]
+        r m1 [expr {$x-0.145}] [expr {$yL-0.625}] [expr {$x+0.145}] [expr {$yN+0.625}]
     }
 
     # supply strips to the guard rings
     foreach c {0.57 2.59 4.17 5.75} ring {0 3.16 4.74 6.32} wp {2.0 2.0 2.0 1.26} wn {2.0 0 1.0 0.42} {
-        r m1 [expr {$s*$c}] [expr {$yL-$wp/2}] [expr {$s*$ring}] [expr {$yL+$wp/2}]
-        if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN-$wn/2}] [expr {$s*$ring}] [expr {$yN+$wn/2}] }
+        r m1 [expr {$s*$c}] [expr {$yL-0.83-$wp}] [expr {$s*$ring}] [expr {$yL-0.83}]
+        if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN+0.785}] [expr {$s*$ring}] [expr {$yN+0.785+$wn}] }
     }
 
     # output bus to the first inverter
@@ -440,11 +442,11 @@ foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
 
     # drains across the channel: s, sb and the latch output, each run
     # 0.12 um off its strip so that it does not overlap its own gate
-    foreach c {5.31 3.73 2.15} yn {0 -0.2 -0.4} gate {4.2 2.62 {}} {
+    foreach c {5.31 3.73 2.15} gate {4.2 2.62 {}} {
         set x [expr {$s*($c-0.12)}]
-        via [expr {$s*$c}] [expr {$yL+0.3}] m1 m2
-        via [expr {$s*$c}] [expr {$yN+$yn}] m1 m2
-        vw m2 $x [expr {$yL+0.3}] [expr {$yN+$yn}]
+        via [expr {$s*$c}] [expr {$yL-0.99}] m1 m2
+        via [expr {$s*$c}] [expr {$yN+0.945}] m1 m2
+        vw m2 $x [expr {$yL-0.99}] [expr {$yN+0.945}]
         if {$gate ne ""} {
             set yg $yro
             hw m2 $yg $x [expr {$s*$gate}]
@@ -459,16 +461,16 @@ foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
     via [expr {-$s*0.54}] $own m1 m2
 
     # second pfet of the NAND and the nfet stack
-    via [expr {$s*1.01}] [expr {$yL+0.3}] m1 m2
-    hw m2 [expr {$yL+0.3}] [expr {$s*1.01}] [expr {$s*2.15}]
-    via [expr {$s*1.01}] [expr {$yN+0.4}] m1 m2
-    via [expr {$s*2.59}] [expr {$yN+0.4}] m1 m2
-    hw m2 [expr {$yN+0.4}] [expr {$s*1.01}] [expr {$s*2.59}]
+    via [expr {$s*1.01}] [expr {$yL-0.99}] m1 m2
+    hw m2 [expr {$yL-0.99}] [expr {$s*1.01}] [expr {$s*2.15}]
+    via [expr {$s*1.01}] [expr {$yN+1.9}] m1 m2
+    via [expr {$s*2.59}] [expr {$yN+1.9}] m1 m2
+    hw m2 [expr {$yN+1.9}] [expr {$s*1.01}] [expr {$s*2.59}]
 
     # nfet ring to the vss sheet
-    via [expr {$s*6.32}] $yN m1 m2
-    hw m2 $yN [expr {$s*6.32}] [expr {$s*7.4}]
-    via [expr {$s*7.4}] $yN m2 m3
+    via [expr {$s*6.32}] [expr {$yN+1.0}] m1 m2
+    hw m2 [expr {$yN+1.0}] [expr {$s*6.32}] [expr {$s*7.4}]
+    via [expr {$s*7.4}] [expr {$yN+1.0}] m2 m3
 }
 pin q m2 -1.3 $yq
 pin qb m2 1.3 $yqb
@@ -481,15 +483,15 @@ foreach s {-1 1} {
     padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
     padfill [expr {$s*2.37}] [expr {$yP+0.82}] 1
     foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
-        padfill [expr {$s*$c}] [expr {$yL-$wp/2-0.32}] -1
-        padfill [expr {$s*$c}] [expr {$yN+$wn/2+0.275}] 1
+        padfill [expr {$s*$c}] [expr {$yL-$wp-1.15}] -1
+        padfill [expr {$s*$c}] [expr {$yN+$wn+1.06}] 1
     }
 }
 padfill -0.79 [expr {$yR-1.775}] -1
 padfill  0.79 [expr {$yR+1.775}] 1
 padfill -0.79 [expr {$yP+1.07}] 1
 padfill  0.79 [expr {$yP-1.07}] -1
-r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+2.095}]
+r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+0.265}]
 
 # ----------------------------------------------------------------------------
 # Flatten and write
