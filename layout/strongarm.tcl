@@ -102,9 +102,8 @@ set yH     [expr {$yI + 3.57}]
 set yR     [expr {$yH + 6.17}]
 set yP     [expr {$yR + 5.35}]
 set yL     [expr {$yP + 5.68}]
-set yN     [expr {$yL + 1.2}]
+set yN     [expr {$yL + 0.7}]
 set yck    [expr {$yR + 2.9}]
-set yro    [expr {$yL + 0.1}]
 
 # ----------------------------------------------------------------------------
 # Trim varactors and line decoupling
@@ -409,8 +408,8 @@ vw m2 1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
 hw m2 [expr {$yP-1.07}] -0.79 1.01
 
 # output buses up to the latch
-vw m3 -2.4 [expr {$yR+0.6}] $yro 0.5
-vw m3  2.4 [expr {$yR+0.6}] $yro 0.5
+vw m3 -2.4 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
+vw m3  2.4 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
 pin ro_p m3 -2.4 [expr {$yR+1.2}] 0
 pin ro_n m3  2.4 [expr {$yR+1.2}] 0
 
@@ -419,10 +418,11 @@ pin ro_n m3  2.4 [expr {$yR+1.2}] 0
 # ----------------------------------------------------------------------------
 # The latch pfets sit in the row above the precharge and the nfets above
 # them, each row lined up on the ring next to the channel between them;
-# gates and drains cross that channel.
-set yq  [expr {$yL+0.6}]
-set yqb [expr {$yL+1.1}]
-foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
+# gates and drains cross that channel. q crosses to the other NAND on
+# metal2 and qb on metal3, so both fit one channel level.
+set yhop [expr {$yL+0.1}]
+set yq   [expr {$yL+0.6}]
+foreach s {-1 1} {
     # gates from the pfet's top contact to the nfet's bottom contact
     foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
         set x [expr {$s*$c}]
@@ -435,10 +435,9 @@ foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
         if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN+0.785}] [expr {$s*$ring}] [expr {$yN+0.785+$wn}] }
     }
 
-    # output bus to the first inverter
-    hw m3 $yro [expr {$s*2.4}] [expr {$s*5.78}] 0.4
-    r m1 [expr {$s*5.53}] [expr {$yro-0.16}] [expr {$s*5.78}] [expr {$yro+0.16}]
-    via [expr {$s*5.78}] $yro m1 m3
+    # output bus to the first inverter's pfet, below its row
+    hw m3 [expr {$yL-2.41}] [expr {$s*2.4}] [expr {$s*5.53}] 0.4
+    via [expr {$s*5.53}] [expr {$yL-2.41}] m1 m3
 
     # drains across the channel: s, sb and the latch output, each run
     # 0.12 um off its strip so that it does not overlap its own gate
@@ -448,17 +447,19 @@ foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
         via [expr {$s*$c}] [expr {$yN+0.945}] m1 m2
         vw m2 $x [expr {$yL-0.99}] [expr {$yN+0.945}]
         if {$gate ne ""} {
-            set yg $yro
-            hw m2 $yg $x [expr {$s*$gate}]
-            r m1 [expr {$s*($gate-0.25)}] [expr {$yg-0.16}] [expr {$s*$gate}] [expr {$yg+0.16}]
-            via [expr {$s*$gate}] $yg m1 m2
+            hw m2 $yhop $x [expr {$s*$gate}]
+            r m1 [expr {$s*($gate-0.25)}] [expr {$yhop-0.16}] [expr {$s*$gate}] [expr {$yhop+0.16}]
+            via [expr {$s*$gate}] $yhop m1 m2
         }
     }
 
     # NAND output to the other NAND's second gate
-    hw m2 $own [expr {$s*2.03}] [expr {-$s*0.54}]
-    r m1 [expr {-$s*0.79}] [expr {$own-0.16}] [expr {-$s*0.54}] [expr {$own+0.16}]
-    via [expr {-$s*0.54}] $own m1 m2
+    set y [expr {$s < 0 ? $yq : $yhop}]
+    set top [expr {$s < 0 ? "m2" : "m3"}]
+    if {$s > 0} { via [expr {$s*2.03}] $y m2 m3 }
+    hw $top $y [expr {$s*2.03}] [expr {-$s*0.54}] [expr {$s < 0 ? 0.26 : 0.4}]
+    r m1 [expr {-$s*0.79}] [expr {$y-0.16}] [expr {-$s*0.54}] [expr {$y+0.16}]
+    via [expr {-$s*0.54}] $y m1 $top
 
     # second pfet of the NAND and the nfet stack
     via [expr {$s*1.01}] [expr {$yL-0.99}] m1 m2
@@ -473,7 +474,7 @@ foreach s {-1 1} own [list $yq $yqb] other [list $yqb $yq] {
     via [expr {$s*7.4}] [expr {$yN+1.0}] m2 m3
 }
 pin q m2 -1.3 $yq
-pin qb m2 1.3 $yqb
+pin qb m3 1.3 $yhop
 
 # ----------------------------------------------------------------------------
 # Unused gate contacts and the pfet well
@@ -483,7 +484,7 @@ foreach s {-1 1} {
     padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
     padfill [expr {$s*2.37}] [expr {$yP+0.82}] 1
     foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
-        padfill [expr {$s*$c}] [expr {$yL-$wp-1.15}] -1
+        if {$c != 5.53} { padfill [expr {$s*$c}] [expr {$yL-$wp-1.15}] -1 }
         padfill [expr {$s*$c}] [expr {$yN+$wn+1.06}] 1
     }
 }
