@@ -353,18 +353,19 @@ foreach s {-1 1} {
     hw m2 [expr {$yR-0.6}] [expr {$s*1.58}] [expr {$s*0.57}]
     via [expr {$s*1.58}] [expr {$yR-0.6}] m2 m3
 
-    # precharge: drains, vdd and clock gates
-    via [expr {$s*4.69}] [expr {$yP+0.3}] m1 m2
-    via [expr {$s*3.73}] [expr {$yP+0.3}] m1 m2
-    hw m2 [expr {$yP+0.3}] [expr {$s*4.69}] [expr {$s*1.58}]
+    # precharge: drains, vdd and clock gates; the drain node precharge
+    # takes its middle strip as drain, as the schematic's ad assumes
+    via [expr {$s*4.21}] [expr {$yP+0.3}] m1 m2
+    hw m2 [expr {$yP+0.3}] [expr {$s*4.21}] [expr {$s*1.58}]
     via [expr {$s*1.58}] [expr {$yP+0.3}] m2 m3
     via [expr {$s*2.59}] [expr {$yP-0.3}] m1 m2
     via [expr {$s*1.01}] [expr {$yP-0.3}] m1 m2
     hw m2 [expr {$yP-0.3}] [expr {$s*2.59}] [expr {$s*1.01}]
     via [expr {$s*2.4}] [expr {$yP-0.3}] m2 m3
-    via [expr {$s*4.21}] [expr {$yP-0.3}] m1 m2
-    via [expr {$s*5.26}] [expr {$yP-0.3}] m1 m2
-    hw m2 [expr {$yP-0.3}] [expr {$s*5.26}] [expr {$s*4.21}]
+    via [expr {$s*4.69}] [expr {$yP-0.3}] m1 m2
+    via [expr {$s*3.73}] [expr {$yP-0.3}] m1 m2
+    hw m2 [expr {$yP-0.3}] [expr {$s*4.69}] [expr {$s*3.73}]
+    r m1 [expr {$s*4.69}] [expr {$yP-0.75}] [expr {$s*5.26}] [expr {$yP+0.75}]
     r m1 [expr {$s*2.15}] [expr {$yP-0.5}] [expr {$s*1.58}] [expr {$yP+0.5}]
     r m1 [expr {$s*0.57}] [expr {$yP-0.75}] 0 [expr {$yP+0.75}]
 
