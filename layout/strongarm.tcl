@@ -347,8 +347,8 @@ vw m1 0 [expr {$yH+1.785}] [expr {$yR-2.285}] 0.29
 foreach s {-1 1} {
     # own drain to the output bus, source to the drain node bus
     via [expr {$s*1.01}] [expr {$yR+0.6}] m1 m2
-    hw m2 [expr {$yR+0.6}] [expr {$s*2.4}] [expr {$s*1.01}]
-    via [expr {$s*2.4}] [expr {$yR+0.6}] m2 m3
+    hw m2 [expr {$yR+0.6}] [expr {$s*2.8}] [expr {$s*1.01}]
+    via [expr {$s*2.8}] [expr {$yR+0.6}] m2 m3
     via [expr {$s*0.57}] [expr {$yR-0.6}] m1 m2
     hw m2 [expr {$yR-0.6}] [expr {$s*1.58}] [expr {$s*0.57}]
     via [expr {$s*1.58}] [expr {$yR-0.6}] m2 m3
@@ -360,8 +360,8 @@ foreach s {-1 1} {
     via [expr {$s*1.58}] [expr {$yP+0.3}] m2 m3
     via [expr {$s*2.59}] [expr {$yP-0.3}] m1 m2
     via [expr {$s*1.01}] [expr {$yP-0.3}] m1 m2
-    hw m2 [expr {$yP-0.3}] [expr {$s*2.59}] [expr {$s*1.01}]
-    via [expr {$s*2.4}] [expr {$yP-0.3}] m2 m3
+    hw m2 [expr {$yP-0.3}] [expr {$s*2.8}] [expr {$s*1.01}]
+    via [expr {$s*2.8}] [expr {$yP-0.3}] m2 m3
     via [expr {$s*4.69}] [expr {$yP-0.3}] m1 m2
     via [expr {$s*3.73}] [expr {$yP-0.3}] m1 m2
     hw m2 [expr {$yP-0.3}] [expr {$s*4.69}] [expr {$s*3.73}]
@@ -409,10 +409,10 @@ vw m2 1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
 hw m2 [expr {$yP-1.07}] -0.79 1.01
 
 # output buses up to the latch
-vw m3 -2.4 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
-vw m3  2.4 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
-pin ro_p m3 -2.4 [expr {$yR+1.2}] 0
-pin ro_n m3  2.4 [expr {$yR+1.2}] 0
+vw m3 -2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
+vw m3  2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
+pin ro_p m3 -2.8 [expr {$yR+1.2}] 0
+pin ro_n m3  2.8 [expr {$yR+1.2}] 0
 
 # ----------------------------------------------------------------------------
 # Output latch
@@ -437,7 +437,7 @@ foreach s {-1 1} {
     }
 
     # output bus to the first inverter's pfet, below its row
-    hw m3 [expr {$yL-2.41}] [expr {$s*2.4}] [expr {$s*5.53}] 0.4
+    hw m3 [expr {$yL-2.41}] [expr {$s*2.8}] [expr {$s*5.53}] 0.4
     via [expr {$s*5.53}] [expr {$yL-2.41}] m1 m3
 
     # drains across the channel: s, sb and the latch output, each run
