@@ -216,7 +216,7 @@ for {set k 0} {$k < 7} {incr k} {
         hw m2 $gl [expr {$s*2.37}] [expr {$s*1.58}]
         hw m2 $gs [expr {$s*0.79}] [expr {$s*1.58}]
         vw m2 [expr {$s*1.58}] $gs $gl 0.38
-        via [expr {$s*1.58}] $gs m2 m3
+        via [expr {$s*1.58}] $gs m2 m4
     }
 
     # guard rings to the MIM sheets
@@ -233,8 +233,13 @@ r m3  $xin [expr {$capr-5.2}] [expr {$capx+5.93}] [expr {$capr+6*$pitch+5.2}]
 pin vss m3 [expr {-$xin-0.5}] [expr {$yT}]
 
 # drain node buses from the varactors to the precharge row
-vw m3 -1.58 1.17 [expr {$yP+0.3}] 0.3
-vw m3  1.58 1.17 [expr {$yP+0.3}] 0.3
+# metal4 over the varactor rows, away from their metal2 lines
+set ytop [expr {[lindex $band 6] + [lindex $large 6] + 1.6}]
+foreach s {-1 1} {
+    vw m4 [expr {$s*1.58}] 1.17 $ytop 0.3
+    via [expr {$s*1.58}] $ytop m3 m4
+    vw m3 [expr {$s*1.58}] $ytop [expr {$yP+0.3}] 0.3
+}
 pin di_p m3 -1.58 [expr {$yT}] 0
 pin di_n m3  1.58 [expr {$yT}] 0
 
