@@ -91,7 +91,7 @@ set band {}
 set y 0
 foreach wl $large {
     lappend band $y
-    set y [expr {$y + $wl + 2.6}]
+    set y [expr {$y + $wl + 2.4}]
 }
 set capl 3.9
 set capr 3.3
@@ -208,7 +208,8 @@ for {set k 0} {$k < 7} {incr k} {
     pin tn$k m2 [expr {$stackx-0.6}] [expr {$capr+$k*$pitch}]
 
     # varactor gates to the drain node buses
-    set gl [expr {$y+$wl+0.75}]
+    # gate contact row rounded up to 10 nm, away from the strips
+    set gl [expr {ceil(($y+$wl+0.75)*100-1e-6)/100.0}]
     set gs [expr {$y+1.17}]
     foreach s {-1 1} {
         via [expr {$s*2.37}] $gl m1 m2 1
