@@ -83,7 +83,7 @@ set xin    6.7
 set capx   [expr {$xin + 5.93}]
 set stackx [expr {$capx + 7.32}]
 set edge   [expr {$stackx + 0.25}]
-set pitch  11.4
+set pitch  11.2
 set large  {0.635 0.85 1.345 2.05 3.8 3.59 3.485}
 
 # varactor rows packed by size; cap rows offset so no line crosses another
@@ -93,8 +93,17 @@ foreach wl $large {
     lappend band $y
     set y [expr {$y + $wl + 2.4}]
 }
-set capl 3.9
-set capr 3.3
+set capl 4.65
+set capr 4.05
+
+# lines pass each other's cap rows under the MIM sheets on metal2
+foreach yc [list $capl $capr] off {-0.6 -1.2} {
+    for {set k 0} {$k < 7} {incr k} {
+        foreach yb $band {
+            if {abs($yc + $k*$pitch - $yb - $off) < 0.46} { error "cap row $k meets a line row" }
+        }
+    }
+}
 
 set yT     [expr {[lindex $band 6] + [lindex $large 6] + 5.63}]
 set yI     [expr {$yT + 7.4}]
@@ -207,8 +216,8 @@ for {set k 0} {$k < 7} {incr k} {
     pin tp$k m2 [expr {0.6-$stackx}] [expr {$capl+$k*$pitch}]
     pin tn$k m2 [expr {$stackx-0.6}] [expr {$capr+$k*$pitch}]
 
-    # varactor gates to the drain node buses
-    # gate contact row rounded up to 10 nm, away from the strips
+    # varactor gates to the drain node buses; the large varactors' contact
+    # row is rounded up to 10 nm, away from their strips
     set gl [expr {ceil(($y+$wl+0.75)*100-1e-6)/100.0}]
     set gs [expr {$y+1.17}]
     foreach s {-1 1} {
