@@ -86,21 +86,27 @@ set edge   [expr {$stackx + 0.25}]
 set pitch  11.2
 set large  {0.635 0.85 1.345 2.05 3.8 3.59 3.485}
 
-# varactor rows packed by size; cap rows offset so no line crosses another
+# varactor rows packed by size, each with its two lines below it; the
+# upper line alternates between tp and tn so that both drain nodes see the
+# same lines on average
 set band {}
+set tpy {}
+set tny {}
 set y 0
 foreach wl $large {
     lappend band $y
+    lappend tpy [expr {$y - ([llength $band] % 2 ? 0.6 : 1.2)}]
+    lappend tny [expr {$y - ([llength $band] % 2 ? 1.2 : 0.6)}]
     set y [expr {$y + $wl + 2.4}]
 }
-set capl 4.65
-set capr 4.05
 
 # lines pass each other's cap rows under the MIM sheets on metal2
-foreach yc [list $capl $capr] off {-0.6 -1.2} {
+set capl 4.65
+set capr 4.05
+foreach yc [list $capl $capr] lines [list $tpy $tny] {
     for {set k 0} {$k < 7} {incr k} {
-        foreach yb $band {
-            if {abs($yc + $k*$pitch - $yb - $off) < 0.46} { error "cap row $k meets a line row" }
+        foreach yb $lines {
+            if {abs($yc + $k*$pitch - $yb) < 0.46} { error "cap row $k meets a line row" }
         }
     }
 }
@@ -191,8 +197,8 @@ foreach d $devices {
 for {set k 0} {$k < 7} {incr k} {
     set y  [lindex $band $k]
     set wl [lindex $large $k]
-    set tp [expr {$y-0.6}]
-    set tn [expr {$y-1.2}]
+    set tp [lindex $tpy $k]
+    set tn [lindex $tny $k]
     set jog [expr {8.0+0.6*$k}]
 
     # lines: tp runs from vs_n to the left MIM column, tn from vs_p to the right
