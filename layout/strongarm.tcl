@@ -281,12 +281,12 @@ via 0 [expr {$yT-1.5}] m1 m2
 via 1.05 [expr {$yT-1.5}] m1 m2
 hw m2 [expr {$yT-1.5}] 0 1.05
 
-# clock trunk up to the precharge row
+# clock trunk up to the precharge row, on metal4 above src
 r m1 0.095 [expr {$yT+2.66}] 0.385 [expr {$yT+3.94}]
 r m1 -0.16 [expr {$yT+3.63}] 0.385 [expr {$yT+3.94}]
-via 0 [expr {$yT+3.785}] m1 m3
-vw m3 0 [expr {$yT+3.785}] $yck 0.3
-pin ck m3 0 [expr {$yT+4.5}]
+via 0 [expr {$yT+3.785}] m1 m4
+vw m4 0 [expr {$yT+3.785}] $yck 0.3
+pin ck m4 0 [expr {$yT+4.5}]
 
 # tail ring to input row ring
 via -0.7 [expr {$yT+3.285}] li m1
@@ -409,7 +409,7 @@ foreach s {-1 1} {
     via [expr {$s*6.32}] [expr {$yL-1.46}] m1 m2
 }
 hw m2 $yck -3.97 3.97
-via 0 $yck m2 m3
+via 0 $yck m2 m4
 pin vdd m2 -6.32 [expr {$yP+2.0}]
 
 # cross-coupled gates from the drain strips, one top and one bottom
