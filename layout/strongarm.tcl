@@ -273,7 +273,7 @@ via  0.48 [expr {$yT+1.5}] m1 m2
 hw m2 [expr {$yT+1.5}] -0.94 0.94
 foreach s {-1 1} {
     via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m3
-    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] $yH 0.4
+    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] $yH 0.3
 }
 
 # source to guard ring
