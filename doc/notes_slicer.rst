@@ -197,25 +197,49 @@ and extraction gives the schematic's w, ad and pd.
 Magic moved the tp and tn labels from metal2 to via2, because they sat on
 the line stacks. They now sit on the metal2 segments next to the stacks.
 
-9.8 Decision time on the extracted netlist
-------------------------------------------
+9.8 Lines shorted under the MIM sheets
+--------------------------------------
+
+Each line runs on metal2 under its MIM column to the row of its cap. With
+the MIM rows closed up to 11.2 um, the cap row of line 2 fell 0.23 um from
+the varactor row of line 6, the two metal2 runs overlapped, and LVS
+reported tp2 shorted to tp6 and tn2 to tn6. The DRC decks saw one shape and
+passed. The cap rows are now offset so that every cap row is at least
+0.98 um from every line row, and the script stops with an error below
+0.46 um.
+
+9.9 Via centre rounded towards a strip
+--------------------------------------
+
+A via centre of 30.905 um was rounded down to 30.90 um by floating-point
+error, which brought a large varactor's gate via pad 0.135 um from its
+strips (met1.2 in both decks). The gate via row of the large varactors is
+now rounded up to 10 nm.
+
+9.10 Decision time on the extracted netlist
+-------------------------------------------
 
 The first layout placed one varactor row at each MIM row, which made
 each drain node bus about 100 um long, and drew the latch beside the
-core, which made q and qb about 25 um long. The varactor rows are now
-packed by size under the core, the latch has two rows of its own above
-the precharge row, and the wiring of each net is within 0.35 fF of its
-counterpart on the other side. The table below gives the decision time of
-``signoff run signoff/strongarm.toml`` and the wiring capacitance of four
-nets. The schematic line is the schematic with its former estimated wire
-loads.
+core, which made q and qb about 25 um long. In the present layout the
+varactor rows are packed by size under the core, and the drain node buses
+run on metal4 over them. The latch has two rows of its own above the
+precharge row, lined up on the rings beside a 0.7 um channel, and its
+first inverters are fed from below their pfets. The clock trunk runs on
+metal4 above the src buses, the upper line of a varactor row alternates
+between tp and tn, and every net of the core is within 0.2 fF of its
+counterpart on the other side. The area is 3168 um2.
+
+The table below gives the decision time of ``signoff run
+signoff/strongarm.toml`` and the wiring capacitance of four nets. The
+schematic line is the schematic with its former estimated wire loads.
 
 ====================  ======  ======  ======  =======  =======  =======  =======
 Netlist               tt      ss      ff      di_p     ro_p     s_p      q
 ====================  ======  ======  ======  =======  =======  =======  =======
 Schematic             267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF
 First layout          386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
-Present layout        360 ps  none    281 ps  23.0 fF  8.4 fF   3.1 fF   4.3 fF
+Present layout        342 ps  none    267 ps  22.2 fF  7.4 fF   2.6 fF   3.9 fF
 ====================  ======  ======  ======  =======  =======  =======  =======
 
 At ss the bench finds no output edge. Its input step at 1.0 ns comes about
@@ -225,8 +249,8 @@ already follows the new input, so the measured one moves neither q nor
 qb. The schematic shows the same race. With 8 fF instead of 4 fF on each
 drain node it also gives no value at ss, while 6 fF gives 349 ps. The
 bench was not changed. In a copy of it with the input step at 1.5 ns, the
-present layout gives 475 ps at ss, above the 450 ps limit, and 360 ps at
-tt and 284 ps at ff.
+present layout gives 450 ps at ss, which is the limit, and 342 ps at tt
+and 270 ps at ff.
 
 The table below gives the ss figure of that copy with the extracted
 capacitance of one group of nets removed at a time, which shows where the
@@ -235,17 +259,17 @@ delay was added.
 =========================  ==========
 Capacitance removed        ss
 =========================  ==========
-None                       475 ps
-di_p, di_n                 424 ps
-ro_p, ro_n                 432 ps
-s_p, s_n                   432 ps
-sb_p, sb_n                 446 ps
-q, qb                      456 ps
-ck                         462 ps
-src                        460 ps
-All wiring                 322 ps
+None                       450 ps
+di_p, di_n                 404 ps
+ro_p, ro_n                 418 ps
+s_p, s_n                   418 ps
+sb_p, sb_n                 426 ps
+q, qb                      433 ps
+ck                         444 ps
+src                        439 ps
+All wiring                 321 ps
 =========================  ==========
 
 The first inverters are small on purpose (note on the output latch in
 ``cells/strongarm.sp``), so each femtofarad on s_p or s_n costs about
-14 ps at ss. The ss figure remains open.
+12 ps at ss. The ss figure remains open.
