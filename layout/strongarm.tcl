@@ -28,7 +28,7 @@ proc vw {layer x y1 y2 {width 0.26}} {
     r $layer [expr {$x-$width/2}] [expr {min($y1,$y2)-$e}] [expr {$x+$width/2}] [expr {max($y1,$y2)+$e}]
 }
 
-# via stack between two layers of {li m1 m2 m3 m4}; flat pads fit a gate contact
+# via stack between two of li, m1, m2, m3 and m4, flat pads for a gate contact
 proc via {x y from to {flat 0}} {
     set x [expr {round($x*100)/100.0}]
     set y [expr {round($y*100)/100.0}]
@@ -77,8 +77,8 @@ proc flip {s} { expr {$s < 0 ? 0 : "h"} }
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# MIM sheets start at xin; the top plates face the block edges, where the
-# line stacks keep the 1.34 um from capm that unrelated metal3 needs
+# The MIM sheets start at xin. The top plates face the block edges, where
+# the line stacks keep the 1.34 um from capm that unrelated metal3 needs.
 set xin    6.7
 set capx   [expr {$xin + 5.93}]
 set stackx [expr {$capx + 7.32}]
@@ -86,9 +86,9 @@ set edge   [expr {$stackx + 0.25}]
 set pitch  11.2
 set large  {0.635 0.85 1.345 2.05 3.8 3.59 3.485}
 
-# varactor rows packed by size, each with its two lines below it; the
-# upper line alternates between tp and tn so that both drain nodes see the
-# same lines on average
+# Varactor rows are packed by size, each with its two lines below it. The
+# upper line alternates between tp and tn, so that both drain nodes see
+# the same lines on average.
 set band {}
 set tpy {}
 set tny {}
@@ -111,6 +111,7 @@ foreach yc [list $capl $capr] lines [list $tpy $tny] {
     }
 }
 
+# row centres, and the ring lines either side of the latch channel
 set yT     [expr {[lindex $band 6] + [lindex $large 6] + 5.63}]
 set yI     [expr {$yT + 7.4}]
 set yH     [expr {$yI + 3.57}]
@@ -141,29 +142,31 @@ for {set k 0} {$k < 7} {incr k} {
 nmos tail 5 2 0 $yT 0 viagr 100
 
 # input pair ABBA and threshold pair CDDC, dummies at the row ends
-foreach s {-1 1} {
-    nmos in_p_[expr {$s+1}] 2 2 [expr {$s*3.15}] $yI [flip $s]
-    nmos in_n_[expr {$s+1}] 2 2 [expr {$s*1.05}] $yI [flip $s]
-    nmos dummy_i[expr {$s+1}] 2 1 [expr {$s*4.99}] $yI [flip $s] viagl 100
-    nmos th_n_[expr {$s+1}] 2 1 [expr {$s*2.37}] $yH [flip $s]
-    nmos th_p_[expr {$s+1}] 2 1 [expr {$s*0.79}] $yH [flip $s]
-    nmos dummy_h[expr {$s+1}] 2 1 [expr {$s*3.95}] $yH [flip $s] viagl 100
+foreach s {-1 1} i {0 2} {
+    nmos in_p_$i     2 2 [expr {$s*3.15}] $yI [flip $s]
+    nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [flip $s]
+    nmos dummy_i$i   2 1 [expr {$s*4.99}] $yI [flip $s] viagl 100
+    nmos th_n_$i     2 1 [expr {$s*2.37}] $yH [flip $s]
+    nmos th_p_$i     2 1 [expr {$s*0.79}] $yH [flip $s]
+    nmos dummy_h$i   2 1 [expr {$s*3.95}] $yH [flip $s] viagl 100
 }
 
 # regenerative pair, precharge and latch, p side left and n side right
 foreach s {-1 1} side {p n} {
-    nmos rn_$side   3    1 [expr {$s*0.79}] $yR [flip $s]
-    pmos rp_$side   1.5  1 [expr {$s*0.79}] $yP [flip $s] viagr 100
-    pmos pr_$side   1    1 [expr {$s*2.37}] $yP [flip $s] viagr 100
-    pmos pd_$side   1.5  2 [expr {$s*4.21}] $yP [flip [expr {-$s}]] viagr 100
-    pmos nand_pb_$side 2.0  1 [expr {$s*0.79}] [list top $yL] [flip $s] viagr 100
-    pmos nand_pa_$side 2.0  1 [expr {$s*2.37}] [list top $yL] [flip [expr {-$s}]] viagr 100
-    pmos inv_b${side}_p 2.0  1 [expr {$s*3.95}] [list top $yL] [flip [expr {-$s}]] viagr 100
-    pmos inv_a${side}_p 1.26 1 [expr {$s*5.53}] [list top $yL] [flip [expr {-$s}]] viagr 100
-    nmos nand_nb_$side 2.0  1 [expr {$s*0.79}] [list bottom $yN] [flip $s] viagr 100
-    nmos nand_na_$side 2.0  1 [expr {$s*2.37}] [list bottom $yN] [flip [expr {-$s}]]
-    nmos inv_b${side}_n 1.0  1 [expr {$s*3.95}] [list bottom $yN] [flip [expr {-$s}]] viagr 100
-    nmos inv_a${side}_n 0.42 1 [expr {$s*5.53}] [list bottom $yN] [flip [expr {-$s}]] viagr 100
+    set f [flip $s]
+    set g [flip [expr {-$s}]]
+    nmos rn_$side        3    1 [expr {$s*0.79}] $yR               $f
+    pmos rp_$side        1.5  1 [expr {$s*0.79}] $yP               $f viagr 100
+    pmos pr_$side        1    1 [expr {$s*2.37}] $yP               $f viagr 100
+    pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100
+    pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100
+    pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100
+    pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100
+    pmos inv_a${side}_p  1.26 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100
+    nmos nand_nb_$side   2.0  1 [expr {$s*0.79}] [list bottom $yN] $f viagr 100
+    nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g
+    nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100
+    nmos inv_a${side}_n  0.42 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100
 }
 
 # ----------------------------------------------------------------------------
@@ -201,7 +204,7 @@ for {set k 0} {$k < 7} {incr k} {
     set tn [lindex $tny $k]
     set jog [expr {8.0+0.6*$k}]
 
-    # lines: tp runs from vs_n to the left MIM column, tn from vs_p to the right
+    # tp runs from vs_n to the left MIM column and tn from vs_p to the right
     hw m2 $tp -$jog 0.95 0.32
     hw m2 $tn -0.95 $jog 0.32
     foreach x {-2.37 -0.79 0.79 2.37} line [list $tp $tn $tp $tn] {
@@ -222,8 +225,9 @@ for {set k 0} {$k < 7} {incr k} {
     pin tp$k m2 [expr {0.6-$stackx}] [expr {$capl+$k*$pitch}]
     pin tn$k m2 [expr {$stackx-0.6}] [expr {$capr+$k*$pitch}]
 
-    # varactor gates to the drain node buses; the large varactors' contact
-    # row is rounded up to 10 nm, away from their strips
+    # varactor gates to the drain node buses
+    # The large varactors' contact row is rounded up to 10 nm, away from
+    # their strips.
     set gl [expr {ceil(($y+$wl+0.75)*100-1e-6)/100.0}]
     set gs [expr {$y+1.17}]
     foreach s {-1 1} {
@@ -297,9 +301,9 @@ vw m1 -0.7 [expr {$yT+3.285}] [expr {$yI-1.785}] 0.29
 # Input and threshold pairs
 # ----------------------------------------------------------------------------
 foreach s {-1 1} {
-    # input pieces: gates joined around the outer strip, the middle strip
-    # is the drain so that the drain node carries the smaller diffusion;
-    # src runs between the two drain tracks
+    # input pieces, gates joined around the outer strip
+    # The middle strip is the drain, so that the drain node carries the
+    # smaller diffusion, and src runs between the two drain tracks.
     foreach c {3.15 1.05} drain {-0.7 0.7} track {2.95 2.35} {
         set x [expr {$s*$c}]
         set m [expr {-$s}]
@@ -314,7 +318,7 @@ foreach s {-1 1} {
         via [expr {$x+0.48}] $yI m1 m2
     }
 
-    # threshold pieces: drain, source and gate
+    # threshold pieces
     foreach c {2.37 0.79} drain {-0.7 0.7} track {2.5 3.1} {
         set x [expr {$s*$c}]
         via [expr {$x+$s*0.22}] [expr {$yH+$drain}] m1 m2
@@ -374,8 +378,9 @@ foreach s {-1 1} {
     hw m2 [expr {$yR-0.6}] [expr {$s*1.58}] [expr {$s*0.57}]
     via [expr {$s*1.58}] [expr {$yR-0.6}] m2 m3
 
-    # precharge: drains, vdd and clock gates; the drain node precharge
-    # takes its middle strip as drain, as the schematic's ad assumes
+    # precharge drains and vdd
+    # The drain node precharge takes its middle strip as drain, as the
+    # schematic's ad assumes.
     via [expr {$s*4.21}] [expr {$yP+0.3}] m1 m2
     hw m2 [expr {$yP+0.3}] [expr {$s*4.21}] [expr {$s*1.58}]
     via [expr {$s*1.58}] [expr {$yP+0.3}] m2 m3
@@ -439,8 +444,8 @@ pin ro_n m3  2.8 [expr {$yR+1.2}] 0
 # Output latch
 # ----------------------------------------------------------------------------
 # The latch pfets sit in the row above the precharge and the nfets above
-# them, each row lined up on the ring next to the channel between them;
-# gates and drains cross that channel. q crosses to the other NAND on
+# them, each row lined up on the ring next to the channel between them.
+# Gates and drains cross that channel. q crosses to the other NAND on
 # metal2 and qb on metal3, so both fit one channel level.
 set yhop [expr {$yL+0.1}]
 set yq   [expr {$yL+0.6}]
@@ -461,8 +466,9 @@ foreach s {-1 1} {
     hw m3 [expr {$yL-2.41}] [expr {$s*2.8}] [expr {$s*5.53}] 0.4
     via [expr {$s*5.53}] [expr {$yL-2.41}] m1 m3
 
-    # drains across the channel: s, sb and the latch output, each run
-    # 0.12 um off its strip so that it does not overlap its own gate
+    # drains of s, sb and the latch output across the channel
+    # Each runs 0.12 um off its strip, so that it does not overlap its own
+    # gate.
     foreach c {5.31 3.73 2.15} gate {4.2 2.62 {}} {
         set x [expr {$s*($c-0.12)}]
         via [expr {$s*$c}] [expr {$yL-0.99}] m1 m2
