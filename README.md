@@ -63,11 +63,11 @@ make lane      # the transistor lane at the typical corner, with its figures
 make check     # builds from source, runs the tests and signoff run on every configuration
 ```
 
-`make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples), `make deser-sweep` (all 64 scan offsets through the deserialiser) and `make crossed` (each block's shortest bench and the model bench at six crossed corners of process, supply, temperature and passives, from `sweeps/crossed.toml`); their results are recorded in the interpolator notes, the deserialiser timing note and `doc/crossed.rst`.
+`make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). `make layout` draws the data slicer with Magic into `build/layout/strongarm.gds` and redraws `doc/plots/strongarm_layout.png`, and `make check` runs it first, because `signoff/strongarm.toml` checks that GDS. The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples), `make deser-sweep` (all 64 scan offsets through the deserialiser) and `make crossed` (each block's shortest bench and the model bench at six crossed corners of process, supply, temperature and passives, from `sweeps/crossed.toml`); their results are recorded in the interpolator notes, the deserialiser timing note and `doc/crossed.rst`.
 
 The lane and model benches share one script, `benches/lane.py`. At each corner it measures the blocks (interpolator table of both pairs, slicer aperture, untrimmed thresholds and trim step, DAC step, single-bit response of channel and front end, and the front end's noise), writes the link model's parameter file and runs the model. As bench model it prints the jitter-tolerance, scan and DAC-reach figures. As bench lane it trains the logic on the model, takes its trims and its mean CDR code over 1024 words after lock, and runs one transient of the whole transistor lane: 290 PRBS7 bits with the scan path on for the first 180 and off for the rest, so that the supply current is measured in both modes.
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Verilator 5, Icarus Verilog, Python 3 with NumPy, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Verilator 5, Icarus Verilog, Magic, Python 3 with NumPy and KLayout's Python module, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
 
 ## 4. Layout of the repository
 
@@ -78,10 +78,11 @@ The folders are listed below.
 | `cells/` | leaf subcircuits, one block a file, and the lane's flat top level `rx_lane.sp` with its front end `rx_front.sp` |
 | `channel/` | the host channel's RLGC model and its pulse-against-S21 check |
 | `benches/` | ngspice testbenches of every block, and `lane.py`, the lane and model benches |
+| `layout/` | the Magic script that draws the data slicer from the kit's device generators |
 | `rtl/` | the lane logic in SystemVerilog |
 | `tb/` | the logic bench around the link model, the Icarus reset test and the logic's unit test |
 | `model/` | C++ measurement library, link model around the Verilated logic, and their tests |
-| `signoff/` | the locked limits, the lane's configuration and the pending list |
+| `signoff/` | the locked limits, the lane's and the drawn slicer's configurations and the pending list |
 | `sweeps/` | configurations of the sweeps that run outside CI |
 | `doc/` | logic, design review findings, design failures and block notes, timing notes and plots |
 | `tests/` | inputs that the tests use (`cases/`) and the planted faults (`faults/`) |
