@@ -117,6 +117,7 @@ set yI     [expr {$yT + 7.4}]
 set yH     [expr {$yI + 3.57}]
 set yR     [expr {$yH + 6.17}]
 set yP     [expr {$yR + 5.35}]
+set yPb    [expr {$yP - 1.58}]
 set yL     [expr {$yP + 5.68}]
 set yN     [expr {$yL + 0.7}]
 set yck    [expr {$yR + 2.9}]
@@ -152,21 +153,23 @@ foreach s {-1 1} i {0 2} {
 }
 
 # regenerative pair, precharge and latch, p side left and n side right
+# Where one gate contact is enough and the two sides use the same one, the
+# other is left out, which keeps its poly and metal off the gate's net.
 foreach s {-1 1} side {p n} {
     set f [flip $s]
     set g [flip [expr {-$s}]]
     nmos rn_$side        3    1 [expr {$s*0.79}] $yR               $f
     pmos rp_$side        1.5  1 [expr {$s*0.79}] $yP               $f viagr 100
-    pmos pr_$side        1    1 [expr {$s*2.37}] $yP               $f viagr 100
+    pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0
     pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100
-    pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100
-    pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100
-    pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100
+    pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0
+    pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100 botc 0
+    pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100 botc 0
     pmos inv_a${side}_p  1.26 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100
-    nmos nand_nb_$side   2.0  1 [expr {$s*0.79}] [list bottom $yN] $f viagr 100
-    nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g
-    nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100
-    nmos inv_a${side}_n  0.42 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100
+    nmos nand_nb_$side   2.0  1 [expr {$s*0.79}] [list bottom $yN] $f viagr 100 topc 0
+    nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g topc 0
+    nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100 topc 0
+    nmos inv_a${side}_n  0.42 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100 topc 0
 }
 
 # ----------------------------------------------------------------------------
@@ -392,7 +395,7 @@ foreach s {-1 1} {
     via [expr {$s*3.73}] [expr {$yP-0.3}] m1 m2
     hw m2 [expr {$yP-0.3}] [expr {$s*4.69}] [expr {$s*3.73}]
     r m1 [expr {$s*4.69}] [expr {$yP-0.75}] [expr {$s*5.26}] [expr {$yP+0.75}]
-    r m1 [expr {$s*2.15}] [expr {$yP-0.5}] [expr {$s*1.58}] [expr {$yP+0.5}]
+    r m1 [expr {$s*2.15}] [expr {$yPb+0.835}] [expr {$s*1.58}] [expr {$yPb+1.835}]
     r m1 [expr {$s*0.57}] [expr {$yP-0.75}] 0 [expr {$yP+0.75}]
 
     # drain node precharge gates joined around the inner strip
@@ -402,7 +405,7 @@ foreach s {-1 1} {
     r m1 [expr {$x-0.93*$s}] [expr {$yP-1.185}] [expr {$x-0.095*$s}] [expr {$yP-0.955}]
 
     # clock from the trunk, same length to both sides
-    foreach x [list [expr {$s*3.97}] [expr {$s*2.37}]] ytop [list [expr {$yP-0.955}] [expr {$yP-0.705}]] {
+    foreach x [list [expr {$s*3.97}] [expr {$s*2.37}]] ytop [list [expr {$yP-0.955}] [expr {$yPb+0.63}]] {
         r m1 [expr {$x-0.145}] [expr {$yck-0.16}] [expr {$x+0.145}] $ytop
         via $x $yck m1 m2
     }
@@ -510,11 +513,6 @@ pin qb m3 1.3 $yhop
 foreach s {-1 1} {
     padfill [expr {$s*2.37}] [expr {$yH-1.275}] -1
     padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
-    padfill [expr {$s*2.37}] [expr {$yP+0.82}] 1
-    foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
-        if {$c != 5.53} { padfill [expr {$s*$c}] [expr {$yL-$wp-1.15}] -1 }
-        padfill [expr {$s*$c}] [expr {$yN+$wn+1.06}] 1
-    }
 }
 padfill -0.79 [expr {$yR-1.775}] -1
 padfill  0.79 [expr {$yR+1.775}] 1
