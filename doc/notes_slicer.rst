@@ -225,10 +225,11 @@ core, which made q and qb about 25 um long. In the present layout the
 varactor rows are packed by size under the core, and the drain node buses
 run on metal4 over them. The latch has two rows of its own above the
 precharge row, lined up on the rings beside a 0.7 um channel, and its
-first inverters are fed from below their pfets. The clock trunk runs on
-metal4 above the src buses, the upper line of a varactor row alternates
-between tp and tn, and every net of the core is within 0.2 fF of its
-counterpart on the other side. The area is 3168 um2.
+first inverters are fed from below their pfets. The latch devices and the
+output precharge pfets carry only the gate contact they use. The clock
+trunk runs on metal4 above the src buses, the upper line of a varactor row
+alternates between tp and tn, and every net of the core is within 0.2 fF
+of its counterpart on the other side. The area is 3168 um2.
 
 The table below gives the decision time of ``signoff run
 signoff/strongarm.toml`` and the wiring capacitance of four nets. The
@@ -239,7 +240,7 @@ Netlist               tt      ss      ff      di_p     ro_p     s_p      q
 ====================  ======  ======  ======  =======  =======  =======  =======
 Schematic             267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF
 First layout          386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
-Present layout        342 ps  none    267 ps  22.2 fF  7.4 fF   2.6 fF   3.9 fF
+Present layout        336 ps  none    262 ps  22.2 fF  7.2 fF   2.2 fF   3.5 fF
 ====================  ======  ======  ======  =======  =======  =======  =======
 
 At ss the bench finds no output edge. Its input step at 1.0 ns comes about
@@ -249,8 +250,8 @@ already follows the new input, so the measured one moves neither q nor
 qb. The schematic shows the same race. With 8 fF instead of 4 fF on each
 drain node it also gives no value at ss, while 6 fF gives 349 ps. The
 bench was not changed. In a copy of it with the input step at 1.5 ns, the
-present layout gives 450 ps at ss, which is the limit, and 342 ps at tt
-and 270 ps at ff.
+present layout gives 442 ps at ss against the 450 ps limit, 336 ps at
+tt and 265 ps at ff.
 
 The table below gives the ss figure of that copy with the extracted
 capacitance of one group of nets removed at a time, which shows where the
@@ -259,17 +260,17 @@ delay was added.
 =========================  ==========
 Capacitance removed        ss
 =========================  ==========
-None                       450 ps
-di_p, di_n                 404 ps
-ro_p, ro_n                 418 ps
-s_p, s_n                   418 ps
-sb_p, sb_n                 426 ps
-q, qb                      433 ps
-ck                         444 ps
-src                        439 ps
+None                       442 ps
+di_p, di_n                 396 ps
+ro_p, ro_n                 411 ps
+s_p, s_n                   414 ps
+sb_p, sb_n                 421 ps
+q, qb                      427 ps
+ck                         436 ps
+src                        431 ps
 All wiring                 321 ps
 =========================  ==========
 
 The first inverters are small on purpose (note on the output latch in
 ``cells/strongarm.sp``), so each femtofarad on s_p or s_n costs about
-12 ps at ss. The ss figure remains open.
+13 ps at ss. The ss figure of the bench itself remains open.
