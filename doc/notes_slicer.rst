@@ -233,7 +233,8 @@ of its counterpart on the other side. The area is 3168 um2.
 
 The table below gives the decision time of ``signoff run
 signoff/strongarm.toml`` and the wiring capacitance of four nets. The
-schematic line is the schematic with its former estimated wire loads.
+schematic line is the same bench on the schematic with its former
+estimated wire loads.
 
 ====================  ======  ======  ======  =======  =======  =======  =======
 Netlist               tt      ss      ff      di_p     ro_p     s_p      q
