@@ -143,12 +143,14 @@ for {set k 0} {$k < 7} {incr k} {
 nmos tail 5 2 0 $yT 0 viagr 100
 
 # input pair ABBA and threshold pair CDDC, dummies at the row ends
+# A strip carries metal1 only over the third that holds its via, which
+# keeps the drain node strips from facing the src strips beside them.
 foreach s {-1 1} i {0 2} {
-    nmos in_p_$i     2 2 [expr {$s*3.15}] $yI [flip $s]
-    nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [flip $s]
+    nmos in_p_$i     2 2 [expr {$s*3.15}] $yI [flip $s] viasrc +30 viadrn 30
+    nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [flip $s] viasrc -30 viadrn 30
     nmos dummy_i$i   2 1 [expr {$s*4.99}] $yI [flip $s] viagl 100
-    nmos th_n_$i     2 1 [expr {$s*2.37}] $yH [flip $s]
-    nmos th_p_$i     2 1 [expr {$s*0.79}] $yH [flip $s]
+    nmos th_n_$i     2 1 [expr {$s*2.37}] $yH [flip $s] viadrn +30 viasrc 30
+    nmos th_p_$i     2 1 [expr {$s*0.79}] $yH [flip $s] viadrn -30 viasrc 30
     nmos dummy_h$i   2 1 [expr {$s*3.95}] $yH [flip $s] viagl 100
 }
 
@@ -158,17 +160,17 @@ foreach s {-1 1} i {0 2} {
 foreach s {-1 1} side {p n} {
     set f [flip $s]
     set g [flip [expr {-$s}]]
-    nmos rn_$side        3    1 [expr {$s*0.79}] $yR               $f
-    pmos rp_$side        1.5  1 [expr {$s*0.79}] $yP               $f viagr 100
+    nmos rn_$side        3    1 [expr {$s*0.79}] [expr {$yR-$s*0.155}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viasrc +35
+    pmos rp_$side        1.5  1 [expr {$s*0.79}] $yP               $f viagr 100 viadrn +40
     pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0
-    pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100
-    pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0
-    pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100 botc 0
-    pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100 botc 0
-    pmos inv_a${side}_p  1.26 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100
+    pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100 viasrc -40
+    pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40
+    pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100 botc 0 viadrn -40
+    pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100 botc 0 viadrn -40
+    pmos inv_a${side}_p  1.26 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100 viadrn -40
     nmos nand_nb_$side   2.0  1 [expr {$s*0.79}] [list bottom $yN] $f viagr 100 topc 0
-    nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g topc 0
-    nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100 topc 0
+    nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g topc 0 viadrn +40
+    nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100 topc 0 viadrn +40
     nmos inv_a${side}_n  0.42 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100 topc 0
 }
 
@@ -238,8 +240,12 @@ for {set k 0} {$k < 7} {incr k} {
         via [expr {$s*0.79}] $gs m1 m2 1
         hw m2 $gl [expr {$s*2.37}] [expr {$s*1.58}]
         hw m2 $gs [expr {$s*0.79}] [expr {$s*1.58}]
-        vw m2 [expr {$s*1.58}] $gs $gl 0.38
         via [expr {$s*1.58}] $gs m2 m4
+        if {$gl - $gs < 0.9} {
+            vw m2 [expr {$s*1.58}] $gs $gl 0.38
+        } else {
+            via [expr {$s*1.58}] [expr {$gl-0.06}] m2 m4
+        }
     }
 
     # guard rings to the MIM sheets
@@ -438,8 +444,8 @@ vw m2 1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
 hw m2 [expr {$yP-1.07}] -0.79 1.01
 
 # output buses up to the latch
-vw m3 -2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
-vw m3  2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.5
+vw m3 -2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.3
+vw m3  2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.3
 pin ro_p m3 -2.8 [expr {$yR+1.2}] 0
 pin ro_n m3  2.8 [expr {$yR+1.2}] 0
 
@@ -466,7 +472,7 @@ foreach s {-1 1} {
     }
 
     # output bus to the first inverter's pfet, below its row
-    hw m3 [expr {$yL-2.41}] [expr {$s*2.8}] [expr {$s*5.53}] 0.4
+    hw m3 [expr {$yL-2.41}] [expr {$s*2.8}] [expr {$s*5.53}] 0.3
     via [expr {$s*5.53}] [expr {$yL-2.41}] m1 m3
 
     # drains of s, sb and the latch output across the channel
@@ -514,8 +520,6 @@ foreach s {-1 1} {
     padfill [expr {$s*2.37}] [expr {$yH-1.275}] -1
     padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
 }
-padfill -0.79 [expr {$yR-1.775}] -1
-padfill  0.79 [expr {$yR+1.775}] 1
 padfill -0.79 [expr {$yP+1.07}] 1
 padfill  0.79 [expr {$yP-1.07}] -1
 r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+0.265}]
