@@ -129,7 +129,7 @@ for {set k 0} {$k < 7} {incr k} {
     set y [lindex $band $k]
     set wl [lindex $large $k]
     foreach s {-1 1} side {p n} {
-        nmos vl_$side$k $wl 1 [expr {$s*2.37}] [list bottom $y] [flip $s] botc 0 viagl 100
+        nmos vl_$side$k $wl 1 [expr {$s*2.37}] [list bottom $y] [flip $s] botc 0 viagl 100 viasrc +30 viadrn +30
         nmos vs_$side$k 0.42 1 [expr {$s*0.79}] [list bottom $y] [flip $s] botc 0
     }
     dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$capl+$k*$pitch}] 0 w 10 l 10
@@ -140,7 +140,7 @@ for {set k 0} {$k < 7} {incr k} {
 # Core devices
 # ----------------------------------------------------------------------------
 # tail
-nmos tail 5 2 0 $yT 0 viagr 100
+nmos tail 5 2 0 $yT 0 viagr 100 viasrc +30 viadrn -30
 
 # input pair ABBA and threshold pair CDDC, dummies at the row ends
 # A strip carries metal1 only over the third that holds its via, which
@@ -161,16 +161,16 @@ foreach s {-1 1} side {p n} {
     set f [flip $s]
     set g [flip [expr {-$s}]]
     nmos rn_$side        3    1 [expr {$s*0.79}] [expr {$yR-$s*0.155}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viasrc +35
-    pmos rp_$side        1.5  1 [expr {$s*0.79}] $yP               $f viagr 100 viadrn +40
-    pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0
-    pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100 viasrc -40
-    pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40
-    pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100 botc 0 viadrn -40
-    pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100 botc 0 viadrn -40
+    pmos rp_$side        1.5  1 [expr {$s*0.79}] $yP               $f viagr 100 viadrn +40 viasrc -30
+    pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0 viadrn 40 viasrc -30
+    pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100 viasrc -40 viadrn +30
+    pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40 viasrc +30
+    pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100 botc 0 viadrn -40 viasrc +30
+    pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100 botc 0 viadrn -40 viasrc +30
     pmos inv_a${side}_p  1.26 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100 viadrn -40
     nmos nand_nb_$side   2.0  1 [expr {$s*0.79}] [list bottom $yN] $f viagr 100 topc 0
     nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g topc 0 viadrn +40
-    nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100 topc 0 viadrn +40
+    nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100 topc 0 viadrn +40 viasrc -30
     nmos inv_a${side}_n  0.42 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100 topc 0
 }
 
@@ -400,9 +400,9 @@ foreach s {-1 1} {
     via [expr {$s*4.69}] [expr {$yP-0.3}] m1 m2
     via [expr {$s*3.73}] [expr {$yP-0.3}] m1 m2
     hw m2 [expr {$yP-0.3}] [expr {$s*4.69}] [expr {$s*3.73}]
-    r m1 [expr {$s*4.69}] [expr {$yP-0.75}] [expr {$s*5.26}] [expr {$yP+0.75}]
-    r m1 [expr {$s*2.15}] [expr {$yPb+0.835}] [expr {$s*1.58}] [expr {$yPb+1.835}]
-    r m1 [expr {$s*0.57}] [expr {$yP-0.75}] 0 [expr {$yP+0.75}]
+    r m1 [expr {$s*4.69}] [expr {$yP-0.75}] [expr {$s*5.26}] [expr {$yP-0.35}]
+    r m1 [expr {$s*2.15}] [expr {$yPb+1.435}] [expr {$s*1.58}] [expr {$yPb+1.835}]
+    r m1 [expr {$s*0.57}] [expr {$yP+0.35}] 0 [expr {$yP+0.75}]
 
     # drain node precharge gates joined around the inner strip
     set x [expr {$s*4.21}]
@@ -466,9 +466,11 @@ foreach s {-1 1} {
     }
 
     # supply strips to the guard rings
-    foreach c {0.57 2.59 4.17 5.75} ring {0 3.16 4.74 6.32} wp {2.0 2.0 2.0 1.26} wn {2.0 0 1.0 0.42} {
-        r m1 [expr {$s*$c}] [expr {$yL-0.83-$wp}] [expr {$s*$ring}] [expr {$yL-0.83}]
-        if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN+0.785}] [expr {$s*$ring}] [expr {$yN+0.785+$wn}] }
+    # The pfets and the second inverter's nfet take their supply at the end
+    # away from the drain via, where their supply strip has its metal1.
+    foreach c {0.57 2.59 4.17 5.75} ring {0 3.16 4.74 6.32} wp {2.0 2.0 2.0 1.26} barp {0.4 0.4 0.4 1.26} wn {2.0 0 1.0 0.42} barn {2.0 0 0.4 0.42} {
+        r m1 [expr {$s*$c}] [expr {$yL-0.83-$wp}] [expr {$s*$ring}] [expr {$yL-0.83-$wp+$barp}]
+        if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN+0.785+$wn-$barn}] [expr {$s*$ring}] [expr {$yN+0.785+$wn}] }
     }
 
     # output bus to the first inverter's pfet, below its row
