@@ -155,13 +155,15 @@ foreach s {-1 1} i {0 2} {
 }
 
 # regenerative pair, precharge and latch, p side left and n side right
-# Where one gate contact is enough and the two sides use the same one, the
-# other is left out, which keeps its poly and metal off the gate's net.
+# Where one gate contact is enough, the other is left out, which keeps its
+# poly and metal off the gate's net. The cross-coupled pairs use opposite
+# contacts on the two sides, so they are point-symmetric, and each is moved
+# by half the dropped contact to keep its channel on the row.
 foreach s {-1 1} side {p n} {
     set f [flip $s]
     set g [flip [expr {-$s}]]
     nmos rn_$side        3    1 [expr {$s*0.79}] [expr {$yR-$s*0.155}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viasrc +35
-    pmos rp_$side        1.5  1 [expr {$s*0.79}] $yP               $f viagr 100 viadrn +40 viasrc -30
+    pmos rp_$side        1.5  1 [expr {$s*0.79}] [expr {$yP+$s*0.175}] $f [expr {$s < 0 ? "topc" : "botc"}] 0 viagr 100 viadrn +40 viasrc -30
     pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0 viadrn 40 viasrc -30
     pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100 viasrc -40 viadrn +30
     pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40 viasrc +30
@@ -169,7 +171,7 @@ foreach s {-1 1} side {p n} {
     pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100 botc 0 viadrn -40 viasrc +30
     pmos inv_a${side}_p  1.26 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100 viadrn -40
     nmos nand_nb_$side   2.0  1 [expr {$s*0.79}] [list bottom $yN] $f viagr 100 topc 0
-    nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g topc 0 viadrn +40
+    nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g topc 0 viadrn +40 viasrc 30
     nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100 topc 0 viadrn +40 viasrc -30
     nmos inv_a${side}_n  0.42 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100 topc 0
 }
@@ -522,8 +524,6 @@ foreach s {-1 1} {
     padfill [expr {$s*2.37}] [expr {$yH-1.275}] -1
     padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
 }
-padfill -0.79 [expr {$yP+1.07}] 1
-padfill  0.79 [expr {$yP-1.07}] -1
 r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+0.265}]
 
 # ----------------------------------------------------------------------------
