@@ -129,7 +129,7 @@ for {set k 0} {$k < 7} {incr k} {
     set y [lindex $band $k]
     set wl [lindex $large $k]
     foreach s {-1 1} side {p n} {
-        nmos vl_$side$k $wl 1 [expr {$s*2.37}] [list bottom $y] [flip $s] botc 0 viagl 100 viasrc +30 viadrn +30
+        nmos vl_$side$k $wl  1 [expr {$s*2.37}] [list bottom $y] [flip $s] botc 0 viagl 100 viasrc +30 viadrn +30
         nmos vs_$side$k 0.42 1 [expr {$s*0.79}] [list bottom $y] [flip $s] botc 0
     }
     dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$capl+$k*$pitch}] 0 w 10 l 10
@@ -139,12 +139,15 @@ for {set k 0} {$k < 7} {incr k} {
 # ----------------------------------------------------------------------------
 # Core devices
 # ----------------------------------------------------------------------------
+# Source and drain strips carry metal1 only over the part that holds their
+# via, because full-length metal1 on facing strips couples the drain nodes
+# to src and the outputs to the supplies. A signed viasrc or viadrn keeps
+# that metal at the bottom (+) or top (-) of the strip.
+
 # tail
 nmos tail 5 2 0 $yT 0 viagr 100 viasrc +30 viadrn -30
 
 # input pair ABBA and threshold pair CDDC, dummies at the row ends
-# A strip carries metal1 only over the third that holds its via, which
-# keeps the drain node strips from facing the src strips beside them.
 foreach s {-1 1} i {0 2} {
     nmos in_p_$i     2 2 [expr {$s*3.15}] $yI [flip $s] viasrc +30 viadrn 30
     nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [flip $s] viasrc -30 viadrn 30
@@ -243,6 +246,10 @@ for {set k 0} {$k < 7} {incr k} {
         hw m2 $gl [expr {$s*2.37}] [expr {$s*1.58}]
         hw m2 $gs [expr {$s*0.79}] [expr {$s*1.58}]
         via [expr {$s*1.58}] $gs m2 m4
+
+        # short rows keep a strap, taller ones take a second stack
+        # The second stack sits 0.06 um low, so that its metal2 pad clears
+        # the line of the row above.
         if {$gl - $gs < 0.9} {
             vw m2 [expr {$s*1.58}] $gs $gl 0.38
         } else {
