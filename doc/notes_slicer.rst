@@ -170,7 +170,8 @@ Pfets of different widths left notches in the n-well narrower than the
 1.27 um of nwell.2a, so one n-well rectangle now covers both pfet rows.
 L-shaped metal3 and metal4 wires left 0.1 um corners (met3.1, met4.1), and
 via pads on a 0.4 um bus left 0.27 um notches (met3.2). These wires now
-have square ends, and the output buses are as wide as their via pads. The
+have square ends. The output buses were then widened to their 0.5 um via
+pads and have since gone back to 0.3 um, which both decks pass. The
 line stacks first stood 0.65 um from a capm edge, where capm.11 asks 1.34 um
 for unrelated metal3, so they now stand outside the MIM columns at the
 block edges.
@@ -221,57 +222,87 @@ now rounded up to 10 nm.
 
 The first layout placed one varactor row at each MIM row, which made
 each drain node bus about 100 um long, and drew the latch beside the
-core, which made q and qb about 25 um long. In the present layout the
-varactor rows are packed by size under the core, and the drain node buses
-run on metal4 over them. The latch has two rows of its own above the
-precharge row, lined up on the rings beside a 0.7 um channel, and its
-first inverters are fed from below their pfets. The latch devices and the
-output precharge pfets carry only the gate contact they use. The clock
-trunk runs on metal4 above the src buses, the upper line of a varactor row
-alternates between tp and tn, and every net of the core is within 0.2 fF
-of its counterpart on the other side. The area is 3168 um2.
+core, which made q and qb about 25 um long. The varactor rows are now
+packed by size under the core, and the drain node buses run on metal4
+over them. The latch has two rows of its own above the precharge row,
+lined up on the rings beside a 0.7 um channel, and its first inverters
+are fed from below their pfets. The clock trunk runs on metal4 above the
+src buses, the upper line of a varactor row alternates between tp and
+tn, and every net of the core is within 0.2 fF of its counterpart on the
+other side. The area is 3168 um2.
+
+In the packed layout much of the wiring capacitance sat in the device
+strips rather than in the buses. The generator covers every source and
+drain strip with metal1, and a run with the src buses cut apart put
+3.3 fF of the 4.3 fF between di_p and src in the input and threshold
+rows, where the drain strips face src strips across each gate. A strip
+now carries metal1 only over the part that holds its via (``viasrc`` and
+``viadrn`` of the generator, the sign anchoring the metal at one end),
+and a supply strip is tied to its ring at the end away from the drain
+strip's via.
+The cross-coupled pairs carry only the gate contact they use, the output
+buses are 0.3 um wide, and the large varactors reach the drain node bus
+through a second via stack instead of a metal2 strap.
 
 The table below gives the decision time of ``signoff run
-signoff/strongarm.toml`` and the wiring capacitance of four nets. The
-schematic line is the same bench on the schematic with its former
-estimated wire loads.
+signoff/strongarm.toml`` and the wiring capacitance of five nets, which
+is the sum of the extracted capacitors on the net. The schematic line is
+the same bench on the schematic with its former estimated wire loads.
+The first two lines come from the earlier bench, whose input step at
+1.0 ns came 50 ps after the preset edge, so at ss the preset already
+followed the new input and the measured edge moved neither output.
 
-====================  ======  ======  ======  =======  =======  =======  =======
-Netlist               tt      ss      ff      di_p     ro_p     s_p      q
-====================  ======  ======  ======  =======  =======  =======  =======
-Schematic             267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF
-First layout          386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
-Present layout        336 ps  none    262 ps  22.2 fF  7.2 fF   2.2 fF   3.5 fF
-====================  ======  ======  ======  =======  =======  =======  =======
+=======================  ======  ======  ======  =======  =======  =======  =======  =======
+Netlist                  tt      ss      ff      di_p     ro_p     s_p      q        src
+=======================  ======  ======  ======  =======  =======  =======  =======  =======
+Schematic                267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF   2.0 fF
+First layout             386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
+Packed rows              336 ps  443 ps  262 ps  22.2 fF  7.2 fF   2.2 fF   3.5 fF   17.7 fF
+Strip metal at the vias  327 ps  430 ps  256 ps  19.4 fF  6.6 fF   2.1 fF   3.1 fF   14.0 fF
+Supply ties at one end   325 ps  427 ps  254 ps  19.2 fF  6.4 fF   2.1 fF   3.0 fF   12.4 fF
+One gate contact         324 ps  426 ps  253 ps  19.1 fF  6.2 fF   2.1 fF   3.0 fF   12.4 fF
+=======================  ======  ======  ======  =======  =======  =======  =======  =======
 
-At ss the bench finds no output edge. Its input step at 1.0 ns comes about
-50 ps after the clock edge that is meant to preset the latch with the
-opposite decision, and with the added drain node load that evaluation
-already follows the new input, so the measured one moves neither q nor
-qb. The schematic shows the same race. With 8 fF instead of 4 fF on each
-drain node it also gives no value at ss, while 6 fF gives 349 ps. The
-bench was not changed. In a copy of it with the input step at 1.5 ns, the
-present layout gives 442 ps at ss against the 450 ps limit, 336 ps at
-tt and 265 ps at ff.
+Two changes were tried and not kept. With the drain node buses on
+metal4 through the core, their coupling to the clock trunk rose from
+0.42 fF to 1.09 fF and ss rose by 0.6 ps. Moving the src buses 0.3 um
+towards the centre took 0.16 fF off di_p and 0.18 fF off di_n, but the
+added clock coupling to src raised ss by 0.5 ps.
 
-The table below gives the ss figure of that copy with the extracted
-capacitance of one group of nets removed at a time, which shows where the
-delay was added.
+The table below gives the ss figure with the extracted capacitance of
+one group of nets removed at a time. It was run with ngspice on a copy
+of the ss deck of the present layout.
 
 =========================  ==========
 Capacitance removed        ss
 =========================  ==========
-None                       442 ps
-di_p, di_n                 396 ps
-ro_p, ro_n                 411 ps
-s_p, s_n                   414 ps
-sb_p, sb_n                 421 ps
-q, qb                      427 ps
-ck                         436 ps
-src                        431 ps
+None                       425 ps
+di_p, di_n                 386 ps
+ro_p, ro_n                 401 ps
+s_p, s_n                   399 ps
+sb_p, sb_n                 406 ps
+q, qb                      412 ps
+ck                         420 ps
+src                        417 ps
 All wiring                 321 ps
 =========================  ==========
 
 The first inverters are small on purpose (note on the output latch in
 ``cells/strongarm.sp``), so each femtofarad on s_p or s_n costs about
-13 ps at ss. The ss figure of the bench itself remains open.
+13 ps at ss. A run with the drain node bus cut at the top of the varactor
+array put 9.6 fF of the wiring on di_p in the array, 5.3 fF of it to vss
+and 1.3 fF to the same part of di_n. The ss figure is 426 ps against the
+450 ps limit.
+
+The wiring also sets part of the slicer's supply current. A copy of the
+ss deck with a sense source in the slicer's supply gave the averages
+below over the clock period of the measured decision, for the input
+polarity that draws more.
+
+==========================  ==========
+Netlist                     Current
+==========================  ==========
+Packed rows                 245 uA
+One gate contact            237 uA
+All wiring removed          175 uA
+==========================  ==========
