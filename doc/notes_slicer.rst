@@ -289,7 +289,9 @@ All wiring                 321 ps
 
 The first inverters are small on purpose (note on the output latch in
 ``cells/strongarm.sp``), so each femtofarad on s_p or s_n costs about
-13 ps at ss. A run with the drain node bus cut at the top of the varactor
+13 ps at ss, three times as much as on ro_p or ro_n. The first inverters
+therefore stay in the latch rows, where ro runs long and s stays short.
+A run with the drain node bus cut at the top of the varactor
 array put 9.6 fF of the wiring on di_p in the array, 5.3 fF of it to vss
 and 1.3 fF to the same part of di_n. The ss figure is 426 ps against the
 450 ps limit.
