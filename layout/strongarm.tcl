@@ -465,8 +465,9 @@ pin ro_n m3  2.8 [expr {$yR+1.2}] 0
 # them, each row lined up on the ring next to the channel between them.
 # Gates and drains cross that channel. q crosses to the other NAND on
 # metal2 and qb on metal3, so both fit one channel level.
-set yhop [expr {$yL+0.1}]
-set yq   [expr {$yL+0.6}]
+set yhop   [expr {$yL+0.1}]
+set yq     [expr {$yL+0.6}]
+set offset 0.28
 foreach s {-1 1} {
     # gates from the pfet's top contact to the nfet's bottom contact
     foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
@@ -487,12 +488,14 @@ foreach s {-1 1} {
     via [expr {$s*5.53}] [expr {$yL-2.41}] m1 m3
 
     # drains of s, sb and the latch output across the channel
-    # Each runs 0.12 um off its strip, so that it does not overlap its own
-    # gate.
+    # Each runs 0.28 um off its strip, away from the gate column of its own
+    # stage, because the stage's gain multiplies that coupling.
     foreach c {5.31 3.73 2.15} gate {4.2 2.62 {}} {
-        set x [expr {$s*($c-0.12)}]
-        via [expr {$s*$c}] [expr {$yL-0.99}] m1 m2
-        via [expr {$s*$c}] [expr {$yN+0.945}] m1 m2
+        set x [expr {$s*($c-$offset)}]
+        foreach y [list [expr {$yL-0.99}] [expr {$yN+0.945}]] {
+            via [expr {$s*$c}] $y m1 m2
+            hw m2 $y $x [expr {$s*$c}]
+        }
         vw m2 $x [expr {$yL-0.99}] [expr {$yN+0.945}]
         if {$gate ne ""} {
             hw m2 $yhop $x [expr {$s*$gate}]
@@ -504,8 +507,9 @@ foreach s {-1 1} {
     # NAND output to the other NAND's second gate
     set y [expr {$s < 0 ? $yq : $yhop}]
     set top [expr {$s < 0 ? "m2" : "m3"}]
-    if {$s > 0} { via [expr {$s*2.03}] $y m2 m3 }
-    hw $top $y [expr {$s*2.03}] [expr {-$s*0.54}] [expr {$s < 0 ? 0.26 : 0.4}]
+    set x [expr {$s*(2.15-$offset)}]
+    if {$s > 0} { via $x $y m2 m3 }
+    hw $top $y $x [expr {-$s*0.54}] [expr {$s < 0 ? 0.26 : 0.4}]
     r m1 [expr {-$s*0.79}] [expr {$y-0.16}] [expr {-$s*0.54}] [expr {$y+0.16}]
     via [expr {-$s*0.54}] $y m1 $top
 
