@@ -252,16 +252,25 @@ The first two lines come from the earlier bench, whose input step at
 1.0 ns came 50 ps after the preset edge, so at ss the preset already
 followed the new input and the measured edge moved neither output.
 
-=======================  ======  ======  ======  =======  =======  =======  =======  =======
-Netlist                  tt      ss      ff      di_p     ro_p     s_p      q        src
-=======================  ======  ======  ======  =======  =======  =======  =======  =======
-Schematic                267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF   2.0 fF
-First layout             386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
-Packed rows              336 ps  443 ps  262 ps  22.2 fF  7.2 fF   2.2 fF   3.5 fF   17.7 fF
-Strip metal at the vias  327 ps  430 ps  256 ps  19.4 fF  6.6 fF   2.1 fF   3.1 fF   14.0 fF
-Supply ties at one end   325 ps  427 ps  254 ps  19.2 fF  6.4 fF   2.1 fF   3.0 fF   12.4 fF
-One gate contact         324 ps  426 ps  253 ps  19.1 fF  6.2 fF   2.1 fF   3.0 fF   12.4 fF
-=======================  ======  ======  ======  =======  =======  =======  =======  =======
+========================  ======  ======  ======  =======  =======  =======  =======  =======
+Netlist                   tt      ss      ff      di_p     ro_p     s_p      q        src
+========================  ======  ======  ======  =======  =======  =======  =======  =======
+Schematic                 267 ps  346 ps  207 ps  4.0 fF   2.0 fF   1.0 fF   1.0 fF   2.0 fF
+First layout              386 ps  none    305 ps  29.0 fF  8.2 fF   3.3 fF   8.4 fF
+Packed rows               336 ps  443 ps  262 ps  22.2 fF  7.2 fF   2.2 fF   3.5 fF   17.7 fF
+Strip metal at the vias   327 ps  430 ps  256 ps  19.4 fF  6.6 fF   2.1 fF   3.1 fF   14.0 fF
+Supply ties at one end    325 ps  427 ps  254 ps  19.2 fF  6.4 fF   2.1 fF   3.0 fF   12.4 fF
+One gate contact          324 ps  426 ps  253 ps  19.1 fF  6.2 fF   2.1 fF   3.0 fF   12.4 fF
+Drains clear of own gate  323 ps  425 ps  253 ps  19.1 fF  6.1 fF   2.0 fF   2.9 fF   12.4 fF
+========================  ======  ======  ======  =======  =======  =======  =======  =======
+
+Capacitance between the input and output of a stage costs several times
+its value to ground, because the stage's gain multiplies it. In the ss
+deck of the one gate contact layout, removing the 0.32 fF between s and
+sb on both sides saved 7 ps, and removing the 1.2 fF between di and ro
+saved 9 ps. The latch drains therefore cross the channel 0.28 um off
+their strips instead of 0.12 um, away from the gate column of their own
+stage.
 
 Two changes were tried and not kept. With the drain node buses on
 metal4 through the core, their coupling to the clock trunk rose from
@@ -276,24 +285,24 @@ of the ss deck of the present layout.
 =========================  ==========
 Capacitance removed        ss
 =========================  ==========
-None                       425 ps
-di_p, di_n                 386 ps
-ro_p, ro_n                 401 ps
+None                       424 ps
+di_p, di_n                 385 ps
+ro_p, ro_n                 400 ps
 s_p, s_n                   399 ps
-sb_p, sb_n                 406 ps
-q, qb                      412 ps
-ck                         420 ps
-src                        417 ps
+sb_p, sb_n                 405 ps
+q, qb                      411 ps
+ck                         419 ps
+src                        416 ps
 All wiring                 321 ps
 =========================  ==========
 
 The first inverters are small on purpose (note on the output latch in
 ``cells/strongarm.sp``), so each femtofarad on s_p or s_n costs about
-13 ps at ss, three times as much as on ro_p or ro_n. The first inverters
+12 ps at ss, three times as much as on ro_p or ro_n. The first inverters
 therefore stay in the latch rows, where ro runs long and s stays short.
-A run with the drain node bus cut at the top of the varactor
-array put 9.6 fF of the wiring on di_p in the array, 5.3 fF of it to vss
-and 1.3 fF to the same part of di_n. The ss figure is 426 ps against the
+A run with the drain node bus cut at the top of the varactor array put
+9.6 fF of the wiring on di_p in the array, 5.3 fF of it to vss and
+1.3 fF to the same part of di_n. The ss figure is 425 ps against the
 450 ps limit.
 
 The wiring also sets part of the slicer's supply current. A copy of the
@@ -305,6 +314,6 @@ polarity that draws more.
 Netlist                     Current
 ==========================  ==========
 Packed rows                 245 uA
-One gate contact            237 uA
+Drains clear of own gate    236 uA
 All wiring removed          175 uA
 ==========================  ==========
