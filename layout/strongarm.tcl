@@ -478,7 +478,9 @@ foreach s {-1 1} {
     # supply strips to the guard rings
     # The pfets and the second inverter's nfet take their supply at the end
     # away from the drain via, where their supply strip has its metal1.
-    foreach c {0.57 2.59 4.17 5.75} ring {0 3.16 4.74 6.32} wp {2.0 2.0 2.0 1.26} barp {0.4 0.4 0.4 1.26} wn {2.0 0 1.0 0.42} barn {2.0 0 0.4 0.42} {
+    foreach c  {0.57 2.59 4.17 5.75} ring {0 3.16 4.74 6.32} \
+            wp {2.0 2.0 2.0 1.26}    barp {0.4 0.4 0.4 1.26} \
+            wn {2.0 0 1.0 0.42}      barn {2.0 0 0.4 0.42} {
         r m1 [expr {$s*$c}] [expr {$yL-0.83-$wp}] [expr {$s*$ring}] [expr {$yL-0.83-$wp+$barp}]
         if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN+0.785+$wn-$barn}] [expr {$s*$ring}] [expr {$yN+0.785+$wn}] }
     }
@@ -488,8 +490,8 @@ foreach s {-1 1} {
     via [expr {$s*5.53}] [expr {$yL-2.41}] m1 m3
 
     # drains of s, sb and the latch output across the channel
-    # Each runs 0.28 um off its strip, away from the gate column of its own
-    # stage, because the stage's gain multiplies that coupling.
+    # Each runs off its strip by the offset, away from the gate column of
+    # its own stage, because the stage's gain multiplies that coupling.
     foreach c {5.31 3.73 2.15} gate {4.2 2.62 {}} {
         set x [expr {$s*($c-$offset)}]
         foreach y [list [expr {$yL-0.99}] [expr {$yN+0.945}]] {
