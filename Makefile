@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test layout check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
+.PHONY: all model test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
 
 all: model
 
@@ -45,13 +45,19 @@ layout:
 	  tail -n 20 $(BUILD)/layout/magic.log; echo "layout: Magic run failed"; exit 1; fi
 	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/strongarm.gds doc/plots/strongarm_layout.png 1000
 
+# extracted slicer for the lane's benches, with its fingers merged
+extracted: layout
+	signoff extract signoff/strongarm.toml strongarm >$(BUILD)/layout/extract.log 2>&1 \
+	    || { cat $(BUILD)/layout/extract.log; echo "extracted: signoff extract failed"; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/extracted/strongarm.spice $(BUILD)/layout/strongarm.spice
+
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration in signoff/
 # ----------------------------------------------------------------------------
 # The pending list is printed first. After a run that fails, the items it
 # failed outside the pending list and its verdict line are printed again, so
 # that the tail of a CI log names them.
-check: test layout
+check: test extracted
 	@echo "== signoff/pending"; cat signoff/pending; \
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
