@@ -76,10 +76,10 @@ check: test extracted
 # ----------------------------------------------------------------------------
 # Working targets
 # ----------------------------------------------------------------------------
-lane: model
+lane: model extracted
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-bench:
+bench: extracted
 	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=name [CORNER=tt]"; exit 2; }
 	signoff sim signoff/lane.toml $(BENCH) --corner $(CORNER)
 
@@ -101,7 +101,7 @@ deser-sweep:
 # each block's shortest bench and the model bench at the crossed corners of
 # sweeps/crossed.toml, no mismatch; results recorded in doc/crossed.rst
 CROSSED ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
-crossed: model
+crossed: model extracted
 	signoff sim sweeps/crossed.toml frontend ctle pi slicer resolve dac deser model \
 	    --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
 
