@@ -58,67 +58,67 @@ xpd_n     di_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
 * Widths were fitted in simulation, because each enabled line adds
 * common-mode load and the offset grows less than linearly with it.
 * line 0, weight 1
-xvl_p0    tp0    di_p   tp0    vss  sky130_fd_pr__nfet_01v8 w=0.635 l=0.15 nf=1
+xvl_p0    tp0    di_p   tp0    vss  sky130_fd_pr__nfet_01v8 w=0.635 l=0.2 nf=1
 + ad=0.1841 as=0.1841 pd=1.85 ps=1.85
-xvs_n0    tp0    di_n   tp0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_n0    tp0    di_n   tp0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n0    tn0    di_n   tn0    vss  sky130_fd_pr__nfet_01v8 w=0.635 l=0.15 nf=1
+xvl_n0    tn0    di_n   tn0    vss  sky130_fd_pr__nfet_01v8 w=0.635 l=0.2 nf=1
 + ad=0.1841 as=0.1841 pd=1.85 ps=1.85
-xvs_p0    tn0    di_p   tn0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_p0    tn0    di_p   tn0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * line 1, weight 2
-xvl_p1    tp1    di_p   tp1    vss  sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 nf=1
+xvl_p1    tp1    di_p   tp1    vss  sky130_fd_pr__nfet_01v8 w=0.85 l=0.2 nf=1
 + ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xvs_n1    tp1    di_n   tp1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_n1    tp1    di_n   tp1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n1    tn1    di_n   tn1    vss  sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 nf=1
+xvl_n1    tn1    di_n   tn1    vss  sky130_fd_pr__nfet_01v8 w=0.85 l=0.2 nf=1
 + ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xvs_p1    tn1    di_p   tn1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_p1    tn1    di_p   tn1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * line 2, weight 4
-xvl_p2    tp2    di_p   tp2    vss  sky130_fd_pr__nfet_01v8 w=1.345 l=0.15 nf=1
+xvl_p2    tp2    di_p   tp2    vss  sky130_fd_pr__nfet_01v8 w=1.345 l=0.2 nf=1
 + ad=0.39 as=0.39 pd=3.27 ps=3.27
-xvs_n2    tp2    di_n   tp2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_n2    tp2    di_n   tp2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n2    tn2    di_n   tn2    vss  sky130_fd_pr__nfet_01v8 w=1.345 l=0.15 nf=1
+xvl_n2    tn2    di_n   tn2    vss  sky130_fd_pr__nfet_01v8 w=1.345 l=0.2 nf=1
 + ad=0.39 as=0.39 pd=3.27 ps=3.27
-xvs_p2    tn2    di_p   tn2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_p2    tn2    di_p   tn2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * line 3, weight 8
-xvl_p3    tp3    di_p   tp3    vss  sky130_fd_pr__nfet_01v8 w=2.05 l=0.15 nf=1
+xvl_p3    tp3    di_p   tp3    vss  sky130_fd_pr__nfet_01v8 w=2.05 l=0.2 nf=1
 + ad=0.5945 as=0.5945 pd=4.68 ps=4.68
-xvs_n3    tp3    di_n   tp3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_n3    tp3    di_n   tp3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n3    tn3    di_n   tn3    vss  sky130_fd_pr__nfet_01v8 w=2.05 l=0.15 nf=1
+xvl_n3    tn3    di_n   tn3    vss  sky130_fd_pr__nfet_01v8 w=2.05 l=0.2 nf=1
 + ad=0.5945 as=0.5945 pd=4.68 ps=4.68
-xvs_p3    tn3    di_p   tn3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_p3    tn3    di_p   tn3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * line 4, weight 16
-xvl_p4    tp4    di_p   tp4    vss  sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=1
+xvl_p4    tp4    di_p   tp4    vss  sky130_fd_pr__nfet_01v8 w=3.8 l=0.2 nf=1
 + ad=1.102 as=1.102 pd=8.18 ps=8.18
-xvs_n4    tp4    di_n   tp4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_n4    tp4    di_n   tp4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n4    tn4    di_n   tn4    vss  sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=1
+xvl_n4    tn4    di_n   tn4    vss  sky130_fd_pr__nfet_01v8 w=3.8 l=0.2 nf=1
 + ad=1.102 as=1.102 pd=8.18 ps=8.18
-xvs_p4    tn4    di_p   tn4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_p4    tn4    di_p   tn4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * line 5, weight 16
-xvl_p5    tp5    di_p   tp5    vss  sky130_fd_pr__nfet_01v8 w=3.59 l=0.15 nf=1
+xvl_p5    tp5    di_p   tp5    vss  sky130_fd_pr__nfet_01v8 w=3.59 l=0.2 nf=1
 + ad=1.0411 as=1.0411 pd=7.76 ps=7.76
-xvs_n5    tp5    di_n   tp5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_n5    tp5    di_n   tp5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n5    tn5    di_n   tn5    vss  sky130_fd_pr__nfet_01v8 w=3.59 l=0.15 nf=1
+xvl_n5    tn5    di_n   tn5    vss  sky130_fd_pr__nfet_01v8 w=3.59 l=0.2 nf=1
 + ad=1.0411 as=1.0411 pd=7.76 ps=7.76
-xvs_p5    tn5    di_p   tn5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_p5    tn5    di_p   tn5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * line 6, weight 16
-xvl_p6    tp6    di_p   tp6    vss  sky130_fd_pr__nfet_01v8 w=3.485 l=0.15 nf=1
+xvl_p6    tp6    di_p   tp6    vss  sky130_fd_pr__nfet_01v8 w=3.485 l=0.2 nf=1
 + ad=1.0106 as=1.0106 pd=7.55 ps=7.55
-xvs_n6    tp6    di_n   tp6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_n6    tp6    di_n   tp6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvl_n6    tn6    di_n   tn6    vss  sky130_fd_pr__nfet_01v8 w=3.485 l=0.15 nf=1
+xvl_n6    tn6    di_n   tn6    vss  sky130_fd_pr__nfet_01v8 w=3.485 l=0.2 nf=1
 + ad=1.0106 as=1.0106 pd=7.55 ps=7.55
-xvs_p6    tn6    di_p   tn6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xvs_p6    tn6    di_p   tn6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * local line decoupling

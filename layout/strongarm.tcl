@@ -70,6 +70,7 @@ set devices {}
 proc dev {name device x y orient args} { lappend ::devices [list $name $device $x $y $orient $args] }
 proc nmos {name w nf x y {orient 0} args} { dev $name nfet_01v8 $x $y $orient w $w nf $nf l 0.15 guard 1 {*}$args }
 proc pmos {name w nf x y {orient 0} args} { dev $name pfet_01v8 $x $y $orient w $w nf $nf l 0.15 guard 1 {*}$args }
+proc varactor {name w x y {orient 0} args} { dev $name nfet_01v8 $x $y $orient w $w nf 1 l 0.2 guard 1 {*}$args }
 
 # orientation of the mirrored half
 proc flip {s} { expr {$s < 0 ? 0 : "h"} }
@@ -85,6 +86,12 @@ set stackx [expr {$capx + 7.32}]
 set edge   [expr {$stackx + 0.25}]
 set pitch  11.2
 set large  {0.635 0.85 1.345 2.05 3.8 3.59 3.485}
+
+# varactor columns, drain node buses and guard ring edges
+set xs     0.815
+set xl     2.445
+set xb     1.63
+set xr     3.26
 
 # Varactor rows are packed by size, each with its two lines below it. The
 # upper line alternates between tp and tn, so that both drain nodes see
@@ -129,8 +136,8 @@ for {set k 0} {$k < 7} {incr k} {
     set y [lindex $band $k]
     set wl [lindex $large $k]
     foreach s {-1 1} side {p n} {
-        nmos vl_$side$k $wl  1 [expr {$s*2.37}] [list bottom $y] [flip $s] botc 0 viagl 100 viasrc +30 viadrn +30
-        nmos vs_$side$k 0.42 1 [expr {$s*0.79}] [list bottom $y] [flip $s] botc 0
+        varactor vl_$side$k $wl  [expr {$s*$xl}] [list bottom $y] [flip $s] botc 0 viagl 100 viasrc +30 viadrn +30
+        varactor vs_$side$k 0.42 [expr {$s*$xs}] [list bottom $y] [flip $s] botc 0
     }
     dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$capl+$k*$pitch}] 0 w 10 l 10
     dev c_tn$k cap_mim_m3_1 $capx [expr {$capr+$k*$pitch}] h w 10 l 10
@@ -215,10 +222,10 @@ for {set k 0} {$k < 7} {incr k} {
     set jog [expr {8.0+0.6*$k}]
 
     # tp runs from vs_n to the left MIM column and tn from vs_p to the right
-    hw m2 $tp -$jog 0.95 0.32
-    hw m2 $tn -0.95 $jog 0.32
-    foreach x {-2.37 -0.79 0.79 2.37} line [list $tp $tn $tp $tn] {
-        r m1 [expr {$x-0.335}] [expr {$line-0.16}] [expr {$x+0.335}] [expr {$y+0.575}]
+    hw m2 $tp -$jog [expr {$xs+0.16}] 0.32
+    hw m2 $tn [expr {-$xs-0.16}] $jog 0.32
+    foreach x [list -$xl -$xs $xs $xl] line [list $tp $tn $tp $tn] {
+        r m1 [expr {$x-0.36}] [expr {$line-0.16}] [expr {$x+0.36}] [expr {$y+0.575}]
         via $x $line m1 m2
     }
 
@@ -241,27 +248,27 @@ for {set k 0} {$k < 7} {incr k} {
     set gl [expr {ceil(($y+$wl+0.75)*100-1e-6)/100.0}]
     set gs [expr {$y+1.17}]
     foreach s {-1 1} {
-        via [expr {$s*2.37}] $gl m1 m2 1
-        via [expr {$s*0.79}] $gs m1 m2 1
-        hw m2 $gl [expr {$s*2.37}] [expr {$s*1.58}]
-        hw m2 $gs [expr {$s*0.79}] [expr {$s*1.58}]
-        via [expr {$s*1.58}] $gs m2 m4
+        via [expr {$s*$xl}] $gl m1 m2 1
+        via [expr {$s*$xs}] $gs m1 m2 1
+        hw m2 $gl [expr {$s*$xl}] [expr {$s*$xb}]
+        hw m2 $gs [expr {$s*$xs}] [expr {$s*$xb}]
+        via [expr {$s*$xb}] $gs m2 m4
 
         # short rows keep a strap, taller ones take a second stack
         # The second stack sits 0.06 um low, so that its metal2 pad clears
         # the line of the row above.
         if {$gl - $gs < 0.9} {
-            vw m2 [expr {$s*1.58}] $gs $gl 0.38
+            vw m2 [expr {$s*$xb}] $gs $gl 0.38
         } else {
-            via [expr {$s*1.58}] [expr {$gl-0.06}] m2 m4
+            via [expr {$s*$xb}] [expr {$gl-0.06}] m2 m4
         }
     }
 
     # guard rings to the MIM sheets
     set yv [expr {$y+$wl/2+0.63}]
     foreach s {-1 1} {
-        via [expr {$s*3.16}] $yv m1 m3
-        hw m3 $yv [expr {$s*3.16}] [expr {$s*($xin+0.2)}] 0.4
+        via [expr {$s*$xr}] $yv m1 m3
+        hw m3 $yv [expr {$s*$xr}] [expr {$s*($xin+0.2)}] 0.4
     }
 }
 
@@ -271,15 +278,36 @@ r m3  $xin [expr {$capr-5.2}] [expr {$capx+5.93}] [expr {$capr+6*$pitch+5.2}]
 pin vss m3 [expr {-$xin-0.5}] [expr {$yT}]
 
 # drain node buses from the varactors to the precharge row
-# metal4 over the varactor rows, away from their metal2 lines
+# metal4 over the varactor rows, away from their metal2 lines, and over the
+# shielded input and threshold rows
 set ytop [expr {[lindex $band 6] + [lindex $large 6] + 1.6}]
+set yup  [expr {$yH + 4.6}]
 foreach s {-1 1} {
-    vw m4 [expr {$s*1.58}] 1.17 $ytop 0.3
-    via [expr {$s*1.58}] $ytop m3 m4
-    vw m3 [expr {$s*1.58}] $ytop [expr {$yP+0.3}] 0.3
+    vw m4 [expr {$s*$xb}] 1.17 $ytop 0.3
+    vw m4 [expr {$s*1.58}] $ytop $yup 0.3
+    via [expr {$s*1.58}] $yup m3 m4
+    vw m3 [expr {$s*1.58}] $yup [expr {$yP+0.3}] 0.3
 }
-pin di_p m3 -1.58 [expr {$yT}] 0
-pin di_n m3  1.58 [expr {$yT}] 0
+
+# ----------------------------------------------------------------------------
+# Shield over the input and threshold rows
+# ----------------------------------------------------------------------------
+# A vss metal3 sheet covers both pair rows and their gate tracks, joined to
+# the MIM bottom plates. Without it the drain node buses and src crossed
+# the inner input pieces only and gave in_n three times the coupling of
+# in_p. Holes clear the via stacks.
+r m3 -$xin [expr {$yT + 2.2}] $xin [expr {$yI - 1.5}]
+r m3 -$xin [expr {$yH + 1.5}] $xin [expr {$yH + 4.0}]
+set stacks [list \
+    -0.75 $yI  0.75 $yI  -2.85 $yI  2.85 $yI \
+    -0.75 $yH  0.75 $yH  -2.33 $yH  2.33 $yH \
+    -1.58 [expr {$yI-0.7}]  3.68 [expr {$yI-0.7}] \
+     1.58 [expr {$yI+0.7}] -3.68 [expr {$yI+0.7}] \
+    -1.58 [expr {$yH-0.7}]  3.16 [expr {$yH-0.7}] \
+     1.58 [expr {$yH+0.7}] -3.16 [expr {$yH+0.7}]]
+
+pin di_p m4 -1.58 [expr {$yT}] 0
+pin di_n m4  1.58 [expr {$yT}] 0
 
 # ----------------------------------------------------------------------------
 # Tail
@@ -294,8 +322,8 @@ via -0.48 [expr {$yT+1.5}] m1 m2
 via  0.48 [expr {$yT+1.5}] m1 m2
 hw m2 [expr {$yT+1.5}] -0.94 0.94
 foreach s {-1 1} {
-    via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m3
-    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] $yH 0.3
+    via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m4
+    vw m4 [expr {$s*0.75}] [expr {$yT+1.5}] $yH 0.3
 }
 
 # source to guard ring
@@ -304,10 +332,10 @@ via 1.05 [expr {$yT-1.5}] m1 m2
 hw m2 [expr {$yT-1.5}] 0 1.05
 
 # clock trunk up to the precharge row, on metal4 above src
-r m1 0.095 [expr {$yT+2.66}] 0.385 [expr {$yT+3.94}]
-r m1 -0.16 [expr {$yT+3.63}] 0.385 [expr {$yT+3.94}]
-via 0 [expr {$yT+3.785}] m1 m4
-vw m4 0 [expr {$yT+3.785}] $yck 0.3
+# It leaves from the bottom of the tail, so that no clock stack comes up
+# beside the input gate tracks.
+via 0 [expr {$yT-2.775}] m1 m4
+vw m4 0 [expr {$yT-2.775}] $yck 0.3
 pin ck m4 0 [expr {$yT+4.5}]
 
 # tail ring to input row ring
@@ -350,8 +378,6 @@ foreach s {-1 1} {
     r m1 [expr {$s*4.74}] [expr {$yH-1.39}] [expr {$s*3.615}] [expr {$yH+1.39}]
 
     # src into both rows
-    via [expr {$s*0.75}] $yI m2 m3
-    via [expr {$s*0.75}] $yH m2 m3
 
     # input row guard ring to the vss sheet
     via [expr {$s*5.78}] $yI m1 m2
@@ -360,20 +386,31 @@ foreach s {-1 1} {
 }
 
 # tracks over the pairs, each pair of tracks of equal length
-hw m2 $yI -3.63 3.63
-hw m2 [expr {$yI-0.7}] -3.15 3.15
-hw m2 [expr {$yI+0.7}] -3.15 3.15
+hw m2 $yI -4.2 4.2
+hw m2 [expr {$yI-0.7}] -4.2 4.2
+hw m2 [expr {$yI+0.7}] -4.2 4.2
 hw m2 [expr {$yI-2.95}] -3.39 3.39
 hw m2 [expr {$yI-2.35}] -3.39 3.39
-hw m2 $yH -2.15 2.15
-hw m2 [expr {$yH-0.7}] -2.59 2.59
-hw m2 [expr {$yH+0.7}] -2.59 2.59
+hw m2 $yH -3.3 3.3
+hw m2 [expr {$yH-0.7}] -3.3 3.3
+hw m2 [expr {$yH+0.7}] -3.3 3.3
 hw m2 [expr {$yH+2.5}] -2.37 2.37
 hw m2 [expr {$yH+3.1}] -2.37 2.37
-via -1.58 [expr {$yI-0.7}] m2 m3
-via  1.58 [expr {$yI+0.7}] m2 m3
-via -1.58 [expr {$yH-0.7}] m2 m3
-via  1.58 [expr {$yH+0.7}] m2 m3
+
+# drain node and src stacks through the shield
+# The stacks that join the buses sit over the inner pieces. Each is
+# repeated, unconnected above, at the same place over a piece of the other
+# pair, so that both gates of a pair see the same stacks.
+foreach {x y} $stacks { via $x $y m2 m4 }
+
+# vss tracks either side of each pair of gate tracks
+# Without them the gate track next to a row took 0.2 fF from that row's
+# drain node track and the other took none.
+foreach y [list [expr {$yI-1.75}] [expr {$yI-3.55}] [expr {$yH+1.9}] [expr {$yH+3.7}]] {
+    hw m2 $y -5.2 5.2
+    via -5.0 $y m2 m3
+    via  5.0 $y m2 m3
+}
 pin in_p m2 -3.39 [expr {$yI-2.95}]
 pin in_n m2 -1.29 [expr {$yI-2.35}]
 pin th_n m2 -2.37 [expr {$yH+2.5}]
@@ -553,11 +590,11 @@ load strongarm
 foreach k {0 2 6} {
     set y [expr {[lindex $band $k] + 0.475}]
     foreach s {-1 1} {
-        set x [expr {$s*2.37}]
-        at [expr {$x-0.365}] $y [expr {$x+0.365}] [expr {$y+0.005}]
+        set x [expr {$s*$xl}]
+        at [expr {$x-0.39}] $y [expr {$x+0.39}] [expr {$y+0.005}]
         erase ndiff
         erase nfet
-        r poly [expr {$x-0.075}] $y [expr {$x+0.075}] [expr {$y+0.005}]
+        r poly [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$y+0.005}]
     }
 }
 file mkdir [file dirname $out]
