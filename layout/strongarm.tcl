@@ -127,7 +127,7 @@ set yP     [expr {$yR + 5.35}]
 set yPb    [expr {$yP - 1.58}]
 set yL     [expr {$yP + 5.68}]
 set yN     [expr {$yL + 0.7}]
-set yck    [expr {$yR + 2.9}]
+set yck    [expr {$yR + 3.03}]
 
 # ----------------------------------------------------------------------------
 # Trim varactors and line decoupling
@@ -157,7 +157,7 @@ nmos tail 5 2 0 $yT 0 viagr 100 viasrc +30 viadrn -30
 # input pair ABBA and threshold pair CDDC, dummies at the row ends
 foreach s {-1 1} i {0 2} {
     nmos in_p_$i     2 2 [expr {$s*3.15}] $yI [flip $s] viasrc +30 viadrn 30
-    nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [flip $s] viasrc -30 viadrn 30
+    nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [expr {$s < 0 ? "v" : "180"}] viasrc +30 viadrn 30
     nmos dummy_i$i   2 1 [expr {$s*4.99}] $yI [flip $s] viagl 100
     nmos th_n_$i     2 1 [expr {$s*2.37}] $yH [flip $s] viadrn +30 viasrc 30
     nmos th_p_$i     2 1 [expr {$s*0.79}] $yH [flip $s] viadrn -30 viasrc 30
@@ -173,7 +173,7 @@ foreach s {-1 1} side {p n} {
     set f [flip $s]
     set g [flip [expr {-$s}]]
     nmos rn_$side        3    1 [expr {$s*0.79}] [expr {$yR-$s*0.155}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viasrc +35
-    pmos rp_$side        1.5  1 [expr {$s*0.79}] [expr {$yP+$s*0.175}] $f [expr {$s < 0 ? "topc" : "botc"}] 0 viagr 100 viadrn +40 viasrc -30
+    pmos rp_$side        1.5  1 [expr {$s*0.79}] [expr {$yP-$s*0.175}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viagr 100 viadrn +40 viasrc -30
     pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0 viadrn 40 viasrc -30
     pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100 viasrc -40 viadrn +30
     pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40 viasrc +30
@@ -353,9 +353,10 @@ foreach s {-1 1} {
     foreach c {3.15 1.05} drain {-0.7 0.7} track {2.95 2.35} {
         set x [expr {$s*$c}]
         set m [expr {-$s}]
+        set d [expr {$drain < 0 ? 1 : -1}]
         r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.75*$m}] [expr {$yI+1.39}]
-        r m1 [expr {$x-0.93*$m}] [expr {$yI+1.16}] [expr {$x+0.385*$m}] [expr {$yI+1.39}]
-        r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.095*$m}] [expr {$yI-1.16}]
+        r m1 [expr {$x-0.93*$m}] [expr {$yI+1.275*$d-0.115}] [expr {$x+0.385*$m}] [expr {$yI+1.275*$d+0.115}]
+        r m1 [expr {$x-0.93*$m}] [expr {$yI-1.275*$d-0.115}] [expr {$x-0.095*$m}] [expr {$yI-1.275*$d+0.115}]
         set g [expr {$x-0.24*$m}]
         r m1 [expr {$g-0.145}] [expr {$yI-$track-0.16}] [expr {$g+0.145}] [expr {$yI-1.16}]
         via $g [expr {$yI-$track}] m1 m2
@@ -373,6 +374,12 @@ foreach s {-1 1} {
         via $x [expr {$yH+$track}] m1 m2
     }
 
+    # src strip beside the outer input piece's gate loop
+    # The inner pieces' loops face a src strip of the outer pieces, and this
+    # gives the outer loops the same neighbour instead of the dummy.
+    vw m1 [expr {$s*4.37}] [expr {$yI-0.3}] [expr {$yI+0.3}] 0.17
+    via [expr {$s*4.37}] $yI m1 m2
+
     # dummies tied to their guard ring
     r m1 [expr {$s*5.78}] [expr {$yI-1.39}] [expr {$s*4.655}] [expr {$yI+1.39}]
     r m1 [expr {$s*4.74}] [expr {$yH-1.39}] [expr {$s*3.615}] [expr {$yH+1.39}]
@@ -386,7 +393,7 @@ foreach s {-1 1} {
 }
 
 # tracks over the pairs, each pair of tracks of equal length
-hw m2 $yI -4.2 4.2
+hw m2 $yI -4.37 4.37
 hw m2 [expr {$yI-0.7}] -4.2 4.2
 hw m2 [expr {$yI+0.7}] -4.2 4.2
 hw m2 [expr {$yI-2.95}] -3.39 3.39
@@ -402,6 +409,14 @@ hw m2 [expr {$yH+3.1}] -2.37 2.37
 # repeated, unconnected above, at the same place over a piece of the other
 # pair, so that both gates of a pair see the same stacks.
 foreach {x y} $stacks { via $x $y m2 m4 }
+
+# metal4 over the outer pieces, as the buses and src run over the inner ones
+foreach s {-1 1} {
+    vw m4 [expr {$s*2.85}] [expr {$yI-1.4}] [expr {$yI+1.4}] 0.3
+    vw m4 [expr {$s*3.68}] [expr {$yI-1.4}] [expr {$yI+1.4}] 0.3
+    vw m4 [expr {$s*2.33}] [expr {$yH-1.4}] $yH 0.3
+    vw m4 [expr {$s*3.16}] [expr {$yH-1.4}] [expr {$yH+1.4}] 0.3
+}
 
 # vss tracks either side of each pair of gate tracks
 # Without them the gate track next to a row took 0.2 fF from that row's
@@ -482,12 +497,12 @@ via 0.79 [expr {$yR-1.775}] m1 m2 1
 via -1.01 [expr {$yR-1.35}] m1 m2
 vw m2 -1.01 [expr {$yR-1.35}] [expr {$yR-1.775}] 0.32
 hw m2 [expr {$yR-1.775}] -1.01 0.79
-via 0.79 [expr {$yP+1.07}] m1 m2 1
-vw m2 -1.01 [expr {$yP-0.3}] [expr {$yP+1.07}] 0.32
-hw m2 [expr {$yP+1.07}] -1.01 0.79
-via -0.79 [expr {$yP-1.07}] m1 m2 1
-vw m2 1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
-hw m2 [expr {$yP-1.07}] -0.79 1.01
+via 0.79 [expr {$yP-1.07}] m1 m2 1
+vw m2 -1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
+hw m2 [expr {$yP-1.07}] -1.01 0.79
+via -0.79 [expr {$yP+1.07}] m1 m2 1
+vw m2 1.01 [expr {$yP-0.3}] [expr {$yP+1.07}] 0.32
+hw m2 [expr {$yP+1.07}] -0.79 1.01
 
 # output buses up to the latch
 vw m3 -2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.3
