@@ -57,6 +57,9 @@ xpd_n     di_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
 * Lines 0 to 3 are binary and lines 4 to 6 a thermometer of 16 units each.
 * Widths were fitted in simulation, because each enabled line adds
 * common-mode load and the offset grows less than linearly with it.
+* Every varactor is 0.2 um long, not the minimum 0.15 um. The drawn drain
+* node wiring dilutes the trim, and the longer gate scales every weight by
+* l, which keeps the fitted ratios.
 * line 0, weight 1
 xvl_p0    tp0    di_p   tp0    vss  sky130_fd_pr__nfet_01v8 w=0.635 l=0.2 nf=1
 + ad=0.1841 as=0.1841 pd=1.85 ps=1.85

@@ -296,7 +296,7 @@ foreach s {-1 1} {
 # the MIM bottom plates. Without it the drain node buses and src crossed
 # the inner input pieces only and gave in_n three times the coupling of
 # in_p. Holes clear the via stacks.
-r m3 -$xin [expr {$yT + 2.2}] $xin [expr {$yI - 1.5}]
+r m3 -$xin [expr {$yT + 3.45}] $xin [expr {$yI - 1.5}]
 r m3 -$xin [expr {$yH + 1.5}] $xin [expr {$yH + 4.0}]
 set stacks [list \
     -0.75 $yI  0.75 $yI  -2.85 $yI  2.85 $yI \
@@ -332,10 +332,10 @@ via 1.05 [expr {$yT-1.5}] m1 m2
 hw m2 [expr {$yT-1.5}] 0 1.05
 
 # clock trunk up to the precharge row, on metal4 above src
-# It leaves from the bottom of the tail, so that no clock stack comes up
-# beside the input gate tracks.
-via 0 [expr {$yT-2.775}] m1 m4
-vw m4 0 [expr {$yT-2.775}] $yck 0.3
+# It leaves from the gate contacts of the tail, so that no clock stack
+# comes up beside the input gate tracks.
+via 0 [expr {$yT+2.775}] m1 m4
+vw m4 0 [expr {$yT+2.775}] $yck 0.3
 pin ck m4 0 [expr {$yT+4.5}]
 
 # tail ring to input row ring
