@@ -396,6 +396,10 @@ foreach s {-1 1} {
 hw m2 $yI -4.37 4.37
 hw m2 [expr {$yI-0.7}] -4.2 4.2
 hw m2 [expr {$yI+0.7}] -4.2 4.2
+
+# di_n track widened over the outer pieces
+# Without it the extracted di_p to in_n was 0.08 fF above di_n to in_p.
+foreach s {-1 1} { r m2 [expr {$s*2.6}] [expr {$yI+0.57}] [expr {$s*4.1}] [expr {$yI+1.08}] }
 hw m2 [expr {$yI-2.95}] -3.39 3.39
 hw m2 [expr {$yI-2.35}] -3.39 3.39
 hw m2 $yH -3.3 3.3
