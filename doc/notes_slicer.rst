@@ -317,3 +317,146 @@ Packed rows                 245 uA
 Drains clear of own gate    236 uA
 All wiring removed          175 uA
 ==========================  ==========
+
+9.11 Offset from uneven input coupling
+--------------------------------------
+
+The nominal slicer bench at ss on the extracted netlist of the layout
+above (``signoff sim signoff/lane.toml slicer --corner ss --samples 0``)
+read -9.58 mV at trim code 0, where the schematic reads about 0 mV. The
+trim range row then got 36.45 mV on the down side, over a span of -46.0
+to +32.3 mV. The search windows also pinned at the chain starts, so codes
+3 and 36 read -3.97 and 15.97 mV, out of line, and the trim_step row read
+3.86 mV.
+
+The extracted netlist showed the cause. The drain node buses and the src
+buses crossed the input row on metal3 over the inner pieces (in_n) only,
+and the in_n gate track ran 1.4 um from the di_p track in the row, while
+the in_p track had the in_n track between them. Every drain node swing at
+evaluation therefore kicked in_n harder than in_p. The clock track between
+the regenerative and precharge rows was also flanked by two ro_n wires.
+The layout now has the following changes.
+
+* A vss metal3 sheet, joined to the MIM bottom plates, covers the gate
+  tracks of both pair rows, and the drain node buses and src cross the
+  pair rows on metal4.
+* A vss metal2 track runs on either side of each pair of gate tracks, so
+  that each gate track has one gate track and one vss track beside it.
+* The drain node and src tracks inside the pair rows span every piece.
+  Each via stack that joins them to a bus over an inner piece is repeated
+  over an outer piece at the same place, and metal4 runs over the outer
+  pieces as the buses do over the inner ones.
+* The inner input pieces are flipped vertically. Their drain metal is at
+  the top, and the flip puts their long gate strap at the bottom, away from
+  it, as in the outer pieces.
+* A 0.6 um metal1 src strip stands beside the gate loop of each outer input
+  piece, because the inner loops face a src strip of the outer pieces.
+* The di_n track is widened to 0.51 um over the outer input pieces, which
+  brought di_n to in_p up to di_p to in_n.
+* The cross-coupled pfets use their other gate contacts, so ro_p and ro_n
+  each have one gate wire beside the clock track, which sits midway
+  between them. The clock trunk leaves from the tail's gate contacts
+  instead of a stack beside the in_p gate track.
+
+The table below gives the couplings of the extracted netlist before and
+after these changes, each beside its mirror (p and n swapped).
+
+==================  ==================  ================  ================
+Coupling            Mirror              Before            After
+==================  ==================  ================  ================
+di_p to in_n        di_n to in_p        0.498, 0.098 fF   0.241, 0.245 fF
+di_n to in_n        di_p to in_p        0.482, 0.292 fF   0.378, 0.355 fF
+in_n to src         in_p to src         0.748, 0.569 fF   0.634, 0.634 fF
+ck to ro_n          ck to ro_p          0.488, 0.323 fF   0.403, 0.403 fF
+di_n to th_n        di_p to th_p        0.244, 0.107 fF   0.037, 0.029 fF
+ro_p to th_p        ro_n to th_n        0.104, 0.002 fF   0.017, 0.000 fF
+ck to in_p          ck to in_n          0.081, 0.038 fF   0.001, 0.005 fF
+in_p to vss         in_n to vss         2.098, 1.492 fF   3.084, 2.641 fF
+==================  ==================  ================  ================
+
+The untrimmed offset was followed with the bench's search alone
+(``set slicer_search_only`` in a ``.spiceinit``) on a copy of the ss run
+folder with the new extracted netlist. It read 7.75 mV with the longer
+varactors of section 9.12 alone, 1.75 mV with the shields, and 0.25 mV
+with the balanced stacks, src strips and clock track. The full sweep of
+that layout then read -2.18 mV at code 0 and chose code 2, where the
+search alone had chosen code 1, so the search alone is only a guide to
+within about 2 mV at ss. The figures of section 9.13 come from full
+sweeps.
+
+Couplings that still differ from their mirror by more than 0.03 fF are
+listed below. They remain in the layout that gave the figures of
+section 9.13. The line couplings alternate in sign from row to row with
+the upper line of each varactor row, and the sum over the seven lines is
+within 0.02 fF on each drain node. The lines are held by their
+decoupling, so they only load the nodes. The total wiring capacitance of
+di_p and di_n differs by 0.013 fF.
+
+======================  ================  ================  ==============
+Net pair                Value             Mirror            Difference
+======================  ================  ================  ==============
+in_p, vss               3.084 fF          2.641 fF          0.443 fF
+ro_p, vss               1.822 fF          1.614 fF          0.208 fF
+ro_n, vdd               2.138 fF          2.011 fF          0.127 fF
+qb, vdd                 1.280 fF          1.186 fF          0.094 fF
+qb, vss                 0.692 fF          0.646 fF          0.046 fF
+di_p, vss               9.037 fF          8.995 fF          0.042 fF
+di_p, tp line           0.27 to 0.44 fF   0.26 to 0.45 fF   up to 0.130 fF
+tp line, vss            14.5 to 19.1 fF   14.8 to 19.3 fF   up to 0.337 fF
+tp line, next tp line   0.98 to 3.22 fF   0.82 to 3.25 fF   up to 0.164 fF
+======================  ================  ================  ==============
+
+9.12 Trim span diluted by the drain node wiring
+-----------------------------------------------
+
+The trim span of the same run was about 78 mV, against 103 mV on the
+schematic, because about 19 fF of drain node wiring on each side dilutes
+the varactors' change of capacitance. A line's weight is
+(w_large - w_small) * l * Cox, so every trim varactor, all 28 of them, is
+now 0.2 um long instead of 0.15 um in both the schematic and the layout.
+This scales every weight by 1.33 and keeps the fitted ratios. The
+varactor columns moved out to 0.815 and 2.445 um, and the drain node
+buses to 1.63 um, to fit the longer gates. The generator keeps the
+junction areas, so the schematic's ad, as, pd and ps are unchanged.
+
+9.13 Figures of the balanced layout
+-----------------------------------
+
+``signoff run signoff/strongarm.toml`` passes DRC, LVS, extraction and
+the fault check. The table below gives its decision time and the wiring
+capacitance of the nets of section 9.10.
+
+========================  ======  ======  ======  =======  =======  =======  =======  =======
+Netlist                   tt      ss      ff      di_p     ro_p     s_p      q        src
+========================  ======  ======  ======  =======  =======  =======  =======  =======
+Balanced, l = 0.2 um      338 ps  445 ps  264 ps  21.7 fF  6.2 fF   2.0 fF   2.9 fF   17.4 fF
+========================  ======  ======  ======  =======  =======  =======  =======  =======
+
+The longer varactors and the metal4 buses over the sheet added about
+2.6 fF to each drain node, which leaves 5 ps below the 450 ps limit at
+ss. The table below gives the nominal slicer bench on the extracted
+netlist (``signoff sim signoff/lane.toml slicer --corner C --samples 0``)
+at each corner, before and after the di_n track was widened.
+
+=================  ======  ==========  ============  ==========  ==========
+Layout             Corner  Range       Largest step  Untrimmed   Residual
+=================  ======  ==========  ============  ==========  ==========
+Before widening    tt      53.7 mV     2.10 mV       0.32 mV     0.32 mV
+Before widening    ss      45.9 mV     4.00 mV       2.18 mV     0.03 mV
+Before widening    ff      60.3 mV     1.80 mV       0.18 mV     0.18 mV
+Widened di_n       tt      53.3 mV     2.15 mV       0.72 mV     0.72 mV
+Widened di_n       ss      46.8 mV     3.00 mV       2.02 mV     0.02 mV
+Widened di_n       ff      60.3 mV     1.70 mV       0.46 mV     0.46 mV
+=================  ======  ==========  ============  ==========  ==========
+
+The trim range now meets its 40 mV limit at every corner, but the trim
+step row and the untrimmed offset at ss are still open. At tt the sweep
+steps alternate between about 1.8 mV and 0.3 to 0.6 mV on the codes that
+move line 0, and the largest steps (2.10 and 2.15 mV) fall at codes -44 to
+-43 and 35 to 36. At ss the chain slicers' readings are not monotonic.
+Before widening, codes 14 to 17 read 14.67, 14.17, 13.62 and 13.12 mV and
+code 36 read 4.0 mV above code 35. After widening, codes -1 to 4 read
+0.02, 2.02, 2.47, 2.87, 0.47 and 2.02 mV. The slicer on 1 kohm drive walks
+codes -16 to 16 in regular steps of about 1 mV and reads -1.57 mV (before)
+and -2.57 mV (after) at code 0, so the nominal slicer keeps an offset of
+about 2 mV at ss that the balanced couplings above do not explain.
