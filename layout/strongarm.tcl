@@ -70,6 +70,7 @@ set devices {}
 proc dev {name device x y orient args} { lappend ::devices [list $name $device $x $y $orient $args] }
 proc nmos {name w nf x y {orient 0} args} { dev $name nfet_01v8 $x $y $orient w $w nf $nf l 0.15 guard 1 {*}$args }
 proc pmos {name w nf x y {orient 0} args} { dev $name pfet_01v8 $x $y $orient w $w nf $nf l 0.15 guard 1 {*}$args }
+proc varactor {name w x y {orient 0} args} { dev $name nfet_01v8 $x $y $orient w $w nf 1 l 0.2 guard 1 {*}$args }
 
 # orientation of the mirrored half
 proc flip {s} { expr {$s < 0 ? 0 : "h"} }
@@ -85,6 +86,12 @@ set stackx [expr {$capx + 7.32}]
 set edge   [expr {$stackx + 0.25}]
 set pitch  11.2
 set large  {0.635 0.85 1.345 2.05 3.8 3.59 3.485}
+
+# varactor columns, drain node buses and guard ring edges
+set xs     0.815
+set xl     2.445
+set xb     1.63
+set xr     3.26
 
 # Varactor rows are packed by size, each with its two lines below it. The
 # upper line alternates between tp and tn, so that both drain nodes see
@@ -120,7 +127,7 @@ set yP     [expr {$yR + 5.35}]
 set yPb    [expr {$yP - 1.58}]
 set yL     [expr {$yP + 5.68}]
 set yN     [expr {$yL + 0.7}]
-set yck    [expr {$yR + 2.9}]
+set yck    [expr {$yR + 3.03}]
 
 # ----------------------------------------------------------------------------
 # Trim varactors and line decoupling
@@ -129,8 +136,8 @@ for {set k 0} {$k < 7} {incr k} {
     set y [lindex $band $k]
     set wl [lindex $large $k]
     foreach s {-1 1} side {p n} {
-        nmos vl_$side$k $wl  1 [expr {$s*2.37}] [list bottom $y] [flip $s] botc 0 viagl 100 viasrc +30 viadrn +30
-        nmos vs_$side$k 0.42 1 [expr {$s*0.79}] [list bottom $y] [flip $s] botc 0
+        varactor vl_$side$k $wl  [expr {$s*$xl}] [list bottom $y] [flip $s] botc 0 viagl 100 viasrc +30 viadrn +30
+        varactor vs_$side$k 0.42 [expr {$s*$xs}] [list bottom $y] [flip $s] botc 0
     }
     dev c_tp$k cap_mim_m3_1 [expr {-$capx}] [expr {$capl+$k*$pitch}] 0 w 10 l 10
     dev c_tn$k cap_mim_m3_1 $capx [expr {$capr+$k*$pitch}] h w 10 l 10
@@ -150,7 +157,7 @@ nmos tail 5 2 0 $yT 0 viagr 100 viasrc +30 viadrn -30
 # input pair ABBA and threshold pair CDDC, dummies at the row ends
 foreach s {-1 1} i {0 2} {
     nmos in_p_$i     2 2 [expr {$s*3.15}] $yI [flip $s] viasrc +30 viadrn 30
-    nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [flip $s] viasrc -30 viadrn 30
+    nmos in_n_$i     2 2 [expr {$s*1.05}] $yI [expr {$s < 0 ? "v" : "180"}] viasrc +30 viadrn 30
     nmos dummy_i$i   2 1 [expr {$s*4.99}] $yI [flip $s] viagl 100
     nmos th_n_$i     2 1 [expr {$s*2.37}] $yH [flip $s] viadrn +30 viasrc 30
     nmos th_p_$i     2 1 [expr {$s*0.79}] $yH [flip $s] viadrn -30 viasrc 30
@@ -166,7 +173,7 @@ foreach s {-1 1} side {p n} {
     set f [flip $s]
     set g [flip [expr {-$s}]]
     nmos rn_$side        3    1 [expr {$s*0.79}] [expr {$yR-$s*0.155}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viasrc +35
-    pmos rp_$side        1.5  1 [expr {$s*0.79}] [expr {$yP+$s*0.175}] $f [expr {$s < 0 ? "topc" : "botc"}] 0 viagr 100 viadrn +40 viasrc -30
+    pmos rp_$side        1.5  1 [expr {$s*0.79}] [expr {$yP-$s*0.175}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viagr 100 viadrn +40 viasrc -30
     pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0 viadrn 40 viasrc -30
     pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100 viasrc -40 viadrn +30
     pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40 viasrc +30
@@ -215,10 +222,10 @@ for {set k 0} {$k < 7} {incr k} {
     set jog [expr {8.0+0.6*$k}]
 
     # tp runs from vs_n to the left MIM column and tn from vs_p to the right
-    hw m2 $tp -$jog 0.95 0.32
-    hw m2 $tn -0.95 $jog 0.32
-    foreach x {-2.37 -0.79 0.79 2.37} line [list $tp $tn $tp $tn] {
-        r m1 [expr {$x-0.335}] [expr {$line-0.16}] [expr {$x+0.335}] [expr {$y+0.575}]
+    hw m2 $tp -$jog [expr {$xs+0.16}] 0.32
+    hw m2 $tn [expr {-$xs-0.16}] $jog 0.32
+    foreach x [list -$xl -$xs $xs $xl] line [list $tp $tn $tp $tn] {
+        r m1 [expr {$x-0.36}] [expr {$line-0.16}] [expr {$x+0.36}] [expr {$y+0.575}]
         via $x $line m1 m2
     }
 
@@ -241,27 +248,27 @@ for {set k 0} {$k < 7} {incr k} {
     set gl [expr {ceil(($y+$wl+0.75)*100-1e-6)/100.0}]
     set gs [expr {$y+1.17}]
     foreach s {-1 1} {
-        via [expr {$s*2.37}] $gl m1 m2 1
-        via [expr {$s*0.79}] $gs m1 m2 1
-        hw m2 $gl [expr {$s*2.37}] [expr {$s*1.58}]
-        hw m2 $gs [expr {$s*0.79}] [expr {$s*1.58}]
-        via [expr {$s*1.58}] $gs m2 m4
+        via [expr {$s*$xl}] $gl m1 m2 1
+        via [expr {$s*$xs}] $gs m1 m2 1
+        hw m2 $gl [expr {$s*$xl}] [expr {$s*$xb}]
+        hw m2 $gs [expr {$s*$xs}] [expr {$s*$xb}]
+        via [expr {$s*$xb}] $gs m2 m4
 
         # short rows keep a strap, taller ones take a second stack
         # The second stack sits 0.06 um low, so that its metal2 pad clears
         # the line of the row above.
         if {$gl - $gs < 0.9} {
-            vw m2 [expr {$s*1.58}] $gs $gl 0.38
+            vw m2 [expr {$s*$xb}] $gs $gl 0.38
         } else {
-            via [expr {$s*1.58}] [expr {$gl-0.06}] m2 m4
+            via [expr {$s*$xb}] [expr {$gl-0.06}] m2 m4
         }
     }
 
     # guard rings to the MIM sheets
     set yv [expr {$y+$wl/2+0.63}]
     foreach s {-1 1} {
-        via [expr {$s*3.16}] $yv m1 m3
-        hw m3 $yv [expr {$s*3.16}] [expr {$s*($xin+0.2)}] 0.4
+        via [expr {$s*$xr}] $yv m1 m3
+        hw m3 $yv [expr {$s*$xr}] [expr {$s*($xin+0.2)}] 0.4
     }
 }
 
@@ -271,15 +278,36 @@ r m3  $xin [expr {$capr-5.2}] [expr {$capx+5.93}] [expr {$capr+6*$pitch+5.2}]
 pin vss m3 [expr {-$xin-0.5}] [expr {$yT}]
 
 # drain node buses from the varactors to the precharge row
-# metal4 over the varactor rows, away from their metal2 lines
+# metal4 over the varactor rows, away from their metal2 lines, and over the
+# shielded input and threshold rows
 set ytop [expr {[lindex $band 6] + [lindex $large 6] + 1.6}]
+set yup  [expr {$yH + 4.6}]
 foreach s {-1 1} {
-    vw m4 [expr {$s*1.58}] 1.17 $ytop 0.3
-    via [expr {$s*1.58}] $ytop m3 m4
-    vw m3 [expr {$s*1.58}] $ytop [expr {$yP+0.3}] 0.3
+    vw m4 [expr {$s*$xb}] 1.17 $ytop 0.3
+    vw m4 [expr {$s*1.58}] $ytop $yup 0.3
+    via [expr {$s*1.58}] $yup m3 m4
+    vw m3 [expr {$s*1.58}] $yup [expr {$yP+0.3}] 0.3
 }
-pin di_p m3 -1.58 [expr {$yT}] 0
-pin di_n m3  1.58 [expr {$yT}] 0
+
+# ----------------------------------------------------------------------------
+# Shield over the input and threshold rows
+# ----------------------------------------------------------------------------
+# A vss metal3 sheet covers both pair rows and their gate tracks, joined to
+# the MIM bottom plates. Without it the drain node buses and src crossed
+# the inner input pieces only and gave in_n three times the coupling of
+# in_p. Holes clear the via stacks.
+r m3 -$xin [expr {$yT + 3.45}] $xin [expr {$yI - 1.5}]
+r m3 -$xin [expr {$yH + 1.5}] $xin [expr {$yH + 4.0}]
+set stacks [list \
+    -0.75 $yI  0.75 $yI  -2.85 $yI  2.85 $yI \
+    -0.75 $yH  0.75 $yH  -2.33 $yH  2.33 $yH \
+    -1.58 [expr {$yI-0.7}]  3.68 [expr {$yI-0.7}] \
+     1.58 [expr {$yI+0.7}] -3.68 [expr {$yI+0.7}] \
+    -1.58 [expr {$yH-0.7}]  3.16 [expr {$yH-0.7}] \
+     1.58 [expr {$yH+0.7}] -3.16 [expr {$yH+0.7}]]
+
+pin di_p m4 -1.58 [expr {$yT}] 0
+pin di_n m4  1.58 [expr {$yT}] 0
 
 # ----------------------------------------------------------------------------
 # Tail
@@ -294,8 +322,8 @@ via -0.48 [expr {$yT+1.5}] m1 m2
 via  0.48 [expr {$yT+1.5}] m1 m2
 hw m2 [expr {$yT+1.5}] -0.94 0.94
 foreach s {-1 1} {
-    via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m3
-    vw m3 [expr {$s*0.75}] [expr {$yT+1.5}] $yH 0.3
+    via [expr {$s*0.75}] [expr {$yT+1.5}] m2 m4
+    vw m4 [expr {$s*0.75}] [expr {$yT+1.5}] $yH 0.3
 }
 
 # source to guard ring
@@ -304,10 +332,10 @@ via 1.05 [expr {$yT-1.5}] m1 m2
 hw m2 [expr {$yT-1.5}] 0 1.05
 
 # clock trunk up to the precharge row, on metal4 above src
-r m1 0.095 [expr {$yT+2.66}] 0.385 [expr {$yT+3.94}]
-r m1 -0.16 [expr {$yT+3.63}] 0.385 [expr {$yT+3.94}]
-via 0 [expr {$yT+3.785}] m1 m4
-vw m4 0 [expr {$yT+3.785}] $yck 0.3
+# It leaves from the gate contacts of the tail, so that no clock stack
+# comes up beside the input gate tracks.
+via 0 [expr {$yT+2.775}] m1 m4
+vw m4 0 [expr {$yT+2.775}] $yck 0.3
 pin ck m4 0 [expr {$yT+4.5}]
 
 # tail ring to input row ring
@@ -325,9 +353,10 @@ foreach s {-1 1} {
     foreach c {3.15 1.05} drain {-0.7 0.7} track {2.95 2.35} {
         set x [expr {$s*$c}]
         set m [expr {-$s}]
+        set d [expr {$drain < 0 ? 1 : -1}]
         r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.75*$m}] [expr {$yI+1.39}]
-        r m1 [expr {$x-0.93*$m}] [expr {$yI+1.16}] [expr {$x+0.385*$m}] [expr {$yI+1.39}]
-        r m1 [expr {$x-0.93*$m}] [expr {$yI-1.39}] [expr {$x-0.095*$m}] [expr {$yI-1.16}]
+        r m1 [expr {$x-0.93*$m}] [expr {$yI+1.275*$d-0.115}] [expr {$x+0.385*$m}] [expr {$yI+1.275*$d+0.115}]
+        r m1 [expr {$x-0.93*$m}] [expr {$yI-1.275*$d-0.115}] [expr {$x-0.095*$m}] [expr {$yI-1.275*$d+0.115}]
         set g [expr {$x-0.24*$m}]
         r m1 [expr {$g-0.145}] [expr {$yI-$track-0.16}] [expr {$g+0.145}] [expr {$yI-1.16}]
         via $g [expr {$yI-$track}] m1 m2
@@ -345,13 +374,17 @@ foreach s {-1 1} {
         via $x [expr {$yH+$track}] m1 m2
     }
 
+    # src strip beside the outer input piece's gate loop
+    # The inner pieces' loops face a src strip of the outer pieces, and this
+    # gives the outer loops the same neighbour instead of the dummy.
+    vw m1 [expr {$s*4.37}] [expr {$yI-0.3}] [expr {$yI+0.3}] 0.17
+    via [expr {$s*4.37}] $yI m1 m2
+
     # dummies tied to their guard ring
     r m1 [expr {$s*5.78}] [expr {$yI-1.39}] [expr {$s*4.655}] [expr {$yI+1.39}]
     r m1 [expr {$s*4.74}] [expr {$yH-1.39}] [expr {$s*3.615}] [expr {$yH+1.39}]
 
     # src into both rows
-    via [expr {$s*0.75}] $yI m2 m3
-    via [expr {$s*0.75}] $yH m2 m3
 
     # input row guard ring to the vss sheet
     via [expr {$s*5.78}] $yI m1 m2
@@ -360,20 +393,43 @@ foreach s {-1 1} {
 }
 
 # tracks over the pairs, each pair of tracks of equal length
-hw m2 $yI -3.63 3.63
-hw m2 [expr {$yI-0.7}] -3.15 3.15
-hw m2 [expr {$yI+0.7}] -3.15 3.15
+hw m2 $yI -4.37 4.37
+hw m2 [expr {$yI-0.7}] -4.2 4.2
+hw m2 [expr {$yI+0.7}] -4.2 4.2
+
+# di_n track widened over the outer pieces
+# Without it the extracted di_p to in_n was 0.08 fF above di_n to in_p.
+foreach s {-1 1} { r m2 [expr {$s*2.6}] [expr {$yI+0.57}] [expr {$s*4.1}] [expr {$yI+1.08}] }
 hw m2 [expr {$yI-2.95}] -3.39 3.39
 hw m2 [expr {$yI-2.35}] -3.39 3.39
-hw m2 $yH -2.15 2.15
-hw m2 [expr {$yH-0.7}] -2.59 2.59
-hw m2 [expr {$yH+0.7}] -2.59 2.59
+hw m2 $yH -3.3 3.3
+hw m2 [expr {$yH-0.7}] -3.3 3.3
+hw m2 [expr {$yH+0.7}] -3.3 3.3
 hw m2 [expr {$yH+2.5}] -2.37 2.37
 hw m2 [expr {$yH+3.1}] -2.37 2.37
-via -1.58 [expr {$yI-0.7}] m2 m3
-via  1.58 [expr {$yI+0.7}] m2 m3
-via -1.58 [expr {$yH-0.7}] m2 m3
-via  1.58 [expr {$yH+0.7}] m2 m3
+
+# drain node and src stacks through the shield
+# The stacks that join the buses sit over the inner pieces. Each is
+# repeated, unconnected above, at the same place over a piece of the other
+# pair, so that both gates of a pair see the same stacks.
+foreach {x y} $stacks { via $x $y m2 m4 }
+
+# metal4 over the outer pieces, as the buses and src run over the inner ones
+foreach s {-1 1} {
+    vw m4 [expr {$s*2.85}] [expr {$yI-1.4}] [expr {$yI+1.4}] 0.3
+    vw m4 [expr {$s*3.68}] [expr {$yI-1.4}] [expr {$yI+1.4}] 0.3
+    vw m4 [expr {$s*2.33}] [expr {$yH-1.4}] $yH 0.3
+    vw m4 [expr {$s*3.16}] [expr {$yH-1.4}] [expr {$yH+1.4}] 0.3
+}
+
+# vss tracks either side of each pair of gate tracks
+# Without them the gate track next to a row took 0.2 fF from that row's
+# drain node track and the other took none.
+foreach y [list [expr {$yI-1.75}] [expr {$yI-3.55}] [expr {$yH+1.9}] [expr {$yH+3.7}]] {
+    hw m2 $y -5.2 5.2
+    via -5.0 $y m2 m3
+    via  5.0 $y m2 m3
+}
 pin in_p m2 -3.39 [expr {$yI-2.95}]
 pin in_n m2 -1.29 [expr {$yI-2.35}]
 pin th_n m2 -2.37 [expr {$yH+2.5}]
@@ -445,12 +501,12 @@ via 0.79 [expr {$yR-1.775}] m1 m2 1
 via -1.01 [expr {$yR-1.35}] m1 m2
 vw m2 -1.01 [expr {$yR-1.35}] [expr {$yR-1.775}] 0.32
 hw m2 [expr {$yR-1.775}] -1.01 0.79
-via 0.79 [expr {$yP+1.07}] m1 m2 1
-vw m2 -1.01 [expr {$yP-0.3}] [expr {$yP+1.07}] 0.32
-hw m2 [expr {$yP+1.07}] -1.01 0.79
-via -0.79 [expr {$yP-1.07}] m1 m2 1
-vw m2 1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
-hw m2 [expr {$yP-1.07}] -0.79 1.01
+via 0.79 [expr {$yP-1.07}] m1 m2 1
+vw m2 -1.01 [expr {$yP-0.3}] [expr {$yP-1.07}] 0.32
+hw m2 [expr {$yP-1.07}] -1.01 0.79
+via -0.79 [expr {$yP+1.07}] m1 m2 1
+vw m2 1.01 [expr {$yP-0.3}] [expr {$yP+1.07}] 0.32
+hw m2 [expr {$yP+1.07}] -0.79 1.01
 
 # output buses up to the latch
 vw m3 -2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.3
@@ -553,11 +609,11 @@ load strongarm
 foreach k {0 2 6} {
     set y [expr {[lindex $band $k] + 0.475}]
     foreach s {-1 1} {
-        set x [expr {$s*2.37}]
-        at [expr {$x-0.365}] $y [expr {$x+0.365}] [expr {$y+0.005}]
+        set x [expr {$s*$xl}]
+        at [expr {$x-0.39}] $y [expr {$x+0.39}] [expr {$y+0.005}]
         erase ndiff
         erase nfet
-        r poly [expr {$x-0.075}] $y [expr {$x+0.075}] [expr {$y+0.005}]
+        r poly [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$y+0.005}]
     }
 }
 file mkdir [file dirname $out]
