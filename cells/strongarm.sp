@@ -40,12 +40,12 @@ xpr_p     ro_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr_n     ro_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drain node precharge, restores the trim array's largest load to within
-* 10 mV of vdd in the low phase at ss
-xpd_p     di_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
-+ ad=0.435 as=0.87 pd=3.58 ps=7.16
-xpd_n     di_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
-+ ad=0.435 as=0.87 pd=3.58 ps=7.16
+* drain node precharge, restores the drawn drain node with the trim array's
+* largest load to within a few mV of vdd in the low phase at ss
+xpd_p     di_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpd_n     di_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * ----------------------------------------------------------------------------
 * Offset trim
@@ -147,19 +147,21 @@ xc_tn6    tn6    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ----------------------------------------------------------------------------
 * isolation inverters
 * Small first inverters keep the NAND state off the regenerative nodes.
-* Without them the last decision shifted the offset by several mV.
-xiap_n    s_p    ro_p   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiap_p    s_p    ro_p   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* Without them the last decision shifted the offset by several mV. They are
+* half again the smallest size, because the drawn latch input wiring slowed
+* the decision at ss.
+xiap_n    s_p    ro_p   vss    vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1
++ ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xiap_p    s_p    ro_p   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 nf=1
++ ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xibp_n    sb_p   s_p    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xibp_p    sb_p   s_p    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xian_n    s_n    ro_n   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xian_p    s_n    ro_n   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xian_n    s_n    ro_n   vss    vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1
++ ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xian_p    s_n    ro_n   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 nf=1
++ ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xibn_n    sb_n   s_n    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xibn_p    sb_n   s_n    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1

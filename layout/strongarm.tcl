@@ -125,6 +125,7 @@ set yH     [expr {$yI + 3.57}]
 set yR     [expr {$yH + 6.17}]
 set yP     [expr {$yR + 5.35}]
 set yPb    [expr {$yP - 1.58}]
+set yD     [expr {$yP - 0.75}]
 set yL     [expr {$yP + 5.68}]
 set yN     [expr {$yL + 0.7}]
 set yck    [expr {$yR + 3.03}]
@@ -168,22 +169,24 @@ foreach s {-1 1} i {0 2} {
 # Where one gate contact is enough, the other is left out, which keeps its
 # poly and metal off the gate's net. The cross-coupled pairs use opposite
 # contacts on the two sides, so they are point-symmetric, and each is moved
-# by half the dropped contact to keep its channel on the row.
+# by half the dropped contact to keep its channel on the row. The drain
+# node precharge is centred 0.75 um below the row, so its 3 um fingers keep
+# the row's top ring line and grow towards the regenerative pair.
 foreach s {-1 1} side {p n} {
     set f [flip $s]
     set g [flip [expr {-$s}]]
     nmos rn_$side        3    1 [expr {$s*0.79}] [expr {$yR-$s*0.155}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viasrc +35
     pmos rp_$side        1.5  1 [expr {$s*0.79}] [expr {$yP-$s*0.175}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viagr 100 viadrn +40 viasrc -30
     pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0 viadrn 40 viasrc -30
-    pmos pd_$side        1.5  2 [expr {$s*4.21}] $yP               $g viagr 100 viasrc -40 viadrn +30
+    pmos pd_$side        3.0  2 [expr {$s*4.21}] $yD               $g viagr 100 viasrc -20 viadrn 20
     pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40 viasrc +30
     pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100 botc 0 viadrn -40 viasrc +30
     pmos inv_b${side}_p  2.0  1 [expr {$s*3.95}] [list top $yL]    $g viagr 100 botc 0 viadrn -40 viasrc +30
-    pmos inv_a${side}_p  1.26 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100 viadrn -40
+    pmos inv_a${side}_p  1.89 1 [expr {$s*5.53}] [list top $yL]    $g viagr 100 viadrn -40
     nmos nand_nb_$side   2.0  1 [expr {$s*0.79}] [list bottom $yN] $f viagr 100 topc 0
     nmos nand_na_$side   2.0  1 [expr {$s*2.37}] [list bottom $yN] $g topc 0 viadrn +40 viasrc 30
     nmos inv_b${side}_n  1.0  1 [expr {$s*3.95}] [list bottom $yN] $g viagr 100 topc 0 viadrn +40 viasrc -30
-    nmos inv_a${side}_n  0.42 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100 topc 0
+    nmos inv_a${side}_n  0.63 1 [expr {$s*5.53}] [list bottom $yN] $g viagr 100 topc 0
 }
 
 # ----------------------------------------------------------------------------
@@ -462,21 +465,21 @@ foreach s {-1 1} {
     via [expr {$s*1.01}] [expr {$yP-0.3}] m1 m2
     hw m2 [expr {$yP-0.3}] [expr {$s*2.8}] [expr {$s*1.01}]
     via [expr {$s*2.8}] [expr {$yP-0.3}] m2 m3
-    via [expr {$s*4.69}] [expr {$yP-0.3}] m1 m2
-    via [expr {$s*3.73}] [expr {$yP-0.3}] m1 m2
-    hw m2 [expr {$yP-0.3}] [expr {$s*4.69}] [expr {$s*3.73}]
-    r m1 [expr {$s*4.69}] [expr {$yP-0.75}] [expr {$s*5.26}] [expr {$yP-0.35}]
+    via [expr {$s*4.69}] $yD m1 m2
+    via [expr {$s*3.73}] $yD m1 m2
+    hw m2 $yD [expr {$s*4.69}] [expr {$s*3.73}]
+    r m1 [expr {$s*4.69}] [expr {$yD-0.2}] [expr {$s*5.26}] [expr {$yD+0.2}]
     r m1 [expr {$s*2.15}] [expr {$yPb+1.435}] [expr {$s*1.58}] [expr {$yPb+1.835}]
     r m1 [expr {$s*0.57}] [expr {$yP+0.35}] 0 [expr {$yP+0.75}]
 
     # drain node precharge gates joined around the inner strip
     set x [expr {$s*4.21}]
-    r m1 [expr {$x-0.93*$s}] [expr {$yP-1.185}] [expr {$x-0.75*$s}] [expr {$yP+1.185}]
-    r m1 [expr {$x-0.93*$s}] [expr {$yP+0.955}] [expr {$x+0.385*$s}] [expr {$yP+1.185}]
-    r m1 [expr {$x-0.93*$s}] [expr {$yP-1.185}] [expr {$x-0.095*$s}] [expr {$yP-0.955}]
+    r m1 [expr {$x-0.93*$s}] [expr {$yD-1.935}] [expr {$x-0.75*$s}] [expr {$yD+1.935}]
+    r m1 [expr {$x-0.93*$s}] [expr {$yD+1.705}] [expr {$x+0.385*$s}] [expr {$yD+1.935}]
+    r m1 [expr {$x-0.93*$s}] [expr {$yD-1.935}] [expr {$x-0.095*$s}] [expr {$yD-1.705}]
 
     # clock from the trunk, same length to both sides
-    foreach x [list [expr {$s*3.97}] [expr {$s*2.37}]] ytop [list [expr {$yP-0.955}] [expr {$yPb+0.63}]] {
+    foreach x [list [expr {$s*3.97}] [expr {$s*2.37}]] ytop [list [expr {$yD-1.705}] [expr {$yPb+0.63}]] {
         r m1 [expr {$x-0.145}] [expr {$yck-0.16}] [expr {$x+0.145}] $ytop
         via $x $yck m1 m2
     }
@@ -509,8 +512,8 @@ vw m2 1.01 [expr {$yP-0.3}] [expr {$yP+1.07}] 0.32
 hw m2 [expr {$yP+1.07}] -0.79 1.01
 
 # output buses up to the latch
-vw m3 -2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.3
-vw m3  2.8 [expr {$yR+0.6}] [expr {$yL-2.41}] 0.3
+vw m3 -2.8 [expr {$yR+0.6}] [expr {$yL-3.04}] 0.3
+vw m3  2.8 [expr {$yR+0.6}] [expr {$yL-3.04}] 0.3
 pin ro_p m3 -2.8 [expr {$yR+1.2}] 0
 pin ro_n m3  2.8 [expr {$yR+1.2}] 0
 
@@ -526,7 +529,7 @@ set yq     [expr {$yL+0.6}]
 set offset 0.28
 foreach s {-1 1} {
     # gates from the pfet's top contact to the nfet's bottom contact
-    foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.26} wn {2.0 2.0 1.0 0.42} {
+    foreach c {0.79 2.37 3.95 5.53} wp {2.0 2.0 2.0 1.89} wn {2.0 2.0 1.0 0.63} {
         set x [expr {$s*$c}]
         r m1 [expr {$x-0.145}] [expr {$yL-0.625}] [expr {$x+0.145}] [expr {$yN+0.625}]
     }
@@ -535,15 +538,15 @@ foreach s {-1 1} {
     # The pfets and the second inverter's nfet take their supply at the end
     # away from the drain via, where their supply strip has its metal1.
     foreach c  {0.57 2.59 4.17 5.75} ring {0 3.16 4.74 6.32} \
-            wp {2.0 2.0 2.0 1.26}    barp {0.4 0.4 0.4 1.26} \
-            wn {2.0 0 1.0 0.42}      barn {2.0 0 0.4 0.42} {
+            wp {2.0 2.0 2.0 1.89}    barp {0.4 0.4 0.4 1.89} \
+            wn {2.0 0 1.0 0.63}      barn {2.0 0 0.4 0.63} {
         r m1 [expr {$s*$c}] [expr {$yL-0.83-$wp}] [expr {$s*$ring}] [expr {$yL-0.83-$wp+$barp}]
         if {$wn > 0} { r m1 [expr {$s*$c}] [expr {$yN+0.785+$wn-$barn}] [expr {$s*$ring}] [expr {$yN+0.785+$wn}] }
     }
 
     # output bus to the first inverter's pfet, below its row
-    hw m3 [expr {$yL-2.41}] [expr {$s*2.8}] [expr {$s*5.53}] 0.3
-    via [expr {$s*5.53}] [expr {$yL-2.41}] m1 m3
+    hw m3 [expr {$yL-3.04}] [expr {$s*2.8}] [expr {$s*5.53}] 0.3
+    via [expr {$s*5.53}] [expr {$yL-3.04}] m1 m3
 
     # drains of s, sb and the latch output across the channel
     # Each runs off its strip by the offset, away from the gate column of
@@ -594,6 +597,9 @@ foreach s {-1 1} {
     padfill [expr {$s*0.79}] [expr {$yH-1.275}] -1
 }
 r nwell -6.6 [expr {$yP-1.845}] 6.6 [expr {$yL+0.265}]
+
+# well extended under the taller drain node precharge
+foreach s {-1 1} { r nwell [expr {$s*2.895}] [expr {$yD-2.7}] [expr {$s*6.6}] [expr {$yP-1.845}] }
 
 # ----------------------------------------------------------------------------
 # Flatten and write
