@@ -460,3 +460,78 @@ code 36 read 4.0 mV above code 35. After widening, codes -1 to 4 read
 codes -16 to 16 in regular steps of about 1 mV and reads -1.57 mV (before)
 and -2.57 mV (after) at code 0, so the nominal slicer keeps an offset of
 about 2 mV at ss that the balanced couplings above do not explain.
+
+9.14 Drain node precharge left short by the drawn load
+------------------------------------------------------
+
+At ss the drain nodes of the extracted layout were again not restored to
+vdd in the low phase of the clock (note 1). With trim code 36 on slicer 0
+of the slicer bench and a constant 50 mV input, di_p ended the precharge
+at 1.627 V, 83 mV below the 1.71 V supply, and di_n 36 mV below it. The
+3 um precharge pfets (xpd_p, xpd_n) had been sized for the schematic's
+4 fF, while each drawn drain node carries about 19 fF of wiring and the
+longer varactors of section 9.12. The shortfall depends on the last
+decision and on the trim code, as do the readings at ss in section 9.13
+that are out of order near code 0 and the 3 to 4 mV steps at the chain
+starts. In a copy of the extracted netlist, doubling the
+precharge width left 3 mV on di_p and 0.4 mV on di_n.
+
+The wider precharge loads di_p and di_n with more junction and gate
+overlap capacitance, so the same copy was used to choose one change that
+wins back the decision time. The table below gives the ss decision time
+of ``benches/strongarm.sp`` run with ngspice on that copy.
+
+===============================================  ==========
+Change to the extracted netlist                  ss
+===============================================  ==========
+None                                             443.9 ps
+Precharge x2                                     449.7 ps
+Precharge x2, first inverters x1.5               434.4 ps
+Precharge x2, tail x1.3                          433.4 ps
+Precharge x2, tail x1.4                          429.6 ps
+Precharge x2, tail x1.5                          426.4 ps
+Precharge x2, tail x1.2, first inverters x1.3    427.0 ps
+===============================================  ==========
+
+The input pair at 1.25 times its width, and the second inverters at 1.5
+times, gave no gain. The first inverters were chosen because their
+larger pfets fit the latch rows without moving a row. Now xpd_p and
+xpd_n are 6 um wide in two 3 um fingers. They are centred 0.75 um below
+the precharge row, so they keep its top ring line, and the n-well is
+extended under them. The first inverters (xiap, xian) are 0.63 um (nfet)
+and 1.89 um (pfet) wide. Their pfets reach 0.63 um further down, and the
+output buses meet their gates there. Every coupling of the extracted
+netlist stays within 0.01 fF of its former difference to its mirror, and
+the precharge adds 0.043 fF from ck and 0.18 fF from vdd to each drain
+node.
+
+``signoff run signoff/strongarm.toml`` passes DRC, LVS, extraction and
+the fault check, and the table below gives its decision time.
+
+========================  ======  ======  ======
+Netlist                   tt      ss      ff
+========================  ======  ======  ======
+Balanced, l = 0.2 um      338 ps  445 ps  264 ps
+Precharge x2, inverters   331 ps  437 ps  256 ps
+========================  ======  ======  ======
+
+The table below gives the nominal slicer bench on the extracted netlist
+(``make extracted``, then ``signoff sim signoff/lane.toml slicer --corner
+C --samples 0``) at each corner.
+
+======  ==========  ==========================  ==========  ========  ============  ==========
+Corner  Range       Largest step                Untrimmed   Residual  Drive offset  Drive step
+======  ==========  ==========================  ==========  ========  ============  ==========
+tt      52.39 mV    1.75 mV, codes -12 to -11   0.58 mV     0.47 mV   0.56 mV       0.65 mV
+ss      46.76 mV    3.06 mV, codes 35 to 36     1.27 mV     0.02 mV   3.01 mV       1.40 mV
+ff      58.61 mV    1.55 mV, codes -28 to -27   0.48 mV     0.48 mV   0.15 mV       0.20 mV
+======  ==========  ==========================  ==========  ========  ============  ==========
+
+At ss the readings near code 0 are now in order (codes -1 to 4 read
+-2.37, -1.27, -0.22, -0.02, 1.97 and 2.12 mV), and the untrimmed offset
+fell from 2.02 to 1.27 mV. The chain starts still stand out. Code 3 reads
+1.99 mV above code 2, and code 36 reads 30.03 mV between 26.97 mV
+(code 35) and 28.78 mV (code 37), so the trim step row still fails at ss.
+On 1 kohm drive the ss sweep moves in uneven steps, from about 0.1 mV
+(codes -7 to -4) to 2.2 mV (codes 11 to 12), and at code 16 it reads
+3.01 mV above the inverter drive. The cause of both is not found yet.
