@@ -147,9 +147,9 @@ xc_tn6    tn6    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ----------------------------------------------------------------------------
 * isolation inverters
 * Small first inverters keep the NAND state off the regenerative nodes.
-* Without them the last decision shifted the offset by several mV. They are
-* half again the smallest size, because the drawn latch input wiring slowed
-* the decision at ss.
+* Without them the last decision shifted the offset by several mV. They were
+* widened by half, because the drawn latch input wiring slowed the decision
+* at ss.
 xiap_n    s_p    ro_p   vss    vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1
 + ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xiap_p    s_p    ro_p   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 nf=1
