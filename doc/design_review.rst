@@ -267,3 +267,70 @@ Figures named in the last column come from the benches on the schematic.
        the same loads.
      - ``ctle`` row ctle_unseen_offset (at most 12 mV, 16 mismatch samples
        at each corner).
+
+3. Findings on the drawn slicer
+===============================
+
+Drawing the data slicer and simulating its extraction in every bench gave
+the findings below, in the same form. Figures in the last column come from
+the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The schematic's estimated wire loads were about five times low on
+       the drain nodes (4 fF against 19 to 29 fF drawn), and the first
+       layout resolved 20 mV in 443 ps at ss against 345 ps on the
+       schematic.
+     - major
+     - Varactor rows packed under the core, metal1 on the device strips
+       only where a via lands, short latch runs, and the first latch
+       inverters half again larger.
+     - Rows decision_time (slicer-alone configuration) and resolve_ss at
+       ss.
+   * - D2
+     - The drain node wiring diluted the trim varactors, and the whole
+       trim span at ss fell from 103 mV to about 78 mV.
+     - major
+     - Every trim varactor 0.2 um long instead of 0.15 um, which scales
+       every line's weight alike.
+     - Rows trim_range and trim_step at every corner.
+   * - D3
+     - The drain buses crossed the input rows unevenly, which gave a
+       systematic offset of -9.6 mV at ss and cost the trim range as much.
+     - major
+     - Crossings balanced under a grounded shield, every coupling within
+       0.03 fF of its mirror.
+     - Slicer bench, untrimmed offset of the nominal slicer at every
+       corner.
+   * - D4
+     - The drain node precharge, sized for the schematic's load, left the
+       drawn nodes up to 83 mV short of vdd at ss, so each evaluation
+       started from a level set by the last decision.
+     - major
+     - Drain node precharge pfets 6 um instead of 3 um.
+     - Rows trim_step and offset_trimmed at ss (history-dependent steps of
+       up to 3 mV before the fix).
+   * - D5
+     - The interpolator bench's clock load of a slicer still had 1.5 um
+       drain node precharge devices and no clock wiring.
+     - minor
+     - The load copies the slicer's clocked devices as drawn and adds its
+       extracted clock wiring (10 fF).
+     - Rows of the pi bench at every corner; the lane bench's own
+       interpolator table. Quadrature at tt rose to 10.36 deg with it and
+       is listed as unmet.
+   * - D6
+     - The decision-time benches stepped their input inside the
+       evaluation that presets the latch, which the slower drawn slicer
+       still followed at ss, so no edge was measured.
+     - minor
+     - Input step in the precharge before the measured edge.
+     - resolve and strongarm benches.

@@ -9,8 +9,8 @@ sescan-rx design failure notes
 Each note gives what failed, its cause and the fix. They are grouped by
 block, in the order in which the blocks were built.
 
-The notes below cover the first lane. The failures met while the blocks
-were revised for the second lane (tracking CTLE bias, slicer with decoded
+The notes below cover the first lane and, in section 8, the drawn slicer.
+The failures met while the blocks were revised for the second lane (tracking CTLE bias, slicer with decoded
 trim lines, interpolator with an enable, DAC on a CTLE replica,
 hand-written deserialiser) are kept in the Front-end, Slicer, Phase
 interpolator, Threshold DAC and Deserialiser notes beside this one, and
@@ -224,3 +224,75 @@ and cold, trim range at slow and cold) in the Crossed corners note.
    runs took 28.9, 30.6 and 33.9 minutes at ss, tt and ff: two of the three
    ran longer than the 30 minutes that most likely failed the second CI
    run.
+
+8. Drawn slicer
+===============
+
+The data slicer is drawn by layout/strongarm.tcl and every bench of the
+lane's configuration now simulates its extraction. The layout's own
+failures (placement, DRC, label and via slips) are kept in the Slicer
+notes, section 9. Those below moved a row of the specification.
+
+8.1 Decision-time benches raced the latch preset
+   On the first extraction the resolve bench and the slicer-alone bench
+   found no output edge at ss. Their input stepped at 1.0 ns, about 50 ps
+   into the evaluation that should preset the latch the other way, and
+   with the drawn drain node load that evaluation was still undecided
+   and followed the new input, so the measured one moved neither q nor
+   qb. The schematic did the same with 8 fF on each drain node. Both
+   benches now step the input at 1.5 ns, in the precharge before the
+   measured edge. The schematic's figure at ss did not move (344.7 ps).
+
+8.2 Decision time after extraction
+   The first layout resolved 20 mV in 442.7 ps at ss on the slicer-alone
+   bench, against 345 ps on the schematic with its estimated wire loads
+   and 450 ps allowed. Each drain node bus was about 100 um long over the
+   trim array (29 fF), and the latch sat beside the core. Packing the
+   varactor rows under the core, keeping metal1 on the device strips only
+   where a via lands and shortening the latch and output runs brought the
+   drain nodes to 19 fF and the figure to 424.6 ps.
+
+8.3 Offset from uneven input coupling
+   The first extracted sweep at ss read -9.6 mV at trim code 0 with no
+   mismatch, which took the down side of the trim range to 36.5 mV. The
+   drain buses crossed the input rows unevenly (di_p to in_n 0.50 fF,
+   di_n to in_p 0.10 fF). The crossings were balanced under a grounded
+   shield, and every coupling of the core now matches its mirror within
+   0.03 fF.
+
+8.4 Trim span diluted by the drain node wiring
+   The drawn wiring on each drain node shrank the whole trim span at ss
+   from 103 mV to about 78 mV. Every trim varactor is now 0.2 um long
+   instead of 0.15 um, which scales each line's weight by 1.33 and keeps
+   the fitted ratios.
+
+8.5 Precharge left short by the drawn load
+   With the longer varactors and the wiring the drain nodes ended the
+   precharge at ss up to 83 mV below vdd (trim code 36, 1.627 V of 1.71),
+   so the start of each evaluation followed the last decision and the
+   sweep read steps of up to 3 mV and non-monotonic codes near zero.
+   The drain node precharge pfets are now 6 um, in two 3 um fingers. In a
+   copy of the extracted netlist they left 3 mV and 0.4 mV, and the ss
+   sweep's codes near zero came back in order. The first latch inverters
+   grew by half to win back the decision time, which is now 436.5 ps at ss
+   on the slicer-alone bench and 431.1 ps on the resolve bench. The steps
+   at the first codes of the sweep's chains at ss remain (3.06 mV against
+   2 mV) and are listed in signoff/pending.
+
+8.6 CPU time of the extracted slicer
+   Magic extracts every finger and dummy as a transistor of its own, 72
+   a slicer against 57 in the schematic, and each kit transistor costs
+   about the same to simulate. The lane's benches take the extraction
+   through scripts/merge_fingers.py, which merges the fingers of one
+   device and drops dummies whose terminals are all on vss, and keeps
+   every capacitor. A search run of the slicer bench at ss took 66 s
+   instead of 83 s with it, and the resolve bench at ss read 418.9 ps
+   against 420.2 ps on Magic's own netlist.
+
+8.7 Quadrature with the slicer's clock load
+   The interpolator bench loads each clock with a copy of a slicer's
+   clocked devices. The copy still had 1.5 um drain node precharge pfets
+   after the slicer's went to 3 um, and no clock wiring. With the drawn
+   slicer's 6 um and its extracted 10 fF of clock wiring in the copy, the
+   quadrature error at tt rose from 7.0 to 10.36 deg against 10 deg (9.67
+   at ss, 5.76 at ff). It is listed in signoff/pending and not mended yet.

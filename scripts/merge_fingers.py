@@ -10,8 +10,8 @@ model, length and the same pair of source and drain nets become one
 transistor with their widths, finger counts and junction areas summed, and
 dummies whose four terminals are one net are dropped. Every capacitor is
 kept. The kit's models bin on the width of one finger, so a merged
-transistor simulates as its fingers did, at about a fifth less CPU time in
-the slicer bench."""
+transistor simulates as its fingers did. A search run of the slicer bench
+at ss took 66 s of CPU time on the merged netlist and 83 s on Magic's."""
 
 import sys
 from collections import OrderedDict

@@ -2,7 +2,7 @@
 
 sescan-rx is a 1.6 Gb/s NRZ receiver lane for SKY130 at 1.8 V ±5 % from −40 to 95 °C. It takes the host-side electrical signal of an optical module from the pads to a 16-bit word at 100 MHz, recovers its clock with a half-rate bang-bang CDR and carries a fifth StrongARM slicer, with its own phase interpolator and threshold DAC, for a probabilistic eye scan that projects the lane's bit-error ratio.
 
-The analog lane and the deserialiser exist as transistors, and the logic (capture and gearbox, CDR loop filter, calibration, sequencer, PRBS checker, scan controller and registers) as SystemVerilog. The bit-by-bit link model runs the Verilated logic closed around the lane's blocks as measured at each corner, and the transistor lane runs with the trims and CDR code that the logic found on it. The drawn slicer, the OpenROAD flow, the IBIS-AMI model and the datasheet are not built yet, and every part not built is listed in `signoff/pending`.
+The analog lane and the deserialiser exist as transistors, and the logic (capture and gearbox, CDR loop filter, calibration, sequencer, PRBS checker, scan controller and registers) as SystemVerilog. The bit-by-bit link model runs the Verilated logic closed around the lane's blocks as measured at each corner, and the transistor lane runs with the trims and CDR code that the logic found on it. The data slicer is drawn in Magic, and every bench simulates its extraction in place of its schematic. The OpenROAD flow, the IBIS-AMI model and the datasheet are not built yet, and every part not built is listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -63,7 +63,7 @@ make lane      # the transistor lane at the typical corner, with its figures
 make check     # builds from source, runs the tests and signoff run on every configuration
 ```
 
-`make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). `make layout` draws the data slicer with Magic into `build/layout/strongarm.gds` and redraws `doc/plots/strongarm_layout.png`, and `make check` runs it first, because `signoff/strongarm.toml` checks that GDS. The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples), `make deser-sweep` (all 64 scan offsets through the deserialiser) and `make crossed` (each block's shortest bench and the model bench at six crossed corners of process, supply, temperature and passives, from `sweeps/crossed.toml`); their results are recorded in the interpolator notes, the deserialiser timing note and `doc/crossed.rst`.
+`make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). `make layout` draws the data slicer with Magic into `build/layout/strongarm.gds` and redraws `doc/plots/strongarm_layout.png`. `make extracted` then writes the netlist that the lane's benches simulate, `build/layout/strongarm.spice`: Magic's extraction through `signoff extract`, with the fingers of each device merged and the shorted dummies dropped by `scripts/merge_fingers.py` (every capacitor is kept; a search run of the slicer bench took a fifth less CPU time). `make check` runs both first. The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples), `make deser-sweep` (all 64 scan offsets through the deserialiser) and `make crossed` (each block's shortest bench and the model bench at six crossed corners of process, supply, temperature and passives, from `sweeps/crossed.toml`); their results are recorded in the interpolator notes, the deserialiser timing note and `doc/crossed.rst`.
 
 The lane and model benches share one script, `benches/lane.py`. At each corner it measures the blocks (interpolator table of both pairs, slicer aperture, untrimmed thresholds and trim step, DAC step, single-bit response of channel and front end, and the front end's noise), writes the link model's parameter file and runs the model. As bench model it prints the jitter-tolerance, scan and DAC-reach figures. As bench lane it trains the logic on the model, takes its trims and its mean CDR code over 1024 words after lock, and runs one transient of the whole transistor lane: 290 PRBS7 bits with the scan path on for the first 180 and off for the rest, so that the supply current is measured in both modes.
 
