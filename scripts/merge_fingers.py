@@ -8,13 +8,17 @@ Reads the slicer netlist that `signoff extract` writes and writes it again
 with the transistors of one device merged: fingers that share gate, body,
 model, length and the same pair of source and drain nets become one
 transistor with their widths, finger counts and junction areas summed, and
-dummies whose four terminals are one net are dropped. Every capacitor is
-kept. The kit's models bin on the width of one finger, so a merged
+dummies whose four terminals are one net are dropped. A coupling
+capacitor under 0.01 fF is split into two of half its value from its nets
+to vss, because such couplings collapsed the time step of the deser bench
+at ff, and every other capacitor is kept as it is. The kit's models bin on the width of one finger, so a merged
 transistor simulates as its fingers did. A search run of the slicer bench
 at ss took 66 s of CPU time on the merged netlist and 83 s on Magic's."""
 
 import sys
 from collections import OrderedDict
+
+SMALLEST_COUPLING = 1e-17
 
 
 def logical_lines(path):
@@ -39,10 +43,24 @@ def main():
     text = []
     dropped = 0
     subcircuits = 0
+    grounded = {}
     for line in logical_lines(source):
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
             subcircuits += 1
+        if fields and fields[0][0] in "Cc" and len(fields) >= 4:
+            first, second = fields[1], fields[2]
+            try:
+                value = float(fields[3])
+            except ValueError:
+                sys.exit(f"merge_fingers.py: cannot read the capacitor line: {line}")
+            if value < SMALLEST_COUPLING and "vss" not in (first, second) and first != second:
+                for net in (first, second):
+                    grounded[net] = grounded.get(net, 0.0) + value / 2
+                continue
+        if fields and fields[0].lower() == ".ends":
+            for index, (net, value) in enumerate(sorted(grounded.items())):
+                text.append(f"Cground{index} {net} vss {value:.6g}")
         if not fields or fields[0][0] not in "Xx" or "fet_" not in line:
             text.append(line)
             continue
@@ -86,7 +104,8 @@ def main():
                         f"w={m['w']:.6g} l={length} nf={m['nf']} ad={m['ad']:.6g} "
                         f"as={m['as']:.6g} pd={m['pd']:.6g} ps={m['ps']:.6g}")
             out.write(item + "\n")
-    print(f"merge_fingers.py: {len(transistors)} transistors, {dropped} dummies dropped")
+    print(f"merge_fingers.py: {len(transistors)} transistors, {dropped} dummies dropped, "
+          f"{len(grounded)} nets given their couplings under 0.01 fF to vss")
 
 
 if __name__ == "__main__":
