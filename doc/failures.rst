@@ -275,9 +275,9 @@ notes, section 9. Those below moved a row of the specification.
    copy of the extracted netlist they left 3 mV and 0.4 mV, and the ss
    sweep's codes near zero came back in order. The first latch inverters
    grew by half to win back the decision time, which is now 436.5 ps at ss
-   on the slicer-alone bench and 431.1 ps on the resolve bench. The steps
-   at the first codes of the sweep's chains at ss remain (3.06 mV against
-   2 mV) and are listed in signoff/pending.
+   on the slicer-alone bench and 431.0 ps on the resolve bench. The steps
+   at the first codes of the sweep's chains at ss remain (3.16 mV against
+   2 mV in the clean-clone run) and are listed in signoff/pending.
 
 8.6 CPU time of the extracted slicer
    Magic extracts every finger and dummy as a transistor of its own, 72
@@ -285,9 +285,11 @@ notes, section 9. Those below moved a row of the specification.
    about the same to simulate. The lane's benches take the extraction
    through scripts/merge_fingers.py, which merges the fingers of one
    device and drops dummies whose terminals are all on vss, and keeps
-   every capacitor. A search run of the slicer bench at ss took 66 s
-   instead of 83 s with it, and the resolve bench at ss read 418.9 ps
-   against 420.2 ps on Magic's own netlist.
+   every capacitor (see 8.8 for the smallest couplings). A search run of
+   the slicer bench at ss took 66 s instead of 83 s with it, and the
+   resolve bench at ss read 418.9 ps against 420.2 ps on Magic's own
+   netlist. The clean-clone CI run of commit 365c1c9 then took 186 CPU
+   minutes in all, against 208 before the slicer was drawn.
 
 8.7 Quadrature with the slicer's clock load
    The interpolator bench loads each clock with a copy of a slicer's
@@ -296,3 +298,14 @@ notes, section 9. Those below moved a row of the specification.
    slicer's 6 um and its extracted 10 fF of clock wiring in the copy, the
    quadrature error at tt rose from 7.0 to 10.36 deg against 10 deg (9.67
    at ss, 5.76 at ff). It is listed in signoff/pending and not mended yet.
+
+8.8 Time step collapsed in the deser bench at ff
+   With the extracted slicer the deser bench's transient stopped at ff
+   near 3.8 ns with a time step of 1e-23 s, at a different node in each
+   try. The same deck ran through with the schematic slicer, and with
+   Magic's couplings under 0.01 fF removed. A 10 ps maximum step, another
+   relative tolerance and a 1 Gohm shunt on every node did not help.
+   scripts/merge_fingers.py now splits every coupling under 0.01 fF (30
+   nets, about 0.16 fF in all) into two capacitors of half its value to
+   vss, and the bench runs through at tt, ss and ff with 0 word and scan
+   errors.

@@ -24,35 +24,38 @@ The logic's ports, registers and sequences are described in `doc/logic.rst`, and
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit ecf2f98 (35 minutes on 8 cores), on the schematic (kit devices with junction areas and estimated wire loads, nothing extracted). Model figures come from the link model fitted to the block benches of the same corner in the same run; a zero error count on the model is an estimate for the noise and jitter that it assumes. The channel figures come from `make test`. The figures at every corner are in section 5, those at the crossed corners in `doc/crossed.rst`, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 365c1c9 (29 minutes on 8 cores). Every block is simulated from its schematic (kit devices with junction areas and estimated wire loads) except the data slicer, which every bench simulates from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`); the table names this source as extracted slicer. Model figures come from the link model fitted to the block benches of the same corner in the same run; a zero error count on the model is an estimate for the noise and jitter that it assumes. The channel figures come from `make test`. The figures at every corner are in section 5, those at the crossed corners (on the schematic slicer) in `doc/crossed.rst`, and every row not met is in `signoff/pending`.
 
 The rows and figures at the typical corner are listed in the next table.
 
 | Figure | Value at tt | Source | Bench |
 |---|---|---|---|
-| PRBS7 bit errors through channel and pads | 0 in 274 bits | schematic | lane |
-| Scan slicer errors at offset 0, scan path on | 0 in 77 bits | schematic | lane |
-| Eye at the slicer inputs, height and width | 298 mV, 0.891 UI | schematic | lane |
-| Model eye against the transistor eye (height, width, centre) | 3.47 %, 0.18 %, 2.5 ps | model and schematic | lane |
-| CDR code from the logic on the model (mean over 1024 words) | 54, 5.5 ps from the model's eye centre | model | lane |
+| PRBS7 bit errors through channel and pads | 0 in 274 bits | schematic, extracted slicer | lane |
+| Scan slicer errors at offset 0, scan path on | 0 in 77 bits | schematic, extracted slicer | lane |
+| Eye at the slicer inputs, height and width | 298 mV, 0.888 UI | schematic, extracted slicer | lane |
+| Model eye against the transistor eye (height, width, centre) | 3.84 %, 0.18 %, 5.5 ps | model and transistors | lane |
+| CDR code from the logic on the model (mean over 1024 words) | 53, 9.3 ps from the model's eye centre | model | lane |
 | Trims from the logic's calibration on the model | 0 on every slicer | model | lane |
-| Supply current and energy per bit, mission mode (scan_en low) | 8.92 mA, 10.03 pJ/bit | schematic | lane |
-| Supply current and energy per bit, scan running | 13.02 mA, 14.65 pJ/bit | schematic | lane |
-| Jitter tolerance: errors in 10^6 bits at +200 and at -200 ppm (estimate) | 0 and 0, peak phase error 0.18 UI | model | model |
-| Scan robust sigma against the zero-crossing sigma, worst of six runs | 7.8 % | model | model |
-| DAC reach beyond the eye's long-run level | 258 mV | model | model |
+| Supply current and energy per bit, mission mode (scan_en low) | 9.29 mA, 10.45 pJ/bit | schematic, extracted slicer | lane |
+| Supply current and energy per bit, scan running | 13.49 mA, 15.17 pJ/bit | schematic, extracted slicer | lane |
+| Jitter tolerance: errors in 10^6 bits at +200 and at -200 ppm (estimate) | 0 and 0, peak phase error 0.19 UI | model | model |
+| Scan robust sigma against the zero-crossing sigma, worst of six runs | 9.4 % | model | model |
+| DAC reach beyond the eye's long-run level | 220 mV | model | model |
 | Logic bench failures in 9 cases, unknown outputs after reset | 0, 0 | logic on the model, Icarus | logic |
 | Channel loss at 800 MHz, pulse against FFT of S21 | 13.99 dB, 0.001 % | channel model | `channel/check_channel.py` |
 | Differential return loss, 10 MHz to 800 MHz | 27.9 dB | schematic | frontend |
-| CTLE peaking and output common mode, five slicers as load | 16.5 dB, 1.212 V | schematic | ctle |
-| Interpolator INL, backward steps | 10.03 deg, 0 | schematic | pi |
-| Slicer trim range and largest step | 57.3 mV, 1.60 mV | schematic | slicer |
-| Worst residual and untrimmed offset, 16 mismatch samples | 0.75 mV, 26.25 mV | schematic | slicer |
-| Deserialiser setup and hold margins, word and scan errors | 290 ps, 125 ps, 0, 0 | schematic | deser |
+| CTLE peaking and output common mode, five slicers as load | 16.1 dB, 1.212 V | schematic | ctle |
+| Interpolator INL, backward steps, quadrature error | 10.03 deg, 0, 10.36 deg (unmet) | schematic | pi |
+| Slicer trim range and largest step | 52.4 mV, 1.65 mV | extracted slicer | slicer |
+| Worst residual and untrimmed offset, 16 mismatch samples | 0.75 mV, 20.75 mV | extracted slicer | slicer |
+| Slicer decision time for 20 mV, slicer alone, and its area | 330.9 ps, 3168 um2 | extracted slicer | strongarm |
+| Deserialiser setup and hold margins, word and scan errors | 288 ps, 123 ps, 0, 0 | schematic, extracted slicer | deser |
 
-The transistor and model eyes at tt from that run are drawn in `doc/plots/eye_tt.png`, the training of the logic on the model in `doc/plots/training_tt.png`, the bathtub projected from the model's time scan in `doc/plots/bathtub_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
+The transistor and model eyes at tt from that run are drawn in `doc/plots/eye_tt.png`, the training of the logic on the model in `doc/plots/training_tt.png`, the bathtub projected from the model's time scan in `doc/plots/bathtub_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the drawn slicer in `doc/plots/strongarm_layout.png`.
 
-Three faults are planted in copies of the project by the sign-off run, each a slip that a designer could make: a misplaced decimal point in the threshold DAC's ladder unit, which the model bench's DAC-reach row catches; a dropped digit in the CTLE's degeneration capacitor, which the CTLE peaking row catches; and a slip in the logic's trim thermometer, which the logic bench catches. All three were caught in the run above.
+The data slicer (`layout/strongarm.tcl`, 40.4 um by 78.4 um) is drawn from Magic's device generators: the trim varactor rows packed by size under the core and mirrored on the two drain nodes, the input pair in an ABBA row and the threshold pair in a CDDC row with dummies at the row ends under a grounded shield, the cross-coupled pairs point-symmetric, the clock trunk midway between the two sides, and the 14 line decoupling MIMs in two columns beside them. It passes DRC in the kit's KLayout deck and Magic's full rules and LVS (71 devices, 23 ports) in `signoff/strongarm.toml`, which signs it off alone with the row decision_time (330.9, 436.5 and 256.5 ps at tt, ss and ff against 450). The couplings between its core nets match those of their mirrors within 0.03 fF, while the capacitance to the rails still differs by up to 0.44 fF between in_p and in_n and 0.21 fF between ro_p and ro_n. The failures met while drawing it and putting it back into the lane are in section 8 of `doc/failures.rst` and section 9 of `doc/notes_slicer.rst`, and the design review's findings D1 to D6 in `doc/design_review.rst`.
+
+Four faults are planted in copies of the project by the sign-off runs, each a slip that a designer could make: a misplaced decimal point in the threshold DAC's ladder unit, which the model bench's DAC-reach row catches; a dropped digit in the CTLE's degeneration capacitor, which the CTLE peaking row catches; a slip in the logic's trim thermometer, which the logic bench catches; and a via stack of the small trim varactors' gate contacts typed from metal2 to metal2, which leaves their gates off the drain nodes and which LVS catches. All four were caught in the run above.
 
 ## 3. Use
 
@@ -89,58 +92,59 @@ The folders are listed below.
 
 ## 5. Figures at every corner
 
-The figures below come from the same sign-off run as those of section 2 (commit ecf2f98), on the schematic unless marked model. Rows marked unmet are listed in `signoff/pending` with their attempts, or are stretch rows.
+The figures below come from the same sign-off run as those of section 2 (commit 365c1c9), on the schematic with the extracted data slicer unless marked model. Rows marked unmet are listed in `signoff/pending` with their attempts, or are stretch rows.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 274 | 0 in 270 | 0 in 274 |
-| Scan slicer errors at offset 0 (lane) | 0 | 0 in 77 | 0 in 79 | 0 in 77 |
-| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 298 mV, 0.891 UI | 358 mV, 0.845 UI | 212 mV, 0.914 UI |
-| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 3.47 %, 0.18 %, 2.5 ps | 4.15 %, 0.57 %, 7.5 ps | 2.18 %, 0.88 %, 2.5 ps |
-| CDR code from the logic, its miss of the model's eye centre (lane, model) | reported | 54, 5.5 ps | 49, 6.2 ps | 60, 6.6 ps |
-| Energy per bit, mission mode (lane, stretch) | 10 pJ/bit | 10.03, unmet | 8.59 | 11.79, unmet |
-| Energy per bit, scan running (lane) | reported | 14.65 | 12.74 | 16.87 |
+| PRBS7 errors, bits compared (lane) | 0, at least 254 | 0 in 274 | 0 in 269 | 0 in 274 |
+| Scan slicer errors at offset 0 (lane) | 0 | 0 in 77 | 0 in 78 | 0 in 77 |
+| Eye height and width at the slicer inputs (lane) | 120 mV, 0.55 UI at ss | 298 mV, 0.888 UI | 356 mV, 0.840 UI | 214 mV, 0.912 UI |
+| Model eye errors: height, width, centre (lane) | 20 %, 20 %, 20 ps | 3.84 %, 0.18 %, 5.5 ps | 3.72 %, 0.76 %, 10.0 ps | 5.48 %, 0.70 %, 1.0 ps |
+| CDR code from the logic, its miss of the model's eye centre (lane, model) | reported | 53, 9.3 ps | 13, 14.2 ps | 59, 3.8 ps |
+| Energy per bit, mission mode (lane, stretch) | 10 pJ/bit | 10.45, unmet | 8.95 | 12.26, unmet |
+| Energy per bit, scan running (lane) | reported | 15.17 | 13.20 | 17.46 |
 | Jitter tolerance errors in 10^6 bits a run, estimate (model) | 0 | 0 | 0 | 0 |
-| Peak CDR phase error in the jitter runs (model) | reported | 0.180 UI | 0.213 UI | 0.218 UI |
-| Scan sigma error, worst of six runs (model) | 20 % | 7.80 % | 2.86 % | 10.02 % |
-| DAC reach beyond the eye's long-run level (model) | at least 0 | 258 mV | 171 mV | 409 mV |
-| Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.75 mV | 0.85 mV | 0.85 mV |
-| Untrimmed offset, worst of 16 samples (slicer) | reported | 26.25 mV | 26.25 mV | 25.75 mV |
-| Trim range, smaller side; largest step (slicer) | at least 40 mV; 2 mV | 57.3 mV; 1.60 mV | 51.8 mV; 1.55 mV | 57.9 mV; 1.70 mV |
-| Trim drive check, kit inverter against 1 kohm: offset, step (slicer, stretch) | 0.5 mV | 0.10, 0.15 mV | 0.25, 0.25 mV | 0.09, 0.15 mV |
-| Decision time for 20 mV (resolve) | 450 ps at ss | | 345 ps | |
-| Interpolator INL, backward steps (pi) | 15 deg, 0 | 10.03, 0 | 5.35, 0 | 8.35, 0 |
-| Duty cycle, quadrature error, ck to ckb spacing (pi) | 45 to 55 %, 10 deg, 10 ps | 51.2 %, 7.0, 3.5 ps | 51.1 %, 9.4, 3.9 ps | 48.4 %, 5.3, 3.1 ps |
-| CDR edge move, scan code across a quadrant (pi) | 10 ps | 0.1 | 0.4 | 0.2 |
-| CDR edge move, scan_en toggled (pi) | 10 ps | 0.3 | 0.3 | 0.3 |
-| CTLE peaking, output common mode, tail headroom (ctle) | 12 dB, 1.05 to 1.35 V, 0.2 V | 16.5 dB, 1.212 V, 0.45 V | 18.4 dB, 1.158 V, 0.38 V | 13.5 dB, 1.268 V, 0.52 V |
+| Peak CDR phase error in the jitter runs (model) | reported | 0.193 UI | 0.197 UI | 0.214 UI |
+| Scan sigma error, worst of six runs (model) | 20 % | 9.43 % | 3.33 % | 14.00 % |
+| DAC reach beyond the eye's long-run level (model) | at least 0 | 220 mV | 158 mV | 288 mV |
+| Residual offset after trim, worst of 16 samples (slicer) | 12 mV | 0.75 mV | 0.94 mV | 0.75 mV |
+| Untrimmed offset, worst of 16 samples (slicer) | reported | 20.75 mV | 19.75 mV | 20.75 mV |
+| Trim range, smaller side; largest step (slicer) | at least 40 mV; 2 mV | 52.4 mV; 1.65 mV | 46.8 mV; 3.16 mV, unmet | 58.7 mV; 1.60 mV |
+| Trim drive check, kit inverter against 1 kohm: offset, step (slicer, stretch) | 0.5 mV | 0.51, 0.65 mV, unmet | 3.01, 1.40 mV, unmet | 0.16, 0.20 mV |
+| Decision time for 20 mV, lane's common mode (resolve) | 450 ps at ss | | 431.0 ps | |
+| Decision time for 20 mV, slicer alone (strongarm) | 450 ps | 330.9 ps | 436.5 ps | 256.5 ps |
+| Interpolator INL, backward steps (pi) | 15 deg, 0 | 10.03, 0 | 5.37, 0 | 8.36, 0 |
+| Duty cycle, quadrature error, ck to ckb spacing (pi) | 45 to 55 %, 10 deg, 10 ps | 51.2 %, 10.36 unmet, 4.0 ps | 51.0 %, 9.67, 4.0 ps | 48.1 %, 5.76, 3.3 ps |
+| CDR edge move, scan code across a quadrant (pi) | 10 ps | 0.2 | 0.3 | 0.2 |
+| CDR edge move, scan_en toggled (pi) | 10 ps | 0.2 | 0.3 | 0.3 |
+| CTLE peaking, output common mode, tail headroom (ctle) | 12 dB, 1.05 to 1.35 V, 0.2 V | 16.1 dB, 1.212 V, 0.45 V | 17.9 dB, 1.158 V, 0.38 V | 13.2 dB, 1.268 V, 0.52 V |
 | Offset unseen by calibration, worst of 16 samples (ctle) | 12 mV | 8.54 mV | 8.62 mV | 8.40 mV |
 | Return loss, 10 MHz to 800 MHz (frontend) | reported | 27.9 dB | 20.7 dB | 21.0 dB |
 | DAC mid level and its error from the CTLE's common mode (dac) | 1.05 to 1.35 V, 25 mV | 1.212 V, -0.3 mV | 1.167 V, +9.1 mV | 1.258 V, -10.5 mV |
-| DAC settling, reach at the slicer input, transistors (dac) | 40 ns, corner's level, 200 | 16.3 ns, 492 mV, 62 | 21.3 ns, 434 mV, 62 | 12.2 ns, 611 mV, 62 |
+| DAC settling, reach at the slicer input, transistors (dac) | 40 ns, corner's level, 200 | 16.4 ns, 454 mV, 62 | 21.5 ns, 421 mV, 62 | 12.3 ns, 496 mV, 62 |
 | Deserialiser word and scan errors, scan bits checked (deser) | 0, 0, at least 16 | 0, 0, 24 | 0, 0, 16 | 0, 0, 24 |
-| Deserialiser setup and hold margins (deser) | 150 ps, 100 ps | 290 ps, 125 ps | 209 ps, 132 ps | 348 ps, 115 ps |
+| Deserialiser setup and hold margins (deser) | 150 ps, 100 ps | 288 ps, 123 ps | 207 ps, 134 ps | 345 ps, 117 ps |
 
-The logic bench (9 cases, 0 failures) and the reset test (0 unknown outputs) run once, on the model and in Icarus. The flow's routing and slack rows have no bench yet and are listed in `signoff/pending`. The mismatch samples of the CTLE bench draw differently from those of the earlier run, because the bias cell gained devices, so its worst sample moved from about 5 mV to 8.5 mV with no change to the CTLE.
+The logic bench (9 cases, 0 failures) and the reset test (0 unknown outputs) run once, on the model and in Icarus. The flow's routing and slack rows have no bench yet and are listed in `signoff/pending`. With the drawn slicer the lane's supply rose by about 0.4 mA at tt (energy 10.03 to 10.45 pJ/bit), mostly from the drain node wiring that each slicer charges every clock (slicer current 176 to 242 uA at ss on the resolve bench), and the aperture delay that the model takes from the resolve deck rose from 57 to 120 ps at ss. The trim codes that the logic found are 0 on every slicer, because the nominal extracted slicer has no offset worth a code.
 
 ## 6. Cost of CI
 
-The clean-clone run of `.ci/run` on commit ecf2f98 took 35 minutes on 8 cores, of which the first 7 shared the machine with five lane runs outside CI, and 208 CPU minutes in all (user and system time of every process, from `/usr/bin/time`), against a budget of 220. The table below, made by `scripts/ci_cost.py` from that run's folders (`build/signoff/lane/spec` and `build/signoff/lane/faults`), gives the time of each bench's runs added up.
+The clean-clone run of `.ci/run` on commit 365c1c9 took 29 minutes on 8 cores and 186 CPU minutes in all (user and system time of every process, from `/usr/bin/time`), against a budget of 220. The table below, made by `scripts/ci_cost.py` from that run's folders (`build/signoff/lane/spec` and `build/signoff/lane/faults`), gives the time of each bench's runs added up.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| slicer (nominal sweep and 16 mismatch samples a corner) | 51 | 69.9 |
-| lane (block decks, training, one transient of 290 bits a corner) | 3 | 65.6 |
-| pi | 3 | 26.2 |
-| model (block decks, jitter tolerance, scans) | 3 | 16.7 |
-| deser | 3 | 13.3 |
-| dac | 3 | 5.8 |
-| ctle (nominal and 16 mismatch samples a corner) | 51 | 2.5 |
-| logic (build and bench) | 1 | 1.4 |
-| resolve, frontend | 4 | 0.4 |
-| fault: DAC ladder unit (model bench) | 4 | 21.4 |
-| fault: logic trim thermometer (logic bench) | 2 | 2.2 |
-| fault: CTLE degeneration capacitor (ctle bench) | 4 | 0.4 |
-| all benches | | 225.6 |
+| slicer (nominal sweep and 16 mismatch samples a corner) | 51 | 70.5 |
+| lane (block decks, training, one transient of 290 bits a corner) | 3 | 60.4 |
+| pi | 3 | 19.9 |
+| model (block decks, jitter tolerance, scans) | 3 | 12.6 |
+| deser | 3 | 8.3 |
+| dac | 3 | 3.5 |
+| ctle (nominal and 16 mismatch samples a corner) | 51 | 2.0 |
+| logic (build and bench) | 1 | 1.0 |
+| resolve, frontend | 4 | 0.3 |
+| fault: DAC ladder unit (model bench) | 6 | 14.4 |
+| fault: logic trim thermometer (logic bench) | 2 | 1.6 |
+| fault: CTLE degeneration capacitor (ctle bench) | 6 | 0.4 |
+| all benches of the lane | | 195.1 |
 
-The lane and model figures are the CPU time that the script measured for its own child processes; the others are wall times of single-thread runs while all eight cores were busy, so they overstate their CPU time, and their sum exceeds the 208 CPU minutes measured in all, which also cover the build, the model's 42 tests and the logic's unit test. The budget leaves 12 CPU minutes for the extracted slicer, the flow and the IBIS-AMI tests still to come.
+The lane and model figures are the CPU time that the script measured for its own child processes; the others are wall times of single-thread runs while all eight cores were busy, so they overstate their CPU time, and their sum exceeds the 186 CPU minutes measured in all, which also cover the build, the model's 42 tests, the logic's unit test, `make layout` and `make extracted` (seconds) and `signoff run signoff/strongarm.toml` (DRC, LVS, extraction, its three decision-time runs and the layout fault, 17 seconds of wall time). The extracted slicer is simulated with its fingers merged (section 3); Magic's own netlist, with each finger and dummy a transistor, cost about a fifth more CPU time in a search run of the slicer bench. The budget leaves 34 CPU minutes for the flow and the IBIS-AMI tests still to come.
