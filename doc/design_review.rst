@@ -306,8 +306,8 @@ the extracted layout.
      - The drain buses crossed the input rows unevenly, which gave a
        systematic offset of -9.6 mV at ss and cost the trim range as much.
      - major
-     - Crossings balanced under a grounded shield, every coupling within
-       0.03 fF of its mirror.
+     - Crossings balanced under a grounded shield, every coupling between
+       core nets within 0.03 fF of its mirror.
      - Slicer bench, untrimmed offset of the nominal slicer at every
        corner.
    * - D4
