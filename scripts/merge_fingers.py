@@ -8,16 +8,16 @@ Reads the slicer netlist that `signoff extract` writes and writes it again
 with the transistors of one device merged: fingers that share gate, body,
 model, length and the same pair of source and drain nets become one
 transistor with their widths, finger counts and junction areas summed, and
-dummies whose four terminals are one net are dropped. A coupling
-capacitor under 0.01 fF is split into two of half its value from its nets
-to vss, because such couplings collapsed the time step of the deser bench
-at ff, and every other capacitor is kept as it is. The kit's models bin on the width of one finger, so a merged
-transistor simulates as its fingers did. A search run of the slicer bench
-at ss took 66 s of CPU time on the merged netlist and 83 s on Magic's."""
+dummies whose four terminals are one net are dropped. The kit's models bin
+on the width of one finger, so a merged transistor simulates as its fingers
+did. A search run of the slicer bench at ss took 66 s of CPU time on the
+merged netlist and 83 s on Magic's.
+
+A coupling capacitor under 0.01 fF is split into two of half its value from
+its nets to vss, because such couplings collapsed the time step of the
+deser bench at ff. Every other capacitor is kept as it is."""
 
 import sys
-from collections import OrderedDict
-
 SMALLEST_COUPLING = 1e-17
 
 
@@ -39,7 +39,7 @@ def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     source, target = sys.argv[1:]
-    transistors = OrderedDict()
+    transistors = {}
     text = []
     dropped = 0
     subcircuits = 0
