@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
+.PHONY: all model test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed ibis plots clean
 
 all: model
 
@@ -25,6 +25,7 @@ test: model
 	ctest --test-dir $(BUILD)/model --output-on-failure
 	$(PYTHON) channel/check_channel.py $(BUILD)/channel
 	tb/unit/run.sh
+	$(PYTHON) ibis/check_ibis.py --sweep ibis/sescan_rx.ibs $(BUILD)/ibis-check
 
 # ----------------------------------------------------------------------------
 # Drawn slicer
@@ -104,6 +105,11 @@ CROSSED ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
 crossed: model extracted
 	signoff sim sweeps/crossed.toml frontend ctle pi slicer resolve dac deser model \
 	    --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
+
+# IBIS receiver model from the pad sweeps at tt, ss and ff
+ibis:
+	signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out $(BUILD)/ibis
+	$(PYTHON) ibis/make_ibis.py $(BUILD)/ibis/spec/ibis ibis/sescan_rx.ibs
 
 # bits a second of the link model with the logic, on one core (a benchmark)
 model-rate: model
