@@ -268,25 +268,25 @@ def ibis_text(runs, runs_folder, revision):
         lines.append(f"|   {corner}      {leg:5.1f}   {runs[corner]['vcm']:.3f} V")
     lines += [
         "| Between the two pins this is the lane's differential termination",
-        f"| ({2 * legs[0]:.0f}, {2 * legs[1]:.0f} and {2 * legs[2]:.0f} ohm at tt, ss and ff), so a board model",
-        "| must not add another. A common-mode signal sees the node's 2 pF and",
-        "| 19 kohm divider in place of a fixed voltage, so the model's",
+        f"| ({2 * legs[0]:.0f}, {2 * legs[1]:.0f} and {2 * legs[2]:.0f} ohm at tt, ss and ff), so a board",
+        "| model must not add another. A common-mode signal sees the node's",
+        "| 2 pF and 19 kohm divider in place of a fixed voltage, so the model's",
         "| common-mode load is right at signal frequencies and overstated at DC.",
         "|",
         "| Clamps. [POWER Clamp] holds the current that the pin sends to vdd",
         "| above the common-mode node, and [GND Clamp] all the rest. The ESD",
-        "| diodes of the schematic have no series resistance, so more than about",
-        "| 0.8 V beyond either rail the current grows without bound (" + f"{-typ['gnd_clamp'][0]:.2g} A",
-        "| at -1.8 V at tt). The tables give it as simulated, and a drawn pad's",
-        "| metal will limit it. Where one table's current exceeds about 1 A, the",
-        "| other's share is below ngspice's current tolerance and reads coarsely.",
+        "| diodes of the schematic carry no series resistance, so from about 1 V",
+        "| beyond either rail the current passes 1 A and grows without bound",
+        "| (" + f"{-typ['gnd_clamp'][0]:.1e}" + " A at -1.8 V at tt). The tables give it as simulated,",
+        "| and a drawn pad's metal will limit it. Where one table's current",
+        "| passes 1 A, the other's share is below the sweep's resolution.",
         "|",
         "| C_comp is fitted to the susceptance of the pad in the differential",
-        f"| mode from {BAND_LOW / 1e6:.0f} to {BAND_HIGH / 1e6:.0f} MHz, where the susceptance over"
-        " frequency",
-        f"| stays within {typ['c_spread'][0] * 1e15:.0f} to {typ['c_spread'][1] * 1e15:.0f} fF at tt. "
-        "Its columns follow the",
-        "| corners, so ss, with the high capacitor corner, is in the min column.",
+        f"| mode from {BAND_LOW / 1e6:.0f} to {BAND_HIGH / 1e6:.0f} MHz by least squares. Over that band the",
+        f"| susceptance over frequency stays within {typ['c_spread'][0] * 1e15:.0f} to "
+        f"{typ['c_spread'][1] * 1e15:.0f} fF at tt. The",
+        "| columns follow the corners, so ss, with the high capacitor corner, is",
+        "| in the min column.",
         "|",
         "| Corners, as applied by signoff:",
     ]
@@ -294,12 +294,17 @@ def ibis_text(runs, runs_folder, revision):
         lines.append(f"|   {label}  {condition['corner']}  {condition['vdd']:.2f} V  {condition['temp']:g} C  "
                      f"res {condition['res']}, cap {condition['cap']}")
     lines += [
+        "|",
+        f"| vdiff in [Diff Pin] is {VDIFF * 1000:.0f} mV, the input at which the data slicer's",
+        "| decision time is specified. The CTLE's gain ahead of the slicer makes",
+        "| the threshold at the pins smaller. Equalisation and timing belong to",
+        "| the lane's AMI model.",
         "Model_type      Input",
         f"Vinl = {typ['vcm'] - VDIFF / 2:.3f}",
         f"Vinh = {typ['vcm'] + VDIFF / 2:.3f}",
         "| Vinl and Vinh sit at the common mode plus and minus half of vdiff, for",
         "| tools that ignore [Diff Pin].",
-        "|               typ         min         max",
+        "|               typ      min      max",
         f"C_comp          {three('c_comp', capacitance)}",
         "",
         "[Voltage Range]      " + "  ".join(f"{condition['vdd']:.2f}" for condition in conditions),
