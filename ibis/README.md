@@ -41,7 +41,7 @@ C_comp comes from an AC sweep of the pad's admittance in the same differential m
 
 ## 2. Figures
 
-The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit f9ef210, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
+The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit 653fe3c, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
 
 The termination and capacitance at each corner are given in the next table.
 
@@ -103,6 +103,6 @@ The pyibis-ami parser skips the contents of [Diff Pin], so that entry is not che
 
 ## 5. Notes
 
-**ESD diodes without series resistance.** The first sweep to −1.8 V gave −9.6 × 10⁷ A at tt. The cause is that `rx_term` uses the kit's plain junction diodes (`diode_pw2nd_05v5`, `diode_pd2nw_05v5`) with `rs_int=0`. In this setup they have no series resistance even with the default `rs_int`, which gave nearly the same current in a trial run. The kit's ESD variant of the N diode (`diode_pw2nd_05v5_esd`) adds 1.11 Ω and gave 0.76 A at 1.8 V of forward bias in the same trial. The clamp tables give the schematic's currents as they are, so beyond about 1 V past either rail they are not physical. The fix belongs to `rx_term`, either through the kit's ESD devices or through the drawn pad's metal resistance in its extraction, and the lane's benches must be rerun after it. It is not made here.
+**ESD diodes without series resistance.** The first sweep to −1.8 V gave −9.6 × 10⁷ A at tt. `rx_term` uses the kit's plain junction diodes (`diode_pw2nd_05v5`, `diode_pd2nw_05v5`) with `rs_int=0`, and with the PDK models that signoff loads these diodes have no series resistance. The default `rs_int` gave nearly the same current in a trial run. The kit's standard ngspice library, run in a plain ngspice deck, gives the same N diode (area 110 µm²) −0.10 A at −1.8 V with either value of `rs_int`, which corresponds to roughly 9 Ω in series. The kit's ESD variant of the N diode (`diode_pw2nd_05v5_esd`), which adds 1.11 Ω, gave −0.76 A at −1.8 V under signoff. The clamp tables give the currents as simulated, so beyond about 1 V past either rail they are not physical. A fix would go in `rx_term` (the kit's ESD devices, or the drawn pad's metal resistance in its extraction), after which the lane's benches must be rerun. No fix is made here.
 
 **Coarse entries.** Where one table's current passes about 1 A, the other table's entry is the difference of two large numbers and carries only the sweep's printed resolution (about 1 mA at 5 × 10⁷ A). The sum of the two tables remains correct.
