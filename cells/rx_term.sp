@@ -11,13 +11,14 @@ c_pad_p   pad_p vss 50f
 c_pad_n   pad_n vss 50f
 
 * about 100 fF each at the 1.2 V pad level
-* rs_int is set to 0, as in the kit's own _esd wrappers. Its default leaves a
-* series resistance of a few pohm, and the rounding error of that conductance
-* leaks tens of uA into the pad node and pulls vcm down by up to 80 mV.
-xd_esd_dn_p vss   pad_p sky130_fd_pr__diode_pw2nd_05v5 area=110 perim=42 rs_int=0
-xd_esd_up_p pad_p vdd   sky130_fd_pr__diode_pd2nw_05v5 area=165 perim=52 rs_int=0
-xd_esd_dn_n vss   pad_n sky130_fd_pr__diode_pw2nd_05v5 area=110 perim=42 rs_int=0
-xd_esd_up_n pad_n vdd   sky130_fd_pr__diode_pd2nw_05v5 area=165 perim=52 rs_int=0
+* The kit's ESD wrappers carry the diode's 1.1 ohm spreading resistance and
+* scale the area by 1.54, so the areas are divided by 1.54 to keep the
+* capacitance. The plain diodes with rs_int=0 have no series resistance and
+* gave amperes per volt beyond the rails in the clamp sweeps.
+xd_esd_dn_p vss   pad_p sky130_fd_pr__diode_pw2nd_05v5_esd area=71.4  perim=42
+xd_esd_up_p pad_p vdd   sky130_fd_pr__diode_pd2nw_05v5_esd area=107.1 perim=52
+xd_esd_dn_n vss   pad_n sky130_fd_pr__diode_pw2nd_05v5_esd area=71.4  perim=42
+xd_esd_up_n pad_n vdd   sky130_fd_pr__diode_pd2nw_05v5_esd area=107.1 perim=52
 
 * ----------------------------------------------------------------------------
 * Termination legs
