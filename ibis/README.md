@@ -41,13 +41,13 @@ C_comp comes from an AC sweep of the pad's admittance in the same differential m
 
 ## 2. Figures
 
-The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit 653fe3c, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
+The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit 15ecbfc, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
 
 The termination and capacitance at each corner are given in the next table.
 
 | Figure | tt (typ) | ss (min) | ff (max) |
 |---|---|---|---|
-| C_comp, fit from 80 to 800 MHz | 314.3 fF | 350.7 fF | 277.0 fF |
+| C_comp, fit from 80 to 800 MHz | 314.3 fF | 350.6 fF | 276.9 fF |
 | Susceptance over ω, lowest and highest in that band | 303.9, 321.5 fF | 336.2, 358.9 fF | 270.3, 282.2 fF |
 | Termination leg at 10 MHz | 50.01 Ω | 58.29 Ω | 42.21 Ω |
 | Differential termination (two legs) | 100.0 Ω | 116.6 Ω | 84.4 Ω |
@@ -57,16 +57,18 @@ The clamp currents at a few points are given in the next table. Current into the
 
 | Table and axis voltage | Pad voltage | tt (typ) | ss (min) | ff (max) |
 |---|---|---|---|---|
-| [GND Clamp] at −1.2 V | −1.2 V | −850 A | −683 A | −1851 A |
-| [GND Clamp] at −0.9 V | −0.9 V | −152.2 mA | −522.6 mA | −71.4 mA |
+| [GND Clamp] at −1.8 V | −1.8 V | −822 mA | −851 mA | −809 mA |
+| [GND Clamp] at −1.2 V | −1.2 V | −297 mA | −333 mA | −276 mA |
+| [GND Clamp] at −0.9 V | −0.9 V | −77.1 mA | −107.2 mA | −63.4 mA |
 | [GND Clamp] at −0.6 V | −0.6 V | −36.0 mA | −30.2 mA | −44.1 mA |
 | [GND Clamp] at 0 V | 0 V | −24.0 mA | −19.6 mA | −29.8 mA |
 | [GND Clamp] at 2.4 V | 2.4 V | 24.0 mA | 21.6 mA | 27.0 mA |
-| [POWER Clamp] at −0.6 V | VDD + 0.6 V | 0.66 µA | 164.7 µA | 0.87 nA |
-| [POWER Clamp] at −0.9 V | VDD + 0.9 V | 3.31 mA | 153.8 mA | 48.0 µA |
-| [POWER Clamp] at −1.2 V | VDD + 1.2 V | 16.3 A | 156.6 A | 2.64 A |
+| [POWER Clamp] at −0.6 V | VDD + 0.6 V | 0.66 µA | 164.1 µA | 0.87 nA |
+| [POWER Clamp] at −0.9 V | VDD + 0.9 V | 3.04 mA | 47.5 mA | 47.9 µA |
+| [POWER Clamp] at −1.2 V | VDD + 1.2 V | 150.7 mA | 254.1 mA | 86.2 mA |
+| [POWER Clamp] at −1.8 V | VDD + 1.8 V | 650 mA | 757 mA | 586 mA |
 
-Between −0.6 and 2.4 V the [GND Clamp] is the termination leg alone (24.0 mA at 1.2 V from the common mode at tt). The currents in amperes beyond about 1 V past either rail are discussed in section 5.
+Between −0.6 and 2.4 V the [GND Clamp] is the termination leg alone (24.0 mA at 1.2 V from the common mode at tt). Beyond about 1 V past either rail the current is set by the ESD diodes and their 1.1 Ω spreading resistance (section 5).
 
 ## 3. Use on a board
 
@@ -77,7 +79,7 @@ The file is used as follows:
 3. Add the package model. [Package] holds zeros because the lane is an IP block, and the package or bond wire and bump belong to the product that carries it.
 4. Run the typ, min and max columns for tt, ss and ff. The termination follows the kit's resistor corners from 84 to 117 Ω, and the ss corner has the most capacitance.
 5. Drive the pins in the differential mode, or AC-couple them. A DC-coupled common-mode level other than the lane's own is loaded far less by the real node than by the model (section 1.1).
-6. Treat overshoot of more than about 1 V beyond either rail as outside the model (section 5).
+6. Add the pad metal's resistance to the clamp paths if the package model does not carry it; the tables hold only the diodes' own spreading resistance (section 5).
 
 ## 4. Regeneration and check
 
@@ -103,6 +105,6 @@ The pyibis-ami parser skips the contents of [Diff Pin], so that entry is not che
 
 ## 5. Notes
 
-**ESD diodes without series resistance.** The first sweep to −1.8 V gave −9.6 × 10⁷ A at tt. `rx_term` uses the kit's plain junction diodes (`diode_pw2nd_05v5`, `diode_pd2nw_05v5`) with `rs_int=0`, and with the PDK models that signoff loads these diodes have no series resistance. The default `rs_int` gave nearly the same current in a trial run. The kit's standard ngspice library, run in a plain ngspice deck, gives the same N diode (area 110 µm²) −0.10 A at −1.8 V with either value of `rs_int`, which corresponds to roughly 9 Ω in series. The kit's ESD variant of the N diode (`diode_pw2nd_05v5_esd`), which adds 1.11 Ω, gave −0.76 A at −1.8 V under signoff. The clamp tables give the currents as simulated, so beyond about 1 V past either rail they are not physical. A fix would go in `rx_term` (the kit's ESD devices, or the drawn pad's metal resistance in its extraction), after which the lane's benches must be rerun. No fix is made here.
+**ESD diodes without series resistance.** The first sweep to −1.8 V gave −9.6 × 10⁷ A at tt. `rx_term` then used the kit's plain junction diodes (`diode_pw2nd_05v5`, `diode_pd2nw_05v5`) with `rs_int=0`, which have no series resistance under the PDK models that signoff loads. The diodes are now the kit's ESD devices (`diode_pw2nd_05v5_esd`, `diode_pd2nw_05v5_esd`), which add 1.11 Ω and scale the junction area by 1.54, so their areas were divided by 1.54 to keep the pad capacitance. The frontend bench's return loss moved by at most 0.003 dB at tt, ss and ff, and the clamp current at −1.8 V is now −0.82 A at tt.
 
 **Coarse entries.** Where one table's current passes about 1 A, the other table's entry is the difference of two large numbers and carries only the sweep's printed resolution (about 1 mA at 5 × 10⁷ A). The sum of the two tables remains correct.
