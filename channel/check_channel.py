@@ -169,8 +169,9 @@ def loss_db(frequency, sdd21, at):
     return float(np.interp(np.log10(at), np.log10(frequency), loss))
 
 
-def pulse_from_sdd21(frequency, sdd21, period=2 * STOP_TIME, step=TIME_STEP):
-    """Inverse FFT of SDD21 times the trapezoid pulse spectrum."""
+def sdd21_on_grid(frequency, sdd21, count, step):
+    """SDD21 on the frequency grid of a real FFT of count points, zero above
+    the AC run's band."""
     # Take out a bulk delay before interpolating, because the raw phase turns
     # by several radians between log-spaced points above a few GHz.
     omega = 2 * np.pi * frequency
@@ -179,7 +180,6 @@ def pulse_from_sdd21(frequency, sdd21, period=2 * STOP_TIME, step=TIME_STEP):
     bulk = -(phase[middle + 1] - phase[middle - 1]) / (omega[middle + 1] - omega[middle - 1])
     residual = sdd21 * np.exp(1j * omega * bulk)
 
-    count = int(round(period / step))
     grid = np.fft.rfftfreq(count, step)
     inside = grid <= frequency[-1]
     known_f = np.concatenate(([0.0], frequency))
@@ -188,6 +188,13 @@ def pulse_from_sdd21(frequency, sdd21, period=2 * STOP_TIME, step=TIME_STEP):
     response[inside] = (np.interp(grid[inside], known_f, known_h.real)
                         + 1j * np.interp(grid[inside], known_f, known_h.imag))
     response *= np.exp(-2j * np.pi * grid * bulk)
+    return grid, response
+
+
+def pulse_from_sdd21(frequency, sdd21, period=2 * STOP_TIME, step=TIME_STEP):
+    """Inverse FFT of SDD21 times the trapezoid pulse spectrum."""
+    count = int(round(period / step))
+    grid, response = sdd21_on_grid(frequency, sdd21, count, step)
 
     # trapezoid of 50 % width UI and ramps RAMP, centred on centre
     centre = PULSE_START + RAMP / 2 + UI / 2

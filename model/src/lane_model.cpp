@@ -251,6 +251,13 @@ std::uint32_t Lane::frame(const LaneControls& controls)
             int decision;
             if (slicer == slicer_s && !controls.scan_en) {
                 decision = scan_last_bit_;
+            } else if (waveform_) {
+                double voltage = controls.ctle_en ? waveform_->voltage_mv(instant) : 0.0;
+                if (parameters_.noise_mv_rms > 0.0)
+                    voltage += parameters_.noise_mv_rms * noise_.gaussian();
+                decision = voltage > threshold[index] ? 1 : 0;
+                if (slicer == slicer_s)
+                    scan_last_bit_ = decision;
             } else if (recording_levels_ && slicer == slicer_s) {
                 double voltage = controls.ctle_en ? input_.voltage(instant) : 0.0;
                 long bit = source_.nearest_bit(instant, centre_delay_ps_);

@@ -60,6 +60,18 @@ struct LaneControls {
 };
 
 // ----------------------------------------------------------------------------
+// Waveform from outside the model
+// ----------------------------------------------------------------------------
+
+// Differential voltage at the slicer inputs, in mV, at a time on the lane's
+// axis. A lane given one decides on it in place of the source and the pulse.
+class SlicerWaveform {
+public:
+    virtual ~SlicerWaveform() = default;
+    virtual double voltage_mv(double time_ps) = 0;
+};
+
+// ----------------------------------------------------------------------------
 // Lane
 // ----------------------------------------------------------------------------
 
@@ -118,6 +130,10 @@ public:
     Source& source() { return source_; }
     SlicerInput& input() { return input_; }
 
+    // Decisions from this waveform from the next frame on; nullptr returns
+    // to the source. The waveform must outlive its use.
+    void use_waveform(SlicerWaveform* waveform) { waveform_ = waveform; }
+
 private:
     void find_crossings(double frame_end_ps, double reference_ps);
 
@@ -126,6 +142,7 @@ private:
     StepResponse step_;
     SlicerInput input_;
     Random noise_;
+    SlicerWaveform* waveform_ = nullptr;
     double rest_mv_;
     double centre_delay_ps_ = 0.0;
     double eye_height_mv_ = 0.0;
