@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
+.PHONY: all model ami ami-tables touchstone test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
 
 all: model
 
@@ -17,6 +17,22 @@ all: model
 model:
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/model -j $(JOBS)
+
+# ----------------------------------------------------------------------------
+# IBIS-AMI model and the channel for board teams
+# ----------------------------------------------------------------------------
+# sescan_rx.so with sescan_rx.ami beside it, in $(BUILD)/model
+ami: model
+	cmake --build $(BUILD)/model -j $(JOBS) --target sescan_rx
+
+# the CTLE tables compiled into the AMI model, from the ami_ctle bench at
+# tt, ss and ff (outside CI)
+ami-tables: extracted
+	$(PYTHON) model/ami/ctle_tables.py
+
+# channel/host_channel.s4p from an ngspice AC run of the channel
+touchstone:
+	$(PYTHON) channel/touchstone.py $(BUILD)/touchstone
 
 # ----------------------------------------------------------------------------
 # Tests
