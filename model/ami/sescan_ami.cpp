@@ -278,7 +278,7 @@ public:
 
         // At most one clock time a UI of this block, so that the caller's
         // buffer of one entry a UI and the terminator is never overrun
-        const long limit = static_cast<long>(std::floor(size * sample_ps_ / ui_ps));
+        const long limit = static_cast<long>(std::floor(size * sample_ps_ / ui_ps + 1e-6));
         long count = 0;
         while (count < limit && !clocks_.empty()) {
             clock_times[count++] = clocks_.front();

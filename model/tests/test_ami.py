@@ -31,6 +31,7 @@ RAMP           = 100e-12        # 0-100 %, as in the channel check
 BITS           = 24000
 BITS_PER_CALL  = 125            # not a whole number of words, so calls split frames
 EYE_BITS       = 8000           # the last bits, after Ignore_Bits
+CORNERS        = ("tt", "ss", "ff")
 
 # ----------------------------------------------------------------------------
 # Bounds
@@ -189,11 +190,16 @@ def bad_values_through_pyibisami(library, params):
         got = (model.msg or b"").decode()
         if expected not in got:
             failures.append(f"{extra}: message '{got}'")
+
+        # GetWave after a failed Init reports it and leaves the wave alone
+        _, _, parameters = model.getWave(np.ones(4 * SAMPLES_PER_UI), bits_per_call=4)
+        if "AMI_Init did not succeed" not in parameters[-1]:
+            failures.append(f"{extra}: AMI_GetWave after a failed AMI_Init gave '{parameters[-1]}'")
     return failures
 
 
-def link(library, params, folder, measure):
-    impulse = channel_impulse(folder / "channel")
+def link(library, params, impulse, folder, measure):
+    folder.mkdir(parents=True, exist_ok=True)
     bits = prbs7(BITS)
     received = convolve(transmit(bits), impulse)
 
@@ -232,7 +238,7 @@ def link(library, params, folder, measure):
     # Recovered clock over the eye bits
     late = clocks[-EYE_BITS:]
     periods = np.diff(late) * 1e12
-    figures["period_mean_ps"] = float(np.mean(periods))
+    figures["period_error_ps"] = float(np.mean(periods)) - UI * 1e12
     figures["period_rms_ps"] = float(np.std(periods))
 
     # AMI eye on its own output, and the decision phase (clock time + UI/2)
@@ -290,22 +296,32 @@ def main():
         count, bad = bad_parameter_strings(library)
         failures += bad
         failures += bad_values_through_pyibisami(library, params)
-        figures = link(library, params, folder, arguments.measure)
+        impulse = channel_impulse(folder / "channel")
+        runs = {corner: link(library, {**params, "corner": corner}, impulse, folder / corner, arguments.measure)
+                for corner in CORNERS}
     except (TestError, check_channel.CheckError, OSError) as error:
         print(f"test_ami: {error}", file=sys.stderr)
         return 2
 
     print(f"bad_parameter_strings = {count}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    for corner, figures in runs.items():
+        for name, value in figures.items():
+            print(f"{corner}_{name} = {value:.5g}" if isinstance(value, float) else f"{corner}_{name} = {value}")
+        failures += [f"{corner}: {failure}" for failure in judge(figures)]
+    for failure in failures:
+        print(f"test_ami: FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
+
+def judge(figures):
+    failures = []
     if figures["phase"] != 4 or figures["locked"] != 1:
         failures.append(f"the CDR has not locked: {figures['status']}")
     if figures["locked_at_bit"] is None or figures["locked_at_bit"] > BITS - EYE_BITS:
         failures.append("lock came after the bits that the eye ignores")
-    if abs(figures["period_mean_ps"] - UI * 1e12) > PERIOD_ERROR_MAX_PS:
-        failures.append(f"mean clock period {figures['period_mean_ps']:.4f} ps is not 625 ps "
-                        f"within {PERIOD_ERROR_MAX_PS} ps")
+    if abs(figures["period_error_ps"]) > PERIOD_ERROR_MAX_PS:
+        failures.append(f"mean clock period misses 625 ps by {figures['period_error_ps']:.4f} ps, "
+                        f"more than {PERIOD_ERROR_MAX_PS} ps")
     for kind in ("ami", "model"):
         if figures[f"{kind}_eye_height_mv"] <= 0:
             failures.append(f"the {kind} eye is closed")
@@ -321,9 +337,7 @@ def main():
                         f"{HEIGHT_ERROR_MAX:.0%}")
     if abs(figures["decision_offset_ps"]) > DECISION_MAX_UI * UI * 1e12:
         failures.append(f"decision lies more than {DECISION_MAX_UI} UI from the eye centre")
-    for failure in failures:
-        print(f"test_ami: FAIL {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return failures
 
 
 if __name__ == "__main__":

@@ -228,6 +228,36 @@ int main()
     }
 
     // ------------------------------------------------------------------------
+    // Decisions on a waveform from outside the model
+    // ------------------------------------------------------------------------
+    // +10 mV in the first half of every clock period and -10 mV in the second,
+    // so d0 and e0 read ones and d1 and e1 zeros; a trim of 15 mV on d0 then
+    // turns its ones to zeros.
+    {
+        struct Square : sescan::SlicerWaveform {
+            std::vector<double> asked;
+            double voltage_mv(double time_ps) override
+            {
+                asked.push_back(time_ps);
+                return std::fmod(time_ps, 1250.0) < 625.0 ? 10.0 : -10.0;
+            }
+        } square;
+        Lane lane(parameters, sescan::SourceSettings(), 1);
+        lane.use_waveform(&square);
+        LaneControls controls;
+        std::uint32_t word = lane.frame(controls);
+        CHECK(word == 0x00f0fu);
+        CHECK(square.asked.size() == 16);
+        CHECK_NEAR(square.asked[5], lane.instant_ps(sescan::slicer_d1, 1), 1e-9);
+
+        controls.trim[sescan::slicer_d0] = 15;
+        CHECK(lane.frame(controls) == 0x00f00u);
+        lane.use_waveform(nullptr);
+        lane.frame(controls);
+        CHECK(square.asked.size() == 32);
+    }
+
+    // ------------------------------------------------------------------------
     // The hand-made lane reads and runs
     // ------------------------------------------------------------------------
     LaneParameters handmade = sescan::read_lane_parameters(cases + "/lane.param");
