@@ -366,8 +366,11 @@ private:
 // Handle
 // ----------------------------------------------------------------------------
 
+// The tool may keep the pointers to message and parameters_out until the
+// next call, so message is written once, by AMI_Init.
 struct Handle {
     std::string message;
+    std::string failure;
     std::string parameters_out;
     std::unique_ptr<Receiver> receiver;
 };
@@ -438,7 +441,7 @@ long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_p
         return 0;
     try {
         if (!handle->receiver)
-            throw ModelError("AMI_Init did not succeed: " + handle->message);
+            throw ModelError("no receiver: " + (handle->failure.empty() ? handle->message : handle->failure));
         if (wave == nullptr || clock_times == nullptr || wave_size < 0)
             throw ModelError("no wave or clock_times, or a negative wave_size");
         handle->receiver->process(wave, wave_size, clock_times);
@@ -446,6 +449,8 @@ long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_p
     } catch (const std::exception& error) {
         std::string text = error.what();
         std::replace(text.begin(), text.end(), '"', '\'');
+        if (handle->receiver)
+            handle->failure = std::string(model_name) + ": AMI_GetWave failed: " + text;
         handle->parameters_out = "(" + std::string(model_name) + " (error \"AMI_GetWave failed: " + text + "\"))";
         handle->receiver.reset();
         if (clock_times != nullptr)

@@ -193,7 +193,7 @@ def bad_values_through_pyibisami(library, params):
 
         # GetWave after a failed Init reports it and leaves the wave alone
         _, _, parameters = model.getWave(np.ones(4 * SAMPLES_PER_UI), bits_per_call=4)
-        if "AMI_Init did not succeed" not in parameters[-1]:
+        if "no receiver: sescan_rx: AMI_Init failed" not in parameters[-1]:
             failures.append(f"{extra}: AMI_GetWave after a failed AMI_Init gave '{parameters[-1]}'")
     return failures
 
