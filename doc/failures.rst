@@ -309,3 +309,31 @@ notes, section 9. Those below moved a row of the specification.
    nets, about 0.16 fF in all) into two capacitors of half its value to
    vss, and the bench runs through at tt, ss and ff with 0 word and scan
    errors.
+
+9. IBIS-AMI model
+=================
+
+The AMI model is described in section 12 of the model's README.
+
+9.1 Pulse model read 4 % below the AMI model's eye
+   The first reference pulse of the AMI test was cut off at the end of
+   its bit, so its falling ramp was a step and the pulse model's eye came
+   out at 288.3 mV against 300.5 mV from the AMI model at tt. The
+   reference bit is now taken from a three-bit stimulus (0, 1, 0) with
+   both ramps, and the two eyes agree within 0.3 mV.
+
+9.2 Clock times lost through pyibisami
+   pyibisami's getWave appends every call's whole clock buffer, the -1
+   terminator and the unused entries included, and then cuts the list to
+   one entry a UI. Clock times read that way are out of place after the
+   first call. The test calls getWave once a block and reads each call's
+   clock times up to its -1.
+
+9.3 More clock times than the caller's buffer
+   A call whose block ends just after a frame boundary can finish one
+   more frame than its share, that is eight decisions beyond its bits,
+   and pyibisami allocates only eight spare entries. AMI_GetWave now
+   returns at most one clock time a UI of its block and keeps the rest
+   for the next call, and the floor of that count carries a small margin
+   so that a block of a whole number of UI at a sample interval that does
+   not divide the UI is not rounded down.

@@ -4,7 +4,7 @@
 
 The measurement library turns simulator waveforms, bit streams and scan counts into the figures that the lane script and the link model report. It is C++17 on the standard library alone, in namespace `sescan`, built as the static library `sescan_measure_lib` and wrapped by the command-line tool `sescan_measure`. Every reader rejects a missing, empty or garbled file with an `sescan::InputError` whose message names the file and line, and the tool then exits non-zero without printing any figure.
 
-The link model is a bit-by-bit simulator of the lane around the logic. The analog side (`sescan_link_lib`) superposes the step response of channel and front end at the slicer inputs, samples it with the five slicers at the instants that the measured interpolator tables give, and forms the deserialiser's 20-bit word. The logic in `rtl/` is compiled by Verilator into `sescan_logic_lib`, clocked once a word and fed back into the slicers. The tool `sescan_model` runs training, jitter tolerance, time scans, the DAC's reach and a speed check on it. The model is described in Sections 6 to 8.
+The link model is a bit-by-bit simulator of the lane around the logic. The analog side (`sescan_link_lib`) superposes the step response of channel and front end at the slicer inputs, samples it with the five slicers at the instants that the measured interpolator tables give, and forms the deserialiser's 20-bit word. The logic in `rtl/` is compiled by Verilator into `sescan_logic_lib`, clocked once a word and fed back into the slicers. The tool `sescan_model` runs training, jitter tolerance, time scans, the DAC's reach and a speed check on it. The model is described in Sections 6 to 8. The same lane and logic, fed from a waveform instead of the pulse, are built as the shared library `sescan_rx.so`, the lane's IBIS-AMI receiver model (Section 12).
 
 Everything is built and tested as follows. Verilator 5 is taken from PATH. Without `rtl/`, the configuration stops with an error unless `-DSESCAN_LOGIC=OFF` is given, which builds the measurement library and the analog side only.
 
@@ -33,7 +33,7 @@ The public headers are listed below with their main entry points.
 | `sescan/parameters.hpp` | `ParameterFile` | key = value file with typed reads and unknown-key check |
 | `sescan/link_signal.hpp` | `Random`, `Prbs`, `Source`, `StepResponse`, `SlicerInput` | seeded source with SJ, RJ and frequency offset, voltage at the slicer inputs |
 | `sescan/lane_codes.hpp` | `pi_encode`, `pi_decode`, `trim_encode`, `trim_decode`, `scan_select` | control words between logic and lane |
-| `sescan/lane_model.hpp` | `read_lane_parameters`, `Lane` | slicer instants, thresholds, noise, word, data check, zero crossings |
+| `sescan/lane_model.hpp` | `read_lane_parameters`, `Lane`, `SlicerWaveform` | slicer instants, thresholds, noise, word, data check, zero crossings, decisions on an outside waveform |
 | `sescan/link.hpp` | `Link` | the lane closed around the Verilated `sescan_logic`, register access |
 | `sescan/link_figures.hpp` | `jitter_summary`, `worst_sigma_error_pct` | worst cases over runs |
 
@@ -212,10 +212,11 @@ The tests are registered with ctest and are listed in the next table. Input file
 | parameters | the hand-made lane's keys and tables; a missing key, a garbled number, a short list, an unknown key, both trim keys, a missing table file, an interpolator table with swapped e columns, a missing parameter file and a file that is not key = value each fail with their message |
 | lane_codes | interpolator words of codes 20, 37 and 49 and the round trip of all 64; the words that make a quadrant-boundary phase; a non-thermometer word fails; trim lines of 37, −20, 0 and 63 and the round trip of −63 to 63; both sides enabled give the net code; the scan_sel rule at 12/13 and 43/44 |
 | link_signal | PRBS7 balance and period, PRBS31 balance, bad order or seed; +200 and −200 ppm after 10⁶ bits (124.975 ns early, 125.025 ns late); 0.5 UIpp SJ at 1 MHz peaks at 156.25 ps a quarter cycle in; 0.05 UI rms RJ gives 31.25 ± 0.5 ps; a one-UI square pulse gives a 200 mV step, levels of rest ± 100 mV and survives folding; on the hand-made pulse the slicer input agrees with `superpose` of the same bits within 0.05 mV, and 160,000 decisions at levels from 0.005 to 75 mV either side of the voltage agree with the full sum |
-| lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a peak phase error equal to the offset for a code early and a code late of the centre, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups |
+| lane_model | clean one-UI pulse: eye centre 832.5 ps after launch; instants of all five slicers with different apertures, and across the code wrap; 0 errors at the centre code with the mean phase error of the code, a peak phase error equal to the offset for a code early and a code late of the centre, a quarter of the bits wrong when sampled on the crossing; a positive trim lowers the ones count, untrimmed thresholds of either sign and the trims that cancel them, the DAC's sign, Q(1) ones for 2 mV over 2 mV rms noise, the held scan slicer, the word's bit order and a scan_sel mismatch; zero crossings with 0.05 UI rms RJ give 31.25 ± 1.5 ps and the expected mean in both groups; a square wave from outside the model gives word 0x00f0f, is asked at the slicers' own instants, and a 15-code trim on d0 turns its ones to zeros |
 | link_figures | error sums, smallest bit count and largest peak of two jitter runs in both orders; the worst scan sigma error of either sign in both orders |
 | link | the logic's Id register; the decoded CDR code follows the logic's own code through training; trims read back from the registers equal the decoded lines and cancel each untrimmed threshold within a step; a held loop parks the clocks at a loaded code |
 | model_* | `sescan_model` on the hand-made lane: trims −10, 7, −4, 12 or 13, −17 and CDR code 57 from its thresholds and eye centre; the DAC's reach from a step and from a table; jitter tolerance without errors over 10⁵ bits a run with the drift's sign at ±200 ppm, and the logic's PRBS7 and PRBS31 checkers without errors on the same bits; a short scan within 10 %; scanned levels within 4 mV of the model's; calibration failing on an e1 threshold of −95 mV, reported with its slicer; a non-zero exit with no figure on every bad input |
+| ami | `sescan_rx.so` through pyibisami on the host channel at tt, ss and ff (Section 12.5); 16 bad parameter strings, a bad corner and an unknown parameter each fail AMI_Init with their message |
 
 The thesis example (Section 6.3.6, Eq. 6.6) uses edges at 0 and 34.9 ns, a sigma of 524 ps and a strobe 2 ns after the first edge. The library gives 3.38·10⁻⁵ against the printed 3.45·10⁻⁵, which is within the rounding of the thesis's sigma (5.4 degrees), and the test allows 3 %.
 
@@ -240,3 +241,102 @@ The hand-made lane in `tests/cases/model/lane.param` is not a measured corner. I
 | rate | rate_bits_per_second | 2.7·10⁶ to 3.5·10⁶ (processor time, shared machine) |
 
 The jitter-tolerance runs estimate an error ratio below 10⁻⁶ only for the noise and jitter listed, and say nothing about a corner until the parameter file comes from that corner's benches. The rate falls with the length of the pulse's settling, because every instant sums the transitions whose step has not yet settled.
+
+## 12. IBIS-AMI model
+
+`sescan_rx.so` and its parameter file `sescan_rx.ami` form the lane's IBIS-AMI receiver model, from the pads to the slicer decisions. `AMI_Init` passes every row of the impulse matrix through the CTLE of the chosen corner and returns it in place, so a statistical simulation sees the equalised channel (`Init_Returns_Impulse` is True). `AMI_GetWave` filters each block of the waveform with the same CTLE and returns the equalised waveform in place. It samples that waveform with the lane's data and edge slicers at the instants that the CDR code gives, forms each 20-bit word as the deserialiser does (Section 6.3) and clocks the Verilated logic once a word, whose CDR loop then moves the code. The recovered clock comes back in `clock_times`. The model is built from the same `Lane` and `Link` classes as the link model, with the lane's decisions taken from the waveform through `SlicerWaveform` in place of its source and pulse.
+
+The CTLE is referred to the voltage at the pads. The pads' capacitance, the ESD diodes and the 100 Ω termination to 2/3 of VDD load the channel and belong to the analog part of an IBIS model, which is not written yet.
+
+### 12.1 CTLE
+
+The CTLE's response is measured by `benches/ami_ctle.sp`, the CTLE bench's circuit (rx_term, both stages and five slicers in precharge as load) with the lane's estimated routing of `cells/rx_front.sp`. Its AC run gives H(f) = v(slicer inputs)/v(pads) from 0 to 40 GHz in 5 MHz steps. `make ami-tables` runs it through `signoff sim sweeps/ami_ctle.toml ami_ctle --corner tt,ss,ff`, so the kit's corner is applied, and then `model/ami/ctle_tables.py` turns each corner's H into a step response by an inverse FFT on a 1 ps grid, with a raised-cosine taper from 20 to 40 GHz. The step from 0 to 4 ns on a 2 ps grid is written to `model/ami/ctle_tables.inc`, which is compiled into the library, so the library reads no file at run time. At a sample interval Δt the CTLE is the filter h_k = s(k·Δt) − s((k − 1)·Δt), k ≥ 0, and the step is held at its 4 ns value beyond the table.
+
+The tables committed were made by `python3 model/ami/ctle_tables.py` (the command of `make ami-tables`) at commit 9a91d39, on the schematic with the extracted slicer, and their figures are listed below.
+
+| Corner | DC gain | Peaking at 800 MHz | Step peak | Step at 4 ns | Step before 0 (taper) |
+|---|---|---|---|---|---|
+| tt | 0.7917 (−2.03 dB) | 15.59 dB | 4.779 at 135 ps | 0.8035 | 0.012 |
+| ss | 0.8307 (−1.61 dB) | 17.25 dB | 4.875 at 181 ps | 0.8360 | 0.005 |
+| ff | 0.7690 (−2.28 dB) | 12.81 dB | 4.492 at 100 ps | 0.7919 | 0.023 |
+
+The step at 4 ns lies 1.5 % (tt) to 3.0 % (ff) above the DC gain. The rest settles over some 100 ns and is left out of the table. Its cause in the circuit has not been traced.
+
+### 12.2 CDR and clock times
+
+The lane runs with the nominal interpolator (code c puts d0 at c·T/64 after the ck_i crossing, T = 1250 ps), zero apertures, thresholds and noise, and trims at 0. `AMI_Init` resets the logic, loads CDR_CODE with `cdr_code_start` and writes START with SKIP_CAL, so the sequencer goes straight to LOCK and then RUN. Calibration is skipped because it needs the transistor lane. Time 0 of the waveform, its first sample in the first `AMI_GetWave` call, is placed on the ck_i crossing at which these register writes end.
+
+A frame is run once the waveform covers the latest instant it can sample, which is 33 codes beyond the present code plus 4.5 clock periods. The clock times therefore lag the waveform by up to about 6 ns and come out in later calls. Each call returns at most one clock time per UI of its block, followed by −1, and keeps the rest for the next call. Between calls the model keeps the CTLE's last inputs, the equalised samples back to the next frame's start, the lane's clocks and the logic.
+
+Each clock time is a data decision instant (d0 or d1) less half a UI, in seconds from time 0. With the nominal interpolator it is the instant of the edge slicer before that decision (e1 or e0). A tool that samples the returned waveform at clock time + UI/2, as the IBIS-AMI convention has it, therefore samples it where the lane's data slicers decide.
+
+### 12.3 Parameters
+
+The parameters of `model/ami/sescan_rx.ami` are listed in the next table.
+
+| Parameter | Usage | Type | Value or range | Default | Meaning |
+|---|---|---|---|---|---|
+| AMI_Version | Info | String | "7.1" | | version of the AMI parameter file |
+| Init_Returns_Impulse | Info | Boolean | True | | `AMI_Init` returns the impulse matrix through the CTLE |
+| GetWave_Exists | Info | Boolean | True | | `AMI_GetWave` applies the CTLE and returns the recovered clock |
+| Ignore_Bits | Info | Integer | 16000 | | bits before the CDR has locked |
+| Max_Init_Aggressors | Info | Integer | 64 | | crosstalk rows passed through the CTLE |
+| corner | In | String | tt, ss, ff | tt | corner whose CTLE response is used |
+| cdr_code_start | In | Integer | 0 to 63 | 0 | CDR code at the start |
+| phase | Out | Integer | 0 to 5 | | sequencer phase (2 LOCK, 4 RUN, 5 FAIL) after the last call |
+| locked | Out | Integer | 0, 1 | | the logic's lock detector after the last call |
+| cdr_code | Out | Integer | 0 to 63 | | CDR code after the last call |
+| bits | Out | Integer | | | data decisions made so far |
+
+`bit_time` must be 625 ps within 1000 ppm and `sample_interval` must lie above 0 and at most UI/8; a sample interval that does not divide the UI is allowed. `AMI_Init` returns 0 with a message naming the fault for a null, empty or garbled parameter string, an unknown or repeated parameter, a bad value, a bit time or sample interval out of range, or a missing impulse matrix. The memory handle is still returned, so `AMI_Close` frees it as after a success. `AMI_GetWave` after a failed `AMI_Init` returns 0 with `(error "...")` in its output parameters, and leaves the waveform untouched.
+
+### 12.4 Use
+
+`make ami` builds `build/model/sescan_rx.so` and copies `sescan_rx.ami` beside it. The library is loaded with pyibisami as follows.
+
+```python
+from ctypes import c_double
+from pyibisami.ami.configurator import AMIParamConfigurator
+from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+params = AMIParamConfigurator(open("build/model/sescan_rx.ami").read()).input_ami_params
+params["corner"] = "ss"
+model = AMIModel("build/model/sescan_rx.so")
+model.initialize(AMIModelInitializer(params, channel_response=impulse, row_size=len(impulse),
+                                     sample_interval=c_double(625e-12 / 32), bit_time=c_double(625e-12)))
+wave, clock_times, parameters_out = model.getWave(block, bits_per_call=125)
+```
+
+Note that pyibisami's `getWave` appends the whole clock buffer of every call it makes, terminator and unused entries included, so a caller that needs the clock times passes one block per `getWave` call and reads each call's clock times up to its −1, as the test does.
+
+### 12.5 Test and figures
+
+The ctest `ami` (`model/tests/test_ami.py`, run by `make test`) takes the host channel's SDD21 from an ngspice AC run through `channel/check_channel.py`'s own functions and turns it into an impulse response of 1024 samples at UI/32 (19.53125 ps). It sends 24,000 bits of PRBS7, 0.6 V peak to peak at the channel input with 100 ps ramps, through that response and through `AMI_GetWave` in calls of 125 bits, at tt, ss and ff from CDR code 0. The reference is the pulse model of Section 4: one bit of the same stimulus through the impulse that `AMI_Init` returned (channel and CTLE), superposed over the same bits by `sescan_measure superpose`. Both eyes are measured by `sescan_measure eye` over the last 8000 bits with the sent bits. The checks at each corner and their bounds are listed in the next table.
+
+| Check | Bound |
+|---|---|
+| phase 4 and locked 1 after the last call, lock first seen before bit 16,000 (Ignore_Bits) | |
+| mean period of the last 8000 clock times | 625 ps ± 0.1 ps |
+| eye height of the returned waveform against the pulse model's | ± 2 % |
+| eye width against the pulse model's | ± 0.02 UI |
+| opening at the recovered decision phase (circular mean of clock time + UI/2) against the pulse model's opening at the same offset from its eye centre | ± 2 % |
+| decision phase from the eye centre | 0.1 UI |
+
+The test compares the time-domain path of `AMI_GetWave` (the CTLE filtered block by block with its state carried across calls, the sampling, the logic and the clock convention) with the statistical path of `AMI_Init` and the link model's pulse superposition. It does not compare the CTLE with the transistors, which the tables take from the bench directly, nor the eye with the transistor lane. The same test gives 16 bad parameter strings to `AMI_Init` through ctypes and a bad corner and an unknown parameter through pyibisami, and each must fail with its message.
+
+The figures below were printed by `ctest --test-dir build/model -R ami` at commit fb6dab0. They come from the AMI model with the CTLE tables of Section 12.1.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock seen by bit, final phase, CDR code | 8250, RUN, 53 | 8250, RUN, 55 | 8250, RUN, 51 |
+| mean clock period less 625 ps, rms of single periods | 0.000 ps, 3.35 ps | 0.000 ps, 3.06 ps | −0.002 ps, 3.28 ps |
+| eye height and width, AMI model | 300.5 mV, 0.898 UI | 332.3 mV, 0.848 UI | 239.1 mV, 0.918 UI |
+| eye height and width, pulse model | 300.5 mV, 0.898 UI | 332.2 mV, 0.848 UI | 239.3 mV, 0.918 UI |
+| decision phase from the eye centre | +3.3 ps | +7.2 ps | −1.4 ps |
+| opening at the decision, AMI model and pulse model | 278.5, 278.9 mV | 330.1, 330.0 mV | 238.2, 238.4 mV |
+
+The lock is seen at the end of the call in which it is declared, so 8250 bits bound it from above. The test takes 13.6 s of wall time and 13.6 s of CPU time (12.4 s user, 1.2 s system). A run by hand outside CI at tt from code 21, with 30 samples a UI and calls of 7 bits, locked by bit 8246 at code 20: a half-rate bang-bang loop has two stable codes half a clock period (32 codes) apart, here about 20 and 53.
+
+### 12.6 Channel for board teams
+
+`channel/host_channel.s4p` holds the host channel as a single-ended four-port of 50 Ω (ports 1 in_p, 2 in_n, 3 out_p, 4 out_n) at 400 points from 25 MHz to 10 GHz. `make touchstone` writes it with `channel/touchstone.py` from one ngspice AC run of `channel/host_channel.sp`, with one copy of the channel for each driven port and every other port ended in 50 Ω. The two legs are uncoupled lines, so every term between a p and an n port is zero. The script checks the SDD21 loss at 800 MHz from the four-port (13.9946 dB) against the channel check's own (13.9947 dB) within 0.01 dB, which catches a swapped port. The file committed was written at commit 8189927. The differential return loss at 800 MHz read from it with scikit-rf is 29.5 dB.
