@@ -1,13 +1,11 @@
 // ============================================================================
 // sescan_ami.cpp                 IBIS-AMI receiver model of the lane
 // ============================================================================
-#include "sescan/lane_codes.hpp"
 #include "sescan/link.hpp"
 
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <cstring>
 #include <deque>
 #include <memory>
 #include <new>
