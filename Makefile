@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
+.PHONY: all model test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed plots datasheet clean
 
 all: model
 
@@ -25,6 +25,7 @@ test: model
 	ctest --test-dir $(BUILD)/model --output-on-failure
 	$(PYTHON) channel/check_channel.py $(BUILD)/channel
 	tb/unit/run.sh
+	$(PYTHON) scripts/test_datasheet.py
 
 # ----------------------------------------------------------------------------
 # Drawn slicer
@@ -116,6 +117,16 @@ plots:
 	$(PYTHON) scripts/plot_eye.py $(RUN)/lane/tt
 	$(PYTHON) scripts/plot_training.py $(RUN)/lane/tt/training.txt --title "Training on the link model at tt"
 	$(PYTHON) scripts/plot_bathtub.py $(RUN)/model/tt/model_scan.txt --title "Bathtub projected from a time scan on the link model at tt"
+
+# generated figures of doc/datasheet.rst from the lane's and the drawn slicer's
+# runs; a run folder without report.json needs the command that made it
+SLICER_RUN ?= $(BUILD)/signoff/strongarm/spec
+COMMIT     ?= HEAD
+datasheet:
+	$(PYTHON) scripts/datasheet.py --lane $(RUN) --strongarm $(SLICER_RUN) --commit $(COMMIT) \
+	    $(if $(LANE_COMMAND),--lane-command "$(LANE_COMMAND)") \
+	    $(if $(SLICER_COMMAND),--strongarm-command "$(SLICER_COMMAND)") \
+	    --out doc/datasheet_figures.rst
 
 clean:
 	rm -rf $(BUILD)
