@@ -253,7 +253,8 @@ def run_identity(root, spec, config, command, commit, known):
             raise DatasheetError(f"{report}: input {path} differs from commit {commit}; give the run's --commit")
         checked += 1
     command = command or f"signoff run signoff/{config['name']}.toml"
-    return command, f"commit {commit} (the {checked} tracked inputs of the run checked against it)"
+    inputs = f"{checked} tracked input" + "s" * (checked != 1)
+    return command, f"commit {commit} (the run's {inputs} checked against it)"
 
 
 # ----------------------------------------------------------------------------
