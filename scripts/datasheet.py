@@ -58,17 +58,29 @@ class DatasheetError(Exception):
 # ----------------------------------------------------------------------------
 # Configuration and pending list
 # ----------------------------------------------------------------------------
-def load_config(root, path):
+def project_file(root, commit, path):
+    """A file of the project as committed in the run's commit, or from the checkout where it lacks the commit."""
+    if commit[1]:
+        status, text = git(root, "show", f"{commit[0]}:./{path}")
+        if status:
+            raise DatasheetError(f"{path} is not in commit {commit[0]}")
+        return text.decode()
+    try:
+        return (root / path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{root / path}: {error}") from None
+
+
+def load_config(root, commit, path):
     """Rows and corners of a configuration, its included files first."""
     try:
-        with open(root / path, "rb") as stream:
-            table = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{root / path}: {error}") from None
+        table = tomllib.loads(project_file(root, commit, path))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
     config = {"name": table.get("name", Path(path).stem), "rows": [], "corners": [], "benches": []}
     included = table.get("include", [])
     for other in [included] if isinstance(included, str) else included:
-        inner = load_config(root, other)
+        inner = load_config(root, commit, other)
         for key in ("rows", "corners", "benches"):
             config[key] += inner[key]
     config["rows"] += table.get("spec", [])
@@ -77,14 +89,10 @@ def load_config(root, path):
     return config
 
 
-def read_pending(path):
+def read_pending(text):
     """(key, reason) of every row of the pending list."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error}") from None
     found = []
-    for line in lines:
+    for line in text.splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             key, _, reason = line.strip().partition(" ")
             found.append((key, reason.strip()))
@@ -246,7 +254,7 @@ def run_identity(root, spec, config, command, commit, known):
         raise DatasheetError(f"{report}: no inputs ({error})") from None
     checked = 0
     for path, digest in inputs.items():
-        status, text = git(root, "show", f"{commit}:{path}")
+        status, text = git(root, "show", f"{commit}:./{path}")
         if status:
             continue
         if hashlib.sha256(text).hexdigest() != digest:
@@ -414,7 +422,7 @@ def render(lane, strongarm, generator):
 # Command line
 # ----------------------------------------------------------------------------
 def load_run(root, spec, config_path, command, commit, pending):
-    config = load_config(root, config_path)
+    config = load_config(root, commit, config_path)
     spec = Path(spec)
     values = read_values(spec, config)
     command, commit_words = run_identity(root, spec, config, command, *commit)
@@ -442,8 +450,8 @@ def main(argv):
     root = Path(args.root)
 
     try:
-        pending = read_pending(root / "signoff" / "pending")
         commit = resolve_commit(root, args.commit)
+        pending = read_pending(project_file(root, commit, "signoff/pending"))
         lane = load_run(root, args.lane, "signoff/lane.toml", args.lane_command, commit, pending)
         strongarm = load_run(root, args.strongarm, "signoff/strongarm.toml", args.strongarm_command, commit, pending)
         text = render(lane, strongarm, f"scripts/datasheet.py from {lane['shown']} and {strongarm['shown']}")
