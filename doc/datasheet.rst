@@ -213,18 +213,21 @@ drawn slicer. They are not redrawn from the run of section 5.2.
 .. figure:: plots/eye_tt.png
    :width: 80 %
 
-   Eye at the slicer inputs at tt, transistor lane (schematic) and link
-   model.
+   Eye at the slicer inputs at tt, on the transistor lane (schematic) and
+   as the model builds it from the lane's pulse response.
 
 .. figure:: plots/training_tt.png
    :width: 80 %
 
-   Calibration and CDR lock of the logic on the link model at tt.
+   Calibration, lock and mission mode of the logic on the link model at tt,
+   with the CDR code and the five trim codes.
 
 .. figure:: plots/bathtub_tt.png
    :width: 80 %
 
-   Bathtub projected from a time scan on the link model at tt (model).
+   Bit-error ratio at tt projected from a time scan on the link model, by
+   the scan's robust statistics and by the model's own zero crossings. It is
+   a projection for the jitter that the model assumes, not a measured ratio.
 
 The drawn data slicer is shown below, as drawn by ``make layout`` from
 ``layout/strongarm.tcl`` (40.4 um by 78.4 um).
