@@ -213,7 +213,7 @@ def source(spec, config, row, figures):
         raise DatasheetError(f"row {row['name']} is on netlists {', '.join(sorted(netlists))} in values.csv, "
                              f"and on {words} in the cells.spice of bench {bench}")
     if bench == "lane" and quantity.startswith("model_"):
-        return f"model against {words}"
+        return "model against " + ("transistors, not run" if words == "not run" else words)
     if bench == "lane" and quantity.startswith("cdr_"):
         return "model"
     return words
