@@ -75,6 +75,9 @@ def compare(model, component, expected):
     if str(model.mtype) != "Input":
         misses.append(f"Model_type is {model.mtype}, expected Input")
 
+    if not model.is_ami or tuple(model.get_ami_files()) != ("sescan_rx.so", "sescan_rx.ami"):
+        misses.append("[Algorithmic Model] does not name sescan_rx.so and sescan_rx.ami")
+
     pins = component.pins
     for pad in ("pad_p", "pad_n"):
         entry = pins.get(f"{pad}({pad})")

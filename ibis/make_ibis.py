@@ -314,6 +314,14 @@ def ibis_text(runs, runs_folder, revision):
     lines += table("GND Clamp", typ["axis"], [runs[corner]["gnd_clamp"] for corner in CORNERS])
     lines.append("")
     lines += table("POWER Clamp", typ["axis"], [runs[corner]["power_clamp"] for corner in CORNERS])
+    lines += [
+        "",
+        "| The AMI model is built by make ami, which puts sescan_rx.so and",
+        "| sescan_rx.ami side by side. Place both beside this file.",
+        "[Algorithmic Model]",
+        "Executable  Linux_gcc12_64  sescan_rx.so  sescan_rx.ami",
+        "[End Algorithmic Model]",
+    ]
     lines += ["", "[End]", ""]
     return "\n".join(lines)
 

@@ -44,4 +44,8 @@ C_comp          300.0fF  350.0fF  250.0fF
    0.000   0.0000e+00   0.0000e+00   0.0000e+00
    3.600   0.0000e+00   0.0000e+00   0.0000e+00
 
+[Algorithmic Model]
+Executable  Linux_gcc12_64  sescan_rx.so  sescan_rx.ami
+[End Algorithmic Model]
+
 [End]

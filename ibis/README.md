@@ -79,13 +79,14 @@ The file is used as follows:
 3. Add the package model. [Package] holds zeros because the lane is an IP block, and the package or bond wire and bump belong to the product that carries it.
 4. Run the typ, min and max columns for tt, ss and ff. The termination follows the kit's resistor corners from 84 to 117 Ω, and the ss corner has the most capacitance.
 5. Drive the pins in the differential mode, or AC-couple them. A DC-coupled common-mode level other than the lane's own is loaded far less by the real node than by the model (section 1.1).
-6. Add the pad metal's resistance to the clamp paths if the package model does not carry it; the tables hold only the diodes' own spreading resistance (section 5).
+6. For a time-domain or statistical link simulation, build the AMI model with `make ami` and place `build/model/sescan_rx.so` and `sescan_rx.ami` beside this file, which names them under [Algorithmic Model] (model/README.md, Section 12, describes the AMI model).
+7. Add the pad metal's resistance to the clamp paths if the package model does not carry it; the tables hold only the diodes' own spreading resistance (section 5).
 
 ## 4. Regeneration and check
 
 `make ibis` runs the three corners on two cores in a few seconds and rewrites `sescan_rx.ibs`, whose header names the command and the commit. The file is committed with its generator and must be regenerated after any change to `cells/rx_term.sp`, `cells/ctle_stage.sp`, `cells/bias.sp`, the bench or the kit.
 
-`make test` runs `ibis/check_ibis.py --sweep ibis/sescan_rx.ibs build/ibis-check`. It first runs its own cases from `tests/cases/ibis/`, then a fresh sweep at tt, ss and ff, and then parses the committed file with pyibis-ami's IBIS parser (`pyibisami.ibis.parser.parse_ibis_file`). Every typ, min and max column of C_comp, [GND Clamp] and [POWER Clamp] must be within 1 % of the fresh sweep, plus 1 nA for currents and 0.1 fF for C_comp. The file holds five digits, so this tolerance allows for another ngspice build and still catches a leg or capacitance that moves by 1 %. The model type, the pins' model, [Voltage Range] and [Temperature Range] are checked as well. A missing or unparsed file, a missing sweep output, a sweep that ends in error and any value out of tolerance fail with a message that names it. The whole check took 9 to 11 s of CPU time (7 to 8 s wall) in two runs on this machine.
+`make test` runs `ibis/check_ibis.py --sweep ibis/sescan_rx.ibs build/ibis-check`. It first runs its own cases from `tests/cases/ibis/`, then a fresh sweep at tt, ss and ff, and then parses the committed file with pyibis-ami's IBIS parser (`pyibisami.ibis.parser.parse_ibis_file`). Every typ, min and max column of C_comp, [GND Clamp] and [POWER Clamp] must be within 1 % of the fresh sweep, plus 1 nA for currents and 0.1 fF for C_comp. The file holds five digits, so this tolerance allows for another ngspice build and still catches a leg or capacitance that moves by 1 %. The model type, the pins' model, the AMI files named under [Algorithmic Model], [Voltage Range] and [Temperature Range] are checked as well. A missing or unparsed file, a missing sweep output, a sweep that ends in error and any value out of tolerance fail with a message that names it. The whole check took 9 to 11 s of CPU time (7 to 8 s wall) in two runs on this machine.
 
 The own cases are listed in the next table, and each must give the stated result.
 

@@ -246,7 +246,7 @@ The jitter-tolerance runs estimate an error ratio below 10⁻⁶ only for the no
 
 `sescan_rx.so` and its parameter file `sescan_rx.ami` form the lane's IBIS-AMI receiver model, from the pads to the slicer decisions. `AMI_Init` passes every row of the impulse matrix through the CTLE of the chosen corner and returns it in place, so a statistical simulation sees the equalised channel (`Init_Returns_Impulse` is True). `AMI_GetWave` filters each block of the waveform with the same CTLE and returns the equalised waveform in place. It samples that waveform with the lane's data and edge slicers at the instants that the CDR code gives, forms each 20-bit word as the deserialiser does (Section 6.3) and clocks the Verilated logic once a word, whose CDR loop then moves the code. The recovered clock comes back in `clock_times`. The model is built from the same `Lane` and `Link` classes as the link model, with the lane's decisions taken from the waveform through `SlicerWaveform` in place of its source and pulse.
 
-The CTLE is referred to the voltage at the pads. The pads' capacitance, the ESD diodes and the 100 Ω termination to 2/3 of VDD load the channel and belong to the analog part of an IBIS model, which is not written yet.
+The CTLE is referred to the voltage at the pads. The pads' capacitance, the ESD diodes and the 100 Ω termination to 2/3 of VDD load the channel and are the analog part of the IBIS model, `ibis/sescan_rx.ibs`, whose [Algorithmic Model] names this library and its parameter file.
 
 ### 12.1 CTLE
 
