@@ -41,7 +41,7 @@ C_comp comes from an AC sweep of the pad's admittance in the same differential m
 
 ## 2. Figures
 
-The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit 132d518, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
+The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit facdbaa, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
 
 The termination and capacitance at each corner are given in the next table.
 
