@@ -207,6 +207,8 @@ def source(spec, config, row, figures):
         return "model"
     if bench == "logic":
         return "logic on the model, and in Icarus"
+    if bench == "flow":
+        return "logic, routed by the OpenROAD flow"
     words = transistor_words(spec, bench, bool(figures)) or "not run"
     netlists = {netlist for values in figures.values() for _, _, netlist in values}
     if netlists and "schematic" not in netlists and words.startswith("schematic"):
