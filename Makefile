@@ -75,13 +75,19 @@ extracted: layout
 # The pending list is printed first. After a run that fails, the items it
 # failed outside the pending list and its verdict line are printed again, so
 # that the tail of a CI log names them.
+# Benches run on half the cores past two. The lane decks are memory-bound,
+# and with every core busy their processor time doubled (20 CPU minutes a
+# corner in the clean-clone run of 365c1c9, against 8 to 11 with half the
+# cores busy), while the flow bench routes on four cores of its own.
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) > 2 ? $(JOBS) / 2 : $(JOBS) )))
+
 check: test extracted
 	@echo "== signoff/pending"; cat signoff/pending; \
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); log=$(BUILD)/signoff-$$name.log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee $$log; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee $$log; \
 	  if [ $${PIPESTATUS[0]} -ne 0 ]; then \
 	    status=1; \
 	    echo "== $$config: failed outside signoff/pending (repeated from its report)"; \
