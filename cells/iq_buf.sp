@@ -7,22 +7,26 @@
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* two 800 ohm strips per side, 400 ohm at 0.5 mA each for VDD - 0.2 V
-xr_load_p  vdd drn_p vss sky130_fd_pr__res_high_po w=1.41 l=2.45 m=2
-xr_load_n  vdd drn_n vss sky130_fd_pr__res_high_po w=1.41 l=2.45 m=2
+* one 800 ohm strip per side, 0.25 mA each for VDD - 0.2 V
+xr_load_p  vdd drn_p vss sky130_fd_pr__res_high_po w=1.41 l=2.45
+xr_load_n  vdd drn_n vss sky130_fd_pr__res_high_po w=1.41 l=2.45
 
 * ----------------------------------------------------------------------------
 * Edge shaping
 * ----------------------------------------------------------------------------
 * Two poles of about 100 ps each turn the 100 ps input edges into S curves
 * near 0.4 ns long, close to symmetric about the crossing, so that I and Q
-* overlap at every interpolator weight.
-xc_drn_p   drn_p vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc_drn_n   drn_n vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* overlap at every interpolator weight. At half the current of the first
+* buffer, with twice its load, these MIMs and the edge MIMs below were
+* shrunk until the output crossed 6 ps earlier with the same 20-80 % time
+* (326 ps) and swing (254 mV) into the lane's two slices at tt. The fixed
+* route and slice loads keep them above half their old area.
+xc_drn_p   drn_p vss     sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xc_drn_n   drn_n vss     sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xr_ser_p   drn_p out_p vss sky130_fd_pr__res_high_po w=1.41 l=0.83
 xr_ser_n   drn_n out_n vss sky130_fd_pr__res_high_po w=1.41 l=0.83
-xc_edge_p  out_p vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc_edge_n  out_n vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_edge_p  out_p vss     sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+xc_edge_n  out_n vss     sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 
 * local drain nodes
 c_drn_p    drn_p vss 5f
@@ -46,8 +50,9 @@ c_src      src vss 5f
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* 1 mA, ten bias units
-xm_tail    td vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10
+* 0.5 mA, five bias units, half the first buffer's, to save 1 mA in the
+* lane's two CDR buffers
+xm_tail    td vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=5
 +          ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * The scan pair's buffers stop with scan_en. The switch sits between the
