@@ -53,17 +53,17 @@ c_wire_s  vbs   vss     40f
 * Resistor-tracking leg
 * ----------------------------------------------------------------------------
 * The amplifier holds the drain of the unit device xm_unit at VDD/2, so it
-* carries VDD / (2 x 29 R), where R is the CTLE load strip. A 20-unit CTLE
-* tail then drops about VDD/3 on its load at every resistor corner and
-* temperature. The amplifier's tail runs from vbn, so the leg has no
-* zero-current state and needs no start-up circuit.
+* carries VDD / (2 x 29 R), where R is the 800 ohm strip below. A 16-unit
+* CTLE tail then drops about VDD/3 on its load of 20/16 R at every resistor
+* corner and temperature. The amplifier's tail runs from vbn, so the leg
+* has no zero-current state and needs no start-up circuit.
 
 * half-supply set point, about 9 uA
 xr_set_top vdd   v_set vss sky130_fd_pr__res_high_po w=0.35 l=100
 xr_set_bot v_set vss   vss sky130_fd_pr__res_high_po w=0.35 l=100
 xc_set     v_set vss       sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* 29 load strips in series, not 30, because the CTLE tails sit at about
+* 29 strips in series, not 30, because the CTLE tails sit at about
 * 0.4 V and carry 6 % less per unit than xm_unit at 0.9 V
 xr_sense_1  vdd   rs_1  vss sky130_fd_pr__res_high_po w=2.85 l=5.76
 xr_sense_2  rs_1  rs_2  vss sky130_fd_pr__res_high_po w=2.85 l=5.76

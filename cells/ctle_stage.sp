@@ -7,10 +7,13 @@
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* About 800 ohm. The bias leg's sense resistor is 29 of these strips, so the
-* drop follows VDD/3 and the output sits near 2/3 VDD at every corner.
-xr_load_p   vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=5.76
-xr_load_n   vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=5.76
+* About 1 kohm, 20/16 of the 800 ohm strip of which the bias leg's sense
+* resistor has 29, so that 16 tail units drop VDD/3 and the output sits near
+* 2/3 VDD at every corner. 7.5 um, not 7.2, because the strip's heads do not
+* scale with its length; it holds the output common mode of the 20-unit
+* stage within 2 mV at tt, ss and ff.
+xr_load_p   vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+xr_load_n   vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
 c_out_p     out_p vss 20f
 c_out_n     out_n vss 20f
@@ -30,9 +33,11 @@ xm_in_n     out_p in_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult
 * ----------------------------------------------------------------------------
 * Degeneration
 * ----------------------------------------------------------------------------
-* 1.43 kohm sets the DC gain near 0 dB, 0.42 pF puts the zero near 270 MHz
-xr_degen    src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=5
-xc_degen    src_p src_n     sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* About 1.8 kohm sets the DC gain near -0.7 dB a stage with the longer
+* loads, and 0.38 pF, sized on the ctle bench, keeps the peaking of the
+* 20-unit stage at each corner
+xr_degen    src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=6.25
+xc_degen    src_p src_n     sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 c_src_p     src_p vss 5f
 c_src_n     src_n vss 5f
@@ -40,11 +45,12 @@ c_src_n     src_n vss 5f
 * ----------------------------------------------------------------------------
 * Tails
 * ----------------------------------------------------------------------------
-* 20 units of vbr each, 0.73 mA at tt. The fingers have the unit device's
-* width, because 7.5 um fingers on the same gate carried 13 % more.
-xm_tail_p   src_p vbr vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 m=20 mult=20
+* 16 units of vbr each, 0.59 mA at tt, cut from 20 to save a fifth of the
+* front end's current. The fingers have the unit device's width, because
+* 7.5 um fingers on the same gate carried 13 % more.
+xm_tail_p   src_p vbr vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 m=16 mult=16
 +           ad=0.544 as=0.544 pd=4.33 ps=4.33
-xm_tail_n   src_n vbr vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 m=20 mult=20
+xm_tail_n   src_n vbr vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 m=16 mult=16
 +           ad=0.544 as=0.544 pd=4.33 ps=4.33
 
 * ----------------------------------------------------------------------------
