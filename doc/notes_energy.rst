@@ -176,6 +176,31 @@ tails are sized for the input pair's old current density (0.75 mA on
 tt. The lower bandwidth narrowed the lane's eye by up to 0.02 UI, while the
 larger gain raised its height at every corner (section 4).
 
+The resolve, deser and slicer benches include the front end, so they were
+run again at commit 01cff67, whose circuit is that of acef6cc, the slicer
+bench with ``--samples 0`` (its nominal sweep and trim drive check, not its
+16 mismatch samples). Their figures are given in the following table, with
+those of the clean-clone run of 365c1c9.
+
+=================================  ================  ================  ================
+Figure                             tt before/after   ss before/after   ff before/after
+=================================  ================  ================  ================
+Decision time for 20 mV, ps        (none) / 328.1    431.0 / 431.4     (none) / 254.7
+Deser setup, hold margin, ps       288, 123 / same   207, 134 / same   345, 117 / same
+Deser word and scan errors         0, 0 / 0, 0       0, 0 / 0, 0       0, 0 / 0, 0
+Trim range, mV                     52.4 / 52.4       46.8 / 48.1       58.7 / 58.6
+Trim step, mV                      1.65 / 1.65       3.16 / 2.85       1.60 / 1.60
+Trim drive check: offset, mV       0.51 / 0.51       3.01 / 2.73       0.16 / 0.15
+Trim drive check: step, mV         0.65 / 0.65       1.40 / 1.99       0.20 / 0.20
+=================================  ================  ================  ================
+
+The decision time at ss rose by 0.4 ps and holds. The trim step at ss, a
+row already missed and listed as pending, fell from 3.16 to 2.85 mV. The
+drive check's step at ss, a stretch row already missed, rose from 1.40 to
+1.99 mV. The trim step's large steps stand at the first codes of the
+sweep's chains, whose cause is still open (sections 9.13 and 9.14 of the
+slicer failure notes). The change in the drive check was not looked into.
+
 4. Lane at the final commit
 ===========================
 
@@ -205,7 +230,22 @@ clean-clone run times 1.6 Gb/s over 1.71 V. Every eye row and every model
 eye row holds, and the trims that the logic found are 0 on every slicer at
 every corner, as before.
 
-MODEL_RESULTS
+The model bench, which fits the link model to the block benches and so
+sees both changes, was run with ``signoff sim signoff/lane.toml model
+--corner tt,ss,ff -j 1`` at commit 01cff67. Its figures and those of the
+clean-clone run of 365c1c9 are given in the following table.
+
+=====================================  ==================  ==================  ==================
+Figure                                 tt                  ss                  ff
+=====================================  ==================  ==================  ==================
+Jitter tolerance errors in 10^6 bits   0 and 0             0 and 0             0 and 0
+Peak phase error, before and after     0.193 / 0.184 UI    0.197 / 0.214 UI    0.214 / 0.202 UI
+Scan sigma error, before and after     9.43 / 9.89 %       3.33 / 2.10 %       14.00 / 12.66 %
+DAC reach margin, before and after     220 / 205 mV        158 / 145 mV        288 / 272 mV
+=====================================  ==================  ==================  ==================
+
+Every row holds. The DAC's reach margin fell by 13 to 16 mV, because the
+larger CTLE gain raised the eye's long-run level that the DAC must reach.
 
 5. Candidates not tried
 =======================
