@@ -18,9 +18,10 @@ xr_load_n  vdd drn_n vss sky130_fd_pr__res_high_po w=1.41 l=2.45
 * near 0.4 ns long, close to symmetric about the crossing, so that I and Q
 * overlap at every interpolator weight. At half the current of the first
 * buffer, with twice its load, these MIMs and the edge MIMs below were
-* shrunk until the output crossed 6 ps earlier with the same 20-80 % time
-* (326 ps) and swing (254 mV) into the lane's two slices at tt. The fixed
-* route and slice loads keep them above half their old area.
+* shrunk until its edge into two slices at tt matched the old one: 326 ps
+* from -160 to +160 mV (322 before), 254 mV peak (251) and a crossing 6 ps
+* earlier. The fixed route and slice loads keep them above half their old
+* area.
 xc_drn_p   drn_p vss     sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xc_drn_n   drn_n vss     sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xr_ser_p   drn_p out_p vss sky130_fd_pr__res_high_po w=1.41 l=0.83

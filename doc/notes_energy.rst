@@ -87,9 +87,11 @@ with the extracted data slicer).
 
 Each iq_buf ran 1 mA into two 800 ohm strips a side. It now runs 0.5 mA
 (five bias units) into one strip, so the swing and the output common mode
-are kept, and its two shaping MIMs were shrunk until its output edge into
-the lane's two slices matched the old one at tt (20-80 % time 326 against
-322 ps, 254 against 251 mV, crossing 6 ps earlier). The fixed route and
+are kept, and its two shaping MIMs were shrunk until its output edge matched
+the old one at tt (326 against 322 ps from -160 to +160 mV, peak 254
+against 251 mV, crossing 6 ps earlier). That match was made in a scratch
+deck of the two CDR buffers driving the d and e slices, with 60 fF on each
+clock, which is not kept in the repository. The fixed route and
 slice loads keep the MIMs above half their old area: 5.3 um and 7.3 um
 squares in place of 7 um and 10 um. The change is in commit 5a3ed8d.
 
