@@ -149,6 +149,10 @@ shrank from 14.5 to 13.7 um square, sized on the ctle bench so that the DC
 gain and the peaking of each corner stay close to the old stage's. The bias
 leg and the DAC's ladder are unchanged: the DAC steers a fixed share of a
 tail's I x R, which the change keeps. The change is in commit acef6cc.
+The ctle bench's planted fault, a dropped digit in the degeneration
+capacitor, is now typed on the new plate (3.7 um for 13.7 um), and with it
+the peaking row fails at every corner (3.9, 5.5 and 2.3 dB against 12 dB on
+the ctle bench with ``--samples 0``).
 
 The block benches before (b366fe5) and after (acef6cc) gave the figures in
 the following table, the unseen offset over the row's 16 mismatch samples.
