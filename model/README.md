@@ -252,15 +252,15 @@ The CTLE is referred to the voltage at the pads. The pads' capacitance, the ESD 
 
 The CTLE's response is measured by `benches/ami_ctle.sp`, the CTLE bench's circuit (rx_term, both stages and five slicers in precharge as load) with the lane's estimated routing of `cells/rx_front.sp`. Its AC run gives H(f) = v(slicer inputs)/v(pads) from 0 to 40 GHz in 5 MHz steps. `make ami-tables` runs it through `signoff sim sweeps/ami_ctle.toml ami_ctle --corner tt,ss,ff`, so the kit's corner is applied, and then `model/ami/ctle_tables.py` turns each corner's H into a step response by an inverse FFT on a 1 ps grid, with a raised-cosine taper from 20 to 40 GHz. The step from 0 to 4 ns on a 2 ps grid is written to `model/ami/ctle_tables.inc`, which is compiled into the library, so the library reads no file at run time. At a sample interval Δt the CTLE is the filter h_k = s(k·Δt) − s((k − 1)·Δt), k ≥ 0, and the step is held at its 4 ns value beyond the table.
 
-The tables committed were made by `python3 model/ami/ctle_tables.py` (the command of `make ami-tables`) at commit 9a91d39, on the schematic with the extracted slicer, and their figures are listed below.
+The tables committed were made by `python3 model/ami/ctle_tables.py` (the command of `make ami-tables`) at commit 6d81f15, on the schematic with the extracted slicer, and their figures are listed below.
 
 | Corner | DC gain | Peaking at 800 MHz | Step peak | Step at 4 ns | Step before 0 (taper) |
 |---|---|---|---|---|---|
-| tt | 0.7917 (−2.03 dB) | 15.59 dB | 4.779 at 135 ps | 0.8035 | 0.012 |
-| ss | 0.8307 (−1.61 dB) | 17.25 dB | 4.875 at 181 ps | 0.8360 | 0.005 |
-| ff | 0.7690 (−2.28 dB) | 12.81 dB | 4.492 at 100 ps | 0.7919 | 0.023 |
+| tt | 0.8502 (−1.41 dB) | 15.62 dB | 4.659 at 153 ps | 0.8591 | 0.009 |
+| ss | 0.8820 (−1.08 dB) | 17.04 dB | 4.762 at 207 ps | 0.8855 | 0.003 |
+| ff | 0.8293 (−1.62 dB) | 13.03 dB | 4.357 at 112 ps | 0.8475 | 0.018 |
 
-The step at 4 ns lies 1.5 % (tt) to 3.0 % (ff) above the DC gain. The rest settles over some 100 ns and is left out of the table. Its cause in the circuit has not been traced.
+The step at 4 ns lies 0.4 % (ss) to 2.2 % (ff) above the DC gain. The rest settles over some 100 ns and is left out of the table. Its cause in the circuit has not been traced.
 
 ### 12.2 CDR and clock times
 
