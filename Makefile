@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model test layout extracted check lane bench logic model-rate pi-spacing deser-sweep crossed plots clean
+.PHONY: all model test layout extracted check lane bench logic flow model-rate pi-spacing deser-sweep crossed plots clean
 
 all: model
 
@@ -85,6 +85,10 @@ bench: extracted
 
 logic:
 	tb/logic/run.sh
+
+# stock OpenROAD flow of the logic, run folder build/flow
+flow:
+	FLOW_RUN=$(BUILD)/flow flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, results recorded in doc/
