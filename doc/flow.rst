@@ -1,0 +1,233 @@
+..  ==========================================================================
+..  flow.rst                     Lane logic through the stock OpenROAD flow
+..  ==========================================================================
+
+===============
+Lane logic flow
+===============
+
+1. Design
+=========
+
+The lane logic (``sescan_logic``, every file of ``rtl/``) is taken from
+SystemVerilog to a routed block by the stock OpenROAD flow scripts on the
+sky130hd platform. ``flow/run.sh`` runs the flow's own Makefile with the
+configuration ``flow/config.mk`` into a run folder outside the sources
+(``build/flow`` from ``make flow``, ``$SIGNOFF_DIR/flow`` under signoff),
+and then prints the figures of section 5 from the flow's reports and
+metrics. The run stops after the final report of the routed block. The
+stream-out to GDS is not run, because no row reads the GDS and KLayout's
+merge of a 17,000-cell block adds a stage that the figures do not need.
+
+The flow is a command bench named ``flow`` in ``signoff/lane.toml``. It has
+no transistor corner, so its rows sit at tt, and the script times its own
+slow and fast corners.
+
+2. Configuration
+================
+
+The settings that differ from the platform's defaults are listed in the
+following table.
+
+=========================  ======================  ==============================================
+Setting                    Value                   Reason
+=========================  ======================  ==============================================
+SYNTH_HDL_FRONTEND         slang                   SystemVerilog sources
+SYNTH_ARGS                 -noabc                  no ABC pass inside Yosys' own synth script
+ADDER_MAP_FILE             (empty)                 the kit's full adders made slow ripple chains
+SWAP_ARITH_OPERATORS       1                       wide adders as Han-Carlson prefix adders
+OPENROAD_HIERARCHICAL      1                       needed by the wrapped adders
+CORNERS                    slow fast               repair at both corners
+SLOW_LIB_FILES             ss_100C_1v60            slowest kit Liberty, bounds 1.71 V and 95 C
+FAST_LIB_FILES             ff_n40C_1v95            fastest kit Liberty, bounds 1.89 V and -40 C
+CORE_UTILIZATION           35 %
+PLACE_DENSITY              0.45                    cells spread evenly, fewer met1 conflicts
+TNS_END_PERCENT            5 %                     repair aimed at the worst endpoints
+HOLD_SLACK_MARGIN          0.1 ns
+SKIP_CTS_REPAIR_TIMING     1                       repair runs in post_cts.tcl instead
+POST_SYNTH_TCL             flow/clock_root.tcl     clk100 root buffer, then the SDC
+POST_CTS_TCL               flow/post_cts.tcl       SDC read on the built tree, repair
+POST_FINAL_REPORT_TCL      flow/final_timing.tcl   slack at each corner, derate read back
+FASTROUTE_TCL              flow/fastroute.tcl      adjustment 0.5 on met1, 0.3 on met2, 0.2 above
+platform derate.tcl        flow/derate.tcl         5 % early and late in every stage
+OR_SEED                    1
+NUM_CORES                  4 (FLOW_CORES)
+=========================  ======================  ==============================================
+
+The Liberty files are the kit's own, from
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. The kit has no slow
+view at 1.71 V, so the slow corner is timed at 1.60 V and 100 C, which is
+slower than the specification's slow corner.
+
+``run.sh`` links the stock platform entry by entry into the run folder and
+adds ``flow/derate.tcl`` as its ``derate.tcl``, which the flow sources in
+every stage after the SDC. The derate cannot travel in the SDC, because the
+flow's ``write_sdc`` drops ``set_timing_derate``.
+
+3. Clocks and constraints
+=========================
+
+clk200 is the word clock from the deserialiser, 200 MHz. clk100 is divided
+from it by a flop in ``sescan_clocks``. After synthesis, ``clock_root.tcl``
+moves every clock pin of clk100 behind one buffer (``clk100_root``), and the
+SDC creates clk100 on that buffer's output as a clock generated from the
+clk200 port, divided by two. The divider flop keeps its own toggle inverter
+and the clk100 port.
+
+Both clocks carry 0.10 ns of setup and 0.05 ns of hold uncertainty. The
+port budgets of ``flow/sescan_logic.sdc`` are listed in the following table
+(ns). Host budgets count from the mean arrival of clk100 at its registers
+(``at_mean_arrival``), so the SDC is read again once the tree is built.
+
+=================================================  =======  ======  =====  ==========================================
+Ports                                              Clock    Min     Max    Source or reason
+=================================================  =======  ======  =====  ==========================================
+word[19:0], input                                  clk200   1.898   3.124  Deserialiser timing, section 5.2
+reg_addr, reg_wdata, reg_we, reg_re, input         clk100   0.5     4.0    host on clk100, 4 ns of 10 ns each way
+data_word, data_valid, reg_rdata, output           clk100   -0.5    4.0    host on clk100, 0.5 ns hold at the host
+interpolator, trim, DAC and enable words, output   clk100   0.0     0.0    DC levels of the lane, one period to settle
+phase, cal_fail, locked, cdr_code, scan_code       clk100   0.0     0.0    levels that the host synchronises
+rst_n, input                                       none     -       5.0    asynchronous, synchronised in each domain
+=================================================  =======  ======  =====  ==========================================
+
+The word delays are the least word_launch_min_ps and the greatest
+word_launch_max_ps of tt, ss and ff in the deserialiser's results, measured
+on the schematic from the rising clk200 at the deserialiser. Inputs are
+driven by sky130_fd_sc_hd__buf_2 and every output carries 10 fF.
+
+Two exceptions are set. The pair registers of the gearbox load only at the
+clk200 edges at which clk100 falls and are read by the next rising clk100
+edge 5 ns later (Lane logic, section 3), so their hold into clk100 is
+checked one clk200 period later. The removal check from rst200_n into the
+clk100 synchroniser is dropped, because both of its stages hold 0 whichever
+edge sees the release.
+
+4. Timing and derate
+====================
+
+Every stage times the block at both corners in one session, with clocks
+propagated after the tree. A 5 % derate (0.95 early, 1.05 late) applies to
+cell and net delays of data and clock paths at both corners. The final
+slack is taken after detailed route, from parasitics extracted by OpenRCX
+with the platform's rules.
+
+``final_timing.tcl`` writes ``6_final_timing.rpt`` in the run's reports:
+the worst setup and hold slack at each corner, and the derate read back
+from the timer as the change in delay of the worst register-to-register
+path (late at the slow corner, early at the fast one) when the derate is
+removed.
+
+5. Results
+==========
+
+The figures below come from ``signoff sim signoff/lane.toml flow --corner
+tt`` on commit ba0a865 (run folder
+``build/signoff/lane.sim.flow/spec/flow/tt/flow``), on a machine shared
+with other jobs. They are from the routed layout. The rows and figures are
+listed in the following table.
+
+=========================================  ==================  =========
+Figure                                     Value               Limit
+=========================================  ==================  =========
+route_violations, after detailed route     0                   0
+setup_slack_slow_ns (ss, 1.60 V, 100 C)    -0.704 (unmet)      >= 0
+hold_slack_slow_ns                         0.286               >= 0
+setup_slack_fast_ns (ff, 1.95 V, -40 C)    1.560               >= 0
+hold_slack_fast_ns                         0.078               >= 0
+derate_pct, read back late and early       5.000 and 4.999     >= 5
+Cell area                                  129,160 um2
+Die area                                   281,329 um2
+Instances, taps and fillers included       17,280
+Utilisation of the core                    46.6 %
+Power, slow and fast corner                5.27 and 7.49 mW
+Antenna diodes, antenna violations         14, 0
+Wall time on 4 cores                       16.4 min
+Processor time (user and system)           47.4 min
+=========================================  ==================  =========
+
+The script prints derate_pct as the smaller of the late and early values
+to 0.01 %, which gives 5.00. The early value is measured on the worst hold
+path at the fast corner, whose delay moves by 0.001 % more than the derate
+alone would give. Power is the flow's estimate at its default activity,
+and the script prints the fast corner's value (power_mw).
+
+The processor time divides into synthesis 1.2 min, floorplan and placement
+3.3 min, clock tree and repair 3.7 min, global route with pin access and
+repair 11.1 min, detailed route 27.1 min and the final report 0.7 min.
+
+The worst setup path at the slow corner runs from the PRBS mode register
+through the prediction and mismatch count of the PRBS checker into its
+clean-word counter (prbs_checker.clean_run). The gearbox's net vote into
+its pair register (clk200, 5 ns) misses by up to 0.4 ns. The attempts on
+this row are listed in the following table. The first three ran
+``FLOW_RUN=build/flow/dev flow/run.sh`` on the configuration of commit
+ba0a865 as it stood before the changes that the table names.
+
+===  ======================================================  ============================  ============
+No.  Configuration                                           Worst slow setup slack        Run
+===  ======================================================  ============================  ============
+1    platform adder map, utilisation 40 %                    -3.29 ns after the tree       stopped
+2    no adder map                                            -1.21 ns after global route   stopped
+3    Han-Carlson adders, density 0.60, TNS_END_PERCENT 100   -0.586 ns after route         64.9 CPU min
+4    as committed (density 0.45, TNS_END_PERCENT 5)          -0.704 ns after route         ba0a865
+===  ======================================================  ============================  ============
+
+The slow Liberty is at 1.60 V, below the specification's 1.71 V, and the
+paths that miss are logic depth (the PRBS prediction and count, the vote
+sums), so the flow alone does not recover them.
+
+6. Failures met
+===============
+
+The failures met while the flow was brought up are listed below, each with
+its cause and fix.
+
+6.1 Ripple adders from the kit's full adders
+   With the platform's adder map, the vote counts and the error counts were
+   chains of sky130_fd_sc_hd__fa_1 (about 1.1 ns each at the slow corner),
+   and setup missed by 3.3 ns after the tree. The adder map is left out.
+
+6.2 Ripple adders from the default mapping
+   Without the adder map, the 16-bit CDR accumulator became a ripple chain
+   of 12 maj3 cells (8.4 ns at the slow corner), and setup missed by 1.2 ns
+   after global route. Wide adders are now wrapped and mapped as
+   Han-Carlson prefix adders (SWAP_ARITH_OPERATORS with
+   OPENROAD_HIERARCHICAL, which the wrapping needs). The later swap to
+   other architectures is refused by the database (ODB-0453, the
+   architectures differ in port count), so Han-Carlson stays.
+
+6.3 clk100 tree left unbuilt
+   A clock buffer (clkbuf_4) as the clk100 root made the tree builder skip
+   the net as already buffered (CTS-0105), which left 1,398 sinks on one
+   buffer. The root is a plain buffer (buf_4) marked dont_touch.
+
+6.4 Derate lost between stages
+   set_timing_derate in the SDC held only in the stage that read it, because
+   write_sdc drops it from the SDC that the next stage reads. The derate is
+   now the platform copy's derate.tcl, which every stage sources.
+
+6.5 Corners mixed in the latency of clk100
+   With both corners in one session, the fast corner's clk100 latency used
+   the slow delays up to the divider, which gave hold misses of 2.7 ns from
+   the pair registers into clk100 and 194 delay cells that then cost setup.
+   The pair registers are only read 5 ns after they load (section 3), and
+   their hold is checked one clk200 period later.
+
+6.6 SPEF of the clk100 root net dropped
+   The root buffer and its net had the same name, so the final SPEF's nodes
+   of that net (clk100_root:15) were read as pins of the buffer and lost
+   (STA-1652). The net is named clk100_tree.
+
+6.7 Slack read as minus the arrival
+   In the final stage the slack of a path object from find_timing_paths
+   reads as minus its arrival time until required times have been found
+   (-14.25 ns for a -0.59 ns path). The slack is read from the path end.
+
+6.8 Detailed route too costly
+   At 35 % utilisation with the platform's placement density of 0.60 and
+   global route adjustment of 0.2, the first detailed route iteration left
+   6,850 violations, 3,552 of them met1 shorts, and the route took 41 CPU
+   minutes. A placement density of 0.45 and a global route adjustment of
+   0.5 on met1 and 0.3 on met2 left 4,477 violations after the first
+   iteration and 27 CPU minutes of detailed route, still the largest part
+   of the flow's cost.
