@@ -15,9 +15,10 @@ sky130hd platform. ``flow/run.sh`` runs the flow's own Makefile with the
 configuration ``flow/config.mk`` into a run folder outside the sources
 (``build/flow`` from ``make flow``, ``$SIGNOFF_DIR/flow`` under signoff),
 and then prints the figures of section 5 from the flow's reports and
-metrics. The run stops after the final report of the routed block. The
-stream-out to GDS is not run, because no row reads the GDS and KLayout's
-merge of a 17,000-cell block adds a stage that the figures do not need.
+metrics. The run stops after the final report of the routed block, and the
+stream-out to GDS is not run, because no row reads the GDS. It is cheap:
+KLayout's merge (``make -f $FLOW_HOME/Makefile ... do-gds`` in the run
+folder of section 5) took 4 s and 4 CPU seconds.
 
 The flow is a command bench named ``flow`` in ``signoff/lane.toml``. It has
 no transistor corner, so its rows sit at tt, and the script times its own
