@@ -62,8 +62,8 @@ slower than the specification's slow corner.
 
 ``run.sh`` links the stock platform entry by entry into the run folder and
 adds ``flow/derate.tcl`` as its ``derate.tcl``, which the flow sources in
-every stage after the SDC. The derate cannot travel in the SDC, because the
-flow's ``write_sdc`` drops ``set_timing_derate``.
+every stage after the SDC. The derate is set in the SDC too, but cannot
+travel in it, because the flow's ``write_sdc`` drops ``set_timing_derate``.
 
 3. Clocks and constraints
 =========================
@@ -122,7 +122,8 @@ removed.
 ==========
 
 The figures below come from ``signoff sim signoff/lane.toml flow --corner
-tt`` on commit ba0a865 (run folder
+tt`` on commit ba0a865, whose flow files differ from the present ones only
+in comments (run folder
 ``build/signoff/lane.sim.flow/spec/flow/tt/flow``), on a machine shared
 with other jobs. They are from the routed layout. The rows and figures are
 listed in the following table.

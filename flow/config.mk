@@ -16,8 +16,9 @@ export SYNTH_ARGS         = -noabc
 # The kit's full adders (fa_1 about 1.1 ns at the slow corner) made ripple
 # chains of the vote and error counts, so the adder map is left out. Wide
 # adders are wrapped and mapped as Han-Carlson prefix adders, because the
-# CDR accumulator otherwise became a ripple chain of maj3 cells. The
-# floorplan then swaps each for the fastest architecture.
+# CDR accumulator otherwise became a ripple chain of maj3 cells. The swap
+# to other architectures is refused (ODB-0453, different port counts), so
+# Han-Carlson stays.
 export ADDER_MAP_FILE :=
 export SWAP_ARITH_OPERATORS = 1
 export OPENROAD_HIERARCHICAL = 1

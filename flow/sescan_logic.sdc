@@ -8,7 +8,7 @@ source /opt/signoff/sdc.tcl
 # ----------------------------------------------------------------------------
 create_clock -name clk200 -period 5.0 [get_ports clk200]
 
-# clk100 is rooted on the clock buffer that flow/clock_root.tcl puts behind
+# clk100 is rooted on the buffer that flow/clock_root.tcl puts behind
 # the divider flop, because a generated clock on the flop's own output stops
 # the tree builder.
 create_generated_clock -name clk100 -source [get_ports clk200] -divide_by 2 \
@@ -20,6 +20,7 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 # ----------------------------------------------------------------------------
 # Derate, early and late, cells and nets
 # ----------------------------------------------------------------------------
+# write_sdc drops these lines, so flow/derate.tcl repeats them in every stage.
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
