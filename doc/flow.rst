@@ -142,7 +142,7 @@ Die area                                   281,329 um2
 Instances, taps and fillers included       17,280
 Utilisation of the core                    46.6 %
 Power, slow and fast corner                5.27 and 7.49 mW
-Antenna diodes, antenna violations         14, 0
+Antenna diodes, antenna violations         17, 0
 Wall time on 4 cores                       16.4 min
 Processor time (user and system)           47.4 min
 =========================================  ==================  =========
