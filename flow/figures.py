@@ -85,8 +85,8 @@ def main():
     print(f"cells = {int(cells)}")
     print(f"utilisation_pct = {utilisation * 100:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"wall_min = {float(wall[1]) / 60:.1f}")
-    print(f"cpu_min = {(float(cpu[1]) + float(cpu[2])) / 60:.1f}")
+    print(f"wall_minutes = {float(wall[1]) / 60:.1f}")
+    print(f"cpu_minutes = {(float(cpu[1]) + float(cpu[2])) / 60:.1f}")
 
 
 main()

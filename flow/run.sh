@@ -11,7 +11,7 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
 else
     run=${FLOW_RUN:-$root/build/flow}
 fi
-cores=${FLOW_CORES:-4}
+cores=${FLOW_CORES:-$(( $(nproc) < 4 ? $(nproc) : 4 ))}
 
 fail() {
     echo "run.sh: $1" >&2
@@ -40,6 +40,10 @@ cp "$here/derate.tcl" "$platform/derate.tcl"
 # ----------------------------------------------------------------------------
 # Flow, up to the final report
 # ----------------------------------------------------------------------------
+# Idle OpenMP workers sleep instead of spinning, which otherwise bills the
+# serial stretches of global routing on every core.
+export OMP_WAIT_POLICY=PASSIVE
+
 logs=$run/logs/sky130hd/sescan_logic/base
 echo "run.sh: flow in $run on $cores cores" >&2
 if ! (cd "$run" && /usr/bin/time -f "wall_s = %e\ncpu_s = %U %S" -o "$run/time.txt" \

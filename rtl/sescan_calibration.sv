@@ -22,9 +22,9 @@ module sescan_calibration (
     output logic [15:0]   count_above [5]
 );
 
-    // A code change reaches the counters about three words later through the
-    // trim register, the lane and the gearbox, so every wait adds four words.
-    localparam logic [4:0] Pipeline = 5'd4;
+    // A code change reaches the counters about four words later through the
+    // trim register, the lane and the gearbox, so every wait adds five words.
+    localparam logic [4:0] Pipeline = 5'd5;
 
     typedef enum logic [1:0] {Idle, Settle, Count, Update} state_t;
     typedef enum logic [1:0] {Search, Below, At, Above} stage_t;
@@ -234,17 +234,26 @@ module sescan_calibration (
     // ------------------------------------------------------------------------
     // The final stages set the code from the chosen one, so Below, At and
     // Above count at chosen - 1, chosen and chosen + 1 (clamped to +-63).
-    always_comb begin
-        for (int k = 0; k < 5; k++) begin
-            logic signed [6:0] applied;
-            case (stage)
-                Below:   applied = clamp({chosen[k][6], chosen[k]} - 8'sd1);
-                At:      applied = chosen[k];
-                Above:   applied = clamp({chosen[k][6], chosen[k]} + 8'sd1);
-                default: applied = code[k];
-            endcase
-            trim_negative[k]  = applied < 0;
-            trim_magnitude[k] = applied < 0 ? 6'(-applied) : 6'(applied);
+    // The sign and magnitude are registered, because the clamp and negation
+    // ahead of the register read mux fill the word clock at the slow corner.
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            for (int k = 0; k < 5; k++) begin
+                trim_negative[k]  <= 1'b0;
+                trim_magnitude[k] <= '0;
+            end
+        end else begin
+            for (int k = 0; k < 5; k++) begin
+                logic signed [6:0] applied;
+                case (stage)
+                    Below:   applied = clamp({chosen[k][6], chosen[k]} - 8'sd1);
+                    At:      applied = chosen[k];
+                    Above:   applied = clamp({chosen[k][6], chosen[k]} + 8'sd1);
+                    default: applied = code[k];
+                endcase
+                trim_negative[k]  <= applied < 0;
+                trim_magnitude[k] <= applied < 0 ? 6'(-applied) : 6'(applied);
+            end
         end
     end
 

@@ -21,10 +21,12 @@ module sescan_gearbox (
 
     logic [7:0]  word_early;
     logic [7:0]  word_late;
+    logic [11:0] word_pairs;
 
     logic [19:0] capture;
     logic [7:0]  capture_early;
     logic [7:0]  capture_late;
+    logic [11:0] capture_pairs;
     logic [3:0]  half_early;
     logic [3:0]  half_late;
     logic [4:0]  half_net;
@@ -43,8 +45,8 @@ module sescan_gearbox (
     // follows d1[3] and e1[3] of the group before, which the capture holds.
     //
     // The votes are formed from the word pins ahead of the capture flops.
-    // The lane launches word on the falling edge of clk200, so two gates fit
-    // in the half period before the rising edge, and the loop keeps its
+    // The lane launches word on the falling edge of clk200, so a few gates
+    // fit in the half period before the rising edge, and the loop keeps its
     // latency without a deeper path behind the capture.
     always_comb begin
         logic [3:0] d0, d1, e0;
@@ -65,6 +67,24 @@ module sescan_gearbox (
         end
     end
 
+    // early less late of two edges, as a table so that it maps to gates
+    function automatic logic [2:0] net2(input logic [1:0] early, input logic [1:0] late);
+        case ({early[1], late[1], early[0], late[0]})
+            4'b1010:                   return 3'd2;
+            4'b1000, 4'b0010, 4'b1011,
+            4'b1110:                   return 3'd1;
+            4'b0101:                   return 3'b110;
+            4'b0100, 4'b0001, 4'b0111,
+            4'b1101:                   return 3'b111;
+            default:                   return 3'd0;
+        endcase
+    endfunction
+
+    // Pairs of edges are summed ahead of the capture too, so that only the
+    // two adds of the net vote remain in the 5 ns path into the pair register.
+    always_comb
+        for (int p = 0; p < 4; p++) word_pairs[3 * p +: 3] = net2(word_early[2 * p +: 2], word_late[2 * p +: 2]);
+
     // ------------------------------------------------------------------------
     // Capture
     // ------------------------------------------------------------------------
@@ -73,10 +93,12 @@ module sescan_gearbox (
             capture       <= '0;
             capture_early <= '0;
             capture_late  <= '0;
+            capture_pairs <= '0;
         end else begin
             capture       <= word;
             capture_early <= word_early;
             capture_late  <= word_late;
+            capture_pairs <= word_pairs;
         end
     end
 
@@ -88,21 +110,17 @@ module sescan_gearbox (
         return {1'b0, quads[0]} + {1'b0, quads[1]};
     endfunction
 
-    // early less late over 8 edges, summed in pairs of edges
-    function automatic logic [4:0] net8(input logic [7:0] early, input logic [7:0] late);
-        logic [2:0] pairs [4];
+    // early less late over 8 edges, from the sums of its pairs of edges
+    function automatic logic [4:0] net8(input logic [11:0] pairs);
         logic [3:0] quads [2];
-        for (int p = 0; p < 4; p++)
-            pairs[p] = {2'b00, early[2 * p]} + {2'b00, early[2 * p + 1]}
-                     - {2'b00, late[2 * p]} - {2'b00, late[2 * p + 1]};
         for (int q = 0; q < 2; q++)
-            quads[q] = {pairs[2 * q][2], pairs[2 * q]} + {pairs[2 * q + 1][2], pairs[2 * q + 1]};
+            quads[q] = {pairs[6 * q + 2], pairs[6 * q +: 3]} + {pairs[6 * q + 5], pairs[6 * q + 3 +: 3]};
         return {quads[0][3], quads[0]} + {quads[1][3], quads[1]};
     endfunction
 
     assign half_early = count8(capture_early);
     assign half_late  = count8(capture_late);
-    assign half_net   = net8(capture_early, capture_late);
+    assign half_net   = net8(capture_pairs);
 
     // ------------------------------------------------------------------------
     // Pairing

@@ -22,8 +22,11 @@ module sescan_lock_detect (
     logic [16:0] early_total;
     logic [16:0] late_total;
     logic        judge;
+    logic        judge_held;
     logic [17:0] votes;
     logic [16:0] imbalance;
+    logic [17:0] votes_held;
+    logic [16:0] imbalance_held;
     logic        balanced;
     logic        last_balanced;
 
@@ -38,12 +41,15 @@ module sescan_lock_detect (
     // ------------------------------------------------------------------------
     // Balance test
     // ------------------------------------------------------------------------
-    // The totals of a window are judged in the word after it ends. A window
-    // with fewer votes than words is never balanced, so a lane without
-    // transitions cannot pass for locked.
+    // The totals of a window are judged two words after it ends, with the
+    // vote count and imbalance registered in between, because the sum,
+    // difference, shift and compares together fill the word clock at the
+    // slow corner. A window with fewer votes than words is never balanced, so
+    // a lane without transitions cannot pass for locked.
     assign votes     = {1'b0, early_total} + {1'b0, late_total};
     assign imbalance = early_total > late_total ? early_total - late_total : late_total - early_total;
-    assign balanced  = {1'b0, imbalance} <= (votes >> balance_shift) && votes >= {5'd0, window_words};
+    assign balanced  = {1'b0, imbalance_held} <= (votes_held >> balance_shift)
+                       && votes_held >= {5'd0, window_words};
 
     // ------------------------------------------------------------------------
     // Windows
@@ -52,23 +58,33 @@ module sescan_lock_detect (
     // two unbalanced ones.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
-            timer         <= '0;
-            early_sum     <= '0;
-            late_sum      <= '0;
-            early_total   <= '0;
-            late_total    <= '0;
-            judge         <= 1'b0;
-            last_balanced <= 1'b0;
-            locked        <= 1'b0;
+            timer          <= '0;
+            early_sum      <= '0;
+            late_sum       <= '0;
+            early_total    <= '0;
+            late_total     <= '0;
+            judge          <= 1'b0;
+            judge_held     <= 1'b0;
+            votes_held     <= '0;
+            imbalance_held <= '0;
+            last_balanced  <= 1'b0;
+            locked         <= 1'b0;
         end else if (!enable) begin
             timer         <= '0;
             early_sum     <= '0;
             late_sum      <= '0;
             judge         <= 1'b0;
+            judge_held    <= 1'b0;
             last_balanced <= 1'b0;
             locked        <= 1'b0;
         end else begin
-            judge <= 1'b0;
+            judge      <= 1'b0;
+            judge_held <= judge;
+            if (judge) begin
+                votes_held     <= votes;
+                imbalance_held <= imbalance;
+            end
+
             if (timer == window_last) begin
                 timer       <= '0;
                 early_sum   <= '0;
@@ -82,7 +98,7 @@ module sescan_lock_detect (
                 late_sum  <= late_sum + {12'd0, late};
             end
 
-            if (judge) begin
+            if (judge_held) begin
                 last_balanced <= balanced;
                 if (balanced && last_balanced)   locked <= 1'b1;
                 if (!balanced && !last_balanced) locked <= 1'b0;

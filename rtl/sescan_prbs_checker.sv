@@ -25,6 +25,8 @@ module sescan_prbs_checker (
     logic [2:0]  clean_run;
     logic [2:0]  bad_run;
     logic        counting;
+    logic        checked;
+    logic        checked_live;
     logic [4:0]  counted_errors;
     logic [32:0] errors_sum;
     logic [28:0] words_sum;
@@ -69,11 +71,15 @@ module sescan_prbs_checker (
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
             counting       <= 1'b0;
+            checked        <= 1'b0;
+            checked_live   <= 1'b0;
             counted_errors <= '0;
             errors         <= '0;
             bits           <= '0;
         end else begin
             counting       <= valid && synced;
+            checked        <= valid;
+            checked_live   <= |history_next;
             counted_errors <= mismatches;
 
             if (clear) begin
@@ -91,7 +97,11 @@ module sescan_prbs_checker (
     // ------------------------------------------------------------------------
     // Sync is taken after 4 clean words with a non-zero history, because an
     // all-zero input predicts itself, and lost after 4 words in a row with
-    // more than 4 wrong bits.
+    // more than 4 wrong bits. Each word is judged one word clock after its
+    // check, from the registered mismatch count, because the prediction and
+    // count alone fill the word clock at the slow corner. While the judgement
+    // is pending the prediction still runs on the received bits, so a word
+    // that completes sync is simply checked once more against the reference.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
             history     <= '0;
@@ -102,11 +112,11 @@ module sescan_prbs_checker (
         end else begin
             last_prbs31 <= prbs31;
 
-            if (valid) begin
-                history <= history_next;
+            if (valid) history <= history_next;
 
+            if (checked) begin
                 if (!synced) begin
-                    if (mismatches == 5'd0 && |history_next) begin
+                    if (counted_errors == 5'd0 && checked_live) begin
                         clean_run <= clean_run + 3'd1;
                         if (clean_run == 3'(SyncWords - 1)) begin
                             synced  <= 1'b1;
@@ -116,7 +126,7 @@ module sescan_prbs_checker (
                         clean_run <= '0;
                     end
                 end else begin
-                    if (mismatches > 5'd4) begin
+                    if (counted_errors > 5'd4) begin
                         bad_run <= bad_run + 3'd1;
                         if (bad_run == 3'(LossWords - 1)) begin
                             synced    <= 1'b0;

@@ -196,15 +196,18 @@ module sescan_registers (
             ScanCodeStart:   read_value = {10'd0, scan_code_start};
             ScanExcursionLo: read_value = scan_excursion_min;
             ScanExcursionHi: read_value = scan_excursion_max;
+            // The register blocks are ORed, not chained as priority selects,
+            // because their addresses never overlap and a chain of 24 selects
+            // filled the word clock at the slow corner.
             default: begin
                 for (int k = 0; k < 5; k++) begin
-                    if (reg_addr == TrimFirst + 6'(k))         read_value = {9'd0, trim[k]};
-                    if (reg_addr == CalCountFirst + 6'(3 * k)) read_value = count_below[k];
-                    if (reg_addr == CalCountFirst + 6'(3 * k + 1)) read_value = count_at[k];
-                    if (reg_addr == CalCountFirst + 6'(3 * k + 2)) read_value = count_above[k];
+                    read_value |= {16{reg_addr == TrimFirst + 6'(k)}} & {9'd0, trim[k]};
+                    read_value |= {16{reg_addr == CalCountFirst + 6'(3 * k)}} & count_below[k];
+                    read_value |= {16{reg_addr == CalCountFirst + 6'(3 * k + 1)}} & count_at[k];
+                    read_value |= {16{reg_addr == CalCountFirst + 6'(3 * k + 2)}} & count_above[k];
                 end
                 for (int n = 0; n < 4; n++)
-                    if (reg_addr == ScanCountFirst + 6'(n)) read_value = scan_count[n];
+                    read_value |= {16{reg_addr == ScanCountFirst + 6'(n)}} & scan_count[n];
             end
         endcase
     end

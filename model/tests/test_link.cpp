@@ -56,8 +56,8 @@ int main()
     // ------------------------------------------------------------------------
     // A held loop parks the clocks at a loaded code
     // ------------------------------------------------------------------------
-    link.write_register(sescan::reg::cdr_code, 10);
     link.write_register(sescan::reg::control, sescan::reg::control_loop_hold);
+    link.write_register(sescan::reg::cdr_code, 10);
     link.run(16);
     CHECK(link.controls().cdr_code == 10);
     CHECK(link.controls().scan_code == 10);

@@ -295,9 +295,11 @@ ScanResult scan_run(Setup setup, double ppm, int park_code, int window_log2)
     require_lock(link, train(link, nullptr), name);
     int control = 0;
     if (park_code >= 0) {
+        // The loop is held before the code is loaded, so that no vote can
+        // move the parked code between the two writes.
         control = sescan::reg::control_loop_hold;
-        link.write_register(sescan::reg::cdr_code, park_code);
         link.write_register(sescan::reg::control, control);
+        link.write_register(sescan::reg::cdr_code, park_code);
     } else {
         link.run(settle_cycles);
     }
