@@ -313,7 +313,8 @@ notes, section 9. Those below moved a row of the specification.
 9. IBIS-AMI model
 =================
 
-The AMI model is described in section 12 of the model's README.
+The AMI model is described in section 12 of the model's README, and the
+IBIS model in its own README in ibis/.
 
 9.1 Pulse model read 4 % below the AMI model's eye
    The first reference pulse of the AMI test was cut off at the end of
@@ -337,3 +338,48 @@ The AMI model is described in section 12 of the model's README.
    for the next call, and the floor of that count carries a small margin
    so that a block of a whole number of UI at a sample interval that does
    not divide the UI is not rounded down.
+
+9.4 ESD diodes without series resistance
+   The first IBIS clamp sweep reached -9.6e7 A at -1.8 V at tt, because
+   rx_term used the kit's plain junction diodes with rs_int=0, which have
+   no series resistance under the combined models. The diodes are now the
+   kit's ESD devices, which carry 1.1 ohm and scale the area by 1.54, with
+   their areas divided by 1.54. The clamp current at -1.8 V is -0.82 A, and
+   the return loss moved by less than 0.01 dB.
+
+10. Logic through the OpenROAD flow
+===================================
+
+The flow and its constraints are described in the flow note, whose section
+6 holds the full list. The main failures are these.
+
+10.1 Ripple adders
+   The kit's full adders and then the default mapping made ripple chains
+   of the vote, error and accumulator sums (setup 3.3 and 1.2 ns short at
+   the slow corner). Wide adders are mapped as Han-Carlson prefix adders.
+
+10.2 clk100 tree and its corners
+   A clock buffer as the clk100 root was skipped by the tree builder, and
+   with both corners in one session the fast corner's clk100 latency took
+   the slow delays up to the divider, which showed false hold misses. The
+   root is a plain buffer, the pair registers' hold is checked a clk200
+   period later, and the slack is read one corner at a time.
+
+10.3 Derate lost between stages
+   write_sdc drops set_timing_derate, so the derate held only in the stage
+   that read the SDC. It is now the platform copy's derate.tcl.
+
+10.4 Logic depth at the slow corner
+   The PRBS checker's prediction, count and sync judgement, the trim sign
+   and magnitude ahead of the register read mux, and the read mux's 24
+   chained selects each filled the 10 ns word clock at ss_100C_1v60. The
+   sync is judged a word later, the trims are registered, the read blocks
+   are ORed, the lock balance is registered and the vote pairs are summed
+   ahead of the capture. The read path from reg_addr still misses (signoff
+   pending list).
+
+10.5 Stale Verilated build after a logic change
+   After the logic changed, an incremental build of the model failed to
+   link (an undefined eval function of the Verilated top), in build/model
+   and build/logic alike. A fresh build folder built cleanly. CI always
+   builds in a fresh clone, so it is not exposed.

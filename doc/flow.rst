@@ -157,26 +157,40 @@ The processor time divides into synthesis 1.2 min, floorplan and placement
 3.3 min, clock tree and repair 3.7 min, global route with pin access and
 repair 11.1 min, detailed route 27.1 min and the final report 0.7 min.
 
-The worst setup path at the slow corner runs from the PRBS mode register
-through the prediction and mismatch count of the PRBS checker into its
-clean-word counter (prbs_checker.clean_run). The gearbox's net vote into
-its pair register (clk200, 5 ns) misses by up to 0.4 ns. The attempts on
-this row are listed in the following table. The first three ran
-``FLOW_RUN=build/flow/dev flow/run.sh`` on the configuration of commit
-ba0a865 as it stood before the changes that the table names.
+The attempts on the slow setup row are listed in the following table. The
+first three ran ``FLOW_RUN=build/flow/dev flow/run.sh`` on the
+configuration of commit ba0a865 as it stood before the changes that the
+table names. Attempts 5 and 6 changed the logic (commit 8714271) and ran
+``FLOW_RUN=build/flow/devN flow/run.sh`` on its configuration.
 
-===  ======================================================  ============================  ============
-No.  Configuration                                           Worst slow setup slack        Run
-===  ======================================================  ============================  ============
-1    platform adder map, utilisation 40 %                    -3.29 ns after the tree       stopped
-2    no adder map                                            -1.21 ns after global route   stopped
-3    Han-Carlson adders, density 0.60, TNS_END_PERCENT 100   -0.586 ns after route         64.9 CPU min
-4    as committed (density 0.45, TNS_END_PERCENT 5)          -0.704 ns after route         ba0a865
-===  ======================================================  ============================  ============
+===  ==========================================================  ============================  ============
+No.  Change                                                      Worst slow setup slack        Run
+===  ==========================================================  ============================  ============
+1    platform adder map, utilisation 40 %                        -3.29 ns after the tree       stopped
+2    no adder map                                                -1.21 ns after global route   stopped
+3    Han-Carlson adders, density 0.60, TNS_END_PERCENT 100       -0.586 ns after route         64.9 CPU min
+4    density 0.45, TNS_END_PERCENT 5                             -0.704 ns after route         ba0a865
+5    PRBS sync judged a word later, trims registered, vote       -1.093 ns after route         48.9 CPU min
+     pairs summed ahead of the capture
+6    register read blocks ORed, lock balance registered          -0.587 ns after route         41.0 CPU min
+===  ==========================================================  ============================  ============
 
-The slow Liberty is at 1.60 V, below the specification's 1.71 V, and the
-paths that miss are logic depth (the PRBS prediction and count, the vote
-sums), so the flow alone does not recover them.
+Attempt 4 missed on the PRBS checker's prediction, mismatch count and sync
+judgement (prbs_checker.clean_run), and the gearbox's net vote into its
+pair register (clk200, 5 ns) missed by up to 0.4 ns. Attempt 5 moved the
+worst path to the host's reg_addr input, through a chain of 24 priority
+selects in the register read mux into reg_rdata. After attempt 6 that path
+still misses by 0.587 ns, behind its 4 ns input budget and a decode of the
+address into some 45 registers, and the gearbox's net vote misses by
+0.11 ns in the session with both corners. A register port that registers
+the address and returns the data one word clock later would remove the
+first. The slow Liberty is at 1.60 V, below the specification's 1.71 V.
+
+A calibration judgement registered in a word of its own (a Decide state
+ahead of the update) was also tried on the logic, because the search's
+compares and pick were the worst path in the clock tree's repair. It moved
+the link model's amplitude scan test from 3.3 mV to 10.3 mV of error for
+two seeds of twelve and was taken out before any flow run.
 
 6. Failures met
 ===============
