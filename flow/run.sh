@@ -11,7 +11,10 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
 else
     run=${FLOW_RUN:-$root/build/flow}
 fi
-cores=${FLOW_CORES:-$(( $(nproc) < 4 ? $(nproc) : 4 ))}
+# signoff runs each bench with one thread, which nproc reports, so the
+# machine's own count is read.
+all_cores=$(nproc --all)
+cores=${FLOW_CORES:-$(( all_cores < 4 ? all_cores : 4 ))}
 
 fail() {
     echo "run.sh: $1" >&2
