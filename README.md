@@ -2,7 +2,7 @@
 
 sescan-rx is a 1.6 Gb/s NRZ receiver lane for SKY130 at 1.8 V ±5 % from −40 to 95 °C. It takes the host-side electrical signal of an optical module from the pads to a 16-bit word at 100 MHz, recovers its clock with a half-rate bang-bang CDR and carries a fifth StrongARM slicer, with its own phase interpolator and threshold DAC, for a probabilistic eye scan that projects the lane's bit-error ratio.
 
-The analog lane and the deserialiser exist as transistors, and the logic (capture and gearbox, CDR loop filter, calibration, sequencer, PRBS checker, scan controller and registers) as SystemVerilog. The bit-by-bit link model runs the Verilated logic closed around the lane's blocks as measured at each corner, and the transistor lane runs with the trims and CDR code that the logic found on it. The data slicer is drawn in Magic, and every bench simulates its extraction in place of its schematic. The OpenROAD flow, the IBIS-AMI model and the datasheet are not built yet, and every part not built is listed in `signoff/pending`.
+The analog lane and the deserialiser exist as transistors, and the logic (capture and gearbox, CDR loop filter, calibration, sequencer, PRBS checker, scan controller and registers) as SystemVerilog. The bit-by-bit link model runs the Verilated logic closed around the lane's blocks as measured at each corner, and the transistor lane runs with the trims and CDR code that the logic found on it. The data slicer is drawn in Magic, and every bench simulates its extraction in place of its schematic. The logic is placed and routed by the kit's stock OpenROAD flow, the pads have an IBIS receiver model whose [Algorithmic Model] is the link model built as an AMI library, and the datasheet (`doc/datasheet.rst`) reports every row from a named sign-off run. Every row not met is listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -20,7 +20,7 @@ ibias ─ bias ─ vbn, vbs, vbr (CTLE tails and DAC replica)     th_dac on vbr 
 sescan_logic ─ pi_cdr_w/sgn, pi_scan_w/sgn, trim_tp_n/tn_n (active low), dac_code, ctle_en, scan_en, scan_sel ─ lane
 ```
 
-The logic's ports, registers and sequences are described in `doc/logic.rst`, and the link model's equations in `model/README.md`.
+The logic's ports, registers and sequences are described in `doc/logic.rst`, the link model's equations and its AMI library in `model/README.md`, the IBIS model in `ibis/README.md` and the logic's flow in `doc/flow.rst`.
 
 ## 2. Results
 
@@ -68,9 +68,11 @@ make check     # builds from source, runs the tests and signoff run on every con
 
 `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). `make layout` draws the data slicer with Magic into `build/layout/strongarm.gds` and redraws `doc/plots/strongarm_layout.png`. `make extracted` then writes the netlist that the lane's benches simulate, `build/layout/strongarm.spice`: Magic's extraction through `signoff extract`, with the fingers of each device merged and the shorted dummies dropped by `scripts/merge_fingers.py` (every capacitor is kept; a search run of the slicer bench took a fifth less CPU time). `make check` runs both first. The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples), `make deser-sweep` (all 64 scan offsets through the deserialiser) and `make crossed` (each block's shortest bench and the model bench at six crossed corners of process, supply, temperature and passives, from `sweeps/crossed.toml`); their results are recorded in the interpolator notes, the deserialiser timing note and `doc/crossed.rst`.
 
+The views for board teams and integrators are made by their own targets. `make flow` runs the logic through OpenROAD-flow-scripts into `build/flow` and prints the flow's figures (`flow/run.sh`, about 15 minutes on four cores). `make ibis` sweeps the front end at tt, ss and ff and rewrites `ibis/sescan_rx.ibs`, `make ami` builds `build/model/sescan_rx.so` with `sescan_rx.ami` beside it, `make ami-tables` rewrites the AMI model's CTLE tables from the ami_ctle bench, and `make touchstone` rewrites the channel's Touchstone file, `channel/host_channel.s4p`. `make datasheet RUN=build/signoff/lane/spec COMMIT=HASH` regenerates the datasheet's figures (`doc/datasheet_figures.rst`) from a sign-off run's folders. `make test` checks the IBIS file against a fresh sweep, runs the AMI library through pyibis-ami on the host channel, and runs the datasheet generator's own cases.
+
 The lane and model benches share one script, `benches/lane.py`. At each corner it measures the blocks (interpolator table of both pairs, slicer aperture, untrimmed thresholds and trim step, DAC step, single-bit response of channel and front end, and the front end's noise), writes the link model's parameter file and runs the model. As bench model it prints the jitter-tolerance, scan and DAC-reach figures. As bench lane it trains the logic on the model, takes its trims and its mean CDR code over 1024 words after lock, and runs one transient of the whole transistor lane: 290 PRBS7 bits with the scan path on for the first 180 and off for the rest, so that the supply current is measured in both modes.
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Verilator 5, Icarus Verilog, Magic, Python 3 with NumPy and KLayout's Python module, and `signoff`, the sign-off tool of this workplace. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, CMake with a C++17 compiler, Verilator 5, Icarus Verilog, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU time, Python 3 with NumPy, pyibis-ami (which `.ci/run` installs from PyPI) and KLayout's Python module, and `signoff`, the sign-off tool of this workplace. scikit-rf and matplotlib are needed only by `make touchstone` and `make plots`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make check` prints. After a failed sign-off run, `make check` prints the items that failed outside `signoff/pending` and the verdict line again.
 
 ## 4. Layout of the repository
 
@@ -79,15 +81,17 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf subcircuits, one block a file, and the lane's flat top level `rx_lane.sp` with its front end `rx_front.sp` |
-| `channel/` | the host channel's RLGC model and its pulse-against-S21 check |
+| `channel/` | the host channel's RLGC model, its pulse-against-S21 check and its Touchstone file |
 | `benches/` | ngspice testbenches of every block, and `lane.py`, the lane and model benches |
 | `layout/` | the Magic script that draws the data slicer from the kit's device generators |
+| `flow/` | the OpenROAD-flow-scripts configuration, constraints and run script of the logic |
+| `ibis/` | the IBIS receiver model, its generator and its check |
 | `rtl/` | the lane logic in SystemVerilog |
 | `tb/` | the logic bench around the link model, the Icarus reset test and the logic's unit test |
-| `model/` | C++ measurement library, link model around the Verilated logic, and their tests |
+| `model/` | C++ measurement library, link model around the Verilated logic, the AMI library (`model/ami/`), and their tests |
 | `signoff/` | the locked limits, the lane's and the drawn slicer's configurations and the pending list |
 | `sweeps/` | configurations of the sweeps that run outside CI |
-| `doc/` | logic, design review findings, design failures and block notes, timing notes and plots |
+| `doc/` | datasheet, logic, flow, design review findings, design failures and block notes, timing notes and plots |
 | `tests/` | inputs that the tests use (`cases/`) and the planted faults (`faults/`) |
 
 ## 5. Figures at every corner
