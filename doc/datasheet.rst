@@ -206,15 +206,16 @@ The channel's loss is drawn below from its RLGC model by
    Loss of the host channel model, from the model alone.
 
 The eyes, the training trace and the bathtub below were drawn by
-``make plots`` from the lane and model benches at tt of the clean-clone
-sign-off run of commit ecf2f98, on the schematic slicer, which preceded the
-drawn slicer. They are not redrawn from the run of section 5.2.
+``make plots`` from the lane and model benches at tt of the run of
+section 5.2 (the clean-clone sign-off run of commit 0b9f5c6), on the
+schematic with the extracted data slicer.
 
 .. figure:: plots/eye_tt.png
    :width: 80 %
 
-   Eye at the slicer inputs at tt, on the transistor lane (schematic) and
-   as the model builds it from the lane's pulse response.
+   Eye at the slicer inputs at tt, on the transistor lane (schematic with
+   the extracted data slicer) and as the model builds it from the lane's
+   pulse response.
 
 .. figure:: plots/training_tt.png
    :width: 80 %
@@ -348,7 +349,7 @@ are given in the following table.
 =================================  ========  ========  ========
 Figure                             typ (tt)  min (ss)  max (ff)
 =================================  ========  ========  ========
-C_comp, fit from 80 to 800 MHz     314.3 fF  350.6 fF  276.9 fF
+C_comp, fit from 80 to 800 MHz     315.8 fF  352.1 fF  278.2 fF
 Differential termination           100.0 Ω   116.6 Ω   84.4 Ω
 Common-mode node at rest           1.200 V   1.140 V   1.260 V
 [GND Clamp] at -1.8 V              -822 mA   -851 mA   -809 mA

@@ -121,41 +121,39 @@ removed.
 5. Results
 ==========
 
-The figures below come from ``signoff sim signoff/lane.toml flow --corner
-tt`` on commit ba0a865, whose flow files differ from the present ones only
-in comments (run folder
-``build/signoff/lane.sim.flow/spec/flow/tt/flow``), on a machine shared
-with other jobs. They are from the routed layout. The rows and figures are
-listed in the following table.
+The figures below come from the flow bench of the clean-clone sign-off run
+of commit 0b9f5c6 (``bash .ci/run``, which runs ``signoff run -j 4
+signoff/lane.toml``), with the flow on four cores beside three other
+benches. They are from the routed layout. The rows and figures are listed
+in the following table.
 
 =========================================  ==================  =========
 Figure                                     Value               Limit
 =========================================  ==================  =========
 route_violations, after detailed route     0                   0
-setup_slack_slow_ns (ss, 1.60 V, 100 C)    -0.704 (unmet)      >= 0
-hold_slack_slow_ns                         0.286               >= 0
-setup_slack_fast_ns (ff, 1.95 V, -40 C)    1.560               >= 0
-hold_slack_fast_ns                         0.078               >= 0
-derate_pct, read back late and early       5.000 and 4.999     >= 5
-Cell area                                  129,160 um2
-Die area                                   281,329 um2
-Instances, taps and fillers included       17,280
-Utilisation of the core                    46.6 %
-Power, slow and fast corner                5.27 and 7.49 mW
-Antenna diodes, antenna violations         17, 0
-Wall time on 4 cores                       16.4 min
-Processor time (user and system)           47.4 min
+setup_slack_slow_ns (ss, 1.60 V, 100 C)    -0.587 (unmet)      >= 0
+hold_slack_slow_ns                         0.356               >= 0
+setup_slack_fast_ns (ff, 1.95 V, -40 C)    1.352               >= 0
+hold_slack_fast_ns                         0.107               >= 0
+derate_pct, read back late and early       5.000 and 5.000     >= 5
+Cell area                                  128,326 um2
+Die area                                   287,344 um2
+Instances, taps and fillers included       16,955
+Utilisation of the core                    45.3 %
+Power, default activity                    7.16 mW
+Antenna diodes, antenna violations         8, 0
+Wall time on 4 cores                       15.9 min
+Processor time (user and system)           43.6 min
 =========================================  ==================  =========
 
 The script prints derate_pct as the smaller of the late and early values
-to 0.01 %, which gives 5.00. The early value is measured on the worst hold
-path at the fast corner, whose delay moves by 0.001 % more than the derate
-alone would give. Power is the flow's estimate at its default activity,
-and the script prints the fast corner's value (power_mw).
+to 0.01 %. The early value is measured on the worst hold path at the fast
+corner and the late one on the worst setup path at the slow corner. Power
+is the flow's estimate at its default activity (power_mw).
 
-The processor time divides into synthesis 1.2 min, floorplan and placement
-3.3 min, clock tree and repair 3.7 min, global route with pin access and
-repair 11.1 min, detailed route 27.1 min and the final report 0.7 min.
+The processor time divides into synthesis 1.0 min, floorplan and placement
+2.0 min, clock tree and repair 3.4 min, global route with pin access and
+repair 9.6 min, detailed route 25.9 min and the final report 0.9 min.
 
 The attempts on the slow setup row are listed in the following table. The
 first three ran ``FLOW_RUN=build/flow/dev flow/run.sh`` on the

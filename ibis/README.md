@@ -41,14 +41,14 @@ C_comp comes from an AC sweep of the pad's admittance in the same differential m
 
 ## 2. Figures
 
-The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit facdbaa, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
+The figures below come from `make ibis` (`signoff sim sweeps/ibis.toml ibis --corner tt,ss,ff -j 2 --out build/ibis`, then `ibis/make_ibis.py`) at commit 2a75d89, simulated on the schematic. The slicers are not part of these sweeps, so no extracted layout is involved.
 
 The termination and capacitance at each corner are given in the next table.
 
 | Figure | tt (typ) | ss (min) | ff (max) |
 |---|---|---|---|
-| C_comp, fit from 80 to 800 MHz | 314.3 fF | 350.6 fF | 276.9 fF |
-| Susceptance over ω, lowest and highest in that band | 303.9, 321.5 fF | 336.2, 358.9 fF | 270.3, 282.2 fF |
+| C_comp, fit from 80 to 800 MHz | 315.8 fF | 352.1 fF | 278.2 fF |
+| Susceptance over ω, lowest and highest in that band | 304.0, 323.1 fF | 336.2, 359.8 fF | 270.4, 283.8 fF |
 | Termination leg at 10 MHz | 50.01 Ω | 58.29 Ω | 42.21 Ω |
 | Differential termination (two legs) | 100.0 Ω | 116.6 Ω | 84.4 Ω |
 | Common-mode node at rest | 1.200 V | 1.140 V | 1.260 V |
