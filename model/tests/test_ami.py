@@ -17,7 +17,9 @@ from pyibisami.ami.parser import parse_ami_file_contents
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "channel"))
+sys.path.insert(0, str(ROOT / "benches"))
 import check_channel  # noqa: E402
+import lane  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -49,15 +51,6 @@ class TestError(Exception):
 # ----------------------------------------------------------------------------
 # Stimulus and channel
 # ----------------------------------------------------------------------------
-def prbs7(count):
-    state = 0x7f
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7f
-        bits.append(bit)
-    return np.array(bits)
-
 
 def transmit(bits):
     """NRZ of SWING peak to peak about 0 with linear ramps, on the sample grid."""
@@ -200,7 +193,7 @@ def bad_values_through_pyibisami(library, params):
 
 def link(library, params, impulse, folder, measure):
     folder.mkdir(parents=True, exist_ok=True)
-    bits = prbs7(BITS)
+    bits = np.array(lane.prbs7(BITS))
     received = convolve(transmit(bits), impulse)
 
     model = AMIModel(str(library))
