@@ -324,18 +324,18 @@ The ctest `ami` (`model/tests/test_ami.py`, run by `make test`) takes the host c
 
 The test compares the time-domain path of `AMI_GetWave` (the CTLE filtered block by block with its state carried across calls, the sampling, the logic and the clock convention) with the statistical path of `AMI_Init` and the link model's pulse superposition. It does not compare the CTLE with the transistors, which the tables take from the bench directly, nor the eye with the transistor lane. The same test gives 16 bad parameter strings to `AMI_Init` through ctypes and a bad corner and an unknown parameter through pyibisami, and each must fail with its message.
 
-The figures below were printed by `ctest --test-dir build/model -R ami -V` at commit 8b54156. They come from the AMI model with the CTLE tables of Section 12.1.
+The figures below were printed by `ctest --test-dir build/model -R ami -V` at commit 497a5aa. They come from the AMI model with the CTLE tables of Section 12.1.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock seen by bit, final phase, CDR code | 8250, RUN, 53 | 8250, RUN, 57 | 8250, RUN, 51 |
+| lock seen by bit, final phase, CDR code | 8375, RUN, 53 | 8375, RUN, 57 | 8375, RUN, 51 |
 | mean clock period less 625 ps, rms of single periods | −0.002 ps, 3.07 ps | 0.000 ps, 3.28 ps | 0.000 ps, 3.34 ps |
 | eye height and width, AMI model | 330.9 mV, 0.877 UI | 354.6 mV, 0.827 UI | 278.1 mV, 0.915 UI |
 | eye height and width, pulse model | 330.9 mV, 0.877 UI | 354.6 mV, 0.829 UI | 278.3 mV, 0.915 UI |
 | decision phase from the eye centre | +4.4 ps | +12.6 ps | +1.0 ps |
 | opening at the decision, AMI model and pulse model | 323.9, 324.3 mV | 352.7, 352.7 mV | 266.4, 266.6 mV |
 
-The lock is seen at the end of the call in which it is declared, so 8250 bits bound it from above. The test takes 13.6 s of wall time and 13.6 s of CPU time (12.4 s user, 1.2 s system). A run by hand outside CI at tt from code 21, with 30 samples a UI and calls of 7 bits, locked by bit 8246 at code 20: a half-rate bang-bang loop has two stable codes half a clock period (32 codes) apart, here about 20 and 53.
+The lock is seen at the end of the call in which it is declared, so 8375 bits bound it from above. The test takes 13.6 s of wall time and 13.6 s of CPU time (12.4 s user, 1.2 s system). A run by hand outside CI at tt from code 21, with 30 samples a UI and calls of 7 bits, locked by bit 8246 at code 20: a half-rate bang-bang loop has two stable codes half a clock period (32 codes) apart, here about 20 and 53.
 
 ### 12.6 Channel for board teams
 
