@@ -129,8 +129,10 @@ no covering run yet, and the part that will cover it is named.
      - The word is launched on the falling edge of clk200. Its minimum and
        maximum delay from that edge are measured with a flop load.
      - ``deser`` bench (word_delay_min_ps and word_delay_max_ps, 150 ps at
-       ff to 368 ps at ss, in runs by hand). Using them as the flow's input delays comes with the
-       OpenROAD flow.
+       ff to 368 ps at ss, in runs by hand). The flow's SDC takes the
+       bench's word launch times after the rising clk200 (1.898 to
+       3.124 ns over tt, ss and ff) as the input delays of word, and the
+       flow bench's slack rows time the capture against them.
    * - 12
      - Counts kept per scan offset mix every scan code while the CDR code
        rotates at 200 ppm, and at 0 ppm the right table entries depend on
