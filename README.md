@@ -170,4 +170,4 @@ The clean-clone run of `.ci/run` on commit 0b9f5c6 took 36 minutes on 8 cores an
 | fault: CTLE degeneration capacitor (ctle bench) | 6 | 0.3 |
 | all benches of the lane | | 127.8 |
 
-The flow, lane and model figures are the CPU time that their scripts measured for their own child processes; the others are wall times of single-thread runs, so they overstate their CPU time a little, and their sum exceeds the 126 CPU minutes measured in all, which also cover the build, the model's 43 tests (the AMI test among them, 14 s), the IBIS check (about 10 s), the datasheet generator's cases, the logic's unit test, `make layout` and `make extracted` (seconds) and `signoff run signoff/strongarm.toml` (DRC, LVS, extraction, its three decision-time runs and the layout fault, about 20 seconds of wall time). The flow is the largest item, and most of it is detailed routing (25.9 of its 43.6 minutes). The budget leaves about 94 CPU minutes for later work on this machine; a machine with fewer cores runs the benches at most two at a time and will take longer.
+The flow, lane and model figures are the CPU time that their scripts measured for their own child processes; the others are wall times of single-thread runs, so they overstate their CPU time a little, and their sum exceeds the 126 CPU minutes measured in all, which also cover the build, the model's 43 tests (the AMI test among them, 14 s), the IBIS check (about 10 s), the datasheet generator's cases, the logic's unit test, `make layout` and `make extracted` (seconds) and `signoff run signoff/strongarm.toml` (DRC, LVS, extraction, its three decision-time runs and the layout fault, about 20 seconds of wall time). The flow is the largest item, and most of it is detailed routing (25.9 of its 43.6 minutes). A second clean-clone run, on commit 861a124 (which changed only documents and the AMI test's source of its PRBS7 bits), gave the same verdicts in 39 minutes and 142 CPU minutes, so the cost varies by about a tenth between runs. The budget leaves about 80 CPU minutes for later work on this machine; a machine with fewer cores runs the benches at most two at a time and will take longer.
