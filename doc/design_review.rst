@@ -61,27 +61,27 @@ no covering run yet, and the part that will cover it is named.
      - major
      - Each slicer is retimed by the phase three quarters of a period after
        its own, so the scan interpolator is a quadrature pair too.
-     - ``deser`` bench (setup and hold margin of every retiming flop with
-       +-20 mV and +-300 mV at the slicer inputs), run by hand at tt, ss and
-       ff with 142 ps of hold at worst (ss). Its rows are not yet in the
-       configuration (pending as deser_rows). The transistor lane carries
-       PRBS7 through the same retiming.
+     - Rows deser_setup_margin (150 ps) and deser_hold_margin (100 ps) of
+       the ``deser`` bench at tt, ss and ff, with +-20 mV and +-300 mV at
+       the slicer inputs, and deser_word_errors. The transistor lane
+       carries PRBS7 through the same retiming.
    * - 5
      - A mux-based hold register cannot load at 800 MHz in kit cells at ss.
      - blocking
      - Hold registers are clocked through a kit clock gate whose enable is
        launched one cycle early, so every 800 MHz path is flop to flop.
-     - ``deser`` bench (worst setup and hold margin of every flop), run by
-       hand at tt, ss and ff, 509 ps of setup at worst (ss). Rows pending as
-       deser_rows.
+     - Rows deser_setup_margin and deser_hold_margin of the ``deser``
+       bench at tt, ss and ff, which take the worst of every retiming,
+       shift, hold, gate and control storage cell.
    * - 6
      - One retiming phase for the scan slicer cannot serve every scan offset.
      - major
      - The scan stream is retimed, shifted and held on its own quadrature
        clock, and scan_sel picks the load cycle.
-     - ``deser`` bench, which steps the scan clock through all 64 offsets
-       (figure scan_offset_errors, 0 at tt, ss and ff in runs by hand).
-       Pending as deser_rows until the bench runs in the configuration.
+     - Rows deser_scan_errors and deser_scan_bits of the ``deser`` bench
+       at tt, ss and ff, at the offsets next to the scan_sel boundaries,
+       and ``make deser-sweep`` through all 64 offsets (0 wrong samples at
+       tt, ss and ff, recorded in the deserialiser timing note).
    * - 7
      - The model's timing stopped at the clock pin and the slicer input, so
        the aperture delay and the duty cycle of ckb were missing.
@@ -118,21 +118,22 @@ no covering run yet, and the part that will cover it is named.
      - major
      - The scan load enable is launched from the ck_d divider on ck_d or
        ckb_d, chosen by a third scan_sel bit, and sel[1:0] picks the cycle.
-     - ``deser`` bench at all 64 offsets with the three-row scan_sel rule,
-       0 scan-offset errors at tt, ss and ff in runs by hand. The gate
-       margins next to the rule's boundaries are not all measured (see the
-       deserialiser timing note). Pending as deser_rows.
+     - Rows deser_scan_errors, deser_setup_margin and deser_hold_margin of
+       the ``deser`` bench, whose offsets sit next to the scan_sel
+       boundaries, and ``make deser-sweep`` at all 64 offsets with the
+       three-row scan_sel rule (0 wrong samples at tt, ss and ff).
    * - 11
      - The word changes just after the rising clk200 edge that the logic
        samples on, so a late logic clock tree takes a mix of two words.
      - major
      - The word is launched on the falling edge of clk200. Its minimum and
        maximum delay from that edge are measured with a flop load.
-     - ``deser`` bench (word_delay_min_ps and word_delay_max_ps, 150 ps at
-       ff to 368 ps at ss, in runs by hand). The flow's SDC takes the
-       bench's word launch times after the rising clk200 (1.898 to
-       3.124 ns over tt, ss and ff) as the input delays of word, and the
-       flow bench's slack rows time the capture against them.
+     - ``deser`` bench figures word_launch_min_ps and word_launch_max_ps,
+       the word's launch after the rising clk200 (least 1.898 ns and
+       greatest 3.124 ns over tt, ss and ff, both at ss, on the schematic,
+       in the deserialiser timing note, section 5.2). The flow's SDC takes them as the input delays of
+       word, and the flow bench's slack rows time the capture against
+       them.
    * - 12
      - Counts kept per scan offset mix every scan code while the CDR code
        rotates at 200 ppm, and at 0 ppm the right table entries depend on
