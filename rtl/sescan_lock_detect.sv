@@ -1,5 +1,5 @@
 // ============================================================================
-// sescan_lock_detect.sv          CDR lock from vote balance over a window
+// sescan_lock_detect.sv          CDR lock from votes and edge agreement
 // ============================================================================
 module sescan_lock_detect (
     input  logic        clk100,
@@ -9,7 +9,12 @@ module sescan_lock_detect (
     input  logic [3:0]  balance_shift,
     input  logic [4:0]  early,
     input  logic [4:0]  late,
+    input  logic [7:0]  d0,
+    input  logic [7:0]  d1,
+    input  logic [7:0]  e0,
+    input  logic [7:0]  e1,
     output logic        locked,
+    output logic        noise,
     output logic [15:0] window_early,
     output logic [15:0] window_late
 );
@@ -28,7 +33,58 @@ module sescan_lock_detect (
     logic [17:0] votes_held;
     logic [16:0] imbalance_held;
     logic        balanced;
-    logic        last_balanced;
+    logic        last_good;
+    logic        last_d1;
+    logic        last_e1;
+    logic [15:0] wrong_edges;
+    logic [4:0]  wrong_word;
+    logic [16:0] wrong_sum;
+    logic [16:0] wrong_total;
+    logic [16:0] wrong_held;
+    logic        agreeing;
+    logic        good;
+
+    // On noise the edge sample between two equal data bits disagrees with
+    // them about as often as a vote is cast, whatever offset the slicers
+    // share, while a lane with a signal gives almost no disagreements. One
+    // eighth of the votes lies far from both (0 and about one half on the
+    // model), and it is set against the votes rather than the equal pairs
+    // because a common offset makes equal pairs of noise agree more often.
+    localparam int AgreeShift = 3;
+
+    // ------------------------------------------------------------------------
+    // Edge agreement
+    // ------------------------------------------------------------------------
+    // Serial order is d0[j], e0[j], d1[j], e1[j], d0[j+1]. The last edge of a
+    // word is counted with the next word's first bit, so the disagreements
+    // run one word behind the votes.
+    always_comb
+        for (int j = 0; j < 8; j++) begin
+            wrong_edges[2 * j] = d0[j] == d1[j] && e0[j] != d0[j];
+            if (j == 0)
+                wrong_edges[1] = last_d1 == d0[0] && last_e1 != last_d1;
+            else
+                wrong_edges[2 * j + 1] = d1[j - 1] == d0[j] && e1[j - 1] != d1[j - 1];
+        end
+
+    function automatic logic [4:0] count16(input logic [15:0] value);
+        logic [4:0] total;
+        total = '0;
+        for (int k = 0; k < 16; k++) total = total + {4'd0, value[k]};
+        return total;
+    endfunction
+
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            last_d1    <= 1'b0;
+            last_e1    <= 1'b0;
+            wrong_word <= '0;
+        end else begin
+            last_d1    <= d1[7];
+            last_e1    <= e1[7];
+            wrong_word <= count16(wrong_edges);
+        end
+    end
 
     sescan_window window (
         .clk100   (clk100),
@@ -39,7 +95,7 @@ module sescan_lock_detect (
     );
 
     // ------------------------------------------------------------------------
-    // Balance test
+    // Tests
     // ------------------------------------------------------------------------
     // The totals of a window are judged two words after it ends, with the
     // vote count and imbalance registered in between, because the sum,
@@ -50,12 +106,15 @@ module sescan_lock_detect (
     assign imbalance = early_total > late_total ? early_total - late_total : late_total - early_total;
     assign balanced  = {1'b0, imbalance_held} <= (votes_held >> balance_shift)
                        && votes_held >= {5'd0, window_words};
+    assign agreeing  = {1'b0, wrong_held} <= (votes_held >> AgreeShift);
+    assign good      = balanced && agreeing;
 
     // ------------------------------------------------------------------------
     // Windows
     // ------------------------------------------------------------------------
-    // Lock is declared after two balanced windows in a row and dropped after
-    // two unbalanced ones.
+    // Lock is declared after two good windows in a row and dropped after two
+    // that fail either test. The noise flag holds the edge test's last
+    // verdict while the detector is stopped, so it survives a lock time-out.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
             timer          <= '0;
@@ -67,15 +126,20 @@ module sescan_lock_detect (
             judge_held     <= 1'b0;
             votes_held     <= '0;
             imbalance_held <= '0;
-            last_balanced  <= 1'b0;
+            wrong_sum      <= '0;
+            wrong_total    <= '0;
+            wrong_held     <= '0;
+            last_good  <= 1'b0;
             locked         <= 1'b0;
+            noise          <= 1'b0;
         end else if (!enable) begin
             timer         <= '0;
             early_sum     <= '0;
             late_sum      <= '0;
+            wrong_sum     <= '0;
             judge         <= 1'b0;
             judge_held    <= 1'b0;
-            last_balanced <= 1'b0;
+            last_good <= 1'b0;
             locked        <= 1'b0;
         end else begin
             judge      <= 1'b0;
@@ -83,6 +147,7 @@ module sescan_lock_detect (
             if (judge) begin
                 votes_held     <= votes;
                 imbalance_held <= imbalance;
+                wrong_held     <= wrong_total;
             end
 
             if (timer == window_last) begin
@@ -91,17 +156,21 @@ module sescan_lock_detect (
                 late_sum    <= '0;
                 early_total <= early_sum + {12'd0, early};
                 late_total  <= late_sum + {12'd0, late};
+                wrong_sum   <= '0;
+                wrong_total <= wrong_sum + {12'd0, wrong_word};
                 judge       <= 1'b1;
             end else begin
                 timer     <= timer + 13'd1;
                 early_sum <= early_sum + {12'd0, early};
                 late_sum  <= late_sum + {12'd0, late};
+                wrong_sum <= wrong_sum + {12'd0, wrong_word};
             end
 
             if (judge_held) begin
-                last_balanced <= balanced;
-                if (balanced && last_balanced)   locked <= 1'b1;
-                if (!balanced && !last_balanced) locked <= 1'b0;
+                last_good <= good;
+                noise         <= !agreeing;
+                if (good && last_good)   locked <= 1'b1;
+                if (!good && !last_good) locked <= 1'b0;
             end
         end
     end

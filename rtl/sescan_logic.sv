@@ -63,6 +63,7 @@ module sescan_logic (
     logic [2:0]  fail_cause, fail_slicer;
     logic [13:0] frequency;
     logic [15:0] lock_early, lock_late;
+    logic        lock_noise;
 
     logic        prbs_synced;
     logic [31:0] prbs_errors, prbs_bits;
@@ -128,11 +129,15 @@ module sescan_logic (
     // ------------------------------------------------------------------------
     // CDR loop
     // ------------------------------------------------------------------------
+    // The frequency is held at zero while the last lock window failed the
+    // edge test. On noise the slicers' residual offsets bias the votes and
+    // wind it up to its limit of 4 codes a word, from which the loop never
+    // pulls in once the signal returns.
     sescan_cdr_filter cdr_filter (
         .clk100        (clk100),
         .rst100_n      (rst100_n),
         .enable        (loop_enable && !loop_hold),
-        .clear         (loop_clear),
+        .clear         (loop_clear || lock_noise),
         .load          (code_load),
         .load_code     (reg_wdata[5:0]),
         .net_old       (pair_net_old),
@@ -159,7 +164,12 @@ module sescan_logic (
         .balance_shift (lock_shift),
         .early         (early_word),
         .late          (late_word),
+        .d0            (stream[0]),
+        .d1            (stream[1]),
+        .e0            (stream[2]),
+        .e1            (stream[3]),
         .locked        (locked),
+        .noise         (lock_noise),
         .window_early  (lock_early),
         .window_late   (lock_late)
     );
@@ -325,6 +335,7 @@ module sescan_logic (
         .scan_dac           (scan_dac_request),
         .phase              (phase),
         .locked             (locked),
+        .lock_noise         (lock_noise),
         .cal_failed         (cal_fail),
         .fail_cause         (fail_cause),
         .fail_slicer        (fail_slicer),

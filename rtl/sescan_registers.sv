@@ -37,6 +37,7 @@ module sescan_registers (
     // status
     input  logic [2:0]  phase,
     input  logic        locked,
+    input  logic        lock_noise,
     input  logic        cal_failed,
     input  logic [2:0]  fail_cause,
     input  logic [2:0]  fail_slicer,
@@ -174,7 +175,7 @@ module sescan_registers (
         case (reg_addr)
             Id:              read_value = IdValue;
             Control:         read_value = {11'd0, prbs31, loop_hold, skip_cal, scan_request, 1'b0};
-            Status:          read_value = {1'b0, address_error, scan_done && !scan_start,
+            Status:          read_value = {lock_noise, address_error, scan_done && !scan_start,
                                            scan_busy || scan_start, prbs_synced,
                                            fail_slicer, fail_cause, cal_failed, locked, phase};
             CalTimeout:      read_value = cal_timeout;

@@ -34,6 +34,8 @@ constexpr int id                 = 0x00;
 constexpr int control            = 0x01;
 constexpr int status             = 0x02;
 constexpr int cdr_frequency      = 0x09;
+constexpr int lock_early         = 0x0a;
+constexpr int lock_late          = 0x0b;
 constexpr int trim_first         = 0x0c;
 constexpr int prbs_errors_low    = 0x20;
 constexpr int prbs_errors_high   = 0x21;
@@ -79,6 +81,7 @@ struct Status {
     bool prbs_sync;
     bool scan_busy;
     bool scan_done;
+    bool lock_noise;
 };
 
 Status decode_status(int value)
@@ -92,6 +95,7 @@ Status decode_status(int value)
     status.prbs_sync   = (value >> 11) & 1;
     status.scan_busy   = (value >> 12) & 1;
     status.scan_done   = (value >> 13) & 1;
+    status.lock_noise  = (value >> 15) & 1;
     return status;
 }
 
@@ -255,8 +259,9 @@ public:
         return logic_->reg_rdata;
     }
 
-    // Pins as they sampled the last frame
+    // Pins as they sampled the last frame, and its word
     const LaneControls& controls() const { return pins_; }
+    std::uint32_t word() const { return previous_word_; }
     int phase() const { return logic_->phase; }
     bool locked() const { return logic_->locked != 0; }
     bool cal_fail() const { return logic_->cal_fail != 0; }
@@ -888,6 +893,232 @@ void case_lock_timeout(const Setup& setup, Case& result)
 }
 
 // ============================================================================
+// Votes and edge disagreements counted from the lane's words
+// ============================================================================
+// An edge between two unequal data bits casts a vote. An edge sample between
+// two equal data bits that differs from them is a disagreement.
+struct EdgeTally {
+    long early = 0;
+    long late = 0;
+    long equal_pairs = 0;
+    long disagreements = 0;
+    int  last_bit = -1;
+    int  last_edge = 0;
+
+    void add(std::uint32_t word)
+    {
+        for (int j = 0; j < 4; ++j) {
+            int d0 = (word >> j) & 1, d1 = (word >> (4 + j)) & 1;
+            int e0 = (word >> (8 + j)) & 1, e1 = (word >> (12 + j)) & 1;
+            if (last_bit >= 0)
+                edge(last_bit, last_edge, d0);
+            edge(d0, e0, d1);
+            last_bit = d1;
+            last_edge = e1;
+        }
+    }
+
+    void edge(int earlier, int middle, int later)
+    {
+        if (earlier != later) {
+            early += middle == earlier;
+            late += middle == later;
+        } else {
+            ++equal_pairs;
+            disagreements += middle != earlier;
+        }
+    }
+
+    long votes() const { return early + late; }
+
+    std::string describe() const
+    {
+        return format("%ld disagreements, %.3f of %ld votes and %.3f of %ld equal pairs", disagreements,
+                      votes() > 0 ? static_cast<double>(disagreements) / static_cast<double>(votes()) : 0.0,
+                      votes(),
+                      equal_pairs > 0 ? static_cast<double>(disagreements) / static_cast<double>(equal_pairs) : 0.0,
+                      equal_pairs);
+    }
+};
+
+constexpr long lock_window_words = 256;  // LOCK_CONFIG at reset
+
+// ============================================================================
+// Noise only: lock never declared
+// ============================================================================
+// The lane sees the CTLE off from reset, so calibration runs as usual and
+// LOCK sees only the slicers' noise at their calibrated trims. In the second
+// trial every slicer's threshold then moves by the same 2 trim steps, as an
+// offset that all of them share would move it. Noise passes the vote
+// balance test, which the last window's sums must show, so only the edge
+// test can refuse it.
+void case_noise_only(const Setup& setup, Case& result)
+{
+    constexpr long timeout_words = 0x100 * 16;
+    for (int shift : {0, 2}) {
+        const std::string tag = shift == 0 ? "calibrated" : "offset";
+        Trial trial(setup.parameters, setup.source(7), setup.seed);
+        Loop& loop = trial.loop();
+        trial.disturb([shift](long, LaneControls& seen) {
+            if (!seen.ctle_en)
+                return;
+            seen.ctle_en = false;
+            for (int& trim : seen.trim)
+                trim = std::min(63, trim + shift);
+        });
+
+        EdgeTally tally;
+        bool ever_locked = false;
+        long lock_start = -1, lock_end = -1;
+        std::vector<int> phases{trial.phase()};
+        for (long cycle = 0; cycle < bring_up_limit; ++cycle) {
+            loop.step();
+            int now = trial.phase();
+            ever_locked = ever_locked || loop.locked();
+            if (now == phase::lock)
+                tally.add(loop.word());
+            if (now != phases.back()) {
+                if (now == phase::lock)
+                    lock_start = trial.frame();
+                else if (phases.back() == phase::lock)
+                    lock_end = trial.frame();
+                phases.push_back(now);
+            }
+            if (now == phase::run || now == phase::fail)
+                break;
+        }
+        std::vector<int> tail = phases;
+        if (!tail.empty() && tail.front() == phase::idle)
+            tail.erase(tail.begin());
+        result.check(tag + "_phase_order", tail == std::vector<int>{phase::calibration, phase::lock, phase::fail},
+                     "phases " + phase_list(phases));
+        result.check(tag + "_never_locked", !ever_locked, "in LOCK: " + tally.describe());
+
+        Status status = trial.status();
+        result.check(tag + "_fail_cause",
+                     status.phase == phase::fail && status.fail_cause == fail_cause_lock && !status.cal_fail &&
+                         status.lock_noise && !status.locked,
+                     format("phase %d cause %d cal_fail %d lock_noise %d locked %d", status.phase,
+                            status.fail_cause, status.cal_fail, status.lock_noise, status.locked));
+        long words = lock_start < 0 || lock_end < 0 ? -1 : (lock_end - lock_start) / 2;
+        result.check(tag + "_timeout_length", words >= timeout_words && words <= timeout_words + 32,
+                     format("%ld words in LOCK for a time-out of %ld", words, timeout_words));
+
+        long early = loop.read_register(address::lock_early);
+        long late = loop.read_register(address::lock_late);
+        long votes = early + late;
+        result.check(tag + "_balance_alone_passes", votes >= lock_window_words && std::labs(early - late) <= votes / 8,
+                     format("last window: early %ld late %ld, |E - L| %ld against %ld", early, late,
+                            std::labs(early - late), votes / 8));
+    }
+}
+
+// ============================================================================
+// Signal lost in RUN
+// ============================================================================
+// The lane loses its input (CTLE off at the lane) at four points spread over
+// a lock window. Lock must drop within 3 windows: the window that holds the
+// loss may still pass, the next two fail, and the verdict takes 2 more
+// words. It must stay dropped over 48 windows of noise, through which the
+// sequencer stays in RUN and the loop's frequency is held at zero, and come
+// back with the input. Without the hold the frequency reached its limit in
+// such an outage and the loop spun on when the input returned.
+void case_signal_lost(const Setup& setup, Case& result)
+{
+    constexpr long lost_limit = 3 * lock_window_words + 4;
+    constexpr long noise_words = 48 * lock_window_words;
+    constexpr long regain_limit = 8192;
+
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    Loop& loop = trial.loop();
+
+    // Bring-up, noting the start of LOCK, from which the detector's windows run
+    long lock_start = -1;
+    std::vector<int> phases{trial.phase()};
+    trial.run_until(
+        [&] {
+            int now = trial.phase();
+            if (now != phases.back()) {
+                phases.push_back(now);
+                if (now == phase::lock)
+                    lock_start = trial.frame();
+            }
+            return now == phase::run || now == phase::fail;
+        },
+        bring_up_limit);
+    trial.run_words(1024);
+    result.check("locked_before", is_bring_up_order(phases) && lock_start >= 0 && loop.locked(),
+                 "phases " + phase_list(phases));
+
+    EdgeTally signal;
+    for (long frame = 0; frame < 2 * 16 * lock_window_words; ++frame) {
+        loop.step();
+        signal.add(loop.word());
+    }
+    result.check("signal_agrees", loop.locked() && signal.disagreements <= signal.votes() / 8,
+                 "16 windows locked: " + signal.describe());
+
+    bool quiet = false;
+    trial.disturb([&quiet](long, LaneControls& seen) {
+        if (quiet)
+            seen.ctle_en = false;
+    });
+
+    EdgeTally noise;
+    long worst = 0;
+    bool lost = true, stayed_unlocked = true, stayed_run = true, flagged = true, held = true, regained = true;
+    std::string lost_words, regained_words, frequencies;
+    for (long point : {16L, 80L, 144L, 208L}) {
+        trial.run_until([&] { return ((trial.frame() - lock_start) / 2) % lock_window_words == point; },
+                        4 * lock_window_words);
+        quiet = true;
+        long start = trial.frame();
+        bool dropped = trial.run_until([&] { return !loop.locked(); }, 2 * (lost_limit + 64));
+        long words = (trial.frame() - start) / 2;
+        lost = lost && dropped && words <= lost_limit;
+        worst = std::max(worst, words);
+        lost_words += format("%s%ld", lost_words.empty() ? "" : ", ", words);
+
+        for (long frame = 0; frame < 2 * noise_words; ++frame) {
+            loop.step();
+            noise.add(loop.word());
+            stayed_unlocked = stayed_unlocked && !loop.locked();
+            stayed_run = stayed_run && trial.phase() == phase::run;
+        }
+        int frequency = signed16(loop.read_register(address::cdr_frequency));
+        held = held && frequency == 0;
+        frequencies += format("%s%d", frequencies.empty() ? "" : ", ", frequency);
+        Status during = trial.status();
+        flagged = flagged && during.lock_noise && !during.locked && !during.prbs_sync;
+
+        quiet = false;
+        start = trial.frame();
+        bool back = trial.run_until([&] { return loop.locked(); }, 2 * regain_limit);
+        regained = regained && back;
+        regained_words += format("%s%ld", regained_words.empty() ? "" : ", ", (trial.frame() - start) / 2);
+        trial.run_words(256);
+    }
+    result.check("lock_lost", lost,
+                 format("after %s words (worst %.2f windows) for a limit of %ld", lost_words.c_str(),
+                        static_cast<double>(worst) / lock_window_words, lost_limit));
+    result.check("stays_unlocked", stayed_unlocked, format("%ld words of noise: ", 4 * noise_words) + noise.describe());
+    result.check("stays_in_run", stayed_run);
+    result.check("status_noise", flagged, "LOCK_NOISE set, LOCKED and PRBS_SYNC clear after each loss");
+    result.check("frequency_held", held, "CDR_FREQUENCY " + frequencies + " at the end of each outage");
+    result.check("lock_regained", regained, "after " + regained_words + " words");
+
+    trial.disturb(nullptr);
+    Status after = trial.status();
+    bool synced = trial.run_until([&] { return trial.status().prbs_sync; }, 256);
+    loop.write_register(address::control, control::prbs_clear);
+    trial.run_words(4096);
+    long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
+    long bits = trial.read32(address::prbs_bits_low, address::prbs_bits_high);
+    result.check("error_free_after", synced && errors == 0 && bits >= 16 * 4096 && !after.lock_noise,
+                 format("%ld errors in %ld bits, lock_noise %d", errors, bits, after.lock_noise));
+}
+
+// ============================================================================
 // Amplitude scan counts
 // ============================================================================
 // DAC codes 127 and 0 lie beyond both levels of the eye and 64 is zero, so the
@@ -1091,6 +1322,7 @@ int main(int argc, char** argv)
         {"cal_fail", case_cal_fail},
         {"phase_step", case_phase_step},       {"frequency_scan", case_frequency_scan},
         {"lock_loss", case_lock_loss},         {"lock_timeout", case_lock_timeout},
+        {"noise_only", case_noise_only},       {"signal_lost", case_signal_lost},
         {"amplitude_scan", case_amplitude_scan}, {"scan_waits", case_scan_waits},
     };
 
