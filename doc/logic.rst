@@ -130,8 +130,9 @@ Writing CDR_CODE loads the accumulator with that code and no fraction and
 clears the frequency register. The interpolators show the loaded code one
 word clock after the write. LOOP_HOLD freezes the accumulator, the frequency
 and the lock detector. The frequency register is also cleared in the idle and
-calibration phases and on every restart, and the word after a clear or a load
-is not integrated, because its votes belong to the earlier phase.
+calibration phases, on every restart and while the last lock window failed
+the edge test (section 5.2), and the word after a clear or a load is not
+integrated, because its votes belong to the earlier phase.
 
 5. Bring-up sequence
 ====================
@@ -188,14 +189,83 @@ windows of 42 word clocks, about 28 us, against the default time-out of
 5.2 Lock
 --------
 
-The lock detector sums early and late votes over 2^n words (LOCK_CONFIG,
-default 256). A window is balanced when \|early - late\| is at most
-(early + late) / 2^s (default s = 3, one eighth) and there is at least one vote
-a word on average, so a lane without transitions is never taken for locked.
-Lock is declared after two balanced windows in a row and dropped after two
-unbalanced ones. The sequencer accepts it from the fourth word of LOCK,
-because the detector restarts with the phase. The last window's sums are
-readable in LOCK_EARLY and LOCK_LATE.
+The lock detector judges windows of 2^n words (LOCK_CONFIG, default 256).
+A window is good when it passes both of the following tests.
+
+* Balance. \|early - late\| is at most (early + late) / 2^s (default s = 3,
+  one eighth), and there is at least one vote a word on average, so a lane
+  without transitions is never taken for locked.
+* Edge agreement. An edge sample taken between two equal data bits must equal
+  them, and the window may hold at most one disagreement for every 8 votes
+  (early + late). The ratio is fixed in the RTL.
+
+Lock is declared after two good windows in a row and dropped after two in a
+row that fail either test. A window is judged two words after its end, and
+the disagreements run one word behind the votes. The sequencer accepts lock
+from the fourth word of LOCK, because the detector restarts with the phase,
+and it stays in RUN when lock is lost. The last window's vote sums are
+readable in LOCK_EARLY and LOCK_LATE. STATUS.LOCK_NOISE is set while the last
+judged window failed the edge test, and it keeps its value while the detector
+is stopped, so after a LOCK time-out it tells an input without signal from a
+loop that did not settle.
+
+The edge test is needed because slicers that see only noise toggle at random
+and their early and late votes balance, so the balance test alone passes
+noise. On a locked lane an edge sample between two equal bits lies half a
+bit from any crossing and almost never disagrees. On noise a disagreement is
+about as likely as a vote, because each needs the edge sample to differ from
+a neighbour, and this holds whatever offset the five slicers share. The
+disagreements are counted against the votes and not against the equal pairs
+for that reason: an offset common to all slicers makes most pairs of noise
+equal and agreeing (one in 16 of them disagreed in the offset trial below).
+Noise is refused while the calibrated slicers sit within about one noise
+sigma of each other. A slicer left far from the others lets noise through,
+as the planted trim fault shows (Logic bench, section 4).
+
+While LOCK_NOISE is set, the frequency register is held at zero, and the
+proportional path keeps running. On noise the slicers' residual offsets bias
+the votes. In a run of signal_lost with outages of 128 windows and the edge
+test without the hold (an uncommitted version of the bench and RTL), the
+register reached its limit of 4 codes a word during each outage. When the
+input returned, the loop went on spinning at that frequency, both tests still
+passed, and a third of the checked bits were in error.
+
+A loss of the input in RUN drops lock within 3 windows: the window that holds
+the loss can still pass, the next two fail, and the verdict takes 2 words
+more (772 words at the default window).
+
+The figures of the lock cases on the logic bench are listed in the following
+table. They come from ``tb/logic/run.sh`` on the hand-made lane of
+``tests/cases/logic/lane.param`` (model, 1.5 mV rms slicer noise) at commit
+ef01586, with the disagreements and votes counted by the bench from the lane's
+words.
+
+=============================  ==================  ===========  =================================
+Case and input                 Disagreements per   per equal    Result
+                               vote                pair
+=============================  ==================  ===========  =================================
+signal_lost, PRBS7 locked,     0 of 33,024         0            locked
+16 windows
+noise_only, CTLE off, trims    0.504 of 32,833     0.506        never locked, LOCK time-out after
+as calibrated                                                   4,097 words, LOCK_NOISE set
+noise_only, as above with      0.397 of 8,808      0.062        never locked, as above
+all thresholds 2 steps up
+signal_lost, input lost in     0.503 of 393,426    0.504        lock lost after 371 to 563 words,
+RUN 4 times for 48 windows                                      regained after 510, no PRBS error
+                                                                in 65,552 bits after
+=============================  ==================  ===========  =================================
+
+The same bench binary was also run on the parameter files that the model
+bench fits to the block benches (``signoff sim signoff/lane.toml model`` at
+tt and at ss at commit ef01586, schematic blocks with the extracted slicer,
+1.95 and 2.11 mV rms of noise, trim steps of 0.83 and 0.76 mV). At both
+corners the locked lane gave 0 disagreements in 33,026 votes. Noise gave
+0.503 of the votes with the trims as calibrated, and 0.510 (tt) and 0.511
+(ss) with the shared offset, which are 0.283 and 0.333 of the equal pairs.
+noise_only and signal_lost passed, with the loss and regain times of the
+table. On the same files ``sescan_model train`` locked after 7,505 ns with a
+mean CDR code of 54.52 at tt and 47.33 at ss, the same figures as with the
+logic of commit a9cb470, before the edge test.
 
 6. PRBS checker
 ===============
@@ -340,6 +410,8 @@ Bits     Name           Meaning
 12       SCAN_BUSY      a scan count is waiting or counting
 13       SCAN_DONE      the last scan count has finished
 14       ADDRESS_ERROR  an address above 0x2D was accessed
+15       LOCK_NOISE     the last lock window failed the edge test
+                        (section 5.2)
 =======  =============  ===========================================
 
 The bits of SCAN_CONTROL are given in the following table.
@@ -367,12 +439,15 @@ Check                                           Result
                                                 reason
 ``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
 ``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
-Yosys ``read_slang``, ``synth``, ``stat``       10,204 generic cells,
-                                                1,532 flops
+Yosys ``read_slang``, ``synth``, ``stat``       10,511 generic cells,
+                                                1,674 flops
 ==============================================  ==============================
 
-Mapped onto sky130_fd_sc_hd by Yosys and ABC (tt Liberty, no placement), the
-logic takes 8,960 cells and 83,700 um2.
+The lock detector's edge test and the frequency hold added 296 generic cells
+and 58 flops (10,215 cells and 1,616 flops from the same Yosys script at
+commit a9cb470). Mapped onto sky130_fd_sc_hd by Yosys and ABC (tt Liberty, no
+placement), the logic took 8,960 cells and 83,700 um2 in an earlier version;
+that mapping was not rerun with the edge test.
 
 The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
 runs 40 more, and counts every output bit that is X or Z at any falling edge

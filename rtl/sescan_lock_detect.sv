@@ -44,12 +44,11 @@ module sescan_lock_detect (
     logic        agreeing;
     logic        good;
 
-    // On noise the edge sample between two equal data bits disagrees with
-    // them about as often as a vote is cast, whatever offset the slicers
-    // share, while a lane with a signal gives almost no disagreements. One
-    // eighth of the votes lies far from both (0 and about one half on the
-    // model), and it is set against the votes rather than the equal pairs
-    // because a common offset makes equal pairs of noise agree more often.
+    // At most one disagreement for every 8 votes. Noise gives about one in 2
+    // whatever offset the slicers share, and a locked lane almost none (0.50
+    // and 0 on the logic bench). The votes are the reference, not the equal
+    // pairs, because a shared offset makes most pairs of noise equal and
+    // agreeing.
     localparam int AgreeShift = 3;
 
     // ------------------------------------------------------------------------

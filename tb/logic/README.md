@@ -37,6 +37,8 @@ The cases and the rules that they check are listed in the following table.
 | frequency_scan | +200 and −200 ppm, time scans at offsets 4 and 28 over 512 words | The integral path's mean has the offset's sign and lies within 50 % of 0.1024 code a word. On every frame the scan code equals the CDR code plus the offset and scan_sel follows the deserialiser's rule, while the CDR code moves at least 80 % of the offset's drift. Transitions are 40 % to 60 % of the bits, at most 5 % (offset 4) or at least 95 % (offset 28) of them are seen at the later bit, counts C and D are zero and the excursion registers lie within 3 codes of the pins. |
 | lock_loss | every slicer reads zero (CTLE off, trims +63, DAC 127), then the input returns | Lock is lost within 2,048 words and PRBS sync with it, lock is regained within 8,192 words, no error follows over 4,096 words and the sequencer stays in RUN. |
 | lock_timeout | every slicer reads zero whenever the CTLE is on, from reset, then the input returns and START is written | Phases 1, 2 and 5, fail cause 3 without cal_fail, and 4,096 to 4,128 words in LOCK for the default time-out of 256 × 16 words. After START the lane comes up to RUN, locked, with the fail cause cleared. |
+| noise_only | the lane sees the CTLE off from reset, so calibration runs as usual and LOCK sees slicer noise alone at the calibrated trims; a second trial moves every threshold 2 trim steps up after calibration | Lock is never declared, phases 1, 2 and 5, fail cause 3 without cal_fail and with LOCK_NOISE, and 4,096 to 4,128 words in LOCK. The last window's LOCK_EARLY and LOCK_LATE pass the balance test alone, so only the edge test refuses the noise. The bench counts the disagreements and votes from the lane's words. |
+| signal_lost | PRBS7 in RUN, then the CTLE off at the lane from 4 points spread over a lock window, for 48 windows each, then back | The bench's own count gives no more disagreements than one eighth of the votes while locked. Each loss drops lock within 3 windows and 4 words (772 words), lock stays dropped through the noise with the sequencer in RUN, LOCK_NOISE set and CDR_FREQUENCY at 0, and lock returns within 8,192 words. No PRBS error follows over 4,096 words. |
 | amplitude_scan | amplitude counts of 256 words at DAC codes 127, 64 and 0 | Ones and zeros add up to the bits counted and each is 40 % to 60 % of them. At code 127 every one reads as zero, at code 0 every zero reads as one, and at code 64 the scan slicer agrees with d0. |
 | scan_waits | amplitude counts at DAC codes 72 and 56 with the default settle, and one count with a settle of 0 | dac_code holds through each count. The first counted sample comes at least 4 word clocks (40 ns) after each dac_code change, and at least 50 ns after scan_en rises with a settle of 0. |
 
@@ -44,4 +46,4 @@ In scan_waits the first counted sample is found by taking the DAC as unsettled f
 
 ## 4. Fault
 
-`tests/faults/logic_trim_thermometer.patch` takes trim enable line 4 from magnitude bit 4 alone instead of the OR of the two upper bits. The search then leaves e1 at code 48 with 11.6 mV of residual offset, and the bench reports two failures (bring_up.trims_cancel_offsets and cal_fail.others_trimmed).
+`tests/faults/logic_trim_thermometer.patch` takes trim enable line 4 from magnitude bit 4 alone instead of the OR of the two upper bits. The search then leaves e1 at code 48 with 11.6 mV of residual offset, and the bench reports six failures: bring_up.trims_cancel_offsets, cal_fail.others_trimmed and four checks of the offset trial of noise_only. With e1 that far from the other slicers and the common offset of 2 steps, noise gives 0.105 disagreements a vote, below the edge test's one eighth, and lock is declared after 516 words in LOCK.
