@@ -96,4 +96,36 @@ PhaseTable read_phase_table(const std::string& path, double period_ps, int codes
     }
 }
 
+double column_place_ps(int column, double period_ps)
+{
+    if (column < 1)
+        throw std::invalid_argument("phase column must be 1 or more");
+    const int index = column - 1;
+    return (index % 2) * period_ps / 2 + ((index / 2) % 2) * period_ps / 4;
+}
+
+void check_phase_columns(const std::string& path, double period_ps, int codes)
+{
+    const std::vector<TextLine> lines = read_text_lines(path);
+    const std::size_t fields = lines.front().fields.size();
+    for (const TextLine& line : lines)
+        if (line.fields.size() != fields)
+            input_error(path, line.number, "has " + std::to_string(line.fields.size()) + " columns, not " +
+                                               std::to_string(fields));
+    const int columns = static_cast<int>(fields) - 1;
+
+    // Within 45 degrees of its place after column 1, as the lane parameters' reader checks
+    const PhaseTable reference = read_phase_table(path, period_ps, codes, 1);
+    for (int column = 2; column <= columns; ++column) {
+        const PhaseTable table = read_phase_table(path, period_ps, codes, column);
+        for (int code = 0; code < codes; ++code) {
+            double miss = wrapped_step(table.time_ps(code) - reference.time_ps(code) - column_place_ps(column, period_ps),
+                                       period_ps);
+            if (std::fabs(miss) > period_ps / 8)
+                input_error(path, 0, "column " + std::to_string(column) + " at code " + std::to_string(code) +
+                                         " lies " + std::to_string(miss) + " ps from its place after column 1");
+        }
+    }
+}
+
 }  // namespace sescan

@@ -16,8 +16,14 @@ namespace sescan {
 // Scan counts
 // ----------------------------------------------------------------------------
 
-std::vector<ScanCount> read_scan_counts(const std::string& path, long default_cdr_code)
+std::vector<ScanCount> read_scan_counts(const std::string& path, long default_cdr_code, int codes)
 {
+    if (codes < 2)
+        input_error(path, 0, "the interpolator needs at least 2 codes");
+    if (default_cdr_code < 0 || default_cdr_code >= codes)
+        input_error(path, 0, "the parked CDR code " + std::to_string(default_cdr_code) + " is outside 0 to " +
+                                 std::to_string(codes - 1));
+
     std::vector<ScanCount> counts;
     std::set<long> offsets;
     for (const TextLine& line : read_text_lines(path)) {
@@ -41,6 +47,11 @@ std::vector<ScanCount> read_scan_counts(const std::string& path, long default_cd
                 input_error(path, line.number, "'" + field + "' is not code:count");
             long code = parse_integer(field.substr(0, colon), path, line.number);
             long words = parse_integer(field.substr(colon + 1), path, line.number);
+
+            // PhaseTable::time_ps would wrap such a code into the table without complaint
+            if (code < 0 || code >= codes)
+                input_error(path, line.number, "CDR code " + std::to_string(code) + " is outside 0 to " +
+                                                   std::to_string(codes - 1));
             if (words <= 0)
                 input_error(path, line.number, "'" + field + "' has no positive count");
             if (!count.cdr_codes.emplace(code, words).second)

@@ -57,6 +57,17 @@ std::vector<ScanCount> edge_counts(const PhaseTable& scan, const PhaseTable& cdr
     return counts;
 }
 
+bool columns_placed(const std::string& path, int table_codes)
+{
+    try {
+        sescan::check_phase_columns(path, period, table_codes);
+        return true;
+    } catch (const std::exception& error) {
+        std::printf("%s\n", error.what());
+        return false;
+    }
+}
+
 sescan::RobustStatistics scan_statistics(const std::vector<ScanCount>& counts, const PhaseTable& scan,
                                          const PhaseTable& cdr)
 {
@@ -92,6 +103,36 @@ int main()
     signals::write_text("table_garbled.txt", "0 0\n1 1x9.5\n");
     CHECK_THROWS(sescan::read_phase_table("table_garbled.txt", period, 2), "table_garbled.txt:2: '1x9.5' is not a number");
     CHECK_THROWS(PhaseTable(std::vector<double>(64, 0.0), period), "do not span one period");
+
+    // Column placement: ck, ckb pairs alternating between in-phase and quadrature
+    CHECK_NEAR(sescan::column_place_ps(1, period), 0.0, 1e-12);
+    CHECK_NEAR(sescan::column_place_ps(2, period), 625.0, 1e-12);
+    CHECK_NEAR(sescan::column_place_ps(3, period), 312.5, 1e-12);
+    CHECK_NEAR(sescan::column_place_ps(4, period), 937.5, 1e-12);
+    CHECK_NEAR(sescan::column_place_ps(5, period), 0.0, 1e-12);
+    CHECK_NEAR(sescan::column_place_ps(8, period), 937.5, 1e-12);
+    CHECK(columns_placed(cases + "/table_wrapped.txt", codes));
+    CHECK(columns_placed(cases + "/lane_phase.txt", codes));
+    CHECK_THROWS(sescan::check_phase_columns(cases + "/lane_phase_swapped.txt", period, codes),
+                 "lane_phase_swapped.txt: column 3 at code 0 lies");
+    CHECK_THROWS(sescan::check_phase_columns(cases + "/table_scan_swapped.txt", period, codes),
+                 "table_scan_swapped.txt: column 5 at code 0 lies");
+    CHECK_THROWS(sescan::check_phase_columns(cases + "/table_ragged.txt", period, codes),
+                 "table_ragged.txt:4: has 2 columns, not 3");
+
+    // 40 degrees off its place passes, 50 degrees fails
+    std::string near_place, off_place;
+    for (int code = 0; code < 4; ++code) {
+        double ck = code * period / 4;
+        near_place += std::to_string(code) + " " + std::to_string(ck) + " " +
+                      std::to_string(ck + period / 2 + 40.0 / 360 * period) + "\n";
+        off_place += std::to_string(code) + " " + std::to_string(ck) + " " +
+                     std::to_string(ck + period / 2 - 50.0 / 360 * period) + "\n";
+    }
+    signals::write_text("table_near_place.txt", near_place);
+    CHECK(columns_placed("table_near_place.txt", 4));
+    signals::write_text("table_off_place.txt", off_place);
+    CHECK_THROWS(sescan::check_phase_columns("table_off_place.txt", period, 4), "column 2 at code 0 lies -173.6");
 
     // ------------------------------------------------------------------------
     // Offset to time while the CDR code moves
@@ -196,6 +237,18 @@ int main()
     CHECK_THROWS(sescan::read_scan_counts("counts_twice.txt"), "counts_twice.txt:2: offset 0 is listed twice");
     signals::write_text("counts_short.txt", "0 1\n");
     CHECK_THROWS(sescan::read_scan_counts("counts_short.txt"), "counts_short.txt:1: needs offset");
+
+    // CDR codes at and beyond the interpolator's ends
+    signals::write_text("counts_ends.txt", "0 1 100 0:1 63:2\n");
+    CHECK((sescan::read_scan_counts("counts_ends.txt")[0].cdr_codes == std::map<long, long>{{0, 1}, {63, 2}}));
+    CHECK_THROWS(sescan::read_scan_counts(cases + "/counts_code_range.txt"),
+                 "counts_code_range.txt:3: CDR code 99 is outside 0 to 63");
+    signals::write_text("counts_negative.txt", "0 1 100 -1:1\n");
+    CHECK_THROWS(sescan::read_scan_counts("counts_negative.txt"), "counts_negative.txt:1: CDR code -1 is outside");
+    signals::write_text("counts_sixteen.txt", "0 1 100 16:1\n");
+    CHECK_THROWS(sescan::read_scan_counts("counts_sixteen.txt", 0, 16), ":1: CDR code 16 is outside 0 to 15");
+    CHECK_THROWS(sescan::read_scan_counts(cases + "/counts_moving.txt", 64), "the parked CDR code 64 is outside");
+    CHECK_THROWS(sescan::read_scan_counts(cases + "/counts_moving.txt", -1), "the parked CDR code -1 is outside");
 
     // ------------------------------------------------------------------------
     // BER projection

@@ -32,7 +32,7 @@ const char* const usage =
     "  sescan_measure superpose --pulse WAVE --bits FILE --ui S --t-start S --out FILE\n"
     "                 [--t-first S] [--v0 V] [--baseline V] [--step S] [--pair N]\n"
     "  sescan_measure scan --table FILE --counts FILE [--cdr-table FILE] [--codes N]\n"
-    "                 [--period-ps PS] [--column N] [--cdr-code N]\n"
+    "                 [--period-ps PS] [--column N] [--cdr-column N] [--cdr-code N]\n"
     "  sescan_measure ber --mu-left T --sigma-left T --mu-right T --sigma-right T --t T\n"
     "                 [--density D]\n";
 
@@ -148,13 +148,18 @@ Figures scan(const Arguments& arguments)
     double period_ps = arguments.number("period-ps", 1250.0);
     int codes = static_cast<int>(arguments.integer("codes", 64));
     int column = static_cast<int>(arguments.integer("column", 1));
+    int cdr_column = static_cast<int>(arguments.integer("cdr-column", column));
+    std::string scan_path = arguments.text("table");
+    std::string cdr_path = arguments.has("cdr-table") ? arguments.text("cdr-table") : scan_path;
 
-    sescan::PhaseTable scan_table = sescan::read_phase_table(arguments.text("table"), period_ps, codes, column);
-    sescan::PhaseTable cdr_table = arguments.has("cdr-table")
-        ? sescan::read_phase_table(arguments.text("cdr-table"), period_ps, codes, column)
-        : scan_table;
+    // Every column placed, not only the one read, so that a swapped pair is seen
+    sescan::check_phase_columns(scan_path, period_ps, codes);
+    if (cdr_path != scan_path)
+        sescan::check_phase_columns(cdr_path, period_ps, codes);
+    sescan::PhaseTable scan_table = sescan::read_phase_table(scan_path, period_ps, codes, column);
+    sescan::PhaseTable cdr_table = sescan::read_phase_table(cdr_path, period_ps, codes, cdr_column);
     std::vector<sescan::ScanCount> counts =
-        sescan::read_scan_counts(arguments.text("counts"), arguments.integer("cdr-code", 0));
+        sescan::read_scan_counts(arguments.text("counts"), arguments.integer("cdr-code", 0), codes);
 
     sescan::RobustStatistics result =
         sescan::robust_statistics(sescan::edge_cdf(counts, scan_table, cdr_table));
@@ -207,7 +212,8 @@ int main(int argc, char** argv)
                                           {}));
         } else if (command == "scan") {
             figures = scan(Arguments(argc, argv,
-                                     {"table", "cdr-table", "counts", "codes", "period-ps", "column", "cdr-code"},
+                                     {"table", "cdr-table", "counts", "codes", "period-ps", "column", "cdr-column",
+                                      "cdr-code"},
                                      {}));
         } else if (command == "ber") {
             figures = ber(Arguments(argc, argv,
@@ -221,10 +227,10 @@ int main(int argc, char** argv)
             std::printf("%s = %.9g\n", name.c_str(), value);
         return 0;
     } catch (const UsageError& error) {
-        std::fprintf(stderr, "sescan_measure: %s\n%s", error.what(), usage);
+        std::fprintf(stderr, "error: sescan_measure: %s\n%s", error.what(), usage);
         return 2;
     } catch (const std::exception& error) {
-        std::fprintf(stderr, "sescan_measure: %s\n", error.what());
+        std::fprintf(stderr, "error: sescan_measure: %s\n", error.what());
         return 1;
     }
 }

@@ -32,4 +32,15 @@ private:
 // column 0). Codes 0 to codes-1 must each appear exactly once.
 PhaseTable read_phase_table(const std::string& path, double period_ps, int codes, int column = 1);
 
+// Phase columns come in ck, ckb pairs, one pair an interpolator, and the
+// pairs alternate between the in-phase and the quadrature interpolators
+// (d_ck d_ckb e_ck e_ckb s_ck s_ckb sq_ck sq_ckb). Column n is placed
+// (n - 1) % 2 half periods plus (n - 1) / 2 % 2 quarter periods after column 1.
+double column_place_ps(int column, double period_ps);
+
+// Every column of the table within 45 degrees of its place after column 1.
+// A swap of two columns with the same place, or within the only pair of a
+// two-column table, cannot be seen this way.
+void check_phase_columns(const std::string& path, double period_ps, int codes);
+
 }  // namespace sescan

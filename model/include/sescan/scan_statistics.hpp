@@ -25,8 +25,9 @@ struct ScanCount {
 };
 
 // Rows of "offset seen total [code:count ...]". A row without code counts
-// was taken with the CDR parked at default_cdr_code.
-std::vector<ScanCount> read_scan_counts(const std::string& path, long default_cdr_code = 0);
+// was taken with the CDR parked at default_cdr_code. Every CDR code must lie
+// in 0 to codes - 1.
+std::vector<ScanCount> read_scan_counts(const std::string& path, long default_cdr_code = 0, int codes = 64);
 
 // Mean over the visited CDR codes c, weighted by their counts, of
 // scan.time_ps(c + offset) - cdr.time_ps(c).
