@@ -34,8 +34,15 @@ model_test(dac_reach_table "dac_reach_up_mv = 239\\.4[0-9]*\ndac_reach_down_mv =
 # At +200 ppm the clocks must move 0.1024 code a word earlier, at -200 ppm
 # later, within the SJ and dither of a short run
 model_test(jtol
-    "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.(09[5-9]|10[0-9])[0-9]*\njtol_plus_logic_prbs_errors = 0\njtol_plus_logic_prbs_bits = [1-9][0-9]*\n.*jtol_minus_drift_code_per_word = 0\\.(09[5-9]|10[0-9])[0-9]*\njtol_minus_logic_prbs_errors = 0\njtol_minus_logic_prbs_bits = [1-9][0-9]*\njtol_errors = 0\njtol_bits = 100000\n"
+    "jtol_plus_errors = 0\n.*jtol_plus_drift_code_per_word = -0\\.(09[5-9]|10[0-9])[0-9]*\njtol_plus_logic_prbs_errors = 0\njtol_plus_logic_prbs_bits = [1-9][0-9]*\njtol_plus_logic_prbs_unchecked_bits = 0\n.*jtol_minus_drift_code_per_word = 0\\.(09[5-9]|10[0-9])[0-9]*\njtol_minus_logic_prbs_errors = 0\njtol_minus_logic_prbs_bits = [1-9][0-9]*\njtol_minus_logic_prbs_unchecked_bits = 0\njtol_sj_uipp = 0\\.5\njtol_sj_mhz = 1\njtol_errors = 0\njtol_bits = 100000\n"
     jtol lane.param --bits 100000)
+
+# At 0.75 UIpp and 3 MHz the recovered clock slips at -200 ppm. The lane's
+# check, which takes the nearest source bit, counts hundreds of errors, the
+# logic's checker tens of thousands, and jtol_errors takes the larger count.
+model_test(jtol_slip
+    "jtol_minus_errors = [1-9][0-9]?[0-9]?\n.*jtol_minus_logic_prbs_errors = [1-9][0-9][0-9][0-9][0-9]+\n.*jtol_sj_uipp = 0\\.75\njtol_sj_mhz = 3\njtol_errors = [1-9][0-9][0-9][0-9][0-9]+\n"
+    jtol lane.param --bits 200000 --sj-uipp 0.75 --sj-mhz 3)
 
 # The logic's PRBS31 checker agrees with the source bit for bit
 model_test(jtol_prbs31 "jtol_plus_logic_prbs_errors = 0\njtol_plus_logic_prbs_bits = [1-9][0-9]*\n"
@@ -63,3 +70,6 @@ model_failure(missing_file train no_such.param)
 model_failure(bad_pattern train lane.param --pattern 9)
 model_failure(two_files train lane.param lane.param)
 model_failure(unknown_command lock lane.param)
+model_failure(jtol_negative_amplitude jtol lane.param --sj-uipp -0.1)
+model_failure(jtol_zero_frequency jtol lane.param --sj-mhz 0)
+model_failure(jtol_bad_frequency jtol lane.param --sj-mhz 1x)

@@ -25,7 +25,8 @@ const char* const usage =
     "usage:\n"
     "  sescan_model train PARAMETERS [--trace FILE] [--seed N] [--pattern 7|31] [--ppm X]\n"
     "               [--sj-uipp X] [--sj-mhz X] [--rj-ui X] [--delay-ps X]\n"
-    "  sescan_model jtol PARAMETERS [--seed N] [--pattern 7|31] [--bits N]\n"
+    "  sescan_model jtol PARAMETERS [--seed N] [--pattern 7|31] [--bits N] [--sj-uipp X]\n"
+    "               [--sj-mhz X]\n"
     "  sescan_model scan PARAMETERS [--seed N] [--pattern 7|31] [--window-log2 N]\n"
     "  sescan_model amplitude PARAMETERS [--seed N] [--pattern 7|31] [--window-log2 N]\n"
     "  sescan_model dac_reach PARAMETERS\n"
@@ -196,15 +197,31 @@ Figures command_train(const Arguments& arguments)
 // jtol
 // ----------------------------------------------------------------------------
 
+// A 32-bit counter of the logic, high half latched by the read of the low half
+long read_counter(Link& link, int low_address)
+{
+    long low = link.read_register(low_address);
+    long high = link.read_register(low_address + 1);
+    return (high << 16) | low;
+}
+
 Figures command_jtol(const Arguments& arguments)
 {
     Setup setup = make_setup(arguments);
     const long bits = arguments.integer("bits", 1000000);
     if (bits < 1)
         throw UsageError("--bits must be positive");
-    setup.source.sj_uipp = 0.5;
-    setup.source.sj_frequency_hz = 1e6;
+    setup.source.sj_uipp = arguments.number("sj-uipp", 0.5);
+    setup.source.sj_frequency_hz = arguments.number("sj-mhz", 1.0) * 1e6;
+    if (!(setup.source.sj_uipp >= 0.0) || !std::isfinite(setup.source.sj_uipp))
+        throw UsageError("--sj-uipp must not be negative");
+    if (!(setup.source.sj_frequency_hz > 0.0) || !std::isfinite(setup.source.sj_frequency_hz))
+        throw UsageError("--sj-mhz must be positive");
     setup.source.rj_ui_rms = 0.02;
+
+    // Words that the checker spends hunting after the clear, with a PRBS31
+    // switch, and the pipeline between the lane and its counters
+    const long unchecked_allowance = 256;
 
     Figures figures;
     std::vector<sescan::JitterRun> runs;
@@ -227,10 +244,16 @@ Figures command_jtol(const Arguments& arguments)
         link.lane().check_data(false);
         const double drift = static_cast<double>(link.lane().cdr_code_unwrapped() - first_code) /
                              (static_cast<double>(link.cycles() - first_cycle) / 2);
-        int logic_errors = link.read_register(sescan::reg::prbs_errors_low);
-        logic_errors |= link.read_register(sescan::reg::prbs_errors_low + 1) << 16;
-        int logic_bits = link.read_register(sescan::reg::prbs_bits_low);
-        logic_bits |= link.read_register(sescan::reg::prbs_bits_low + 1) << 16;
+        const long logic_errors = read_counter(link, sescan::reg::prbs_errors_low);
+        const long logic_bits = read_counter(link, sescan::reg::prbs_bits_low);
+
+        // The lane's check takes the source bit nearest each decision, so it
+        // cannot see a slip of the recovered clock by a whole UI. The logic's
+        // checker sees it as a run of errors, and bits it did not check
+        // while out of sync count as errors too.
+        const long unchecked = std::max(0L, check.bits - logic_bits);
+        const long logic_count = logic_errors + std::max(0L, unchecked - unchecked_allowance);
+        const long errors = std::max(check.errors, logic_count);
 
         double run_peak = check.peak_phase_error_ps / setup.parameters.ui_ps;
         figures.emplace_back(name + "errors", static_cast<double>(check.errors));
@@ -244,9 +267,12 @@ Figures command_jtol(const Arguments& arguments)
         figures.emplace_back(name + "drift_code_per_word", drift);
         figures.emplace_back(name + "logic_prbs_errors", static_cast<double>(logic_errors));
         figures.emplace_back(name + "logic_prbs_bits", static_cast<double>(logic_bits));
-        runs.push_back({check.errors, check.bits, run_peak});
+        figures.emplace_back(name + "logic_prbs_unchecked_bits", static_cast<double>(unchecked));
+        runs.push_back({errors, check.bits, run_peak});
     }
     sescan::JitterRun summary = sescan::jitter_summary(runs);
+    figures.emplace_back("jtol_sj_uipp", setup.source.sj_uipp);
+    figures.emplace_back("jtol_sj_mhz", setup.source.sj_frequency_hz * 1e-6);
     figures.emplace_back("jtol_errors", static_cast<double>(summary.errors));
     figures.emplace_back("jtol_bits", static_cast<double>(summary.bits));
     figures.emplace_back("jtol_peak_phase_error_ui", summary.peak_phase_error_ui);
@@ -572,7 +598,7 @@ int main(int argc, char** argv)
             figures = command_train(Arguments(
                 argc, argv, {"trace", "seed", "pattern", "ppm", "sj-uipp", "sj-mhz", "rj-ui", "delay-ps"}, {}));
         } else if (command == "jtol") {
-            figures = command_jtol(Arguments(argc, argv, {"seed", "pattern", "bits"}, {}));
+            figures = command_jtol(Arguments(argc, argv, {"seed", "pattern", "bits", "sj-uipp", "sj-mhz"}, {}));
         } else if (command == "scan") {
             figures = command_scan(Arguments(argc, argv, {"seed", "pattern", "window-log2"}, {}));
         } else if (command == "amplitude") {
