@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model ami ami-tables touchstone test layout extracted check lane bench logic flow model-rate pi-spacing deser-sweep crossed ibis plots datasheet clean
+.PHONY: all model ami ami-tables touchstone test layout extracted check lane bench logic flow model-rate pi-spacing deser-sweep crossed ibis jtol plots datasheet clean
 
 all: model
 
@@ -132,6 +132,16 @@ CROSSED ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
 crossed: model extracted
 	signoff sim sweeps/crossed.toml frontend ctle pi slicer resolve dac deser model \
 	    --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
+
+# jitter tolerance of the link model from 100 kHz to 50 MHz at tt, ss and ff,
+# from each corner's lane.param of the model bench (signoff sim signoff/lane.toml
+# model --corner CORNER); results recorded in doc/jtol.rst
+JTOL_RUN  ?= $(BUILD)/signoff/lane.sim.model/spec/model
+JTOL_JOBS ?= 2
+jtol: model
+	$(PYTHON) scripts/jtol_sweep.py --tool $(BUILD)/model/sescan_model --run $(JTOL_RUN) \
+	    --out $(BUILD)/jtol --jobs $(JTOL_JOBS)
+	$(PYTHON) scripts/plot_jtol.py $(BUILD)/jtol/jtol_curve.txt --output doc/plots/jtol.png
 
 # IBIS receiver model from the pad sweeps at tt, ss and ff
 ibis:
