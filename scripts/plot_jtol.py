@@ -56,6 +56,7 @@ def main():
         return 1
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     figure, axes = plt.subplots(figsize=(6, 3.8))
     markers = {"tt": "o", "ss": "v", "ff": "^"}
@@ -75,6 +76,11 @@ def main():
               label="specification")
     axes.set_xscale("log")
     axes.set_yscale("log")
+    axes.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50])
+    axes.set_yticks([0.3, 0.4, 0.5, 0.7, 1, 1.5, 2, 3, 4])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.minorticks_off()
     axes.set_xlabel("sinusoidal jitter frequency (MHz)")
     axes.set_ylabel("tolerated amplitude (UIpp)")
     axes.set_title(arguments.title, fontsize=9)
