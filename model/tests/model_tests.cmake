@@ -73,3 +73,36 @@ model_failure(unknown_command lock lane.param)
 model_failure(jtol_negative_amplitude jtol lane.param --sj-uipp -0.1)
 model_failure(jtol_zero_frequency jtol lane.param --sj-mhz 0)
 model_failure(jtol_bad_frequency jtol lane.param --sj-mhz 1x)
+
+# ----------------------------------------------------------------------------
+# Jitter tolerance sweep and plot
+# ----------------------------------------------------------------------------
+find_program(SESCAN_PYTHON NAMES python3 REQUIRED)
+set(SESCAN_SCRIPTS ${CMAKE_CURRENT_SOURCE_DIR}/../scripts)
+file(COPY ${SESCAN_CASES}/lane.param ${SESCAN_CASES}/lane_pulse.txt ${SESCAN_CASES}/lane_phase.txt
+     DESTINATION ${CMAKE_CURRENT_BINARY_DIR}/jtol_run/tt)
+
+# The hand-made lane at 10 MHz: last pass and first failure of the search,
+# and no pass among the three points above it
+add_test(NAME jtol_sweep
+         COMMAND ${SESCAN_PYTHON} ${SESCAN_SCRIPTS}/jtol_sweep.py --tool $<TARGET_FILE:sescan_model>
+                 --run ${CMAKE_CURRENT_BINARY_DIR}/jtol_run --out ${CMAKE_CURRENT_BINARY_DIR}/jtol_out
+                 --corners tt --frequencies 10 --jobs 1)
+set_tests_properties(jtol_sweep PROPERTIES PASS_REGULAR_EXPRESSION "\ntt 10 0\\.6281 0\\.6375 errors [0-9.]+ 11 0\n")
+
+function(script_failure name message)
+    string(REPLACE ";" "|" arguments "${ARGN}")
+    add_test(NAME ${name}
+             COMMAND ${CMAKE_COMMAND} -DTOOL=${SESCAN_PYTHON} "-DARGUMENTS=${arguments}" "-DMESSAGE=${message}"
+                     -P ${CMAKE_CURRENT_SOURCE_DIR}/tests/expect_failure.cmake
+             WORKING_DIRECTORY ${SESCAN_CASES})
+endfunction()
+
+script_failure(jtol_sweep_no_parameters "^error: jtol_sweep: .*/ss/lane\\.param does not exist"
+    ${SESCAN_SCRIPTS}/jtol_sweep.py --tool $<TARGET_FILE:sescan_model> --run ${CMAKE_CURRENT_BINARY_DIR}/jtol_run
+    --out ${CMAKE_CURRENT_BINARY_DIR}/jtol_none --corners tt,ss)
+script_failure(jtol_sweep_three_jobs "^error: jtol_sweep: --jobs must be 1 or 2"
+    ${SESCAN_SCRIPTS}/jtol_sweep.py --tool $<TARGET_FILE:sescan_model> --run ${CMAKE_CURRENT_BINARY_DIR}/jtol_run
+    --out ${CMAKE_CURRENT_BINARY_DIR}/jtol_none --jobs 3)
+script_failure(plot_jtol_short_line "^error: plot_jtol: jtol_curve_short\\.txt:2: needs 8 fields, has 7"
+    ${SESCAN_SCRIPTS}/plot_jtol.py jtol_curve_short.txt --output ${CMAKE_CURRENT_BINARY_DIR}/jtol_short.png)
