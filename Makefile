@@ -134,8 +134,9 @@ crossed: model extracted
 	    --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
 
 # jitter tolerance of the link model from 100 kHz to 50 MHz at tt, ss and ff,
-# from each corner's lane.param of the model bench (signoff sim signoff/lane.toml
-# model --corner CORNER); results recorded in doc/jtol.rst
+# from each corner's lane.param of the model bench. One run of signoff sim
+# signoff/lane.toml model --corner tt,ss,ff leaves all three in JTOL_RUN, and
+# each further run empties it. Results recorded in doc/jtol.rst.
 JTOL_RUN  ?= $(BUILD)/signoff/lane.sim.model/spec/model
 JTOL_JOBS ?= 2
 jtol: model

@@ -43,7 +43,7 @@ def run_point(tool, parameters, frequency_mhz, amplitude_uipp):
     done = subprocess.run(command, capture_output=True, text=True)
     point = {"frequency_mhz": frequency_mhz, "amplitude_uipp": amplitude_uipp}
     if done.returncode != 0:
-        # Losing lock under the jitter is a result; anything else stops the sweep
+        # A lane that does not reach run fails the point, and any other failure stops the sweep
         if "did not reach run" in done.stderr:
             point.update(passed=False, kind="no lock", errors=-1, peak_ui=float("nan"))
             return point

@@ -219,8 +219,8 @@ Figures command_jtol(const Arguments& arguments)
         throw UsageError("--sj-mhz must be positive");
     setup.source.rj_ui_rms = 0.02;
 
-    // Words that the checker spends hunting after the clear, with a PRBS31
-    // switch, and the pipeline between the lane and its counters
+    // Bits left unchecked by the pipeline to the counters and by the hunt
+    // after a switch to PRBS31 (64 on the hand-made lane)
     const long unchecked_allowance = 256;
 
     Figures figures;
