@@ -90,7 +90,9 @@ under SJ does not fall monotonically with amplitude and the points marked
 passed at any frequency from 1 MHz up.
 
 The curve is drawn in ``doc/plots/jtol.png``, on which a circle marks the
-points limited by lock.
+points limited by lock. The plot was redrawn from the same curve file by
+``scripts/plot_jtol.py`` of commit 3b0c90f, which only changed its axis
+labels.
 
 3. Hand-made lane
 -----------------
