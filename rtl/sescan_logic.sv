@@ -69,7 +69,9 @@ module sescan_logic (
 
     logic [5:0]  scan_offset;
     logic [6:0]  scan_dac;
-    logic        scan_busy, scan_done;
+    logic        scan_busy, scan_done, scan_failed;
+    logic [2:0]  scan_flags;
+    logic [12:0] scan_histogram [7];
     logic [15:0] scan_count [4];
     logic [5:0]  scan_code_start;
     logic [15:0] scan_excursion_min, scan_excursion_max;
@@ -222,11 +224,11 @@ module sescan_logic (
         .scan_request    (scan_request),
         .cal_timeout     (cal_timeout),
         .lock_timeout    (lock_timeout),
-        .scan_timeout    (scan_timeout),
         .cal_busy        (cal_busy),
         .cal_failed      (cal_failed),
         .cal_fail_slicer (cal_fail_slicer),
         .locked          (locked),
+        .scan_failed     (scan_failed),
         .phase           (phase),
         .cal_start       (cal_start),
         .cal_abort       (cal_abort),
@@ -270,6 +272,7 @@ module sescan_logic (
         .dac_request    (scan_dac_request),
         .window_log2    (scan_window),
         .settle         (scan_settle),
+        .timeout        (scan_timeout),
         .d0             (stream[0]),
         .d1             (stream[1]),
         .s              (stream[4]),
@@ -279,13 +282,16 @@ module sescan_logic (
         .sel            (scan_sel),
         .busy           (scan_busy),
         .done           (scan_done),
+        .failed         (scan_failed),
+        .flags          (scan_flags),
         .count_a        (scan_count[0]),
         .count_b        (scan_count[1]),
         .count_c        (scan_count[2]),
         .count_d        (scan_count[3]),
         .code_start     (scan_code_start),
         .excursion_min  (scan_excursion_min),
-        .excursion_max  (scan_excursion_max)
+        .excursion_max  (scan_excursion_max),
+        .histogram      (scan_histogram)
     );
 
     assign dac_code = scan_dac;
@@ -345,7 +351,9 @@ module sescan_logic (
         .scan_count         (scan_count),
         .scan_code_start    (scan_code_start),
         .scan_excursion_min (scan_excursion_min),
-        .scan_excursion_max (scan_excursion_max)
+        .scan_excursion_max (scan_excursion_max),
+        .scan_flags         (scan_flags),
+        .scan_histogram     (scan_histogram)
     );
 
 endmodule

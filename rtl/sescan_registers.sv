@@ -57,7 +57,9 @@ module sescan_registers (
     input  logic [15:0] scan_count [4],
     input  logic [5:0]  scan_code_start,
     input  logic [15:0] scan_excursion_min,
-    input  logic [15:0] scan_excursion_max
+    input  logic [15:0] scan_excursion_max,
+    input  logic [2:0]  scan_flags,
+    input  logic [12:0] scan_histogram [7]
 );
 
     // ------------------------------------------------------------------------
@@ -88,7 +90,9 @@ module sescan_registers (
     localparam logic [5:0] ScanCodeStart   = 6'h2b;
     localparam logic [5:0] ScanExcursionLo = 6'h2c;
     localparam logic [5:0] ScanExcursionHi = 6'h2d;
-    localparam logic [5:0] Last            = 6'h2d;
+    localparam logic [5:0] ScanStatus      = 6'h2e;
+    localparam logic [5:0] ScanBinFirst    = 6'h2f;
+    localparam logic [5:0] Last            = 6'h35;
 
     localparam logic [15:0] IdValue = 16'h5e5c;
 
@@ -98,9 +102,11 @@ module sescan_registers (
     logic [15:0] read_value;
     logic        write_control;
     logic        write_scan_control;
+    logic        write_code;
 
     assign write_control      = reg_we && reg_addr == Control;
     assign write_scan_control = reg_we && reg_addr == ScanControl;
+    assign write_code         = reg_we && reg_addr == CdrCode;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -141,6 +147,11 @@ module sescan_registers (
                 if (reg_wdata[6]) address_error <= 1'b0;
             end
 
+            // HOLD in a CDR_CODE write holds the loop on the edge that loads
+            // the code, so no vote can move a parked code.
+            if (write_code && reg_wdata[15])
+                loop_hold <= 1'b1;
+
             if (reg_we)
                 case (reg_addr)
                     CalTimeout:  cal_timeout  <= reg_wdata;
@@ -162,7 +173,7 @@ module sescan_registers (
         end
     end
 
-    assign code_load   = reg_we && reg_addr == CdrCode;
+    assign code_load   = write_code;
     assign trim_write  = reg_we && reg_addr >= TrimFirst && reg_addr < TrimFirst + 6'd5;
     assign trim_slicer = 3'(reg_addr - TrimFirst);
 
@@ -174,7 +185,7 @@ module sescan_registers (
         case (reg_addr)
             Id:              read_value = IdValue;
             Control:         read_value = {11'd0, prbs31, loop_hold, skip_cal, scan_request, 1'b0};
-            Status:          read_value = {1'b0, address_error, scan_done && !scan_start,
+            Status:          read_value = {scan_flags != '0 && !scan_start, address_error, scan_done && !scan_start,
                                            scan_busy || scan_start, prbs_synced,
                                            fail_slicer, fail_cause, cal_failed, locked, phase};
             CalTimeout:      read_value = cal_timeout;
@@ -182,7 +193,7 @@ module sescan_registers (
             ScanTimeout:     read_value = scan_timeout;
             CalConfig:       read_value = {8'd0, cal_settle, cal_window};
             LockConfig:      read_value = {8'd0, lock_shift, lock_window};
-            CdrCode:         read_value = {2'd0, scan_code, 2'd0, cdr_code};
+            CdrCode:         read_value = {loop_hold, 1'b0, scan_code, 2'd0, cdr_code};
             CdrFrequency:    read_value = {{2{frequency[13]}}, frequency};
             LockEarly:       read_value = lock_early;
             LockLate:        read_value = lock_late;
@@ -196,6 +207,7 @@ module sescan_registers (
             ScanCodeStart:   read_value = {10'd0, scan_code_start};
             ScanExcursionLo: read_value = scan_excursion_min;
             ScanExcursionHi: read_value = scan_excursion_max;
+            ScanStatus:      read_value = {13'd0, scan_flags};
             // The register blocks are ORed, not chained as priority selects,
             // because their addresses never overlap and a chain of 24 selects
             // filled the word clock at the slow corner.
@@ -208,6 +220,8 @@ module sescan_registers (
                 end
                 for (int n = 0; n < 4; n++)
                     read_value |= {16{reg_addr == ScanCountFirst + 6'(n)}} & scan_count[n];
+                for (int b = 0; b < 7; b++)
+                    read_value |= {16{reg_addr == ScanBinFirst + 6'(b)}} & {3'd0, scan_histogram[b]};
             end
         endcase
     end

@@ -12,6 +12,7 @@ module sescan_scan (
     input  logic [6:0]  dac_request,
     input  logic [3:0]  window_log2,
     input  logic [3:0]  settle,
+    input  logic [15:0] timeout,
     input  logic [7:0]  d0,
     input  logic [7:0]  d1,
     input  logic [7:0]  s,
@@ -21,17 +22,25 @@ module sescan_scan (
     output logic [2:0]  sel,
     output logic        busy,
     output logic        done,
+    output logic        failed,
+    output logic [2:0]  flags,
     output logic [15:0] count_a,
     output logic [15:0] count_b,
     output logic [15:0] count_c,
     output logic [15:0] count_d,
     output logic [5:0]  code_start,
     output logic [15:0] excursion_min,
-    output logic [15:0] excursion_max
+    output logic [15:0] excursion_max,
+    output logic [12:0] histogram [7]
 );
 
     localparam logic [4:0] Pipeline = 5'd4;
     localparam logic [6:0] DacZero  = 7'd64;
+    localparam logic [3:0] SettleMin = 4'd4;
+
+    localparam int FlagTimeout      = 0;
+    localparam int FlagStartOutside = 1;
+    localparam int FlagSettleFloor  = 2;
 
     typedef enum logic [1:0] {Idle, Wait, Settle, Count} state_t;
 
@@ -39,6 +48,12 @@ module sescan_scan (
     logic        mode_amplitude;
     logic [12:0] timer;
     logic [12:0] window_last;
+    logic [3:0]  window_held;
+    logic [3:0]  settle_held;
+    logic [19:0] time_left;
+    logic        time_limited;
+    logic        expired;
+    logic [2:0]  bin;
     logic [7:0]  d0_last, d1_last, s_last;
     logic [5:0]  code_last;
     logic [5:0]  code_step;
@@ -53,7 +68,7 @@ module sescan_scan (
     sescan_window window (
         .clk100   (clk100),
         .rst100_n (rst100_n),
-        .log2     (window_log2),
+        .log2     (window_held),
         /* verilator lint_off PINCONNECTEMPTY */
         // the scan needs only the last word of a window
         .words    (),
@@ -114,9 +129,29 @@ module sescan_scan (
                      && $signed({2'b00, below_max[5:0]}) - $signed({{2{code_step[5]}}, code_step}) < 8'sd0;
 
     // ------------------------------------------------------------------------
+    // Code histogram
+    // ------------------------------------------------------------------------
+    // Each counted word adds one to the bin of the code it followed, relative
+    // to the start code: bins 0 to 6 hold -3 or less, -2 to +2, +3 or more.
+    always_comb begin
+        if ($signed(position) <= -16'sd3)     bin = 3'd0;
+        else if ($signed(position) >= 16'sd3) bin = 3'd6;
+        else                                  bin = 3'(position[2:0] + 3'd3);
+    end
+
+    // ------------------------------------------------------------------------
+    // Count time-out
+    // ------------------------------------------------------------------------
+    // SCAN_TIMEOUT is in units of 16 words, latched at START, and times the
+    // whole count from START to its last word. Zero turns it off.
+    assign expired = time_limited && time_left == '0;
+
+    // ------------------------------------------------------------------------
     // Control
     // ------------------------------------------------------------------------
     // A window of at most 2^12 words holds 32768 bits, so no count can wrap.
+    // The window and settle settings are latched at START, so a write during
+    // a count cannot move its end past the timer.
     always_ff @(posedge clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
             state          <= Idle;
@@ -126,6 +161,12 @@ module sescan_scan (
             dac            <= DacZero;
             busy           <= 1'b0;
             done           <= 1'b0;
+            failed         <= 1'b0;
+            flags          <= '0;
+            window_held    <= 4'd8;
+            settle_held    <= SettleMin;
+            time_left      <= '0;
+            time_limited   <= 1'b0;
             d0_last        <= '0;
             d1_last        <= '0;
             s_last         <= '0;
@@ -140,23 +181,51 @@ module sescan_scan (
             code_start     <= '0;
             excursion_min  <= '0;
             excursion_max  <= '0;
+            for (int b = 0; b < 7; b++) histogram[b] <= '0;
         end else begin
+            failed    <= 1'b0;
             d0_last   <= d0;
             d1_last   <= d1;
             s_last    <= s;
             code_last <= cdr_code;
 
+            if (busy && !expired)
+                time_left <= time_left - 20'd1;
+
+            // A start outside SCAN is answered at once with DONE and its flag,
+            // so a host that polls for DONE is not left waiting. Leaving SCAN
+            // clears DONE, unless the count ended on its time-out.
             if (!in_scan) begin
                 state  <= Idle;
                 offset <= '0;
                 dac    <= DacZero;
                 busy   <= 1'b0;
+                if (start) begin
+                    done  <= 1'b1;
+                    flags <= 3'b1 << FlagStartOutside;
+                end else if (!flags[FlagTimeout] && !flags[FlagStartOutside]) begin
+                    done <= 1'b0;
+                end
+            end else if (busy && expired) begin
+                state  <= Idle;
+                offset <= '0;
+                dac    <= DacZero;
+                busy   <= 1'b0;
+                done   <= 1'b1;
+                failed <= 1'b1;
+                flags[FlagTimeout] <= 1'b1;
             end else begin
                 case (state)
                     Idle: if (start) begin
-                        state <= Wait;
-                        busy  <= 1'b1;
-                        done  <= 1'b0;
+                        state        <= Wait;
+                        busy         <= 1'b1;
+                        done         <= 1'b0;
+                        window_held  <= window_log2;
+                        settle_held  <= settle < SettleMin ? SettleMin : settle;
+                        flags        <= '0;
+                        flags[FlagSettleFloor] <= settle < SettleMin;
+                        time_left    <= {timeout, 4'd0};
+                        time_limited <= timeout != '0;
                     end
 
                     Wait: if (ready) begin
@@ -169,7 +238,7 @@ module sescan_scan (
 
                     Settle: begin
                         timer <= timer + 13'd1;
-                        if (timer[4:0] == {1'b0, settle} + Pipeline) begin
+                        if (timer[4:0] == {1'b0, settle_held} + Pipeline) begin
                             state         <= Count;
                             timer         <= '0;
                             count_a       <= '0;
@@ -182,6 +251,7 @@ module sescan_scan (
                             below_max     <= '0;
                             excursion_min <= '0;
                             excursion_max <= '0;
+                            for (int b = 0; b < 7; b++) histogram[b] <= '0;
                         end
                     end
 
@@ -192,6 +262,7 @@ module sescan_scan (
                         count_c  <= count_c + {12'd0, add_c};
                         count_d  <= count_d + {12'd0, add_d};
                         position <= position_next;
+                        histogram[bin] <= histogram[bin] + 13'd1;
 
                         if (new_min) begin
                             excursion_min <= position_next;
@@ -213,6 +284,7 @@ module sescan_scan (
                             done  <= 1'b1;
                         end
                     end
+
                 endcase
             end
         end

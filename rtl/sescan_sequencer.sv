@@ -9,11 +9,11 @@ module sescan_sequencer (
     input  logic        scan_request,
     input  logic [15:0] cal_timeout,
     input  logic [15:0] lock_timeout,
-    input  logic [15:0] scan_timeout,
     input  logic        cal_busy,
     input  logic        cal_failed,
     input  logic [2:0]  cal_fail_slicer,
     input  logic        locked,
+    input  logic        scan_failed,
     output logic [2:0]  phase,
     output logic        cal_start,
     output logic        cal_abort,
@@ -37,7 +37,6 @@ module sescan_sequencer (
     localparam logic [2:0] CauseCalTimeout  = 3'd1;
     localparam logic [2:0] CauseCalFail     = 3'd2;
     localparam logic [2:0] CauseLockTimeout = 3'd3;
-    localparam logic [2:0] CauseScanTimeout = 3'd4;
 
     // The scan pair's tails load the lane's bias when scan_en rises, so no
     // count starts until 5 words (50 ns) have passed at the slicers, plus the
@@ -46,6 +45,7 @@ module sescan_sequencer (
 
     logic        pending;
     logic        cal_started;
+    logic        scan_barred;
     logic [3:0]  scan_age;
     logic [19:0] elapsed;
     logic [15:0] limit;
@@ -54,12 +54,12 @@ module sescan_sequencer (
     // ------------------------------------------------------------------------
     // Time-out
     // ------------------------------------------------------------------------
-    // Limits are in units of 16 words, and zero turns the time-out off.
+    // Limits are in units of 16 words, and zero turns the time-out off. The
+    // scan controller times its own counts, so a host may stay in SCAN.
     always_comb
         case (phase)
             Cal:     limit = cal_timeout;
             Lock:    limit = lock_timeout;
-            Scan:    limit = scan_timeout;
             default: limit = '0;
         endcase
 
@@ -75,6 +75,7 @@ module sescan_sequencer (
             pending     <= 1'b1;
             cal_started <= 1'b0;
             cal_start   <= 1'b0;
+            scan_barred <= 1'b0;
             elapsed     <= '0;
             scan_age    <= '0;
             fail_cause  <= CauseNone;
@@ -83,6 +84,13 @@ module sescan_sequencer (
             cal_start <= 1'b0;
             elapsed   <= &elapsed ? elapsed : elapsed + 20'd1;
             scan_age  <= !scan_en ? 4'd0 : scan_age == ScanWait ? scan_age : scan_age + 4'd1;
+
+            // A failed count sends the lane back to RUN, where it stays until
+            // the host clears SCAN_REQUEST, so the loop keeps tracking.
+            if (!scan_request)
+                scan_barred <= 1'b0;
+            else if (phase == Scan && scan_failed)
+                scan_barred <= 1'b1;
 
             if (restart || pending) begin
                 phase       <= skip_cal ? Lock : Cal;
@@ -126,17 +134,14 @@ module sescan_sequencer (
                     end
 
                     Scan: begin
-                        if (!scan_request) begin
+                        if (!scan_request || scan_failed) begin
                             phase   <= Run;
                             elapsed <= '0;
-                        end else if (timed_out) begin
-                            phase      <= Fail;
-                            fail_cause <= CauseScanTimeout;
                         end
                     end
 
                     Run: begin
-                        if (scan_request) begin
+                        if (scan_request && !scan_barred) begin
                             phase   <= Scan;
                             elapsed <= '0;
                         end

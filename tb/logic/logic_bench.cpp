@@ -33,6 +33,8 @@ namespace address {
 constexpr int id                 = 0x00;
 constexpr int control            = 0x01;
 constexpr int status             = 0x02;
+constexpr int scan_timeout       = 0x05;
+constexpr int cdr_code           = 0x08;
 constexpr int cdr_frequency      = 0x09;
 constexpr int trim_first         = 0x0c;
 constexpr int prbs_errors_low    = 0x20;
@@ -43,13 +45,17 @@ constexpr int scan_control       = 0x24;
 constexpr int scan_offset        = 0x25;
 constexpr int scan_dac           = 0x26;
 constexpr int scan_count_first   = 0x27;
+constexpr int scan_code_start    = 0x2b;
 constexpr int scan_excursion_min = 0x2c;
 constexpr int scan_excursion_max = 0x2d;
+constexpr int scan_status        = 0x2e;
+constexpr int scan_bin_first     = 0x2f;
 }  // namespace address
 
 namespace control {
 constexpr int start        = 1 << 0;
 constexpr int scan_request = 1 << 1;
+constexpr int loop_hold    = 1 << 3;
 constexpr int prbs31       = 1 << 4;
 constexpr int prbs_clear   = 1 << 5;
 }  // namespace control
@@ -69,6 +75,15 @@ constexpr int fail_cause_lock     = 3;
 constexpr int scan_start          = 1 << 0;
 constexpr int scan_amplitude      = 1 << 1;
 constexpr int scan_default_settle = 4;
+constexpr int scan_settle_floor   = 4;
+constexpr int scan_bins           = 7;  // codes -3 or less, -2 to +2, +3 or more
+constexpr int code_hold           = 1 << 15;
+
+namespace scan_flag {
+constexpr int timeout       = 1 << 0;
+constexpr int start_outside = 1 << 1;
+constexpr int settle_floor  = 1 << 2;
+}  // namespace scan_flag
 
 struct Status {
     int  phase;
@@ -79,6 +94,7 @@ struct Status {
     bool prbs_sync;
     bool scan_busy;
     bool scan_done;
+    bool scan_error;
 };
 
 Status decode_status(int value)
@@ -92,6 +108,7 @@ Status decode_status(int value)
     status.prbs_sync   = (value >> 11) & 1;
     status.scan_busy   = (value >> 12) & 1;
     status.scan_done   = (value >> 13) & 1;
+    status.scan_error  = (value >> 15) & 1;
     return status;
 }
 
@@ -379,6 +396,14 @@ public:
         for (int n = 0; n < 4; ++n)
             counts[static_cast<std::size_t>(n)] = loop_->read_register(address::scan_count_first + n);
         return counts;
+    }
+
+    std::array<int, scan_bins> scan_histogram()
+    {
+        std::array<int, scan_bins> bins{};
+        for (int bin = 0; bin < scan_bins; ++bin)
+            bins[static_cast<std::size_t>(bin)] = loop_->read_register(address::scan_bin_first + bin);
+        return bins;
     }
 
     bool wait_scan_done(long limit)
@@ -939,6 +964,7 @@ struct ScanOutcome {
     long scan_enable_frame = -1;            // first frame sampled with scan_en high in SCAN
     std::array<long, 2> dac_frame{{-1, -1}};  // first frame sampled at each count's DAC code
     std::array<std::array<int, 4>, 2> counts{};
+    std::array<int, 2> scan_status{{-1, -1}};
     bool dac_held = true;                   // dac_code still from the change to the count's end
 };
 
@@ -967,6 +993,7 @@ ScanOutcome scan_trial(const Setup& setup, const ScanPlan& plan, long from, long
         if (!trial.wait_scan_done(1024))
             return outcome;
         outcome.counts[count] = trial.scan_counts();
+        outcome.scan_status[count] = loop.read_register(address::scan_status);
     }
     trial.record(false);
 
@@ -1073,6 +1100,330 @@ void case_scan_waits(const Setup& setup, Case& result)
                         wait.first_counted));
 }
 
+// ============================================================================
+// Scan count time-out on a live link
+// ============================================================================
+// A count that outlasts SCAN_TIMEOUT must end with DONE and its flag and send
+// the lane back to RUN with the loop tracking, while a host that only stays
+// in SCAN is left alone.
+void case_scan_timeout(const Setup& setup, Case& result)
+{
+    constexpr int  timeout_units = 8;
+    constexpr long timeout_words = 16 * timeout_units;
+    constexpr long after_words   = 2048;
+    constexpr double drift = 200e-6 * 16 * sescan::pi_codes / 2;  // codes a word at 200 ppm
+
+    Trial trial(setup.parameters, setup.source(7, 200.0), setup.seed);
+    Loop& loop = trial.loop();
+    bool up = is_bring_up_order(trial.bring_up());
+    trial.run_words(2048);
+    bool synced = trial.run_until([&] { return trial.status().prbs_sync; }, 256);
+    result.check("locked", up && loop.locked() && synced);
+
+    loop.write_register(address::scan_timeout, timeout_units);
+    loop.write_register(address::control, control::prbs_clear);
+
+    // A stay without a count outlasts the time-out
+    loop.write_register(address::control, control::scan_request);
+    trial.run_words(4 * timeout_words);
+    Status staying = trial.status();
+    result.check("stay_allowed", staying.phase == phase::scan && !staying.scan_error,
+                 format("phase %d scan_error %d after %ld words in SCAN", staying.phase, staying.scan_error,
+                        4 * timeout_words));
+
+    // A count of 4096 words does not
+    loop.write_register(address::scan_offset, 16);
+    long start = trial.frame();
+    loop.write_register(address::scan_control, scan_control_word(false, 12, scan_default_settle));
+    bool left = trial.run_until([&] { return trial.phase() != phase::scan; }, 2 * (timeout_words + 64));
+    long words = (trial.frame() - start) / 2;
+    result.check("timeout_length", left && words >= timeout_words && words <= timeout_words + 16,
+                 format("count ended %ld words after START for a time-out of %ld", words, timeout_words));
+
+    trial.run_words(4);
+    Status ended = trial.status();
+    int flags = loop.read_register(address::scan_status);
+    result.check("host_told", ended.scan_done && !ended.scan_busy && ended.scan_error && flags == scan_flag::timeout,
+                 format("done %d busy %d scan_error %d SCAN_STATUS 0x%x", ended.scan_done, ended.scan_busy,
+                        ended.scan_error, flags));
+    result.check("back_in_run", ended.phase == phase::run && ended.fail_cause == 0 && !loop.controls().scan_en &&
+                                    loop.controls().dac_code == 64,
+                 format("phase %d cause %d scan_en %d dac_code %d", ended.phase, ended.fail_cause,
+                        loop.controls().scan_en, loop.controls().dac_code));
+
+    // The loop keeps tracking, and SCAN_REQUEST alone does not bring the lane back
+    trial.record(true);
+    trial.run_words(after_words);
+    trial.record(false);
+    long travel = trial.samples().front().cdr_unwrapped - trial.samples().back().cdr_unwrapped;
+    result.check("loop_tracks", travel >= 0.8 * drift * after_words,
+                 format("CDR code moved %ld codes in %ld words", -travel, after_words));
+    bool stayed = true;
+    for (const Sample& sample : trial.samples())
+        stayed = stayed && sample.phase == phase::run && sample.locked;
+    result.check("stays_in_run", stayed, "RUN and locked while SCAN_REQUEST is still set");
+
+    long errors = trial.read32(address::prbs_errors_low, address::prbs_errors_high);
+    long bits = trial.read32(address::prbs_bits_low, address::prbs_bits_high);
+    long checked = 4 * timeout_words + words + after_words;
+    result.check("no_errors", errors == 0 && bits >= 16 * (checked - 16),
+                 format("%ld errors in %ld bits, through the stay, the count and %ld words after", errors, bits,
+                        after_words));
+
+    // Clearing and setting SCAN_REQUEST re-arms the scan
+    loop.write_register(address::control, 0);
+    loop.write_register(address::control, control::scan_request);
+    bool again = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
+    loop.write_register(address::scan_control, scan_control_word(false, 4, scan_default_settle));
+    bool done = trial.wait_scan_done(256);
+    Status next = trial.status();
+    flags = loop.read_register(address::scan_status);
+    result.check("rearmed", again && done && !next.scan_error && flags == 0,
+                 format("scan %d done %d scan_error %d SCAN_STATUS 0x%x", again, done, next.scan_error, flags));
+}
+
+// ============================================================================
+// Settle floor
+// ============================================================================
+// A settle of 0 must run as the floor of 4 words, with the same counts as a
+// settle of 4, and be flagged.
+void case_settle_floor(const Setup& setup, Case& result)
+{
+    ScanPlan floor;
+    floor.settle = scan_settle_floor;
+    ScanPlan bare = floor;
+    bare.settle = 0;
+    ScanOutcome reference = scan_trial(setup, floor, 0, -1, 0);
+    ScanOutcome quick = scan_trial(setup, bare, 0, -1, 0);
+    result.check("scans_run", reference.ok && quick.ok);
+    if (!reference.ok || !quick.ok)
+        return;
+
+    result.check("flagged", quick.scan_status[0] == scan_flag::settle_floor &&
+                                quick.scan_status[1] == scan_flag::settle_floor && reference.scan_status[0] == 0 &&
+                                reference.scan_status[1] == 0,
+                 format("SCAN_STATUS 0x%x and 0x%x at settle 0, 0x%x and 0x%x at settle 4", quick.scan_status[0],
+                        quick.scan_status[1], reference.scan_status[0], reference.scan_status[1]));
+    result.check("same_as_floor", quick.counts == reference.counts && quick.dac_frame == reference.dac_frame,
+                 "counts and DAC changes as with a settle of 4");
+
+    for (int event : {1, 2}) {
+        Wait wait = first_counted_frame(setup, bare, quick, event);
+        std::string name = format("dac_wait_%d", event);
+        result.check(name + "_probe", wait.probe_seen && wait.same_events,
+                     "forced decisions reach the counts, events unchanged");
+        double elapsed = wait.first_counted * frame_ns;
+        result.check(name, wait.measured && elapsed >= dac_settle_words * word_ns,
+                     format("first counted sample %.0f ns after dac_code changed (%ld frames), settle 0", elapsed,
+                            wait.first_counted));
+    }
+}
+
+// ============================================================================
+// START outside SCAN, and DONE on leaving SCAN
+// ============================================================================
+void case_start_outside(const Setup& setup, Case& result)
+{
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    Loop& loop = trial.loop();
+    bool up = is_bring_up_order(trial.bring_up());
+    result.check("locked", up && loop.locked());
+
+    // A finished count, then the host leaves SCAN
+    loop.write_register(address::control, control::scan_request);
+    bool scanning = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
+    loop.write_register(address::scan_control, scan_control_word(false, 6, scan_default_settle));
+    bool done = trial.wait_scan_done(512);
+    Status finished = trial.status();
+    result.check("count_done", scanning && done && !finished.scan_error);
+
+    loop.write_register(address::control, 0);
+    bool running = trial.run_until([&] { return trial.phase() == phase::run; }, 64);
+    trial.run_words(4);
+    Status left = trial.status();
+    result.check("done_cleared", running && !left.scan_done && !left.scan_busy && !left.scan_error,
+                 format("done %d busy %d scan_error %d after leaving SCAN", left.scan_done, left.scan_busy,
+                        left.scan_error));
+
+    // START in RUN
+    loop.write_register(address::scan_offset, 20);
+    loop.write_register(address::scan_dac, 100);
+    loop.write_register(address::scan_control, scan_control_word(false, 6, scan_default_settle));
+    trial.run_words(64);
+    Status refused = trial.status();
+    int flags = loop.read_register(address::scan_status);
+    result.check("flagged", refused.scan_done && !refused.scan_busy && refused.scan_error &&
+                                flags == scan_flag::start_outside,
+                 format("done %d busy %d scan_error %d SCAN_STATUS 0x%x", refused.scan_done, refused.scan_busy,
+                        refused.scan_error, flags));
+    const LaneControls& pins = loop.controls();
+    result.check("lane_untouched", refused.phase == phase::run && !pins.scan_en && pins.dac_code == 64 &&
+                                       pins.scan_code == pins.cdr_code,
+                 format("phase %d scan_en %d dac_code %d scan offset %d", refused.phase, pins.scan_en,
+                        pins.dac_code, wrap_code(pins.scan_code - pins.cdr_code)));
+
+    // The next START in SCAN clears the flag
+    loop.write_register(address::control, control::scan_request);
+    scanning = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
+    loop.write_register(address::scan_dac, 64);
+    loop.write_register(address::scan_control, scan_control_word(false, 6, scan_default_settle));
+    done = trial.wait_scan_done(512);
+    Status cleared = trial.status();
+    flags = loop.read_register(address::scan_status);
+    result.check("cleared_by_start", scanning && done && !cleared.scan_error && flags == 0,
+                 format("done %d scan_error %d SCAN_STATUS 0x%x", done, cleared.scan_error, flags));
+}
+
+// ============================================================================
+// Window shortened during a count
+// ============================================================================
+void case_window_shortened(const Setup& setup, Case& result)
+{
+    constexpr int  window_log2 = 12;
+    constexpr long window = 1L << window_log2;
+    Trial trial(setup.parameters, setup.source(7), setup.seed);
+    Loop& loop = trial.loop();
+    bool up = is_bring_up_order(trial.bring_up());
+    loop.write_register(address::control, control::scan_request);
+    bool scanning = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
+    result.check("scan_phase", up && scanning);
+
+    loop.write_register(address::scan_offset, 4);
+    long start = trial.frame();
+    loop.write_register(address::scan_control, scan_control_word(false, window_log2, scan_default_settle));
+    trial.run_words(256);
+    loop.write_register(address::scan_control, (4 << 2) | (scan_default_settle << 6));
+    bool done = trial.wait_scan_done(4 * window);
+    long words = (trial.frame() - start) / 2;
+    result.check("window_held", done && words >= window && words <= window + 64,
+                 format("count ended %ld words after START for a window of %ld, shortened to 16 after 256", words,
+                        window));
+
+    std::array<int, 4> counts = trial.scan_counts();
+    std::array<int, scan_bins> bins = trial.scan_histogram();
+    long counted = 0;
+    for (int value : bins)
+        counted += value;
+    result.check("counts_whole", counts[0] >= 0.4 * 8 * window && counts[0] <= 0.6 * 8 * window && counted == window,
+                 format("%d transitions, %ld words in the histogram", counts[0], counted));
+}
+
+// ============================================================================
+// Parked CDR code, loaded and held in one write
+// ============================================================================
+void case_park_code(const Setup& setup, Case& result)
+{
+    constexpr int window_log2 = 8;
+    for (auto [code, ppm] : {std::pair<int, double>{8, 200.0}, std::pair<int, double>{56, -200.0}}) {
+        const std::string name = format("code%d", code);
+        Trial trial(setup.parameters, setup.source(7, ppm), setup.seed);
+        Loop& loop = trial.loop();
+        bool up = is_bring_up_order(trial.bring_up());
+        trial.run_words(256);
+
+        loop.write_register(address::cdr_code, code | code_hold);
+        long loaded = trial.frame();
+        trial.record(true);
+        trial.run_words(1024);
+        long off = 0, frames = 0;
+        for (const Sample& sample : trial.samples()) {
+            if (trial.first_recorded() + frames++ < loaded + 2 * loop_latency_words)
+                continue;
+            off += sample.controls.cdr_code != code;
+        }
+        int read = loop.read_register(address::cdr_code);
+        int control_bits = loop.read_register(address::control);
+        result.check(name + "_parked", up && off == 0 && (read & 0x3f) == code && (read & code_hold) &&
+                                           (control_bits & control::loop_hold),
+                     format("CDR_CODE reads 0x%04x, CONTROL 0x%x, %ld frames off code %d", read, control_bits, off,
+                            code));
+
+        // A count at the parked code sees it alone
+        loop.write_register(address::control, control::loop_hold | control::scan_request);
+        bool scanning = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
+        loop.write_register(address::scan_offset, 16);
+        loop.write_register(address::scan_control, scan_control_word(false, window_log2, scan_default_settle));
+        bool done = trial.wait_scan_done(1024);
+        trial.record(false);
+        int start = loop.read_register(address::scan_code_start);
+        std::array<int, scan_bins> bins = trial.scan_histogram();
+        off = 0;
+        frames = 0;
+        for (const Sample& sample : trial.samples())
+            if (trial.first_recorded() + frames++ >= loaded + 2 * loop_latency_words)
+                off += sample.controls.cdr_code != code;
+        result.check(name + "_scanned", scanning && done && start == code && bins[3] == (1 << window_log2) &&
+                                            bins[0] + bins[1] + bins[2] + bins[4] + bins[5] + bins[6] == 0 && off == 0,
+                     format("start code %d, %d of %d words at it, %ld frames off", start, bins[3],
+                            1 << window_log2, off));
+    }
+}
+
+// ============================================================================
+// Code histogram against the pins
+// ============================================================================
+// At 200 ppm the code moves 6.4 codes in a 64-word window, so every bin on
+// one side is filled. The pins' codes are binned from the first word that
+// the count can take, which follows the offset's arrival by the settle time,
+// the pipeline and the word of the change.
+void case_scan_histogram(const Setup& setup, Case& result)
+{
+    constexpr int  window_log2 = 6;
+    constexpr long window = 1L << window_log2;
+    constexpr int  offset = 4;
+    constexpr long lead_words = scan_default_settle + 4 + 1;
+
+    for (double ppm : {200.0, -200.0}) {
+        const std::string tag = ppm > 0 ? "plus" : "minus";
+        Trial trial(setup.parameters, setup.source(7, ppm), setup.seed);
+        Loop& loop = trial.loop();
+        bool up = is_bring_up_order(trial.bring_up());
+        trial.run_words(2048);
+        loop.write_register(address::control, control::scan_request);
+        bool scanning = trial.run_until([&] { return trial.phase() == phase::scan; }, 64);
+
+        loop.write_register(address::scan_offset, offset);
+        trial.record(true);
+        loop.write_register(address::scan_control, scan_control_word(false, window_log2, scan_default_settle));
+        bool done = trial.wait_scan_done(4 * window);
+        trial.record(false);
+        result.check(tag + "_done", up && scanning && done);
+
+        std::array<int, scan_bins> bins = trial.scan_histogram();
+        long counted = 0;
+        for (int value : bins)
+            counted += value;
+        result.check(tag + "_words", counted == window, format("%ld words in the bins for %ld", counted, window));
+
+        // Pins' codes over the count
+        std::array<long, scan_bins> pins{};
+        const std::vector<Sample>& samples = trial.samples();
+        std::size_t first = samples.size();
+        for (std::size_t index = 0; index < samples.size(); ++index)
+            if (wrap_code(samples[index].controls.scan_code - samples[index].controls.cdr_code) == offset) {
+                first = index;
+                break;
+            }
+        std::size_t from = first + 2 * lead_words;
+        bool inside = from + 2 * window <= samples.size();
+        if (inside)
+            for (long word = 0; word < window; ++word) {
+                long relative = samples[from + 2 * word].cdr_unwrapped - samples[from].cdr_unwrapped;
+                ++pins[static_cast<std::size_t>(std::clamp(relative, -3L, 3L) + 3)];
+            }
+
+        long worst = 0;
+        std::string text;
+        for (int bin = 0; bin < scan_bins; ++bin) {
+            std::size_t at = static_cast<std::size_t>(bin);
+            worst = std::max(worst, std::labs(bins[at] - pins[at]));
+            text += format("%s%d/%ld", text.empty() ? "" : " ", bins[at], pins[at]);
+        }
+        result.check(tag + "_bins_match_pins", inside && worst <= 3,
+                     format("registers/pins from -3: %s, worst %ld words", text.c_str(), worst));
+    }
+}
+
 }  // namespace
 
 // ============================================================================
@@ -1092,6 +1443,9 @@ int main(int argc, char** argv)
         {"phase_step", case_phase_step},       {"frequency_scan", case_frequency_scan},
         {"lock_loss", case_lock_loss},         {"lock_timeout", case_lock_timeout},
         {"amplitude_scan", case_amplitude_scan}, {"scan_waits", case_scan_waits},
+        {"scan_timeout", case_scan_timeout},     {"settle_floor", case_settle_floor},
+        {"start_outside", case_start_outside},   {"window_shortened", case_window_shortened},
+        {"park_code", case_park_code},           {"scan_histogram", case_scan_histogram},
     };
 
     std::vector<Case> cases;

@@ -18,23 +18,29 @@ namespace sescan {
 // ----------------------------------------------------------------------------
 
 namespace reg {
-constexpr int id              = 0x00;
-constexpr int control         = 0x01;
-constexpr int status          = 0x02;
-constexpr int cal_timeout     = 0x03;
-constexpr int lock_timeout    = 0x04;
-constexpr int scan_timeout    = 0x05;
-constexpr int cal_config      = 0x06;
-constexpr int lock_config     = 0x07;
-constexpr int cdr_code        = 0x08;
-constexpr int cdr_frequency   = 0x09;
-constexpr int trim_first      = 0x0c;
-constexpr int prbs_errors_low = 0x20;
-constexpr int prbs_bits_low   = 0x22;
-constexpr int scan_control    = 0x24;
-constexpr int scan_offset     = 0x25;
-constexpr int scan_dac        = 0x26;
-constexpr int scan_count_first = 0x27;
+constexpr int id                 = 0x00;
+constexpr int control            = 0x01;
+constexpr int status             = 0x02;
+constexpr int cal_timeout        = 0x03;
+constexpr int lock_timeout       = 0x04;
+constexpr int scan_timeout       = 0x05;
+constexpr int cal_config         = 0x06;
+constexpr int lock_config        = 0x07;
+constexpr int cdr_code           = 0x08;
+constexpr int cdr_frequency      = 0x09;
+constexpr int trim_first         = 0x0c;
+constexpr int prbs_errors_low    = 0x20;
+constexpr int prbs_bits_low      = 0x22;
+constexpr int scan_control       = 0x24;
+constexpr int scan_offset        = 0x25;
+constexpr int scan_dac           = 0x26;
+constexpr int scan_count_first   = 0x27;
+constexpr int scan_code_start    = 0x2b;
+constexpr int scan_excursion_min = 0x2c;
+constexpr int scan_excursion_max = 0x2d;
+constexpr int scan_status        = 0x2e;
+constexpr int scan_bin_first     = 0x2f;
+constexpr int scan_bins          = 7;  // codes -3 or less, -2 to +2, +3 or more
 
 constexpr int control_restart      = 1 << 0;
 constexpr int control_scan_request = 1 << 1;
@@ -43,10 +49,17 @@ constexpr int control_loop_hold    = 1 << 3;
 constexpr int control_prbs31       = 1 << 4;
 constexpr int control_prbs_clear   = 1 << 5;
 
-constexpr int status_locked    = 1 << 3;
-constexpr int status_cal_fail  = 1 << 4;
-constexpr int status_scan_busy = 1 << 12;
-constexpr int status_scan_done = 1 << 13;
+constexpr int cdr_code_hold = 1 << 15;
+
+constexpr int status_locked     = 1 << 3;
+constexpr int status_cal_fail   = 1 << 4;
+constexpr int status_scan_busy  = 1 << 12;
+constexpr int status_scan_done  = 1 << 13;
+constexpr int status_scan_error = 1 << 15;
+
+constexpr int scan_status_timeout       = 1 << 0;
+constexpr int scan_status_start_outside = 1 << 1;
+constexpr int scan_status_settle_floor  = 1 << 2;
 
 constexpr int id_value = 0x5e5c;
 }  // namespace reg
