@@ -129,7 +129,9 @@ At this integral gain the extra word of delay is negligible.
 Writing CDR_CODE loads the accumulator with that code and no fraction and
 clears the frequency register. The interpolators show the loaded code one
 word clock after the write. LOOP_HOLD freezes the accumulator, the frequency
-and the lock detector. The frequency register is also cleared in the idle and
+and the lock detector. A CDR_CODE write with HOLD (bit 15) set also sets
+LOOP_HOLD on the same edge, so a parked code cannot be moved by a vote that
+arrives between two writes. The frequency register is also cleared in the idle and
 calibration phases and on every restart, and the word after a clear or a load
 is not integrated, because its votes belong to the earlier phase.
 
@@ -147,17 +149,25 @@ Code   Phase  Lane controls                               Exit
               loop held                                   trimmed
 2      LOCK   loop on                                     to RUN when lock is declared
 3      SCAN   loop on, scan_en high                       to RUN when SCAN_REQUEST is
-                                                          cleared
+                                                          cleared or a count times out
 4      RUN    loop on, scan_en low                        to SCAN when SCAN_REQUEST is
-                                                          set
+                                                          set and no count has timed
+                                                          out since it was set
 5      FAIL   loop held                                   only by START
 =====  =====  ==========================================  =============================
 
-START restarts from CAL, or from LOCK when SKIP_CAL is set. Each of CAL, LOCK
-and SCAN has a time-out, set in units of 16 word clocks, and a value of 0
-turns it off. A time-out moves the sequencer to FAIL and records the phase
-in the fail cause. The scan slicer needs its clock to be trimmed, so scan_en
-is high during calibration as well as during a scan.
+START restarts from CAL, or from LOCK when SKIP_CAL is set. CAL and LOCK
+each have a time-out, set in units of 16 word clocks, and a value of 0 turns
+it off. A time-out moves the sequencer to FAIL and records the phase in the
+fail cause. The scan slicer needs its clock to be trimmed, so scan_en is high
+during calibration as well as during a scan.
+
+A host may stay in SCAN for as long as it likes. SCAN_TIMEOUT instead limits
+each scan count (section 7). A count that times out sends the sequencer back
+to RUN, with scan_en low and the loop tracking, and it stays in RUN until the
+host clears SCAN_REQUEST. Setting SCAN_REQUEST again re-enters SCAN. The lane
+never goes to FAIL from a scan, because FAIL holds the loop and the data would
+drift away from a frozen code.
 
 The scan pair and its buffers load their own bias line when scan_en rises,
 and it settles with a time constant of about 11 ns at ss, so nothing is
@@ -214,12 +224,40 @@ the next read. PRBS_CLEAR zeroes both counters.
 =======
 
 The host runs one count at a time in the SCAN phase. It writes SCAN_OFFSET,
-SCAN_DAC and then SCAN_CONTROL with START, and polls STATUS until SCAN_DONE
-is set and SCAN_BUSY clear. On START the offset and DAC code are applied to
-the lane, scan_sel follows the offset on the same edge as pi_scan_w, and the
-counters wait for the settle time in SCAN_CONTROL plus 4 word clocks before
-they count over 2^n words. The default settle time of 4 word clocks covers a
-mid-scale step of the DAC, which settles in about 31 ns at ss.
+SCAN_DAC and then SCAN_CONTROL with START, polls STATUS until SCAN_DONE is
+set and SCAN_BUSY clear, and then reads SCAN_ERROR in the same STATUS word.
+On START the offset and DAC code are applied to the lane, scan_sel follows
+the offset on the same edge as pi_scan_w, and the counters wait for the
+settle time in SCAN_CONTROL plus 4 word clocks before they count over 2^n
+words. The default settle time of 4 word clocks covers a mid-scale step of
+the DAC, which settles in about 31 ns at ss.
+
+WINDOW, SETTLE and SCAN_TIMEOUT are latched at START, so a write during a
+count applies to the next one. A settle below 4 word clocks runs as 4 and
+sets SETTLE_FLOOR, because at 0 the first sample would come about 15 ns after
+the DAC code changes, well inside the DAC's settling at ss.
+
+Every count ends with SCAN_DONE set and SCAN_BUSY clear, and SCAN_STATUS says
+whether it ran as written. SCAN_ERROR in STATUS is set when any bit of
+SCAN_STATUS is set. The cases are listed in the following table. Each
+accepted START clears SCAN_STATUS.
+
+=================  =========================================================
+Case               Behaviour
+=================  =========================================================
+count finishes     SCAN_DONE set, SCAN_STATUS 0 (or SETTLE_FLOOR)
+count times out    counting stops, SCAN_DONE and TIMEOUT set, sequencer back
+                   to RUN; SCAN_DONE stays set after SCAN is left
+START outside      ignored, SCAN_DONE and START_OUTSIDE set at once, lane
+SCAN               untouched
+SCAN left          SCAN_DONE cleared, unless TIMEOUT or START_OUTSIDE is set;
+                   a count in progress is dropped
+=================  =========================================================
+
+SCAN_TIMEOUT counts in units of 16 word clocks from START to the last word
+of the count, and 0 turns it off. The default of 0xFFFF is far longer than
+the longest count (about 4,130 word clocks), so a count times out only when
+the host has set a shorter limit.
 
 The scan_sel rule is given in the following table.
 
@@ -240,7 +278,12 @@ sample agrees with the later bit, which is the CDF of the edge position at
 that offset. SCAN_CODE_START holds the CDR code when the count began, and
 SCAN_EXCURSION_MIN and SCAN_EXCURSION_MAX the lowest and highest CDR code
 visited during the count, as signed codes from the start code along the
-unwrapped path.
+unwrapped path. The seven SCAN_BIN registers count the words of the count by
+the CDR code relative to the start code along the same path: -3 or less, -2,
+-1, 0, +1, +2, and +3 or more. They add up to 2^n. A host converts each offset
+to time from these registers and its own interpolator tables, and an outer
+bin can be spread from 3 codes out to the excursion, which is exact for a
+steady frequency offset.
 
 An amplitude scan (AMPLITUDE set) runs at offset 0 whatever SCAN_OFFSET
 holds, and compares s[j] with d0[j] at the threshold in SCAN_DAC. The host
@@ -267,7 +310,7 @@ the SCAN phase the scan offset is 0 and dac_code is 64.
 
 The register block runs on clk100. A write takes effect on the clk100 edge at
 which reg_we is high. A read returns on reg_rdata after the edge at which
-reg_re is high and holds until the next read. An address above 0x2D reads 0
+reg_re is high and holds until the next read. An address above 0x35 reads 0
 and sets ADDRESS_ERROR, as does a write to it. Writes to read-only registers
 are ignored. The registers are listed in the following table.
 
@@ -279,13 +322,16 @@ Address    Name                 Access  Reset   Contents
 0x02       STATUS               RO      --      status bits, below
 0x03       CAL_TIMEOUT          RW      0x0200  CAL time-out, 16 word clocks
 0x04       LOCK_TIMEOUT         RW      0x0100  LOCK time-out, 16 word clocks
-0x05       SCAN_TIMEOUT         RW      0xFFFF  SCAN time-out, 16 word clocks
+0x05       SCAN_TIMEOUT         RW      0xFFFF  scan count time-out, 16 word
+                                                clocks
 0x06       CAL_CONFIG           RW      0x0045  [3:0] window, log2 words (max
                                                 12), [7:4] settle, word clocks
 0x07       LOCK_CONFIG          RW      0x0038  [3:0] window, log2 words (max
                                                 12), [7:4] balance shift s
 0x08       CDR_CODE             RW      0x0000  read [5:0] CDR code, [13:8] scan
-                                                code; a write loads [5:0]
+                                                code, [15] LOOP_HOLD; a write
+                                                loads [5:0] and sets LOOP_HOLD
+                                                when [15] (HOLD) is set
 0x09       CDR_FREQUENCY        RO      0x0000  loop frequency, signed, 2^-10
                                                 code a word
 0x0A       LOCK_EARLY           RO      0x0000  early votes, last lock window
@@ -305,6 +351,11 @@ Address    Name                 Access  Reset   Contents
 0x2B       SCAN_CODE_START      RO      0x0000  [5:0] CDR code at count start
 0x2C       SCAN_EXCURSION_MIN   RO      0x0000  signed codes from start
 0x2D       SCAN_EXCURSION_MAX   RO      0x0000  signed codes from start
+0x2E       SCAN_STATUS          RO      0x0000  how the last count ran, below
+0x2F-0x35  SCAN_BIN             RO      0x0000  [12:0] words of the last count
+                                                at CDR code -3 or less (0x2F),
+                                                -2 to +2, +3 or more (0x35)
+                                                from its start code
 =========  ===================  ======  ======  ==================================
 
 A trim write takes effect only outside calibration, and calibration starts
@@ -334,12 +385,13 @@ Bits     Name           Meaning
 3        LOCKED         CDR lock
 4        CAL_FAIL       calibration failed
 [7:5]    FAIL_CAUSE     0 none, 1 CAL time-out, 2 cal_fail,
-                        3 LOCK time-out, 4 SCAN time-out
+                        3 LOCK time-out
 [10:8]   FAIL_SLICER    slicer of cal_fail, 0 to 4 for d0 to s
 11       PRBS_SYNC      PRBS checker in sync
 12       SCAN_BUSY      a scan count is waiting or counting
-13       SCAN_DONE      the last scan count has finished
-14       ADDRESS_ERROR  an address above 0x2D was accessed
+13       SCAN_DONE      the last scan count has ended (section 7)
+14       ADDRESS_ERROR  an address above 0x35 was accessed
+15       SCAN_ERROR     a bit of SCAN_STATUS is set
 =======  =============  ===========================================
 
 The bits of SCAN_CONTROL are given in the following table.
@@ -350,13 +402,24 @@ Bits     Name       Meaning
 0        START      start one count, reads back as 0
 1        AMPLITUDE  amplitude scan instead of time scan
 [5:2]    WINDOW     count window, log2 words (max 12), default 8
-[9:6]    SETTLE     word clocks of settling before the count, default 4
+[9:6]    SETTLE     word clocks of settling before the count, default 4,
+                    at least 4
 =======  =========  ================================================
+
+The bits of SCAN_STATUS are given in the following table.
+
+=======  =============  ===================================================
+Bit      Name           Meaning
+=======  =============  ===================================================
+0        TIMEOUT        the count outlasted SCAN_TIMEOUT and was stopped
+1        START_OUTSIDE  START was written outside SCAN and ignored
+2        SETTLE_FLOOR   SETTLE was below 4 and the count ran with 4
+=======  =============  ===================================================
 
 9. Verification
 ===============
 
-The checks below were run on this version. Each shell script builds its
+The checks below were run on the present RTL. Each shell script builds its
 test from ``rtl/`` and prints its result.
 
 ==============================================  ==============================
@@ -367,12 +430,16 @@ Check                                           Result
                                                 reason
 ``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
 ``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
-Yosys ``read_slang``, ``synth``, ``stat``       10,204 generic cells,
-                                                1,532 flops
+``tb/logic/run.sh`` (logic on the link model)   failures = 0 in 15 cases
+Yosys ``read_slang``, ``synth``, ``stat``       11,027 generic cells,
+                                                1,740 flops
 ==============================================  ==============================
 
-Mapped onto sky130_fd_sc_hd by Yosys and ABC (tt Liberty, no placement), the
-logic takes 8,960 cells and 83,700 um2.
+The same Yosys run on the RTL before the scan time-out, histogram and flags
+(commit a9cb470) gives 10,215 generic cells and 1,616 flops. The code
+histogram takes 91 of the 124 added flops.
+The mapping onto sky130_fd_sc_hd (8,960 cells and 83,700 um2 with the tt
+Liberty, no placement) was made on an earlier version and was not repeated.
 
 The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
 runs 40 more, and counts every output bit that is X or Z at any falling edge

@@ -274,9 +274,45 @@ double wrap_ps(double value, double period)
     return value < 0 ? value + period : value;
 }
 
+// CDR codes of the last count, weighted by words, from its registers alone:
+// the start code, the seven bins of the code relative to it, and the
+// excursion. Each outer bin is spread evenly from 3 codes out to the
+// excursion's extreme, which is exact for a steady drift. The weights are
+// scaled by both spans so that they stay whole numbers.
+std::map<long, long> count_codes(Link& link, const std::string& where)
+{
+    const long start = link.read_register(sescan::reg::scan_code_start);
+    auto signed16 = [](int value) { return static_cast<long>(value >= 0x8000 ? value - 0x10000 : value); };
+    const long lowest = signed16(link.read_register(sescan::reg::scan_excursion_min));
+    const long highest = signed16(link.read_register(sescan::reg::scan_excursion_max));
+    std::vector<long> bins;
+    for (int bin = 0; bin < sescan::reg::scan_bins; ++bin)
+        bins.push_back(link.read_register(sescan::reg::scan_bin_first + bin));
+
+    const long edge = sescan::reg::scan_bins / 2;
+    if ((bins.front() > 0 && lowest > -edge) || (bins.back() > 0 && highest < edge))
+        throw std::runtime_error(where + ": the code histogram reaches beyond the excursion registers");
+    const long below = std::max(1L, -edge - lowest + 1);
+    const long above = std::max(1L, highest - edge + 1);
+
+    std::map<long, long> codes;
+    for (long bin = 1; bin + 1 < sescan::reg::scan_bins; ++bin)
+        if (bins[static_cast<std::size_t>(bin)] > 0)
+            codes[start + bin - edge] += bins[static_cast<std::size_t>(bin)] * below * above;
+    for (long step = 0; step < below; ++step)
+        if (bins.front() > 0)
+            codes[start - edge - step] += bins.front() * above;
+    for (long step = 0; step < above; ++step)
+        if (bins.back() > 0)
+            codes[start + edge + step] += bins.back() * below;
+    if (codes.empty())
+        throw std::runtime_error(where + ": the code histogram is empty");
+    return codes;
+}
+
 // A time scan of the edge between d0 and d1 over offsets 1 to 31. With
 // park_code at 0 or more the CDR is held there, with the eye centre placed at
-// that code by the source's delay.
+// that code by the source's delay. Every count is read from the registers.
 ScanResult scan_run(Setup setup, double ppm, int park_code, int window_log2)
 {
     setup.source.ppm = ppm;
@@ -295,31 +331,24 @@ ScanResult scan_run(Setup setup, double ppm, int park_code, int window_log2)
     require_lock(link, train(link, nullptr), name);
     int control = 0;
     if (park_code >= 0) {
-        // The loop is held before the code is loaded, so that no vote can
-        // move the parked code between the two writes.
+        // Loaded and held in one write, so that no vote can move the code
         control = sescan::reg::control_loop_hold;
-        link.write_register(sescan::reg::control, control);
-        link.write_register(sescan::reg::cdr_code, park_code);
+        link.write_register(sescan::reg::cdr_code, park_code | sescan::reg::cdr_code_hold);
+        link.run(poll_cycles);
+        int parked = link.read_register(sescan::reg::cdr_code) & 0x3f;
+        if (parked != park_code)
+            throw std::runtime_error(name + ": the CDR code reads " + std::to_string(parked) + " after the load");
     } else {
         link.run(settle_cycles);
     }
     control |= sescan::reg::control_scan_request;
     link.write_register(sescan::reg::control, control);
 
-    // CDR codes visited while each offset counts
-    std::map<long, long> visited;
-    bool counting = false;
-    link.on_step([&](Link& running) {
-        if (counting)
-            ++visited[running.controls().cdr_code];
-    });
-
     link.lane().record_crossings(true);
     std::vector<sescan::ScanCount> counts;
     for (int offset = 1; offset < 32; ++offset) {
+        const std::string where = name + ", offset " + std::to_string(offset);
         link.write_register(sescan::reg::scan_offset, offset);
-        visited.clear();
-        counting = true;
         link.write_register(sescan::reg::scan_control, 1 | (window_log2 << 2) | (4 << 6));
         int status = 0;
         long polls = 0;
@@ -327,19 +356,21 @@ ScanResult scan_run(Setup setup, double ppm, int park_code, int window_log2)
             link.run(poll_cycles);
             status = link.read_register(sescan::reg::status);
             if (++polls > 20000)
-                throw std::runtime_error(name + ": offset " + std::to_string(offset) + " never finished counting");
+                throw std::runtime_error(where + ": the count never finished");
         } while ((status & sescan::reg::status_scan_busy) || !(status & sescan::reg::status_scan_done));
-        counting = false;
+        if (status & sescan::reg::status_scan_error)
+            throw std::runtime_error(where + ": SCAN_STATUS reads " +
+                                     std::to_string(link.read_register(sescan::reg::scan_status)));
         if (static_cast<Phase>(status & 7) != Phase::scan)
-            throw std::runtime_error(name + ": the sequencer left the scan phase");
+            throw std::runtime_error(where + ": the sequencer left the scan phase");
 
         sescan::ScanCount count;
         count.offset = offset;
         count.total = link.read_register(sescan::reg::scan_count_first);
         count.seen = link.read_register(sescan::reg::scan_count_first + 1);
-        count.cdr_codes = visited;
+        count.cdr_codes = count_codes(link, where);
         if (count.total <= 0)
-            throw std::runtime_error(name + ": no transitions counted at offset " + std::to_string(offset));
+            throw std::runtime_error(where + ": no transitions counted");
         counts.push_back(count);
     }
     link.lane().record_crossings(false);
