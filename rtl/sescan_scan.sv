@@ -189,7 +189,7 @@ module sescan_scan (
             s_last    <= s;
             code_last <= cdr_code;
 
-            if (busy && !expired)
+            if (busy && time_left != '0)
                 time_left <= time_left - 20'd1;
 
             // A start outside SCAN is answered at once with DONE and its flag,
