@@ -34,8 +34,8 @@ module sescan_scan (
     output logic [12:0] histogram [7]
 );
 
-    localparam logic [4:0] Pipeline = 5'd4;
-    localparam logic [6:0] DacZero  = 7'd64;
+    localparam logic [4:0] Pipeline  = 5'd4;
+    localparam logic [6:0] DacZero   = 7'd64;
     localparam logic [3:0] SettleMin = 4'd4;
 
     localparam int FlagTimeout      = 0;
@@ -194,7 +194,7 @@ module sescan_scan (
 
             // A start outside SCAN is answered at once with DONE and its flag,
             // so a host that polls for DONE is not left waiting. Leaving SCAN
-            // clears DONE, unless the count ended on its time-out.
+            // clears DONE, unless DONE reports a time-out or a refused start.
             if (!in_scan) begin
                 state  <= Idle;
                 offset <= '0;
@@ -284,7 +284,6 @@ module sescan_scan (
                             done  <= 1'b1;
                         end
                     end
-
                 endcase
             end
         end
