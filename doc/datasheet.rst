@@ -255,8 +255,9 @@ Code   Phase  Lane controls                       Exit                          
 2      LOCK   loop on                             to RUN when lock is declared  40.96 us
 4      RUN    loop on, scan_en low                to SCAN when SCAN_REQUEST     none
                                                   is set
-3      SCAN   loop on, scan_en high               to RUN when SCAN_REQUEST      10.49 ms
-                                                  is cleared
+3      SCAN   loop on, scan_en high               to RUN when SCAN_REQUEST      each count
+                                                  is cleared or a count times   10.49 ms
+                                                  out
 5      FAIL   loop held                           only by START                 none
 =====  =====  ==================================  ============================  ========
 
@@ -268,16 +269,24 @@ The host brings the lane up in these steps:
    CTLE stage steered into its calibration pair. With the defaults it takes at most about 28 us.
    A slicer that reaches the end of its trim range sets CAL_FAIL and names
    itself in FAIL_SLICER, and the sequencer moves to FAIL.
-3. Lock is declared after two balanced windows of 256 words in a row, and
-   the sequencer moves to RUN. LOCKED and PHASE in STATUS show it.
+3. Lock is declared after two windows of 256 words in a row in which the
+   early and late votes balance and the edge samples between equal data bits
+   agree with them (at most one disagreement in 8 votes), and the sequencer
+   moves to RUN. LOCKED and PHASE in STATUS show it. Lock is dropped after two
+   windows in a row that fail either test, and LOCK_NOISE in LOCK_STATUS tells
+   an input without signal.
 4. The PRBS counters are cleared by PRBS_CLEAR in CONTROL and read in pairs,
    the low half first.
 5. For a scan, SCAN_REQUEST is set in CONTROL. Each count is started by
    writing SCAN_OFFSET, SCAN_DAC and then SCAN_CONTROL with START, and is
-   finished when STATUS shows SCAN_DONE set and SCAN_BUSY clear. Clearing
-   SCAN_REQUEST returns the lane to RUN.
+   finished when STATUS shows SCAN_DONE set and SCAN_BUSY clear. SCAN_ERROR
+   in STATUS then says whether SCAN_STATUS holds a cause, and the seven
+   SCAN_BIN registers give the CDR codes of the count relative to its start
+   code. Clearing SCAN_REQUEST returns the lane to RUN.
 
-A time-out moves the sequencer to FAIL and records the phase in FAIL_CAUSE.
+A CAL or LOCK time-out moves the sequencer to FAIL and records the phase in
+FAIL_CAUSE. A scan count that outlasts SCAN_TIMEOUT is stopped, sets TIMEOUT
+in SCAN_STATUS and returns the sequencer to RUN with the loop running.
 Each time-out register counts in units of 16 word clocks, and 0 turns it
 off. START in CONTROL restarts from CAL, or from LOCK with the present trims
 when SKIP_CAL is set. Nothing is counted until 8 word clocks after scan_en
@@ -290,7 +299,7 @@ lane logic's description (sections 5 and 7).
 
 The registers are read and written on clk100 through reg_addr, reg_wdata,
 reg_we, reg_re and reg_rdata. They are listed in the following table. An
-address above 0x2D reads 0 and sets ADDRESS_ERROR, and a write to a
+address above 0x36 reads 0 and sets ADDRESS_ERROR, and a write to a
 read-only register is ignored.
 
 =========  ===================  ======  ======  ========================================
@@ -301,14 +310,16 @@ Address    Name                 Access  Reset   Contents
                                                 PRBS31, PRBS_CLEAR, ERROR_CLEAR (bits 0-6)
 0x02       STATUS               RO      --      PHASE, LOCKED, CAL_FAIL, FAIL_CAUSE,
                                                 FAIL_SLICER, PRBS_SYNC, SCAN_BUSY,
-                                                SCAN_DONE, ADDRESS_ERROR
+                                                SCAN_DONE, ADDRESS_ERROR, SCAN_ERROR
 0x03       CAL_TIMEOUT          RW      0x0200  CAL time-out, 16 word clocks
 0x04       LOCK_TIMEOUT         RW      0x0100  LOCK time-out, 16 word clocks
-0x05       SCAN_TIMEOUT         RW      0xFFFF  SCAN time-out, 16 word clocks
+0x05       SCAN_TIMEOUT         RW      0xFFFF  time-out of each scan count, 16 word
+                                                clocks
 0x06       CAL_CONFIG           RW      0x0045  calibration window and settle time
 0x07       LOCK_CONFIG          RW      0x0038  lock window and balance shift
 0x08       CDR_CODE             RW      0x0000  CDR and scan codes; a write loads the CDR
-                                                code
+                                                code, and with HOLD (bit 15) also sets
+                                                LOOP_HOLD
 0x09       CDR_FREQUENCY        RO      0x0000  loop frequency register
 0x0A       LOCK_EARLY           RO      0x0000  early votes of the last lock window
 0x0B       LOCK_LATE            RO      0x0000  late votes of the last lock window
@@ -322,6 +333,12 @@ Address    Name                 Access  Reset   Contents
 0x27-0x2A  SCAN_COUNT_A to _D   RO      0x0000  scan counts
 0x2B       SCAN_CODE_START      RO      0x0000  CDR code at the start of a count
 0x2C-0x2D  SCAN_EXCURSION       RO      0x0000  lowest and highest CDR code in a count
+0x2E       SCAN_STATUS          RO      0x0000  TIMEOUT, START_OUTSIDE, SETTLE_FLOOR
+0x2F-0x35  SCAN_BIN             RO      0x0000  words of the last count at CDR codes
+                                                -3 or less, -2 to +2 and +3 or more
+                                                from its start code
+0x36       LOCK_STATUS          RO      0x0000  LOCK_NOISE: the last lock window failed
+                                                the edge test
 =========  ===================  ======  ======  ========================================
 
 The fields of every register are given in the lane logic's description

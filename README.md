@@ -41,7 +41,7 @@ The rows and figures at the typical corner are listed in the next table.
 | Jitter tolerance: errors in 10^6 bits at +200 and at -200 ppm (estimate) | 0 and 0, peak phase error 0.20 UI | model | model |
 | Scan robust sigma against the zero-crossing sigma, worst of six runs | 9.9 % | model | model |
 | DAC reach beyond the eye's long-run level | 205 mV | model | model |
-| Logic bench failures in 9 cases, unknown outputs after reset | 0, 0 | logic on the model, Icarus | logic |
+| Logic bench failures in 17 cases, unknown outputs after reset | 0, 0 | logic on the model, Icarus | logic |
 | Logic routed by the OpenROAD flow: violations, setup and hold slack slow, fast | 0; -0.587 (unmet), 0.356; 1.352, 0.107 ns | logic, sky130hd | flow |
 | Channel loss at 800 MHz, pulse against FFT of S21 | 13.99 dB, 0.001 % | channel model | `channel/check_channel.py` |
 | Differential return loss, 10 MHz to 800 MHz | 27.8 dB | schematic | frontend |
@@ -138,7 +138,7 @@ The figures below come from the same sign-off run as those of section 2 (commit 
 | Deserialiser word and scan errors, scan bits checked (deser) | 0, 0, at least 16 | 0, 0, 24 | 0, 0, 16 | 0, 0, 24 |
 | Deserialiser setup and hold margins (deser) | 150 ps, 100 ps | 288 ps, 123 ps | 207 ps, 134 ps | 345 ps, 117 ps |
 
-The logic bench (9 cases, 0 failures) and the reset test (0 unknown outputs) run once, on the model and in Icarus, and the flow bench once, at the kit's own slow and fast Liberty. The flow's rows are listed in the next table.
+The logic bench (17 cases, 0 failures) and the reset test (0 unknown outputs) run once, on the model and in Icarus, and the flow bench once, at the kit's own slow and fast Liberty. The flow's rows are listed in the next table.
 
 | Row (flow) | Limit | Figure |
 |---|---|---|

@@ -154,10 +154,10 @@ Each subcommand prints `name = number` lines and nothing else on stdout. Times a
 | `eye WAVE --ui S --t0 S --from S --to S [--bits FILE] [--latency-ui N] [--max-latency-ui N] [--threshold V] [--bin S] [--pair N] [--opening FILE]` | eye_height_mv, eye_width_ui, eye_centre_ps, eye_cells, eye_latency_ui (with bits) |
 | `compare --sent FILE --got FILE [--stride N] [--min-latency N] [--max-latency N] [--skip N] [--invert]` | errors, bits, latency, inverted (with --invert) |
 | `superpose --pulse WAVE --bits FILE --ui S --t-start S --out FILE [--t-first S] [--v0 V] [--baseline V] [--step S] [--pair N]` | superpose_bits, superpose_samples |
-| `scan --table FILE --counts FILE [--cdr-table FILE] [--codes N] [--period-ps PS] [--column N] [--cdr-code N]` | mean_ps, sigma_ps, q1_ps, q2_ps, q3_ps |
+| `scan --table FILE --counts FILE [--cdr-table FILE] [--codes N] [--period-ps PS] [--column N] [--cdr-column N] [--cdr-code N]` | mean_ps, sigma_ps, q1_ps, q2_ps, q3_ps |
 | `ber --mu-left T --sigma-left T --mu-right T --sigma-right T --t T [--density D]` | ber |
 
-In `compare`, received bit j is matched with sent bit stride·j − latency, so with `--stride 2` the latency also gives the slicer's bit parity. Latencies whose overlap is under half of the best overlap are not considered. `scan` uses the scan table for the CDR as well when `--cdr-table` is not given, and the defaults are 64 codes over 1250 ps. `--opening` writes the opening per bin as `phase_ps opening_mv`.
+In `compare`, received bit j is matched with sent bit stride·j − latency, so with `--stride 2` the latency also gives the slicer's bit parity. Latencies whose overlap is under half of the best overlap are not considered. `scan` uses the scan table for the CDR as well when `--cdr-table` is not given, and the defaults are 64 codes over 1250 ps. Every column of a phase table must lie within 45 degrees of its nominal place after column 1, as in the parameter file, and a count's CDR code must lie in 0 to 63. An error is one line on stderr that begins with `error:`. `--opening` writes the opening per bin as `phase_ps opening_mv`.
 
 ### 8.2 sescan_model
 
@@ -166,7 +166,7 @@ Every subcommand takes the parameter file first and prints `name = number` lines
 | Usage | Stimulus | Figures |
 |---|---|---|
 | `train P [--trace FILE] [--seed N] [--pattern 7\|31] [--ppm X] [--sj-uipp X] [--sj-mhz X] [--rj-ui X] [--delay-ps X]` | none unless given | trim_d0 … trim_s, cdr_code, cdr_code_mean, cdr_code_rms, cdr_phase_error_mean_ps, lock_ns, train_errors, train_bits, eye_centre_delay_ps |
-| `jtol P [--seed N] [--pattern 7\|31] [--bits N]` | 0.5 UIpp SJ at 1 MHz, 0.02 UI rms RJ, at +200 and at −200 ppm | per run (jtol_plus_, jtol_minus_): errors, bits, peak, mean and rms phase error in UI, drift_code_per_word, logic_prbs_errors, logic_prbs_bits; then jtol_errors, jtol_bits, jtol_peak_phase_error_ui |
+| `jtol P [--seed N] [--pattern 7\|31] [--bits N] [--sj-uipp X] [--sj-mhz X]` | SJ of 0.5 UIpp at 1 MHz unless given, 0.02 UI rms RJ, at +200 and at −200 ppm | per run (jtol_plus_, jtol_minus_): errors, bits, peak, mean and rms phase error in UI, drift_code_per_word, logic_prbs_errors, logic_prbs_bits, logic_prbs_unchecked_bits; then jtol_sj_uipp, jtol_sj_mhz, jtol_errors, jtol_bits, jtol_peak_phase_error_ui |
 | `scan P [--seed N] [--pattern 7\|31] [--window-log2 N]` | 0.08 UI rms RJ, CDR parked at codes 0, 8, 48 and 56 at 0 ppm, loop running at +200 and −200 ppm | per run: sigma_ps, histogram_sigma_ps, sigma_error_pct, mean_ps, histogram_mean_ps, transitions, select_mismatch_words; then scan_nominal_sigma_error_pct, scan_sigma_error_pct |
 | `amplitude P [--seed N] [--pattern 7\|31] [--window-log2 N]` | none | amplitude_ones_mv, amplitude_zeros_mv, model_ones_mv, model_zeros_mv, amplitude_error_mv |
 | `dac_reach P` | none | dac_reach_up_mv, dac_reach_down_mv, eye_long_run_mv, dac_reach_margin_mv |
@@ -174,9 +174,9 @@ Every subcommand takes the parameter file first and prints `name = number` lines
 
 `train` resets the logic, whose sequencer then runs calibration and lock on its own, and stops at the run phase. It then follows the loop for 1024 words (clk100), and `cdr_code` is the mean of the unwrapped code over them, rounded and taken modulo 64. `--trace` writes a row every word through training and the 1024 words after it: `time_ns phase cdr_code trim_d0 trim_d1 trim_e0 trim_e1 trim_s`, with the sequencer phase as the logic numbers it (1 calibration, 2 lock, 4 run, 5 fail).
 
-`jtol` trains under the full stimulus, lets the loop run for 20,000 cycles (100 µs), clears the logic's PRBS counters and then compares d0 and d1 decisions with the sent bits until each run holds `--bits` of them (10⁶ by default). `jtol_errors` is the sum of both runs and `jtol_bits` the smaller count. The phase error is that of Section 6.4, and its peak includes the loop's static offset from the eye centre. `drift_code_per_word` is the mean slope of the CDR code over the count, which must be −0.1024 at +200 ppm and +0.1024 at −200 ppm. A run of 10⁶ bits without error bounds the error ratio only as an estimate, for the noise of the parameter file and the jitter above.
+`jtol` trains under the full stimulus, lets the loop run for 20,000 cycles (100 µs), clears the logic's PRBS counters and then compares d0 and d1 decisions with the sent bits until each run holds `--bits` of them (10⁶ by default). Each run's error count is the larger of the lane's own check and the logic's PRBS checker, whose count takes in the bits it left unchecked beyond an allowance of 256, because the lane's check takes the sent bit nearest each decision and cannot see a slip by a whole UI. `jtol_errors` is the sum of both runs and `jtol_bits` the smaller count. `make jtol` sweeps the tolerance curve at tt, ss and ff (the jitter tolerance note). The phase error is that of Section 6.4, and its peak includes the loop's static offset from the eye centre. `drift_code_per_word` is the mean slope of the CDR code over the count, which must be −0.1024 at +200 ppm and +0.1024 at −200 ppm. A run of 10⁶ bits without error bounds the error ratio only as an estimate, for the noise of the parameter file and the jitter above.
 
-`scan` trains, then parks or settles the loop. For a parked run the source's delay puts the eye centre at the d0 sample of that code, the code is loaded into the CdrCode register and loop_hold is set, so the edge sits at scan codes 16, 24, 0 and 8, at the start and the middle of a quadrant. The scan is requested through the Control register and each offset from 1 to 31 is counted for 2^N words (N = 12 by default) with a settle of 4 words. The CDR codes seen while an offset counts go into its count line, and the counts are read through `edge_cdf` and `robust_statistics` with the s_ck table as scan table and the d_ck table as CDR table. The histogram sigma is the standard deviation of the zero crossings between d0 and d1 bits over the same runs. `scan_sigma_error_pct` is the largest magnitude of 100·(scan − histogram)/histogram over the six runs. `scan_nominal_sigma_error_pct` reads the same counts in nominal codes.
+`scan` trains, then parks or settles the loop. For a parked run the source's delay puts the eye centre at the d0 sample of that code, the code is loaded and the loop held in one write of the CdrCode register (HOLD, bit 15), so the edge sits at scan codes 16, 24, 0 and 8, at the start and the middle of a quadrant. The scan is requested through the Control register and each offset from 1 to 31 is counted for 2^N words (N = 12 by default) with a settle of 4 words. Each offset's count line is made from register reads alone: the start code, the seven code-histogram bins relative to it and the excursion registers, each outer bin spread evenly from 3 codes out to the excursion's extreme, and the counts are read through `edge_cdf` and `robust_statistics` with the s_ck table as scan table and the d_ck table as CDR table. The histogram sigma is the standard deviation of the zero crossings between d0 and d1 bits over the same runs. `scan_sigma_error_pct` is the largest magnitude of 100·(scan − histogram)/histogram over the six runs. `scan_nominal_sigma_error_pct` reads the same counts in nominal codes.
 
 `amplitude` trains, requests a scan and runs the logic's amplitude scan (offset 0) at DAC codes chosen by bisection, 2^N words each (N = 10 by default). The ones level is the threshold, read from the DAC table, at which half of the ones read as zero, and the zeros level the one at which half of the zeros read as one, interpolated linearly between the two codes either side. They are compared with the medians of the noise-free voltage at the scan slicer's instants, sorted by the sent bit. The model's DAC settles at once.
 

@@ -40,7 +40,13 @@ The cases and the rules that they check are listed in the following table.
 | noise_only | the lane sees the CTLE off from reset, so calibration runs as usual and LOCK sees slicer noise alone at the calibrated trims; a second trial moves every threshold 2 trim steps up after calibration | Lock is never declared, phases 1, 2 and 5, fail cause 3 without cal_fail and with LOCK_NOISE, and 4,096 to 4,128 words in LOCK. The last window's LOCK_EARLY and LOCK_LATE pass the balance test alone, so only the edge test refuses the noise. The bench counts the disagreements and votes from the lane's words. |
 | signal_lost | PRBS7 in RUN, then the CTLE off at the lane from 4 points spread over a lock window, for 48 windows each, then back | The bench's own count gives no more disagreements than one eighth of the votes while locked. Each loss drops lock within 3 windows and 4 words (772 words), lock stays dropped through the noise with the sequencer in RUN, LOCK_NOISE set and CDR_FREQUENCY at 0, and lock returns within 8,192 words. No PRBS error follows over 4,096 words. |
 | amplitude_scan | amplitude counts of 256 words at DAC codes 127, 64 and 0 | Ones and zeros add up to the bits counted and each is 40 % to 60 % of them. At code 127 every one reads as zero, at code 0 every zero reads as one, and at code 64 the scan slicer agrees with d0. |
-| scan_waits | amplitude counts at DAC codes 72 and 56 with the default settle, and one count with a settle of 0 | dac_code holds through each count. The first counted sample comes at least 4 word clocks (40 ns) after each dac_code change, and at least 50 ns after scan_en rises with a settle of 0. |
+| scan_waits | amplitude counts at DAC codes 72 and 56 with the default settle, and one count with a settle of 0 | dac_code holds through each count. The first counted sample comes at least 4 word clocks (40 ns) after each dac_code change, and at least 50 ns after scan_en rises with a settle of 0, which runs as the floor of 4. |
+| scan_timeout | +200 ppm, PRBS7, a scan count with a time-out of 128 words after a long stay in SCAN | The stay alone never times out. The count ends within 132 words of START with SCAN_DONE, SCAN_ERROR and TIMEOUT set, the sequencer back in RUN with scan_en low and the loop running, and no PRBS error through the stay, the count and 2,048 words after it. The next START clears the cause. |
+| settle_floor | amplitude counts with settle 0 and settle 4 | Settle 0 gives the counts of settle 4 and sets SETTLE_FLOOR, and the first counted sample comes at least 40 ns after the DAC code changes. |
+| start_outside | START written in RUN | START is ignored, SCAN_DONE, SCAN_ERROR and START_OUTSIDE are set at once and the lane is untouched; the next START in SCAN clears them. Leaving SCAN clears SCAN_DONE. |
+| window_shortened | WINDOW written shorter during a 4,096-word count | The count ends after the window latched at START, not at the timer's wrap. |
+| park_code | CDR codes 8 and 56 loaded with HOLD in one CDR_CODE write | Each code reads back exactly and stays, with no frame off. |
+| scan_histogram | time scans in RUN with the loop tracking | The seven SCAN_BIN registers add up to the words counted and lie within 2 words of the bench's own binning of the CDR codes on the logic's pins. |
 
 In scan_waits the first counted sample is found by taking the DAC as unsettled from the event on the pins. On those frames the lane sees DAC code 127 or 0, so the scan slicer reads all zeros or all ones, and the shortest span that changes the counts is searched by bisection. Both codes are tried, so a frame whose d0 bits are all ones or all zeros is still seen. The disturbance reaches neither the CDR nor the data, so the lane's path is the same in every run, which the case also checks.
 
