@@ -36,10 +36,12 @@ xrp_p     ro_p   ro_n   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
 xrp_n     ro_n   ro_p   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 * output precharge
-xpr_p     ro_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpr_n     ro_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At 1 um the output that had fallen was still 22 mV short of its mirror at
+* the end of reset at ss, so the next decision leaned towards the last one.
+xpr_p     ro_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_n     ro_n   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * drain node precharge, restores the drawn drain node with the trim array's
 * largest load to within a few mV of vdd in the low phase at ss
 xpd_p     di_p   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2

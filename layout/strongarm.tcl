@@ -177,7 +177,7 @@ foreach s {-1 1} side {p n} {
     set g [flip [expr {-$s}]]
     nmos rn_$side        3    1 [expr {$s*0.79}] [expr {$yR-$s*0.155}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viasrc +35
     pmos rp_$side        1.5  1 [expr {$s*0.79}] [expr {$yP-$s*0.175}] $f [expr {$s < 0 ? "botc" : "topc"}] 0 viagr 100 viadrn +40 viasrc -30
-    pmos pr_$side        1    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0 viadrn 40 viasrc -30
+    pmos pr_$side        2    1 [expr {$s*2.37}] [list bottom $yPb] $f viagr 100 topc 0 viadrn 40 viasrc -30
     pmos pd_$side        3.0  2 [expr {$s*4.21}] $yD               $g viagr 100 viasrc -20 viadrn 20
     pmos nand_pb_$side   2.0  1 [expr {$s*0.79}] [list top $yL]    $f viagr 100 botc 0 viadrn -40 viasrc +30
     pmos nand_pa_$side   2.0  1 [expr {$s*2.37}] [list top $yL]    $g viagr 100 botc 0 viadrn -40 viasrc +30
@@ -469,7 +469,7 @@ foreach s {-1 1} {
     via [expr {$s*3.73}] $yD m1 m2
     hw m2 $yD [expr {$s*4.69}] [expr {$s*3.73}]
     r m1 [expr {$s*4.69}] [expr {$yD-0.2}] [expr {$s*5.26}] [expr {$yD+0.2}]
-    r m1 [expr {$s*2.15}] [expr {$yPb+1.435}] [expr {$s*1.58}] [expr {$yPb+1.835}]
+    r m1 [expr {$s*2.15}] [expr {$yPb+2.435}] [expr {$s*1.58}] [expr {$yPb+2.835}]
     r m1 [expr {$s*0.57}] [expr {$yP+0.35}] 0 [expr {$yP+0.75}]
 
     # drain node precharge gates joined around the inner strip
