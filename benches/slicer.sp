@@ -1,6 +1,6 @@
-* slicer: offset, trim search and trim steps of five strongarm slicers
+* slicer: offsets, trim steps, hysteresis and trim codes of five strongarm slicers
 * ============================================================================
-* slicer.sp                   Slicer offset, trim search and trim steps
+* slicer.sp                   Slicer offsets, trim steps and hysteresis
 * ============================================================================
 
 .option klu
@@ -27,6 +27,10 @@ rrest_n   pad_n     rest      50
 * and the lane bench runs this deck from a folder of its own.
 .include $PWD/cells/rx_front.sp
 
+* fixed offsets on the positive inputs, zero in the mismatch samples, where
+* the mismatch is the offset
+.include $PWD/benches/slicer_offsets.sp
+
 * ----------------------------------------------------------------------------
 * Clock and threshold
 * ----------------------------------------------------------------------------
@@ -43,7 +47,8 @@ cmid      mid       vss       2p
 * ----------------------------------------------------------------------------
 vp0       sp0       0         {vdd-0.6}
 vn0       sn0       0         {vdd-0.6}
-rp0       sp0       ip0       600
+vos0      sp0x      sp0       {vos_d0*(1-MC_MM_SWITCH)}
+rp0       sp0x      ip0       600
 rn0       sn0       in0       600
 cip0      ip0       vss       10f
 cin0      in0       vss       10f
@@ -126,7 +131,8 @@ cw0       q0        vss       15f
 * ----------------------------------------------------------------------------
 vp1       sp1       0         {vdd-0.6}
 vn1       sn1       0         {vdd-0.6}
-rp1       sp1       ip1       600
+vos1      sp1x      sp1       {vos_d1*(1-MC_MM_SWITCH)}
+rp1       sp1x      ip1       600
 rn1       sn1       in1       600
 cip1      ip1       vss       10f
 cin1      in1       vss       10f
@@ -202,7 +208,8 @@ cw1       q1        vss       15f
 * ----------------------------------------------------------------------------
 vp2       sp2       0         {vdd-0.6}
 vn2       sn2       0         {vdd-0.6}
-rp2       sp2       ip2       600
+vos2      sp2x      sp2       {vos_e0*(1-MC_MM_SWITCH)}
+rp2       sp2x      ip2       600
 rn2       sn2       in2       600
 cip2      ip2       vss       10f
 cin2      in2       vss       10f
@@ -278,7 +285,8 @@ cw2       q2        vss       15f
 * ----------------------------------------------------------------------------
 vp3       sp3       0         {vdd-0.6}
 vn3       sn3       0         {vdd-0.6}
-rp3       sp3       ip3       600
+vos3      sp3x      sp3       {vos_e1*(1-MC_MM_SWITCH)}
+rp3       sp3x      ip3       600
 rn3       sn3       in3       600
 cip3      ip3       vss       10f
 cin3      in3       vss       10f
@@ -354,7 +362,8 @@ cw3       q3        vss       15f
 * ----------------------------------------------------------------------------
 vp4       sp4       0         {vdd-0.6}
 vn4       sn4       0         {vdd-0.6}
-rp4       sp4       ip4       600
+vos4      sp4x      sp4       {vos_s*(1-MC_MM_SWITCH)}
+rp4       sp4x      ip4       600
 rn4       sn4       in4       600
 cip4      ip4       vss       10f
 cin4      in4       vss       10f
@@ -460,13 +469,60 @@ cw4       q4        vss       15f
 * near the threshold at ss the NAND latch may not have flipped yet. All
 * decisions come from one transient. It pauses late in every evaluation, and
 * the next clock's codes and inputs are set while it waits.
+*
+* A threshold is read as a ones count over a ramp of fixed input levels, one
+* clock a level, so the decisions before every reading are the same whatever
+* the slicer decided. A bisection over the input only places the ramp.
 .control
 set num_threads=1
 save v(sl_p) v(sl_n) v(vdd) v(sample)
 + v(xs0.ro_p) v(xs0.ro_n) v(xs1.ro_p) v(xs1.ro_n) v(xs2.ro_p) v(xs2.ro_n)
 + v(xs3.ro_p) v(xs3.ro_n) v(xs4.ro_p) v(xs4.ro_n)
 
-* common mode of the lane
+* ----------------------------------------------------------------------------
+* Codes mode
+* ----------------------------------------------------------------------------
+* The lane bench sets every code in its own variable. A list in one variable
+* would be read by let as a difference.
+let given = 0
+if $?slicer_code_d0
+  let given = given + 1
+end
+if $?slicer_code_d1
+  let given = given + 1
+end
+if $?slicer_code_e0
+  let given = given + 1
+end
+if $?slicer_code_e1
+  let given = given + 1
+end
+if $?slicer_code_s
+  let given = given + 1
+end
+let codes_mode = 0
+if given gt 0
+  if given lt 5
+    echo "error: slicer codes mode needs slicer_code_d0, slicer_code_d1, slicer_code_e0, slicer_code_e1 and slicer_code_s, and $&given of 5 are set"
+    quit 1
+  end
+  let requested = vector(5)*0 + 0.5
+  let requested[0] = $slicer_code_d0
+  let requested[1] = $slicer_code_d1
+  let requested[2] = $slicer_code_e0
+  let requested[3] = $slicer_code_e1
+  let requested[4] = $slicer_code_s
+  let bad = ((requested ne floor(requested)) + (abs(requested) gt 63)) gt 0
+  if vecmax(bad) gt 0
+    echo error: slicer codes must be integers from -63 to 63, read as $&requested, where 0.5 stands for a value that is not a number
+    quit 1
+  end
+  let codes_mode = 1
+end
+
+* ----------------------------------------------------------------------------
+* Operating point and mode
+* ----------------------------------------------------------------------------
 op
 let supply = v(vdd)
 let flag = v(sample)
@@ -475,20 +531,46 @@ set supply_text = "$&supply"
 set flag_text = "$&flag"
 set common_text = "$&front"
 echo "common_mode_v = $&front"
-set search_only = 0
-set step_run = 0
+
+* mode 0 sweeps every code, 1 searches each slicer's code, 2 reads the
+* thresholds at given codes
+let mode = 0
+let step_run = 0
 if flag gt 0.5
-  set search_only = 1
+  let mode = 1
 end
 * The lane and model benches set slicer_search_only. They need the trim
 * codes and the mean trim step of slicer 0, which the samples skip.
 if $?slicer_search_only
-  set search_only = 1
-  set step_run = 1
+  let mode = 1
+  let step_run = 1
 end
+if codes_mode eq 1
+  let mode = 2
+end
+set mode_text = "$&mode"
+set step_text = "$&step_run"
 set run_plot = $curplot
 setplot const
 destroy $run_plot
+let mode = $mode_text
+let step_run = $step_text
+if mode eq 2
+  let requested = vector(5)
+  let requested[0] = $slicer_code_d0
+  let requested[1] = $slicer_code_d1
+  let requested[2] = $slicer_code_e0
+  let requested[3] = $slicer_code_e1
+  let requested[4] = $slicer_code_s
+end
+
+* fixed offsets, zero in the mismatch samples
+let offsets = vector(5)
+let offsets[0] = @vos0[dc]
+let offsets[1] = @vos1[dc]
+let offsets[2] = @vos2[dc]
+let offsets[3] = @vos3[dc]
+let offsets[4] = @vos4[dc]
 
 * inputs and threshold at the common mode
 alter vmid dc = $common_text
@@ -503,9 +585,9 @@ alter vn3 dc = $common_text
 alter vp4 dc = $common_text
 alter vn4 dc = $common_text
 
-* The step sweep drives slicer 4 through 1 kohm, to compare its trim with
-* that of the slicers on inverter drive.
-if $search_only eq 0
+* The sweep drives slicer 4 through 1 kohm, to compare its trim with that
+* of the slicers on inverter drive.
+if mode eq 0
   alter rr4_p0 resistance = 1e9
   alter rr4_p1 resistance = 1e9
   alter rr4_p2 resistance = 1e9
@@ -539,70 +621,75 @@ end
 * first clock, all codes zero
 let first_stop = 0.7e-9
 stop when time > $&first_stop
-tran 10p 2u 0 25p
+tran 10p 4u 0 25p
 
 * ----------------------------------------------------------------------------
-* Search state
+* State
 * ----------------------------------------------------------------------------
 let vdd_run = $supply_text
 let common = $common_text
 let period = 1.25e-9
-* After a code change the sweep waits four clocks before it reads a
-* decision, because a line with its 0.2 pF behind a flop-strength driver
-* takes about 2.5 ns to rise at ss. The search waits two, which kept every
-* code and residual of the four-clock search at tt, ss and ff. One clock
-* after lines were only enabled moved a code at ss by five.
-let settle_clocks = 4
-if $search_only eq 1
-  let settle_clocks = 2
-end
+* A line with its 0.2 pF behind a flop-strength driver takes about 2.5 ns
+* to rise at ss, so a code change is followed by two clocks before any
+* counted level, and the ramp's own low levels add to them.
+let settle_clocks = 2
 let weight = vector(4)
 let weight[0] = 1
 let weight[1] = 2
 let weight[2] = 4
 let weight[3] = 8
 let zero = vector(5)*0
-let dv = zero
 let code = zero
 let applied = zero
 let decision = zero
-let low = zero
-let high = zero
+let ones = zero
+let flip = zero
+let pinned = zero
+let clock = 1
+let repeats = 0
+let edge_hits = 0
+
+* ramp: levels, spacing, first level, direction and extra settling
+* A ramp of one level is a single probe, which the bisections use.
+let ramp_levels = 1
+let ramp_spacing = 1e-4
+let ramp_base = zero
+let ramp_down = 0
+let ramp_settle = 0
+let ramp_centre = zero
+let widen = 6
+let attempt = 0
+let kept = zero
+let held_mask = zero
+let probe = 1
+let hysteresis_edges = 0
+
+* bisection window
+let low = zero - 0.128
+let high = zero + 0.128
+let count = 9
+
 let untrimmed = zero
 let residual = zero
 let chosen = zero
-let repeats = 0
-let held_mask = zero
-let settle = 0
-let clock = 1
-let window = 1.6e-3
-let fresh = 1
-let edge_low = zero
-let edge_high = zero
+let hysteresis = zero
+let flip_up = zero
+let flip_down = zero
 
-if $search_only eq 1
-  * untrimmed offset, trim code, then the residual at both codes of the crossing
-  let low = zero - 0.128
-  let high = zero + 0.128
-  let count = 9
-  let phase = 1
+if mode eq 1
+  let phase = 10
   let code_low = zero - 64
   let code_high = zero + 64
   let residual_low = zero
   let residual_high = zero
-  let residual_first = zero
   let first_low = zero
-  let after_search = 20
-  if $step_run eq 1
-    let after_search = 7
-  end
   let offset_up = 0
   let offset_down = 0
-else
-  * offset at every code
-  * Slicers 0 to 3 walk four chains of 33 codes on buffer drive, and slicer 4
-  * walks codes -16 to 16 on 1 kohm drive. Each code is searched in a window
-  * about the last offset plus the last step, and again wider where it pins.
+end
+if mode eq 0
+  * Slicers 0 to 3 walk four chains of 33 codes on buffer drive, and
+  * slicer 4 walks codes -16 to 16 on 1 kohm drive. Each code is read on a
+  * ramp about the last threshold plus the last step.
   let start = vector(5)
   let start[0] = -63
   let start[1] = -30
@@ -611,27 +698,30 @@ else
   let start[4] = -16
   let code = start
   let link = 0
-  let low = zero - 0.128
-  let high = zero + 0.128
   let count = 12
-  let phase = 11
+  let phase = 50
   let last = zero
   let last_step = zero
-  let prediction = zero
-  let held = zero
   let buffer_offsets = vector(127)*0
   let drive_offsets = vector(127)*0
 end
+if mode eq 2
+  let code = requested
+  let probe = 0
+  let phase = 70
+  let ramp_levels = 41
+  let ramp_spacing = 0.1e-3
+  let ramp_centre = zero
+  let ramp_settle = 2
+end
 
-while phase lt 20
+* every ramp, for a look at its counts
+echo "# phase attempt spacing codes(5) first_levels(5) ones(5)" > ramps.txt
+while phase lt 99
 
-  * codes and inputs of the next clock
-  if fresh gt 0
-    let edge_low = low
-    let edge_high = high
-    let fresh = 0
-  end
-  let dv = (low + high)/2
+  * --------------------------------------------------------------------------
+  * Codes, then one probe or one ramp
+  * --------------------------------------------------------------------------
   let changed = 0
   let i = 0
   while i lt 5
@@ -656,194 +746,326 @@ while phase lt 20
       let applied[i] = code[i]
       let changed = 1
     end
-    alter vp{$&i} dc = common + dv[i]/2
-    alter vn{$&i} dc = common - dv[i]/2
     let i = i + 1
   end
-  let settle = changed*settle_clocks
 
-  * clocks
-  let decided = 0
-  while decided eq 0
+  if probe eq 1
+    let ramp_levels = 1
+    let ramp_base = (low + high)/2
+    let ramp_spacing = 1e-4
+  else
+    let ramp_base = ramp_spacing*floor(ramp_centre/ramp_spacing + 0.5) - ramp_spacing*floor(ramp_levels/2)
+  end
+  * A ramp starts after at least one clock 10 mV beyond its first level, so
+  * the decision before its first level is the same whatever came before.
+  let position = 0 - ramp_settle - changed*settle_clocks
+  if probe eq 0
+    if position gt -1
+      let position = -1
+    end
+  end
+  let ones = zero
+  while position lt ramp_levels
+    let level = (position gt 0)*position
+    if ramp_down eq 1
+      let level = ramp_levels - 1 - level
+    end
+    let dv = ramp_base + level*ramp_spacing
+    if probe eq 0
+      if position lt 0
+        let dv = ramp_base - 10e-3 + ramp_down*((ramp_levels - 1)*ramp_spacing + 20e-3)
+      end
+    end
+    let i = 0
+    while i lt 5
+      alter vp{$&i} dc = common + dv[i]/2
+      alter vn{$&i} dc = common - dv[i]/2
+      let i = i + 1
+    end
     delete all
     let stop_time = first_stop + clock*period
     stop when time > $&stop_time
     resume
     let clock = clock + 1
-    if settle gt 0
-      let settle = settle - 1
+    let last_point = length(time) - 1
+    let i = 0
+    while i lt 5
+      let decision[i] = v(xs{$&i}.ro_n)[last_point] gt v(xs{$&i}.ro_p)[last_point]
+      let i = i + 1
+    end
+    if position ge 0
+      let ones = ones + decision
+    end
+    let position = position + 1
+  end
+  let ramp_settle = 0
+  if probe eq 0
+    echo $&phase $&attempt $&ramp_spacing $&applied $&ramp_base $&ones >> ramps.txt
+  end
+  let flip = ramp_base + (ramp_levels - 0.5)*ramp_spacing - ones*ramp_spacing
+  let pinned = ((ones eq 0) + (ones eq ramp_levels)) gt 0
+  let next = phase
+
+  * --------------------------------------------------------------------------
+  * Bisection step
+  * --------------------------------------------------------------------------
+  * In an input bisection q = 1 means the input lies above the threshold. In
+  * the code search at zero input q = 1 means a negative offset, so the code
+  * moves up.
+  if probe eq 1
+    let count = count - 1
+    if phase eq 20
+      let code_low = decision*code + (1 - decision)*code_low
+      let code_high = decision*code_high + (1 - decision)*code
+      let code = floor((code_low + code_high)/2)
     else
-      let decided = 1
+      let middle = (low + high)/2
+      let high = decision*middle + (1 - decision)*high
+      let low = decision*low + (1 - decision)*middle
     end
   end
-  let last_point = length(time) - 1
-  let i = 0
-  while i lt 5
-    let decision[i] = v(xs{$&i}.ro_n)[last_point] gt v(xs{$&i}.ro_p)[last_point]
-    let i = i + 1
-  end
-  let count = count - 1
 
-  * code search step
-  * q = 1 at zero input means a negative offset, so the code moves up.
-  if phase eq 2
-    let code_low = decision*code + (1 - decision)*code_low
-    let code_high = decision*code_high + (1 - decision)*code
-    let code = floor((code_low + code_high)/2)
+  * --------------------------------------------------------------------------
+  * Ramp that ended at its edge
+  * --------------------------------------------------------------------------
+  * The slicers whose count was all zeros or all ones are read again on a
+  * ramp six times coarser about the same centre, then on the first ramp
+  * about what that gave. A reading still at an edge is counted and kept.
+  let ramp_done = 0
+  if probe eq 0
+    let ramp_done = 1
+    if attempt eq 0
+      if vecmax(pinned) gt 0
+        let kept = flip
+        let held_mask = pinned
+        let ramp_spacing = ramp_spacing*widen
+        let attempt = 1
+        let ramp_done = 0
+        let repeats = repeats + 1
+      end
+    else
+      if attempt eq 1
+        let ramp_centre = held_mask*flip + (1 - held_mask)*ramp_centre
+        let ramp_spacing = ramp_spacing/widen
+        let attempt = 2
+        let ramp_done = 0
+      else
+        let flip = held_mask*flip + (1 - held_mask)*kept
+        let edge_hits = edge_hits + 5*mean(held_mask*pinned)
+        let attempt = 0
+      end
+    end
+  end
+
+  * --------------------------------------------------------------------------
+  * Search mode
+  * --------------------------------------------------------------------------
+  * coarse place of the untrimmed threshold, then for the lane its ramp
+  if phase eq 10
+    if count eq 0
+      let untrimmed = (low + high)/2
+      let next = 20
+      if step_run eq 1
+        let probe = 0
+        let ramp_levels = 24
+        let ramp_spacing = 0.1e-3
+        let ramp_centre = untrimmed
+        let next = 11
+      else
+        let code = floor((code_low + code_high)/2)
+        let low = zero
+        let high = zero
+        let count = 7
+      end
+    end
+  end
+  if phase eq 11
+    if ramp_done eq 1
+      let untrimmed = flip
+      let probe = 1
+      let code = floor((code_low + code_high)/2)
+      let low = zero
+      let high = zero
+      let count = 7
+      let next = 20
+    end
+  end
+
+  * code search at zero input, then a ramp at each code of the crossing
+  * The threshold lies below zero at code_low and above it at code_high,
+  * and each ramp reaches one level past zero for a threshold that the
+  * search met within a level of zero. The code still applied is read
+  * first, to save its settling.
+  if phase eq 20
     if count eq 0
       let code_low = (code_low lt -63)*(-63) + (code_low ge -63)*code_low
       let code_high = (code_high gt 63)*63 + (code_high le 63)*code_high
-
-      * The code still applied is measured first, to save its settling.
       let first_low = applied eq code_low
       let code = first_low*code_low + (1 - first_low)*code_high
-      let low = zero - (0.5 + first_low)*window
-      let high = zero + (1.5 - first_low)*window
-      let count = 5
-      let fresh = 1
-      let phase = 3
-    end
-  else
-
-    * input search step
-    * q = 1 means the input lies above the offset.
-    let middle = (low + high)/2
-    let high = decision*middle + (1 - decision)*high
-    let low = decision*low + (1 - decision)*middle
-    if count eq 0
-      let result = (low + high)/2
-      let pinned = ((result lt (edge_low + 0.1e-3)) + (result gt (edge_high - 0.1e-3))) gt 0
-      let next = phase
-      let fresh = 1
-
-      * search mode
-      if phase eq 1
-        let untrimmed = result
-        let low = zero
-        let high = zero
-        let code = floor((code_low + code_high)/2)
-        let count = 7
-        let next = 2
-      end
-      if phase eq 3
-        let residual_first = result
-        let next = 5
-        let held_mask = pinned
-        if vecmax(pinned) gt 0
-          let low = zero - 0.128
-          let high = zero + 0.128
-          let count = 11
-          let next = 4
-        end
-      end
-      if phase eq 4
-        let residual_first = held_mask*result + (1 - held_mask)*residual_first
-        let repeats = repeats + 1
-        let next = 5
-      end
-      if next eq 5
-        let code = first_low*code_high + (1 - first_low)*code_low
-        let low = zero - (1.5 - first_low)*window
-        let high = zero + (0.5 + first_low)*window
-        let count = 5
-      end
-      if phase eq 5
-        let residual_high = first_low*result + (1 - first_low)*residual_first
-        let residual_low = first_low*residual_first + (1 - first_low)*result
-        let next = after_search
-        let held_mask = pinned
-        if vecmax(pinned) gt 0
-          let low = zero - 0.128
-          let high = zero + 0.128
-          let count = 11
-          let next = 6
-        end
-      end
-      if phase eq 6
-        let result = held_mask*result + (1 - held_mask)*(first_low*residual_high + (1 - first_low)*residual_low)
-        let residual_high = first_low*result + (1 - first_low)*residual_first
-        let residual_low = first_low*residual_first + (1 - first_low)*result
-        let repeats = repeats + 1
-        let next = after_search
-      end
-
-      * trim range of slicer 0, codes 63 and -63
-      if phase eq 7
-        let offset_up = result[0]
-        let next = 8
-      end
-      if phase eq 8
-        let offset_down = result[0]
-        let next = 20
-      end
-      if phase lt 9
-        if next gt 6
-          if next lt 9
-            let sign = 15 - 2*next
-            let code = applied
-            let code[0] = 63*sign
-            let low = untrimmed + sign*0.06 - 0.096
-            let high = untrimmed + sign*0.06 + 0.096
-            let count = 10
-          end
-        end
-      end
-
-      * sweep mode
-      if phase eq 12
-        let held_mask = pinned
-        if vecmax(pinned) gt 0
-          let held = result
-          let low = prediction - 0.0256
-          let high = prediction + 0.0256
-          let count = 9
-          let next = 13
-        end
-      end
-      if phase eq 13
-        let result = held_mask*result + (1 - held_mask)*held
-        let repeats = repeats + 1
-        let next = 12
-      end
-      if phase ge 11
-        if next eq phase
-          let next = 12
-        end
-        if next eq 12
-          let i = 0
-          while i lt 5
-            let index = code[i] + 63
-            if i lt 4
-              let buffer_offsets[$&index] = result[$&i]
-            else
-              let drive_offsets[$&index] = result[$&i]
-            end
-            let i = i + 1
-          end
-          let last_step = (link gt 0)*(result - last)
-          let last = result
-          let link = link + 1
-          let previous = code
-          let code = start + link
-          let code = (code gt 63)*63 + (code le 63)*code
-          let prediction = last + (code ne previous)*last_step
-          let low = prediction - window
-          let high = prediction + window
-          let count = 5
-          if link eq 33
-            let next = 20
-          end
-        end
-      end
-      let phase = next
+      let probe = 0
+      let ramp_levels = 6
+      let ramp_spacing = 0.4e-3
+      let ramp_centre = (1 - first_low)*0.8e-3 - first_low*0.4e-3
+      let next = 30
     end
   end
+  if phase eq 30
+    if ramp_done eq 1
+      let residual_low = first_low*flip
+      let residual_high = (1 - first_low)*flip
+      let code = first_low*code_high + (1 - first_low)*code_low
+      let ramp_centre = first_low*0.8e-3 - (1 - first_low)*0.4e-3
+      let ramp_settle = 2
+      let next = 31
+    end
+  end
+  if phase eq 31
+    if ramp_done eq 1
+      let residual_low = first_low*residual_low + (1 - first_low)*flip
+      let residual_high = first_low*flip + (1 - first_low)*residual_high
+      let next = 99
+      if step_run eq 1
+        let probe = 1
+        let code = applied
+        let code[0] = 63
+        let low = untrimmed + 0.06 - 0.096
+        let high = untrimmed + 0.06 + 0.096
+        let count = 10
+        let next = 40
+      end
+    end
+  end
+
+  * trim range of slicer 0, codes 63 and -63, for the mean step
+  if phase eq 40
+    if count eq 0
+      let offset_up = (low[0] + high[0])/2
+      let code = applied
+      let code[0] = -63
+      let low = untrimmed - 0.06 - 0.096
+      let high = untrimmed - 0.06 + 0.096
+      let count = 10
+      let next = 41
+    end
+  end
+  if phase eq 41
+    if count eq 0
+      let offset_down = (low[0] + high[0])/2
+      let next = 99
+    end
+  end
+
+  * --------------------------------------------------------------------------
+  * Sweep mode
+  * --------------------------------------------------------------------------
+  * first link placed by bisection, then every link read on a ramp
+  if phase eq 50
+    if count eq 0
+      let probe = 0
+      let ramp_levels = 12
+      let ramp_spacing = 0.2e-3
+      let ramp_centre = (low + high)/2
+      let next = 51
+    end
+  end
+  if phase eq 51
+    if ramp_done eq 1
+      let i = 0
+      while i lt 5
+        let index = code[i] + 63
+        if i lt 4
+          let buffer_offsets[$&index] = flip[i] + offsets[i]
+        else
+          let drive_offsets[$&index] = flip[i] + offsets[i]
+        end
+        let i = i + 1
+      end
+      let last_step = (link gt 0)*(flip - last)
+      let last = flip
+      let link = link + 1
+      let previous = code
+      let code = start + link
+      let code = (code gt 63)*63 + (code le 63)*code
+      let ramp_centre = last + (code ne previous)*last_step
+      if link eq 33
+        * hysteresis at code 0, about each slicer's threshold there
+        let code = zero
+        let centre_0 = buffer_offsets[63]
+        let centre_4 = drive_offsets[63]
+        let ramp_centre = zero + centre_0 - offsets
+        let ramp_centre[4] = centre_4 - offsets[4]
+        let ramp_levels = 51
+        let ramp_spacing = 0.1e-3
+        let ramp_settle = 2
+        let ramp_down = 0
+        let hysteresis_edges = edge_hits
+        let next = 60
+      end
+    end
+  end
+  if phase eq 60
+    if ramp_done eq 1
+      let flip_up = flip
+      let ramp_down = 1
+      let next = 61
+    end
+  end
+  if phase eq 61
+    if ramp_done eq 1
+      * a flip beyond the ramp's edge fails the row
+      let flip_down = flip
+      let hysteresis = abs(flip_up - flip_down)
+      if edge_hits gt hysteresis_edges
+        let hysteresis = hysteresis + 8.1e-3
+      end
+      let untrimmed = (flip_up + flip_down)/2
+      let ramp_down = 0
+      let next = 99
+    end
+  end
+
+  * --------------------------------------------------------------------------
+  * Codes mode
+  * --------------------------------------------------------------------------
+  if phase eq 70
+    if ramp_done eq 1
+      let residual = flip
+      let next = 99
+    end
+  end
+  let phase = next
 end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-if $search_only eq 1
+echo "search clocks: $&clock, ramps read again: $&repeats"
+echo "ramp_edge_hits = $&edge_hits"
+
+if mode eq 2
+  let residual_max_mv = 1000*vecmax(abs(residual))
+  let r0 = 1000*residual[0]
+  let r1 = 1000*residual[1]
+  let r2 = 1000*residual[2]
+  let r3 = 1000*residual[3]
+  let r4 = 1000*residual[4]
+  echo "residual_d0_mv = $&r0"
+  echo "residual_d1_mv = $&r1"
+  echo "residual_e0_mv = $&r2"
+  echo "residual_e1_mv = $&r3"
+  echo "residual_s_mv = $&r4"
+  echo "residual_max_mv = $&residual_max_mv"
+  echo "# index code residual_mv" > residual_codes.txt
+  let i = 0
+  while i lt 5
+    let code_value = requested[i]
+    let residual_mv = 1000*residual[i]
+    echo "$&i $&code_value $&residual_mv" >> residual_codes.txt
+    let i = i + 1
+  end
+else
+
+if mode eq 1
   let take_low = abs(residual_low) le abs(residual_high)
   let chosen = take_low*code_low + (1 - take_low)*code_high
   let residual = take_low*residual_low + (1 - take_low)*residual_high
@@ -877,11 +1099,13 @@ else
   let drive_zero_mv = 1000*abs(drive_offsets[63] - centre)
   let drive_offset_mv = 1000*drive_offset_max
   let drive_step_mv = 1000*drive_step_max
+  let hysteresis_mv = 1000*vecmax(hysteresis)
   echo "trim_range_mv = $&trim_range_mv"
   echo "trim_step_mv = $&trim_step_mv"
   echo "drive_zero_mv = $&drive_zero_mv"
   echo "drive_offset_mv = $&drive_offset_mv"
   echo "drive_step_mv = $&drive_step_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
   echo "# code offset_mv offset_1k_mv" > trim_sweep.txt
   let index = 0
   while index lt 127
@@ -891,26 +1115,41 @@ else
     echo "$&row_code $&row_offset $&row_drive" >> trim_sweep.txt
     let index = index + 1
   end
-  let best = vecmin(abs(buffer_offsets))
-  let best_index = 0
-  let index = 0
-  while index lt 127
-    if abs(buffer_offsets[index]) eq best
-      let best_index = index
-    end
-    let index = index + 1
+  echo "# index flip_up_mv flip_down_mv" > hysteresis.txt
+  let i = 0
+  while i lt 5
+    let up_mv = 1000*flip_up[i]
+    let down_mv = 1000*flip_down[i]
+    echo "$&i $&up_mv $&down_mv" >> hysteresis.txt
+    let i = i + 1
   end
-  let untrimmed = zero + centre
-  let chosen = zero + best_index - 63
-  let residual = zero + buffer_offsets[best_index]
+
+  * Each slicer's code is the one whose swept threshold, less its own fixed
+  * offset, lies nearest zero.
+  let i = 0
+  while i lt 5
+    let best = 1
+    let best_index = 63
+    let index = 0
+    while index lt 127
+      let distance = abs(buffer_offsets[index] - offsets[i])
+      if distance lt best
+        let best = distance
+        let best_index = index
+      end
+      let index = index + 1
+    end
+    let chosen[i] = best_index - 63
+    let residual[i] = buffer_offsets[best_index] - offsets[i]
+    let i = i + 1
+  end
 end
 
 let residual_offset_mv = 1000*vecmax(abs(residual))
 let untrimmed_offset_mv = 1000*vecmax(abs(untrimmed))
 echo "residual_offset_mv = $&residual_offset_mv"
 echo "untrimmed_offset_mv = $&untrimmed_offset_mv"
-echo "search clocks: $&clock, window repeats: $&repeats"
-if $step_run eq 1
+if step_run eq 1
   let trim_step_mean_mv = 1000*(offset_up - offset_down)/126
   echo "trim_step_mean_mv = $&trim_step_mean_mv"
 end
@@ -922,6 +1161,7 @@ while i lt 5
   let residual_mv = 1000*residual[i]
   echo "$&i $&untrimmed_mv $&code_value $&residual_mv" >> trim_codes.txt
   let i = i + 1
+end
 end
 .endc
 

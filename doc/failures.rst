@@ -383,3 +383,25 @@ The flow and its constraints are described in the flow note, whose section
    link (an undefined eval function of the Verilated top), in build/model
    and build/logic alike. A fresh build folder built cleanly. CI always
    builds in a fresh clone, so it is not exposed.
+
+11. Slicer memory
+=================
+
+11.1 Last decision held through the output precharge
+   At ss the trim sweep's largest step stayed near 3 mV (2.85 mV at
+   01cff67, 3.16 mV in the clean-clone run of 365c1c9) after the drain
+   node precharge was doubled, and the trim-drive stretch rows missed by
+   several times their 0.5 mV. A single extracted slicer at ss, given a
+   static input stepped up and then down through its threshold, flipped
+   at +1.5 mV going up and at -2.0 mV going down. The 1 um output
+   precharge pfets left the output that had just fallen 22 mV below its
+   mirror at the end of the 0.5 ns reset, so each evaluation leaned
+   towards the last decision. The trim sweep's bisection reached every
+   threshold from the side of its last trial input, and its readings
+   carried that history. The output precharge (xpr_p, xpr_n) is now 2 um
+   in the schematic and the layout. The two outputs then start within
+   0.4 mV of each other, the staircase flips up and down within the same
+   0.5 mV step, and the decision time at ss moved from 436.5 to 436.7 ps.
+   The slicer bench now reads every threshold as a ones count over a
+   ramp of fixed inputs and has a hysteresis row (Slicer failure notes,
+   sections 10 and 11).
