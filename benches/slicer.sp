@@ -994,7 +994,7 @@ while phase lt 99
         let centre_4 = drive_offsets[63]
         let ramp_centre = zero + centre_0 - offsets
         let ramp_centre[4] = centre_4 - offsets[4]
-        let ramp_levels = 51
+        let ramp_levels = 31
         let ramp_spacing = 0.1e-3
         let ramp_settle = 2
         let ramp_down = 0

@@ -535,3 +535,137 @@ fell from 2.02 to 1.27 mV. The chain starts still stand out. Code 3 reads
 On 1 kohm drive the ss sweep moves in uneven steps, from about 0.1 mV
 (codes -7 to -4) to 2.2 mV (codes 11 to 12), and at code 16 it reads
 3.01 mV above the inverter drive. The cause of both is not found yet.
+
+10. Memory of the last decision
+===============================
+
+After section 9.14 the ss sweep still stepped by about 3 mV at the chain
+starts, and on 1 kohm drive it moved in uneven steps. A copy of one
+extracted slicer at ss, with its trim lines off and a static input
+stepped from -6 to +6 mV and back in 0.5 mV steps of four clocks, showed
+the cause. Going up it flipped at +1.5 mV, going down at -2.0 mV. At the
+end of the 0.5 ns reset the output that had fallen (ro_p after a one)
+stood at 1.696 V and its mirror at 1.717 V, so each evaluation started
+21.6 mV in favour of the last decision. The 1 um output precharge pfets
+cannot lift a fallen output in that time at ss. The trim sweep's
+bisection approached each threshold from the side of its last trial, so
+its readings carried that history.
+
+The output precharge pfets (xpr_p, xpr_n) are now 2 um wide in the
+schematic and the layout. Each is drawn as one taller finger on the same
+row bottom, and the strap from its source to the ring moved up with the
+top of the strip. In the same copy at ss the outputs now end the reset
+0.4 mV apart and the staircase flips between -0.5 and 0 mV in both
+directions. ``signoff run signoff/strongarm.toml`` at commit c52258a ends
+SIGNOFF PASS (DRC, LVS, extraction, the layout fault), and the table
+below gives its decision time.
+
+========================  ======  ======  ======
+Netlist                   tt      ss      ff
+========================  ======  ======  ======
+Precharge x2, inverters   331 ps  437 ps  256 ps
+Output precharge 2 um     332 ps  437 ps  258 ps
+========================  ======  ======  ======
+
+The table below gives the nominal slicer bench, still the bisection of
+section 9.13, on the extracted netlist of commit c52258a (``signoff sim
+-j 1 --samples 0 signoff/lane.toml slicer --corner C``). It is attempt 3
+on the trim step row, which is now met at every corner and has left the
+pending list. The trim-drive stretch rows are met too.
+
+======  ==========  ==========================  ==========  ========  ============  ==========
+Corner  Range       Largest step                Untrimmed   Residual  Drive offset  Drive step
+======  ==========  ==========================  ==========  ========  ============  ==========
+tt      52.24 mV    1.35 mV, codes -28 to -27   0.36 mV     0.36 mV   0.125 mV      0.10 mV
+ss      47.84 mV    1.15 mV, codes 11 to 12     0.32 mV     0.32 mV   0.125 mV      0.15 mV
+ff      57.91 mV    1.60 mV, codes 51 to 52     0.49 mV     0.49 mV   0.075 mV      0.15 mV
+======  ==========  ==========================  ==========  ========  ============  ==========
+
+11. Thresholds read as ones counts
+==================================
+
+The calibration logic counts ones over a fixed number of clocks at a
+fixed input and steps the trim code. The slicer bench now reads a
+threshold the same way: a ramp of fixed input levels, one clock a level,
+and the threshold is the top level plus half a level less the ones
+count in levels. Every ramp is entered after at least one clock 10 mV
+beyond its first level, so the decision before the first counted level
+is the same whatever the slicer decided earlier. Levels lie on a grid of
+the ramp's spacing, and a bisection over the input only chooses which
+levels are used. A ramp whose count is all zeros or all ones is read
+again at six times the spacing about the same centre, and then at the
+first spacing about what that gave. A count still at an edge is added to
+``ramp_edge_hits``, which the row slicer_ramp_edges holds at zero.
+
+The ramps of each run are listed in the table below.
+
+==============================  =========================  =======  ========
+Reading                         Levels about               Levels   Spacing
+==============================  =========================  =======  ========
+Sweep, each code                last reading + last step   12       0.2 mV
+Hysteresis, up then down        threshold at code 0        31       0.1 mV
+Samples, codes of the crossing  zero, one level past it    6        0.4 mV
+Search for the lane, code 0     bisection result           24       0.1 mV
+Codes mode                      zero                       41       0.1 mV
+==============================  =========================  =======  ========
+
+The code search of the samples stays a bisection of the code at zero
+input, as the logic does it with a one-clock count. After a code change
+a ramp waits two clocks, and the residual ramp at the second code of the
+crossing waits two more. In mismatch sample 9 at ss, code 8 read below
+-0.4 mV on the third clock after the change from code 7 and between
+-0.4 and 0 mV from the fifth, because the carry from 7 to 8 switches
+four lines.
+
+The nominal run ends with the hysteresis reading. All codes go to 0, and
+each slicer's input steps up through 31 levels of 0.1 mV about its
+threshold from the sweep, then down through the same levels. The figure
+``hysteresis_mv`` is the largest difference between the up and down
+readings over the five slicers, and the row slicer_hysteresis allows
+0.5 mV. A reading at a ramp's edge adds 8.1 mV, so that it fails the
+row. Each slicer's untrimmed threshold in ``trim_codes.txt`` is the mean
+of its up and down readings.
+
+Each positive input now carries its fixed offset (``vos_d0`` to
+``vos_s`` of ``benches/slicer_offsets.sp``) in a series source, zero in
+the mismatch samples. The sweep adds each slicer's offset back before it
+joins the four chains, and each slicer's code in the nominal
+``trim_codes.txt`` is the swept code whose reading lies nearest its
+offset. In the search for the lane the offsets are measured as they
+are.
+
+When the ngspice variables ``slicer_code_d0``, ``slicer_code_d1``,
+``slicer_code_e0``, ``slicer_code_e1`` and ``slicer_code_s`` are all set,
+the bench applies those codes, waits four clocks and reads each
+threshold on its ramp. It writes ``residual_codes.txt`` (index, code,
+residual in mV) and prints ``residual_d0_mv`` to ``residual_s_mv`` and
+``residual_max_mv``. A partial set, a value that is not an integer and a
+code beyond 63 each stop the run with a line beginning ``error:`` and
+exit code 1. Each code has its own variable, because ngspice reads
+"3 -9" in one variable as a difference.
+
+The nominal run of the ones-count bench at commit 8b63a1b (``signoff sim
+-j 1 --samples 0 signoff/lane.toml slicer --corner C``, extracted slicer,
+hysteresis still over 51 levels) gave the figures in the table below.
+Its untrimmed readings carry the fixed offsets, so the worst is that of
+e0 (-11.3 mV fixed).
+
+======  ========  ==========================  ============  ==========  ==========  =============
+Corner  Range     Largest step                Drive offset  Drive step  Hysteresis  Worst residual
+======  ========  ==========================  ============  ==========  ==========  =============
+tt      52.3 mV   1.4 mV, codes 27 to 28      0.1 mV        0.2 mV      0 mV        0.5 mV
+ss      47.7 mV   1.2 mV, codes 43 to 44      0.1 mV        0.2 mV      0 mV        0.4 mV
+ff      57.8 mV   1.6 mV, codes 59 to 60      0.1 mV        0.2 mV      0 mV        0.6 mV
+======  ========  ==========================  ============  ==========  ==========  =============
+
+Code 0 reads -0.40 mV at every corner once the fixed offsets are taken
+out. The figures are multiples of the ramps' 0.1 and 0.2 mV spacing.
+
+The same deck was run by ngspice at ss on the extraction of the 1 um
+output precharge (taken from a run before commit c52258a). It gave a
+hysteresis of 2.9 mV on every slicer (for d0 up at -7.25 mV, down at
+-10.15 mV), which fails the row, while its largest step (1.2 mV, codes
+51 to 52), drive offset (0.1 mV) and drive step (0.2 mV) matched those
+of the 2 um precharge. The ramps read a threshold from the same side
+every time, so they no longer see the memory in the trim rows, and the
+hysteresis row is the one that holds it.
