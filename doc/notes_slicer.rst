@@ -644,11 +644,12 @@ code beyond 63 each stop the run with a line beginning ``error:`` and
 exit code 1. Each code has its own variable, because ngspice reads
 "3 -9" in one variable as a difference.
 
-The nominal run of the ones-count bench at commit 8b63a1b (``signoff sim
--j 1 --samples 0 signoff/lane.toml slicer --corner C``, extracted slicer,
-hysteresis still over 51 levels) gave the figures in the table below.
-Its untrimmed readings carry the fixed offsets, so the worst is that of
-e0 (-11.3 mV fixed).
+The ones-count bench at commit 6449ebc (``signoff sim -j 2
+signoff/lane.toml slicer --corner C``, extracted slicer, nominal run and
+16 mismatch samples) gave the figures in the table below. Its nominal
+untrimmed readings carry the fixed offsets, so the worst is that of e0
+(-11.3 mV fixed). The nominal figures are the same as those of commit
+8b63a1b, whose hysteresis ramps had 51 levels.
 
 ======  ========  ==========================  ============  ==========  ==========  =============
 Corner  Range     Largest step                Drive offset  Drive step  Hysteresis  Worst residual
@@ -659,7 +660,17 @@ ff      57.8 mV   1.6 mV, codes 59 to 60      0.1 mV        0.2 mV      0 mV    
 ======  ========  ==========================  ============  ==========  ==========  =============
 
 Code 0 reads -0.40 mV at every corner once the fixed offsets are taken
-out. The figures are multiples of the ramps' 0.1 and 0.2 mV spacing.
+out. The figures are multiples of the ramps' 0.1 and 0.2 mV spacing. The
+mismatch samples are listed in the next table. Their residuals are read
+on ramps of 0.4 mV and their untrimmed offsets by a bisection to 0.5 mV.
+
+======  ====================  ===================  ==================
+Corner  Worst residual        Worst untrimmed      Ramps read again
+======  ====================  ===================  ==================
+tt      0.6 mV                21.25 mV             none
+ss      0.6 mV                21.25 mV             2 of 32
+ff      0.6 mV                20.75 mV             none
+======  ====================  ===================  ==================
 
 The same deck was run by ngspice at ss on the extraction of the 1 um
 output precharge (taken from a run before commit c52258a). It gave a
@@ -669,3 +680,16 @@ hysteresis of 2.9 mV on every slicer (for d0 up at -7.25 mV, down at
 of the 2 um precharge. The ramps read a threshold from the same side
 every time, so they no longer see the memory in the trim rows, and the
 hysteresis row is the one that holds it.
+
+The bench now takes more clocks than the bisection did. Each nominal
+run took 569 clocks at tt and ss and 621 at ff, against 305, because
+every code is read on 12 levels after two settling clocks, where the
+bisection waited four and read five. A mismatch sample took 46 clocks
+(60 with a ramp read again), against 41 in sample 9 at ss on the old
+bench. Over three corners that is 3995 clocks against about 2883, so
+the 21.4 CPU minutes of the clean-clone run of 0b9f5c6 would become
+about 30. On this machine, loaded by other runs, the three corners
+above took 20.5, 18.4 and 18.7 CPU minutes (ss, tt, ff), where the old
+bench's nominal runs took 4.7, 4.8 and 4.2 and its sample 9 at ss 34 s.
+The search that the lane and model benches run at each corner (``set
+slicer_search_only``) took 95 clocks at ss, and the codes mode 46.
