@@ -642,7 +642,13 @@ residual in mV) and prints ``residual_d0_mv`` to ``residual_s_mv`` and
 ``residual_max_mv``. A partial set, a value that is not an integer and a
 code beyond 63 each stop the run with a line beginning ``error:`` and
 exit code 1. Each code has its own variable, because ngspice reads
-"3 -9" in one variable as a difference.
+"3 -9" in one variable as a difference. Copies of the deck at commit
+2c6750c were run by ngspice in this mode. At ss with every code 0 they
+read -8.75, 5.75, -11.65, 9.35 and 4.25 mV, the untrimmed thresholds of
+the nominal run, in 128 clocks with one ramp read again. At tt with
+codes 9, -6, 12, -10 and -4 they read residuals from -0.45 to -0.05 mV
+in 46 clocks. A partial set, a code of 2.5, a code of 70 and a code
+that is not a number each gave the error line and exit code 1.
 
 The ones-count bench at commit 6449ebc (``signoff sim -j 2
 signoff/lane.toml slicer --corner C``, extracted slicer, nominal run and
