@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # trim drivers in the lane and the slicer bench's drivers and clock buffers
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TOOL = ROOT / "build" / "model" / "sescan_measure"
+# fixed input offsets of the five slicers, the lane deck's own
+OFFSETS = "benches/slicer_offsets.sp"
+SLICERS = ("d0", "d1", "e0", "e1", "s")
 
 UI_PS = 625.0
 CLOCK_PS = 2 * UI_PS
@@ -300,7 +303,7 @@ def lane_drive(codes, vdd, scan_off_ps):
             lines.append(control(f"{prefix}_w{bit}", level, vdd))
         lines.append(control(f"{prefix}_sgn_i", sign_i, vdd))
         lines.append(control(f"{prefix}_sgn_q", sign_q, vdd))
-    for slicer in ("d0", "d1", "e0", "e1", "s"):
+    for slicer in SLICERS:
         lines += trim_drive(slicer, codes["trim"][slicer])
     for bit, level in enumerate(dac_bits(codes["dac"])):
         lines.append(control(f"dac_code{bit}", level, vdd))
@@ -375,6 +378,10 @@ def measure_pi(env):
 
 
 def measure_aperture(env):
+    # The aperture is read on a slicer with no offset. It is the sampling
+    # instant of a slicer whose threshold the trim has brought to zero, and an
+    # offset on the resolve bench's 20 mV step would move the instant by the
+    # time the step takes to cross it.
     _, text = ngspice(env, "resolve", deck_body("benches/resolve.sp"))
     return figure(figures(text), "aperture_ps", "resolve bench")
 
@@ -404,6 +411,8 @@ def slicer_load(vdd):
     not bear on the slicer inputs."""
     lines = ["* slicers at trim 0, the threshold DAC's mid-rail as a source with its decoupling",
              "vmid_src vmid_s 0 {vdd-0.6}", "r_vmid vmid_s vmid 600", "c_vmid vmid vss 2p"]
+    lines += ["* fixed offsets, as in the lane"]
+    lines += [f"v_vos_{slicer} sl_p_{slicer} sl_p {{vos_{slicer}}}" for slicer in SLICERS]
     ramp = FRONT_CLOCK_RAMP_PS * 1e-12
     width = CLOCK_PS / 2 * 1e-12 - ramp
     for name, delay_ps in (("ck_d", 0.0), ("ckb_d", CLOCK_PS / 2), ("ck_e", CLOCK_PS / 4),
@@ -414,7 +423,7 @@ def slicer_load(vdd):
         lines.append(f"r{name} s{name} {name} {FRONT_CLOCK_OHMS:g}")
     for slicer, clock in (("d0", "ck_d"), ("d1", "ckb_d"), ("e0", "ck_e"), ("e1", "ckb_e"), ("s", "ck_s")):
         trims = " ".join("vdd" for _ in TRIM_LINES)
-        lines.append(f"xsa_{slicer} sl_p sl_n vmid vmid {clock} {trims} q_{slicer} qb_{slicer} vdd vss strongarm")
+        lines.append(f"xsa_{slicer} sl_p_{slicer} sl_n vmid vmid {clock} {trims} q_{slicer} qb_{slicer} vdd vss strongarm")
         lines.append(f"c_q_{slicer} q_{slicer} vss 15f")
     lines += [control("ctle_en", 1, vdd), *supplies()]
     return "\n".join(lines)
@@ -433,7 +442,7 @@ def measure_pulse(env, vdd):
         "linearize vdiff",
         "wrdata pulse.txt vdiff",
         ".endc"])
-    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp", "cells/rx_front.sp"])
+    folder, _ = ngspice(env, "pulse", body, ["channel/host_channel.sp", "cells/rx_front.sp", OFFSETS])
     return folder / "pulse.txt", bits
 
 
@@ -447,7 +456,7 @@ def measure_noise(env, vdd):
         f".noise v(sl_p,sl_n) vsrcp dec 20 {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}",
         ".control", "run", "setplot noise2", "echo \"frontend_noise_v = $&onoise_total\"", ".endc"])
     body = body.replace("vsrcp src_p 0 pwl(", "vsrcp src_p 0 ac 0.5 pwl(", 1)
-    _, text = ngspice(env, "noise", body, ["channel/host_channel.sp", "cells/rx_front.sp"])
+    _, text = ngspice(env, "noise", body, ["channel/host_channel.sp", "cells/rx_front.sp", OFFSETS])
     return 1e3 * figure(figures(text), "frontend_noise_v", "noise deck")
 
 
@@ -672,7 +681,7 @@ def lane_bench(env, vdd, blocks):
     # codes that the logic found on the model
     trace = folder / "training.txt"
     trained = model_tool("train", blocks["parameters"], "--trace", trace)
-    trims = {name: int(figure(trained, f"trim_{name}", "training")) for name in ("d0", "d1", "e0", "e1", "s")}
+    trims = {name: int(figure(trained, f"trim_{name}", "training")) for name in SLICERS}
     cdr_code = int(figure(trained, "cdr_code", "training"))
     codes = {"cdr": cdr_code, "scan_offset": 0, "trim": trims, "dac": 64}
     for name, code in trims.items():

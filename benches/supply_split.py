@@ -89,8 +89,11 @@ def probed_top(path, probes, front=None):
     lines = []
     for line in device_lines(path.read_text()):
         tokens = line.split()
-        if tokens and tokens[0].startswith(".include") and front:
-            line = f".include {front}"
+        if tokens and tokens[0].startswith(".include"):
+            # The copy lives in the run folder, so every other include is
+            # written with the path it had beside the original.
+            included = (path.parent / tokens[1]).resolve()
+            line = f".include {front if front and included.name == 'rx_front.sp' else included}"
         elif tokens and tokens[0].startswith("x"):
             if tokens[-2] != "vss" or tokens[-3] != "vdd":
                 raise SplitError(f"{path.name}: {tokens[0]} has no vdd vss pins before its cell name")
