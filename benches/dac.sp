@@ -79,11 +79,16 @@ rckb      ckb_src   ckb       50
 * ----------------------------------------------------------------------------
 * The levels are moved to the front end's sl_p and sl_n common mode once its
 * operating point is known.
-vin_p     inp_src   0         1.2
-vin_n     inn_src   0         1.2
+vin_p     inp_dc    0         1.2
+vin_n     inn_dc    0         1.2
 vcm       cm_src    0         1.2
 rin_p     inp_src   in_p      600
 rin_n     inn_src   in_n      600
+
+* decision pattern of the kickback run, a gain of zero elsewhere
+vpattern  pattern   0         pwl(0 0 1 0)
+ekick_p   inp_src   inp_dc    pattern   0    0
+ekick_n   inn_dc    inn_src   pattern   0    0
 rcm_p     cm_src    cm_p      600
 rcm_n     cm_src    cm_n      600
 
@@ -140,6 +145,8 @@ let kickback_vmid_mv = 0
 let kickback_shift_mv = 0
 let polarity = 0
 let decision = 0
+let kick_next_mv = 0
+let kick_pattern_errors = 0
 op
 let const.high = v(vdd)
 let const.lane_cm = v(sl_p)/2 + v(sl_n)/2
@@ -393,6 +400,70 @@ if quick = 0
   echo "threshold_range_mv = $&threshold_range_mv"
   echo "threshold_gain = $&threshold_gain"
   echo "threshold_clipped = $&threshold_clipped"
+
+* ----------------------------------------------------------------------------
+* Kickback at the next decision
+* ----------------------------------------------------------------------------
+* At codes 0 and 127, where the threshold pair is most unbalanced, the scan
+* slicer makes 24 decisions 60 mV either side of its flip point: eight high,
+* eight low, then eight alternating. The error is read 50 ps ahead of every
+* later scan clock edge, because the edge's own feedthrough and the
+* evaluation's kick come with every decision and the threshold search
+* already sees them.
+* The data slicers stay in reset. Started with the scan slicer, they kick
+* vmid by 9 mV, which takes about 100 ns to recover, a start-up that the
+* lane never sees because they run throughout; 200 ns runs at ss with and
+* without them ended within 0.02 mV of each other.
+  alter @vpattern[pwl] = [ 0 1 11.65n 1 11.67n -1 21.65n -1 21.67n 1 22.9n 1 22.92n -1 24.15n -1 24.17n 1 25.4n 1 25.42n -1 26.65n -1 26.67n 1 27.9n 1 27.92n -1 29.15n -1 29.17n 1 30.4n 1 30.42n -1 ]
+  alter ekick_p gain = 0.03
+  alter ekick_n gain = 0.03
+  alter @vck_s[pulse] = [ 0 $&h 2n 60p 60p 565p 1.25n 24 ]
+  let half = h/2
+  let j = 1
+  while j < 3
+    let c = probe[j]
+    let weight = 1
+    foreach bit 0 1 2 3 4 5 6
+      let level = (floor(c/weight) - 2*floor(c/(2*weight)))*high
+      alter vcode$bit dc = $&level
+      let weight = 2*weight
+    end
+    let settled = vdiff[c]
+    let level_p = lane_cm + flip_v[j]/2
+    let level_n = lane_cm - flip_v[j]/2
+    alter vin_p dc = $&level_p
+    alter vin_n dc = $&level_n
+    tran 10p 32.1n
+    let kick_error = 1e3*(v(vth_p) - v(vth_n) - settled)
+    let k = 1
+    while k < 24
+      let edge = k + 1
+      meas tran edge_time when v(ck_s)=$&half rise=$&edge
+      let read_time = edge_time - 50e-12
+      if abs(edge_time - 2e-9 - k*1.25e-9) > 100e-12
+        let const.kick_pattern_errors = const.kick_pattern_errors + 1
+      end
+      meas tran kick_read find kick_error at=$&read_time
+      meas tran q_read find v(q_s) at=$&read_time
+      meas tran qb_read find v(qb_s) at=$&read_time
+      let i = k - 1
+      let sign = (i lt 8) - (i ge 8)*(i lt 16) + (i ge 16)*(1 - 2*(i - 2*floor(i/2)))
+      if (q_read - qb_read)*const.polarity*sign le 0
+        let const.kick_pattern_errors = const.kick_pattern_errors + 1
+      end
+      if abs(kick_read) > const.kick_next_mv
+        let const.kick_next_mv = abs(kick_read)
+      end
+      let k = k + 1
+    end
+    destroy all
+    let j = j + 1
+  end
+  alter ekick_p gain = 0
+  alter ekick_n gain = 0
+  alter @vpattern[pwl] = [ 0 0 1 0 ]
+  echo "kick_next_mv = $&kick_next_mv"
+  echo "kick_pattern_errors = $&kick_pattern_errors"
 end
 .endc
 
