@@ -11,11 +11,12 @@
 * The ladder unit is a string of kit poly strips and a tail finger is a
 * fixed share of a CTLE tail on vbr, so vmid drops from vdd as the CTLE's
 * output common mode does and the step is a fixed share of the CTLE's
-* I x R. ladder_l was refitted to the CTLE on vbr: vmid sits 0.1, +11.6
-* and -11.8 mV from the CTLE's output common mode at tt, ss and ff. If the
-* CTLE's load or tail changes, scale ladder_l with I_tail x R_load.
+* I x R. ladder_l was refitted to the CTLE on vbr after the fingers were
+* widened by a quarter: vmid sits +0.2, +4.9 and -3.5 mV from the CTLE's
+* output common mode at tt, ss and ff. If the CTLE's load or tail changes,
+* scale ladder_l with I_tail x R_load, heads included.
 .param ladder_w = 0.69
-.param ladder_l = 13.35
+.param ladder_l = 10.235
 
 * ----------------------------------------------------------------------------
 * Code buffers
@@ -54,21 +55,21 @@ xm_b6p   ct6    cb6    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 * Steering switches
 * ----------------------------------------------------------------------------
 * A set bit steers its finger to the vth_n side and raises vth_p - vth_n.
-* 1 um keeps a switch's drop well inside the cascode's headroom at ss.
-xm_s6p   vth_p  cb6    d6     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s6n   vth_n  ct6    d6     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s5p   vth_p  cb5    d5     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s5n   vth_n  ct5    d5     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s4p   p1     cb4    d4     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s4n   n1     ct4    d4     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s3p   p2     cb3    d3     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s3n   n2     ct3    d3     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s2p   p3     cb2    d2     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s2n   n3     ct2    d2     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s1p   p4     cb1    d1     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s1n   n4     ct1    d1     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s0p   p5     cb0    d0     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_s0n   n5     ct0    d0     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.25 um keeps a switch's drop well inside the cascode's headroom at ss.
+xm_s6p   vth_p  cb6    d6     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 m=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s6n   vth_n  ct6    d6     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 m=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s5p   vth_p  cb5    d5     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s5n   vth_n  ct5    d5     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s4p   p1     cb4    d4     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s4n   n1     ct4    d4     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s3p   p2     cb3    d3     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s3n   n2     ct3    d3     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s2p   p3     cb2    d2     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s2n   n3     ct2    d2     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s1p   p4     cb1    d1     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s1n   n4     ct1    d1     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s0p   p5     cb0    d0     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm_s0n   n5     ct0    d0     vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * ----------------------------------------------------------------------------
 * Cascodes
@@ -78,29 +79,30 @@ xm_s0n   n5     ct0    d0     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 * the CTLE tail's Vds whatever the output. The switches above them run from
 * vdd, because switch drivers on vmid kicked it by 24 mV on each code step
 * and its 50 ns recovery set the settling at ss.
-xm_c6    d6     vmid   s6     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_c5    d5     vmid   s5     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_c4    d4     vmid   s4     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_c3    d3     vmid   s3     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_c2    d2     vmid   s2     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_c1    d1     vmid   s1     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_c0    d0     vmid   s0     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm_c6    d6     vmid   s6     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 m=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm_c5    d5     vmid   s5     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm_c4    d4     vmid   s4     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm_c3    d3     vmid   s3     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm_c2    d2     vmid   s2     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm_c1    d1     vmid   s1     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm_c0    d0     vmid   s0     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 * fixed half step, so that code 64 gives vth_p = vth_n
-xm_ch    p5     vmid   sh     vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm_ch    p5     vmid   sh     vss  sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * ----------------------------------------------------------------------------
 * Tails on vbr
 * ----------------------------------------------------------------------------
-* 1.68 um fingers, because narrower ones drift from the CTLE tail's current
-* density by +-5 % over corners and these hold it within 0.2 %.
-xm_t6    s6     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_t5    s5     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_t4    s4     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_t3    s3     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_t2    s2     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_t1    s1     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_t0    s0     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_th    sh     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 2.1 um fingers, a quarter wider than the 1.68 um that first held the CTLE
+* tail's current density within 0.2 % over corners (narrower ones drift by
+* +-5 %), so that the ladder and its output impedance are a fifth lower.
+xm_t6    s6     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 m=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm_t5    s5     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm_t4    s4     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm_t3    s3     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm_t2    s2     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm_t1    s1     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm_t0    s0     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm_th    sh     vbr    vss    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * ----------------------------------------------------------------------------
 * Ladders
@@ -164,11 +166,12 @@ xr_ne5b  ne5    n5     vss  sky130_fd_pr__res_high_po w={ladder_w} l={ladder_l}
 * ----------------------------------------------------------------------------
 * Output capacitors
 * ----------------------------------------------------------------------------
-* 0.4 pF holds the scan slicer's kickback to about 4 mV of vth_p - vth_n
-* and keeps R x C near 4 ns at ss. vmid feeds eight threshold gates in four
-* slicers.
-xc_p     vth_p  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xc_n     vth_n  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The running scan slicer shifts vth_p - vth_n by a charge each clock that
+* these capacitors divide, by up to 3.3 mV at ff with 0.4 pF. 0.76 pF halves
+* it, and the lower ladder impedance keeps R x C near 6 ns at ss, within the
+* settling row. vmid feeds eight threshold gates in four slicers.
+xc_p     vth_p  vss    sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xc_n     vth_n  vss    sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 xc_mid   vmid   vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ----------------------------------------------------------------------------
