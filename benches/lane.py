@@ -396,6 +396,32 @@ def measure_trims(env):
     return untrimmed, figure(figures(text), "trim_step_mean_mv", "slicer bench")
 
 
+def measure_residuals(env, trims):
+    """Each slicer's threshold on the slicer bench at the trim codes that the
+    logic found on the model, index 0 to 4 for d0, d1, e0, e1 and s."""
+    settings = [f"set slicer_code_{name} = {trims[name]}" for name in SLICERS]
+    path = Path(env["SIGNOFF_DIR"]) / "slicer_codes" / "residual_codes.txt"
+    if path.exists():
+        path.unlink()
+    _, text = ngspice(env, "slicer_codes", deck_body("benches/slicer.sp"), settings=settings)
+    what = "slicer bench with the logic's codes"
+    table = read_table(path, 3, range(len(SLICERS)), what)
+    extra = sorted(set(table) - set(range(len(SLICERS))))
+    if extra:
+        fail(f"{what}: {path} has rows {extra} past the five slicers")
+    residuals = {}
+    for index, name in enumerate(SLICERS):
+        code, residual = table[index]
+        if code != trims[name]:
+            fail(f"{what}: {name} was measured at code {code:g}, not the logic's {trims[name]}")
+        residuals[name] = residual
+    worst = max(abs(value) for value in residuals.values())
+    printed = figure(figures(text), "residual_max_mv", what)
+    if abs(printed - worst) > 0.01:
+        fail(f"{what}: residual_max_mv = {printed:g} but its table's worst is {worst:g}")
+    return residuals
+
+
 def measure_dac(env):
     """Threshold step at the slicer input, from the DAC bench's quick run."""
     _, text = ngspice(env, "dac", deck_body("benches/dac.sp"), settings=["set dac_quick"])
@@ -695,9 +721,16 @@ def lane_bench(env, vdd, blocks):
     print(f"eye_centre_code = {best_code}")
     print(f"cdr_code_miss_ps = {pick_miss(blocks['table'], blocks['aperture'], centre + DATA_START_PS, cdr_code):.1f}")
 
-    # transistor lane
+    # transistor lane, and the slicer bench at the logic's codes beside it
     bits = [pattern[index % len(pattern)] for index in range(RUN_BITS)]
-    result = lane_run(env, vdd, codes, bits, "lane")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        lane_job = pool.submit(lane_run, env, vdd, codes, bits, "lane")
+        residual_job = pool.submit(measure_residuals, env, trims)
+        result = lane_job.result()
+        residuals = residual_job.result()
+    for name, residual in residuals.items():
+        print(f"trained_residual_{name}_mv = {residual:.3f}")
+    print(f"trained_residual_max_mv = {max(abs(value) for value in residuals.values()):.3f}")
     compared = result["compared"]
     errors = compared["d0"]["errors"] + compared["d1"]["errors"]
     if int(compared["d0"]["latency"] - compared["d1"]["latency"]) % 2 == 0:
