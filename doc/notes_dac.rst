@@ -103,7 +103,9 @@ from 13.35 to 10.235 um with the resistor heads, so the ladder's impedance
 falls by about a fifth at the same I x R. The DAC's supply current rises
 from 292 to 372 uA at tt, about 0.09 pJ/bit. The lane bench's mission
 energy at tt was 8.743 pJ/bit before (commit 26ed4b6) and 8.861 pJ/bit
-after (the tree of commit 12d42cf, with the logic's trims on the slicers),
+after (commit 12d42cf, with the trims that the logic found through the
+slicer bench of the branch wip/slicer at 8b63a1b, run in place of this
+tree's),
 and 10.388 pJ/bit at ff, where the stretch row of 10 pJ/bit was already
 missed. The refit also brought vmid closer to the CTLE's common mode at ss
 and ff.
