@@ -94,21 +94,19 @@ is an error of the scan threshold of up to 0.22 LSB at ff while the scan
 runs, largest where the amplitude scan reaches for the eye's levels.
 
 The level falls with the node capacitance alone, while the ladder's
-impedance only sets the settling. Larger capacitors by themselves could
-not halve the level, because the full-span step at ss then settled in
-41.7 ns against the 40 ns row (20 um MIMs). The fix therefore combines
-both. The output MIMs grow from 14 to 19.5 um a side (0.4 to 0.76 pF),
-every tail, cascode and switch is a quarter wider, and ladder_l is refitted
-from 13.35 to 10.235 um with the resistor heads, so the ladder's impedance
-falls by about a fifth at the same I x R. The DAC's supply current rises
-from 292 to 372 uA at tt, about 0.09 pJ/bit. The lane bench's mission
-energy at tt was 8.743 pJ/bit before (commit 26ed4b6) and 8.861 pJ/bit
-after (commit 12d42cf, with the trims that the logic found through the
-slicer bench of the branch wip/slicer at 8b63a1b, run in place of this
-tree's),
-and 10.388 pJ/bit at ff, where the stretch row of 10 pJ/bit was already
-missed. The refit also brought vmid closer to the CTLE's common mode at ss
-and ff.
+impedance only sets the settling. Larger capacitors by themselves could not
+halve the level, because the full-span step at ss then settled in 41.7 ns
+against the 40 ns row (20 um MIMs). The fix therefore combines both. The
+output MIMs grow from 14 to 19.5 um a side (0.4 to 0.76 pF), every tail,
+cascode and switch is a quarter wider, and ladder_l is refitted from 13.35
+to 10.235 um with the resistor heads, so the ladder's impedance falls by
+about a fifth at the same I x R. The DAC's supply current rises from 292 to
+372 uA at tt, about 0.09 pJ/bit. The lane bench's mission energy at tt was
+8.743 pJ/bit before (commit 26ed4b6) and 8.861 pJ/bit after (commit
+12d42cf, with the trims that the logic found through the slicer bench of
+the branch wip/slicer at 8b63a1b, run in place of this tree's), and 10.388
+pJ/bit at ff, where the stretch row of 10 pJ/bit was already missed. The
+refit also brought vmid closer to the CTLE's common mode at ss and ff.
 
 The dac bench's row dac_kick_next runs the scan slicer alone for 24
 decisions at codes 0 and 127, 60 mV either side of its flip point (eight
