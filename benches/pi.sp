@@ -176,6 +176,10 @@ xsa_e0    ck_e  vdd 0 sa_clock
 xsa_e1    ckb_e vdd 0 sa_clock
 xsa_s     ck_s  vdd 0 sa_clock
 
+* The lane's dummy slicer on ck_sq, so that ck_sq follows ck_s by a quarter
+* period. Without it sq - s read 19.6 ps early on ck.
+xsa_sq    ck_sq vdd 0 sa_clock
+
 * Deserialiser clock pins at 10 fF each: two clock gates and a control
 * buffer on each CDR phase, the scan retiming delay cell on ckb_sq
 c_des_ck_d    ck_d   0 30f
@@ -183,6 +187,10 @@ c_des_ckb_d   ckb_d  0 30f
 c_des_ck_e    ck_e   0 30f
 c_des_ckb_e   ckb_e  0 30f
 c_des_ckb_sq  ckb_sq 0 10f
+
+* the lane's copy of that pin and its route on ckb_s, which clocks nothing
+c_des_ckb_s   ckb_s  0 10f
+c_rt_ckb_s    ckb_s  0 15f
 
 * lane routing, as estimated in rx_lane.sp
 c_rt_ck_d     ck_d   0 20f
@@ -200,9 +208,11 @@ c_rt_ckb_sq   ckb_sq 0 15f
 * sources. Window n is the period from the n-th rising ck_i crossing (n T).
 *
 * Code sweep: both interpolators step through the codes together. A code is
-* applied at the start of one window and measured in the next. Code 0 gets
-* six windows from the operating point, and codes 16, 32 and 48 four more
-* for the converters to settle after a sign flip.
+* applied at the start of one window and measured two windows later, because
+* the edges ring for about 2 ns after a step (6 ps at 0.6 ns, 2 ps at 1.4 ns,
+* under 0.4 ps after 2.2 ns at tt). Code 0 gets six windows from the
+* operating point, and codes 16, 32 and 48 four more for the converters to
+* settle after a sign flip.
 *
 * Quadrant crossings: the CDR code is held at 8 while the scan code steps
 * 15 to 16, 31 to 32, 47 to 48 and 63 to 0, each step a quarter period later
@@ -217,6 +227,14 @@ c_rt_ckb_sq   ckb_sq 0 15f
 * pi_code_step in its run's .spiceinit: every pi_code_step-th code is swept,
 * the table holds only those rows, and neither the disturbance cases nor any
 * figure is run. The step must divide 16, so the sign flips stay in the sweep.
+* pi_hold_windows in .spiceinit holds each code for that many windows instead
+* of three and measures the last, a check that the sweep has settled. It too
+* writes the table alone.
+*
+* Edge search: ngspice's meas misreads a crossing that lies within the first
+* two time steps after td (10 ps early at tt) or skips it. Every edge is
+* searched from 100 ps before its reference, and a crossing read less than
+* guard after that start is rejected and searched again from 100 ps earlier.
 .control
 set num_threads=1
 save v(ck_d) v(ckb_d) v(ck_e) v(ckb_e) v(ck_s) v(ckb_s) v(ck_sq) v(ckb_sq)
@@ -245,8 +263,17 @@ if step_ok = 0
   echo "pi sweep void: pi_code_step must divide 16"
   quit 1
 end
-let coarse = code_step gt 1
+let hold = 3
+if $?pi_hold_windows
+  let hold = $pi_hold_windows
+end
+if hold < 2
+  echo "pi sweep void: pi_hold_windows must be at least 2"
+  quit 1
+end
+let coarse = (code_step gt 1) | (hold ne 3)
 let cdr_hold = 8
+let guard = 50e-12
 
 * events: time, CDR code, scan code, scan_en
 let ev_t    = vector(100)*0
@@ -262,7 +289,7 @@ while code < 64
   let ev_cdr[events]  = code
   let ev_scan[events] = code
   let events = events + 1
-  let crossing = crossing + 2 + 4*((code eq 16) | (code eq 32) | (code eq 48))
+  let crossing = crossing + hold + 4*((code eq 16) | (code eq 32) | (code eq 48))
   let code = code + code_step
 end
 let sweep_last = crossing
@@ -398,75 +425,61 @@ echo "# code d_ck d_ckb e_ck e_ckb s_ck s_ckb sq_ck sq_ckb (ps after the ck_i ri
 let crossing = 6
 let code = 0
 while code < 64
-  let crossing = crossing + 2*(code gt 0) + 4*((code eq 16) | (code eq 32) | (code eq 48))
+  let crossing = crossing + hold*(code gt 0) + 4*((code eq 16) | (code eq 32) | (code eq 48))
   let t_nominal = crossing*tclk
   let t_search = t_nominal - 0.3e-9
 
   * A failed measurement keeps the value set here, so every edge must also
-  * lie within the period around its reference. Edges are searched from
-  * 100 ps before the reference, because a crossing inside the time step
-  * that holds the start of a search can be missed.
+  * lie within the period around its reference.
   let t_ref = 0
-  let t_d_ck = -1
-  let t_d_ckb = -1
-  let t_e_ck = -1
-  let t_e_ckb = -1
-  let t_s_ck = -1
-  let t_s_ckb = -1
-  let t_sq_ck = -1
-  let t_sq_ckb = -1
-  let f_d_ck = -1
-  let f_e_ck = -1
-  let f_s_ck = -1
-  let f_sq_ck = -1
   let a_iq = 0
   let a_pi = 0
   let a_pis = 0
   let a_iqs = 0
   meas tran t_ref when ref=0 rise=1 td=$&t_search
   let t_end = t_ref + tclk
-  let t_early = t_ref - 0.1e-9
-  meas tran t_d_ck   when v(ck_d)=$half_text   rise=1 td=$&t_early
-  meas tran t_d_ckb  when v(ckb_d)=$half_text  rise=1 td=$&t_early
-  meas tran t_e_ck   when v(ck_e)=$half_text   rise=1 td=$&t_early
-  meas tran t_e_ckb  when v(ckb_e)=$half_text  rise=1 td=$&t_early
-  meas tran t_s_ck   when v(ck_s)=$half_text   rise=1 td=$&t_early
-  meas tran t_s_ckb  when v(ckb_s)=$half_text  rise=1 td=$&t_early
-  meas tran t_sq_ck  when v(ck_sq)=$half_text  rise=1 td=$&t_early
-  meas tran t_sq_ckb when v(ckb_sq)=$half_text rise=1 td=$&t_early
+  let t_start = t_ref - 0.1e-9
+  let t_guard = t_start + guard
+  let t_again = t_start - 0.1e-9
+  let edges = vector(8)
+  let slot = 0
+  foreach name ck_d ckb_d ck_e ckb_e ck_s ckb_s ck_sq ckb_sq
+    let t_edge = -1
+    meas tran t_edge when v($name)=$half_text rise=1 td=$&t_start
+    if t_edge < t_guard
+      let t_edge = -1
+      meas tran t_edge when v($name)=$half_text rise=1 td=$&t_again
+    end
+    let edges[slot] = t_edge
+    let slot = slot + 1
+  end
 
   * A late rise takes the low time before it, so that no edge used for the
   * duty cycle lies beyond the next code's step.
-  let t_back = t_d_ck - 0.75*tclk*(t_d_ck gt (t_ref + tclk/2))
-  meas tran f_d_ck when v(ck_d)=$half_text fall=1 td=$&t_back
-  let t_back = t_e_ck - 0.75*tclk*(t_e_ck gt (t_ref + tclk/2))
-  meas tran f_e_ck when v(ck_e)=$half_text fall=1 td=$&t_back
-  let t_back = t_s_ck - 0.75*tclk*(t_s_ck gt (t_ref + tclk/2))
-  meas tran f_s_ck when v(ck_s)=$half_text fall=1 td=$&t_back
-  let t_back = t_sq_ck - 0.75*tclk*(t_sq_ck gt (t_ref + tclk/2))
-  meas tran f_sq_ck when v(ck_sq)=$half_text fall=1 td=$&t_back
+  let falls = vector(4)
+  let slot = 0
+  foreach name ck_d ck_e ck_s ck_sq
+    let t_rise = edges[2*slot]
+    let t_back = t_rise - 0.75*tclk*(t_rise gt (t_ref + tclk/2))
+    let t_fall = -1
+    meas tran t_fall when v($name)=$half_text fall=1 td=$&t_back
+    let falls[slot] = t_fall
+    let slot = slot + 1
+  end
   meas tran a_iq  avg i(v_iq)  from=$&t_ref to=$&t_end
   meas tran a_pi  avg i(v_pi)  from=$&t_ref to=$&t_end
   meas tran a_pis avg i(v_pis) from=$&t_ref to=$&t_end
   meas tran a_iqs avg i(v_iqs) from=$&t_ref to=$&t_end
 
-  let row = vector(8)
-  let row[0] = (t_d_ck - t_ref)*1e12
-  let row[1] = (t_d_ckb - t_ref)*1e12
-  let row[2] = (t_e_ck - t_ref)*1e12
-  let row[3] = (t_e_ckb - t_ref)*1e12
-  let row[4] = (t_s_ck - t_ref)*1e12
-  let row[5] = (t_s_ckb - t_ref)*1e12
-  let row[6] = (t_sq_ck - t_ref)*1e12
-  let row[7] = (t_sq_ckb - t_ref)*1e12
+  let row = (edges - t_ref)*1e12
   let high = vector(4)
-  let high[0] = (f_d_ck - t_d_ck)*1e12
-  let high[1] = (f_e_ck - t_e_ck)*1e12
-  let high[2] = (f_s_ck - t_s_ck)*1e12
-  let high[3] = (f_sq_ck - t_sq_ck)*1e12
+  let high[0] = (falls[0] - edges[0])*1e12
+  let high[1] = (falls[1] - edges[2])*1e12
+  let high[2] = (falls[2] - edges[4])*1e12
+  let high[3] = (falls[3] - edges[6])*1e12
   let high = high + period*(high lt 0)
   let ok = abs(t_ref - t_nominal) lt 20e-12
-  let ok = ok & (vecmin(row) gt -150) & (vecmax(row) lt period)
+  let ok = ok & (vecmin(row) gt -250) & (vecmax(row) lt period)
   let row = row + period*(row lt 0)
   let ok = ok & (vecmin(high) gt 0) & (vecmax(high) lt period)
   let valid = valid & ok
@@ -500,7 +513,7 @@ while code < 64
 end
 if coarse = 1
   if valid = 1
-    echo "pi coarse sweep: codes in steps of $&code_step in pi_table.txt, no figures"
+    echo "pi coarse sweep: codes in steps of $&code_step, each held $&hold windows, in pi_table.txt, no figures"
     quit 0
   end
   echo "pi sweep void: an edge was not found within its period"
@@ -521,23 +534,24 @@ while index < cases
   let t_nominal = case_win[index]*tclk
   let t_search = t_nominal - 0.3e-9
   let t_ref = 0
-  let t_d_ck = -1
-  let t_d_ckb = -1
-  let t_e_ck = -1
-  let t_e_ckb = -1
   meas tran t_ref when ref=0 rise=1 td=$&t_search
-  let t_early = t_ref - 0.1e-9
-  meas tran t_d_ck   when v(ck_d)=$half_text   rise=1 td=$&t_early
-  meas tran t_d_ckb  when v(ckb_d)=$half_text  rise=1 td=$&t_early
-  meas tran t_e_ck   when v(ck_e)=$half_text   rise=1 td=$&t_early
-  meas tran t_e_ckb  when v(ckb_e)=$half_text  rise=1 td=$&t_early
+  let t_start = t_ref - 0.1e-9
+  let t_guard = t_start + guard
+  let t_again = t_start - 0.1e-9
   let row = vector(4)
-  let row[0] = (t_d_ck - t_ref)*1e12
-  let row[1] = (t_d_ckb - t_ref)*1e12
-  let row[2] = (t_e_ck - t_ref)*1e12
-  let row[3] = (t_e_ckb - t_ref)*1e12
+  let slot = 0
+  foreach name ck_d ckb_d ck_e ckb_e
+    let t_edge = -1
+    meas tran t_edge when v($name)=$half_text rise=1 td=$&t_start
+    if t_edge < t_guard
+      let t_edge = -1
+      meas tran t_edge when v($name)=$half_text rise=1 td=$&t_again
+    end
+    let row[slot] = (t_edge - t_ref)*1e12
+    let slot = slot + 1
+  end
   let ok = abs(t_ref - t_nominal) lt 20e-12
-  let ok = ok & (vecmin(row) gt -150) & (vecmax(row) lt period)
+  let ok = ok & (vecmin(row) gt -250) & (vecmax(row) lt period)
   let valid = valid & ok
   let row = row + period*(row lt 0)
   let case_d_ck[index]  = row[0]
@@ -667,8 +681,9 @@ while pair < 4
 end
 
 * Rising ckb against the rising ck half a period earlier. In the CDR pair
-* both edges clock slicers. In the scan pair only ck_s and ckb_sq are used,
-* and ckb_s and ck_sq carry far less load, so its spacing is printed apart.
+* both edges clock slicers. In the scan pair ck_s and ck_sq carry a slicer
+* each and ckb_s and ckb_sq a deserialiser pin each, so its spacing is set
+* by that imbalance and printed apart.
 let spacing_cdr = 0
 let spacing_scan = 0
 let slice = 0
