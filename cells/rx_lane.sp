@@ -93,3 +93,12 @@ c_q_s    q_s    vss 10f
 c_vmid   vmid   vss 30f
 c_vth_p  vth_p  vss 10f
 c_vth_n  vth_n  vss 10f
+
+* scan pair clock loads
+* Only ck_s and ckb_sq clock anything, but ck_sq carries a dummy slicer and
+* ckb_s a copy of the deserialiser pin and route on ckb_sq, so that sq - s is
+* a quarter period on both edges. The dummy's inputs sit on vmid, where its
+* kickback is common mode to the data slicers' threshold pairs.
+xsa_dum vmid vmid vmid vmid ck_sq vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd q_dum qb_dum vdd vss strongarm
+c_ckb_s  ckb_s  vss 25f
