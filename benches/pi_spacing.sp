@@ -174,6 +174,9 @@ xsa_e0    ck_e  vdd 0 sa_clock
 xsa_e1    ckb_e vdd 0 sa_clock
 xsa_s     ck_s  vdd 0 sa_clock
 
+* the lane's dummy slicer on ck_sq
+xsa_sq    ck_sq vdd 0 sa_clock
+
 * Deserialiser clock pins at 10 fF each: two clock gates and a control
 * buffer on each CDR phase, the scan retiming delay cell on ckb_sq
 c_des_ck_d    ck_d   0 30f
@@ -181,6 +184,10 @@ c_des_ckb_d   ckb_d  0 30f
 c_des_ck_e    ck_e   0 30f
 c_des_ckb_e   ckb_e  0 30f
 c_des_ckb_sq  ckb_sq 0 10f
+
+* the lane's copy of that pin and its route on ckb_s
+c_des_ckb_s   ckb_s  0 10f
+c_rt_ckb_s    ckb_s  0 15f
 
 * lane routing, as estimated in rx_lane.sp
 c_rt_ck_d     ck_d   0 20f
@@ -196,8 +203,11 @@ c_rt_ckb_sq   ckb_sq 0 15f
 * ----------------------------------------------------------------------------
 * Code 0 from the operating point, code 8 from the middle of window 10, late
 * enough that every ckb of window 8 has risen. The spacing is measured in
-* windows 7 and 8 at code 0 and in windows 12 and 13 at code 8, and each
-* slice prints the mean of the four.
+* windows 7 and 8 at code 0 and in windows 14 and 15 at code 8, after the
+* edges have settled from the step, and each slice prints the mean of the
+* four. Each ck is searched from 100 ps before the reference and again from
+* 100 ps earlier if it is read within guard of that start, because ngspice's
+* meas misreads a crossing in the first two time steps after td.
 .control
 set num_threads=1
 save v(ck_d) v(ckb_d) v(ck_e) v(ckb_e) v(ck_s) v(ckb_s) v(ck_sq) v(ckb_sq)
@@ -214,10 +224,11 @@ let half   = vh/2
 set half_text = "$&half"
 let period = 1250
 let tclk   = 1.25e-9
+let guard  = 50e-12
 
 let t_apply = 10.5*tclk
 stop when time = $&t_apply
-tran 20p 18.1n
+tran 20p 21.1n
 let bit = 0
 while bit < 8
   set source = v_cw$&bit
@@ -232,8 +243,8 @@ let ref = v(src_i_p) - v(src_i_n)
 let windows = vector(4)
 let windows[0] = 7
 let windows[1] = 8
-let windows[2] = 12
-let windows[3] = 13
+let windows[2] = 14
+let windows[3] = 15
 let spacing = vector(16)*0
 let valid = 1
 let index = 0
@@ -243,14 +254,21 @@ while index < 4
   let t_ref = 0
   meas tran t_ref when ref=0 rise=1 td=$&t_search
   let valid = valid & (abs(t_ref - t_nominal) lt 20e-12)
+  let t_start = t_ref - 0.1e-9
+  let t_guard = t_start + guard
+  let t_again = t_start - 0.1e-9
   let slice = 0
   foreach name d e s sq
     let t_ck = -1
     let t_ckb = -1
-    meas tran t_ck  when v(ck_$name)=$half_text  rise=1 td=$&t_ref
+    meas tran t_ck  when v(ck_$name)=$half_text  rise=1 td=$&t_start
+    if t_ck < t_guard
+      let t_ck = -1
+      meas tran t_ck when v(ck_$name)=$half_text rise=1 td=$&t_again
+    end
     meas tran t_ckb when v(ckb_$name)=$half_text rise=1 td=$&t_ck
     let gap = (t_ckb - t_ck)*1e12
-    let valid = valid & (t_ck gt t_ref) & (gap gt 0) & (gap lt period)
+    let valid = valid & (t_ck gt t_again) & (gap gt 0) & (gap lt period)
     let spacing[4*slice + index] = gap - period/2
     let slice = slice + 1
   end
