@@ -101,8 +101,12 @@ and cold, trim range at slow and cold) in the Crossed corners note.
 4.1 Slow settling of the AC-coupled converter
    The CML-to-CMOS converter's input coupling (7.5 kohm and 100 fF) settled
    so slowly from the operating point that the first edges were 95 ps off.
-   The bias resistor is 2.5 kohm and the phase bench sweeps every code in one
-   transient.
+   The phase bench sweeps every code in one transient. The inputs were then
+   biased from a replica's trip point. They are now biased by feedback
+   resistors from each first inverter's output to its input (xr_fb_ck and
+   xr_fb_ckb in pi_slice, res_high_po 0.35 um wide and 30 um long, 30.8 kohm
+   at tt in an operating point), and the bench holds each code for three
+   windows (section 11.2).
 
 4.2 Glitches after a sign flip
    Codes where a sign bit flips gave 5 to 7 degrees of DNL and backward steps
@@ -383,3 +387,36 @@ The flow and its constraints are described in the flow note, whose section
    link (an undefined eval function of the Verilated top), in build/model
    and build/logic alike. A fresh build folder built cleanly. CI always
    builds in a fresh clone, so it is not exposed.
+
+11. Interpolator bench
+======================
+
+11.1 Edge misread at the start of its search
+   At tt the pi bench of commit a9cb470 read s_ckb at code 3 as 1155.6 ps,
+   10 ps earlier than the waveform shows, and that single edge set the
+   quadrature figure (7.61 deg, 26.4 ps on sq_ckb against s_ckb). The
+   search started 100 ps before the reference, and the edge crossed VDD/2
+   5.6 ps after that start. The transient's own points put the crossing
+   between 14907.5 and 14927.5 ps, at 14915.6 ps by linear interpolation.
+   meas run again on the saved waveform returned 14915.6 ps for a start
+   before 14887.5 ps, 14905.6 ps for a start inside the time step before
+   the crossing's, and the next period's edge for a start inside the
+   crossing's own step. A crossing within the first two time steps after
+   td is therefore misread or skipped, which is also how the design review
+   found sq_ck at code 18 read 17 ps early on an older deck. A crossing
+   read less than 50 ps after the start of its search is now rejected and
+   searched again from 100 ps earlier, in the pi and pi_spacing benches.
+
+11.2 Edges read before they settled
+   The review proposed to start each search half a period before the
+   reference. With that search the bench at tt gave 2.44 deg of quadrature
+   error, but read edges as early as 630 ps after a code step. Against a
+   table with each code held eight windows, its edges were up to 6.6 ps
+   early, and the CDR pair's ck to ckb spacing read 8.86 ps. The error
+   against the long table rings out over about 2 ns after a step: -6.1 ps
+   on average at 0.5 to 0.75 ns, -2.4 ps at 0.75 to 1 ns, +1.6 ps at 1.25
+   to 1.5 ns and at most 1.2 ps after 1.5 ns. The bench of a9cb470, whose
+   edges lay 1.15 to 2.4 ns after their step, was up to 3.9 ps off for the
+   same reason, and its 4.04 ps of spacing at tt came from it. Each code is
+   now held three windows and searched from 100 ps before the reference,
+   so every edge is read 2.4 to 3.65 ns after its step.

@@ -57,13 +57,13 @@ benches/pi.sp holds the bias cell, the CDR pair and its iq_buf cells on vbn,
 and the scan pair and its iq_buf cells on vbs with scan_en. The scan
 buffers have a supply source of their own, so iq_buf_ma stays the CDR
 buffers' current. Each clock net is loaded as in the lane: the clocked
-devices of a StrongARM on ck_d, ckb_d, ck_e, ckb_e and ck_s, 10 fF for each
-deserialiser clock pin (three on each CDR phase, one on ckb_sq) and the
-route estimates of rx_lane.sp. The transient runs three cases one after
-the other:
+devices of a StrongARM on ck_d, ckb_d, ck_e, ckb_e, ck_s and ck_sq, 10 fF
+for each deserialiser clock pin (three on each CDR phase, one on ckb_sq and
+its copy on ckb_s) and the route estimates of rx_lane.sp. The transient
+runs three cases one after the other:
 
-* the code sweep, both pairs together, one window to settle and one to
-  measure at each code, five windows at a sign flip;
+* the code sweep, both pairs together, two windows to settle and one to
+  measure at each code, six windows at a sign flip;
 * the quadrant crossings, with the CDR code held at 8 while the scan code
   steps 15 to 16, 31 to 32, 47 to 48 and 63 to 0, each CDR edge of the next
   four periods compared with the period before the step;
@@ -72,7 +72,16 @@ the other:
 
 With pi_code_step set in .spiceinit the deck sweeps every pi_code_step-th
 code, writes pi_table.txt and quits without the other cases or any figure.
-This is how benches/lane.py runs it.
+This is how benches/lane.py runs it. With pi_hold_windows set, each code is
+held that many windows instead of three and measured in the last, and the
+deck writes the table alone. This is the check that the sweep has settled.
+
+Every rising edge is searched from 100 ps before the rising ck_i crossing
+of its window. ngspice's meas misreads a crossing that lies within the
+first two time steps after the start of its search (10 ps early at tt) or
+skips it, so a crossing read less than 50 ps after the start is rejected
+and searched again from 100 ps earlier. A failed search keeps -1, and an
+edge outside -250 ps to one period from its reference voids the run.
 
 The table file is written into the run folder as pi_table.txt. Its first line
 is a comment, and each further line holds the code and eight rising edges in
@@ -83,40 +92,48 @@ d_ck d_ckb e_ck e_ckb s_ck s_ckb sq_ck sq_ckb.
 ==========
 
 All figures below come from the schematic. They were printed by the pi bench
-(signoff sim, one corner a run) with the committed deck and cells.
+of commit 091db95, one corner a run, with the following command (ss and ff
+alike).
+
+::
+
+   signoff sim signoff/lane.toml pi --corner tt
 
 The figures at each corner are given in the following table.
 
 ==========================  ======  ======  ======  ==============
 Figure                      tt      ss      ff      Row
 ==========================  ======  ======  ======  ==============
-inl_deg                     5.81    6.22    7.77    at most 15
+inl_deg                     5.07    4.70    7.58    at most 15
 backward_steps              0       0       0       0
-dnl_max_deg                 4.88    3.12    4.40
-duty_worst_pct              48.99   49.21   48.83   45 to 55
-quad_error_deg              6.34    8.58    5.67    at most 10
-ckb_spacing_ps              3.91    5.70    2.66    at most 10
-ckb_spacing_scan_ps         24.8    33.7    21.8
-cdr_move_quadrant_ps        0.1     0.3     0.1     at most 10
-cdr_move_scan_en_ps         0.2     0.3     0.3     at most 10
-iq_buf_ma                   1.92    1.85    1.95
-iq_buf_scan_ma              1.92    1.85    1.95
-pi_slice_ma                 3.86    3.67    4.04
-cdr_pair_ma                 2.08    1.98    2.18
-scan_pair_off_ua            6.4     11.4    3.1
+dnl_max_deg                 2.26    2.54    3.86
+duty_worst_pct              49.07   50.50   48.32   45 to 55
+quad_error_deg              0.86    1.05    0.72    at most 10
+ckb_spacing_ps              0.78    1.09    0.40    at most 10
+ckb_spacing_scan_ps         16.4    20.2    14.8
+cdr_move_quadrant_ps        0.2     0.5     0.2     at most 10
+cdr_move_scan_en_ps         0.2     0.2     0.2     at most 10
+iq_buf_ma                   0.97    0.96    0.99
+iq_buf_scan_ma              0.97    0.96    0.99
+pi_slice_ma                 4.28    3.99    4.60
+cdr_pair_ma                 2.29    2.14    2.47
+scan_pair_off_ua            6.3     11.2    3.0
 ==========================  ======  ======  ======  ==============
 
 iq_buf_ma is the CDR buffers' supply current and iq_buf_scan_ma the scan
 buffers', both during the sweep. pi_slice_ma is the four slices' supply
 current during the sweep, cdr_pair_ma the CDR pair's, and scan_pair_off_ua
-the scan pair's and its buffers' together with scan_en low. The scan
-buffers add about 1.9 mA while scan_en is high and under 1 uA while it
-is low, and the scan leg of the bias adds 100 uA at all times.
+the scan pair's and its buffers' together with scan_en low. The scan leg of
+the bias adds 100 uA at all times.
 
-Each bus now carries two slices instead of four, so its edges are faster
-and the INL rose from 5.16, 6.60 and 6.50 degrees at tt, ss and ff. The
-quadrature error fell at tt and ss and held at ff, and the ck to ckb
-spacing fell at every corner.
+The same command on commit a9cb470 gave 6.96 deg of INL, 7.61 deg of
+quadrature error and 4.04 ps of spacing at tt. Three changes lie between
+them. The scan pair's clock loads were matched (section 5.10), one
+misread edge no longer sets the quadrature figure, and every edge is read
+after it has settled (section 5.11). The table at tt with each code held
+eight windows (the same deck run by ngspice in a copy of the tt run folder,
+with set pi_hold_windows=8 added to its .spiceinit) agrees with the bench's
+table within 0.6 ps on every edge and code.
 
 The elapsed time of each run (signoff sim, one ngspice run with a core of
 its own on a shared machine) is given in the following table.
@@ -124,16 +141,19 @@ its own on a shared machine) is given in the following table.
 =========================================  ======  ======  ======
 Run, minutes                               tt      ss      ff
 =========================================  ======  ======  ======
-pi bench, full                             5.3     5.3     6.9
+pi bench, full, commit 091db95             6.9     6.5     7.6
+pi bench, codes held eight windows         13
 =========================================  ======  ======  ======
 
 The coarse table of lane.py (step 4) took 1.7 CPU minutes at tt with the
-deck before the scan buffers were added, and it was not run again.
+deck before the scan buffers were added, and it was not run again. It now
+holds each code three windows, as the full sweep does.
 
 The ck to ckb spacing of the scan pair is printed apart
-(ckb_spacing_scan_ps), because ckb_s drives no load and ck_sq only its route,
-so the pair's spacing is set by its load imbalance. Neither ckb_s nor ck_sq
-clocks anything.
+(ckb_spacing_scan_ps), because ck_s and ck_sq each drive a slicer's clock
+while ckb_s and ckb_sq drive only a deserialiser pin and its route, so the
+pair's spacing is set by that load imbalance. Only ck_s and ckb_sq clock
+anything.
 
 4. Mismatch run
 ===============
@@ -313,3 +333,26 @@ spacing_e_ps  69889b9     3.3       11.3      -30.6 to 37.2       -10 to 10
    ss_cold. The duty cycle at ss_cold lies closest to its row, because there
    the low-Vt first stage, run alone, rests at 0.84 V, above the second
    stage's trip point. The mismatch run of section 4 was not repeated.
+
+5.10 Unequal scan pair loads
+   ck_s carried a slicer's clocked devices and 10 fF of route, ck_sq 15 fF,
+   ckb_sq a deserialiser pin and 15 fF and ckb_s nothing, so sq - s sat
+   19.6 ps early on ck and 17.8 ps late on ckb at every code (design review
+   finding M2). In the lane ck_sq now drives a dummy slicer with its inputs
+   on vmid and its trims off, and ckb_s carries 25 fF for the pin and route
+   that ckb_sq has. The pi and pi_spacing benches load ck_sq with a copy of
+   the slicer's clocked devices and ckb_s with 10 fF and 15 fF. ck_sq keeps
+   5 fF more route than ck_s. The lane deck with these loads has not been
+   run.
+
+5.11 Edge search and settling
+   A crossing that lay within two time steps of the start of its search
+   was misread by ngspice's meas, and that one edge (s_ckb at code 3 at tt,
+   10 ps early) set the quadrature figure of 7.61 deg. With the search
+   started half a period before the reference instead, as the design review
+   proposed (finding M3), the bench read edges as early as 630 ps after a
+   code step, before the converters had settled, and was up to 6.6 ps off a
+   table held eight windows a code. Each code is now held three windows and
+   every edge searched as described in section 2. Section 11 of the design
+   failure notes gives the waveform and the settling figures.
+
