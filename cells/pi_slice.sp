@@ -436,10 +436,11 @@ c_on       on vss 20f
 * ----------------------------------------------------------------------------
 * CML to CMOS
 * ----------------------------------------------------------------------------
-* AC coupling into inverters biased at their own trip point by a feedback
-* resistor. With a replica bias instead, most slices stopped toggling in a
-* tt mismatch run. With en low the heads open and the outputs are pulled
-* low, which leaves ck and ckb low and draws no current.
+* Two AC-coupled inverter stages, each biased at its own trip point by a
+* feedback resistor. With a replica bias instead, most slices stopped
+* toggling in a tt mismatch run. With en low the first stage's heads open
+* and its outputs are pulled low, the second stage's inputs are pulled low
+* and its feedback opened, which leaves ck and ckb low and draws no current.
 xc_cc_ck   on ac_ck       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc_cc_ckb  op ac_ckb       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * long feedback resistors load the inputs little at 800 MHz
@@ -472,26 +473,63 @@ xm_o_ckb   b_ckb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 c_ac_ck    ac_ck vss 3f
 c_ac_ckb   ac_ckb vss 3f
 
+* The second stage was driven from b_ck directly. Its nfet alone set the
+* rising ck edge against the slow rise of b_ck (2.6 ps for 10 mV at tt), and
+* any offset of the first stage passed on, so the ck to ckb spacing spread
+* by 9 to 11 ps sigma under mismatch.
+* about 75 fF, over twice the second stage's gates
+xc_cc2_ck  b_ck g_ck      sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc_cc2_ckb b_ckb g_ckb    sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* as the first stage's
+xr_fb2_ck  c_ck r_ck vss  sky130_fd_pr__res_high_po w=0.35 l=30
+xr_fb2_ckb c_ckb r_ckb vss sky130_fd_pr__res_high_po w=0.35 l=30
+
+* The feedback opens with en low while the inputs are held low, so c_ck
+* rests high with no current in the resistor, and g_ck cannot be pushed
+* above vdd when b_ck leaves ground at the next enable. The switch passes
+* mid-rail, so it is a low-Vt transmission gate. A minimum nfet alone was
+* left barely on by its Vt spread and body effect, the loop then never
+* settled, and the spacing spread by 20 ps sigma in a trial mismatch run.
+xm_s_ck_n  r_ck en g_ck vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_s_ck_p  r_ck en_b g_ck vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++          ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_s_ckb_n r_ckb en g_ckb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_s_ckb_p r_ckb en_b g_ckb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++          ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum, as it only holds the input low
+xm_z_ck    g_ck en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_z_ckb   g_ckb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------------
 * Clock drivers
 * ----------------------------------------------------------------------------
-* fan-out of about four per stage into the slicer, deserialiser and route
-xm_c_ck_p  c_ck b_ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
-+          ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_c_ck_n  c_ck b_ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-+          ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_c_ckb_p c_ckb b_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
-+          ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_c_ckb_n c_ckb b_ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-+          ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d_ck_p  ck c_ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6
-+          ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_d_ck_n  ck c_ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=6
-+          ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d_ckb_p ckb c_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6
-+          ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_d_ckb_n ckb c_ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=6
-+          ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each device is one wide gate rather than m parallel copies. The kit's
+* mismatch model scales with w and mult but not with m, so m copies drew the
+* Vt spread of a single copy in mismatch runs.
+
+* 8 um each for the Vt spread of the nfet that sets the rising ck edge
+xm_c_ck_p  c_ck g_ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++          ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_c_ck_n  c_ck g_ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
++          ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_c_ckb_p c_ckb g_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++          ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_c_ckb_n c_ckb g_ckb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
++          ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fan-out of about four into the slicer, deserialiser and route
+xm_d_ck_p  ck c_ck vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
++          ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_d_ck_n  ck c_ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
++          ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm_d_ckb_p ckb c_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
++          ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_d_ckb_n ckb c_ckb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
++          ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * driver outputs within the slice
 c_ck       ck vss 10f
