@@ -14,14 +14,16 @@ xr_load_n  vdd drn_n vss sky130_fd_pr__res_high_po w=1.41 l=2.45
 * ----------------------------------------------------------------------------
 * Edge shaping
 * ----------------------------------------------------------------------------
-* Two poles of about 100 ps each turn the 100 ps input edges into S curves
-* near 0.4 ns long, close to symmetric about the crossing, so that I and Q
-* overlap at every interpolator weight. At half the current of the first
-* buffer, with twice its load, these MIMs and the edge MIMs below were
-* shrunk until its edge into two slices at tt matched the old one: 326 ps
-* from -160 to +160 mV (322 before), 254 mV peak (251) and a crossing 6 ps
-* earlier. The fixed route and slice loads keep them above half their old
-* area.
+* The load, both MIMs, the series strip and the route set one dominant pole
+* of about 0.37 ns and a second near 15 ps (tt, an AC run with the pair's two
+* slices as load, -3 dB at 0.42 GHz), because the load resistor sees both
+* MIMs. The 100 ps input edges leave as S curves near 0.4 ns long, close to
+* symmetric about the crossing, so that I and Q overlap at every
+* interpolator weight. At half the current of the first buffer, with twice
+* its load, these MIMs and the edge MIMs below were shrunk until its edge
+* into two slices at tt matched the old one: 326 ps from -160 to +160 mV
+* (322 before), 254 mV peak (251) and a crossing 6 ps earlier. The fixed
+* route and slice loads keep them above half their old area.
 xc_drn_p   drn_p vss     sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xc_drn_n   drn_n vss     sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xr_ser_p   drn_p out_p vss sky130_fd_pr__res_high_po w=1.41 l=0.83
@@ -33,7 +35,7 @@ xc_edge_n  out_n vss     sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 c_drn_p    drn_p vss 5f
 c_drn_n    drn_n vss 5f
 
-* route to four slices
+* route, estimated when four slices shared each bus
 c_out_p    out_p vss 60f
 c_out_n    out_n vss 60f
 
