@@ -210,14 +210,15 @@ c_rt_ckb_sq   ckb_sq 0 15f
 * Code sweep: both interpolators step through the codes together. A code is
 * applied at the start of one window and measured two windows later, because
 * the edges ring for about 2 ns after a step (6 ps at 0.6 ns, 2 ps at 1.4 ns,
-* under 0.4 ps after 2.2 ns at tt). Code 0 gets six windows from the
+* under 0.4 ps after 2.2 ns at tt). Code 0 gets twelve windows from the
 * operating point, and codes 16, 32 and 48 four more for the converters to
 * settle after a sign flip.
 *
-* Quadrant crossings: the CDR code is held at 8 while the scan code steps
-* 15 to 16, 31 to 32, 47 to 48 and 63 to 0, each step a quarter period later
-* in its window than the one before. The CDR edges of the four windows after
-* a step are compared with those of the window before it.
+* Quadrant crossings: the CDR code jumps to 8 and settles for eleven windows,
+* then is held there while the scan code steps 15 to 16, 31 to 32, 47 to 48
+* and 63 to 0, each step a quarter period later in its window than the one
+* before. The CDR edges of the four windows after a step are compared with
+* those of the window before it.
 *
 * scan_en: with both codes held, scan_en falls and rises 20 ns later, and the
 * CDR edges of the 16 windows after each step are compared with the window
@@ -282,7 +283,7 @@ let ev_scan = vector(100)*0
 let ev_en   = vector(100)*0 + 1
 let events  = 0
 
-let crossing = 6
+let crossing = 12
 let code = code_step
 while code < 64
   let ev_t[events]    = (crossing + 1)*tclk
@@ -305,7 +306,7 @@ if coarse = 0
   let ev_cdr[events]  = cdr_hold
   let ev_scan[events] = 15
   let events = events + 1
-  let base = sweep_last + 6
+  let base = sweep_last + 12
   let crossing_step = 0
   while crossing_step < 4
     let ev_t[events]    = (base + 1 + crossing_step/4)*tclk
@@ -422,7 +423,7 @@ let ref    = v(src_i_p) - v(src_i_n)
 
 echo "# code d_ck d_ckb e_ck e_ckb s_ck s_ckb sq_ck sq_ckb (ps after the ck_i rising crossing, modulo 1250)" > pi_table.txt
 
-let crossing = 6
+let crossing = 12
 let code = 0
 while code < 64
   let crossing = crossing + hold*(code gt 0) + 4*((code eq 16) | (code eq 32) | (code eq 48))

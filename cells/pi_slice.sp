@@ -477,7 +477,7 @@ c_ac_ckb   ac_ckb vss 3f
 * rising ck edge against the slow rise of b_ck (2.6 ps for 10 mV at tt), and
 * any offset of the first stage passed on, so the ck to ckb spacing spread
 * by 9 to 11 ps sigma under mismatch.
-* about 75 fF, over twice the second stage's gates
+* about 75 fF, one and a half times the second stage's gates
 xc_cc2_ck  b_ck g_ck      sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xc_cc2_ckb b_ckb g_ckb    sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * as the first stage's
@@ -511,13 +511,16 @@ xm_z_ckb   g_ckb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * mismatch model scales with w and mult but not with m, so m copies drew the
 * Vt spread of a single copy in mismatch runs.
 
-* 8 um each for the Vt spread of the nfet that sets the rising ck edge
-xm_c_ck_p  c_ck g_ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-+          ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The nfet is 8 um for the Vt spread of the device that sets the rising ck
+* edge. The pfet is twice as wide to put the trip point near mid-rail, as the
+* feedback holds the input at the mean of c_ck, and with an 8 um pfet the ck
+* high time reached 54.8 % at ss.
+xm_c_ck_p  c_ck g_ck vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
++          ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_c_ck_n  c_ck g_ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 +          ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_c_ckb_p c_ckb g_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-+          ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_c_ckb_p c_ckb g_ckb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
++          ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_c_ckb_n c_ckb g_ckb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 +          ad=2.32 as=2.32 pd=16.58 ps=16.58
 
