@@ -420,3 +420,14 @@ The flow and its constraints are described in the flow note, whose section
    same reason, and its 4.04 ps of spacing at tt came from it. Each code is
    now held three windows and searched from 100 ps before the reference,
    so every edge is read 2.4 to 3.65 ns after its step.
+
+11.3 Slow start of the two-stage converter at ss
+   With the second converter stage AC-coupled and feedback-biased, the pi
+   bench of commit 0b1299c missed two rows at ss: 10.46 ps of ck to ckb
+   spacing at code 0, the first code read after the operating point, and
+   14.7 ps of CDR edge movement in the quadrant-crossing case, which began
+   five windows after the CDR code jumped from 63 to 8. Both came from the
+   second stage's feedback loop still settling after those large steps. The
+   same circuit with twelve windows after the operating point and eleven
+   after the jump gave 2.5 ps and 0.2 ps at ss (the deck run by ngspice in a
+   copy of the ss run folder). The bench now allows those windows.

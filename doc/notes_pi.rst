@@ -11,13 +11,15 @@ sescan-rx phase interpolator notes
 
 Each pi_slice sums 16 unit cells of 50 uA between its I and Q pairs into
 1 kohm loads, AC-couples the two summing nodes into inverters biased at their
-own trip point by a feedback resistor, and drives ck and ckb through two
-inverter stages. The quadrant signs select the bus polarity through PMOS pass
+own trip point by a feedback resistor, AC-couples their outputs into a second
+pair of inverters biased the same way, and drives ck and ckb through a third
+stage. The quadrant signs select the bus polarity through PMOS pass
 pairs whose gate lines have separate drivers with a strong pull-up and a
 3 um long pull-down, so the pair being released opens before the other
 closes. With en low the tails' common source opens, the first inverters lose
-their heads and their outputs are pulled low, so ck and ckb rest low and the
-slice draws a few microamperes. The tails' gates stay on vb in both states.
+their heads and their outputs are pulled low, the second inverters' inputs
+are pulled low and their feedback opened by a transmission gate, so ck and
+ckb rest low and the slice draws a few microamperes. The tails' gates stay on vb in both states.
 
 The CDR pair and the scan pair each have their own two iq_buf cells, so a
 scan slice's sign pass pairs never touch the buses that feed ck_d and ck_e.
@@ -42,11 +44,13 @@ ck ckb                          clock outputs, rail to rail
 vdd vss                         supply
 ==============================  ==============================================
 
-A slice holds 187 transistor instances (218 with each m counted), against
-170 (200) before. The enable adds 3, the sign drivers 12 and the converter 2,
-and the converter has no replica. The bench holds 800 instances: four
-slices, four iq_buf cells of 4, five StrongARM clock loads of 5 and the
-bias cell's 11. The lane gains 14 with the scan pair's own buffers: 8 in
+A slice holds 193 transistor instances (200 with each m counted), against
+170 (200) before the enable, the sign drivers and the feedback-biased
+converter were added. The second converter stage added 6 (a transmission
+gate and an input pull-down on each side), two MIM capacitors and two
+resistors, and its stage and the drivers went from m copies to single wide
+devices. The bench holds 829 instances: four slices, four iq_buf cells of
+4, six StrongARM clock loads of 5 and the bias cell's 11. The lane gains 14 with the scan pair's own buffers: 8 in
 those buffers, the enable switches of the CDR buffers and 4 in the scan leg
 of the bias.
 
@@ -63,10 +67,12 @@ its copy on ckb_s) and the route estimates of rx_lane.sp. The transient
 runs three cases one after the other:
 
 * the code sweep, both pairs together, two windows to settle and one to
-  measure at each code, six windows at a sign flip;
-* the quadrant crossings, with the CDR code held at 8 while the scan code
-  steps 15 to 16, 31 to 32, 47 to 48 and 63 to 0, each CDR edge of the next
-  four periods compared with the period before the step;
+  measure at each code, six windows at a sign flip and twelve from the
+  operating point to code 0;
+* the quadrant crossings, with the CDR code held at 8, eleven windows
+  after its jump there, while the scan code steps 15 to 16, 31 to 32, 47 to
+  48 and 63 to 0, each CDR edge of the next four periods compared with the
+  period before the step;
 * scan_en falling and, 20 ns later, rising, with both codes held, each CDR
   edge of the next 16 periods compared with the period before the step.
 
@@ -92,33 +98,40 @@ d_ck d_ckb e_ck e_ckb s_ck s_ckb sq_ck sq_ckb.
 ==========
 
 All figures below come from the schematic. They were printed by the pi bench
-of commit 091db95, one corner a run, with the following command (ss and ff
+of commit fbefe66, one corner a run, with the following command (ss and ff
 alike).
 
 ::
 
    signoff sim signoff/lane.toml pi --corner tt
 
-The figures at each corner are given in the following table.
+The figures at each corner are given in the following table, with those of
+commit 091db95 (review findings M2 and M3 mended, before the second
+converter stage) at tt for comparison.
 
-==========================  ======  ======  ======  ==============
-Figure                      tt      ss      ff      Row
-==========================  ======  ======  ======  ==============
-inl_deg                     5.07    4.70    7.58    at most 15
-backward_steps              0       0       0       0
-dnl_max_deg                 2.26    2.54    3.86
-duty_worst_pct              49.07   50.50   48.32   45 to 55
-quad_error_deg              0.86    1.05    0.72    at most 10
-ckb_spacing_ps              0.78    1.09    0.40    at most 10
-ckb_spacing_scan_ps         16.4    20.2    14.8
-cdr_move_quadrant_ps        0.2     0.5     0.2     at most 10
-cdr_move_scan_en_ps         0.2     0.2     0.2     at most 10
-iq_buf_ma                   0.97    0.96    0.99
-iq_buf_scan_ma              0.97    0.96    0.99
-pi_slice_ma                 4.28    3.99    4.60
-cdr_pair_ma                 2.29    2.14    2.47
-scan_pair_off_ua            6.3     11.2    3.0
-==========================  ======  ======  ======  ==============
+==========================  ======  ======  ======  =======  ==============
+Figure                      tt      ss      ff      tt, old  Row
+==========================  ======  ======  ======  =======  ==============
+inl_deg                     3.76    3.04    6.43    5.07     at most 15
+backward_steps              0       0       0       0        0
+dnl_max_deg                 1.85    2.07    2.96    2.26
+duty_worst_pct              52.13   51.48   52.46   49.07    45 to 55
+quad_error_deg              1.09    1.38    1.04    0.86     at most 10
+ckb_spacing_ps              0.8     3.1     1.3     0.78     at most 10
+ckb_spacing_scan_ps         20.4    23.9    20.1    16.4
+cdr_move_quadrant_ps        0.1     0.2     0.2     0.2      at most 10
+cdr_move_scan_en_ps         0.3     0.2     0.3     0.2      at most 10
+iq_buf_ma                   0.97    0.96    0.99    0.97
+iq_buf_scan_ma              0.97    0.96    0.99    0.97
+pi_slice_ma                 5.30    4.89    6.08    4.28
+cdr_pair_ma                 2.85    2.62    3.32    2.29
+scan_pair_off_ua            6.3     11.3    3.0     6.3
+==========================  ======  ======  ======  =======  ==============
+
+At 091db95 the ss and ff figures were 4.70 and 7.58 deg of INL, 1.05 and
+0.72 deg of quadrature error and 1.09 and 0.40 ps of spacing. The second
+converter stage costs 0.56 mA in the CDR pair at tt (0.85 mA at ff), which
+has not yet been carried into the lane's energy figures.
 
 iq_buf_ma is the CDR buffers' supply current and iq_buf_scan_ma the scan
 buffers', both during the sweep. pi_slice_ma is the four slices' supply
@@ -128,12 +141,13 @@ the bias adds 100 uA at all times.
 
 The same command on commit a9cb470 gave 6.96 deg of INL, 7.61 deg of
 quadrature error and 4.04 ps of spacing at tt. Three changes lie between
-them. The scan pair's clock loads were matched (section 5.10), one
-misread edge no longer sets the quadrature figure, and every edge is read
-after it has settled (section 5.11). The table at tt with each code held
-eight windows (the same deck run by ngspice in a copy of the tt run folder,
-with set pi_hold_windows=8 added to its .spiceinit) agrees with the bench's
-table within 0.6 ps on every edge and code.
+a9cb470 and 091db95. The scan pair's clock loads were matched (section
+5.10), one misread edge no longer sets the quadrature figure, and every
+edge is read after it has settled (section 5.11). The table at tt with each
+code held eight windows (the same deck run by ngspice in a copy of the tt
+run folder, with set pi_hold_windows=8 added to its .spiceinit) agreed with
+the bench's table within 0.6 ps on every edge and code at 091db95, and
+within 0.8 ps at fbefe66.
 
 The elapsed time of each run (signoff sim, one ngspice run with a core of
 its own on a shared machine) is given in the following table.
@@ -142,6 +156,7 @@ its own on a shared machine) is given in the following table.
 Run, minutes                               tt      ss      ff
 =========================================  ======  ======  ======
 pi bench, full, commit 091db95             6.9     6.5     7.6
+pi bench, full, commit fbefe66             6.3     6.0     6.9
 pi bench, codes held eight windows         13
 =========================================  ======  ======  ======
 
@@ -160,6 +175,7 @@ anything.
 
 The spacing under mismatch comes from benches/pi_spacing.sp, which runs code
 0 and code 8 for a few periods and prints the signed spacing of each slice.
+Code 8 is measured 4.3 ns after its step, where the edges have settled.
 Its rows sit in sweeps/pi_spacing.toml, outside CI, and are run with
 the following command.
 
@@ -167,11 +183,19 @@ the following command.
 
    make pi-spacing
 
-The results of two runs (16 samples at tt) are given in the following
+The results of three runs (16 samples at tt) are given in the following
 table. The first (9.3 CPU minutes) was made with the deck as it was before
 the scan pair had its own buffers, the second on commit 69889b9, with the
-scan buffers and the low-Vt first converter inverters. Both rows are still
-missed, which is finding 5.3.
+scan buffers and the low-Vt first converter inverters, and both missed the
+rows (finding 5.3). The third and fourth were made on commits 0b1299c and
+fbefe66, with the second converter stage of section 5.12 (fbefe66 has that
+stage's pfet at twice the width), by the command below, which is make
+pi-spacing limited to two ngspice runs at a time (about 5 minutes elapsed).
+Both meet the rows.
+
+::
+
+   signoff sim sweeps/pi_spacing.toml pi_spacing --corner tt --samples 16 -j 2
 
 ============  ==========  ========  ========  ==================  ==========
 Figure        Run         Mean      Sigma     Mean +- 3 sigma     Row
@@ -180,7 +204,15 @@ spacing_d_ps  first       2.2       15.1      -43.0 to 47.3       -10 to 10
 spacing_e_ps  first       0.2       17.1      -51.0 to 51.3       -10 to 10
 spacing_d_ps  69889b9     -1.7      8.9       -28.5 to 25.0       -10 to 10
 spacing_e_ps  69889b9     3.3       11.3      -30.6 to 37.2       -10 to 10
+spacing_d_ps  0b1299c     -0.95     1.79      -6.33 to 4.42       -10 to 10
+spacing_e_ps  0b1299c     0.38      2.45      -6.98 to 7.74       -10 to 10
+spacing_d_ps  fbefe66     -0.90     1.70      -5.99 to 4.19       -10 to 10
+spacing_e_ps  fbefe66     0.44      2.37      -6.66 to 7.55       -10 to 10
 ============  ==========  ========  ========  ==================  ==========
+
+The scan slices, which have no row, gave -14.3 ps and -18.8 ps of mean
+spacing with 3.13 ps and 2.49 ps sigma in the fourth run, because their ck
+carries a slicer and their ckb only a deserialiser pin.
 
 5. Failures
 ===========
@@ -202,7 +234,8 @@ spacing_e_ps  69889b9     3.3       11.3      -30.6 to 37.2       -10 to 10
    (section 4), against 3.3 ps for the 10 ps at 3 sigma. Trial runs of four
    samples with the first converter stage at 2 and 4 times the old area, and
    with the second stage doubled, gave nearly the same values, so the first
-   inverters' trip points do not set it. This is open.
+   inverters' trip points do not set it. It was mended by the second
+   converter stage of section 5.12.
 
 5.4 Edge search missing a crossing
    At code 34 (tt) d_ck read 1261.5 ps, one period late, because a crossing
@@ -342,8 +375,9 @@ spacing_e_ps  69889b9     3.3       11.3      -30.6 to 37.2       -10 to 10
    on vmid and its trims off, and ckb_s carries 25 fF for the pin and route
    that ckb_sq has. The pi and pi_spacing benches load ck_sq with a copy of
    the slicer's clocked devices and ckb_s with 10 fF and 15 fF. ck_sq keeps
-   5 fF more route than ck_s. The lane deck with these loads has not been
-   run.
+   5 fF more route than ck_s. ngspice expanded the lane netlist with these
+   loads (schematic cells, a listing only) without error, and no lane, model
+   or deser bench has been run with them.
 
 5.11 Edge search and settling
    A crossing that lay within two time steps of the start of its search
@@ -356,3 +390,57 @@ spacing_e_ps  69889b9     3.3       11.3      -30.6 to 37.2       -10 to 10
    every edge searched as described in section 2. Section 11 of the design
    failure notes gives the waveform and the settling figures.
 
+
+5.12 Second converter stage under mismatch
+   Offsets of 10 mV on single gates (a source in series with the gate, tt,
+   pi_spacing deck with the settled windows) moved the d slice's spacing by
+   2.6 ps for the second stage's nfet, 1.4 and 2.0 ps for the first stage's
+   nfet and pfet, and 0.4 ps for the second stage's pfet and 0.1 ps for
+   the driver's nfet (these two with the deck before its code 8 windows were
+   moved). The rising ck edge is set by the second stage's nfet alone
+   as b_ck rises at about 4 mV/ps, and neither a nfet twice as wide nor
+   cross-coupled inverters between c_ck and c_ckb changed its share much.
+   An operating point of one sample showed why wider copies did not help:
+   the kit's mismatch model scales with w and mult but not with m, so the
+   m=2 and m=6 devices drew the Vt spread of a single copy (34 mV on one
+   second-stage nfet, 22 mV on one driver pfet).
+
+   The second stage is now AC-coupled from b_ck (75 fF) and biased at its
+   own trip point by its own 30 um resistor, which removes the first stage's
+   offsets from the edge, and its devices and the drivers are single wide
+   devices. With en low a low-Vt transmission gate opens the feedback and a
+   pull-down holds the stage's input low, so no current flows and the input
+   cannot be pushed above vdd when b_ck rises at the next enable.
+
+   The trial runs (16 samples at tt, copies of the pi_spacing deck run by
+   ngspice in build/, the same draws as signoff sim) are given in the
+   following table, as sigma of the d and e slices in picoseconds.
+
+   =======  ====================================================  =====  =====
+   Attempt  Change                                                d      e
+   =======  ====================================================  =====  =====
+   a        second stage AC-coupled, devices as before            9.06   8.68
+   b        as a, second stage m=4                                8.10   7.72
+   c        as a, second stage 4 um, drivers single wide          3.22   2.97
+   d        no AC coupling, first stage, second stage and         2.65   5.30
+            drivers single wide
+   e        as c, second stage 8 um                               2.72   2.28
+   f        as e, feedback opened by a minimum nfet               19.98  16.93
+   g        as e, feedback opened by a low-Vt transmission gate   1.79   2.45
+   =======  ====================================================  =====  =====
+
+   Attempts a to e held the stage off with a foot switch and a pull-up on
+   c_ck, which would push its input about 0.6 V above vdd at each enable.
+   In attempt f the nfet, passing mid-rail with its source 0.85 V above its
+   body, was left barely on, and the loop never settled. Attempt g was
+   committed as 0b1299c, and the sign-off run of section 4 gave the same
+   figures.
+
+   On 0b1299c the pi bench read a ck high time of 54.5, 54.8 and 54.2 % at
+   tt, ss and ff against the 55 % row, because the feedback holds the
+   stage's input at the mean of c_ck and its trip point lay below mid-rail
+   with equal pfet and nfet widths. The pfet is now 16 um (commit fbefe66).
+   That commit's bench also allows the stage's loop to settle after the
+   operating point and after the CDR code's jump to 8, which at ss had left
+   10.46 ps of spacing at code 0 and 14.7 ps of quadrant-crossing movement
+   (section 11.3 of the design failure notes).
