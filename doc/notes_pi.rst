@@ -157,7 +157,8 @@ Run, minutes                               tt      ss      ff
 =========================================  ======  ======  ======
 pi bench, full, commit 091db95             6.9     6.5     7.6
 pi bench, full, commit fbefe66             6.3     6.0     6.9
-pi bench, codes held eight windows         13
+pi bench, eight windows a code, 091db95    13
+pi bench, eight windows a code, fbefe66    11
 =========================================  ======  ======  ======
 
 The coarse table of lane.py (step 4) took 1.7 CPU minutes at tt with the
