@@ -128,6 +128,13 @@ cdr_pair_ma                 2.85    2.62    3.32    2.29
 scan_pair_off_ua            6.3     11.3    3.0     6.3
 ==========================  ======  ======  ======  =======  ==============
 
+The same bench at fbefe66 was also run at two crossed corners, one run
+each, with signoff sim sweeps/crossed.toml pi --corner ss_cold (and
+ss_rc_low), and met every row there. At ss_cold and ss_rc_low it gave 1.34
+and 1.58 deg of quadrature error, no backward steps, 53.5 and 50.9 % ck high
+time and 2.5 and 1.7 ps of spacing. The other crossed corners and make
+crossed as a whole were not rerun.
+
 At 091db95 the ss and ff figures were 4.70 and 7.58 deg of INL, 1.05 and
 0.72 deg of quadrature error and 1.09 and 0.40 ps of spacing. The second
 converter stage costs 0.56 mA in the CDR pair at tt (0.85 mA at ff), which
