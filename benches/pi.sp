@@ -158,10 +158,10 @@ xpi_sq    scan_q_p scan_q_n scan_i_n scan_i_p
 .subckt sa_clock ck vdd vss
 xtail     vss ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 +         ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpr_p     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpr_n     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr_p     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_n     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd_p     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
 +         ad=0.87 as=1.74 pd=6.58 ps=13.16
 xpd_n     vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
