@@ -207,8 +207,8 @@ Figures named in the last column come from the benches on the schematic.
      - The spacing is measured on its own, and the converter biases its
        first inverters by feedback instead of a replica.
      - ``pi`` row pi_ckb_spacing on the nominal sample; ``make pi-spacing``
-       over 16 mismatch samples at tt, which misses (3 sigma about 45 to
-       51 ps) and is listed in signoff/pending.
+       over 16 mismatch samples at tt, met since finding M4 below (3 sigma
+       about 45 to 51 ps when first run).
    * - L6
      - The kit's standard-cell netlists carry no junction areas, so the
        deserialiser's margins missed their drain capacitance.
@@ -337,3 +337,139 @@ the extracted layout.
      - minor
      - Input step in the precharge before the measured edge.
      - resolve and strongarm benches.
+
+4. Findings on the trained lane and the drawn slicer
+====================================================
+
+A third reading covered the lane after the logic, the model and the drawn
+slicer were in place, with single-change reruns of its slicer, interpolator
+and logic benches. Its findings M1 to M12 are kept below in the same form.
+Figures in the last column name their bench. Slicer figures come from the
+extracted slicer, and the rest of the lane from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The 1 um output precharge left the output that had just fallen
+       about 22 mV short of its mirror at the end of reset, so at ss the
+       flip point depended on the last decision and the trim sweep read
+       the input history (3.16 mV trim_step at ss).
+     - major
+     - Output precharge 2 um in the schematic and the layout.
+     - Row slicer_hysteresis of the ``slicer`` bench at tt, ss and ff
+       (0 mV, 2.9 mV at ss on the old circuit), with thresholds read as
+       ones counts at fixed inputs; rows trim_step (1.4, 1.2 and 1.6 mV
+       at tt, ss and ff) and decision_time of the slicer-alone
+       configuration (436.7 ps at ss).
+   * - M2
+     - The scan pair's clocks carried unequal loads (ck_sq 15 fF, ckb_sq
+       25 fF, ckb_s nothing), so sq - s sat about 19 ps off on both edges.
+     - major
+     - ck_sq carries a copy of the slicer's clock load and ckb_s the
+       deserialiser pin and its route, in the lane and in the interpolator
+       benches alike.
+     - Row pi_quadrature of the ``pi`` bench at tt, ss and ff (1.09,
+       1.38 and 1.04 deg at commit fbefe66, against 7.61 deg at tt
+       before).
+   * - M3
+     - The interpolator bench read an edge that fell 7 ps after the start
+       of its search 17 ps early, which set the 10.36 deg quadrature figure.
+     - major
+     - Each code is held three windows and its edges are searched from
+       100 ps before the reference. A crossing read less than 50 ps after
+       the start of its search is rejected and searched again from 100 ps
+       earlier. A search from half a period before the reference read
+       edges that had not settled (failure notes, section 12.2).
+     - Rows of the ``pi`` bench at every corner. At tt the bench's table
+       lies within 0.8 ps of one taken with each code held eight windows
+       (interpolator notes).
+   * - M4
+     - A Vt shift on the converter's second inverter moved ck twice as far
+       as one on the first, because its input swung about 1 V around the
+       first stage's trip point.
+     - major
+     - The second converter stage is AC-coupled and biased at its own trip
+       point.
+     - ``make pi-spacing`` over 16 mismatch samples at tt, attempt 2:
+       mean +- 3 sigma of -6.0 to 4.2 ps on the d slice and -6.7 to
+       7.6 ps on the e slice, against 10 ps (commit fbefe66).
+   * - M5
+     - A host that stayed in SCAN past its time-out sent the sequencer to
+       FAIL, which froze the CDR code on a live link (328 PRBS errors in
+       the next 2,048 words at +200 ppm), and SCAN_DONE stayed clear.
+     - blocking
+     - SCAN_TIMEOUT times each count. A count that times out ends with
+       SCAN_DONE, SCAN_ERROR and TIMEOUT set and returns the sequencer to
+       RUN with scan_en low and the loop running.
+     - Logic bench case scan_timeout at +200 ppm (no PRBS error in 43,232
+       bits through and after the time-out; 359 errors on the old RTL).
+   * - M6
+     - Noise alone passed the vote-balance test, so lock was declared on
+       an input without signal and never lost.
+     - blocking
+     - Lock also requires the edge samples between two equal data bits to
+       agree with them, at most one disagreement in 8 votes, and is lost
+       when either test fails. The frequency register is held at zero
+       while the edge test fails.
+     - Logic bench cases noise_only (never locked, LOCK time-out with
+       LOCK_NOISE, 0.50 disagreements a vote) and signal_lost (lock lost
+       within 3 windows and 4 words, regained, no PRBS error after).
+   * - M7
+     - The model's scan figures used the CDR codes on the pins every
+       cycle, which a host cannot read.
+     - major
+     - Each count reports seven bins of the CDR code relative to its start
+       code (SCAN_BIN), and the model's scan reads registers alone.
+     - Logic bench case scan_histogram (bins within 2 words of the pins);
+       row scan_sigma_error of the ``model`` bench (9.72 % at tt).
+   * - M8
+     - The nominal slicers had no offset worth a code, so the transistor
+       lane never ran with a trim other than zero.
+     - major
+     - Fixed input offsets of +8.4, -6.1, +11.3, -9.7 and -4.6 mV on d0,
+       d1, e0, e1 and s, stand-ins for one mismatch sample, in the slicer
+       bench's nominal run, the lane deck and the lane bench's slicer decks.
+     - Rows prbs7_errors and trained_residual of the ``lane`` bench at tt,
+       ss and ff, with the logic's codes from the model (at tt codes 11,
+       -7, 14, -11 and -5, residual at most 1.55 mV on the slicer bench).
+   * - M9
+     - dac_settle had no floor, a START outside SCAN was dropped silently,
+       and WINDOW and SETTLE were read live during a count.
+     - minor
+     - A floor of 4 words with SETTLE_FLOOR, START_OUTSIDE flagged and
+       SCAN_DONE cleared on leaving SCAN, WINDOW, SETTLE and SCAN_TIMEOUT
+       latched at START.
+     - Logic bench cases settle_floor, start_outside and window_shortened.
+   * - M10
+     - A parked code and loop_hold took two writes, a count with CDR code
+       99 was wrapped without error, and ``sescan_measure scan`` could not
+       see swapped table columns.
+     - minor
+     - HOLD (bit 15) in a CDR_CODE write; codes outside 0 to 63 rejected;
+       every table column's placement checked as in the parameter file.
+     - Logic bench case park_code (codes 8 and 56 read back exactly);
+       ctest cases with bad scan counts and swapped columns.
+   * - M11
+     - The scan slicer's kickback shifted vth_p - vth_n at its next
+       decision by up to about 3 mV at ff.
+     - minor
+     - Output capacitors 0.76 pF instead of 0.4 pF, and a ladder a fifth
+       lower in impedance.
+     - Row dac_kick_next of the ``dac`` bench at tt, ss and ff (1.41, 1.07
+       and 1.79 mV against 2.62, 2.01 and 3.30 mV before).
+   * - M12
+     - Jitter tolerance was measured at one point, and the model's error
+       count could not see a bit slip.
+     - minor
+     - ``sescan_model jtol`` takes the SJ amplitude and frequency and counts
+       the logic's PRBS checker too; ``make jtol`` sweeps the curve.
+     - The jitter tolerance note (curve at tt, ss and ff from 100 kHz to
+       50 MHz); rows jtol_errors and jtol_bits of the ``model`` bench at
+       the specification's point.
