@@ -117,9 +117,11 @@ flow:
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, results recorded in doc/
 # ----------------------------------------------------------------------------
+SWEEP_JOBS ?= 2
+
 # ck to ckb spacing of every slice over 16 mismatch samples at tt
 pi-spacing:
-	signoff sim sweeps/pi_spacing.toml pi_spacing --corner tt --samples 16
+	signoff sim sweeps/pi_spacing.toml pi_spacing --corner tt --samples 16 -j $(SWEEP_JOBS)
 
 # deser bench through all 64 scan offsets, one ngspice run a corner
 CORNERS ?= tt ss ff
