@@ -37,7 +37,7 @@ reg_re            1      in      read strobe, one clk100 cycle a read
 clk100            1      out     clk200 divided by two, low in reset
 data_word         16     out     data bits, bit 0 oldest, d0 on even bits
 data_valid        1      out     high from the first clk100 edge after reset
-reg_rdata         16     out     read data, valid after the reg_re edge
+reg_rdata         16     out     read data, valid one clk100 after reg_re
 pi_cdr_w          16     out     CDR interpolator thermometer word
 pi_cdr_sgn_i      1      out     CDR interpolator I sign
 pi_cdr_sgn_q      1      out     CDR interpolator Q sign
@@ -379,10 +379,12 @@ the SCAN phase the scan offset is 0 and dac_code is 64.
 ============
 
 The register block runs on clk100. A write takes effect on the clk100 edge at
-which reg_we is high. A read returns on reg_rdata after the edge at which
-reg_re is high and holds until the next read. An address above 0x36 reads 0
-and sets ADDRESS_ERROR, as does a write to it. Writes to read-only registers
-are ignored. The registers are listed in the following table.
+which reg_we is high. A read registers its address at the edge at which reg_re
+is high and returns on reg_rdata after the next clk100 edge, where it holds
+until the next read. An address above 0x36 reads 0 and sets ADDRESS_ERROR, on
+the same edge as the read data for a read and on its own edge for a write.
+Writes to read-only registers are ignored. The registers are listed in the
+following table.
 
 =========  ===================  ======  ======  ==================================
 Address    Name                 Access  Reset   Contents

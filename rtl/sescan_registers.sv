@@ -99,6 +99,8 @@ module sescan_registers (
     localparam logic [15:0] IdValue = 16'h5e5c;
 
     logic        address_error;
+    logic [5:0]  read_address;
+    logic        read_pending;
     logic [15:0] errors_high;
     logic [15:0] bits_high;
     logic [15:0] read_value;
@@ -171,7 +173,8 @@ module sescan_registers (
                     default: ;
                 endcase
 
-            if ((reg_we || reg_re) && reg_addr > Last) address_error <= 1'b1;
+            if ((reg_we && reg_addr > Last) || (read_pending && read_address > Last))
+                address_error <= 1'b1;
         end
     end
 
@@ -182,9 +185,22 @@ module sescan_registers (
     // ------------------------------------------------------------------------
     // Reads
     // ------------------------------------------------------------------------
+    // The address and strobe of a read are registered first, and the mux
+    // loads reg_rdata at the next edge. The host's input budget then ends at
+    // a flop instead of crossing the mux.
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            read_address <= '0;
+            read_pending <= 1'b0;
+        end else begin
+            read_pending <= reg_re;
+            if (reg_re) read_address <= reg_addr;
+        end
+    end
+
     always_comb begin
         read_value = '0;
-        case (reg_addr)
+        case (read_address)
             Id:              read_value = IdValue;
             Control:         read_value = {11'd0, prbs31, loop_hold, skip_cal, scan_request, 1'b0};
             Status:          read_value = {scan_flags != '0 && !scan_start, address_error, scan_done && !scan_start,
@@ -216,15 +232,15 @@ module sescan_registers (
             // filled the word clock at the slow corner.
             default: begin
                 for (int k = 0; k < 5; k++) begin
-                    read_value |= {16{reg_addr == TrimFirst + 6'(k)}} & {9'd0, trim[k]};
-                    read_value |= {16{reg_addr == CalCountFirst + 6'(3 * k)}} & count_below[k];
-                    read_value |= {16{reg_addr == CalCountFirst + 6'(3 * k + 1)}} & count_at[k];
-                    read_value |= {16{reg_addr == CalCountFirst + 6'(3 * k + 2)}} & count_above[k];
+                    read_value |= {16{read_address == TrimFirst + 6'(k)}} & {9'd0, trim[k]};
+                    read_value |= {16{read_address == CalCountFirst + 6'(3 * k)}} & count_below[k];
+                    read_value |= {16{read_address == CalCountFirst + 6'(3 * k + 1)}} & count_at[k];
+                    read_value |= {16{read_address == CalCountFirst + 6'(3 * k + 2)}} & count_above[k];
                 end
                 for (int n = 0; n < 4; n++)
-                    read_value |= {16{reg_addr == ScanCountFirst + 6'(n)}} & scan_count[n];
+                    read_value |= {16{read_address == ScanCountFirst + 6'(n)}} & scan_count[n];
                 for (int b = 0; b < 7; b++)
-                    read_value |= {16{reg_addr == ScanBinFirst + 6'(b)}} & {3'd0, scan_histogram[b]};
+                    read_value |= {16{read_address == ScanBinFirst + 6'(b)}} & {3'd0, scan_histogram[b]};
             end
         endcase
     end
@@ -236,10 +252,10 @@ module sescan_registers (
             reg_rdata   <= '0;
             errors_high <= '0;
             bits_high   <= '0;
-        end else if (reg_re) begin
+        end else if (read_pending) begin
             reg_rdata <= read_value;
-            if (reg_addr == PrbsErrorsLow) errors_high <= prbs_errors[31:16];
-            if (reg_addr == PrbsBitsLow)   bits_high   <= prbs_bits[31:16];
+            if (read_address == PrbsErrorsLow) errors_high <= prbs_errors[31:16];
+            if (read_address == PrbsBitsLow)   bits_high   <= prbs_bits[31:16];
         end
     end
 

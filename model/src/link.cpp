@@ -111,6 +111,10 @@ int Link::read_register(int address)
     logic_->reg_re = 1;
     step();
     logic_->reg_re = 0;
+
+    // reg_rdata loads at the next clk100 rise, two clk200 edges on
+    step();
+    step();
     return logic_->reg_rdata;
 }
 

@@ -273,6 +273,10 @@ public:
         logic_->reg_re = 1;
         step();
         logic_->reg_re = 0;
+
+        // reg_rdata loads at the next clk100 rise, two clk200 edges on
+        step();
+        step();
         return logic_->reg_rdata;
     }
 

@@ -78,6 +78,7 @@ module sescan_unit_tb;
         reg_re   = 1'b1;
         @(negedge clk100);
         reg_re   = 1'b0;
+        @(negedge clk100);
         value    = reg_rdata;
     endtask
 
