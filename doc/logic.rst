@@ -506,16 +506,17 @@ Check                                           Result
 ``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
 ``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
 ``tb/logic/run.sh`` (logic on the link model)   failures = 0 in 17 cases
-Yosys ``read_slang``, ``synth``, ``stat``       11,326 generic cells,
-                                                1,798 flops
+Yosys ``read_slang``, ``synth``, ``stat``       11,312 generic cells,
+                                                1,805 flops
 ==============================================  ==============================
 
 The same Yosys run on the RTL before the lock detector's edge test, the scan
 time-out, the code histogram and the scan flags (commit a9cb470) gives 10,215
-generic cells and 1,616 flops. The code histogram takes 91 of the 182 added
-flops, and the edge test and frequency hold 58. The mapping onto
-sky130_fd_sc_hd (8,960 cells and 83,700 um2 with the tt Liberty, no
-placement) was made on an earlier version and was not repeated.
+generic cells and 1,616 flops. Those four added 182 flops, of which the code
+histogram takes 91 and the edge test and frequency hold 58, and the register
+read pipeline added 7 more. The mapping onto sky130_fd_sc_hd (8,960 cells and
+83,700 um2 with the tt Liberty, no placement) was made on an earlier version
+and was not repeated.
 
 The reset test holds word at 0x5A3C6, asserts rst_n for 8 clk200 cycles and
 runs 40 more, and counts every output bit that is X or Z at any falling edge
