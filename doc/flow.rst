@@ -159,7 +159,10 @@ The attempts on the slow setup row are listed in the following table. The
 first three ran ``FLOW_RUN=build/flow/dev flow/run.sh`` on the
 configuration of commit ba0a865 as it stood before the changes that the
 table names. Attempts 5 and 6 changed the logic (commit 8714271) and ran
-``FLOW_RUN=build/flow/devN flow/run.sh`` on its configuration.
+``FLOW_RUN=build/flow/devN flow/run.sh`` on its configuration. Attempt 7
+ran ``flow/run.sh`` on one core at commit 4aecd97, and attempt 8
+``FLOW_RUN=build/flow8 FLOW_CORES=3 flow/run.sh`` at commit 87cc9ee
+(36.5 min of wall time).
 
 ===  ==========================================================  ============================  ============
 No.  Change                                                      Worst slow setup slack        Run
@@ -171,6 +174,9 @@ No.  Change                                                      Worst slow setu
 5    PRBS sync judged a word later, trims registered, vote       -1.093 ns after route         48.9 CPU min
      pairs summed ahead of the capture
 6    register read blocks ORed, lock balance registered          -0.587 ns after route         41.0 CPU min
+7    scan count time-out, SCAN_STATUS and code histogram in      -0.870 ns after route         81.9 CPU min
+     the read map
+8    register read pipeline                                      -0.569 ns after route         90.9 CPU min
 ===  ==========================================================  ============================  ============
 
 Attempt 4 missed on the PRBS checker's prediction, mismatch count and sync
@@ -183,6 +189,35 @@ address into some 45 registers, and the gearbox's net vote misses by
 0.11 ns in the session with both corners. A register port that registers
 the address and returns the data one word clock later would remove the
 first. The slow Liberty is at 1.60 V, below the specification's 1.71 V.
+
+Attempt 7 added seven histogram registers, SCAN_STATUS and the scan
+time-out to the read map and missed by 0.870 ns on the same path
+(reg_addr[4] to reg_rdata[2]). In attempt 8 the register port registers
+reg_addr and reg_re at the clk100 edge and loads reg_rdata from the read
+mux at the next edge (Lane logic, section 8), and no path from the host's
+inputs misses any more. The nearest of them is the CDR code load from
+reg_addr into the CDR filter, with 0.19 ns to spare.
+
+The endpoints that still miss were listed by OpenSTA on the final database
+and SPEF of each run, at both corners with the derate. The fast corner has
+none. At the slow corner, 56 endpoints miss after attempt 8 against 70
+after attempt 7. The worst is the scan's count of agreeing transitions
+(scan.offset[5] to scan.count_b[15], -0.569 ns), through the select of the
+earlier and later bits, the 8-bit population count and the 16-bit add. Next
+come 37 endpoints of the calibration's judgement (count into code, down to
+-0.41 ns) and the code histogram's bin select (position into histogram,
+down to -0.23 ns). Attempt 8 takes 141,573 um2 of cells in 18,939 instances
+with taps and fillers (44.5 % utilisation) and 7.25 mW, with no route
+violation. Its other slacks are 0.312 ns of hold at the slow corner, and
+1.341 ns of setup and 0.105 ns of hold at the fast one.
+
+The gearbox's net vote into its pair register missed by 0.19 ns in attempt
+7 and by 0.001 ns in attempt 8 (capture_pairs[1] to first_net[4]), and it
+was left as it is. A register stage would add a clk200 period to the loop,
+whose 10 ns from capture to interpolator and 8.75 ns in the lane leave 1.25
+ns of the 20 ns allowed. The word pins ahead of the capture had 0.22 ns to
+spare in attempt 7, and the path from the pair register to clk100 already
+holds the add of the two net votes.
 
 A calibration judgement registered in a word of its own (a Decide state
 ahead of the update) was also tried on the logic, because the search's
