@@ -547,13 +547,35 @@ double amplitude_level(Link& link, const std::vector<double>& threshold, bool on
            weight * (threshold[static_cast<std::size_t>(high)] - threshold[static_cast<std::size_t>(low)]);
 }
 
-double median(std::vector<double> values)
+// The input at which half of the recorded levels, each with the slicer's
+// Gaussian noise, read above the threshold. This is what the scan finds. A
+// plain median of the noise-free levels is ill-defined here, because a PRBS
+// puts almost exactly half of the ones on each of two levels.
+double noisy_median(const std::vector<double>& values, double noise_mv)
 {
     if (values.empty())
         throw std::runtime_error("amplitude scan: no model levels recorded");
-    std::size_t middle = values.size() / 2;
-    std::nth_element(values.begin(), values.begin() + static_cast<long>(middle), values.end());
-    return values[middle];
+    auto [lowest, highest] = std::minmax_element(values.begin(), values.end());
+    if (!(noise_mv > 0.0)) {
+        std::vector<double> sorted(values);
+        std::sort(sorted.begin(), sorted.end());
+        const std::size_t middle = sorted.size() / 2;
+        return sorted.size() % 2 ? sorted[middle] : 0.5 * (sorted[middle - 1] + sorted[middle]);
+    }
+
+    double low = *lowest - 8.0 * noise_mv;
+    double high = *highest + 8.0 * noise_mv;
+    for (int step = 0; step < 60; ++step) {
+        const double middle = 0.5 * (low + high);
+        double below = 0.0;
+        for (double level : values)
+            below += 0.5 * std::erfc((level - middle) / (noise_mv * std::sqrt(2.0)));
+        if (below < 0.5 * static_cast<double>(values.size()))
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
 }
 
 Figures command_amplitude(const Arguments& arguments)
@@ -571,8 +593,8 @@ Figures command_amplitude(const Arguments& arguments)
     double ones = amplitude_level(link, setup.parameters.dac_threshold_mv, true, window_log2);
     double zeros = amplitude_level(link, setup.parameters.dac_threshold_mv, false, window_log2);
     link.lane().record_levels(false);
-    double model_ones = median(link.lane().levels(1));
-    double model_zeros = median(link.lane().levels(0));
+    double model_ones = noisy_median(link.lane().levels(1), setup.parameters.noise_mv_rms);
+    double model_zeros = noisy_median(link.lane().levels(0), setup.parameters.noise_mv_rms);
 
     Figures figures;
     figures.emplace_back("amplitude_ones_mv", ones);

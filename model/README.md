@@ -178,7 +178,7 @@ Every subcommand takes the parameter file first and prints `name = number` lines
 
 `scan` trains, then parks or settles the loop. For a parked run the source's delay puts the eye centre at the d0 sample of that code, the code is loaded and the loop held in one write of the CdrCode register (HOLD, bit 15), so the edge sits at scan codes 16, 24, 0 and 8, at the start and the middle of a quadrant. The scan is requested through the Control register and each offset from 1 to 31 is counted for 2^N words (N = 12 by default) with a settle of 4 words. Each offset's count line is made from register reads alone: the start code, the seven code-histogram bins relative to it and the excursion registers, each outer bin spread evenly from 3 codes out to the excursion's extreme, and the counts are read through `edge_cdf` and `robust_statistics` with the s_ck table as scan table and the d_ck table as CDR table. The histogram sigma is the standard deviation of the zero crossings between d0 and d1 bits over the same runs. `scan_sigma_error_pct` is the largest magnitude of 100·(scan − histogram)/histogram over the six runs. `scan_nominal_sigma_error_pct` reads the same counts in nominal codes.
 
-`amplitude` trains, requests a scan and runs the logic's amplitude scan (offset 0) at DAC codes chosen by bisection, 2^N words each (N = 10 by default). The ones level is the threshold, read from the DAC table, at which half of the ones read as zero, and the zeros level the one at which half of the zeros read as one, interpolated linearly between the two codes either side. They are compared with the medians of the noise-free voltage at the scan slicer's instants, sorted by the sent bit. The model's DAC settles at once.
+`amplitude` trains, requests a scan and runs the logic's amplitude scan (offset 0) at DAC codes chosen by bisection, 2^N words each (N = 10 by default). The ones level is the threshold, read from the DAC table, at which half of the ones read as zero, and the zeros level the one at which half of the zeros read as one, interpolated linearly between the two codes either side. They are compared with the model's own levels: the input at which half of the noise-free voltages at the scan slicer's instants, sorted by the sent bit and each with the slicer's Gaussian noise, read above it. A plain median of the noise-free voltages is not used, because a PRBS puts almost exactly half of the ones on each of two levels, and the median then jumps between them on a few samples. The model's DAC settles at once.
 
 `dac_reach` gives the DAC's reach on each side of code 64 at the slicer input, and its margin as the smaller reach less the eye's long-run level s_∞/2.
 
