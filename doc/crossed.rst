@@ -261,13 +261,20 @@ found the following.
 
 On the present circuit the lane carries PRBS7 with no error in 268 to
 274 compared bits at all six corners, the scan slicer makes no error, and
-the model's rows hold there. The following are still missed or slim. The
-two misses of the first item are listed in signoff/pending under keys that
-start with crossed. The stretch rows gate nothing.
+the model's rows hold there. The following were missed or slim. The
+stretch rows gate nothing.
 
-- At ss_rc_low the scan interpolator's ckb_s output steps back 1.9 ps from
-  code 62 to 63, and the quadrature error is 10.7 degrees against 10. ckb_s
-  clocks nothing in the lane, but the row counts every output.
+- At ss_rc_low the scan interpolator's ckb_s output stepped back 1.9 ps
+  from code 62 to 63, and the quadrature error was 10.7 degrees against
+  10. Both came from the scan pair's unequal clock loads and the pi bench's
+  edge search (design review findings M2 and M3). After those fixes and the
+  converter change of finding M4, the pi bench alone (``signoff sim
+  sweeps/crossed.toml pi --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
+  --samples 0`` at commit 2f748e1, schematic) meets every pi row at all six
+  corners: quadrature error 0.86 to 1.58 degrees (worst at ss_rc_low), no
+  backward step, duty cycle 49.5 to 53.4 %, INL at most 5.04 degrees and
+  ck to ckb spacing at most 2.5 ps. The other benches of ``make crossed``
+  were not rerun.
 - At ss_cold the trim drive step (a stretch row) is 0.75 mV against
   0.5 mV. It is the largest difference between a trim step with the lines
   driven by a kit inverter and the same step driven through 1 kohm.
