@@ -1303,6 +1303,22 @@ Wait first_counted_frame(const Setup& setup, const ScanPlan& plan, const ScanOut
     return wait;
 }
 
+// The first counted sample after each of the first two DAC code changes
+void check_dac_waits(const Setup& setup, const ScanPlan& plan, const ScanOutcome& base, const std::string& note,
+                     Case& result)
+{
+    for (int event : {1, 2}) {
+        Wait wait = first_counted_frame(setup, plan, base, event);
+        std::string name = format("dac_wait_%d", event);
+        result.check(name + "_probe", wait.probe_seen && wait.same_events,
+                     "forced decisions reach the counts, events unchanged");
+        double elapsed = wait.first_counted * frame_ns;
+        result.check(name, wait.measured && elapsed >= dac_settle_words * word_ns,
+                     format("first counted sample %.0f ns after dac_code changed (%ld frames)%s", elapsed,
+                            wait.first_counted, note.c_str()));
+    }
+}
+
 void case_scan_waits(const Setup& setup, Case& result)
 {
     // Default settle: the DAC wait after both changes
@@ -1313,16 +1329,7 @@ void case_scan_waits(const Setup& setup, Case& result)
         return;
     result.check("dac_held_while_counting", base.dac_held, "dac_code changes only at a count's start");
 
-    for (int event : {1, 2}) {
-        Wait wait = first_counted_frame(setup, plan, base, event);
-        std::string name = format("dac_wait_%d", event);
-        result.check(name + "_probe", wait.probe_seen && wait.same_events,
-                     "forced decisions reach the counts, events unchanged");
-        double elapsed = wait.first_counted * frame_ns;
-        result.check(name, wait.measured && elapsed >= dac_settle_words * word_ns,
-                     format("first counted sample %.0f ns after dac_code changed (%ld frames)", elapsed,
-                            wait.first_counted));
-    }
+    check_dac_waits(setup, plan, base, "", result);
 
     // No settle: the scan_en wait alone holds the count off
     ScanPlan bare = plan;
@@ -1447,16 +1454,7 @@ void case_settle_floor(const Setup& setup, Case& result)
     result.check("same_as_floor", quick.counts == reference.counts && quick.dac_frame == reference.dac_frame,
                  "counts and DAC changes as with a settle of 4");
 
-    for (int event : {1, 2}) {
-        Wait wait = first_counted_frame(setup, bare, quick, event);
-        std::string name = format("dac_wait_%d", event);
-        result.check(name + "_probe", wait.probe_seen && wait.same_events,
-                     "forced decisions reach the counts, events unchanged");
-        double elapsed = wait.first_counted * frame_ns;
-        result.check(name, wait.measured && elapsed >= dac_settle_words * word_ns,
-                     format("first counted sample %.0f ns after dac_code changed (%ld frames), settle 0", elapsed,
-                            wait.first_counted));
-    }
+    check_dac_waits(setup, bare, quick, ", settle 0", result);
 }
 
 // ============================================================================
