@@ -633,6 +633,8 @@ let period = 1.25e-9
 * to rise at ss, so a code change is followed by two clocks before any
 * counted level, and the ramp's own low levels add to them.
 let settle_clocks = 2
+* mean trim step, to centre the code search on the untrimmed threshold
+let step_guess = 0.8e-3
 let weight = vector(4)
 let weight[0] = 1
 let weight[1] = 2
@@ -665,9 +667,19 @@ let probe = 1
 let hysteresis_edges = 0
 
 * bisection window
+* The searches of modes 1 and 2 bisect a narrow window first and the wide
+* one only when a threshold ends at the narrow window's edge. Both windows
+* put the bracket on the same 0.5 mV grid.
 let low = zero - 0.128
 let high = zero + 0.128
 let count = 9
+let window_low = low
+let window_high = high
+let wide_low = low
+let wide_high = high
+let wide_count = 9
+let wide = 1
+let edge_mask = zero + 1
 
 let untrimmed = zero
 let residual = zero
@@ -678,6 +690,12 @@ let flip_down = zero
 
 if mode eq 1
   let phase = 10
+  let low = zero - 0.032
+  let high = zero + 0.032
+  let count = 7
+  let window_low = low
+  let window_high = high
+  let wide = 0
   let code_low = zero - 64
   let code_high = zero + 64
   let residual_low = zero
@@ -690,6 +708,7 @@ if mode eq 0
   * Slicers 0 to 3 walk four chains of 33 codes on buffer drive, and
   * slicer 4 walks codes -16 to 16 on 1 kohm drive. Each code is read on a
   * ramp about the last threshold plus the last step.
+  let edge_mask = zero
   let start = vector(5)
   let start[0] = -63
   let start[1] = -30
@@ -707,12 +726,14 @@ if mode eq 0
 end
 if mode eq 2
   let code = requested
-  let probe = 0
-  let phase = 70
-  let ramp_levels = 41
-  let ramp_spacing = 0.1e-3
-  let ramp_centre = zero
+  let phase = 68
   let ramp_settle = 2
+  let low = zero - 0.032
+  let high = zero + 0.032
+  let count = 7
+  let window_low = low
+  let window_high = high
+  let wide = 0
 end
 
 * every ramp, for a look at its counts
@@ -826,6 +847,32 @@ while phase lt 99
   end
 
   * --------------------------------------------------------------------------
+  * Bisection that ended at its window's edge
+  * --------------------------------------------------------------------------
+  * A narrow window whose bracket ends at an edge is bisected again over
+  * the wide window. An edge of the wide window is counted.
+  if probe eq 1
+    if phase ne 20
+      if count eq 0
+        let edge = edge_mask*(((low lt window_low + 1e-7) + (high gt window_high - 1e-7)) gt 0)
+        if vecmax(edge) gt 0
+          if wide eq 0
+            let low = wide_low
+            let high = wide_high
+            let window_low = low
+            let window_high = high
+            let count = wide_count
+            let wide = 1
+            let repeats = repeats + 1
+          else
+            let edge_hits = edge_hits + 5*mean(edge)
+          end
+        end
+      end
+    end
+  end
+
+  * --------------------------------------------------------------------------
   * Ramp that ended at its edge
   * --------------------------------------------------------------------------
   * The slicers whose count was all zeros or all ones are read again on a
@@ -867,15 +914,22 @@ while phase lt 99
       let next = 20
       if step_run eq 1
         let probe = 0
-        let ramp_levels = 24
+        let ramp_levels = 10
         let ramp_spacing = 0.1e-3
         let ramp_centre = untrimmed
         let next = 11
       else
+        let code_low = floor(0.5 - untrimmed/step_guess) - 8
+        let code_low = (code_low lt -64)*(-64) + (code_low ge -64)*code_low
+        let code_low = (code_low gt 48)*48 + (code_low le 48)*code_low
+        let code_high = code_low + 16
+        let search_low = code_low
+        let search_high = code_high
         let code = floor((code_low + code_high)/2)
         let low = zero
         let high = zero
-        let count = 7
+        let count = 4
+        let ramp_settle = 2
       end
     end
   end
@@ -883,19 +937,44 @@ while phase lt 99
     if ramp_done eq 1
       let untrimmed = flip
       let probe = 1
+      let code_low = floor(0.5 - untrimmed/step_guess) - 8
+      let code_low = (code_low lt -64)*(-64) + (code_low ge -64)*code_low
+      let code_low = (code_low gt 48)*48 + (code_low le 48)*code_low
+      let code_high = code_low + 16
+      let search_low = code_low
+      let search_high = code_high
       let code = floor((code_low + code_high)/2)
       let low = zero
       let high = zero
-      let count = 7
+      let count = 4
+      let ramp_settle = 2
       let next = 20
     end
   end
 
   * code search at zero input, then a ramp at each code of the crossing
-  * The threshold lies below zero at code_low and above it at code_high,
-  * and each ramp reaches one level past zero for a threshold that the
-  * search met within a level of zero. The code still applied is read
-  * first, to save its settling.
+  * The search first bisects 16 codes about the code that the untrimmed
+  * threshold and a mean step predict, and all 128 when it ends on an edge
+  * of those 16 that it never probed. Its first probe jumps from code 0 to
+  * a code near the crossing, so it waits two more clocks. The threshold lies below zero at
+  * code_low and above it at code_high, and each ramp reaches one level
+  * past zero for a threshold that the search met within a level of zero.
+  * The code still applied is read first, to save its settling.
+  let unproven = zero
+  if phase eq 20
+    if count eq 0
+      let unproven = ((code_low eq search_low)*(search_low gt -64) + (code_high eq search_high)*(search_high lt 64)) gt 0
+    end
+  end
+  if vecmax(unproven) gt 0
+    let code_low = zero - 64
+    let code_high = zero + 64
+    let search_low = code_low
+    let search_high = code_high
+    let code = zero
+    let count = 7
+    let repeats = repeats + 1
+  end
   if phase eq 20
     if count eq 0
       let code_low = (code_low lt -63)*(-63) + (code_low ge -63)*code_low
@@ -928,9 +1007,17 @@ while phase lt 99
         let probe = 1
         let code = applied
         let code[0] = 63
-        let low = untrimmed + 0.06 - 0.096
-        let high = untrimmed + 0.06 + 0.096
-        let count = 10
+        let low = untrimmed + 0.06 - 0.024
+        let high = untrimmed + 0.06 + 0.024
+        let count = 8
+        let window_low = low
+        let window_high = high
+        let wide_low = untrimmed + 0.06 - 0.096
+        let wide_high = untrimmed + 0.06 + 0.096
+        let wide_count = 10
+        let wide = 0
+        let edge_mask = zero
+        let edge_mask[0] = 1
         let next = 40
       end
     end
@@ -942,9 +1029,15 @@ while phase lt 99
       let offset_up = (low[0] + high[0])/2
       let code = applied
       let code[0] = -63
-      let low = untrimmed - 0.06 - 0.096
-      let high = untrimmed - 0.06 + 0.096
-      let count = 10
+      let low = untrimmed - 0.06 - 0.024
+      let high = untrimmed - 0.06 + 0.024
+      let count = 8
+      let window_low = low
+      let window_high = high
+      let wide_low = untrimmed - 0.06 - 0.096
+      let wide_high = untrimmed - 0.06 + 0.096
+      let wide_count = 10
+      let wide = 0
       let next = 41
     end
   end
@@ -980,7 +1073,7 @@ while phase lt 99
         end
         let i = i + 1
       end
-      let last_step = (link gt 0)*(flip - last)
+      let last_step = (link gt 0)*(flip - last) + (link eq 0)*step_guess
       let last = flip
       let link = link + 1
       let previous = code
@@ -994,7 +1087,7 @@ while phase lt 99
         let centre_4 = drive_offsets[63]
         let ramp_centre = zero + centre_0 - offsets
         let ramp_centre[4] = centre_4 - offsets[4]
-        let ramp_levels = 31
+        let ramp_levels = 15
         let ramp_spacing = 0.1e-3
         let ramp_settle = 2
         let ramp_down = 0
@@ -1027,6 +1120,15 @@ while phase lt 99
   * --------------------------------------------------------------------------
   * Codes mode
   * --------------------------------------------------------------------------
+  if phase eq 68
+    if count eq 0
+      let probe = 0
+      let ramp_levels = 10
+      let ramp_spacing = 0.1e-3
+      let ramp_centre = (low + high)/2
+      let next = 70
+    end
+  end
   if phase eq 70
     if ramp_done eq 1
       let residual = flip
