@@ -717,7 +717,7 @@ if mode eq 0
   let start[4] = -16
   let code = start
   let link = 0
-  let count = 12
+  let count = 9
   let phase = 50
   let last = zero
   let last_step = zero
