@@ -667,9 +667,9 @@ let probe = 1
 let hysteresis_edges = 0
 
 * bisection window
-* The searches of modes 1 and 2 bisect a narrow window first and the wide
-* one only when a threshold ends at the narrow window's edge. Both windows
-* put the bracket on the same 0.5 mV grid.
+* The searches of modes 1 and 2 bisect a narrow window first, and the wide
+* one only when a threshold ends at the narrow window's edge. Each narrow
+* window puts its bracket on the grid of its wide window.
 let low = zero - 0.128
 let high = zero + 0.128
 let count = 9
@@ -956,10 +956,11 @@ while phase lt 99
   * The search first bisects 16 codes about the code that the untrimmed
   * threshold and a mean step predict, and all 128 when it ends on an edge
   * of those 16 that it never probed. Its first probe jumps from code 0 to
-  * a code near the crossing, so it waits two more clocks. The threshold lies below zero at
-  * code_low and above it at code_high, and each ramp reaches one level
-  * past zero for a threshold that the search met within a level of zero.
-  * The code still applied is read first, to save its settling.
+  * a code near the crossing, so it waits two more clocks. The threshold
+  * lies below zero at code_low and above it at code_high, and each ramp
+  * reaches one level past zero for a threshold that the search met within
+  * a level of zero. The code still applied is read first, to save its
+  * settling.
   let unproven = zero
   if phase eq 20
     if count eq 0
@@ -1120,6 +1121,7 @@ while phase lt 99
   * --------------------------------------------------------------------------
   * Codes mode
   * --------------------------------------------------------------------------
+  * bisection placing the ramp
   if phase eq 68
     if count eq 0
       let probe = 0
