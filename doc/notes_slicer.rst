@@ -699,3 +699,163 @@ above took 20.5, 18.4 and 18.7 CPU minutes (ss, tt, ff), where the old
 bench's nominal runs took 4.7, 4.8 and 4.2 and its sample 9 at ss 34 s.
 The search that the lane and model benches run at each corner (``set
 slicer_search_only``) took 95 clocks at ss, and the codes mode 46.
+
+12. Bench cost
+==============
+
+Every reading of the slicer bench is one clock of a single transient that
+carries the five slicers, their 70 enable drivers, their clock buffers and
+the front end, so its processor time follows its clock count. In the
+clean-clone run of 30c7b67 its 51 runs took about 51 CPU minutes (7.1, 6.9
+and 8.1 for the nominal runs at tt, ss and ff, 0.45 to 1.1 for each
+mismatch sample), and the lane and model benches ran its search and codes
+modes nine more times. The searches were shortened without changing what
+any reading is. Every threshold is still a ones count on a ramp of the
+same spacing, and the bisections only place the ramps or give the
+untrimmed offset on the same 0.5 mV grid as before.
+
+12.1 Searches
+-------------
+
+The searches before and after are compared in the next table.
+
+======================================  ===========================  ==========================================
+Reading                                 Before                       Now
+======================================  ===========================  ==========================================
+Samples, untrimmed threshold            bisection of +-128 mV, 9     bisection of +-32 mV, 7, then +-128 mV if
+                                                                     it ends on an edge
+Samples and lane, code search           128 codes, 7 probes          16 codes about the predicted code, 4
+                                                                     probes, then 128 if it ends on an edge
+                                                                     it never probed
+Lane search, untrimmed ramp             24 levels of 0.1 mV          10 levels of 0.1 mV
+Lane search, slicer 0 at codes +-63     bisection of +-96 mV, 10     bisection of +-24 mV, 8, same grid, then
+                                                                     +-96 mV if it ends on an edge
+Codes mode                              41 levels about zero         bisection of +-32 mV, 7, then 10 levels
+Sweep, first codes                      bisection in 12 steps        bisection in 9 steps
+Sweep, second code                      centred on the first         centred on the first plus 0.8 mV
+Hysteresis, up and down                 31 levels of 0.1 mV          15 levels of 0.1 mV
+======================================  ===========================  ==========================================
+
+The code search is centred on the code that the untrimmed threshold and a
+mean step of 0.8 mV predict. Over the 48 samples of the clean run the
+chosen code lay within 6 codes of that prediction, inside the 8 codes on
+either side. A bracket that ends on an edge that no probe reached is
+searched again over all codes. The first probe jumps from code 0 to a code
+near the crossing, which at ss sample 9 made it read the wrong side with
+two settling clocks (codes 9, 18, -13 and 10 instead of 8, 17, -12 and 9),
+so it waits four. A bisection still at the edge of its wide window adds to
+``ramp_edge_hits`` in modes 1 and 2. The sweep's first-link bisection
+keeps no edge check, because a misplaced first ramp ends at its own edge.
+The hysteresis ramps still reach 0.7 mV either side of the code-0
+threshold, beyond the 0.5 mV of the row, and an edge fails the row as
+before.
+
+12.2 What was left as it was
+----------------------------
+
+The front end only sets the common mode at the operating point, and in
+the transient every slicer input, the threshold pair and the clock come
+from the bench's own sources. In copies of the deck with the front end
+replaced by sources, run side by side with the deck itself, the same
+clocks took 7 % less time in the codes mode at tt and 15 % less in sample 1
+at tt. The front end stays, because the kit draws each device's mismatch
+in netlist order. Without it, the input pair device X5 of slicer 0 in
+sample 1 at tt took a delvto of 11.39 mV instead of -3.16 mV, so every
+sample would become another die. A stand-in of resistors with one random
+draw each did not reproduce the draws at any count.
+
+The largest time step stays at 25 ps (note 6). In sample 1 at tt a
+largest step of 50 ps moved two untrimmed readings by 0.5 mV and two codes
+by one, and 12.5 ps moved the untrimmed reading of slicer 3 from 3.25 to
+2.75 mV. The bisection readings at 25 ps are therefore good to about
+one 0.5 mV step. The settling clocks (notes 3, 7 and 11) and the
+ramp lengths of the sweep were kept too. Over the three nominal runs of
+the clean run, 8-level and 10-level sweep ramps would have ended at an
+edge in 5 to 15 and 1 to 9 of the 32 links, and each such ramp is read
+twice more.
+
+12.3 Figures
+------------
+
+The figures below come from ``signoff sim -j 2 signoff/lane.toml slicer
+--corner C`` at commit d0e812d, on the extracted slicer with the
+schematic front end, against the clean-clone run of 30c7b67. The nominal
+runs are given in the next table.
+
+======  =============  ========  ========  ===========  ============  ==========  ==========  ========  =========  ==========
+Corner  Run            Range     Step      Drive zero   Drive offset  Drive step  Hysteresis  Residual  Untrimmed  Clocks
+======  =============  ========  ========  ===========  ============  ==========  ==========  ========  =========  ==========
+tt      30c7b67        52.3 mV   1.4 mV    0.1 mV       0.1 mV        0.2 mV      0 mV        0.5 mV    11.65 mV   569
+tt      d0e812d        52.3 mV   1.4 mV    0.1 mV       0.1 mV        0.2 mV      0 mV        0.5 mV    11.65 mV   508
+ss      30c7b67        47.7 mV   1.2 mV    0.1 mV       0.1 mV        0.2 mV      0 mV        0.4 mV    11.65 mV   569
+ss      d0e812d        47.7 mV   1.2 mV    0.1 mV       0.1 mV        0.2 mV      0 mV        0.4 mV    11.65 mV   508
+ff      30c7b67        57.8 mV   1.6 mV    0.1 mV       0.1 mV        0.2 mV      0 mV        0.6 mV    11.75 mV   621
+ff      d0e812d        57.8 mV   1.6 mV    0.1 mV       0.1 mV        0.2 mV      0 mV        0.6 mV    11.75 mV   560
+======  =============  ========  ========  ===========  ============  ==========  ==========  ========  =========  ==========
+
+Both runs give no ramp edge hit at any corner, and ``trim_sweep.txt``,
+``hysteresis.txt`` and ``trim_codes.txt`` are the same files at every
+corner. The 16 mismatch samples of each corner are summarised in the
+next table.
+
+======  =============  ===============  ================  ==============  ====================
+Corner  Run            Worst residual   Worst untrimmed   Clocks, total   Ramps read again
+======  =============  ===============  ================  ==============  ====================
+tt      30c7b67        0.6 mV           21.25 mV          736             none
+tt      d0e812d        0.6 mV           21.25 mV          624             none
+ss      30c7b67        0.6 mV           21.25 mV          764             2
+ss      d0e812d        0.6 mV           21.25 mV          624             none
+ff      30c7b67        0.6 mV           20.75 mV          736             none
+ff      d0e812d        0.6 mV           20.75 mV          624             none
+======  =============  ===============  ================  ==============  ====================
+
+Every sample prints the same ``residual_offset_mv``, ``untrimmed_offset_mv``
+and ``ramp_edge_hits`` as before, and 44 of the 48 keep
+``trim_codes.txt``. In the other four one slicer ends one code away, and
+at every code that both runs read the two ramps give the same threshold.
+In ss samples 14 and 16 the old search had bracketed a crossing that its
+own ramps then put on one side of zero. Slicer 3 of sample 14 read
+-0.6 mV at codes 7 and 8, and slicer 4 of sample 16 read +1.0 and +0.6 mV
+at codes -7 and -8. The new search found the crossings, and slicer 4 of
+sample 16 now reads -0.2 mV at code -9. In ss sample
+3 and ff sample 6 the two codes of the crossing read the same magnitude
+(0.2 mV), and the choice between them falls to rounding. The single-clock
+probes of the code search are only reliable to about 0.6 mV, so a
+crossing that close to zero can be bracketed one code either way.
+
+The lane and model benches run the deck in search mode (``set
+slicer_search_only``) and in codes mode with the logic's codes. The decks
+of commits fccc057 (tt) and d0e812d (ss and ff), which differ only in the
+nominal sweep, were run by ngspice in the lane bench's slicer folders of
+the clean run of 30c7b67, with their own headers and codes. It gave the
+same ``trim_codes.txt``, ``trim_step_mean_mv`` and ``residual_codes.txt``
+as that run at all three corners, in the clocks of the next table.
+
+======  ====================  ====================
+Corner  Search mode, clocks   Codes mode, clocks
+======  ====================  ====================
+tt      95 before, 70 now     46 before, 23 now
+ss      95 before, 70 now     46 before, 23 now
+ff      95 before, 70 now     130 before, 23 now
+======  ====================  ====================
+
+``signoff sim signoff/lane.toml model --corner tt`` at commit 823805a,
+whose deck differs from d0e812d in comments only, ran the search in 70
+clocks with the trim codes and ``trim_step_mean_mv`` (0.829 mV) of the
+clean run, and its rows gave 0 jitter errors in 10^6 bits, a scan sigma
+error of 2.97 % and a DAC reach margin of 222.2 mV. The lane bench itself
+was not run.
+
+The processor time was measured on a shared machine loaded by other runs,
+so the clock counts are the better guide. Runs of the old and new decks
+side by side on the same input took 29.8 and 26.9 s for sample 1 at ss,
+and 80.9 and 21.4 s for the codes mode at ff. Scaled by clocks from the
+clean run of 30c7b67, the 48 samples come to about 24 CPU minutes (0.5
+each, against 29), the nominal runs to about 6.3, 6.2 and 7.3 (against
+7.1, 6.9 and 8.1), the search mode to 1.1 to 1.5 (against 1.5 to 2.1) and
+the codes mode to 0.3 to 0.4 (against 0.6 to 1.9). The whole saving is
+about 12 CPU minutes a clean-clone run. The aims of 0.3 minutes a sample
+and 3 minutes a nominal run are not met. A nominal run still reads 33
+codes on each slicer, each after two settling clocks on a ramp of 12
+levels, and a sample still spends 7 clocks on its untrimmed threshold, 14
+on its code search and 17 on its two residual ramps.
