@@ -743,7 +743,10 @@ either side. A bracket that ends on an edge that no probe reached is
 searched again over all codes. The first probe jumps from code 0 to a code
 near the crossing, which at ss sample 9 made it read the wrong side with
 two settling clocks (codes 9, 18, -13 and 10 instead of 8, 17, -12 and 9),
-so it waits four. A bisection still at the edge of its wide window adds to
+so it waits four. In a copy of that run that saved the enable lines of
+slicer 0 (code 0 to 9, lines 0 and 3), line 3 stood 43 mV and line 0 23 mV
+above their final level at the end of the clock that a two-clock probe
+reads, and both were within 10 mV at the end of the fourth clock. A bisection still at the edge of its wide window adds to
 ``ramp_edge_hits`` in modes 1 and 2. The sweep's first-link bisection
 keeps no edge check, because a misplaced first ramp ends at its own edge.
 The hysteresis ramps still reach 0.7 mV either side of the code-0
