@@ -8,7 +8,9 @@ SPEC_FOLDER is a sign-off run's spec folder (default build/signoff/lane/spec),
 which holds BENCH/CORNER/ run folders, with a folder per mismatch sample
 where a row has samples. A run's wall time is the span of its files'
 modification times. The lane and model benches print their own CPU time
-(cpu_minutes, every child process), which is used for them instead."""
+(cpu_minutes, every child process), which is used for them instead. A folder
+that only wraps other run folders (a fault's own sign-off run) is not counted
+on its own."""
 
 import re
 import sys
@@ -48,6 +50,7 @@ def main():
             continue
         minutes = 0.0
         counted = []
+        wrappers = []
         for folder in folders:
             # decks run by the lane script sit below its own folder
             if any(owner in folder.parents for owner in counted):
@@ -55,9 +58,13 @@ def main():
             cpu = printed_cpu(folder)
             if cpu is not None:
                 counted.append(folder)
+            elif any(folder in other.parents for other in folders):
+                wrappers.append(folder)
+                continue
             minutes += cpu if cpu is not None else span_minutes(folder)
         total += minutes
-        runs = len([folder for folder in folders if not any(owner in folder.parents for owner in counted)])
+        runs = len([folder for folder in folders
+                    if folder not in wrappers and not any(owner in folder.parents for owner in counted)])
         print(f"| {bench.name} | {runs} | {minutes:.1f} |")
     print(f"| all benches | | {total:.1f} |")
 
