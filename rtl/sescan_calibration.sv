@@ -68,11 +68,33 @@ module sescan_calibration (
     endfunction
 
     function automatic logic [3:0] ones(input logic [7:0] bits);
-        logic [3:0] total;
-        total = '0;
-        for (int b = 0; b < 8; b++) total = total + {3'd0, bits[b]};
-        return total;
+        logic [1:0] pairs [4];
+        logic [2:0] quads [2];
+        for (int p = 0; p < 4; p++) pairs[p] = {1'b0, bits[2 * p]} + {1'b0, bits[2 * p + 1]};
+        for (int q = 0; q < 2; q++) quads[q] = {1'b0, pairs[2 * q]} + {1'b0, pairs[2 * q + 1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
     endfunction
+
+    // ------------------------------------------------------------------------
+    // Compares of each count
+    // ------------------------------------------------------------------------
+    // The count's compares with one half and with the whole window less the
+    // previous count are registered from its next value in every Count word,
+    // so they hold the final count's compares in Update and the judgement
+    // below starts from flops.
+    logic [15:0]        count_next [5];
+    logic signed [17:0] target [5];
+    logic [4:0]         below_half;
+    logic [4:0]         at_half;
+    logic [4:0]         below_target;
+    logic [4:0]         at_target;
+
+    always_comb begin
+        for (int k = 0; k < 5; k++) begin
+            count_next[k] = count[k] + {12'd0, ones(stream[k])};
+            target[k]     = $signed({1'b0, half, 1'b0}) - $signed({2'b00, previous[k]});
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Judgement of one search window
@@ -87,19 +109,21 @@ module sescan_calibration (
 
     always_comb begin
         for (int k = 0; k < 5; k++) begin
-            logic        crossed;
-            logic [16:0] sum;
-            crossed     = started[k] && (up[k] ? count[k] <= half : count[k] >= half);
-            rise[k]     = started[k] ? up[k] : count[k] > half;
-            resolved[k] = found[k] || crossed || (!started[k] && count[k] == half);
-            ended[k]    = stuck[k] || (!resolved[k] && code[k] == (rise[k] ? 7'sd63 : -7'sd63));
+            logic crossed;
+            logic above_half;
+            logic above_target;
+            above_half   = !below_half[k] && !at_half[k];
+            above_target = !below_target[k] && !at_target[k];
+            crossed      = started[k] && (up[k] ? !above_half : !below_half[k]);
+            rise[k]      = started[k] ? up[k] : above_half;
+            resolved[k]  = found[k] || crossed || (!started[k] && at_half[k]);
+            ended[k]     = stuck[k] || (!resolved[k] && code[k] == (rise[k] ? 7'sd63 : -7'sd63));
 
             // The two counts lie either side of one half, so their sum against
             // a whole window says which of them is nearer.
-            sum = {1'b0, count[k]} + {1'b0, previous[k]};
             if (found[k])
                 pick[k] = chosen[k];
-            else if (crossed && (up[k] ? sum < {half, 1'b0} : sum > {half, 1'b0}))
+            else if (crossed && (up[k] ? below_target[k] : above_target))
                 pick[k] = code[k] + (up[k] ? -7'sd1 : 7'sd1);
             else
                 pick[k] = code[k];
@@ -126,6 +150,10 @@ module sescan_calibration (
                 stuck[k]       <= 1'b0;
                 count[k]       <= '0;
                 previous[k]    <= '0;
+                below_half[k]  <= 1'b0;
+                at_half[k]     <= 1'b0;
+                below_target[k] <= 1'b0;
+                at_target[k]   <= 1'b0;
                 count_below[k] <= '0;
                 count_at[k]    <= '0;
                 count_above[k] <= '0;
@@ -167,7 +195,13 @@ module sescan_calibration (
 
                 Count: begin
                     timer <= timer + 13'd1;
-                    for (int k = 0; k < 5; k++) count[k] <= count[k] + {12'd0, ones(stream[k])};
+                    for (int k = 0; k < 5; k++) begin
+                        count[k]        <= count_next[k];
+                        below_half[k]   <= count_next[k] < half;
+                        at_half[k]      <= count_next[k] == half;
+                        below_target[k] <= $signed({2'b00, count_next[k]}) < target[k];
+                        at_target[k]    <= $signed({2'b00, count_next[k]}) == target[k];
+                    end
                     if (timer == window_last) state <= Update;
                 end
 

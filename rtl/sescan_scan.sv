@@ -53,8 +53,9 @@ module sescan_scan (
     logic [19:0] time_left;
     logic        time_limited;
     logic        expired;
-    logic [2:0]  bin;
-    logic [7:0]  d0_last, d1_last, s_last;
+    logic [6:0]  bin;
+    logic        d1_tail, s_tail;
+    logic [3:0]  part_a, part_b, part_c, part_d;
     logic [5:0]  code_last;
     logic [5:0]  code_step;
     logic [15:0] position;
@@ -81,7 +82,10 @@ module sescan_scan (
     // ------------------------------------------------------------------------
     // Counts run one word late, so the bit after the last d1 of a word (the
     // next word's first d0) is at hand. An offset below 32 lies between d0[j]
-    // and d1[j], and from 32 between d1[j] and d0[j + 1].
+    // and d1[j], and from 32 between d1[j] and d0[j + 1]. Each word's counts
+    // are registered as it arrives, all but that last pair, which is added a
+    // word later from d1_tail, s_tail and the next d0[0]. The offset and
+    // mode hold still from the start of Settle, so both halves see the same.
     function automatic logic [3:0] count8(input logic [7:0] value);
         logic [1:0] pairs [4];
         logic [2:0] quads [2];
@@ -90,27 +94,37 @@ module sescan_scan (
         return {1'b0, quads[0]} + {1'b0, quads[1]};
     endfunction
 
+    logic [3:0] word_a, word_b, word_c, word_d;
+    logic       tail_a, tail_b;
+
     always_comb begin
         logic [7:0] earlier, later, edges;
 
-        earlier = offset[5] ? d1_last : d0_last;
-        later   = offset[5] ? {d0[0], d0_last[7:1]} : d1_last;
-        edges   = earlier ^ later;
+        earlier = offset[5] ? d1 : d0;
+        later   = offset[5] ? {1'b0, d0[7:1]} : d1;
+        edges   = (earlier ^ later) & {~offset[5], 7'h7f};
 
         // time scan: a transitions, b scan agrees with the later bit
         // amplitude scan: a ones, b ones read as zero, c zeros, d zeros read as one
         if (mode_amplitude) begin
-            add_a = count8(d0_last);
-            add_b = count8(d0_last & ~s_last);
-            add_c = count8(~d0_last);
-            add_d = count8(~d0_last & s_last);
+            word_a = count8(d0);
+            word_b = count8(d0 & ~s);
+            word_c = count8(~d0);
+            word_d = count8(~d0 & s);
         end else begin
-            add_a = count8(edges);
-            add_b = count8(edges & ~(s_last ^ later));
-            add_c = '0;
-            add_d = '0;
+            word_a = count8(edges);
+            word_b = count8(edges & ~(s ^ later));
+            word_c = '0;
+            word_d = '0;
         end
     end
+
+    assign tail_a = !mode_amplitude && offset[5] && (d1_tail ^ d0[0]);
+    assign tail_b = tail_a && !(s_tail ^ d0[0]);
+    assign add_a  = part_a + {3'd0, tail_a};
+    assign add_b  = part_b + {3'd0, tail_b};
+    assign add_c  = part_c;
+    assign add_d  = part_d;
 
     // ------------------------------------------------------------------------
     // Code excursion
@@ -133,11 +147,15 @@ module sescan_scan (
     // ------------------------------------------------------------------------
     // Each counted word adds one to the bin of the code it followed, relative
     // to the start code: bins 0 to 6 hold -3 or less, -2 to +2, +3 or more.
-    always_comb begin
-        if ($signed(position) <= -16'sd3)     bin = 3'd0;
-        else if ($signed(position) >= 16'sd3) bin = 3'd6;
-        else                                  bin = 3'(position[2:0] + 3'd3);
-    end
+    // The bin is kept one-hot beside position and loaded from the same next
+    // value, so the compares stay out of the histogram's adds.
+    localparam logic [6:0] BinZero = 7'b0001000;
+
+    function automatic logic [6:0] bin_of(input logic [15:0] place);
+        if ($signed(place) <= -16'sd3)     return 7'b0000001;
+        else if ($signed(place) >= 16'sd3) return 7'b1000000;
+        else                               return 7'b1 << (place[2:0] + 3'd3);
+    endfunction
 
     // ------------------------------------------------------------------------
     // Count time-out
@@ -167,11 +185,15 @@ module sescan_scan (
             settle_held    <= SettleMin;
             time_left      <= '0;
             time_limited   <= 1'b0;
-            d0_last        <= '0;
-            d1_last        <= '0;
-            s_last         <= '0;
+            d1_tail        <= 1'b0;
+            s_tail         <= 1'b0;
+            part_a         <= '0;
+            part_b         <= '0;
+            part_c         <= '0;
+            part_d         <= '0;
             code_last      <= '0;
             position       <= '0;
+            bin            <= BinZero;
             above_min      <= '0;
             below_max      <= '0;
             count_a        <= '0;
@@ -184,9 +206,12 @@ module sescan_scan (
             for (int b = 0; b < 7; b++) histogram[b] <= '0;
         end else begin
             failed    <= 1'b0;
-            d0_last   <= d0;
-            d1_last   <= d1;
-            s_last    <= s;
+            d1_tail   <= d1[7];
+            s_tail    <= s[7];
+            part_a    <= word_a;
+            part_b    <= word_b;
+            part_c    <= word_c;
+            part_d    <= word_d;
             code_last <= cdr_code;
 
             if (busy && time_left != '0)
@@ -247,6 +272,7 @@ module sescan_scan (
                             count_d       <= '0;
                             code_start    <= cdr_code;
                             position      <= '0;
+                            bin           <= BinZero;
                             above_min     <= '0;
                             below_max     <= '0;
                             excursion_min <= '0;
@@ -262,7 +288,9 @@ module sescan_scan (
                         count_c  <= count_c + {12'd0, add_c};
                         count_d  <= count_d + {12'd0, add_d};
                         position <= position_next;
-                        histogram[bin] <= histogram[bin] + 13'd1;
+                        bin      <= bin_of(position_next);
+                        for (int b = 0; b < 7; b++)
+                            if (bin[b]) histogram[b] <= histogram[b] + 13'd1;
 
                         if (new_min) begin
                             excursion_min <= position_next;
