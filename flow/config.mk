@@ -48,6 +48,9 @@ export HOLD_SLACK_MARGIN = 0.1
 # router met thousands of met1 shorts on the platform's 0.2 adjustment.
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# The detailed router takes the pin access of global route from the database
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/pin_access.tcl
+
 # Timing repair after the tree runs in post_cts.tcl, behind the SDC read
 # again on the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1

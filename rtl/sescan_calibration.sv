@@ -35,6 +35,7 @@ module sescan_calibration (
     logic [12:0] window_words;
     logic [12:0] window_last;
     logic [15:0] half;
+    logic [15:0] below_mask;
 
     logic signed [6:0] code [5];
     logic signed [6:0] chosen [5];
@@ -56,7 +57,8 @@ module sescan_calibration (
         .last     (window_last)
     );
 
-    assign half = {1'b0, window_words, 2'b00};
+    assign half       = {1'b0, window_words, 2'b00};
+    assign below_mask = {1'b0, window_last, 2'b11};
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -76,57 +78,55 @@ module sescan_calibration (
     endfunction
 
     // ------------------------------------------------------------------------
-    // Compares of each count
-    // ------------------------------------------------------------------------
-    // The count's compares with one half and with the whole window less the
-    // previous count are registered from its next value in every Count word,
-    // so they hold the final count's compares in Update and the judgement
-    // below starts from flops.
-    logic [15:0]        count_next [5];
-    logic signed [17:0] target [5];
-    logic [4:0]         below_half;
-    logic [4:0]         at_half;
-    logic [4:0]         below_target;
-    logic [4:0]         at_target;
-
-    always_comb begin
-        for (int k = 0; k < 5; k++) begin
-            count_next[k] = count[k] + {12'd0, ones(stream[k])};
-            target[k]     = $signed({1'b0, half, 1'b0}) - $signed({2'b00, previous[k]});
-        end
-    end
-
-    // ------------------------------------------------------------------------
     // Judgement of one search window
     // ------------------------------------------------------------------------
     // A slicer is resolved when its count reaches one half or crosses it
     // against the direction of its steps. The code nearer one half of the
     // last two is kept. It has ended when it reaches +-63 without crossing.
-    logic [4:0]        resolved;
-    logic [4:0]        ended;
-    logic [4:0]        rise;
-    logic signed [6:0] pick [5];
+    // One half is a power of two, so the count is compared with it by bit
+    // tests. The sum of the two counts against a whole window is compared as
+    // the count against the window less the previous count, which is
+    // registered, so one carry chain is left ahead of the code.
+    logic [4:0]         resolved;
+    logic [4:0]         ended;
+    logic [4:0]         rise;
+    logic signed [6:0]  pick [5];
+    logic signed [17:0] target [5];
 
     always_comb begin
         for (int k = 0; k < 5; k++) begin
-            logic crossed;
+            logic below_half;
+            logic at_half;
             logic above_half;
-            logic above_target;
-            above_half   = !below_half[k] && !at_half[k];
-            above_target = !below_target[k] && !at_target[k];
-            crossed      = started[k] && (up[k] ? !above_half : !below_half[k]);
-            rise[k]      = started[k] ? up[k] : above_half;
-            resolved[k]  = found[k] || crossed || (!started[k] && at_half[k]);
-            ended[k]     = stuck[k] || (!resolved[k] && code[k] == (rise[k] ? 7'sd63 : -7'sd63));
+            logic crossed;
+            logic nearer;
+            below_half  = (count[k] & ~below_mask) == '0;
+            at_half     = count[k] == half;
+            above_half  = !below_half && !at_half;
+            crossed     = started[k] && (up[k] ? !above_half : !below_half);
+            rise[k]     = started[k] ? up[k] : above_half;
+            resolved[k] = found[k] || crossed || (!started[k] && at_half);
+            ended[k]    = stuck[k] || (!resolved[k] && code[k] == (rise[k] ? 7'sd63 : -7'sd63));
 
             // The two counts lie either side of one half, so their sum against
             // a whole window says which of them is nearer.
+            nearer = up[k] ? $signed({2'b00, count[k]}) < target[k]
+                           : $signed({2'b00, count[k]}) > target[k];
             if (found[k])
                 pick[k] = chosen[k];
-            else if (crossed && (up[k] ? below_target[k] : above_target))
+            else if (crossed && nearer)
                 pick[k] = code[k] + (up[k] ? -7'sd1 : 7'sd1);
             else
                 pick[k] = code[k];
+        end
+    end
+
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            for (int k = 0; k < 5; k++) target[k] <= '0;
+        end else begin
+            for (int k = 0; k < 5; k++)
+                target[k] <= $signed({1'b0, half, 1'b0}) - $signed({2'b00, previous[k]});
         end
     end
 
@@ -150,10 +150,6 @@ module sescan_calibration (
                 stuck[k]       <= 1'b0;
                 count[k]       <= '0;
                 previous[k]    <= '0;
-                below_half[k]  <= 1'b0;
-                at_half[k]     <= 1'b0;
-                below_target[k] <= 1'b0;
-                at_target[k]   <= 1'b0;
                 count_below[k] <= '0;
                 count_at[k]    <= '0;
                 count_above[k] <= '0;
@@ -195,13 +191,7 @@ module sescan_calibration (
 
                 Count: begin
                     timer <= timer + 13'd1;
-                    for (int k = 0; k < 5; k++) begin
-                        count[k]        <= count_next[k];
-                        below_half[k]   <= count_next[k] < half;
-                        at_half[k]      <= count_next[k] == half;
-                        below_target[k] <= $signed({2'b00, count_next[k]}) < target[k];
-                        at_target[k]    <= $signed({2'b00, count_next[k]}) == target[k];
-                    end
+                    for (int k = 0; k < 5; k++) count[k] <= count[k] + {12'd0, ones(stream[k])};
                     if (timer == window_last) state <= Update;
                 end
 

@@ -147,15 +147,26 @@ module sescan_scan (
     // ------------------------------------------------------------------------
     // Each counted word adds one to the bin of the code it followed, relative
     // to the start code: bins 0 to 6 hold -3 or less, -2 to +2, +3 or more.
-    // The bin is kept one-hot beside position and loaded from the same next
-    // value, so the compares stay out of the histogram's adds.
-    localparam logic [6:0] BinZero = 7'b0001000;
-
-    function automatic logic [6:0] bin_of(input logic [15:0] place);
-        if ($signed(place) <= -16'sd3)     return 7'b0000001;
-        else if ($signed(place) >= 16'sd3) return 7'b1000000;
-        else                               return 7'b1 << (place[2:0] + 3'd3);
-    endfunction
+    // The bin is one-hot and its compares are written out as bit tests, so
+    // that no carry chain and no shared add lie ahead of the histogram.
+    always_comb begin
+        logic low;
+        logic high;
+        low  = position[15] && !(&position[14:1]);
+        high = !position[15] && (|position[14:2] || &position[1:0]);
+        bin  = '0;
+        if (low)       bin[0] = 1'b1;
+        else if (high) bin[6] = 1'b1;
+        else begin
+            case (position[2:0])
+                3'b110:  bin[1] = 1'b1;
+                3'b111:  bin[2] = 1'b1;
+                3'b000:  bin[3] = 1'b1;
+                3'b001:  bin[4] = 1'b1;
+                default: bin[5] = 1'b1;
+            endcase
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Count time-out
@@ -193,7 +204,6 @@ module sescan_scan (
             part_d         <= '0;
             code_last      <= '0;
             position       <= '0;
-            bin            <= BinZero;
             above_min      <= '0;
             below_max      <= '0;
             count_a        <= '0;
@@ -272,7 +282,6 @@ module sescan_scan (
                             count_d       <= '0;
                             code_start    <= cdr_code;
                             position      <= '0;
-                            bin           <= BinZero;
                             above_min     <= '0;
                             below_max     <= '0;
                             excursion_min <= '0;
@@ -288,7 +297,6 @@ module sescan_scan (
                         count_c  <= count_c + {12'd0, add_c};
                         count_d  <= count_d + {12'd0, add_d};
                         position <= position_next;
-                        bin      <= bin_of(position_next);
                         for (int b = 0; b < 7; b++)
                             if (bin[b]) histogram[b] <= histogram[b] + 13'd1;
 
