@@ -44,9 +44,13 @@ export PLACE_DENSITY     = 0.45
 export TNS_END_PERCENT   = 5
 export HOLD_SLACK_MARGIN = 0.1
 
-# Global route leaves more of met1 and met2 free, because the detailed
-# router met thousands of met1 shorts on the platform's 0.2 adjustment.
+# Global route keeps most signals off met1, which the cell pins crowd, because
+# the detailed router met thousands of met1 shorts on lighter adjustments. The
+# file is read at the floorplan and the adjustments travel in the database.
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Diodes on nets near an antenna limit as well, after the stock repair
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna.tcl
 
 # The detailed router takes the pin access of global route from the database
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/pin_access.tcl

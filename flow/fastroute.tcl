@@ -1,7 +1,7 @@
 # ============================================================================
 # fastroute.tcl                Global route layers and their adjustments
 # ============================================================================
-set_global_routing_layer_adjustment met1 0.5
+set_global_routing_layer_adjustment met1 0.9
 set_global_routing_layer_adjustment met2 0.3
 set_global_routing_layer_adjustment met3-$::env(MAX_ROUTING_LAYER) 0.2
 

@@ -131,12 +131,25 @@ module sescan_gearbox (
     // way into the pair, so that the half-cycle path into clk100 holds one
     // 5-bit add ahead of the loop's select.
 
+    // The older half loads at every clk200 edge, because only the pair reads
+    // it, one edge after the load that parks it. This keeps the load enable
+    // out of the 5 ns path of the net vote.
     always_ff @(posedge clk200 or negedge rst200_n) begin
         if (!rst200_n) begin
-            first          <= '0;
-            first_early    <= '0;
-            first_late     <= '0;
-            first_net      <= '0;
+            first       <= '0;
+            first_early <= '0;
+            first_late  <= '0;
+            first_net   <= '0;
+        end else begin
+            first       <= capture;
+            first_early <= half_early;
+            first_late  <= half_late;
+            first_net   <= half_net;
+        end
+    end
+
+    always_ff @(posedge clk200 or negedge rst200_n) begin
+        if (!rst200_n) begin
             pair_d0        <= '0;
             pair_d1        <= '0;
             pair_e0        <= '0;
@@ -148,12 +161,7 @@ module sescan_gearbox (
             pair_late_new  <= '0;
             pair_net_old   <= '0;
             pair_net_new   <= '0;
-        end else if (!clk100_phase) begin
-            first          <= capture;
-            first_early    <= half_early;
-            first_late     <= half_late;
-            first_net      <= half_net;
-        end else begin
+        end else if (clk100_phase) begin
             pair_d0        <= {capture[3:0],   first[3:0]};
             pair_d1        <= {capture[7:4],   first[7:4]};
             pair_e0        <= {capture[11:8],  first[11:8]};

@@ -67,10 +67,13 @@ module sescan_lock_detect (
         end
 
     function automatic logic [4:0] count16(input logic [15:0] value);
-        logic [4:0] total;
-        total = '0;
-        for (int k = 0; k < 16; k++) total = total + {4'd0, value[k]};
-        return total;
+        logic [1:0] pairs [8];
+        logic [2:0] quads [4];
+        logic [3:0] octets [2];
+        for (int p = 0; p < 8; p++) pairs[p] = {1'b0, value[2 * p]} + {1'b0, value[2 * p + 1]};
+        for (int q = 0; q < 4; q++) quads[q] = {1'b0, pairs[2 * q]} + {1'b0, pairs[2 * q + 1]};
+        for (int o = 0; o < 2; o++) octets[o] = {1'b0, quads[2 * o]} + {1'b0, quads[2 * o + 1]};
+        return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
 
     always_ff @(posedge clk100 or negedge rst100_n) begin
