@@ -49,9 +49,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # file is read at the floorplan and the adjustments travel in the database.
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Diodes on nets near an antenna limit as well, after the stock repair
-export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna.tcl
-
 # The detailed router takes the pin access of global route from the database
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/pin_access.tcl
 
