@@ -42,7 +42,15 @@ export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION  = 35
 export PLACE_DENSITY     = 0.45
 export TNS_END_PERCENT   = 5
-export HOLD_SLACK_MARGIN = 0.1
+
+# One free site each side of every cell leaves room for pin access, which
+# roughly halves the router's work.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Hold is repaired to 0.2 ns, because the routed clock tree moved the fast
+# corner's host outputs by up to 0.18 ns against the repair's estimate.
+export HOLD_SLACK_MARGIN = 0.2
 
 # Global route keeps most signals off met1, which the cell pins crowd, because
 # the detailed router met thousands of met1 shorts on lighter adjustments. The
