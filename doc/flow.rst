@@ -30,35 +30,48 @@ slow and fast corners.
 The settings that differ from the platform's defaults are listed in the
 following table.
 
-=========================  ======================  ==============================================
-Setting                    Value                   Reason
-=========================  ======================  ==============================================
-SYNTH_HDL_FRONTEND         slang                   SystemVerilog sources
-SYNTH_ARGS                 -noabc                  no ABC pass inside Yosys' own synth script
-ADDER_MAP_FILE             (empty)                 the kit's full adders made slow ripple chains
-SWAP_ARITH_OPERATORS       1                       wide adders as Han-Carlson prefix adders
-OPENROAD_HIERARCHICAL      1                       needed by the wrapped adders
-CORNERS                    slow fast               repair at both corners
-SLOW_LIB_FILES             ss_100C_1v60            slowest kit Liberty, bounds 1.71 V and 95 C
-FAST_LIB_FILES             ff_n40C_1v95            fastest kit Liberty, bounds 1.89 V and -40 C
-CORE_UTILIZATION           35 %
-PLACE_DENSITY              0.45                    cells spread evenly, fewer met1 conflicts
-TNS_END_PERCENT            5 %                     repair aimed at the worst endpoints
-HOLD_SLACK_MARGIN          0.1 ns
-SKIP_CTS_REPAIR_TIMING     1                       repair runs in post_cts.tcl instead
-POST_SYNTH_TCL             flow/clock_root.tcl     clk100 root buffer, then the SDC
-POST_CTS_TCL               flow/post_cts.tcl       SDC read on the built tree, repair
-POST_FINAL_REPORT_TCL      flow/final_timing.tcl   slack at each corner, derate read back
-FASTROUTE_TCL              flow/fastroute.tcl      adjustment 0.5 on met1, 0.3 on met2, 0.2 above
-platform derate.tcl        flow/derate.tcl         5 % early and late in every stage
-OR_SEED                    1
-NUM_CORES                  4 (FLOW_CORES)
-=========================  ======================  ==============================================
+====================================  ======================  ==============================================
+Setting                               Value                   Reason
+====================================  ======================  ==============================================
+SYNTH_HDL_FRONTEND                    slang                   SystemVerilog sources
+SYNTH_ARGS                            -noabc                  no ABC pass inside Yosys' own synth script
+ADDER_MAP_FILE                        (empty)                 the kit's full adders made slow ripple chains
+SWAP_ARITH_OPERATORS                  1                       wide adders as Han-Carlson prefix adders
+OPENROAD_HIERARCHICAL                 1                       needed by the wrapped adders
+CORNERS                               slow fast               repair at both corners
+SLOW_LIB_FILES                        ss_100C_1v60            slowest kit Liberty, bounds 1.71 V and 95 C
+FAST_LIB_FILES                        ff_n40C_1v95            fastest kit Liberty, bounds 1.89 V and -40 C
+CORE_UTILIZATION                      35 %
+PLACE_DENSITY                         0.45                    cells spread evenly, fewer met1 conflicts
+TNS_END_PERCENT                       5 %                     repair aimed at the worst endpoints
+CELL_PAD_IN_SITES_GLOBAL_PLACEMENT    1 site                  room for pin access on both sides of a cell
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT    1 site                  the same in detailed placement
+HOLD_SLACK_MARGIN                     0.2 ns                  covers the routed clock tree's shift at ff
+SKIP_CTS_REPAIR_TIMING                1                       repair runs in post_cts.tcl instead
+POST_SYNTH_TCL                        flow/clock_root.tcl     clk100 root buffer, then the SDC
+POST_CTS_TCL                          flow/post_cts.tcl       SDC read on the built tree, repair
+POST_FINAL_REPORT_TCL                 flow/final_timing.tcl   slack at each corner, derate read back
+FASTROUTE_TCL                         flow/fastroute.tcl      adjustment 0.9 on met1, 0.3 on met2, 0.2 above
+PRE_DETAIL_ROUTE_TCL                  flow/pin_access.tcl     router takes the access points of global route
+platform derate.tcl                   flow/derate.tcl         5 % early and late in every stage
+OR_SEED                               1
+NUM_CORES                             4 (FLOW_CORES)
+====================================  ======================  ==============================================
 
 The Liberty files are the kit's own, from
 ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. The kit has no slow
 view at 1.71 V, so the slow corner is timed at 1.60 V and 100 C, which is
 slower than the specification's slow corner.
+
+The stock flow finds the access points of every cell pin twice, once in
+global route and again at the start of detailed route, and each search took
+about 8 CPU minutes before the cells were padded. ``pin_access.tcl`` wraps
+the router's command so that its first call reads the access points that
+global route keeps in the database (``-no_pin_access``). Global route
+updates them itself for the cells that its repairs add or move. A later
+call, after the router's antenna repair has placed diodes, searches again,
+because the new diodes have no access points. The fastroute file is read at
+the floorplan, and its adjustments travel in the database to global route.
 
 ``run.sh`` links the stock platform entry by entry into the run folder and
 adds ``flow/derate.tcl`` as its ``derate.tcl``, which the flow sources in
@@ -121,29 +134,28 @@ removed.
 5. Results
 ==========
 
-The figures below come from the flow bench of the clean-clone sign-off run
-of commit 0b9f5c6 (``bash .ci/run``, which runs ``signoff run -j 4
-signoff/lane.toml``), with the flow on four cores beside three other
-benches. They are from the routed layout. The rows and figures are listed
-in the following table.
+The figures below come from ``FLOW_RUN=build/flow4 FLOW_CORES=4
+flow/run.sh`` at commit e74c71a, with no other bench running on its four
+cores. They are from the routed layout. The rows and figures are listed in
+the following table.
 
 =========================================  ==================  =========
 Figure                                     Value               Limit
 =========================================  ==================  =========
 route_violations, after detailed route     0                   0
-setup_slack_slow_ns (ss, 1.60 V, 100 C)    -0.587 (unmet)      >= 0
-hold_slack_slow_ns                         0.356               >= 0
-setup_slack_fast_ns (ff, 1.95 V, -40 C)    1.352               >= 0
-hold_slack_fast_ns                         0.107               >= 0
+setup_slack_slow_ns (ss, 1.60 V, 100 C)    0.061               >= 0
+hold_slack_slow_ns                         0.503               >= 0
+setup_slack_fast_ns (ff, 1.95 V, -40 C)    1.361               >= 0
+hold_slack_fast_ns                         0.163               >= 0
 derate_pct, read back late and early       5.000 and 5.000     >= 5
-Cell area                                  128,326 um2
-Die area                                   287,344 um2
-Instances, taps and fillers included       16,955
-Utilisation of the core                    45.3 %
-Power, default activity                    7.16 mW
-Antenna diodes, antenna violations         8, 0
-Wall time on 4 cores                       15.9 min
-Processor time (user and system)           43.6 min
+Cell area                                  136,536 um2
+Die area                                   322,652 um2
+Instances, taps included                   18,014
+Utilisation of the core                    42.9 %
+Power, default activity                    6.88 mW
+Antenna diodes, antenna violations         52, 0
+Wall time on 4 cores                       14.3 min
+Processor time (user and system)           36.3 min
 =========================================  ==================  =========
 
 The script prints derate_pct as the smaller of the late and early values
@@ -151,18 +163,61 @@ to 0.01 %. The early value is measured on the worst hold path at the fast
 corner and the late one on the worst setup path at the slow corner. Power
 is the flow's estimate at its default activity (power_mw).
 
-The processor time divides into synthesis 1.0 min, floorplan and placement
-2.0 min, clock tree and repair 3.4 min, global route with pin access and
-repair 9.6 min, detailed route 25.9 min and the final report 0.9 min.
+The processor time of each run is split by stage in the following table,
+in CPU minutes (user and system) from the log of each stage. The total is
+the make run's own, from ``time.txt``. The first run is the flow bench of the
+clean-clone sign-off run of commit 30c7b67, on four cores beside other
+benches. The others ran ``FLOW_RUN=build/flowN FLOW_CORES=n flow/run.sh``
+at the commits named, flow3a and flow3b side by side on two cores each, and
+flow3b with the padding of e74c71a set in the environment.
+
+=======  =======  =====  =====  =========  ====  ======  ========  =====  =====
+Run      Commit   Cores  Synth  Placement  Tree  Global  Detailed  Final  Total
+                                                 route   route
+=======  =======  =====  =====  =========  ====  ======  ========  =====  =====
+CI       30c7b67  4      1.6    4.1        7.4   17.7    50.1      1.3    82.7
+flow2    e40dce7  2      1.6    3.7        1.6   11.3    39.5      1.5    59.8
+flow3a   7e97c37  2      1.4    3.1        1.5   11.5    30.2      1.3    49.5
+flow3b   7e97c37  2      1.4    3.1        1.4   6.7     29.7      1.2    43.9
+flow4    e74c71a  4      1.3    3.4        1.4   6.9     21.7      1.1    36.3
+=======  =======  =====  =====  =========  ====  ======  ========  =====  =====
+
+Each change was measured as follows.
+
+* Setup met (attempt 9, below, flow2 against CI). The repair after the tree
+  fell from 7.4 to 1.6 CPU minutes, and global route's repair from 165 s to
+  47 s of wall time.
+* Access points of global route read by the router (flow2 on). This removes
+  one of three pin access searches, 8.3 CPU minutes in the CI run. On the
+  routed database of that run, the router's first two iterations with it
+  gave the same violations, wire length and vias as with its own search.
+* Adjustment 0.9 on met1 (flow3a against flow2, whose logic also differs by
+  the gearbox and lock detector changes of 76775da). The violations after
+  the router's first iteration fell from 5,160 to 3,436 and its first pass
+  from 24.6 to 16.3 CPU minutes. On the placed database of the CI run the
+  same change, with the antenna margin of section 6.10, gave 3,530
+  violations against 5,470, and 21.2 against 25.9 CPU minutes.
+* One site of padding (flow3b against flow3a). Each pin access search fell
+  from about 7 to 2.3 CPU minutes and the first iteration's violations to
+  2,781, but hold at the fast corner then missed by 0.081 ns on a host
+  output (data_word[5]). With hold repaired to 0.2 ns in flow4 it has 0.163
+  ns.
+
+Every run's router found antenna violations after its first pass (4 in
+flow2, 9, 11 and 12 in flow3a, flow3b and flow4), placed diodes, searched
+pin access again and routed a second time, which took 6.2 CPU minutes in
+flow4 and 13.1 in flow2. flow3b needed a third pass. A margin on the
+antenna repair after global route did not spare that pass (section 6.10).
 
 The attempts on the slow setup row are listed in the following table. The
 first three ran ``FLOW_RUN=build/flow/dev flow/run.sh`` on the
 configuration of commit ba0a865 as it stood before the changes that the
 table names. Attempts 5 and 6 changed the logic (commit 8714271) and ran
 ``FLOW_RUN=build/flow/devN flow/run.sh`` on its configuration. Attempt 7
-ran ``flow/run.sh`` on one core at commit 4aecd97, and attempt 8
+ran ``flow/run.sh`` on one core at commit 4aecd97, attempt 8
 ``FLOW_RUN=build/flow8 FLOW_CORES=3 flow/run.sh`` at commit 87cc9ee
-(36.5 min of wall time).
+(36.5 min of wall time), and attempt 9 ``FLOW_RUN=build/flow2 FLOW_CORES=2
+flow/run.sh`` at commit e40dce7.
 
 ===  ==========================================================  ============================  ============
 No.  Change                                                      Worst slow setup slack        Run
@@ -177,6 +232,8 @@ No.  Change                                                      Worst slow setu
 7    scan count time-out, SCAN_STATUS and code histogram in      -0.870 ns after route         81.9 CPU min
      the read map
 8    register read pipeline                                      -0.569 ns after route         90.9 CPU min
+9    scan counts registered as each word arrives, histogram      0.214 ns after route          59.8 CPU min
+     bin and calibration compares as bit tests
 ===  ==========================================================  ============================  ============
 
 Attempt 4 missed on the PRBS checker's prediction, mismatch count and sync
@@ -224,6 +281,29 @@ ahead of the update) was also tried on the logic, because the search's
 compares and pick were the worst path in the clock tree's repair. It moved
 the link model's amplitude scan test from 3.3 mV to 10.3 mV of error for
 two seeds of twelve and was taken out before any flow run.
+
+In attempt 9 the scan registers each word's counts as the word arrives and
+adds only the last bit pair (the next word's d0[0] against d1[7] and s[7])
+a word later, so the offset's select and the population count leave the
+path into the 16-bit counts. Its histogram bin is decoded one-hot from the
+position by bit tests, with one add per bin. The calibration compares each
+count with one half by bit tests, since one half is a power of two, and the
+sum of the last two counts with a whole window as the count against a
+registered window less the previous count. Counts and judgements are the
+same word for word: the logic bench's log did not change, and a random
+comparison of the old and new modules over 3 million words found no
+difference. Setup at the slow corner then held with 0.214 ns to spare, the
+nearest endpoints being the word pins into the capture (0.21 ns) and the
+gearbox's net vote (0.27 ns). Hold at the fast corner had 0.034 ns.
+
+The gearbox's older half then loads at every clk200 edge (Lane logic,
+section 3), which takes the load enable out of the net vote's path, and the
+lock detector's count of wrong edges became a tree of adds. Neither changes
+behaviour. In flow4 the nearest setup endpoints at the slow corner are the
+net vote of the newer half into its pair register (gearbox.pair_net_new,
+0.061 ns) and the word pins into the capture (0.19 ns). The nearest in
+clk100 is the CDR filter's scan code (0.27 ns), all listed by OpenSTA on the
+final database and SPEF.
 
 6. Failures met
 ===============
@@ -280,3 +360,20 @@ its cause and fix.
    0.5 on met1 and 0.3 on met2 left 4,477 violations after the first
    iteration and 27 CPU minutes of detailed route, still the largest part
    of the flow's cost.
+
+6.9 Histogram bin registered from the next position
+   With the scan's histogram bin registered from the next position, a word
+   ahead of its add, the code step's subtract, the 16-bit position add and
+   the bin's compares fell into one path, which missed by 2.40 ns after the
+   tree (at commit 612073e, run stopped). The calibration's compares taken
+   from the count's next value missed by 1.06 ns in the same run. The bin is
+   decoded from the position by bit tests instead, with one add per bin, and
+   the calibration compares the final count as section 5 describes.
+
+6.10 Antenna margin after global route
+   A second antenna repair with a 20 % ratio margin after the stock one, on
+   the placed database of the run of 30c7b67, added 38 diodes, but detailed
+   route still found 8 violations. Their nets stood at 3 % to 72 % of their
+   limits after global route, and one of them (a side-area ratio of 25 on
+   met1) reached 1,012 against 400 after detailed route. The repair was
+   taken out, and the router's own repair and second pass remain.

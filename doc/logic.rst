@@ -79,9 +79,11 @@ d1[3] and e1[3].
 
 The edge votes are formed from the word pins ahead of the capture flops,
 which leaves two gates in the half period between the launch of word and the
-capture. Two groups make one 16-bit word. The older group is parked on the
-clk200 edge at which clk100 rises, and the pair register loads on the edge
-at which clk100 falls. The pair holds the 8 bits of each of the five
+capture. Two groups make one 16-bit word. The older group is copied from the
+capture at every clk200 edge, and the pair register loads on the edge at
+which clk100 falls, taking the copy made on the edge before, at which clk100
+rose. The copy has no load enable, which keeps the 5 ns path of the net vote
+short. The pair holds the 8 bits of each of the five
 streams, the vote counts of each group and the net vote (early less late) of
 each group. The next rising edge of clk100 reads the pair, which is stable
 on both sides of that edge. The path from the pair register to the clk100
@@ -506,9 +508,14 @@ Check                                           Result
 ``tb/reset/run.sh`` (Icarus, -g2012)            reset_unknown_outputs = 0
 ``tb/unit/run.sh`` (Icarus, -g2012)             unit_failures = 0
 ``tb/logic/run.sh`` (logic on the link model)   failures = 0 in 17 cases
-Yosys ``read_slang``, ``synth``, ``stat``       11,312 generic cells,
-                                                1,805 flops
+Yosys ``read_slang``, ``synth``, ``stat``       11,330 generic cells,
+                                                1,884 flops
 ==============================================  ==============================
+
+The RTL of commit 5c234d9 gave 11,312 cells and 1,805 flops. The registered
+window-less-previous-count of the calibration (90 flops) and the scan's
+registered per-word counts, which replace its copies of the last word, make
+the difference (Lane logic flow, section 5).
 
 The same Yosys run on the RTL before the lock detector's edge test, the scan
 time-out, the code histogram and the scan flags (commit a9cb470) gives 10,215
