@@ -44,7 +44,7 @@ export PLACE_DENSITY     = 0.45
 export TNS_END_PERCENT   = 5
 
 # One free site each side of every cell leaves room for pin access, which
-# roughly halves the router's work.
+# makes each pin access search about three times cheaper.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
