@@ -158,6 +158,11 @@ Wall time on 4 cores                       14.3 min
 Processor time (user and system)           36.3 min
 =========================================  ==================  =========
 
+The bench in its sign-off form, ``signoff sim signoff/lane.toml flow`` at
+commit 5ccfb5c (a comment apart, the configuration of e74c71a), gave the
+same six figures, cells and area, and met every flow row, in 34.5 CPU
+minutes and 13.5 minutes of wall time.
+
 The script prints derate_pct as the smaller of the late and early values
 to 0.01 %. The early value is measured on the worst hold path at the fast
 corner and the late one on the worst setup path at the slow corner. Power
