@@ -35,6 +35,7 @@ module sescan_calibration (
     logic [12:0] window_words;
     logic [12:0] window_last;
     logic [15:0] half;
+    logic [15:0] below_mask;
 
     logic signed [6:0] code [5];
     logic signed [6:0] chosen [5];
@@ -56,7 +57,8 @@ module sescan_calibration (
         .last     (window_last)
     );
 
-    assign half = {1'b0, window_words, 2'b00};
+    assign half       = {1'b0, window_words, 2'b00};
+    assign below_mask = {1'b0, window_last, 2'b11};
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -68,10 +70,11 @@ module sescan_calibration (
     endfunction
 
     function automatic logic [3:0] ones(input logic [7:0] bits);
-        logic [3:0] total;
-        total = '0;
-        for (int b = 0; b < 8; b++) total = total + {3'd0, bits[b]};
-        return total;
+        logic [1:0] pairs [4];
+        logic [2:0] quads [2];
+        for (int p = 0; p < 4; p++) pairs[p] = {1'b0, bits[2 * p]} + {1'b0, bits[2 * p + 1]};
+        for (int q = 0; q < 2; q++) quads[q] = {1'b0, pairs[2 * q]} + {1'b0, pairs[2 * q + 1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
     endfunction
 
     // ------------------------------------------------------------------------
@@ -80,29 +83,50 @@ module sescan_calibration (
     // A slicer is resolved when its count reaches one half or crosses it
     // against the direction of its steps. The code nearer one half of the
     // last two is kept. It has ended when it reaches +-63 without crossing.
-    logic [4:0]        resolved;
-    logic [4:0]        ended;
-    logic [4:0]        rise;
-    logic signed [6:0] pick [5];
+    // One half is a power of two, so the count is compared with it by bit
+    // tests. The sum of the two counts against a whole window is compared as
+    // the count against the window less the previous count, which is
+    // registered, so one carry chain is left ahead of the code.
+    logic [4:0]         resolved;
+    logic [4:0]         ended;
+    logic [4:0]         rise;
+    logic signed [6:0]  pick [5];
+    logic signed [17:0] target [5];
 
     always_comb begin
         for (int k = 0; k < 5; k++) begin
-            logic        crossed;
-            logic [16:0] sum;
-            crossed     = started[k] && (up[k] ? count[k] <= half : count[k] >= half);
-            rise[k]     = started[k] ? up[k] : count[k] > half;
-            resolved[k] = found[k] || crossed || (!started[k] && count[k] == half);
+            logic below_half;
+            logic at_half;
+            logic above_half;
+            logic crossed;
+            logic nearer;
+            below_half  = (count[k] & ~below_mask) == '0;
+            at_half     = count[k] == half;
+            above_half  = !below_half && !at_half;
+            crossed     = started[k] && (up[k] ? !above_half : !below_half);
+            rise[k]     = started[k] ? up[k] : above_half;
+            resolved[k] = found[k] || crossed || (!started[k] && at_half);
             ended[k]    = stuck[k] || (!resolved[k] && code[k] == (rise[k] ? 7'sd63 : -7'sd63));
 
             // The two counts lie either side of one half, so their sum against
             // a whole window says which of them is nearer.
-            sum = {1'b0, count[k]} + {1'b0, previous[k]};
+            nearer = up[k] ? $signed({2'b00, count[k]}) < target[k]
+                           : $signed({2'b00, count[k]}) > target[k];
             if (found[k])
                 pick[k] = chosen[k];
-            else if (crossed && (up[k] ? sum < {half, 1'b0} : sum > {half, 1'b0}))
+            else if (crossed && nearer)
                 pick[k] = code[k] + (up[k] ? -7'sd1 : 7'sd1);
             else
                 pick[k] = code[k];
+        end
+    end
+
+    always_ff @(posedge clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            for (int k = 0; k < 5; k++) target[k] <= '0;
+        end else begin
+            for (int k = 0; k < 5; k++)
+                target[k] <= $signed({1'b0, half, 1'b0}) - $signed({2'b00, previous[k]});
         end
     end
 
