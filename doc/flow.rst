@@ -168,13 +168,14 @@ to 0.01 %. The early value is measured on the worst hold path at the fast
 corner and the late one on the worst setup path at the slow corner. Power
 is the flow's estimate at its default activity (power_mw).
 
-The processor time of each run is split by stage in the following table,
-in CPU minutes (user and system) from the log of each stage. The total is
-the make run's own, from ``time.txt``. The first run is the flow bench of the
+The processor time of each run is split by stage in the following table, in
+CPU minutes (user and system) from the log of each stage. The total is the
+make run's own, from ``time.txt``. The first run is the flow bench of the
 clean-clone sign-off run of commit 30c7b67, on four cores beside other
-benches. The others ran ``FLOW_RUN=build/flowN FLOW_CORES=n flow/run.sh``
-at the commits named, flow3a and flow3b side by side on two cores each, and
-flow3b with the padding of e74c71a set in the environment.
+benches, and the last that of de0ce65, which merged these changes. The
+others ran ``FLOW_RUN=build/flowN FLOW_CORES=n flow/run.sh`` at the commits
+named, flow3a and flow3b side by side on two cores each, and flow3b with the
+padding of e74c71a set in the environment.
 
 =======  =======  =====  =====  =========  ====  ======  ========  =====  =====
 Run      Commit   Cores  Synth  Placement  Tree  Global  Detailed  Final  Total
@@ -185,6 +186,7 @@ flow2    e40dce7  2      1.6    3.7        1.6   11.3    39.5      1.5    59.8
 flow3a   7e97c37  2      1.4    3.1        1.5   11.5    30.2      1.3    49.5
 flow3b   7e97c37  2      1.4    3.1        1.4   6.7     29.7      1.2    43.9
 flow4    e74c71a  4      1.3    3.4        1.4   6.9     21.7      1.1    36.3
+CI       de0ce65  4      1.4    3.2        1.3   7.0     21.0      1.1    35.5
 =======  =======  =====  =====  =========  ====  ======  ========  =====  =====
 
 Each change was measured as follows.

@@ -862,3 +862,10 @@ and 3 minutes a nominal run are not met. A nominal run still reads 33
 codes on each slicer, each after two settling clocks on a ramp of 12
 levels, and a sample still spends 7 clocks on its untrimmed threshold, 14
 on its code search and 17 on its two residual ramps.
+
+In the clean-clone run of de0ce65, which carries these searches, the 51
+runs of the slicer bench took 48.4 minutes of wall time added up (51.5 in
+the run of 30c7b67). The 48 samples took 26.7 minutes (29.5 before) and the
+nominal runs about as long as before. Every figure that the slicer, lane
+and model benches printed was the same as in the run of 30c7b67, and of the
+trim code files only those of the four samples above differ.
