@@ -176,4 +176,4 @@ The clean-clone run of `.ci/run` on commit de0ce65 took 52 minutes on 8 cores an
 | fault: CTLE degeneration capacitor (ctle bench) | 4 | 0.2 |
 | all benches of the lane | | 201.4 |
 
-The flow, lane and model figures are the CPU time that their scripts measured for their own child processes. The others are wall times of single-thread runs, so they overstate their CPU time a little. The rest of the 206 CPU minutes covers the build, the model's 57 tests (the AMI test among them), the IBIS check, the datasheet generator's cases, the logic's unit test, `make layout`, `make extracted` and `signoff run signoff/strongarm.toml` (DRC, LVS, extraction, its three decision-time runs and the layout fault). A fault's own sign-off folder, which only wraps the runs below it, is no longer counted a second time, so the DAC ladder fault shows 11.1 minutes where the table of the run of 30c7b67 gave 21.6 for the same work. Two earlier clean-clone runs whose benches did the same work (0b9f5c6 and 861a124) took 126 and 142 CPU minutes, so the cost varies by about a tenth between runs, and the margin of 14 CPU minutes is smaller than that spread. A machine with fewer cores runs the benches at most two at a time and will take longer.
+The flow, lane and model figures are the CPU time that their scripts measured for their own child processes. The others are wall times of single-thread runs, so they overstate their CPU time a little. The rest of the 206 CPU minutes covers the build, the model's 57 tests (the AMI test among them), the IBIS check, the datasheet generator's cases, the logic's unit test, `make layout`, `make extracted` and `signoff run signoff/strongarm.toml` (DRC, LVS, extraction, its three decision-time runs and the layout fault). A fault's own sign-off folder, which only wraps the runs below it, is no longer counted a second time, so the DAC ladder fault shows 11.1 minutes where the table of the run of 30c7b67 gave 21.6 for the same work. Two earlier clean-clone runs whose benches did the same work (0b9f5c6 and 861a124) took 126 and 142 CPU minutes, so the cost varies by about a tenth between runs, and the margin of 14 CPU minutes is smaller than that spread. A second clean-clone run, on commit 118a969 (which changed only documents and the pending list), gave the same verdicts in 51 minutes and 202 CPU minutes. A machine with fewer cores runs the benches at most two at a time and will take longer.
