@@ -7,7 +7,7 @@ JOBS    ?= 4
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all model ami ami-tables touchstone test layout extracted check lane bench logic flow model-rate pi-spacing deser-sweep crossed ibis jtol plots datasheet clean
+.PHONY: all model ami ami-tables touchstone test netlists layout extracted check lane bench logic flow model-rate pi-spacing deser-sweep crossed ibis jtol plots datasheet clean
 
 all: model
 
@@ -37,12 +37,18 @@ touchstone:
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: model
+# The product netlists hold kit devices and estimated wire loads alone, so
+# any source, switch or other ideal element in cells/ fails the build.
+test: model netlists
 	ctest --test-dir $(BUILD)/model --output-on-failure
 	$(PYTHON) channel/check_channel.py $(BUILD)/channel
 	tb/unit/run.sh
 	$(PYTHON) ibis/check_ibis.py --sweep ibis/sescan_rx.ibs $(BUILD)/ibis-check
 	$(PYTHON) scripts/test_datasheet.py
+
+netlists:
+	$(PYTHON) scripts/check_netlists.py cells/*.sp
+	$(PYTHON) scripts/test_check_netlists.py
 
 # ----------------------------------------------------------------------------
 # Drawn slicer
@@ -68,6 +74,7 @@ extracted: layout
 	signoff extract signoff/strongarm.toml strongarm >$(BUILD)/layout/extract.log 2>&1 \
 	    || { cat $(BUILD)/layout/extract.log; echo "extracted: signoff extract failed"; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/extracted/strongarm.spice $(BUILD)/layout/strongarm.spice
+	$(PYTHON) scripts/check_netlists.py $(BUILD)/layout/strongarm.spice
 
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration in signoff/
