@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # trim drivers in the lane and the slicer bench's drivers and clock buffers
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TOOL = ROOT / "build" / "model" / "sescan_measure"
-# fixed input offsets of the five slicers, the lane deck's own
+# fixed input offsets of the five slicers, a stand-in mismatch sample that
+# only the decks carry
 OFFSETS = "benches/slicer_offsets.sp"
 SLICERS = ("d0", "d1", "e0", "e1", "s")
 
@@ -437,8 +438,7 @@ def slicer_load(vdd):
     not bear on the slicer inputs."""
     lines = ["* slicers at trim 0, the threshold DAC's mid-rail as a source with its decoupling",
              "vmid_src vmid_s 0 {vdd-0.6}", "r_vmid vmid_s vmid 600", "c_vmid vmid vss 2p"]
-    lines += ["* fixed offsets, as in the lane"]
-    lines += [f"v_vos_{slicer} sl_p_{slicer} sl_p {{vos_{slicer}}}" for slicer in SLICERS]
+    lines += ["* fixed offsets, as in the lane deck", *offset_sources()]
     ramp = FRONT_CLOCK_RAMP_PS * 1e-12
     width = CLOCK_PS / 2 * 1e-12 - ramp
     for name, delay_ps in (("ck_d", 0.0), ("ckb_d", CLOCK_PS / 2), ("ck_e", CLOCK_PS / 4),
@@ -520,6 +520,43 @@ def write_parameters(folder, blocks):
 # ----------------------------------------------------------------------------
 # Transistor lane
 # ----------------------------------------------------------------------------
+def offset_sources():
+    """Each slicer's positive input behind its fixed offset, sl_p_NAME from sl_p."""
+    return [f"v_vos_{slicer} sl_p_{slicer} sl_p {{vos_{slicer}}}" for slicer in SLICERS]
+
+
+def offset_top(folder):
+    """A copy of cells/rx_lane.sp in folder with the fixed offsets before the
+    slicers, for the lane deck.
+
+    The top level ties every slicer's positive input to sl_p. The copy moves
+    each onto its own net behind its offset source, and puts the sources
+    where the slicers start, so that the elements keep their order."""
+    top = ROOT / "cells" / "rx_lane.sp"
+    instances = {f"xsa_{slicer}": slicer for slicer in SLICERS}
+    lines, moved = [], []
+    for line in top.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2:
+            line = f".include {(top.parent / words[1]).resolve()}"
+        elif words and words[0] in instances:
+            slicer = instances[words[0]]
+            if len(words) < 2 or words[1] != "sl_p" or slicer in moved:
+                fail(f"{top}: {words[0]} is not a slicer on sl_p, so its offset has no place")
+            if not moved:
+                lines += ["* fixed offsets of the lane deck", f".include {ROOT / OFFSETS}", *offset_sources()]
+            moved.append(slicer)
+            line = line.replace(" sl_p ", f" sl_p_{slicer} ", 1)
+        lines.append(line)
+    missing = [slicer for slicer in SLICERS if slicer not in moved]
+    if missing:
+        fail(f"{top} has no slicer " + ", ".join(missing))
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "rx_lane_offsets.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run_lane(env, vdd, codes, bits, name):
     stop_ps = DATA_START_PS + (len(bits) + 4) * UI_PS
     scan_off_ps = DATA_START_PS + SCAN_BITS * UI_PS
@@ -540,7 +577,8 @@ def run_lane(env, vdd, codes, bits, name):
         "wrdata eye.txt vdiff",
         f"wrdata words.txt v(clk200) {words}",
         ".endc"])
-    folder, text = ngspice(env, name, body, ["channel/host_channel.sp", "cells/rx_lane.sp"])
+    top = offset_top(Path(env["SIGNOFF_DIR"]) / name)
+    folder, text = ngspice(env, name, body, ["channel/host_channel.sp", top])
     found = figures(text)
     currents = {mode: -figure(found, f"lane_{mode}_current", name) for mode in ("scan", "mission")}
     return folder, currents, scan_off_ps

@@ -35,7 +35,7 @@ SCAN_OFF_PS = 2000.0
 # groups inside a cell, by device name; a device on vdd that no pattern
 # names stops the run
 INNER_GROUPS = {
-    "pi_slice": [(r"xr_load_", "core"), (r"xm_(h|a)_", "converter"), (r"xm_(c|d)_", "driver"),
+    "pi_slice": [(r"xr_load_", "core"), (r"xm_(h|a|s)_", "converter"), (r"xm_(c|d)_", "driver"),
                  (r"xm_(en|si|sq|gi[sx]|gq[sx]|w\d+|p[iq])_", "control")],
     "bias": [(r"xm_sc_", "scan_leg"), (r"xr_set_", "set_point"), (r"xr_sense_", "sense"),
              (r"xm_load_", "amplifier")],
@@ -113,7 +113,7 @@ def write_netlists(folder):
     front = folder / "rx_front_probed.sp"
     front.write_text(probed_top(lane.ROOT / "cells" / "rx_front.sp", probes))
     top = folder / "rx_lane_probed.sp"
-    top.write_text(probed_top(lane.ROOT / "cells" / "rx_lane.sp", probes, front))
+    top.write_text(probed_top(lane.offset_top(folder), probes, front))
     inner = {}
     for cell in INNER_GROUPS:
         text, used = split_cell(cell)

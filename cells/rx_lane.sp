@@ -52,29 +52,19 @@ xpi_sq scan_q_p scan_q_n scan_i_n scan_i_p pi_scan_w0 pi_scan_w1 pi_scan_w2 pi_s
 + pi_scan_sgn_q scan_en vbs ck_sq ckb_sq vdd vss pi_slice
 
 * slicers
-* Each slicer's positive input sits behind a fixed offset, a stand-in for one
-* mismatch sample, so that the trims that calibration finds are not all zero.
-* The path is relative to this file, as ngspice resolves it.
-.include ../benches/slicer_offsets.sp
-v_vos_d0 sl_p_d0 sl_p {vos_d0}
-v_vos_d1 sl_p_d1 sl_p {vos_d1}
-v_vos_e0 sl_p_e0 sl_p {vos_e0}
-v_vos_e1 sl_p_e1 sl_p {vos_e1}
-v_vos_s  sl_p_s  sl_p {vos_s}
-
-xsa_d0 sl_p_d0 sl_n vmid vmid ck_d trim_d0_tp0 trim_d0_tp1 trim_d0_tp2 trim_d0_tp3 trim_d0_tp4 trim_d0_tp5 trim_d0_tp6
+xsa_d0 sl_p sl_n vmid vmid ck_d trim_d0_tp0 trim_d0_tp1 trim_d0_tp2 trim_d0_tp3 trim_d0_tp4 trim_d0_tp5 trim_d0_tp6
 + trim_d0_tn0 trim_d0_tn1 trim_d0_tn2 trim_d0_tn3 trim_d0_tn4 trim_d0_tn5 trim_d0_tn6
 + q_d0 qb_d0 vdd vss strongarm
-xsa_d1 sl_p_d1 sl_n vmid vmid ckb_d trim_d1_tp0 trim_d1_tp1 trim_d1_tp2 trim_d1_tp3 trim_d1_tp4 trim_d1_tp5 trim_d1_tp6
+xsa_d1 sl_p sl_n vmid vmid ckb_d trim_d1_tp0 trim_d1_tp1 trim_d1_tp2 trim_d1_tp3 trim_d1_tp4 trim_d1_tp5 trim_d1_tp6
 + trim_d1_tn0 trim_d1_tn1 trim_d1_tn2 trim_d1_tn3 trim_d1_tn4 trim_d1_tn5 trim_d1_tn6
 + q_d1 qb_d1 vdd vss strongarm
-xsa_e0 sl_p_e0 sl_n vmid vmid ck_e trim_e0_tp0 trim_e0_tp1 trim_e0_tp2 trim_e0_tp3 trim_e0_tp4 trim_e0_tp5 trim_e0_tp6
+xsa_e0 sl_p sl_n vmid vmid ck_e trim_e0_tp0 trim_e0_tp1 trim_e0_tp2 trim_e0_tp3 trim_e0_tp4 trim_e0_tp5 trim_e0_tp6
 + trim_e0_tn0 trim_e0_tn1 trim_e0_tn2 trim_e0_tn3 trim_e0_tn4 trim_e0_tn5 trim_e0_tn6
 + q_e0 qb_e0 vdd vss strongarm
-xsa_e1 sl_p_e1 sl_n vmid vmid ckb_e trim_e1_tp0 trim_e1_tp1 trim_e1_tp2 trim_e1_tp3 trim_e1_tp4 trim_e1_tp5 trim_e1_tp6
+xsa_e1 sl_p sl_n vmid vmid ckb_e trim_e1_tp0 trim_e1_tp1 trim_e1_tp2 trim_e1_tp3 trim_e1_tp4 trim_e1_tp5 trim_e1_tp6
 + trim_e1_tn0 trim_e1_tn1 trim_e1_tn2 trim_e1_tn3 trim_e1_tn4 trim_e1_tn5 trim_e1_tn6
 + q_e1 qb_e1 vdd vss strongarm
-xsa_s  sl_p_s sl_n vth_p vth_n ck_s trim_s_tp0 trim_s_tp1 trim_s_tp2 trim_s_tp3 trim_s_tp4 trim_s_tp5 trim_s_tp6
+xsa_s  sl_p sl_n vth_p vth_n ck_s trim_s_tp0 trim_s_tp1 trim_s_tp2 trim_s_tp3 trim_s_tp4 trim_s_tp5 trim_s_tp6
 + trim_s_tn0 trim_s_tn1 trim_s_tn2 trim_s_tn3 trim_s_tn4 trim_s_tn5 trim_s_tn6 q_s qb_s
 + vdd vss strongarm
 
