@@ -229,6 +229,20 @@ and cold, trim range at slow and cold) in the Crossed corners note.
    ran longer than the 30 minutes that most likely failed the second CI
    run.
 
+7.8 Stand-in offsets in the top level
+   The fixed slicer offsets of the lane deck were five ideal voltage sources
+   in cells/rx_lane.sp, between sl_p and each slicer's positive input, so
+   every deck that read the top level carried one mismatch sample that no
+   chip has, at every corner and load. The benches read the top level as
+   their deck and nothing read the product netlists for ideal elements, so
+   nothing flagged it. scripts/check_netlists.py now fails make test on any
+   source, switch, XSPICE or other ideal element in cells/ and the files it
+   includes, and its first run named the five sources. They have moved into
+   the lane deck, which simulates a copy of the top level that
+   benches/lane.py writes with each slicer's positive input behind its
+   source. The lane bench at tt printed the same figures as before and wrote
+   the same eye and word waveforms (commits 9a9f69d and 65ec271).
+
 8. Drawn slicer
 ===============
 

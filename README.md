@@ -63,7 +63,7 @@ The logic (11,862 cells after synthesis) is placed and routed by OpenROAD-flow-s
 
 Mission-mode energy is 9.54 pJ/bit at tt, 8.02 at ss and 11.13 at ff, where the stretch row of 10 pJ/bit is still missed. It fell from 10.45 to 8.78 pJ/bit at tt when the quadrature buffers were run at half current and the CTLE tails cut from 20 to 16 units, and rose again with the scan pair's dummy slicer load and the converters' second stage of the design review's findings M2 to M4, which brought the quadrature error to 1.07 deg at tt. The current of every block and the attempts are in `doc/notes_energy.rst`.
 
-The five slicers carry fixed input offsets of +8.4 mV (d0), −6.1 mV (d1), +11.3 mV (e0), −9.7 mV (e1) and −4.6 mV (s), added to each slicer's positive input by `benches/slicer_offsets.sp`. They are stand-ins for one mismatch sample, of both signs and inside the trim range, so that the logic's calibration on the model trains codes other than zero and the transistor lane runs with them. They are in the slicer bench's nominal run (its mismatch samples carry their own offsets instead), in the lane deck and in the lane bench's slicer decks. The lane bench then reads each slicer's threshold with the logic's codes on the slicer bench (row trained_residual).
+The five slicers are simulated with fixed input offsets of +8.4 mV (d0), −6.1 mV (d1), +11.3 mV (e0), −9.7 mV (e1) and −4.6 mV (s), stand-ins for one mismatch sample of both signs and inside the trim range, so that the logic's calibration on the model trains codes other than zero and the transistor lane runs with them. They are stimuli of the benches, set in `benches/slicer_offsets.sp`, and the lane's top level holds none of them: its five slicers take sl_p directly. Each is a source in series with its slicer's positive input in the slicer bench's nominal run (its mismatch samples carry their own offsets instead) and in the lane bench's pulse and noise decks. The lane bench's lane deck simulates a copy of `cells/rx_lane.sp` that `benches/lane.py` writes into its run folder, with each slicer's positive input moved onto its own net behind its source and every element in the top level's order. The lane bench then reads each slicer's threshold with the logic's codes on the slicer bench (row trained_residual). The five sources stood in `cells/rx_lane.sp` itself before commit 65ec271. A `signoff sim signoff/lane.toml lane --corner tt` run of that commit printed the same figures as the same run of the commit before the change, 9a9f69d (trims 11, −7, 14, −11 and −5, 0 errors in 270 bits, 329 mV and 0.872 UI, 9.54 pJ/bit), apart from its CPU time, and wrote the same eye and word waveforms byte for byte. `make test` fails on any source, switch or other ideal element in `cells/` and the files that it includes, and `make extracted` on one in the extracted slicer (`scripts/check_netlists.py`).
 
 The pads have an IBIS receiver model, `ibis/sescan_rx.ibs`, whose C_comp and clamp curves are ngspice sweeps of the front end at tt, ss and ff, with the 100 Ω termination carried in the GND clamp tables. Its [Algorithmic Model] is the link model built as the AMI library `sescan_rx.so`, whose GetWave runs the CTLE of the chosen corner and the Verilated CDR on the waveform it is given. The library's parameters, clock convention and test are in section 12 of `model/README.md`, and the host channel is supplied as `channel/host_channel.s4p`.
 
@@ -80,7 +80,7 @@ make check     # builds from source, runs the tests and signoff run on every con
 
 `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). `make layout` draws the data slicer with Magic into `build/layout/strongarm.gds` and redraws `doc/plots/strongarm_layout.png`. `make extracted` then writes the netlist that the lane's benches simulate, `build/layout/strongarm.spice`: Magic's extraction through `signoff extract`, with the fingers of each device merged and the shorted dummies dropped by `scripts/merge_fingers.py` (every capacitor is kept; a search run of the slicer bench took a fifth less CPU time). `make check` runs both first. The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples), `make deser-sweep` (all 64 scan offsets through the deserialiser) and `make crossed` (each block's shortest bench and the model bench at six crossed corners of process, supply, temperature and passives, from `sweeps/crossed.toml`); their results are recorded in the interpolator notes, the deserialiser timing note and `doc/crossed.rst`.
 
-The views for board teams and integrators are made by their own targets. `make flow` runs the logic through OpenROAD-flow-scripts into `build/flow` and prints the flow's figures (`flow/run.sh`, about 15 minutes on four cores). `make ibis` sweeps the front end at tt, ss and ff and rewrites `ibis/sescan_rx.ibs`, `make ami` builds `build/model/sescan_rx.so` with `sescan_rx.ami` beside it, `make ami-tables` rewrites the AMI model's CTLE tables from the ami_ctle bench, and `make touchstone` rewrites the channel's Touchstone file, `channel/host_channel.s4p`. `make datasheet RUN=build/signoff/lane/spec COMMIT=HASH` regenerates the datasheet's figures (`doc/datasheet_figures.rst`) from a sign-off run's folders. `make test` checks the IBIS file against a fresh sweep, runs the AMI library through pyibis-ami on the host channel, and runs the datasheet generator's own cases.
+The views for board teams and integrators are made by their own targets. `make flow` runs the logic through OpenROAD-flow-scripts into `build/flow` and prints the flow's figures (`flow/run.sh`, about 15 minutes on four cores). `make ibis` sweeps the front end at tt, ss and ff and rewrites `ibis/sescan_rx.ibs`, `make ami` builds `build/model/sescan_rx.so` with `sescan_rx.ami` beside it, `make ami-tables` rewrites the AMI model's CTLE tables from the ami_ctle bench, and `make touchstone` rewrites the channel's Touchstone file, `channel/host_channel.s4p`. `make datasheet RUN=build/signoff/lane/spec COMMIT=HASH` regenerates the datasheet's figures (`doc/datasheet_figures.rst`) from a sign-off run's folders. `make test` checks that `cells/` holds kit devices and wire loads alone, checks the IBIS file against a fresh sweep, runs the AMI library through pyibis-ami on the host channel, and runs the datasheet generator's own cases.
 
 The lane and model benches share one script, `benches/lane.py`. At each corner it measures the blocks (interpolator table of both pairs, slicer aperture, untrimmed thresholds and trim step, DAC step, single-bit response of channel and front end, and the front end's noise), writes the link model's parameter file and runs the model. As bench model it prints the jitter-tolerance, scan and DAC-reach figures. As bench lane it trains the logic on the model, takes its trims and its mean CDR code over 1024 words after lock, and runs one transient of the whole transistor lane: 290 PRBS7 bits with the scan path on for the first 180 and off for the rest, so that the supply current is measured in both modes.
 
