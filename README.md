@@ -24,7 +24,7 @@ The logic's ports, registers and sequences are described in `doc/logic.rst`, the
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit de0ce65 (52 minutes on 8 cores). Every block is simulated from its schematic (kit devices with junction areas and estimated wire loads) except the data slicer, which every bench simulates from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`); the table names this source as extracted slicer. Model figures come from the link model fitted to the block benches of the same corner in the same run; a zero error count on the model is an estimate for the noise and jitter that it assumes. The flow figures come from the routed logic of the same run. The channel, IBIS and AMI figures come from `make test` and the targets that write those files. The figures at every corner are in section 5 and in the datasheet, those at the crossed corners (on the schematic slicer, before the present quadrature buffers and CTLE) in `doc/crossed.rst`, and every row not met is in `signoff/pending`.
+The figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit de0ce65 (52 minutes on 8 cores). Two clean-clone runs of commit 48be0b2, after the stand-in slicer offsets left the lane's top level, gave the same figure for every row: `doc/datasheet_figures.rst`, regenerated from the second of them, differs from that of de0ce65 only in the commit and the folder names. Every block is simulated from its schematic (kit devices with junction areas and estimated wire loads) except the data slicer, which every bench simulates from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`); the table names this source as extracted slicer. Model figures come from the link model fitted to the block benches of the same corner in the same run; a zero error count on the model is an estimate for the noise and jitter that it assumes. The flow figures come from the routed logic of the same run. The channel, IBIS and AMI figures come from `make test` and the targets that write those files. The figures at every corner are in section 5 and in the datasheet, those at the crossed corners (on the schematic slicer, before the present quadrature buffers and CTLE) in `doc/crossed.rst`, and every row not met is in `signoff/pending`.
 
 The rows and figures at the typical corner are listed in the next table.
 
@@ -157,23 +157,23 @@ The CDR code at ss is 47, half a clock period (32 codes) from the 13 of the run 
 
 ## 6. Cost of CI
 
-The clean-clone run of `.ci/run` on commit de0ce65 took 52 minutes on 8 cores and 206 CPU minutes in all (user and system time of every process, from `/usr/bin/time`), within the budget of 220. The run of 30c7b67 before it took 263 CPU minutes. The logic's flow now meets its slow setup row and routes with less work, which took its bench from 82.7 to 35.5 CPU minutes (`doc/flow.rst`, section 5), and the slicer bench's searches take fewer clocks for the same figures (`doc/notes_slicer.rst`, section 12). Every figure that the lane's benches print is the same in both runs, apart from the flow's. The table below, made by `scripts/ci_cost.py` from the run's folders (`build/signoff/lane/spec` and `build/signoff/lane/faults`), gives the time of each bench's runs added up.
+Two clean-clone runs of `.ci/run` on commit 48be0b2 took 57 minutes each on 8 cores and 222 and 224 CPU minutes in all (user and system time of every process, from `/usr/bin/time`), over the budget of 220. The first shared the machine for about ten minutes with a one-thread ngspice run of `benches/supply_split.py`, and the second ran alone. Their benches did the same work as those of the clean-clone runs of de0ce65 and 118a969, which took 206 and 202 CPU minutes, and gave the same figure for every row. Each bench took a few percent longer, so the excess is the spread between runs, and the budget row stands in `signoff/pending` again. The table below, made by `scripts/ci_cost.py` from the second run's folders (`build/signoff/lane/spec` and `build/signoff/lane/faults`), gives the time of each bench's runs added up, with that of the run of de0ce65 beside it.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| flow (OpenROAD-flow-scripts on four cores) | 1 | 35.5 |
-| lane (block decks, training, codes mode of the slicer bench, one transient a corner) | 3 | 50.6 |
-| slicer (ones-count sweep, hysteresis and 16 mismatch samples a corner) | 51 | 48.4 |
-| pi (each code held three windows) | 3 | 22.2 |
-| model (block decks, jitter tolerance, scans) | 3 | 16.1 |
-| deser | 3 | 7.6 |
-| dac (with the kickback run) | 3 | 6.5 |
-| ctle (nominal and 16 mismatch samples a corner) | 51 | 1.3 |
-| logic (build and bench, 17 cases) | 1 | 0.9 |
-| resolve, frontend | 4 | 0.2 |
-| fault: DAC ladder unit (model bench at three corners, and the slicer's cell check) | 4 | 11.1 |
-| fault: logic trim thermometer (logic bench) | 1 | 0.7 |
-| fault: CTLE degeneration capacitor (ctle bench) | 4 | 0.2 |
-| all benches of the lane | | 201.4 |
+| Bench | Runs | Minutes | de0ce65 |
+|---|---|---|---|
+| flow (OpenROAD-flow-scripts on four cores) | 1 | 38.3 | 35.5 |
+| lane (block decks, training, codes mode of the slicer bench, one transient a corner) | 3 | 55.4 | 50.6 |
+| slicer (ones-count sweep, hysteresis and 16 mismatch samples a corner) | 51 | 55.1 | 48.4 |
+| pi (each code held three windows) | 3 | 23.6 | 22.2 |
+| model (block decks, jitter tolerance, scans) | 3 | 16.3 | 16.1 |
+| deser | 3 | 7.6 | 7.6 |
+| dac (with the kickback run) | 3 | 6.4 | 6.5 |
+| ctle (nominal and 16 mismatch samples a corner) | 51 | 1.4 | 1.3 |
+| logic (build and bench, 17 cases) | 1 | 0.9 | 0.9 |
+| resolve, frontend | 4 | 0.2 | 0.2 |
+| fault: DAC ladder unit (model bench at three corners, and the slicer's cell check) | 4 | 12.6 | 11.1 |
+| fault: logic trim thermometer (logic bench) | 1 | 0.8 | 0.7 |
+| fault: CTLE degeneration capacitor (ctle bench) | 4 | 0.2 | 0.2 |
+| all benches of the lane | | 219.0 | 201.4 |
 
-The flow, lane and model figures are the CPU time that their scripts measured for their own child processes. The others are wall times of single-thread runs, so they overstate their CPU time a little. The rest of the 206 CPU minutes covers the build, the model's 57 tests (the AMI test among them), the IBIS check, the datasheet generator's cases, the logic's unit test, `make layout`, `make extracted` and `signoff run signoff/strongarm.toml` (DRC, LVS, extraction, its three decision-time runs and the layout fault). A fault's own sign-off folder, which only wraps the runs below it, is no longer counted a second time, so the DAC ladder fault shows 11.1 minutes where the table of the run of 30c7b67 gave 21.6 for the same work. Two earlier clean-clone runs whose benches did the same work (0b9f5c6 and 861a124) took 126 and 142 CPU minutes, so the cost varies by about a tenth between runs, and the margin of 14 CPU minutes is smaller than that spread. A second clean-clone run, on commit 118a969 (which changed only documents and the pending list), gave the same verdicts in 51 minutes and 202 CPU minutes. A machine with fewer cores runs the benches at most two at a time and will take longer.
+The flow, lane and model figures are the CPU time that their scripts measured for their own child processes. The others are wall times of single-thread runs, so they overstate their CPU time a little. The rest of the CPU time covers the build, the netlist check and its cases, the model's 57 tests (the AMI test among them), the IBIS check, the datasheet generator's cases, the logic's unit test, `make layout`, `make extracted` and `signoff run signoff/strongarm.toml` (DRC, LVS, extraction, its three decision-time runs and the layout fault). The lane bench's transient at tt took 14.2 CPU minutes when it ran alone and 18.2 in the second CI run, where four benches run at once and the lane decks are memory-bound. Earlier clean-clone runs whose benches did the same work (0b9f5c6 and 861a124) took 126 and 142 CPU minutes, so the cost varies by about a tenth between runs. A machine with fewer cores runs the benches at most two at a time and will take longer.
