@@ -80,7 +80,7 @@ make check     # builds from source, runs the tests and signoff run on every con
 
 `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make logic` runs the logic bench and the reset test, `make model-rate` prints the link model's speed with the logic on one core (about 2.5 million bits a second in the last run, processor time on a loaded machine), and `make plots RUN=build/signoff/lane/spec` redraws the plots in `doc/plots/` (it needs matplotlib). `make layout` draws the data slicer with Magic into `build/layout/strongarm.gds` and redraws `doc/plots/strongarm_layout.png`. `make extracted` then writes the netlist that the lane's benches simulate, `build/layout/strongarm.spice`: Magic's extraction through `signoff extract`, with the fingers of each device merged and the shorted dummies dropped by `scripts/merge_fingers.py` (every capacitor is kept; a search run of the slicer bench took a fifth less CPU time). `make check` runs both first. The sweeps outside CI are `make pi-spacing` (ck to ckb spacing over 16 mismatch samples), `make deser-sweep` (all 64 scan offsets through the deserialiser) and `make crossed` (each block's shortest bench and the model bench at six crossed corners of process, supply, temperature and passives, from `sweeps/crossed.toml`); their results are recorded in the interpolator notes, the deserialiser timing note and `doc/crossed.rst`.
 
-The views for board teams and integrators are made by their own targets. `make flow` runs the logic through OpenROAD-flow-scripts into `build/flow` and prints the flow's figures (`flow/run.sh`, about 15 minutes on four cores). `make ibis` sweeps the front end at tt, ss and ff and rewrites `ibis/sescan_rx.ibs`, `make ami` builds `build/model/sescan_rx.so` with `sescan_rx.ami` beside it, `make ami-tables` rewrites the AMI model's CTLE tables from the ami_ctle bench, and `make touchstone` rewrites the channel's Touchstone file, `channel/host_channel.s4p`. `make datasheet RUN=build/signoff/lane/spec COMMIT=HASH` regenerates the datasheet's figures (`doc/datasheet_figures.rst`) from a sign-off run's folders. `make test` checks that `cells/` holds kit devices and wire loads alone, checks the IBIS file against a fresh sweep, runs the AMI library through pyibis-ami on the host channel, and runs the datasheet generator's own cases.
+The views for board teams and integrators are made by their own targets. `make flow` runs the logic through OpenROAD-flow-scripts into `build/flow` and prints the flow's figures (`flow/run.sh`, about 15 minutes on four cores). `make ibis` sweeps the front end at tt, ss and ff and rewrites `ibis/sescan_rx.ibs`, `make ami` builds `build/model/sescan_rx.so` with `sescan_rx.ami` beside it, `make ami-tables` rewrites the AMI model's CTLE tables from the ami_ctle bench, and `make touchstone` rewrites the channel's Touchstone file, `channel/host_channel.s4p`. `make datasheet RUN=build/signoff/lane/spec COMMIT=HASH` regenerates the datasheet's figures (`doc/datasheet_figures.rst`) from a sign-off run's folders. `make test` checks `cells/` for sources, switches and other ideal elements, checks the IBIS file against a fresh sweep, runs the AMI library through pyibis-ami on the host channel, and runs the datasheet generator's own cases.
 
 The lane and model benches share one script, `benches/lane.py`. At each corner it measures the blocks (interpolator table of both pairs, slicer aperture, untrimmed thresholds and trim step, DAC step, single-bit response of channel and front end, and the front end's noise), writes the link model's parameter file and runs the model. As bench model it prints the jitter-tolerance, scan and DAC-reach figures. As bench lane it trains the logic on the model, takes its trims and its mean CDR code over 1024 words after lock, and runs one transient of the whole transistor lane: 290 PRBS7 bits with the scan path on for the first 180 and off for the rest, so that the supply current is measured in both modes.
 
