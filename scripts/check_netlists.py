@@ -138,7 +138,11 @@ def check_file(path, section, findings, read, chain):
             card = first[1:]
             if card in ("include", "inc"):
                 check_file(include_path(first, words, path, number), None, findings, read, chain + [key])
-            elif card == "lib" and len(words) >= 3:
+            elif card == "lib":
+                # A section's own .lib line never reaches here, so a .lib
+                # without a section would leave its file unread.
+                if len(words) < 3:
+                    raise NetlistError(f"{path}:{number}: {text}: names no section")
                 target = include_path(first, words, path, number)
                 check_file(target, words[2], findings, read, chain + [key])
             elif card not in CARDS:

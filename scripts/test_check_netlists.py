@@ -25,6 +25,7 @@ RUNS = [
     ("garbled", 2, "cannot read this line: %% a 0 1f"),
     ("cycle_a", 2, "includes itself"),
     ("unset", 2, "a variable in the path is not set"),
+    ("no_section", 2, "names no section"),
     ("absent", 2, "absent.sp: no such file"),
 ]
 

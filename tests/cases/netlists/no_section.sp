@@ -1,0 +1,2 @@
+* no_section.sp: a library read with no section named
+.lib library.sp
